@@ -1,0 +1,48 @@
+"""The library's cells: one folder each under cells/, found by name."""
+from __future__ import annotations
+
+import importlib.util
+from pathlib import Path
+
+from . import CELLS_DIR, BUILD, geometry, stick
+
+
+class UnknownCell(Exception):
+    pass
+
+
+def names() -> list[str]:
+    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.stick").exists())
+
+
+def folder(name: str) -> Path:
+    d = CELLS_DIR / name
+    if not (d / f"{name}.stick").exists():
+        raise UnknownCell(f"unknown cell '{name}': no {d / (name + '.stick')} (cells: {', '.join(names())})")
+    return d
+
+
+def stick_path(name: str) -> Path:
+    return folder(name) / f"{name}.stick"
+
+
+def layout(name: str, path: Path | None = None) -> geometry.Layout:
+    return geometry.build(stick.parse(path or stick_path(name)))
+
+
+def write_views(name: str, out: Path = BUILD) -> tuple[Path, Path]:
+    """build/gds/<cell>.gds and build/mag/<cell>.mag from the stick file."""
+    lay = layout(name)
+    gds, mag = out / "gds" / f"{name}.gds", out / "mag" / f"{name}.mag"
+    geometry.write_gds(lay, gds)
+    geometry.write_mag(lay, mag)
+    return gds, mag
+
+
+def schematic_module(name: str):
+    """The hdl21 module in cells/<cell>/schematic.py (attribute named like the cell)."""
+    path = folder(name) / "schematic.py"
+    spec = importlib.util.spec_from_file_location(f"probefabric_cell_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod

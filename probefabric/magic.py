@@ -1,0 +1,107 @@
+"""Magic in batch: DRC (full style) and extraction, each in its own run folder.
+
+Magic exits 0 after a script error and its `drc count` undercounts, so the
+script prints its own markers and we read them; a missing marker is a failure.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+
+class MagicError(Exception):
+    pass
+
+
+def run(script: str, cwd: Path, name: str = "run") -> str:
+    """Run a Tcl script in Magic with the kit's rc file; return stdout+stderr."""
+    cwd = Path(cwd).resolve()
+    cwd.mkdir(parents=True, exist_ok=True)
+    tcl = cwd / f"{name}.tcl"
+    tcl.write_text(script + "\nputs PROBEFABRIC_DONE\nquit -noprompt\n")
+    res = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
+                         cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = res.stdout + res.stderr
+    (cwd / f"{name}.log").write_text(out)
+    if "PROBEFABRIC_DONE" not in out or "Error parsing" in out:
+        raise MagicError(f"Magic script {tcl} did not finish; see {cwd / (name + '.log')}:\n{out[-2000:]}")
+    return out
+
+
+def _load(src: Path, cwd: Path) -> str:
+    """Read the layout into this run folder only: a GDS is read as is; .mag files
+    (the top and its children beside it) are copied in, so that the .ext files
+    Magic writes next to each cell stay in this run's folder."""
+    src = Path(src).resolve()
+    Path(cwd).mkdir(parents=True, exist_ok=True)
+    if src.suffix == ".gds":
+        return f"gds readonly true\ngds read {src}\n"
+    for m in src.parent.glob("*.mag"):
+        if m.parent.resolve() != Path(cwd).resolve():
+            shutil.copyfile(m, Path(cwd) / m.name)
+    return ""
+
+
+def drc(src: Path, top: str, cwd: Path) -> dict[str, int]:
+    """Magic drc(full) on a .mag (with its children beside it) or a GDS: {rule text: boxes}."""
+    script = _load(src, cwd) + f"""
+load {top} -dereference
+select top cell
+expand
+drc style drc(full)
+drc on
+drc check
+drc catchup
+foreach {{msg boxes}} [drc listall why] {{ puts "PFDRC [llength $boxes] $msg" }}
+puts "PFDRC_END"
+"""
+    out = run(script, cwd, "drc")
+    if "PFDRC_END" not in out:
+        raise MagicError(f"Magic DRC of {top} printed no result; see {cwd}/drc.log")
+    errors: dict[str, int] = {}
+    for m in re.finditer(r"^PFDRC (\d+) (.*)$", out, re.M):
+        errors[m.group(2).strip()] = errors.get(m.group(2).strip(), 0) + int(m.group(1))
+    return errors
+
+
+def extract(src: Path, top: str, cwd: Path, parasitics: bool = False, devices: bool = True) -> Path:
+    """Extract `top`: an LVS netlist, or with parasitics R and C for simulation."""
+    cwd = Path(cwd).resolve()
+    cwd.mkdir(parents=True, exist_ok=True)
+    out = cwd / (f"{top}_pex.spice" if parasitics else f"{top}_lvs.spice")
+    if parasitics and devices:
+        body = f"""
+extract do local
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -p {cwd} -o {out.name}
+"""
+    else:   # LVS netlist; with parasitics but no devices, coupling C only (extresist needs a device)
+        cthresh = "ext2spice cthresh 0\n" if parasitics else ""
+        body = f"""
+extract do local
+extract all
+ext2spice lvs
+{cthresh}ext2spice -p {cwd} -o {out.name}
+"""
+    script = _load(src, cwd) + f"load {top} -dereference\nselect top cell\n" + body
+    run(script, cwd, "extract_pex" if parasitics else "extract")
+    if not out.exists():
+        raise MagicError(f"Magic wrote no netlist {out}; see {cwd}")
+    return out
+
+
+def write_gds(mag: Path, top: str, gds: Path, cwd: Path) -> Path:
+    """Magic's own GDS of a .mag (used to prove our .mag equals our GDS)."""
+    run(_load(mag, cwd) + f"load {top} -dereference\ngds write {Path(gds).resolve()}\n", cwd, "gds")
+    return Path(gds)

@@ -1,0 +1,42 @@
+"""hdl21 schematics -> SPICE netlists (the LVS reference; never from layout)."""
+from __future__ import annotations
+
+import io
+from pathlib import Path
+
+from . import cells, template as T
+
+
+def module(name: str):
+    mod = cells.schematic_module(name)
+    try:
+        return getattr(mod, name)
+    except AttributeError:
+        raise cells.UnknownCell(f"{cells.folder(name)}/schematic.py defines no module '{name}'") from None
+
+
+def spice(name: str) -> str:
+    """The cell's subcircuit as hdl21 writes it (sky130_hdl21 primitives, W/L in um)."""
+    import hdl21 as h
+    buf = io.StringIO()
+    h.netlist(module(name), dest=buf, fmt="spice")
+    return buf.getvalue()
+
+
+def write_spice(name: str, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spice(name))
+    return path
+
+
+def devices(name: str) -> list[tuple[str, float, float, int]]:
+    """(model, W, L, m) of every transistor, counted from the hdl21 netlist."""
+    import re
+    out = []
+    text = spice(name).replace("\n+", " ")
+    for line in text.splitlines():
+        m = re.search(r"(sky130_fd_pr__\w+)\s+.*?\bw='([\d.]+)'\s+l='([\d.]+)'.*?\bm='(\d+)'", line)
+        if line.lstrip().lower().startswith("x") and m:
+            out.append((m.group(1), float(m.group(2)), float(m.group(3)), int(m.group(4))))
+    return out

@@ -87,12 +87,15 @@ def build(st: Stick) -> Layout:
     lay.add("nwell", high)
     lay.pwell.append(low)
     if st.kind == "welltap":
-        lay.add("psdm", low)
-        lay.add("nsdm", high)
+        (p0, p1), (n0, n1) = T.TAP_PSDM_Y, T.TAP_NSDM_Y
+        lay.add("nsdm", (0.0, 0.0, W, p0))
+        lay.add("psdm", (0.0, p0, W, p1))
+        lay.add("nsdm", (0.0, n0, W, n1))
+        lay.add("psdm", (0.0, n1, W, H))
     else:
         lay.add("nsdm", low)
         lay.add("psdm", high)
-        lay.add("lvtn", (0.0, T.LVTN_BOT, W, T.NWELL_Y))
+    lay.add("lvtn", (0.0, T.LVTN_BOT, W, T.NWELL_Y))
     if st.kind != "welltap":     # in the tap cell the wells are VPWR and VGND themselves
         lay.labels.append(Label("nwell", "VPB", high, "inout", "power"))
         lay.labels.append(Label("pwell", "VNB", low, "inout", "ground"))
@@ -100,8 +103,8 @@ def build(st: Stick) -> Layout:
     # diffusion rows
     diffs: list[tuple[str, Rect]] = []
     for r in st.rows:
-        y0, y1 = ((T.NDIFF_BOT, T.NDIFF_BOT + r.w) if r.kind in ("ndiff", "ptap")
-                  else (T.PDIFF_TOP - r.w, T.PDIFF_TOP))
+        y0, y1 = {"ndiff": (T.NDIFF_BOT, T.NDIFF_BOT + r.w), "pdiff": (T.PDIFF_TOP - r.w, T.PDIFF_TOP),
+                  "ptap": T.PTAP_Y, "ntap": T.NTAP_Y}[r.kind]
         ext = T.TAP_END_EXT if r.kind in ("ptap", "ntap") else T.DIFF_END_EXT
         rect = (r.c0 * gx - ext, y0, r.c1 * gx + ext, y1)
         diffs.append((r.kind, rect))

@@ -52,6 +52,9 @@ def drc(src: Path, top: str, cwd: Path) -> dict[str, int]:
 load {top} -dereference
 select top cell
 expand
+flatten -nolabels {top}_flat
+load {top}_flat
+select top cell
 drc style drc(full)
 drc on
 drc check

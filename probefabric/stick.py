@@ -177,13 +177,17 @@ def parse_text(text: str, path="<string>") -> Stick:
 def _read_item(st: Stick, block: str, n: int, toks: list[str]) -> None:
     p = st.path
     if block == "diffusion":
-        # <n|p|ptap|ntap> <col0> <col1> w <W>
+        # <n|p> <col0> <col1> w <W>   |   <ptap|ntap> <col0> <col1>  (taps fill their implant island)
         if toks[0] not in ROW_KINDS:
             raise StickError(p, n, f"unknown layer '{toks[0]}' in diffusion (one of {', '.join(ROW_KINDS)})")
-        if len(toks) != 5 or toks[3] != "w":
-            raise StickError(p, n, "expected '<n|p|ptap|ntap> <col0> <col1> w <W>'")
+        tap = toks[0] in ("ptap", "ntap")
+        if tap and len(toks) != 3:
+            raise StickError(p, n, f"expected '{toks[0]} <col0> <col1>' (a tap's height is the template's)")
+        if not tap and (len(toks) != 5 or toks[3] != "w"):
+            raise StickError(p, n, f"expected '{toks[0]} <col0> <col1> w <W>'")
         c0, c1 = (_int(p, n, t, "column") for t in toks[1:3])
-        st.rows.append(DiffRow(ROW_KINDS[toks[0]], min(c0, c1), max(c0, c1), _float(p, n, toks[4], "W"), n))
+        w = 0.0 if tap else _float(p, n, toks[4], "W")
+        st.rows.append(DiffRow(ROW_KINDS[toks[0]], min(c0, c1), max(c0, c1), w, n))
     elif block == "poly":
         # col <c> <k0> <k1>   |   strap <k> <c0> <c1>
         if toks[0] == "col" and len(toks) == 4:
@@ -228,7 +232,11 @@ def _check(st: Stick) -> None:
     for r in st.rows:
         if r.c0 < 1 or r.c1 > nc - 1:
             raise StickError(p, r.line, f"diffusion columns {r.c0}..{r.c1} outside the cell (1..{nc - 1})")
-        wmax = T.WN_MAX if r.kind in ("ndiff", "ptap") else T.WP_MAX
+        if st.kind == "core" and r.kind in ("ptap", "ntap"):
+            raise StickError(p, r.line, "taps belong in the separate tap cell (kind welltap)")
+        if r.kind in ("ptap", "ntap"):
+            continue
+        wmax = T.WN_MAX if r.kind == "ndiff" else T.WP_MAX
         if not (T.W_MIN - 1e-9 <= r.w <= wmax + 1e-9):
             raise StickError(p, r.line, f"W {r.w} outside the template's {T.W_MIN}..{wmax} um for a {r.kind} row")
         if round(r.w / T.MAG_UNIT, 6) % 1:

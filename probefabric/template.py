@@ -41,10 +41,17 @@ WP_MAX = round(PDIFF_TOP - (PCON_Y + 0.085 + LICON_SPACE_PDIFF), 3)   # 0.74
 GATE_L = 0.15                # poly.1a
 
 # --- implants and marker layers --------------------------------------------------
-# Logic cells: nsdm and lvtn below NWELL_Y, psdm and nwell above; the tap cell swaps
-# nsdm/psdm (p-tap low, n-tap high).  Bands run the full cell width so that any two
-# cells abut with no notch.
+# Every cell: nsdm and lvtn below NWELL_Y, psdm and nwell above, bands the full cell
+# width, so any two cells abut (also across flipped rows) with no implant corner.
 LVTN_BOT = 0.0
+IMPLANT_MIN = 0.38           # nsdm.1/psdm.1 width and nsdm.2/psdm.2 spacing (same for lvtn.1a/lvtn.2)
+# The tap cell keeps the same implant at both row edges (so taps in neighbouring rows
+# never meet other implants corner to corner) and holds two islands between them:
+# psdm around the p-tap, nsdm around the n-tap.  The island edges keep IMPLANT_MIN
+# from NWELL_Y, where the neighbours' nsdm/psdm meet, so no same-implant corners
+# come closer than the spacing rule.
+TAP_PSDM_Y = (IMPLANT_MIN, round(NWELL_Y + IMPLANT_MIN, 3))                 # 0.38 .. 1.44
+TAP_NSDM_Y = (TAP_PSDM_Y[1], round(ROW_H - IMPLANT_MIN, 3))                 # 1.44 .. 2.00
 
 # --- device and contact figures ----------------------------------------------------
 LICON = 0.17                 # licon.1
@@ -62,6 +69,10 @@ M1_ENC_MCON_END = 0.06       # m1.5: ... on one pair of sides
 IMPLANT_ENC_DIFF = 0.125     # nsd.5a / psd.5a; also the cell-edge keep-out of diffusion
 TAP_ENC_LICON = 0.12         # licon.7: tap enclosure of licon on one pair of sides
 TAP_END_EXT = LICON / 2 + TAP_ENC_LICON      # tap end beyond a contact column centre
+NWELL_SPACE_PTAP = 0.13      # diff/tap.11: p-tap to n-well
+# tap rows sit inside their implant islands with the implant enclosure
+PTAP_Y = (round(TAP_PSDM_Y[0] + IMPLANT_ENC_DIFF, 3), round(NWELL_Y - NWELL_SPACE_PTAP, 3))     # 0.505 .. 0.93
+NTAP_Y = (round(TAP_NSDM_Y[0] + IMPLANT_ENC_DIFF, 3), round(TAP_NSDM_Y[1] - IMPLANT_ENC_DIFF, 3))  # 1.565 .. 1.875
 
 # --- latch-up: tap spacing ----------------------------------------------------------
 LU_MAX_DIST = 15.0           # LU.2: any diffusion within 15 um of a tap licon

@@ -1,0 +1,33 @@
+# ORFS design config of pf_block on the probefabric platform.
+# probefabric/flow.py runs it with PF_PLATFORM_DIR (the platform it built under
+# build/), PF_BLOCK_DIR (this folder), WORK_HOME, OR_SEED and NUM_CORES set.
+ifndef PF_PLATFORM_DIR
+$(error PF_PLATFORM_DIR is not set: run the block through probefabric/flow.py (make block))
+endif
+export DESIGN_NAME     = pf_block
+export PLATFORM        = probefabric
+export PLATFORM_DIR    = $(PF_PLATFORM_DIR)
+
+# Purely structural: the Verilog is the netlist; Yosys does not run.
+export SYNTH_NETLIST_FILES = $(PF_BLOCK_DIR)/pf_block.v
+export VERILOG_FILES       = $(PF_BLOCK_DIR)/pf_block.v
+export SDC_FILE            = $(PF_BLOCK_DIR)/constraint.sdc
+
+# Floorplan: rows of 2.38 um; a core big enough for one met4/met5 strap pair.
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.50
+
+# The library has one logic cell (inv_1), no buffer and no tie cell: nothing may
+# be inserted or resized, so every step that buffers or resizes is switched off.
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_REPAIR_TIE_FANOUT = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+export SKIP_GATE_CLONING = 1
+export SKIP_PIN_SWAP = 1
+export SKIP_ANTENNA_REPAIR = 1

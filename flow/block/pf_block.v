@@ -1,0 +1,63 @@
+// pf_block: 45 probefabric inv_1 cells, purely structural (taken by ORFS as the
+// synthesised netlist: SYNTH_NETLIST_FILES, no Yosys).  Three parts:
+//   chain_a: a -> 24 inverters -> ya          (even count: ya = a)
+//   tree_b : b -> 1 -> 3 -> 9 inverters -> yt[8:0]  (fanout tree, 13 cells: yt = ~b)
+//   chain_c: c -> 8 inverters -> yc           (yc = c)
+module pf_block (a, b, c, ya, yc, yt);
+  input a, b, c;
+  output ya, yc;
+  output [8:0] yt;
+
+  wire [22:0] ca;
+  inv_1 ca_0 (.A(a), .Y(ca[0]));
+  inv_1 ca_1 (.A(ca[0]), .Y(ca[1]));
+  inv_1 ca_2 (.A(ca[1]), .Y(ca[2]));
+  inv_1 ca_3 (.A(ca[2]), .Y(ca[3]));
+  inv_1 ca_4 (.A(ca[3]), .Y(ca[4]));
+  inv_1 ca_5 (.A(ca[4]), .Y(ca[5]));
+  inv_1 ca_6 (.A(ca[5]), .Y(ca[6]));
+  inv_1 ca_7 (.A(ca[6]), .Y(ca[7]));
+  inv_1 ca_8 (.A(ca[7]), .Y(ca[8]));
+  inv_1 ca_9 (.A(ca[8]), .Y(ca[9]));
+  inv_1 ca_10 (.A(ca[9]), .Y(ca[10]));
+  inv_1 ca_11 (.A(ca[10]), .Y(ca[11]));
+  inv_1 ca_12 (.A(ca[11]), .Y(ca[12]));
+  inv_1 ca_13 (.A(ca[12]), .Y(ca[13]));
+  inv_1 ca_14 (.A(ca[13]), .Y(ca[14]));
+  inv_1 ca_15 (.A(ca[14]), .Y(ca[15]));
+  inv_1 ca_16 (.A(ca[15]), .Y(ca[16]));
+  inv_1 ca_17 (.A(ca[16]), .Y(ca[17]));
+  inv_1 ca_18 (.A(ca[17]), .Y(ca[18]));
+  inv_1 ca_19 (.A(ca[18]), .Y(ca[19]));
+  inv_1 ca_20 (.A(ca[19]), .Y(ca[20]));
+  inv_1 ca_21 (.A(ca[20]), .Y(ca[21]));
+  inv_1 ca_22 (.A(ca[21]), .Y(ca[22]));
+  inv_1 ca_23 (.A(ca[22]), .Y(ya));
+
+  wire t0;
+  wire [2:0] t1;
+  inv_1 tb_0 (.A(b), .Y(t0));
+  inv_1 tb_1_0 (.A(t0), .Y(t1[0]));
+  inv_1 tb_1_1 (.A(t0), .Y(t1[1]));
+  inv_1 tb_1_2 (.A(t0), .Y(t1[2]));
+  inv_1 tb_2_0 (.A(t1[0]), .Y(yt[0]));
+  inv_1 tb_2_1 (.A(t1[0]), .Y(yt[1]));
+  inv_1 tb_2_2 (.A(t1[0]), .Y(yt[2]));
+  inv_1 tb_2_3 (.A(t1[1]), .Y(yt[3]));
+  inv_1 tb_2_4 (.A(t1[1]), .Y(yt[4]));
+  inv_1 tb_2_5 (.A(t1[1]), .Y(yt[5]));
+  inv_1 tb_2_6 (.A(t1[2]), .Y(yt[6]));
+  inv_1 tb_2_7 (.A(t1[2]), .Y(yt[7]));
+  inv_1 tb_2_8 (.A(t1[2]), .Y(yt[8]));
+
+  wire [6:0] cc;
+  inv_1 cc_0 (.A(c), .Y(cc[0]));
+  inv_1 cc_1 (.A(cc[0]), .Y(cc[1]));
+  inv_1 cc_2 (.A(cc[1]), .Y(cc[2]));
+  inv_1 cc_3 (.A(cc[2]), .Y(cc[3]));
+  inv_1 cc_4 (.A(cc[3]), .Y(cc[4]));
+  inv_1 cc_5 (.A(cc[4]), .Y(cc[5]));
+  inv_1 cc_6 (.A(cc[5]), .Y(cc[6]));
+  inv_1 cc_7 (.A(cc[6]), .Y(yc));
+
+endmodule

@@ -1,0 +1,556 @@
+"""pf_block through OpenROAD-flow-scripts on a platform of our own, then sign-off.
+
+`make block` (main below) and tests/test_block.py run `step_block()`:
+
+1. platform  -- $FLOW_HOME/platforms/sky130hd copied to build/flow/platform/probefabric
+                (never edited in place), its config.mk and Tcl replaced by flow/platform/*,
+                pointed at our tech LEF SITE, cell LEFs, Liberty and cell GDS.
+2. orfs      -- flow/block (structural Verilog of inv_1 cells, SDC, design config)
+                from netlist to 6_final.gds, WORK_HOME under build/flow/, OR_SEED fixed,
+                NUM_CORES <= 2.
+3. sign-off  -- Magic DRC(full) and the kit's KLayout deck on the merged GDS, Magic
+                extraction + netgen LVS against the routed netlist expanded with the
+                hdl21 cell subcircuits, OpenSTA with our Liberty, instance count and
+                tap spacing from the routed DEF.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD, ROOT, cells, kit, lvs, magic, schematic, template as T
+from .steps import StepResult, run_dir
+
+FLOW_SRC = ROOT / "flow"
+BLOCK_SRC = FLOW_SRC / "block"
+PLATFORM_SRC = FLOW_SRC / "platform"
+TOP = "pf_block"
+PLATFORM = "probefabric"
+OR_SEED = 7
+NUM_CORES = 2
+FLOW_VARIANT = "base"
+MIN_INSTANCES = 40
+
+TECH_SITE_LEF = ROOT / "lef" / "probefabric_tech.lef"
+LIBERTY = ROOT / "lib" / "probefabric__tt_025C_1v80.lib"
+LOGIC_CELLS = ("inv_1",)
+TAP_CELL = "tap_1"
+FILL_CELL = "fill_1"
+PHYSICAL_CELLS = (TAP_CELL, FILL_CELL)
+# The platform's copy keeps the kit's names for its KLayout files; config.mk wants $(PLATFORM).*
+RENAMED = {"sky130hd.lyt": f"{PLATFORM}.lyt", "drc/sky130hd.lydrc": f"drc/{PLATFORM}.lydrc",
+           "cdl/sky130hd.cdl": f"cdl/{PLATFORM}.cdl", "lvs/sky130hd.lylvs": f"lvs/{PLATFORM}.lylvs"}
+
+
+class FlowError(Exception):
+    pass
+
+
+def flow_home() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").exists():
+        raise FlowError(f"FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (FLOW_HOME={home!r})")
+    return Path(home)
+
+
+def flow_build() -> Path:
+    return BUILD / "flow"
+
+
+def pf_env() -> dict[str, str]:
+    """Figures the platform's Tcl reads, all from probefabric.template."""
+    return {"PF_TRACK": f"{T.TRACK:g}", "PF_SITE_W": f"{T.SITE_W:g}", "PF_ROW_H": f"{T.ROW_H:.2f}",
+            "PF_RAIL_W": f"{T.RAIL_M1_W:g}", "PF_TAP_DISTANCE": f"{T.TAP_DISTANCE:g}"}
+
+
+# --- library views -----------------------------------------------------------------
+
+def cell_lef(name: str) -> Path:
+    return ROOT / "cells" / name / f"{name}.lef"
+
+
+def library_views() -> dict[str, object]:
+    """Our tech LEF (the SITE), cell LEFs and Liberty; a missing one is named."""
+    need = [TECH_SITE_LEF, LIBERTY] + [cell_lef(c) for c in LOGIC_CELLS + PHYSICAL_CELLS]
+    missing = [str(p) for p in need if not p.exists()]
+    if missing:
+        raise FlowError("missing library views (write them with probefabric.lef / probefabric.liberty): "
+                        + ", ".join(missing))
+    return {"tech": TECH_SITE_LEF, "lib": LIBERTY,
+            "lefs": [cell_lef(c) for c in LOGIC_CELLS + PHYSICAL_CELLS]}
+
+
+def _lef_body(text: str) -> str:
+    """A LEF's statements minus its header and END LIBRARY (to merge files)."""
+    text = re.sub(r"^\s*(VERSION|BUSBITCHARS|DIVIDERCHAR|NAMESCASESENSITIVE)\b[^;]*;\s*$", "", text, flags=re.M)
+    text = re.sub(r"^\s*UNITS\b.*?^\s*END UNITS\s*$", "", text, flags=re.M | re.S)
+    text = re.sub(r"^\s*END LIBRARY\s*$", "", text, flags=re.M)
+    return text.strip() + "\n"
+
+
+def _site_block(text: str) -> str:
+    m = re.search(rf"^\s*SITE\s+{T.SITE_NAME}\b.*?^\s*END\s+{T.SITE_NAME}\s*$", text, re.M | re.S)
+    if not m:
+        raise FlowError(f"{TECH_SITE_LEF} defines no SITE {T.SITE_NAME}")
+    return m.group(0).strip() + "\n"
+
+
+# --- 1. platform ---------------------------------------------------------------------
+
+def build_platform(out: Path | None = None) -> Path:
+    """build/flow/platform/probefabric: sky130hd copied, then pointed at our cells."""
+    views = library_views()
+    src = flow_home() / "platforms" / "sky130hd"
+    plat = Path(out or flow_build() / "platform" / PLATFORM)
+    if plat.exists():
+        shutil.rmtree(plat)
+    shutil.copytree(src, plat, symlinks=False)
+    for old, new in RENAMED.items():                      # keep sky130hd.lyp: the .lyt names it
+        (plat / old).rename(plat / new)
+    for f in PLATFORM_SRC.iterdir():
+        if f.is_file():
+            shutil.copyfile(f, plat / f.name)
+    # the hd cells go: no hd LEF, Liberty or GDS may leak into the block
+    for d in ("lef", "lib", "gds"):
+        shutil.rmtree(plat / d)
+        (plat / d).mkdir()
+    # tech LEF: the kit's layers and vias plus our SITE
+    tlef = (src / "lef" / "sky130_fd_sc_hd.tlef").read_text()
+    site = _site_block(Path(views["tech"]).read_text())
+    end = tlef.rstrip().rfind("END LIBRARY")
+    (plat / "lef" / f"{PLATFORM}.tlef").write_text(tlef[:end] + "\n" + site + "\nEND LIBRARY\n")
+    merged = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    merged += [_lef_body(Path(p).read_text()) for p in views["lefs"]]
+    (plat / "lef" / f"{PLATFORM}_merged.lef").write_text("\n".join(merged) + "END LIBRARY\n")
+    shutil.copyfile(views["lib"], plat / "lib" / Path(views["lib"]).name)
+    for c in LOGIC_CELLS + PHYSICAL_CELLS:
+        cells.write_views(c, out=plat)                     # plat/gds/<cell>.gds (and plat/mag)
+    return plat
+
+
+# --- 2. ORFS -------------------------------------------------------------------------------
+
+@dataclass
+class FlowRun:
+    platform: Path
+    work: Path
+    results: Path
+    reports: Path
+    logs: Path
+    seconds: float
+    log: Path
+
+    @property
+    def gds(self) -> Path:
+        return self.results / "6_final.gds"
+
+    def file(self, name: str) -> Path:
+        return self.results / name
+
+
+def orfs_env(plat: Path, work: Path) -> dict[str, str]:
+    env = dict(os.environ)
+    env.update(pf_env())
+    env.update({"PF_PLATFORM_DIR": str(plat), "PF_BLOCK_DIR": str(BLOCK_SRC), "WORK_HOME": str(work),
+                "FLOW_VARIANT": FLOW_VARIANT, "OR_SEED": str(OR_SEED), "NUM_CORES": str(NUM_CORES),
+                "TMPDIR": "/tmp"})
+    env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    return env
+
+
+def run_orfs(target: str = "finish", out: Path | None = None) -> FlowRun:
+    """A fresh platform and work folder, then ORFS `make <target>` on pf_block."""
+    base = Path(out or flow_build())
+    plat = build_platform(base / "platform" / PLATFORM)
+    work = base / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    log = base / "orfs.log"
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK_SRC / 'config.mk'}",
+           f"WORK_HOME={work}", f"FLOW_VARIANT={FLOW_VARIANT}", f"NUM_CORES={NUM_CORES}", f"OR_SEED={OR_SEED}", target]
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        res = subprocess.run(cmd, cwd=base, env=orfs_env(plat, work), stdout=fh, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - t0
+    sub = Path(PLATFORM) / TOP / FLOW_VARIANT
+    fr = FlowRun(plat, work, work / "results" / sub, work / "reports" / sub, work / "logs" / sub, seconds, log)
+    if res.returncode != 0:
+        raise FlowError(f"ORFS `make {target}` failed (rc={res.returncode}); see {log}:\n"
+                        + log.read_text()[-3000:])
+    return fr
+
+
+# --- 3. sign-off -----------------------------------------------------------------------------
+
+def gds_pins_to_drawing(src: Path, dst: Path) -> Path:
+    """The flow writes the block's pin shapes on datatype 16 only; the kit's KLayout
+    deck checks drawing (20).  Copy every x/16 shape to x/20 (pin shapes stay)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    for li in list(ly.layer_indexes()):
+        info = ly.get_info(li)
+        if info.datatype == 16:
+            to = ly.layer(info.layer, 20)
+            for c in ly.each_cell():
+                c.shapes(to).insert(c.shapes(li))
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return dst
+
+
+def klayout_drc(gds: Path, top: str, cwd: Path) -> dict[str, int]:
+    """The kit's sky130A_mr.drc (FEOL and BEOL on) on a GDS: {rule: items}.
+    Uses the lead's probefabric.klayout_drc when it exists."""
+    try:
+        from . import klayout_drc as kd        # the lead's runner, when written
+        return kd.run(gds, top, cwd)
+    except ImportError:
+        pass
+    cwd = Path(cwd).resolve()
+    cwd.mkdir(parents=True, exist_ok=True)
+    report = cwd / f"{top}.lyrdb"
+    if report.exists():
+        report.unlink()
+    cmd = [kit.tool("klayout"), "-b", "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
+           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "thr=2",
+           "-r", str(kit.klayout_deck())]
+    res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (cwd / "klayout_drc.log").write_text(res.stdout + res.stderr)
+    if res.returncode != 0 or not report.exists():
+        raise FlowError(f"KLayout DRC wrote no report (rc={res.returncode}); see {cwd / 'klayout_drc.log'}")
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    counts: dict[str, int] = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def openroad(script: str, cwd: Path, name: str) -> str:
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    tcl = cwd / f"{name}.tcl"
+    tcl.write_text(script + "\nputs PF_OPENROAD_DONE\nexit\n")
+    res = subprocess.run([kit.tool("openroad"), "-no_init", "-exit", str(tcl)], cwd=cwd, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
+    out = res.stdout + res.stderr
+    (cwd / f"{name}.log").write_text(out)
+    if res.returncode != 0 or "PF_OPENROAD_DONE" not in out:
+        raise FlowError(f"openroad script {tcl} failed; see {cwd / (name + '.log')}:\n{out[-2000:]}")
+    return out
+
+
+def routed_verilog(fr: FlowRun, cwd: Path) -> Path:
+    """The routed netlist with supply connections, written from 6_final.odb."""
+    out = Path(cwd).resolve() / f"{TOP}_routed_pg.v"
+    openroad(f"read_db {fr.file('6_final.odb')}\nwrite_verilog -include_pwr_gnd {out}\n", cwd, "write_verilog")
+    return out
+
+
+# a tiny reader for OpenROAD's flat structural Verilog
+_ID = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+
+
+def _net(tok: str) -> str:
+    tok = tok.strip()
+    return tok[1:].strip() if tok.startswith("\\") else tok
+
+
+@dataclass
+class Netlist:
+    top: str
+    ports: list[str] = field(default_factory=list)                  # bits, e.g. yt[3]
+    insts: list[tuple[str, str, dict[str, str]]] = field(default_factory=list)   # (name, cell, pin->net)
+
+
+def read_verilog(path: Path) -> Netlist:
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    m = re.search(rf"module\s+({_ID})\s*\((.*?)\)\s*;(.*?)endmodule", text, re.S)
+    if not m:
+        raise FlowError(f"{path}: no module")
+    nl = Netlist(_net(m.group(1)))
+    body = m.group(3)
+    stmts = [s.strip() for s in body.split(";") if s.strip()]
+    for s in stmts:
+        d = re.match(r"^(input|output|inout)\s*(\[(\d+):(\d+)\])?\s*(.*)$", s, re.S)
+        if d:
+            names = [_net(n) for n in d.group(5).split(",")]
+            for n in names:
+                if d.group(2):
+                    hi, lo = int(d.group(3)), int(d.group(4))
+                    nl.ports += [f"{n}[{i}]" for i in range(min(hi, lo), max(hi, lo) + 1)]
+                else:
+                    nl.ports.append(n)
+            continue
+        if re.match(r"^(wire|assign|reg|supply0|supply1)\b", s):
+            if s.startswith("assign"):
+                raise FlowError(f"{path}: assign statements are not handled: {s}")
+            continue
+        i = re.match(rf"^({_ID})\s+({_ID})\s*\((.*)\)$", s, re.S)
+        if not i:
+            raise FlowError(f"{path}: cannot read statement: {s[:200]}")
+        pins = {p: _net(n) for p, n in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", i.group(3))}
+        nl.insts.append((_net(i.group(2)), i.group(1), pins))
+    return nl
+
+
+def _spice_name(n: str) -> str:
+    return re.sub(r"[^\w\[\].$]", "_", n)
+
+
+def schematic_netlist(v: Path, out: Path) -> tuple[Path, Netlist]:
+    """The routed Verilog as a SPICE top cell, with each used cell's hdl21 subcircuit."""
+    nl = read_verilog(v)
+    used = sorted({c for _, c, _ in nl.insts})
+    parts = [f"* {TOP}: routed netlist {v.name} with the hdl21 subcircuits of {', '.join(used)}\n"]
+    orders: dict[str, list[str]] = {}
+    for c in used:
+        sp = schematic.spice(c)
+        m = re.search(r"^\.SUBCKT\s+(\S+)\s*\n((?:\+[^\n]*\n)*)", sp, re.M | re.I)
+        if not m or m.group(1) != c:
+            raise FlowError(f"hdl21 netlist of {c} has no .SUBCKT {c}")
+        orders[c] = m.group(2).replace("+", " ").split()
+        parts.append(sp)
+    lines = [f".SUBCKT {TOP} " + " ".join(_spice_name(p) for p in nl.ports)]
+    for name, c, pins in nl.insts:
+        missing = [p for p in orders[c] if p not in pins]
+        if missing:
+            raise FlowError(f"instance {name} ({c}) leaves pins unconnected in {v}: {missing}")
+        lines.append(f"X{_spice_name(name)} " + " ".join(_spice_name(pins[p]) for p in orders[c]) + f" {c}")
+    lines.append(".ENDS")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts) + "\n" + "\n".join(lines) + "\n.end\n")
+    return out, nl
+
+
+def run_sta(fr: FlowRun, cwd: Path) -> dict[str, object]:
+    """OpenSTA on the routed netlist with our Liberty, the flow's SDC and SPEF."""
+    cwd = Path(cwd).resolve()
+    cwd.mkdir(parents=True, exist_ok=True)
+    spef = fr.file("6_final.spef")
+    script = f"""
+read_liberty {fr.platform / 'lib' / LIBERTY.name}
+read_verilog {fr.file('6_final.v')}
+link_design {TOP}
+read_sdc {fr.file('6_final.sdc')}
+{f'read_spef {spef}' if spef.exists() else ''}
+puts "PF_CHECK_SETUP_BEGIN"
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+puts "PF_CHECK_SETUP_END"
+report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 4
+puts "PF_WORST_SLACK [sta::format_time [sta::worst_slack_cmd max] 4]"
+report_wns -digits 4
+report_tns -digits 4
+puts "PF_CLOCK_PERIOD [get_property [get_clocks *] period]"
+puts "PF_DONE"
+exit
+"""
+    tcl = cwd / "sta.tcl"
+    tcl.write_text(script)
+    res = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=cwd,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = res.stdout + res.stderr
+    (cwd / "sta.log").write_text(out)
+    if "PF_DONE" not in out:
+        raise FlowError(f"OpenSTA did not finish; see {cwd / 'sta.log'}:\n{out[-2000:]}")
+    check = out.split("PF_CHECK_SETUP_BEGIN")[1].split("PF_CHECK_SETUP_END")[0].strip()
+    ws = re.search(r"PF_WORST_SLACK\s+(\S+)", out)
+    period = re.search(r"PF_CLOCK_PERIOD\s+(\S+)", out)
+    warnings = [l for l in out.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    return {"worst_slack": float(ws.group(1)) if ws else math.nan,
+            "period": float(period.group(1)) if period else math.nan,
+            "check_setup": check, "warnings": warnings, "log": cwd / "sta.log",
+            "has_path": "Startpoint:" in out and "slack" in out}
+
+
+@dataclass
+class Placement:
+    die: tuple[float, float, float, float]
+    rows: list[tuple[float, float, float]]                 # (y, x0, x1)
+    comps: list[tuple[str, str, float, float]]             # (name, cell, x, y)
+
+
+def read_def(path: Path) -> Placement:
+    text = Path(path).read_text()
+    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    d = [float(v) / dbu for v in re.search(r"DIEAREA\s*\(\s*(\S+)\s+(\S+)\s*\)\s*\(\s*(\S+)\s+(\S+)\s*\)", text).groups()]
+    rows = []
+    for m in re.finditer(r"^ROW\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+DO\s+(\d+)\s+BY\s+\d+\s+STEP\s+(\S+)", text, re.M):
+        x0, y, n, step = float(m.group(2)) / dbu, float(m.group(3)) / dbu, int(m.group(4)), float(m.group(5)) / dbu
+        rows.append((y, x0, x0 + n * step))
+    comps = []
+    sect = text.split("COMPONENTS", 1)[1].split("END COMPONENTS", 1)[0]
+    for m in re.finditer(r"-\s+(\S+)\s+(\S+)\s+.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(\S+)\s+(\S+)\s*\)", sect):
+        comps.append((m.group(1), m.group(2), float(m.group(3)) / dbu, float(m.group(4)) / dbu))
+    return Placement(tuple(d), rows, comps)
+
+
+def cell_widths() -> dict[str, float]:
+    return {c: cells.layout(c).width for c in LOGIC_CELLS + PHYSICAL_CELLS}
+
+
+def tap_check(pl: Placement) -> tuple[bool, str, dict[str, float]]:
+    """Every row has taps, and every logic cell lies wholly within TAP_DISTANCE
+    (centre of a tap to the far edge of the cell) of a tap in its own row."""
+    w = cell_widths()
+    worst, bad, rows_without = 0.0, [], 0
+    max_gap = 0.0
+    for y, x0, x1 in pl.rows:
+        taps = sorted(x + w[TAP_CELL] / 2 for _, c, x, yy in pl.comps if c == TAP_CELL and abs(yy - y) < 1e-6)
+        if not taps:
+            rows_without += 1
+            continue
+        max_gap = max([max_gap] + [b - a for a, b in zip(taps, taps[1:])])
+        for n, c, x, yy in pl.comps:
+            if c in LOGIC_CELLS and abs(yy - y) < 1e-6:
+                d = min(max(abs(t - x), abs(t - (x + w[c]))) for t in taps)
+                worst = max(worst, d)
+                if d > T.TAP_DISTANCE + 1e-6:
+                    bad.append(f"{n} {d:.2f} um")
+    ntaps = sum(1 for _, c, _, _ in pl.comps if c == TAP_CELL)
+    ok = ntaps > 0 and rows_without == 0 and not bad
+    fig = (f"{ntaps} taps in {len(pl.rows)} rows, widest tap gap {max_gap:.2f} um, "
+           f"farthest logic {worst:.2f} um <= {T.TAP_DISTANCE:g} um")
+    if rows_without:
+        fig += f"; {rows_without} rows without a tap"
+    if bad:
+        fig += f"; too far: {', '.join(bad[:5])}"
+    return ok, fig, {"taps": ntaps, "max_gap": max_gap, "worst": worst}
+
+
+@dataclass
+class BlockReport:
+    flow: FlowRun | None = None
+    results: list[StepResult] = field(default_factory=list)
+    figures: dict[str, object] = field(default_factory=dict)
+
+    def result(self, step: str) -> StepResult:
+        for r in self.results:
+            if r.step == step:
+                return r
+        raise KeyError(step)
+
+
+def _guard(rep: BlockReport, step: str, fn) -> None:
+    """Run one check; a crash is that check's FAIL, not the end of the others."""
+    try:
+        ok, fig = fn()
+    except Exception as e:          # noqa: BLE001 - reported as the step's failure
+        ok, fig = False, f"{type(e).__name__}: {e}".splitlines()[0][:300]
+    rep.results.append(StepResult(step, ok, fig))
+
+
+def run_block() -> BlockReport:
+    rep = BlockReport()
+    try:
+        kit.check_kit()
+        fr = run_orfs("finish")
+    except Exception as e:          # noqa: BLE001
+        rep.results.append(StepResult("block.orfs", False, f"{type(e).__name__}: {e}".splitlines()[0][:300]))
+        return rep
+    rep.flow = fr
+    rep.figures["orfs_seconds"] = fr.seconds
+    ok = fr.gds.exists()
+    rep.results.append(StepResult("block.orfs", ok, f"6_final.gds in {fr.seconds:.0f} s on {NUM_CORES} cores"
+                                  if ok else f"no {fr.gds}"))
+    if not ok:
+        return rep
+
+    pl = read_def(fr.file("6_final.def"))
+    w = cell_widths()
+    counts: dict[str, int] = {}
+    for _, c, _, _ in pl.comps:
+        counts[c] = counts.get(c, 0) + 1
+    logic = sum(counts.get(c, 0) for c in LOGIC_CELLS)
+    core_area = sum((x1 - x0) * T.ROW_H for _, x0, x1 in pl.rows)
+    logic_area = sum(counts.get(c, 0) * w[c] * T.ROW_H for c in LOGIC_CELLS)
+    std_area = logic_area + counts.get(TAP_CELL, 0) * w[TAP_CELL] * T.ROW_H
+    die = pl.die
+    rep.figures.update({"instances": counts, "logic_instances": logic, "rows": len(pl.rows),
+                        "die_um": (die[2] - die[0], die[3] - die[1]), "core_area_um2": core_area,
+                        "logic_area_um2": logic_area, "utilization": std_area / core_area if core_area else 0.0})
+    rep.results.append(StepResult("block.instances", logic >= MIN_INSTANCES,
+                                  f"{logic} logic cells (>= {MIN_INSTANCES}), {counts.get(TAP_CELL, 0)} taps, "
+                                  f"{counts.get(FILL_CELL, 0)} fills; die {die[2]-die[0]:.2f} x {die[3]-die[1]:.2f} um, "
+                                  f"utilization {100 * rep.figures['utilization']:.1f} %"))
+
+    def taps():
+        ok, fig, figs = tap_check(pl)
+        rep.figures["taps"] = figs
+        return ok, fig
+    _guard(rep, "block.taps", taps)
+
+    def drc_magic():
+        errs = magic.drc(fr.gds, TOP, run_dir("block", "drc_magic"))
+        n = sum(errs.values())
+        rep.figures["drc_magic"] = errs
+        return n == 0, f"{n} errors" + (": " + "; ".join(f"{v} x {k}" for k, v in errs.items())[:300] if n else "")
+    _guard(rep, "block.drc.magic", drc_magic)
+
+    def drc_klayout():
+        d = run_dir("block", "drc_klayout")
+        gds = gds_pins_to_drawing(fr.gds, d / f"{TOP}_pins20.gds")
+        errs = klayout_drc(gds, TOP, d)
+        n = sum(errs.values())
+        rep.figures["drc_klayout"] = errs
+        return n == 0, f"{n} items" + (": " + "; ".join(f"{v} x {k}" for k, v in errs.items())[:300] if n else "")
+    _guard(rep, "block.drc.klayout", drc_klayout)
+
+    def do_lvs():
+        d = run_dir("block", "lvs")
+        layout = magic.extract(fr.gds, TOP, d / "extract")
+        v = routed_verilog(fr, d)
+        schem, _ = schematic_netlist(v, d / f"{TOP}_schematic.spice")
+        res = lvs.compare(layout, TOP, schem, TOP, d / "netgen")
+        rep.figures["lvs"] = res.reason
+        return res.ok, f"{res.reason} ({res.report})"
+    _guard(rep, "block.lvs", do_lvs)
+
+    def do_sta():
+        s = run_sta(fr, run_dir("block", "sta"))
+        rep.figures["sta"] = s
+        problems = []
+        if not s["has_path"] or not math.isfinite(s["worst_slack"]):
+            problems.append("no timed path")
+        if s["check_setup"]:
+            problems.append("check_setup: " + s["check_setup"].replace("\n", " | ")[:200])
+        if s["warnings"]:
+            problems.append("warnings: " + " | ".join(s["warnings"])[:200])
+        fig = f"worst slack {s['worst_slack']:.3f} ns at a {s['period']:g} ns clock"
+        return not problems, fig + ("; " + "; ".join(problems) if problems else "")
+    _guard(rep, "block.sta", do_sta)
+    return rep
+
+
+def step_block() -> list[StepResult]:
+    """For the lead's CLI: the whole block flow and its sign-off, one StepResult each."""
+    return run_block().results
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`make block`: run it, print one line per step, exit 1 on any failure."""
+    rep = run_block()
+    for r in rep.results:
+        print(r.line())
+    f = rep.figures
+    if "instances" in f:
+        print(f"  cells {f['instances']}, die {f['die_um'][0]:.2f} x {f['die_um'][1]:.2f} um, "
+              f"core {f['core_area_um2']:.1f} um2, utilization {100 * f['utilization']:.1f} %")
+    return 0 if rep.results and all(r.ok for r in rep.results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,54 @@
+"""The lead's sign-off steps for one cell: views, DRC in context, LVS."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import arrays, cells, klayout_drc, lvs, magic, schematic
+from .steps import StepResult, run_dir
+
+
+def _fmt(errors: dict[str, int]) -> str:
+    n = sum(errors.values())
+    return "0 errors" if not n else f"{n} errors: " + ", ".join(f"{k} x{v}" for k, v in sorted(errors.items()))
+
+
+def step_views(cell: str) -> StepResult:
+    lay = cells.layout(cell)
+    cells.write_views(cell)
+    return StepResult("views", True, f"{lay.width:.2f} x 2.38 um = {lay.width * 2.38:.4f} um2")
+
+
+def drc_context(cell: str, context: str, out: Path | None = None) -> tuple[dict[str, int], dict[str, int]]:
+    """(Magic errors, KLayout errors) for `cell` between taps ('row') or in the abutment array."""
+    out = out or run_dir("drc", context, cell)
+    if context == "row":
+        placements = arrays.between_taps(cell)
+    else:
+        placements = arrays.abutment([cell] + cells.names())
+    top = f"{context}_{cell}"
+    gds, mag = arrays.write(placements, top, out)
+    return magic.drc(mag, top, out / "magic"), klayout_drc.run(gds, top, out / "klayout")
+
+
+def step_drc(cell: str) -> list[StepResult]:
+    res = []
+    for context in ("row", "array"):
+        m, k = drc_context(cell, context)
+        res.append(StepResult(f"drc.magic.{context}", not m, _fmt(m)))
+        res.append(StepResult(f"drc.klayout.{context}", not k, _fmt(k)))
+    return res
+
+
+def lvs_cell(cell: str, mag: Path, out: Path) -> lvs.LvsResult:
+    layout_spice = magic.extract(mag, cell, out / "extract")
+    schem = schematic.write_spice(cell, out / f"{cell}_schematic.spice")
+    return lvs.compare(layout_spice, cell, schem, cell, out / "netgen")
+
+
+def step_lvs(cell: str) -> StepResult:
+    out = run_dir("lvs", cell)
+    _, mag = cells.write_views(cell, out)
+    r = lvs_cell(cell, mag, out)
+    devs = schematic.devices(cell)
+    count = sum(m for _, _, _, m in devs)
+    return StepResult("lvs", r.ok, f"{r.reason}; {count} transistors")

@@ -5,7 +5,7 @@ import argparse
 import sys
 import time
 
-from . import cells, kit, signoff, stick
+from . import cells, kit, lef, signoff, stick, xor
 from .steps import StepResult
 
 
@@ -13,7 +13,10 @@ def cell_steps(cell: str):
     """Every sign-off step of one cell, in order; each yields StepResults."""
     yield lambda: [signoff.step_views(cell)]
     yield lambda: signoff.step_drc(cell)
+    yield lambda: [xor.step_mag_equals_gds(cell)]
     yield lambda: [signoff.step_lvs(cell)]
+    yield lambda: [lef.step_lef(cell)]
+    yield lambda: [xor.step_not_kit_cell(cell)]
 
 
 def run_cell(cell: str) -> bool:

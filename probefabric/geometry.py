@@ -67,6 +67,15 @@ def _and(a: Rect, b: Rect) -> Rect | None:
     return r if r[0] < r[2] - 1e-9 and r[1] < r[3] - 1e-9 else None
 
 
+def _covers_grid_point(r: Rect) -> bool:
+    import math
+    g, o = T.PIN_GRID, T.PIN_GRID_OFFSET
+    def hit(a, b):
+        k = math.ceil((a - o) / g - 1e-9)
+        return o + k * g <= b + 1e-9
+    return hit(r[0], r[2]) and hit(r[1], r[3])
+
+
 def build(st: Stick) -> Layout:
     gx, gy, W, H = T.GRID_X, T.GRID_Y, st.width, T.ROW_H
     lay = Layout(st.name, st.kind, W)
@@ -164,6 +173,8 @@ def build(st: Stick) -> Layout:
         lay.add("li1", r)
         lay.nets.setdefault(s.net, []).append(tuple(T.snap(v) for v in r))
     for p in st.pins:
+        if not any(_covers_grid_point(r) for r in lay.nets[p.name]):
+            raise StickError(st.path, p.line, f"pin '{p.name}' covers no point of the {T.PIN_GRID} um pin grid")
         first = lay.nets[p.name][0]
         lay.labels.append(Label("li1", p.name, first, p.direction))
     return lay

@@ -106,5 +106,10 @@ ext2spice lvs
 
 def write_gds(mag: Path, top: str, gds: Path, cwd: Path) -> Path:
     """Magic's own GDS of a .mag (used to prove our .mag equals our GDS)."""
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    if Path(gds).exists():
+        Path(gds).unlink()
     run(_load(mag, cwd) + f"load {top} -dereference\ngds write {Path(gds).resolve()}\n", cwd, "gds")
+    if not Path(gds).exists():
+        raise MagicError(f"Magic wrote no {gds}; see {cwd}/gds.log")
     return Path(gds)

@@ -241,8 +241,6 @@ def _check(st: Stick) -> None:
             raise StickError(p, r.line, f"W {r.w} outside the template's {T.W_MIN}..{wmax} um for a {r.kind} row")
         if round(r.w / T.MAG_UNIT, 6) % 1:
             raise StickError(p, r.line, f"off-grid point: W {r.w} is not a multiple of {T.MAG_UNIT} um")
-        if st.kind == "core" and r.kind in ("ptap", "ntap"):
-            raise StickError(p, r.line, "taps belong in the separate tap cell (kind welltap)")
         if st.kind == "welltap" and r.kind in ("ndiff", "pdiff"):
             raise StickError(p, r.line, "a welltap cell holds only ptap and ntap rows")
     for c in st.polys:

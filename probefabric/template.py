@@ -8,11 +8,15 @@ section) and KLayout deck (sky130A_mr.drc) spell them.
 # --- row and grid -----------------------------------------------------------
 TRACK = 0.34                 # met1 / li1 horizontal track pitch
 N_TRACKS = 7
-ROW_H = N_TRACKS * TRACK     # 2.38
+ROW_H = round(N_TRACKS * TRACK, 3)   # 2.38
 SITE_W = 0.46                # placement site width, also the poly pitch
 SITE_NAME = "probefabric_site"
 GRID_X = SITE_W / 2          # stick column pitch (0.23): poly and contact columns alternate
 GRID_Y = TRACK / 2           # stick level pitch (0.17): li1 tracks sit on odd levels
+# Pins: every signal pin's li1 covers a point of the met1 routing grid (0.34 um both
+# ways, offset 0.17: make_tracks met1), where the router can drop an mcon.
+PIN_GRID = TRACK
+PIN_GRID_OFFSET = TRACK / 2
 DBU = 0.001                  # GDS database unit (1 nm); Magic internal unit is 0.005
 MAG_UNIT = 0.005
 

@@ -16,7 +16,7 @@ def test_drc_clean(cell, context, tmp_path):
 
 def test_spacing_cut_is_caught(damaged, tmp_path):
     # stretch the A strap to column 3: 0.06 um from the Y strap, below li.3's 0.17 um
-    damaged("inv_1", "  A 1 6 2 6", "  A 1 6 3 6")
+    damaged("inv_1", "  A 1 6 2 6\n", "  A 1 6 3 6\n")
     m, k = signoff.drc_context("inv_1", "row", tmp_path)
     assert any("(li.3)" in rule for rule in m), f"Magic missed the li1 spacing cut: {m}"
     assert "li.3" in k, f"KLayout missed the li1 spacing cut: {k}"

@@ -85,6 +85,8 @@ def test_magic_gds_carries_hint_layers(tmp_path: Path):
 
 @pytest.mark.parametrize("edit,expect", [
     (lambda t: re.sub(r"string MASKHINTS_LVTN .*\n", "", t), "layer lvtn 125/44"),
+    # (MASKHINTS_NPC is not a useful damage: Magic draws npc around every poly contact
+    # itself, so its GDS npc is the same with or without the hint.)
     (lambda t: re.sub(r"string MASKHINTS_PSDM .*\n", "", t), "layer psdm 94/20"),
     (lambda t: t.replace("<< locali >>\n", "<< locali >>\nrect 120 200 150 230\n"), "layer li1 67/20"),
     (lambda t: t.replace("FreeSans 100 0 0 0 Y\n", "FreeSans 100 0 0 0 Z\n"), "text 'Y' on 67/5"),

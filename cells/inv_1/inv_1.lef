@@ -14,6 +14,7 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.145 0.935 0.315 1.275 ;
         RECT 0.145 0.935 0.545 1.105 ;
         RECT 0.295 0.935 0.625 1.105 ;
     END
@@ -69,9 +70,8 @@ MACRO inv_1
         RECT 0.000 2.295 1.380 2.465 ;
         RECT 0.375 -0.085 0.545 0.595 ;
         RECT 0.375 0.345 0.545 0.675 ;
-        RECT 0.375 1.365 0.545 1.695 ;
-        RECT 0.375 1.445 0.545 2.465 ;
-        RECT 0.375 1.705 0.545 2.035 ;
+        RECT 0.375 1.535 0.545 1.865 ;
+        RECT 0.375 1.615 0.545 2.465 ;
   END
 END inv_1
 

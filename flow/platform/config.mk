@@ -31,6 +31,12 @@ export ABC_DRIVER_CELL = inv_1
 export ABC_LOAD_IN_FF = 2
 export MATCH_CELL_FOOTPRINT = 1
 
+# --- no resizer: see no_resize.tcl ------------------------------------------------
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/no_resize.tcl
+export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_resize.tcl
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/no_resize.tcl
+export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_resize.tcl
+
 # --- floorplan ---------------------------------------------------------------------
 export PLACE_SITE = probefabric_site
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl

@@ -25,7 +25,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT, cells, kit, lvs, magic, schematic, template as T
+from . import BUILD, ROOT, cells, kit, klayout_drc, lvs, magic, schematic, template as T
 from .steps import StepResult, run_dir
 
 FLOW_SRC = ROOT / "flow"
@@ -209,36 +209,6 @@ def gds_pins_to_drawing(src: Path, dst: Path) -> Path:
     return dst
 
 
-def klayout_drc(gds: Path, top: str, cwd: Path) -> dict[str, int]:
-    """The kit's sky130A_mr.drc (FEOL and BEOL on) on a GDS: {rule: items}.
-    Uses the lead's probefabric.klayout_drc when it exists."""
-    try:
-        from . import klayout_drc as kd        # the lead's runner, when written
-        return kd.run(gds, top, cwd)
-    except ImportError:
-        pass
-    cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    report = cwd / f"{top}.lyrdb"
-    if report.exists():
-        report.unlink()
-    cmd = [kit.tool("klayout"), "-b", "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
-           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "thr=2",
-           "-r", str(kit.klayout_deck())]
-    res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (cwd / "klayout_drc.log").write_text(res.stdout + res.stderr)
-    if res.returncode != 0 or not report.exists():
-        raise FlowError(f"KLayout DRC wrote no report (rc={res.returncode}); see {cwd / 'klayout_drc.log'}")
-    import klayout.rdb as rdb
-    db = rdb.ReportDatabase("")
-    db.load(str(report))
-    counts: dict[str, int] = {}
-    for item in db.each_item():
-        cat = db.category_by_id(item.category_id()).name()
-        counts[cat] = counts.get(cat, 0) + 1
-    return counts
-
-
 def openroad(script: str, cwd: Path, name: str) -> str:
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
@@ -336,8 +306,8 @@ def schematic_netlist(v: Path, out: Path) -> tuple[Path, Netlist]:
     return out, nl
 
 
-def run_sta(fr: FlowRun, cwd: Path) -> dict[str, object]:
-    """OpenSTA on the routed netlist with our Liberty, the flow's SDC and SPEF."""
+def run_sta(fr: FlowRun, cwd: Path, sdc: Path | None = None) -> dict[str, object]:
+    """OpenSTA on the routed netlist with our Liberty, the flow's SDC (or `sdc`) and SPEF."""
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
     spef = fr.file("6_final.spef")
@@ -345,7 +315,7 @@ def run_sta(fr: FlowRun, cwd: Path) -> dict[str, object]:
 read_liberty {fr.platform / 'lib' / LIBERTY.name}
 read_verilog {fr.file('6_final.v')}
 link_design {TOP}
-read_sdc {fr.file('6_final.sdc')}
+read_sdc {sdc or fr.file('6_final.sdc')}
 {f'read_spef {spef}' if spef.exists() else ''}
 puts "PF_CHECK_SETUP_BEGIN"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
@@ -380,7 +350,7 @@ exit
 class Placement:
     die: tuple[float, float, float, float]
     rows: list[tuple[float, float, float]]                 # (y, x0, x1)
-    comps: list[tuple[str, str, float, float]]             # (name, cell, x, y)
+    comps: list[tuple[str, str, float, float, str]]        # (name, cell, x, y, orient)
 
 
 def read_def(path: Path) -> Placement:
@@ -393,8 +363,8 @@ def read_def(path: Path) -> Placement:
         rows.append((y, x0, x0 + n * step))
     comps = []
     sect = text.split("COMPONENTS", 1)[1].split("END COMPONENTS", 1)[0]
-    for m in re.finditer(r"-\s+(\S+)\s+(\S+)\s+.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(\S+)\s+(\S+)\s*\)", sect):
-        comps.append((m.group(1), m.group(2), float(m.group(3)) / dbu, float(m.group(4)) / dbu))
+    for m in re.finditer(r"-\s+(\S+)\s+(\S+)\s+[^;]*?\+\s+(?:PLACED|FIXED)\s+\(\s*(\S+)\s+(\S+)\s*\)\s+(\w+)", sect):
+        comps.append((m.group(1), m.group(2), float(m.group(3)) / dbu, float(m.group(4)) / dbu, m.group(5)))
     return Placement(tuple(d), rows, comps)
 
 
@@ -402,33 +372,114 @@ def cell_widths() -> dict[str, float]:
     return {c: cells.layout(c).width for c in LOGIC_CELLS + PHYSICAL_CELLS}
 
 
+def _diffusions(cell: str, layer: str) -> list[tuple[float, float, float, float]]:
+    """The cell's `layer` rectangles ('diff' or 'tap') in its own coordinates."""
+    return [tuple(r) for r in cells.layout(cell).shapes.get(layer, [])]
+
+
+def _placed(r, x: float, y: float, w: float, orient: str):
+    """A cell-local rectangle at placement (x, y, orient) of a cell w wide, ROW_H high."""
+    x0, y0, x1, y1 = r
+    if orient in ("FN", "S"):                    # mirrored about the y axis
+        x0, x1 = w - x1, w - x0
+    if orient in ("FS", "S"):                    # mirrored about the x axis
+        y0, y1 = T.ROW_H - y1, T.ROW_H - y0
+    return (x + x0, y + y0, x + x1, y + y1)
+
+
+def _point_rect(px: float, py: float, r) -> float:
+    return math.hypot(max(r[0] - px, 0.0, px - r[2]), max(r[1] - py, 0.0, py - r[3]))
+
+
 def tap_check(pl: Placement) -> tuple[bool, str, dict[str, float]]:
-    """Every row has taps, and every logic cell lies wholly within TAP_DISTANCE
-    (centre of a tap to the far edge of the cell) of a tap in its own row."""
+    """The taps as the datasheet states them (tapcell -distance TAP_DISTANCE): in each
+    row a tap every 2 x TAP_DISTANCE at most, rows checkerboarded, so that every
+    diffusion of every logic cell is within TAP_DISTANCE, horizontally, of the tap
+    diffusion of a tap in its own row or a neighbouring one; and -- the rule that
+    spacing serves, LU.2 -- every diffusion corner closer than LU_MAX_DIST to a tap."""
     w = cell_widths()
-    worst, bad, rows_without = 0.0, [], 0
+    rows = sorted(y for y, _, _ in pl.rows)
+    row_of = {round(y, 3): i for i, y in enumerate(rows)}
+    taps_in: dict[int, list[tuple]] = {i: [] for i in range(len(rows))}
+    tap_x: dict[int, list[float]] = {i: [] for i in range(len(rows))}
+    problems: list[str] = []
+    for n, c, x, y, o in pl.comps:
+        if c == TAP_CELL:
+            i = row_of.get(round(y, 3))
+            if i is None:
+                problems.append(f"tap {n} is on no row")
+                continue
+            taps_in[i] += [_placed(r, x, y, w[c], o) for r in _diffusions(c, "tap")]
+            tap_x[i].append(x)
+    ntaps = sum(len(v) for v in tap_x.values())
     max_gap = 0.0
-    for y, x0, x1 in pl.rows:
-        taps = sorted(x + w[TAP_CELL] / 2 for _, c, x, yy in pl.comps if c == TAP_CELL and abs(yy - y) < 1e-6)
-        if not taps:
-            rows_without += 1
+    for xs in tap_x.values():
+        xs.sort()
+        max_gap = max([max_gap] + [b - a for a, b in zip(xs, xs[1:])])
+    if max_gap > 2 * T.TAP_DISTANCE + 1e-6:
+        problems.append(f"taps {max_gap:.2f} um apart in a row (> {2 * T.TAP_DISTANCE:g})")
+    worst_h, worst_lu = 0.0, 0.0
+    for n, c, x, y, o in pl.comps:
+        if c not in LOGIC_CELLS:
             continue
-        max_gap = max([max_gap] + [b - a for a, b in zip(taps, taps[1:])])
-        for n, c, x, yy in pl.comps:
-            if c in LOGIC_CELLS and abs(yy - y) < 1e-6:
-                d = min(max(abs(t - x), abs(t - (x + w[c]))) for t in taps)
-                worst = max(worst, d)
-                if d > T.TAP_DISTANCE + 1e-6:
-                    bad.append(f"{n} {d:.2f} um")
-    ntaps = sum(1 for _, c, _, _ in pl.comps if c == TAP_CELL)
-    ok = ntaps > 0 and rows_without == 0 and not bad
-    fig = (f"{ntaps} taps in {len(pl.rows)} rows, widest tap gap {max_gap:.2f} um, "
-           f"farthest logic {worst:.2f} um <= {T.TAP_DISTANCE:g} um")
-    if rows_without:
-        fig += f"; {rows_without} rows without a tap"
-    if bad:
-        fig += f"; too far: {', '.join(bad[:5])}"
-    return ok, fig, {"taps": ntaps, "max_gap": max_gap, "worst": worst}
+        i = row_of.get(round(y, 3))
+        if i is None:
+            problems.append(f"{n} is on no row")
+            continue
+        near = [t for j in (i - 1, i, i + 1) for t in taps_in.get(j, [])]
+        if not near:
+            problems.append(f"{n}: no tap in its row or the rows beside it")
+            continue
+        for d in (_placed(r, x, y, w[c], o) for r in _diffusions(c, "diff")):
+            h = max(min(max(t[0] - px, 0.0, px - t[2]) for t in near) for px in (d[0], d[2]))
+            lu = max(min(_point_rect(px, py, t) for t in near) for px in (d[0], d[2]) for py in (d[1], d[3]))
+            worst_h, worst_lu = max(worst_h, h), max(worst_lu, lu)
+            if h > T.TAP_DISTANCE + 1e-6:
+                problems.append(f"{n}: diffusion {h:.2f} um from a tap (> {T.TAP_DISTANCE:g})")
+            if lu >= T.LU_MAX_DIST:
+                problems.append(f"{n}: diffusion {lu:.2f} um from a tap (LU.2: < {T.LU_MAX_DIST:g})")
+    if ntaps == 0:
+        problems.insert(0, "no taps")
+    fig = (f"{ntaps} taps in {len(rows)} rows, widest in-row gap {max_gap:.2f} um (<= {2 * T.TAP_DISTANCE:g}); "
+           f"diffusion to tap at most {worst_h:.2f} um across (<= {T.TAP_DISTANCE:g}), {worst_lu:.2f} um "
+           f"corner to tap (LU.2 < {T.LU_MAX_DIST:g})")
+    if problems:
+        fig += "; " + "; ".join(dict.fromkeys(problems[:5]))
+    return not problems, fig, {"taps": ntaps, "max_gap": max_gap, "worst": worst_h, "worst_lu": worst_lu}
+
+
+# Each check: (ok, figure, details).  Standalone, so the tests can also feed them
+# a broken input and see them fail.
+
+def check_drc_magic(gds: Path, cwd: Path, top: str = TOP) -> tuple[bool, str, dict[str, int]]:
+    errs = magic.drc(gds, top, cwd)
+    n = sum(errs.values())
+    return n == 0, f"{n} errors" + (": " + "; ".join(f"{v} x {k}" for k, v in errs.items())[:300] if n else ""), errs
+
+
+def check_drc_klayout(gds: Path, cwd: Path, top: str = TOP) -> tuple[bool, str, dict[str, int]]:
+    cwd = Path(cwd)
+    pins20 = gds_pins_to_drawing(gds, cwd / f"{top}_pins20.gds")
+    errs = klayout_drc.run(pins20, top, cwd)
+    n = sum(errs.values())
+    return n == 0, f"{n} items" + (": " + "; ".join(f"{v} x {k}" for k, v in errs.items())[:300] if n else ""), errs
+
+
+def check_lvs(layout_spice: Path, schem_spice: Path, cwd: Path, top: str = TOP) -> tuple[bool, str, object]:
+    res = lvs.compare(layout_spice, top, schem_spice, top, cwd)
+    return res.ok, f"{res.reason} ({res.report})", res
+
+
+def check_sta(s: dict) -> tuple[bool, str, dict]:
+    problems = []
+    if not s["has_path"] or not math.isfinite(s["worst_slack"]):
+        problems.append("no timed path")
+    if s["check_setup"]:
+        problems.append("check_setup: " + s["check_setup"].replace("\n", " | ")[:200])
+    if s["warnings"]:
+        problems.append("warnings: " + " | ".join(s["warnings"])[:200])
+    fig = f"worst slack {s['worst_slack']:.3f} ns at a {s['period']:g} ns clock"
+    return not problems, fig + ("; " + "; ".join(problems) if problems else ""), s
 
 
 @dataclass
@@ -436,24 +487,42 @@ class BlockReport:
     flow: FlowRun | None = None
     results: list[StepResult] = field(default_factory=list)
     figures: dict[str, object] = field(default_factory=dict)
+    paths: dict[str, Path] = field(default_factory=dict)
+    placement: Placement | None = None
 
     def result(self, step: str) -> StepResult:
         for r in self.results:
             if r.step == step:
                 return r
-        raise KeyError(step)
+        raise KeyError(f"no step {step}: {[r.step for r in self.results]}")
 
 
 def _guard(rep: BlockReport, step: str, fn) -> None:
     """Run one check; a crash is that check's FAIL, not the end of the others."""
     try:
-        ok, fig = fn()
+        ok, fig, detail = fn()
+        rep.figures[step] = detail
     except Exception as e:          # noqa: BLE001 - reported as the step's failure
         ok, fig = False, f"{type(e).__name__}: {e}".splitlines()[0][:300]
     rep.results.append(StepResult(step, ok, fig))
 
 
+def block_figures(pl: Placement) -> dict[str, object]:
+    w = cell_widths()
+    counts: dict[str, int] = {}
+    for _, c, *_ in pl.comps:
+        counts[c] = counts.get(c, 0) + 1
+    core = sum((x1 - x0) * T.ROW_H for _, x0, x1 in pl.rows)
+    logic_area = sum(counts.get(c, 0) * w[c] * T.ROW_H for c in LOGIC_CELLS)
+    std_area = logic_area + counts.get(TAP_CELL, 0) * w[TAP_CELL] * T.ROW_H
+    d = pl.die
+    return {"instances": counts, "logic_instances": sum(counts.get(c, 0) for c in LOGIC_CELLS),
+            "rows": len(pl.rows), "die_um": (round(d[2] - d[0], 3), round(d[3] - d[1], 3)),
+            "core_area_um2": core, "logic_area_um2": logic_area, "utilization": std_area / core if core else 0.0}
+
+
 def run_block() -> BlockReport:
+    """ORFS on pf_block, then each sign-off check as its own StepResult."""
     rep = BlockReport()
     try:
         kit.check_kit()
@@ -468,70 +537,29 @@ def run_block() -> BlockReport:
                                   if ok else f"no {fr.gds}"))
     if not ok:
         return rep
+    rep.paths["gds"] = fr.gds
 
     pl = read_def(fr.file("6_final.def"))
-    w = cell_widths()
-    counts: dict[str, int] = {}
-    for _, c, _, _ in pl.comps:
-        counts[c] = counts.get(c, 0) + 1
-    logic = sum(counts.get(c, 0) for c in LOGIC_CELLS)
-    core_area = sum((x1 - x0) * T.ROW_H for _, x0, x1 in pl.rows)
-    logic_area = sum(counts.get(c, 0) * w[c] * T.ROW_H for c in LOGIC_CELLS)
-    std_area = logic_area + counts.get(TAP_CELL, 0) * w[TAP_CELL] * T.ROW_H
-    die = pl.die
-    rep.figures.update({"instances": counts, "logic_instances": logic, "rows": len(pl.rows),
-                        "die_um": (die[2] - die[0], die[3] - die[1]), "core_area_um2": core_area,
-                        "logic_area_um2": logic_area, "utilization": std_area / core_area if core_area else 0.0})
-    rep.results.append(StepResult("block.instances", logic >= MIN_INSTANCES,
-                                  f"{logic} logic cells (>= {MIN_INSTANCES}), {counts.get(TAP_CELL, 0)} taps, "
-                                  f"{counts.get(FILL_CELL, 0)} fills; die {die[2]-die[0]:.2f} x {die[3]-die[1]:.2f} um, "
-                                  f"utilization {100 * rep.figures['utilization']:.1f} %"))
-
-    def taps():
-        ok, fig, figs = tap_check(pl)
-        rep.figures["taps"] = figs
-        return ok, fig
-    _guard(rep, "block.taps", taps)
-
-    def drc_magic():
-        errs = magic.drc(fr.gds, TOP, run_dir("block", "drc_magic"))
-        n = sum(errs.values())
-        rep.figures["drc_magic"] = errs
-        return n == 0, f"{n} errors" + (": " + "; ".join(f"{v} x {k}" for k, v in errs.items())[:300] if n else "")
-    _guard(rep, "block.drc.magic", drc_magic)
-
-    def drc_klayout():
-        d = run_dir("block", "drc_klayout")
-        gds = gds_pins_to_drawing(fr.gds, d / f"{TOP}_pins20.gds")
-        errs = klayout_drc(gds, TOP, d)
-        n = sum(errs.values())
-        rep.figures["drc_klayout"] = errs
-        return n == 0, f"{n} items" + (": " + "; ".join(f"{v} x {k}" for k, v in errs.items())[:300] if n else "")
-    _guard(rep, "block.drc.klayout", drc_klayout)
+    rep.placement = pl
+    f = block_figures(pl)
+    rep.figures.update(f)
+    n = f["instances"]
+    rep.results.append(StepResult("block.instances", f["logic_instances"] >= MIN_INSTANCES,
+                                  f"{f['logic_instances']} logic cells (>= {MIN_INSTANCES}), {n.get(TAP_CELL, 0)} taps, "
+                                  f"{n.get(FILL_CELL, 0)} fills; die {f['die_um'][0]:.2f} x {f['die_um'][1]:.2f} um, "
+                                  f"utilization {100 * f['utilization']:.1f} %"))
+    _guard(rep, "block.taps", lambda: tap_check(pl))
+    _guard(rep, "block.drc.magic", lambda: check_drc_magic(fr.gds, run_dir("block", "drc_magic")))
+    _guard(rep, "block.drc.klayout", lambda: check_drc_klayout(fr.gds, run_dir("block", "drc_klayout")))
 
     def do_lvs():
         d = run_dir("block", "lvs")
-        layout = magic.extract(fr.gds, TOP, d / "extract")
+        rep.paths["layout_spice"] = magic.extract(fr.gds, TOP, d / "extract")
         v = routed_verilog(fr, d)
-        schem, _ = schematic_netlist(v, d / f"{TOP}_schematic.spice")
-        res = lvs.compare(layout, TOP, schem, TOP, d / "netgen")
-        rep.figures["lvs"] = res.reason
-        return res.ok, f"{res.reason} ({res.report})"
+        rep.paths["schematic_spice"], _ = schematic_netlist(v, d / f"{TOP}_schematic.spice")
+        return check_lvs(rep.paths["layout_spice"], rep.paths["schematic_spice"], d / "netgen")
     _guard(rep, "block.lvs", do_lvs)
-
-    def do_sta():
-        s = run_sta(fr, run_dir("block", "sta"))
-        rep.figures["sta"] = s
-        problems = []
-        if not s["has_path"] or not math.isfinite(s["worst_slack"]):
-            problems.append("no timed path")
-        if s["check_setup"]:
-            problems.append("check_setup: " + s["check_setup"].replace("\n", " | ")[:200])
-        if s["warnings"]:
-            problems.append("warnings: " + " | ".join(s["warnings"])[:200])
-        fig = f"worst slack {s['worst_slack']:.3f} ns at a {s['period']:g} ns clock"
-        return not problems, fig + ("; " + "; ".join(problems) if problems else "")
-    _guard(rep, "block.sta", do_sta)
+    _guard(rep, "block.sta", lambda: check_sta(run_sta(fr, run_dir("block", "sta"))))
     return rep
 
 
@@ -546,6 +574,8 @@ def main(argv: list[str] | None = None) -> int:
     for r in rep.results:
         print(r.line())
     f = rep.figures
+    if "orfs_seconds" in f:
+        print(f"  ORFS {f['orfs_seconds']:.0f} s (NUM_CORES={NUM_CORES}, OR_SEED={OR_SEED})")
     if "instances" in f:
         print(f"  cells {f['instances']}, die {f['die_um'][0]:.2f} x {f['die_um'][1]:.2f} um, "
               f"core {f['core_area_um2']:.1f} um2, utilization {100 * f['utilization']:.1f} %")

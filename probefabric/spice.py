@@ -85,7 +85,9 @@ def deck(title: str, body: str, control: str, corner: str = "tt", temp: float = 
             f".lib {kit.spice_lib()} {corner}",
             f".temp {fmt(temp)}"]
     head += [f".include {Path(p).resolve()}" for p in includes]
-    return "\n".join(head) + "\n" + body.rstrip() + "\n.control\n" + control.rstrip() + \
+    # ngspice (OpenMP build) runs its device models on num_threads threads,
+    # 2 unless set, whatever OMP_NUM_THREADS says: one thread per run.
+    return "\n".join(head) + "\n" + body.rstrip() + "\n.control\nset num_threads=1\n" + control.rstrip() + \
         f"\necho {DONE}\n.endc\n.end\n"
 
 

@@ -80,8 +80,9 @@ NTAP_Y = (round(TAP_NSDM_Y[0] + IMPLANT_ENC_DIFF, 3), round(TAP_NSDM_Y[1] - IMPL
 
 # --- latch-up: tap spacing ----------------------------------------------------------
 LU_MAX_DIST = 15.0           # LU.2: any diffusion within 15 um of a tap licon
-TAP_DISTANCE = 14.0          # OpenROAD `tapcell -distance`: taps every 2x14 um in a row,
-                             # checkerboarded; every diffusion is <= 14 um from a tap
+TAP_DISTANCE = 14.0          # OpenROAD `tapcell -distance`: taps at most every 2x14 um in a
+                             # row, checkerboarded with the rows beside it; every diffusion is
+                             # <= 14 um from a tap, which may be in a neighbouring row
 TAP_MAX_SPACING = 2 * TAP_DISTANCE
 
 # --- GDS layers (layer, datatype): libs.tech/klayout/tech/sky130A.lyp ----------------

@@ -60,10 +60,14 @@ def model_text(cell: str, lib_dir: Path | None = None) -> str:
     outs = [(n, p) for n, p in pins if str(p["direction"]) == "output"]
     ins = [n for n, p in pins if str(p["direction"]) == "input"]
     ports = [n for n, _ in outs] + ins
-    L = [f"// {cell}: Verilog model written by probefabric.verilog from lib/*.lib -- do not edit.",
-         f"// Specify delays: Liberty tables at the smallest table slew and a {REF_FANOUT}x inv_1 pin A load;",
-         f"// {DEFAULT_CORNER} by default, {ALT_CORNER} with +define+{ALT_DEFINE}.",
-         "`timescale 1ns / 1ps",
+    arcs = {k: _ref_delays(l, cell) for k, l in libs.items()}
+    L = [f"// {cell}: Verilog model written by probefabric.verilog from lib/*.lib -- do not edit."]
+    if arcs[DEFAULT_CORNER]:
+        L += [f"// Specify delays: Liberty tables at the smallest table slew and a {REF_FANOUT}x inv_1 pin A load;",
+              f"// {DEFAULT_CORNER} by default, {ALT_CORNER} with +define+{ALT_DEFINE}."]
+    else:
+        L += ["// No logic: power pins only."]
+    L += ["`timescale 1ns / 1ps",
          "`celldefine",
          f"module {cell} (" + ", ".join(ports)]
     if pg:
@@ -74,7 +78,6 @@ def model_text(cell: str, lib_dir: Path | None = None) -> str:
         L += ["`ifdef USE_POWER_PINS"] + [f"  inout {n};" for n in pg] + ["`endif"]
     for n, p in outs:
         L.append(f"  assign {n} = {to_verilog_expr(str(p['function']))};")
-    arcs = {k: _ref_delays(l, cell) for k, l in libs.items()}
     if arcs[DEFAULT_CORNER]:
         L += ["  specify", f"`ifdef {ALT_DEFINE}"]
         L += [f"    ({a} => {y}) = ({r:.4f}, {f:.4f});" for a, y, r, f in arcs[ALT_CORNER]]

@@ -13,9 +13,10 @@ export SYNTH_NETLIST_FILES = $(PF_BLOCK_DIR)/pf_block.v
 export VERILOG_FILES       = $(PF_BLOCK_DIR)/pf_block.v
 export SDC_FILE            = $(PF_BLOCK_DIR)/constraint.sdc
 
-# Floorplan: rows of 2.38 um; a core big enough for one met4/met5 strap pair.
+# Floorplan: a wide core (aspect 1:4), so that rows are long enough for two taps
+# in a row at 2 x TAP_DISTANCE and the checkerboard of taps shows.
 export CORE_UTILIZATION = 30
-export CORE_ASPECT_RATIO = 1
+export CORE_ASPECT_RATIO = 0.25
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
 
@@ -30,4 +31,6 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
+# No diode cell either: antennas are not repaired, but detailed route still
+# checks them (5_2_route.log: 0 net and 0 pin violations on pf_block).
 export SKIP_ANTENNA_REPAIR = 1

@@ -1,0 +1,45 @@
+# probefabric
+
+A standard-cell library and test-structure macros for SKY130 (sky130A). The goal is to let a research group measure on silicon how sense-amplifier flip-flops and eFPGA routing cells behave near 0.5 V.
+The library sits on its own 7-track template: 2.38 um rows, a 0.46 um site and 0.34 um tracks (see [docs/template.md](docs/template.md)). It does not abut sky130_fd_sc_hd.
+
+Every cell is a stick diagram (see [docs/stick-format.md](docs/stick-format.md)) plus an hdl21 schematic. Our converter draws the layout from the stick file: a gdstk GDS and a Magic .mag of the same geometry. No kit cell is copied.
+
+## Set-up: two commands
+
+On a fresh machine that has the chip toolchain (Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenROAD/ORFS, with `PDK_ROOT` and `FLOW_HOME` set), run these from a clone:
+
+```sh
+make          # the main job: builds the venv if it is missing, then builds every cell and signs it off, writes its views and datasheets, and routes the block
+make test     # the tests (this is what .ci/run calls): every sign-off step as a failing check, plus the damaged copies
+```
+
+Both commands create `.venv` themselves (Python 3.11, the pinned packages in `requirements.txt`: hdl21, sky130-hdl21, gdstk, klayout, liberty-parser, pytest). Generated output goes under `build/` only.
+
+The other targets are:
+
+| target | what it does |
+|---|---|
+| `make cell CELL=inv_1` | every sign-off step of one cell, printed one line per step (step, PASS/FAIL, the figure) |
+| `make gds` | `build/gds/<cell>.gds` and `build/mag/<cell>.mag` for every cell |
+| `make drc` / `make lvs` | Magic `drc(full)` plus the kit's KLayout deck on each cell between tap cells and in an abutment array / netgen LVS against the hdl21 schematic |
+| `make lib` | regenerates the committed views: LEF, Liberty, the Verilog specify blocks, the datasheets and docs/template.md |
+| `make block` | the OpenROAD-routed block, with DRC, LVS and STA on its merged GDS |
+
+## Layout of the repository
+
+| path | what is there |
+|---|---|
+| `cells/<cell>/` | the cell's sources: `<cell>.stick`, `schematic.py` (hdl21), the Verilog model `<cell>.v`, the committed `<cell>.lef`, and the generated `datasheet.md` |
+| `probefabric/` | the generators and sign-off drivers. `template.py` holds every figure of the template; the other modules are `stick`, `geometry` (GDS and .mag), `magic`, `klayout_drc`, `lvs`, `spice`, `sim`, `vddmin`, `liberty`, `verilog`, `lef`, `xor`, `flow` and `docs` |
+| `lib/` | the committed Liberty files (`probefabric__tt_025C_1v80.lib`, `probefabric__tt_025C_0v50.lib`) |
+| `lef/probefabric_tech.lef` | our SITE. The layers come from the platform's technology LEF |
+| `flow/` | the routed block: its Verilog, its SDC, and our OpenROAD platform patches. The platform itself is copied from sky130hd into `build/` at run time |
+| `tests/cases/` | test inputs we wrote, such as the malformed stick files. `tests/fixtures/` holds files taken from elsewhere |
+| `UNMET.md` | the figures not yet met, one row each. `.ci/run` prints it |
+
+## Deviations from the statement of work
+
+- **W >= 0.42 um, not 0.36 um.** The statement allows W down to 0.36 um under areaid.standardc. The kit's models only bin nfet_01v8_lvt and pfet_01v8 from W = 0.42 um; only `special_nfet_01v8` and `special_pfet_01v8_hvt` take 0.36. Evidence, on this machine, with `combined/sky130.lib.spice tt`: `XMN d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.36 l=0.15` stops ngspice with `could not find a valid modelname` / `Simulation interrupted due to error!`, while the same deck with w=0.42 runs (Id = 215 uA at 1.8 V). The template's W_MIN is therefore 0.42 um, and the stick reader refuses anything smaller.
+- **Per-finger W limits.** The 2.38 um row takes n diffusion up to 0.42 um and p diffusion up to 0.74 um per finger, with the gate contact between them: licon.14 and licon.9 + psdm.5a set the p limit. Wider devices take more fingers.
+- **Tap cell implants.** `tap_1` keeps nsdm at the VGND edge and psdm at the VPWR edge, like every other cell, and holds its p-tap and n-tap in implant islands between them. With swapped implants instead, taps in neighbouring rows met other cells' implants corner to corner, and the kit's KLayout deck flags that (nsdm.1/nsdm.2).

@@ -1,11 +1,11 @@
-"""Command line: python -m probefabric <gds|cell NAME|drc|lvs|all> ..."""
+"""Command line: python -m probefabric <gds|cell NAME|drc|lvs|lib|block|all>."""
 from __future__ import annotations
 
 import argparse
 import sys
 import time
 
-from . import cells, kit, lef, signoff, stick, xor
+from . import cells, docs, kit, lef, liberty, sim, signoff, stick, verilog, vddmin, xor
 from .steps import StepResult
 
 
@@ -15,29 +15,62 @@ def cell_steps(cell: str):
     yield lambda: signoff.step_drc(cell)
     yield lambda: [xor.step_mag_equals_gds(cell)]
     yield lambda: [signoff.step_lvs(cell)]
+    if sim.has_logic(cell):
+        for corner in ("tt", "ss"):
+            yield lambda corner=corner: sim.steps_function(cell, corner)
+        for corner in ("tt", "ss"):
+            yield lambda corner=corner: [vddmin.step_vddmin(cell, corner)]
+        yield lambda: [verilog.step_model(cell)]
+    else:
+        yield lambda: [sim.step_dc(cell)]
     yield lambda: [lef.step_lef(cell)]
     yield lambda: [xor.step_not_kit_cell(cell)]
 
 
-def run_cell(cell: str) -> bool:
+def _print(who: str, results: list[StepResult], t0: float) -> bool:
+    for r in results:
+        print(f"{who:<8} {r.line()}  ({time.time() - t0:.1f} s)", flush=True)
+    return all(r.ok for r in results)
+
+
+def run_cell(cell: str, with_liberty: bool = True) -> bool:
     cells.folder(cell)              # unknown cell: a clear error before anything runs
     ok = True
     for step in cell_steps(cell):
         t = time.time()
-        for r in step():
-            print(f"{cell:<8} {r.line()}  ({time.time() - t:.1f} s)", flush=True)
-            ok &= r.ok
+        ok &= _print(cell, step(), t)
+    if with_liberty:
+        ok &= run_liberty()
+    return ok
+
+
+def run_liberty() -> bool:
+    ok = True
+    for corner in liberty.CORNERS:
+        t = time.time()
+        ok &= _print("library", [liberty.step_liberty(corner)], t)
     return ok
 
 
 def run_block() -> bool:
     from . import flow
     t = time.time()
-    ok = True
-    for r in flow.step_block():
-        print(f"{'block':<8} {r.line()}  ({time.time() - t:.1f} s)", flush=True)
-        ok &= r.ok
-    return ok
+    return _print("block", flow.step_block(), t)
+
+
+def regenerate_views() -> None:
+    """`make lib`: every committed view, in dependency order."""
+    for p in lef.write_all():
+        print(f"wrote {p}")
+    for corner in liberty.CORNERS:
+        print(f"wrote {liberty.generate(corner)}")
+    for c in cells.names():
+        print(f"wrote {verilog.write(c)}")
+        if sim.has_logic(c):
+            print(f"wrote {vddmin.characterize(c)}")
+    print(f"wrote {docs.write_template_md()}")
+    for p in docs.write_datasheets():
+        print(f"wrote {p}")
 
 
 def main(argv=None) -> int:
@@ -46,8 +79,11 @@ def main(argv=None) -> int:
     sub.add_parser("gds", help="write build/gds/<cell>.gds and build/mag/<cell>.mag for every cell")
     c = sub.add_parser("cell", help="every sign-off step of one cell")
     c.add_argument("name")
-    sub.add_parser("all", help="every cell, every step, then the routed block")
+    sub.add_parser("drc", help="Magic and KLayout DRC of every cell between taps and in the abutment array")
+    sub.add_parser("lvs", help="netgen LVS of every cell")
+    sub.add_parser("lib", help="regenerate LEF, Liberty, Verilog specify blocks, VDDmin figures and datasheets")
     sub.add_parser("block", help="the OpenROAD-routed block and its sign-off")
+    sub.add_parser("all", help="every cell, every step, the library's Liberty, then the routed block")
     a = ap.parse_args(argv)
     try:
         kit.check_kit()
@@ -58,11 +94,21 @@ def main(argv=None) -> int:
             return 0
         if a.cmd == "cell":
             return 0 if run_cell(a.name) else 1
+        if a.cmd == "drc":
+            return 0 if all([_print(n, signoff.step_drc(n), time.time()) for n in cells.names()]) else 1
+        if a.cmd == "lvs":
+            return 0 if all([_print(n, [signoff.step_lvs(n)], time.time()) for n in cells.names()]) else 1
+        if a.cmd == "lib":
+            regenerate_views()
+            return 0
         if a.cmd == "block":
             return 0 if run_block() else 1
         if a.cmd == "all":
-            ok = all([run_cell(n) for n in cells.names()])
+            t = time.time()
+            ok = all([run_cell(n, with_liberty=False) for n in cells.names()])
+            ok &= run_liberty()
             ok &= run_block()
+            print(f"all steps: {'PASS' if ok else 'FAIL'} in {time.time() - t:.0f} s")
             return 0 if ok else 1
     except (kit.KitError, cells.UnknownCell, stick.StickError) as e:
         print(f"probefabric: error: {e}", file=sys.stderr)

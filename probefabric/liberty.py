@@ -20,13 +20,18 @@ input ramp is linear and its 20-80 % time is the table slew):
   leakage (nW): VDD * supply current of each static state; the cell's
       figure is the mean over states.
 
-Index ranges (5 x 5).  Loads are physical and the same at both voltages:
-0.5 fF (a short wire) to 30 fF (about 16 inv_1 inputs plus wire: beyond
-it inv_1's output transition at 1.8 V exceeds 0.35 ns and a bigger driver
-is due).  Slews span the output transitions the library's own cells make
-over that load range: at 1.8 V inv_1 gives 12 ps (0.5 fF) .. 0.4 ns (30 fF),
-so 10 ps .. 0.5 ns; at 0.5 V everything is about 1000x slower (deep
-subthreshold): 15 ns .. 350 ns, so 10 ns .. 500 ns.
+Index ranges (8 slews x 7 loads).  Loads are physical and the same at both
+voltages: 0.5 fF (a short wire; inv_1's pin A is 2 fF) to 30 fF (about 15
+inv_1 inputs: inv_1's output transition there is 0.4 ns at 1.8 V, beyond
+which a bigger driver is due), doubling per step.  Slews span the output
+transitions the library's own cells make over that load range: at 1.8 V
+inv_1 gives 12 ps (0.5 fF) .. 0.4 ns (30 fF), so 10 ps .. 0.5 ns; at 0.5 V
+everything is about 1000x slower (deep subthreshold): 15 .. 350 ns, so
+10 .. 500 ns.  Steps of about 1.7x: with a 5 x 5 grid the bilinear
+interpolation at grid-cell centres missed the simulation by up to 8 %
+(transitions at 0.5 V, where the output transition turns from load- to
+slew-dominated); with this grid the worst centre is within 0.72 of the
+5 %-or-2-ps tolerance at both corners.
 """
 from __future__ import annotations
 

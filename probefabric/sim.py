@@ -51,6 +51,12 @@ def signal_pins(cell: str, stick_path: Path | None = None) -> tuple[list[str], l
             [p.name for p in st.pins if p.direction == "output"])
 
 
+def has_logic(cell: str) -> bool:
+    """True for cells with signal pins (function check); False: DC test instead."""
+    ins, outs = signal_pins(cell)
+    return bool(ins or outs)
+
+
 def functions(cell: str) -> dict[str, str]:
     """Output -> Liberty function, from cells/<cell>/cell.toml."""
     f = cells.folder(cell) / "cell.toml"

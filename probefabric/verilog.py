@@ -133,3 +133,14 @@ def simulate(cell: str, vectors: list[dict[str, int]], period_ns: float, cwd: Pa
     if r.returncode != 0 or len(rows) != len(vectors):
         raise VerilogError(f"vvp run of {cwd / 'tb.vvp'} gave {len(rows)} of {len(vectors)} samples:\n{r.stdout}{r.stderr}")
     return [dict(kv.split("=") for kv in rest.split()) for _, rest in rows]
+
+
+def step_model(cell: str):
+    """verilog.model: the committed cells/<cell>/<cell>.v equals the one regenerated from lib/."""
+    from .steps import StepResult
+    try:
+        same = model_path(cell).read_text() == model_text(cell)
+    except Exception as e:
+        return StepResult("verilog.model", False, str(e).splitlines()[0])
+    return StepResult("verilog.model", same, "equals the model written from lib/*.lib" if same
+                      else f"{model_path(cell)} differs from the model written from lib/*.lib")

@@ -19,9 +19,9 @@ module inv_1 (Y, A
   assign Y = ~A;
   specify
 `ifdef PROBEFABRIC_0V50
-    (A => Y) = (66.1348, 55.0632);
+    (A => Y) = (66.1344, 55.0629);
 `else
-    (A => Y) = (0.0860, 0.0507);
+    (A => Y) = (0.0861, 0.0507);
 `endif
   endspecify
 endmodule

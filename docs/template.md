@@ -10,7 +10,7 @@ Generated from `probefabric/template.py` by `make lib`; do not edit. Heights are
 | met1 rails | VGND and VPWR, 0.48 um wide, centred on the row edges; li1 rail 0.17 um under each, one mcon per site | template |
 | pins | on li1; x on the 0.46 um li1 grid (offset 0.23), y on the 0.34 um track grid (offset 0.17) | template |
 | n-well | from y = 1.06 um to the top edge, full cell width | diff/tap.8, diff/tap.9 |
-| nsdm / psdm | nsdm below y = 1.06 um, psdm above; tap cell: nsdm 0-0.38, psdm 0.38-1.44, nsdm 1.44-2.0, psdm 2.0-2.3800000000000003 um | nsdm.1/2, psdm.1/2 |
+| nsdm / psdm | nsdm below y = 1.06 um, psdm above; tap cell: nsdm 0-0.38, psdm 0.38-1.44, nsdm 1.44-2.0, psdm 2.0-2.38 um | nsdm.1/2, psdm.1/2 |
 | lvtn | y = 0.0-1.06 um in every cell | lvtn.4b |
 | areaid.standardc, prBoundary | the whole cell | template |
 | n diffusion | from y = 0.3 um up, W 0.42-0.42 um per finger | diff/tap.9 |

@@ -18,8 +18,15 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
+# Order: the central cells' sign-off first, then the routed block, then the rest.
+TESTS := tests/test_stick.py tests/test_drc.py tests/test_xor.py tests/test_lvs.py tests/test_sim.py \
+         tests/test_vddmin.py tests/test_lef.py tests/test_liberty.py tests/test_verilog.py \
+         tests/test_block.py tests/test_docs.py tests/test_nokit.py
+
 test: $(STAMP)
-	$(PY) -m pytest -q -ra --durations=0 tests
+	@missing=$$(ls tests/test_*.py | grep -vxF "$$(printf '%s\n' $(TESTS))"); \
+	  if [ -n "$$missing" ]; then echo "tests not listed in the Makefile's TESTS: $$missing"; exit 1; fi
+	$(PY) -m pytest -q -ra -p no:cacheprovider --durations=0 $(TESTS)
 
 gds: $(STAMP)
 	$(PY) -m probefabric gds

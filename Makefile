@@ -12,7 +12,6 @@ all: $(STAMP)
 
 $(STAMP): requirements.txt
 	test -x $(PY) || python3 -m venv .venv
-	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -r requirements.txt
 	rm -f .venv/.installed-* && touch $@
 

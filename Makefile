@@ -3,6 +3,8 @@
 PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell cksum requirements.txt | cut -d' ' -f1)
 CELL    ?= inv_1
+# One thread per ngspice run: every deck also says `set num_threads=1` (probefabric/spice.py),
+# because this ngspice build runs its models on two threads without it.
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv test gds cell drc lvs lib block clean

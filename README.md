@@ -43,3 +43,19 @@ The other targets are:
 - **W >= 0.42 um, not 0.36 um.** The statement allows W down to 0.36 um under areaid.standardc. The kit's models only bin nfet_01v8_lvt and pfet_01v8 from W = 0.42 um; only `special_nfet_01v8` and `special_pfet_01v8_hvt` take 0.36. Evidence, on this machine, with `combined/sky130.lib.spice tt`: `XMN d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.36 l=0.15` stops ngspice with `could not find a valid modelname` / `Simulation interrupted due to error!`, while the same deck with w=0.42 runs (Id = 215 uA at 1.8 V). The template's W_MIN is therefore 0.42 um, and the stick reader refuses anything smaller.
 - **Per-finger W limits.** The 2.38 um row takes n diffusion up to 0.42 um and p diffusion up to 0.74 um per finger, with the gate contact between them: licon.14 and licon.9 + psdm.5a set the p limit. Wider devices take more fingers.
 - **Tap cell implants.** `tap_1` keeps nsdm at the VGND edge and psdm at the VPWR edge, like every other cell, and holds its p-tap and n-tap in implant islands between them. With swapped implants instead, taps in neighbouring rows met other cells' implants corner to corner, and the kit's KLayout deck flags that (nsdm.1/nsdm.2).
+
+## Figures (this release: inv_1, tap_1, fill_1)
+
+These are measured by `make` on the Magic-extracted netlists with R and C. Each cell's `datasheet.md` has them all.
+
+| figure | inv_1 | sky130_fd_sc_hd__inv_1 |
+|---|---|---|
+| area | 3.2844 um2 (1.38 x 2.38) | 3.7536 um2 |
+| tp A->Y rise / fall, 1.8 V tt, 40 ps slew, 8 fF | 98.1 / 61.0 ps | 76.4 / 51.4 ps |
+| tp A->Y rise / fall, 0.5 V tt, 40 ns slew, 8 fF | 97.6 / 86.4 ns | - |
+| lowest working VDD, 1 MHz vectors, FO4 load, 25 C | 0.41 V at tt, 0.49 V at ss | - |
+
+- tap_1 is 0.92 um wide; place one at most every 28 um in a row (LU.2: 15 um).
+- The routed block has 45 inv_1, 9 tap_1 and 227 fill_1 on a 48.4 x 15.1 um die. Magic DRC and the KLayout deck both report 0 errors, netgen LVS matches, and STA reports a worst slack of +2.05 ns at a 5 ns clock.
+- `bash .ci/run` takes about 4 minutes on this machine; pytest prints every test's time at the end.
+- hdl21 and sky130-hdl21 installed cleanly from PyPI, so the gdstk/Magic-Tcl fallback is not used.

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import arrays, cells, klayout_drc, lvs, magic, schematic
+from . import arrays, cells, klayout_drc, lvs, magic, schematic, template as T
 from .steps import StepResult, run_dir
 
 
@@ -15,7 +15,7 @@ def _fmt(errors: dict[str, int]) -> str:
 def step_views(cell: str) -> StepResult:
     lay = cells.layout(cell)
     cells.write_views(cell)
-    return StepResult("views", True, f"{lay.width:.2f} x 2.38 um = {lay.width * 2.38:.4f} um2")
+    return StepResult("views", True, f"{lay.width:.2f} x {T.ROW_H:.2f} um = {lay.width * T.ROW_H:.4f} um2")
 
 
 def drc_context(cell: str, context: str, out: Path | None = None) -> tuple[dict[str, int], dict[str, int]]:

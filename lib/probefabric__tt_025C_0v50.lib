@@ -1,5 +1,6 @@
 library ("probefabric__tt_025C_0v50") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 0.5 V.  Do not edit: regenerate. */
+  /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -74,14 +75,14 @@ library ("probefabric__tt_025C_0v50") {
   }
   cell (inv_1) {
     area : 3.2844;
-    cell_leakage_power : 0.0022875;
+    cell_leakage_power : 0.0020375;
     leakage_power () {
       when : "!A";
-      value : 0.000364;
+      value : 0.000114;
     }
     leakage_power () {
       when : "A";
-      value : 0.004211;
+      value : 0.003961;
     }
     pg_pin (VPWR) {
       voltage_name : VPWR;
@@ -176,26 +177,26 @@ library ("probefabric__tt_025C_0v50") {
         rise_power (pf_8x7_p) {
           index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000367306, 0.000368144, 0.000369009, 0.000369754, 0.000370239, 0.000370474, 0.000370494", \
-                 "0.000365029, 0.000366219, 0.000367659, 0.000368959, 0.000369894, 0.000370424, 0.000370644", \
-                 "0.000361975, 0.000363439, 0.000365339, 0.000367319, 0.000368919, 0.000369949, 0.000370444", \
-                 "0.00035959, 0.000360989, 0.000362989, 0.000365339, 0.000367519, 0.000369109, 0.000369944", \
-                 "0.000357944, 0.000359099, 0.000360869, 0.000363214, 0.000365759, 0.000367904, 0.000369194", \
-                 "0.000357714, 0.000358459, 0.000359694, 0.000361584, 0.000364009, 0.000366464, 0.000368195", \
-                 "0.000359527, 0.000359704, 0.000360199, 0.000361229, 0.000362959, 0.000365199, 0.000367144", \
-                 "0.000364444, 0.00036389, 0.00036331, 0.00036304, 0.000363455, 0.00036473, 0.000366354");
+          values("0.000429806, 0.000493144, 0.000619009, 0.000869754, 0.00137024, 0.00237047, 0.00412049", \
+                 "0.000427529, 0.000491219, 0.000617659, 0.000868959, 0.00136989, 0.00237042, 0.00412064", \
+                 "0.000424475, 0.000488439, 0.000615339, 0.000867319, 0.00136892, 0.00236995, 0.00412044", \
+                 "0.00042209, 0.000485989, 0.000612989, 0.000865339, 0.00136752, 0.00236911, 0.00411994", \
+                 "0.000420444, 0.000484099, 0.000610869, 0.000863214, 0.00136576, 0.0023679, 0.00411919", \
+                 "0.000420214, 0.000483459, 0.000609694, 0.000861584, 0.00136401, 0.00236646, 0.00411819", \
+                 "0.000422027, 0.000484704, 0.000610199, 0.000861229, 0.00136296, 0.0023652, 0.00411714", \
+                 "0.000426944, 0.00048889, 0.00061331, 0.00086304, 0.00136346, 0.00236473, 0.00411635");
         }
         fall_power (pf_8x7_p) {
           index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("-1.52247e-05, -1.36098e-05, -1.17688e-05, -1.0142e-05, -9.02831e-06, -8.48876e-06, -8.47093e-06", \
-                 "-1.9908e-05, -1.77801e-05, -1.51289e-05, -1.25044e-05, -1.05065e-05, -9.34686e-06, -8.98306e-06", \
-                 "-2.54632e-05, -2.31722e-05, -1.99613e-05, -1.63287e-05, -1.31277e-05, -1.09604e-05, -9.97618e-06", \
-                 "-2.97468e-05, -2.76537e-05, -2.45106e-05, -2.04796e-05, -1.63639e-05, -1.31396e-05, -1.13857e-05", \
-                 "-3.31548e-05, -3.14272e-05, -2.86968e-05, -2.48769e-05, -2.03668e-05, -1.61902e-05, -1.35072e-05", \
-                 "-3.5279e-05, -3.40455e-05, -3.19426e-05, -2.87704e-05, -2.45661e-05, -1.9955e-05, -1.64268e-05", \
-                 "-3.56079e-05, -3.49812e-05, -3.37281e-05, -3.15091e-05, -2.81468e-05, -2.38427e-05, -1.99139e-05", \
-                 "-3.34406e-05, -3.36256e-05, -3.35129e-05, -3.26445e-05, -3.06326e-05, -2.73579e-05, -2.36955e-05");
+          values("-7.77247e-05, -0.00013861, -0.000261769, -0.000510142, -0.00100903, -0.00200849, -0.00375847", \
+                 "-8.2408e-05, -0.00014278, -0.000265129, -0.000512504, -0.00101051, -0.00200935, -0.00375898", \
+                 "-8.79632e-05, -0.000148172, -0.000269961, -0.000516329, -0.00101313, -0.00201096, -0.00375998", \
+                 "-9.22468e-05, -0.000152654, -0.000274511, -0.00052048, -0.00101636, -0.00201314, -0.00376139", \
+                 "-9.56548e-05, -0.000156427, -0.000278697, -0.000524877, -0.00102037, -0.00201619, -0.00376351", \
+                 "-9.7779e-05, -0.000159045, -0.000281943, -0.00052877, -0.00102457, -0.00201995, -0.00376643", \
+                 "-9.81079e-05, -0.000159981, -0.000283728, -0.000531509, -0.00102815, -0.00202384, -0.00376991", \
+                 "-9.59406e-05, -0.000158626, -0.000283513, -0.000532644, -0.00103063, -0.00202736, -0.0037737");
         }
       }
     }

@@ -1,5 +1,6 @@
 library ("probefabric__tt_025C_1v80") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 1.8 V.  Do not edit: regenerate. */
+  /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -74,14 +75,14 @@ library ("probefabric__tt_025C_1v80") {
   }
   cell (inv_1) {
     area : 3.2844;
-    cell_leakage_power : 0.149716;
+    cell_leakage_power : 0.146477;
     leakage_power () {
       when : "!A";
-      value : 0.004735;
+      value : 0.001495;
     }
     leakage_power () {
       when : "A";
-      value : 0.294698;
+      value : 0.291458;
     }
     pg_pin (VPWR) {
       voltage_name : VPWR;
@@ -176,26 +177,26 @@ library ("probefabric__tt_025C_1v80") {
         rise_power (pf_8x7_p) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00549268, 0.00556618, 0.00565736, 0.00574432, 0.00580894, 0.0058489, 0.00586977", \
-                 "0.0053752, 0.0054365, 0.00552933, 0.0056392, 0.00573766, 0.00580732, 0.00584619", \
-                 "0.00532975, 0.00536245, 0.00542416, 0.00552166, 0.00563758, 0.0057391, 0.00580389", \
-                 "0.00539118, 0.00539568, 0.00541582, 0.00546892, 0.00556198, 0.00567124, 0.00575529", \
-                 "0.00559613, 0.00557093, 0.00554247, 0.00552796, 0.0055537, 0.00562714, 0.00570957", \
-                 "0.00601704, 0.0059594, 0.00587698, 0.00578032, 0.00570058, 0.00567718, 0.00570938", \
-                 "0.00673454, 0.0066398, 0.00649735, 0.0063079, 0.00609658, 0.00591928, 0.00583212", \
-                 "0.00790141, 0.00775998, 0.0075445, 0.00724606, 0.0068767, 0.00649078, 0.00620174");
+          values("0.00630268, 0.00718618, 0.00889736, 0.0122243, 0.0187689, 0.0317689, 0.0544698", \
+                 "0.0061852, 0.0070565, 0.00876933, 0.0121192, 0.0186977, 0.0317273, 0.0544462", \
+                 "0.00613975, 0.00698245, 0.00866416, 0.0120017, 0.0185976, 0.0316591, 0.0544039", \
+                 "0.00620118, 0.00701568, 0.00865582, 0.0119489, 0.018522, 0.0315912, 0.0543553", \
+                 "0.00640613, 0.00719093, 0.00878247, 0.012008, 0.0185137, 0.0315471, 0.0543096", \
+                 "0.00682704, 0.0075794, 0.00911698, 0.0122603, 0.0186606, 0.0315972, 0.0543094", \
+                 "0.00754454, 0.0082598, 0.00973735, 0.0127879, 0.0190566, 0.0318393, 0.0544321", \
+                 "0.00871141, 0.00937998, 0.0107845, 0.0137261, 0.0198367, 0.0324108, 0.0548017");
         }
         fall_power (pf_8x7_p) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("-0.000683406, -0.00062991, -0.000569936, -0.000519057, -0.000485046, -0.000465089, -0.000455079", \
-                 "-0.000819792, -0.000754695, -0.000670626, -0.000588425, -0.000526273, -0.000487334, -0.000467118", \
-                 "-0.000956311, -0.000894555, -0.000801839, -0.000692867, -0.000596036, -0.00052819, -0.000490498", \
-                 "-0.00101828, -0.000975427, -0.000898448, -0.000788686, -0.000671281, -0.000576965, -0.000519996", \
-                 "-0.000962114, -0.000956523, -0.000924329, -0.000849274, -0.000739602, -0.000630389, -0.000555339", \
-                 "-0.000687627, -0.000741737, -0.000790542, -0.00079905, -0.00074819, -0.000659378, -0.000581229", \
-                 "-8.68343e-05, -0.00021512, -0.000382174, -0.00053577, -0.000613463, -0.000607066, -0.000562874", \
-                 "0.000993535, 0.000784602, 0.000474835, 0.000105785, -0.000204365, -0.000377179, -0.000435101");
+          values("-0.00149341, -0.00224991, -0.00380994, -0.00699906, -0.013445, -0.0263851, -0.0490551", \
+                 "-0.00162979, -0.00237469, -0.00391063, -0.00706843, -0.0134863, -0.0264073, -0.0490671", \
+                 "-0.00176631, -0.00251455, -0.00404184, -0.00717287, -0.013556, -0.0264482, -0.0490905", \
+                 "-0.00182828, -0.00259543, -0.00413845, -0.00726869, -0.0136313, -0.026497, -0.04912", \
+                 "-0.00177211, -0.00257652, -0.00416433, -0.00732927, -0.0136996, -0.0265504, -0.0491553", \
+                 "-0.00149763, -0.00236174, -0.00403054, -0.00727905, -0.0137082, -0.0265794, -0.0491812", \
+                 "-0.000896834, -0.00183512, -0.00362217, -0.00701577, -0.0135735, -0.0265271, -0.0491629", \
+                 "0.000183535, -0.000835398, -0.00276517, -0.00637421, -0.0131644, -0.0262972, -0.0490351");
         }
       }
     }

@@ -11,14 +11,19 @@ Measured figures (thresholds: delay 50 %/50 %, transition 20 %-80 %, the
 input ramp is linear and its 20-80 % time is the table slew):
   cell_rise/cell_fall, rise_transition/fall_transition   (ns)
   rise_power/fall_power: internal energy (pJ) = supply energy over the
-      window minus the final state's leakage over the window, and on an
-      output rise minus C_load*VDD^2 (the load's charge, which the tool
-      counts as switching power: 1/2 C V^2 on each edge);
+      window, minus the final state's leakage over the window, minus
+      1/2 C_load VDD^2 on EACH output edge (POWER_CONVENTION).  A power tool
+      adds 1/2 C V^2 per output toggle as switching power, so the two edges'
+      internal energies plus 2 x 1/2 C V^2 add up to the supply energy of a
+      full cycle.  This is the kit's convention too: its inv_1 tables move by
+      +V^2/2 (rise) and -V^2/2 (fall) per unit load.
   input pin capacitance (pF): the charge the input source delivers on the
       input's rise (rise_capacitance) and fall (fall_capacitance) over VDD,
       at the middle grid point; `capacitance` is their mean;
-  leakage (nW): VDD * supply current of each static state; the cell's
-      figure is the mean over states.
+  leakage (nW): VDD * supply current of each static state, from an
+      operating point with gmin = LEAK_GMIN (ngspice's default 1e-12 S across
+      every junction carried most of the current read for inv_1 A=0, 3.2x the
+      transistor's own leakage); the cell's figure is the mean over states.
 
 Index ranges (8 slews x 7 loads).  Loads are physical and the same at both
 voltages: 0.5 fF (a short wire; inv_1's pin A is 2 fF) to 30 fF (about 15
@@ -65,6 +70,9 @@ CORNERS = {
 LO, HI = 0.2, 0.8              # transition thresholds
 MID = 0.5                      # delay thresholds
 LEAK_RES_NW = 1e-6             # leakage resolution: 1 fW (1 fA solved at <= 1.8 V)
+LEAK_GMIN = 1e-18              # S: 1e-18 x 1.8 V is 2e-18 A per junction, < 1e-5 of inv_1's smallest state
+POWER_CONVENTION = ("internal energy = energy from VPWR over the output transition, less the final "
+                    "state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall)")
 
 
 class LibertyError(Exception):
@@ -163,20 +171,57 @@ def figures(lib) -> dict[str, float]:
 
 
 TIME_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REL_TOL = 0.01                 # committed vs regenerated: 1 % ...
+ABS_TOL_PS = 0.5               # ... or, for time figures, 0.5 ps, whichever is larger
 
 
-def compare(committed: Path, regenerated: Path, rel: float = 0.01, abs_ps: float = 0.5) -> list[str]:
-    """Figures of `committed` that differ from `regenerated` by more than 1 %
-    (time figures: or 0.5 ps, whichever larger).  Empty list = equal."""
-    a, b = figures(read(committed)), figures(read(regenerated))
+def attributes(lib) -> dict[str, str]:
+    """Every non-numeric entry that changes a tool's reading of a cell: pin direction
+    and function, and each arc's timing_sense and timing_type."""
+    out: dict[str, str] = {}
+    for c in lib.get_groups("cell"):
+        cn = _name(c)
+        for p in c.get_groups("pin"):
+            pn = _name(p)
+            for k in ("direction", "function"):
+                if k in p:
+                    out[f"{cn}/{pn}/{k}"] = str(p[k]).strip('"')
+            for t in p.get_groups("timing"):
+                rel = str(t["related_pin"]).strip('"')
+                for k in ("timing_sense", "timing_type"):
+                    out[f"{cn}/{pn}/{rel}/{k}"] = str(t[k]).strip('"') if k in t else "(none)"
+    return out
+
+
+def figure_tolerance(key: str, regenerated: float, rel: float = REL_TOL, abs_ps: float = ABS_TOL_PS) -> float:
+    """The allowed |committed - regenerated| of one figure (same units as the figure)."""
+    tol = rel * abs(regenerated)
+    if any(f"/{t}[" in key for t in TIME_KINDS):
+        tol = max(tol, abs_ps * 1e-3)            # time figures are in ns
+    return tol
+
+
+def compare_figures(a: dict[str, float], b: dict[str, float], rel: float = REL_TOL,
+                    abs_ps: float = ABS_TOL_PS) -> list[str]:
+    """Figures of `a` (committed) that differ from `b` (regenerated) by more than their tolerance."""
     bad = [f"{k}: missing in {'regenerated' if k in a else 'committed'}" for k in sorted(set(a) ^ set(b))]
     for k in sorted(set(a) & set(b)):
-        tol = rel * abs(b[k])
-        if any(f"/{t}[" in k for t in TIME_KINDS):
-            tol = max(tol, abs_ps * 1e-3)            # ns
-        if abs(a[k] - b[k]) > tol:
+        if abs(a[k] - b[k]) > figure_tolerance(k, b[k], rel, abs_ps):
             bad.append(f"{k}: committed {a[k]:.6g}, regenerated {b[k]:.6g}")
     return bad
+
+
+def compare_attributes(a: dict[str, str], b: dict[str, str]) -> list[str]:
+    return [f"{k}: committed {a.get(k, '(missing)')}, regenerated {b.get(k, '(missing)')}"
+            for k in sorted(set(a) | set(b)) if a.get(k) != b.get(k)]
+
+
+def compare(committed: Path, regenerated: Path, rel: float = REL_TOL, abs_ps: float = ABS_TOL_PS) -> list[str]:
+    """Entries of `committed` that differ from `regenerated`: numbers by more than 1 %
+    (time figures: or 0.5 ps, whichever larger), words (sense, type, function) at all.
+    Empty list = equal."""
+    la, lb = read(committed), read(regenerated)
+    return compare_attributes(attributes(la), attributes(lb)) + compare_figures(figures(la), figures(lb), rel, abs_ps)
 
 
 # ------------------------------------------------------------------ characterizing
@@ -309,7 +354,7 @@ def characterize(corner: str, run: Path | None = None, points: list[Point] | Non
     # leakage from an operating point solved to 1 fA (the default abstol is 1 pA,
     # about the leakage itself at 0.5 V); reported to LEAK_RES_NW
     ctl = [f"tran {spice.fmt(S / 1000)}n {spice.fmt(t_end)}n"] + ctl + \
-          ["destroy all", "option abstol=1e-15", "op"] + leak_ctl
+          ["destroy all", "option abstol=1e-15", f"option gmin={LEAK_GMIN:g}", "op"] + leak_ctl
     res = spice.run(spice.deck(f"probefabric Liberty characterization {corner}", "\n".join(body),
                                "\n".join(ctl), cn.model, cn.temp, list(nets.values())), run, "char")
     data = CornerData(cn, arcs_, deck=res.deck)
@@ -323,14 +368,14 @@ def characterize(corner: str, run: Path | None = None, points: list[Point] | Non
         # supply energy over each window (the source's current is negative when it delivers)
         e1 = -V * q1 - (-i1) * V * W * 1e-9
         e2 = -V * q2 - (-i2) * V * W * 1e-9
-        cv2 = p.load * 1e-12 * V * V
+        half_cv2 = 0.5 * p.load * 1e-12 * V * V          # POWER_CONVENTION: on each output edge
         ns = 1e9
         if a.sense == "negative_unate":        # window 1: output falls; window 2: it rises
             fig = dict(cell_fall=d1 * ns, fall_transition=t1 * ns, cell_rise=d2 * ns, rise_transition=t2 * ns,
-                       fall_power=e1 * 1e12, rise_power=(e2 - cv2) * 1e12)
+                       fall_power=(e1 - half_cv2) * 1e12, rise_power=(e2 - half_cv2) * 1e12)
         else:
             fig = dict(cell_rise=d1 * ns, rise_transition=t1 * ns, cell_fall=d2 * ns, fall_transition=t2 * ns,
-                       rise_power=(e1 - cv2) * 1e12, fall_power=e2 * 1e12)
+                       rise_power=(e1 - half_cv2) * 1e12, fall_power=(e2 - half_cv2) * 1e12)
         fig["rise_capacitance"] = -c1 / V * 1e12       # pF
         fig["fall_capacitance"] = c2 / V * 1e12
         data.points[key] = fig
@@ -367,6 +412,10 @@ def lib_text(d: CornerData, cell_names: list[str]) -> str:
     L = [f'library ("{PREFIX}{cn.name}") {{',
          f'  /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner {cn.model}, '
          f'{_g(cn.temp)} C, {_g(cn.vdd)} V.  Do not edit: regenerate. */',
+         f'  /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. '
+         f'Power: {POWER_CONVENTION}. Pin capacitance: charge from the input source over its rise (fall) / VDD; '
+         f'capacitance is the mean of the two. Leakage: VDD x supply current per input state; '
+         f'cell_leakage_power is the mean over states. */',
          '  technology (cmos);', '  delay_model : table_lookup;',
          '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
          '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -475,6 +524,22 @@ def step_liberty(corner: str) -> StepResult:
     n = len(figures(read(new)))
     return StepResult(f"liberty.{corner}", not bad,
                       f"{n} figures within 1 % / 0.5 ps of lib/" if not bad else f"{len(bad)} differ: {bad[0]}")
+
+
+RESIM_REL = 0.05               # a re-simulated arc vs its table: 5 % ...
+RESIM_ABS_PS = 2.0             # ... or 2 ps, whichever is larger
+
+
+def resim_problems(tables: dict, slew_ns: float, load_pf: float, simulated: dict[str, float]) -> list[str]:
+    """The time figures of one arc whose table value (bilinear at slew, load) differs
+    from a fresh simulation by more than 5 % of the simulation or 2 ps, whichever is larger."""
+    bad = []
+    for kind in TIME_KINDS:
+        table = interp(tables[kind], slew_ns, load_pf)
+        tol = max(RESIM_REL * abs(simulated[kind]), RESIM_ABS_PS * 1e-3)
+        if abs(table - simulated[kind]) > tol:
+            bad.append(f"{kind}: table {table:.5g} ns, simulated {simulated[kind]:.5g} ns (tolerance {tol:.3g} ns)")
+    return bad
 
 
 def measure_point(corner: str, cell: str, slew_ns: float, load_pf: float, run: Path | None = None,

@@ -262,10 +262,14 @@ def check_dc(cell: str, run: Path | None = None, netlist: Path | None = None, co
     if len(rows) != len(VDDS) or any(r[1] is None for r in rows):
         raise spice.SpiceError(f"{res.deck}: DC currents missing ({rows})")
     cur = {r[0]: abs(r[1]) for r in rows}
-    for v, i in cur.items():
-        if not i < LEAK_BOUND_A:
-            why.append(f"{i:.3g} A at {v:.2f} V >= bound {LEAK_BOUND_A:.0e} A")
+    why += dc_problems(cur)
     return DcResult(ports, cur, not why, "; ".join(why))
+
+
+def dc_problems(currents: dict[float, float]) -> list[str]:
+    """The DC test's bound: |I(VPWR -> VGND)| below LEAK_BOUND_A at every VDD."""
+    return [f"{i:.3g} A at {v:.2f} V >= bound {LEAK_BOUND_A:.0e} A" for v, i in currents.items()
+            if not abs(i) < LEAK_BOUND_A]
 
 
 def step_dc(cell: str) -> StepResult:

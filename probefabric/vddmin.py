@@ -91,6 +91,17 @@ def characterize(cell: str) -> Path:
     return write_figures(cell, {c: sweep(cell, c) for c in CORNERS})
 
 
+def problems(measured: float, stated: float | None, corner: str) -> list[str]:
+    """The gate: the measured VDDmin within one step of the stated one, and (at tt)
+    at or below the statement of work's 0.5 V."""
+    why = []
+    if stated is None or abs(measured - stated) > V_STEP + 1e-9:
+        why.append(f"measured {measured:.2f} V, stated {stated} V (more than one {V_STEP * 1000:.0f} mV step apart)")
+    if corner in REQUIRED and measured > REQUIRED[corner] + 1e-9:
+        why.append(f"above the required {REQUIRED[corner]:.2f} V at {corner}")
+    return why
+
+
 def step_vddmin(cell: str, corner: str) -> StepResult:
     """vddmin.<corner>: re-run the sweep; pass when it is within one step of
     the stated value and (at tt) at or below the required 0.5 V."""
@@ -102,10 +113,6 @@ def step_vddmin(cell: str, corner: str) -> StepResult:
         return StepResult(name, False, str(e).splitlines()[0])
     if s.vddmin is None:
         return StepResult(name, False, f"fails at {V_START:.2f} V already")
-    why = []
-    if want is None or abs(s.vddmin - want) > V_STEP + 1e-9:
-        why.append(f"stated {want} V")
-    if corner in REQUIRED and s.vddmin > REQUIRED[corner] + 1e-9:
-        why.append(f"above the required {REQUIRED[corner]:.2f} V")
+    why = problems(s.vddmin, want, corner)
     fig = f"VDDmin {s.vddmin:.2f} V (next step {s.first_fail} V fails), FO{sim.FANOUT}, 1 MHz vectors"
     return StepResult(name, not why, fig + ("; " + "; ".join(why) if why else f"; stated {want:.2f} V"))

@@ -56,10 +56,7 @@ def test_off_grid_arc_matches_interpolation(corner, tmp_path):
     assert slew not in s and load not in l
     got = liberty.measure_point(corner, "inv_1", slew, load, tmp_path)
     (_, _, _, t), = liberty.arcs(liberty.read(liberty.lib_path(corner)), "inv_1")
-    for kind in liberty.TIME_KINDS:
-        table = liberty.interp(t[kind], slew, load)
-        tol = max(0.05 * got[kind], 0.002)              # ns: 5 % or 2 ps
-        assert abs(table - got[kind]) <= tol, f"{kind}: table {table:.5g} ns, simulated {got[kind]:.5g} ns"
+    assert liberty.resim_problems(t, slew, load, got) == []
 
 
 def _sta(lib, tmp_path):
@@ -97,3 +94,90 @@ def test_halved_delay_is_caught_by_the_compare(regenerated, tmp_path):
     assert liberty.compare(committed, regenerated[corner]) == []
     bad = liberty.compare(damaged, regenerated[corner])
     assert len(bad) == 1 and bad[0].startswith("inv_1/Y/A/cell_rise[0][0]:"), bad
+
+
+# --- the compare and the re-simulation, each at its limits ---------------------------------
+
+COMMITTED = {c: liberty.figures(liberty.read(liberty.lib_path(c))) for c in CORNERS}
+TABLE_KINDS = liberty.TIME_KINDS + ("rise_power", "fall_power")
+SCALAR_KINDS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power", "leakage[A]",
+                "leakage[!A]")
+
+
+def _entry(figs: dict, kind: str) -> str:
+    """The key of the largest-magnitude entry of one kind (tables: of inv_1's arc;
+    so that for time figures the 1 % bound, not the 0.5 ps floor, is the one judged)."""
+    keys = [k for k in figs if k.startswith("inv_1/") and (f"/{kind}[" in k or k.endswith(f"/{kind}"))]
+    assert keys, f"no {kind} entry in the committed library"
+    return max(keys, key=lambda k: abs(figs[k]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", TABLE_KINDS + SCALAR_KINDS)
+@pytest.mark.parametrize("factor,caught", [(1.012, True), (0.988, True), (1.008, False), (0.992, False)])
+def test_compare_at_its_one_percent_limit(corner, kind, factor, caught):
+    regenerated = COMMITTED[corner]
+    key = _entry(regenerated, kind)
+    if any(f"/{t}[" in key for t in liberty.TIME_KINDS):
+        assert abs(regenerated[key]) * 0.008 > liberty.ABS_TOL_PS * 1e-3, f"{key} is under the floor's reach"
+    damaged = {**regenerated, key: regenerated[key] * factor}
+    bad = liberty.compare_figures(damaged, regenerated)
+    assert (bad != []) == caught, f"{key} x {factor}: {bad}"
+    if caught:
+        assert len(bad) == 1 and bad[0].startswith(f"{key}:"), bad
+
+
+@pytest.mark.parametrize("kind", liberty.TIME_KINDS)
+@pytest.mark.parametrize("shift_ps,caught", [(0.6, True), (-0.6, True), (0.4, False), (-0.4, False)])
+def test_compare_at_its_half_picosecond_floor(kind, shift_ps, caught):
+    """The smallest delay of the 1.8 V library is a few ps: there 1 % is far below 0.5 ps,
+    so the floor is the bound judged."""
+    regenerated = COMMITTED["tt_025C_1v80"]
+    key = min((k for k in regenerated if f"/{kind}[" in k), key=lambda k: abs(regenerated[k]))
+    assert 0.01 * regenerated[key] < 0.3e-3, f"{key} = {regenerated[key]} ns: 1 % of it is not under the floor"
+    damaged = {**regenerated, key: regenerated[key] + shift_ps * 1e-3}
+    bad = liberty.compare_figures(damaged, regenerated)
+    assert (bad != []) == caught, f"{key} {shift_ps:+} ps: {bad}"
+
+
+@pytest.mark.parametrize("attr,value", [("timing_sense", "positive_unate"), ("timing_type", "rising_edge"),
+                                        ("function", "A")])
+def test_compare_catches_a_changed_word(attr, value):
+    lib = liberty.read(liberty.lib_path("tt_025C_1v80"))
+    words = liberty.attributes(lib)
+    key = next(k for k in words if k.endswith(f"/{attr}"))
+    assert liberty.compare_attributes(words, dict(words)) == []
+    bad = liberty.compare_attributes({**words, key: value}, words)
+    assert len(bad) == 1 and bad[0].startswith(f"{key}:"), bad
+
+
+def _resim_case(corner: str, kind: str, off: float, relative: bool, cell: int = 2):
+    """inv_1's tables at the off-grid centre of grid cell (cell, cell), and a 'simulation'
+    that differs from them by `off` (a fraction of the table value, or ps) in one figure."""
+    cn = liberty.CORNERS[corner]
+    s, l = cn.slews_ns, liberty.LOADS_PF
+    slew, load = math.sqrt(s[cell] * s[cell + 1]), math.sqrt(l[cell] * l[cell + 1])
+    (_, _, _, t), = liberty.arcs(liberty.read(liberty.lib_path(corner)), "inv_1")
+    table = {k: liberty.interp(t[k], slew, load) for k in liberty.TIME_KINDS}
+    # sim such that table = sim * (1 + off)  (5 % of the simulation is the bound)
+    sim = dict(table)
+    sim[kind] = table[kind] / (1 + off) if relative else table[kind] - off * 1e-3
+    return liberty.resim_problems(t, slew, load, sim), table[kind]
+
+
+@pytest.mark.parametrize("kind", liberty.TIME_KINDS)
+@pytest.mark.parametrize("off,caught", [(0.06, True), (-0.06, True), (0.04, False), (-0.04, False)])
+def test_resimulation_at_its_five_percent_limit(kind, off, caught):
+    bad, value = _resim_case("tt_025C_0v50", kind, off, relative=True)    # ns-scale figures: 5 % >> 2 ps
+    assert value * 0.04 > liberty.RESIM_ABS_PS * 1e-3
+    assert (bad != []) == caught, bad
+    if caught:
+        assert len(bad) == 1 and bad[0].startswith(kind), bad
+
+
+@pytest.mark.parametrize("kind", liberty.TIME_KINDS)
+@pytest.mark.parametrize("off_ps,caught", [(2.4, True), (-2.4, True), (1.6, False), (-1.6, False)])
+def test_resimulation_at_its_two_picosecond_floor(kind, off_ps, caught):
+    bad, value = _resim_case("tt_025C_1v80", kind, off_ps, relative=False, cell=0)   # ~10 ps: 5 % < 2 ps
+    assert value * 0.05 < liberty.RESIM_ABS_PS * 1e-3 * 0.8, f"{kind} = {value} ns: 5 % of it is not under 2 ps"
+    assert (bad != []) == caught, bad

@@ -46,10 +46,10 @@ def test_no_logic_cells_dc(cell, tmp_path):
 
 def test_dc_check_catches_a_leak_and_unmerged_wells(tmp_path):
     leaky = tmp_path / "leaky.spice"
-    leaky.write_text(".subckt tap_1 VGND VPWR\nR0 VPWR VGND 100Meg\n.ends\n")   # 18 nA at 1.8 V
+    leaky.write_text(".subckt tap_1 VGND VPWR\nR0 VPWR VGND 1.7647G\n.ends\n")   # 1.02 nA at 1.8 V: 2 % past the bound
     r = sim.check_dc("tap_1", tmp_path / "a", netlist=leaky)
     assert not r.ok and "bound" in r.why
-    assert r.currents[1.8] == pytest.approx(1.8e-8, rel=1e-3)
+    assert r.currents[1.8] == pytest.approx(1.02e-9, rel=1e-3)
     split = tmp_path / "split.spice"
     split.write_text(".subckt tap_1 VGND VPWR VPB VNB\nC0 VPWR VGND 1f\n.ends\n")
     r = sim.check_dc("tap_1", tmp_path / "b", netlist=split)
@@ -68,3 +68,32 @@ def test_step_results_name_corner_and_vdd(tmp_path, monkeypatch):
     rs = sim.steps_function("inv_1", "tt")
     assert [r.step for r in rs] == ["sim.function.tt.1v80", "sim.function.tt.0v50"]
     assert all(r.ok for r in rs), [r.line() for r in rs]
+
+
+# --- full swing and the DC bound, each at its limits ------------------------------------
+
+@pytest.mark.parametrize("fraction,ok", [(0.88, False), (0.92, True)])
+def test_full_swing_at_the_high_rail(fraction, ok):
+    vdd = 0.5
+    row = [vdd, fraction * vdd, 0.0]                  # one output, vectors: want 1 then 0
+    c = sim.judge(row, [{"Y": "1"}, {"Y": "0"}], ["out_Y"])
+    assert c.ok == ok and c.mismatches == (0 if ok else 1), c
+    assert c.worst_high == pytest.approx(fraction)
+
+
+@pytest.mark.parametrize("fraction,ok", [(0.12, False), (0.08, True)])
+def test_full_swing_at_the_low_rail(fraction, ok):
+    vdd = 1.8
+    row = [vdd, vdd, fraction * vdd]
+    c = sim.judge(row, [{"Y": "1"}, {"Y": "0"}], ["out_Y"])
+    assert c.ok == ok and c.mismatches == (0 if ok else 1), c
+    assert c.worst_low == pytest.approx(fraction)
+
+
+@pytest.mark.parametrize("factor,caught", [(1.02, True), (0.98, False)])
+@pytest.mark.parametrize("vdd", sim.VDDS)
+def test_dc_bound_at_its_limit(vdd, factor, caught):
+    currents = {v: 0.0 for v in sim.VDDS}
+    currents[vdd] = factor * sim.LEAK_BOUND_A
+    why = sim.dc_problems(currents)
+    assert (why != []) == caught, why

@@ -16,3 +16,26 @@ def test_inv_1_vddmin_as_stated(corner, tmp_path):
         f"{corner}: measured {s.vddmin} V, stated {stated[corner]} V"
     if corner in vddmin.REQUIRED:
         assert s.vddmin <= vddmin.REQUIRED[corner] + 1e-9
+
+
+# --- the gate at its limits (no simulation: the measured value is given) -------------------
+
+@pytest.mark.parametrize("corner", vddmin.CORNERS)
+@pytest.mark.parametrize("steps,caught", [(2, True), (-2, True), (1, False), (-1, False), (0, False)])
+def test_stated_value_at_its_one_step_limit(corner, steps, caught):
+    measured = 0.45
+    stated = round(measured + steps * vddmin.V_STEP, 3)
+    why = vddmin.problems(measured, stated, corner)
+    assert (why != []) == caught, why
+    if caught:
+        assert len(why) == 1 and "stated" in why[0], why
+
+
+@pytest.mark.parametrize("steps,caught", [(1, True), (0, False), (-1, False)])
+def test_required_half_volt_at_tt(steps, caught):
+    measured = round(vddmin.REQUIRED["tt"] + steps * vddmin.V_STEP, 3)
+    why = vddmin.problems(measured, measured, "tt")          # stated right: only the requirement judges
+    assert (why != []) == caught, why
+    if caught:
+        assert why == [f"above the required {vddmin.REQUIRED['tt']:.2f} V at tt"]
+    assert vddmin.problems(measured, measured, "ss") == []   # no requirement at ss

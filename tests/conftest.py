@@ -1,4 +1,7 @@
 import os
+import time
+from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -6,6 +9,18 @@ import pytest
 from probefabric import cells
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+# Independent tool runs of one fixture go side by side, each in its own run folder
+# and each ngspice run on one thread: at most this many at once.
+WORKERS = 4
+
+
+def parallel(fn, items, workers: int = WORKERS) -> dict:
+    """{item: fn(item)} with the calls run concurrently (they are subprocess-bound);
+    the first exception is raised."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=min(workers, len(items)) or 1) as ex:
+        return dict(zip(items, ex.map(fn, items)))
 
 
 @pytest.fixture
@@ -21,3 +36,20 @@ def damaged(tmp_path, monkeypatch):
         monkeypatch.setattr(cells, "stick_path", lambda n: path if n == cell else real(n))
         return path
     return make
+
+
+# --- the time of each test file, printed at the end of the run ----------------------------
+_FILE_SECONDS: dict[str, float] = defaultdict(float)
+_START = time.monotonic()
+
+
+def pytest_runtest_logreport(report):
+    _FILE_SECONDS[report.nodeid.split("::")[0]] += report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.section("time per test file (setup + call + teardown)")
+    for f, s in _FILE_SECONDS.items():          # in the order the files ran
+        tr.write_line(f"{s:8.1f} s  {f}")
+    tr.write_line(f"{sum(_FILE_SECONDS.values()):8.1f} s  all files; {time.monotonic() - _START:.1f} s wall")

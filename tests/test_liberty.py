@@ -9,6 +9,8 @@ import pytest
 
 from probefabric import cells, kit, liberty
 
+from conftest import parallel
+
 CORNERS = list(liberty.CORNERS)
 
 
@@ -16,7 +18,7 @@ CORNERS = list(liberty.CORNERS)
 def regenerated(tmp_path_factory):
     """Both corners characterized afresh, each in its own run folder."""
     base = tmp_path_factory.mktemp("liberty")
-    return {c: liberty.generate(c, base / "lib", base / "run" / c) for c in CORNERS}
+    return parallel(lambda c: liberty.generate(c, base / "lib", base / "run" / c), CORNERS)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -46,17 +48,26 @@ def test_committed_library_content(corner):
         assert g.get_groups("pin") == [] and g.get_groups("pg_pin")
 
 
+def _off_grid_point(corner: str) -> tuple[float, float]:
+    """The geometric centre of the grid cell between the two largest slews and
+    loads 5..6 (the worst-interpolating region)."""
+    s, l = liberty.CORNERS[corner].slews_ns, liberty.LOADS_PF
+    return math.sqrt(s[-2] * s[-1]), math.sqrt(l[4] * l[5])
+
+
+@pytest.fixture(scope="module")
+def off_grid(tmp_path_factory):
+    base = tmp_path_factory.mktemp("offgrid")
+    return parallel(lambda c: liberty.measure_point(c, "inv_1", *_off_grid_point(c), base / c), CORNERS)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_off_grid_arc_matches_interpolation(corner, tmp_path):
-    """inv_1 A->Y re-simulated at the geometric centre of the grid cell between
-    the two largest slews and loads 5..6 (the worst-interpolating region)."""
-    cn = liberty.CORNERS[corner]
-    s, l = cn.slews_ns, liberty.LOADS_PF
-    slew, load = math.sqrt(s[-2] * s[-1]), math.sqrt(l[4] * l[5])
-    assert slew not in s and load not in l
-    got = liberty.measure_point(corner, "inv_1", slew, load, tmp_path)
+def test_off_grid_arc_matches_interpolation(corner, off_grid):
+    """inv_1 A->Y re-simulated off the grid, in its own session: within 5 % or 2 ps of the table."""
+    slew, load = _off_grid_point(corner)
+    assert slew not in liberty.CORNERS[corner].slews_ns and load not in liberty.LOADS_PF
     (_, _, _, t), = liberty.arcs(liberty.read(liberty.lib_path(corner)), "inv_1")
-    assert liberty.resim_problems(t, slew, load, got) == []
+    assert liberty.resim_problems(t, slew, load, off_grid[corner]) == []
 
 
 def _sta(lib, tmp_path):

@@ -1,15 +1,54 @@
 """ngspice on the extracted (R+C) netlists: function against the Verilog
-model (inv_1), DC leakage (tap_1, fill_1), and the damaged inner node."""
+model (inv_1), DC leakage (tap_1, fill_1), and the damaged inner node.  The
+simulations run side by side in one module fixture; each test asserts on one."""
 from pathlib import Path
 
 import pytest
 
 from probefabric import cells, sim, spice
 
+from conftest import parallel
+
+CUT_OLD, CUT_NEW = "  Y 4 3 4 11\n", "  Y 4 3 4 5\n"      # the li1 Y strap shortened: drains apart
+LEAKY = ".subckt tap_1 VGND VPWR\nR0 VPWR VGND 1.7647G\n.ends\n"      # 1.02 nA at 1.8 V: 2 % past the bound
+SPLIT = ".subckt tap_1 VGND VPWR VPB VNB\nC0 VPWR VGND 1f\n.ends\n"    # wells not merged
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("sim")
+    text = cells.stick_path("inv_1").read_text()
+    assert text.count(CUT_OLD) == 1
+    cut = base / "cut" / "inv_1.stick"
+    cut.parent.mkdir()
+    cut.write_text(text.replace(CUT_OLD, CUT_NEW))
+    (base / "leaky.spice").write_text(LEAKY)
+    (base / "split.spice").write_text(SPLIT)
+
+    def failed_run(d):
+        with pytest.raises(spice.SpiceError) as e:
+            spice.run(spice.deck("broken", "X1 a 0 no_such_subckt", "op", "tt"), d, "broken")
+        return str(e.value)
+
+    jobs = {
+        "tt": lambda d: sim.check_function("inv_1", "tt", sim.VDDS, d),
+        "ss": lambda d: sim.check_function("inv_1", "ss", sim.VDDS, d),
+        "cut_net": lambda d: sim.extracted("inv_1", d, cut),
+        "cut": lambda d: sim.check_function("inv_1", "tt", sim.VDDS, d, cut),
+        "tap_1": lambda d: sim.check_dc("tap_1", d),
+        "fill_1": lambda d: sim.check_dc("fill_1", d),
+        "leaky": lambda d: sim.check_dc("tap_1", d, netlist=base / "leaky.spice"),
+        "split": lambda d: sim.check_dc("tap_1", d, netlist=base / "split.spice"),
+        "broken": failed_run,
+    }
+    out = parallel(lambda k: jobs[k](base / k), jobs)
+    out["base"] = base
+    return out
+
 
 @pytest.mark.parametrize("corner", sim.CORNERS)
-def test_inv_1_matches_model_with_full_swing(corner, tmp_path):
-    checks = sim.check_function("inv_1", corner, sim.VDDS, tmp_path)
+def test_inv_1_matches_model_with_full_swing(corner, runs):
+    checks = runs[corner]
     assert [c.vdd for c in checks] == list(sim.VDDS)
     for c in checks:
         assert c.ok, f"{corner} {c.vdd} V: {c.detail}"
@@ -17,24 +56,18 @@ def test_inv_1_matches_model_with_full_swing(corner, tmp_path):
         assert c.worst_high >= sim.HIGH and c.worst_low <= sim.LOW
 
 
-def test_inner_node_cut_fails_the_function_check(tmp_path):
+def test_inner_node_cut_fails_the_function_check(runs):
     """inv_1 with the li1 Y strap shortened: the n and p drains are separate,
     Y can no longer be pulled up."""
-    text = cells.stick_path("inv_1").read_text()
-    assert text.count("  Y 4 3 4 11\n") == 1
-    damaged = tmp_path / "inv_1.stick"
-    damaged.write_text(text.replace("  Y 4 3 4 11\n", "  Y 4 3 4 5\n"))
-    net = sim.extracted("inv_1", tmp_path / "x", damaged)
-    pfet = [l.split() for l in net.read_text().splitlines() if "sky130_fd_pr__pfet" in l]
+    pfet = [l.split() for l in runs["cut_net"].read_text().splitlines() if "sky130_fd_pr__pfet" in l]
     assert len(pfet) == 1 and not any(t.split(".")[0] == "Y" for t in pfet[0][1:5])   # p drain is not Y
-    checks = sim.check_function("inv_1", "tt", sim.VDDS, tmp_path / "run", damaged)
-    for c in checks:
+    for c in runs["cut"]:
         assert not c.ok and c.mismatches > 0, f"the cut inner node passed at {c.vdd} V"
 
 
 @pytest.mark.parametrize("cell", ["tap_1", "fill_1"])
-def test_no_logic_cells_dc(cell, tmp_path):
-    r = sim.check_dc(cell, tmp_path)
+def test_no_logic_cells_dc(cell, runs):
+    r = runs[cell]
     assert r.ok, r.why
     assert set(r.currents) == set(sim.VDDS)
     assert all(i < sim.LEAK_BOUND_A for i in r.currents.values())
@@ -44,26 +77,20 @@ def test_no_logic_cells_dc(cell, tmp_path):
         assert sorted(r.ports) == ["VGND", "VNB", "VPB", "VPWR"]
 
 
-def test_dc_check_catches_a_leak_and_unmerged_wells(tmp_path):
-    leaky = tmp_path / "leaky.spice"
-    leaky.write_text(".subckt tap_1 VGND VPWR\nR0 VPWR VGND 1.7647G\n.ends\n")   # 1.02 nA at 1.8 V: 2 % past the bound
-    r = sim.check_dc("tap_1", tmp_path / "a", netlist=leaky)
+def test_dc_check_catches_a_leak_and_unmerged_wells(runs):
+    r = runs["leaky"]
     assert not r.ok and "bound" in r.why
     assert r.currents[1.8] == pytest.approx(1.02e-9, rel=1e-3)
-    split = tmp_path / "split.spice"
-    split.write_text(".subckt tap_1 VGND VPWR VPB VNB\nC0 VPWR VGND 1f\n.ends\n")
-    r = sim.check_dc("tap_1", tmp_path / "b", netlist=split)
+    r = runs["split"]
     assert not r.ok and "wells not merged" in r.why
 
 
-def test_failed_run_names_the_deck(tmp_path):
-    text = spice.deck("broken", "X1 a 0 no_such_subckt", "op", "tt")
-    with pytest.raises(spice.SpiceError) as e:
-        spice.run(text, tmp_path, "broken")
-    assert str(tmp_path / "broken.sp") in str(e.value)
+def test_failed_run_names_the_deck(runs):
+    assert str(runs["base"] / "broken" / "broken.sp") in runs["broken"]
 
 
 def test_step_results_name_corner_and_vdd(tmp_path, monkeypatch):
+    """The step's names and verdicts, from a run whose VDD list is the smallest that shows both."""
     monkeypatch.setattr(sim, "run_dir", lambda *parts: tmp_path.joinpath(*parts))
     rs = sim.steps_function("inv_1", "tt")
     assert [r.step for r in rs] == ["sim.function.tt.1v80", "sim.function.tt.0v50"]

@@ -5,11 +5,20 @@ import pytest
 
 from probefabric import vddmin
 
+from conftest import parallel
+
+
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    """Both corners' sweeps of inv_1, run side by side (one ngspice session each)."""
+    base = tmp_path_factory.mktemp("vddmin")
+    return parallel(lambda c: vddmin.sweep("inv_1", c, base / c), vddmin.CORNERS)
+
 
 @pytest.mark.parametrize("corner", vddmin.CORNERS)
-def test_inv_1_vddmin_as_stated(corner, tmp_path):
+def test_inv_1_vddmin_as_stated(corner, sweeps):
     stated = vddmin.stated("inv_1")
-    s = vddmin.sweep("inv_1", corner, tmp_path)
+    s = sweeps[corner]
     assert s.vddmin is not None, f"inv_1 fails at {vddmin.V_START} V at {corner}"
     assert s.first_fail is not None and s.first_fail == pytest.approx(s.vddmin - vddmin.V_STEP)
     assert abs(s.vddmin - stated[corner]) <= vddmin.V_STEP + 1e-9, \

@@ -225,15 +225,18 @@ def check_pins(lay: Layout, lef_file) -> list[str]:
     return problems
 
 
-def step_lef(cell: str) -> steps.StepResult:
-    """Committed LEF == regenerated (byte for byte), and its pins lie on their nets' shapes."""
+def step_lef(cell: str, path: Path | None = None) -> steps.StepResult:
+    """Committed LEF == regenerated (byte for byte), and its pins lie on their nets' shapes.
+    `path` is the LEF to judge: the committed cells/<cell>/<cell>.lef unless given (the
+    tests give a damaged copy)."""
     lay = cells.layout(cell)
-    path = lef_path(cell)
+    path = Path(path) if path is not None else lef_path(cell)
     if not path.exists():
         return steps.StepResult("lef", False, f"no committed {path}; run `make lef`")
-    if path.read_text() != macro_text(lay):
+    # bytes, not text: read_text() would turn a CRLF file into an equal string
+    if path.read_bytes() != macro_text(lay).encode():
         return steps.StepResult("lef", False, f"{path} differs from the regenerated LEF; run `make lef`")
-    if not TECH_LEF.exists() or TECH_LEF.read_text() != tech_lef_text():
+    if not TECH_LEF.exists() or TECH_LEF.read_bytes() != tech_lef_text().encode():
         return steps.StepResult("lef", False, f"{TECH_LEF} differs from the regenerated one; run `make lef`")
     problems = check_pins(lay, path)
     if problems:

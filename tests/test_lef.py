@@ -78,6 +78,86 @@ def test_damage_pin_moved_off(tmp_path: Path, pin, dx, dy, layer):
     assert problems[0].startswith(f"pin {pin} rect ") and f"is not on layout {layer} of net {pin}" in problems[0]
 
 
+GRID = 0.005     # the drawing grid: one step
+
+
+def _nudge_coordinate(text: str, rect: int, coord: int, delta: float) -> str:
+    """The LEF text with coordinate `coord` (0..3) of its rect-th RECT line moved by `delta`."""
+    m = list(re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", text))[rect]
+    return text[:m.start(coord + 1)] + f"{float(m.group(coord + 1)) + delta:.3f}" + text[m.end(coord + 1):]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_step_lef_on_an_equal_copy_passes(cell, tmp_path: Path):
+    copy = tmp_path / f"{cell}.lef"
+    copy.write_bytes(lef.lef_path(cell).read_bytes())
+    r = lef.step_lef(cell, copy)
+    assert r.ok, r.line()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("delta", [GRID, -GRID], ids=["plus-grid", "minus-grid"])
+def test_one_coordinate_one_grid_step_fails_equality(cell, delta, tmp_path: Path):
+    """x0 of the first RECT one grid step off fails the byte equality (+0.005 shrinks the rect,
+    which would stay on its shape: only the equality catches it)."""
+    good = lef.lef_path(cell).read_text()
+    bad = tmp_path / f"{cell}.lef"
+    bad.write_text(_nudge_coordinate(good, 0, 0, delta))
+    changed = [(a, b) for a, b in zip(good.split(), bad.read_text().split()) if a != b]
+    assert len(changed) == 1 and round(float(changed[0][1]) - float(changed[0][0]), 3) == delta, changed
+    r = lef.step_lef(cell, bad)
+    assert not r.ok and r.figure == f"{bad} differs from the regenerated LEF; run `make lef`", r.line()
+    if delta > 0:
+        assert lef.check_pins(cells.layout(cell), bad) == []
+
+
+def test_crlf_copy_fails_equality(tmp_path: Path):
+    bad = tmp_path / "inv_1.lef"
+    bad.write_bytes(lef.lef_path("inv_1").read_bytes().replace(b"\n", b"\r\n"))
+    r = lef.step_lef("inv_1", bad)
+    assert not r.ok and "differs from the regenerated LEF" in r.figure, r.line()
+
+
+def _move_rect(text: str, pin: str, rect: str, dx: float, dy: float) -> str:
+    """The LEF text with pin `pin`'s RECT `rect` ("x0 y0 x1 y1") moved by (dx, dy)."""
+    start = text.index(f"  PIN {pin}\n")
+    end = text.index(f"  END {pin}\n", start)
+    old = f"RECT {rect} ;"
+    assert text[start:end].count(old) == 1, f"PIN {pin} has no single RECT {rect}"
+    x0, y0, x1, y1 = (float(v) for v in rect.split())
+    new = f"RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;"
+    return text[:start] + text[start:end].replace(old, new) + text[end:]
+
+
+# inv_1's pin rects are its li1 shapes: A is an L (0.145..0.625 x 0.935..1.105 with the
+# column 0.145..0.315 up to 1.275), Y the column 0.835..1.005 x 0.345..2.035.
+# (pin, rect, dx, dy, the edge that leaves the li1 or None when the moved rect stays on it)
+ONE_STEP_MOVES = [
+    ("A", "0.145 0.935 0.315 1.275", -GRID, 0.0, "left edge x=0.140, the li1 starts at 0.145"),
+    ("A", "0.145 0.935 0.315 1.275", 0.0, +GRID, "top edge y=1.280, the li1 ends at 1.275"),
+    ("A", "0.145 0.935 0.315 1.275", +GRID, 0.0, "right edge x=0.320 above y=1.105, the column ends at 0.315"),
+    ("Y", "0.835 0.425 1.005 1.955", +GRID, 0.0, "right edge x=1.010, the li1 ends at 1.005"),
+    ("Y", "0.835 0.345 1.005 0.675", 0.0, -GRID, "bottom edge y=0.340, the li1 starts at 0.345"),
+    ("A", "0.295 0.935 0.625 1.105", -GRID, 0.0, None),    # 0.290..0.620: on the L's foot (0.145..0.625)
+    ("Y", "0.835 0.425 1.005 1.955", 0.0, +GRID, None),    # 0.430..1.960: inside 0.345..2.035
+]
+
+
+@pytest.mark.parametrize("pin,rect,dx,dy,leaves", ONE_STEP_MOVES,
+                         ids=[f"{p}-{r.split()[0]},{r.split()[1]}-{dx:+g},{dy:+g}" for p, r, dx, dy, _ in ONE_STEP_MOVES])
+def test_pin_rect_one_grid_step(tmp_path: Path, pin, rect, dx, dy, leaves):
+    """A pin rect moved one grid step fails check_pins exactly when an edge leaves its li1."""
+    lay = cells.layout("inv_1")
+    bad = tmp_path / "inv_1.lef"
+    bad.write_text(_move_rect(lef.lef_path("inv_1").read_text(), pin, rect, dx, dy))
+    problems = lef.check_pins(lay, bad)
+    if leaves is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1, (leaves, problems)
+        assert problems[0].startswith(f"pin {pin} rect ") and f"is not on layout li1 of net {pin}" in problems[0]
+
+
 def test_damage_pin_missing(tmp_path: Path):
     good = lef.lef_path("inv_1").read_text()
     start, end = good.index("  PIN Y\n"), good.index("  END Y\n") + len("  END Y\n")

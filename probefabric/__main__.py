@@ -71,6 +71,7 @@ def regenerate_views() -> None:
     print(f"wrote {docs.write_template_md()}")
     for p in docs.write_datasheets():
         print(f"wrote {p}")
+    print(f"wrote {docs.write_readme_figures()}")
 
 
 def main(argv=None) -> int:

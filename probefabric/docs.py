@@ -118,12 +118,17 @@ def datasheet_md(cell: str) -> str:
         leak = {c: float(liberty.cell_group(libs[c], cell)["cell_leakage_power"]) for c in STATED}
         h = f" {float(hd['cell_leakage_power']):.4f} nW |" if hd else ""
         out.append(f"| leakage (mean over input states) | {leak['tt_025C_1v80']:.4f} nW | {leak['tt_025C_0v50']:.5f} nW |" + h)
+        states = {c: _leakage_states(libs[c], cell) for c in STATED}
+        for st in states["tt_025C_1v80"]:
+            out.append(f"| leakage, {st} | {states['tt_025C_1v80'][st]:.4f} nW | {states['tt_025C_0v50'][st]:.5f} nW |"
+                       + (" |" if hd else ""))
         s18, s05 = STATED["tt_025C_1v80"], STATED["tt_025C_0v50"]
         out += ["", f"Delays and energies at an input slew of {s18[0] * 1000:g} ps (1.8 V) / {s05[0]:g} ns (0.5 V), 20-80 %, "
                     f"and a load of {s18[1] * 1000:g} fF, read from lib/probefabric__tt_025C_*.lib at grid points. "
-                    "Internal energy leaves out the load's 1/2 C V^2 on each edge. The kit's figures come from its own Liberty "
-                    "at the same slew and load; its slew thresholds and its internal-power convention may differ from ours. "
-                    "The leakage is higher than the kit's because our nfet is the low-Vt nfet_01v8_lvt, chosen for 0.5 V."]
+                    f"Internal energy: {liberty.POWER_CONVENTION}."]
+        if hd:
+            out.append(_power_convention_note(tabs["tt_025C_1v80"], hd_arcs))
+        out.append(_leakage_note(cell, states["tt_025C_1v80"]))
         fig = vddmin.stated(cell)
         out += ["", f"Lowest working supply: **{fig['tt']:.2f} V at tt**, **{fig['ss']:.2f} V at ss** (25 C). Bench: {fig['bench']}."]
     else:
@@ -131,6 +136,62 @@ def datasheet_md(cell: str) -> str:
         out += ["", f"No logic: sign-off is a stated DC test on the extracted netlist (VPWR to VGND current at 1.8 V and 0.5 V "
                     f"below {LEAK_BOUND_A * 1e9:g} nA, wells tied to the right rails) instead of the Verilog comparison."]
     return "\n".join(out) + "\n"
+
+
+def _leakage_states(lib, cell: str) -> dict[str, float]:
+    """{when: nW} of a cell's leakage_power groups."""
+    from . import liberty
+    return {str(g["when"]).strip('"'): float(g["value"]) for g in liberty.cell_group(lib, cell).get_groups("leakage_power")}
+
+
+def _power_convention_note(ours: dict, kit: dict) -> str:
+    """The kit's internal-power convention, read off its own tables: the slope of each
+    table over load at the stated slew, against +-VDD^2/2 (1/2 C V^2 taken on each edge)."""
+    slew = STATED["tt_025C_1v80"][0]
+    vdd = 1.8
+
+    def slope(table):
+        loads = table[1]
+        return (_table_at_tab(table, slew, loads[-1]) - _table_at_tab(table, slew, loads[0])) / (loads[-1] - loads[0])
+    k_r, k_f = slope(kit["rise_power"]), slope(kit["fall_power"])
+    o_r, o_f = slope(ours["rise_power"]), slope(ours["fall_power"])
+    return (f"Both libraries take 1/2 C V^2 off each edge: over load, the kit's rise_power moves by {k_r:+.2f} pJ/pF "
+            f"and its fall_power by {k_f:+.2f} pJ/pF, ours by {o_r:+.2f} and {o_f:+.2f}, against VDD^2/2 = {vdd * vdd / 2:.2f}. "
+            f"The kit's slews are {_hd_header('slew_lower_threshold_pct_rise'):g}-{_hd_header('slew_upper_threshold_pct_rise'):g} % "
+            f"with slew_derate_from_library {_hd_header('slew_derate_from_library'):g}, as ours.")
+
+
+def _hd_header(attr: str, corner: str = "tt_025C_1v80") -> float:
+    """A library-level number of the kit's Liberty (before its first cell)."""
+    import re
+    from . import kit
+    text = kit.hd_lib(corner).read_text()
+    m = re.search(rf"^\s*{attr}\s*:\s*([-\d.eE+]+)\s*;", text[:text.index("cell (")], re.M)
+    if not m:
+        raise ValueError(f"{kit.hd_lib(corner)}: no library attribute {attr}")
+    return float(m.group(1))
+
+
+def _table_at_tab(table, slew: float, load: float) -> float:
+    from . import liberty
+    return liberty.interp(table, slew, load)
+
+
+def _leakage_note(cell: str, states: dict[str, float]) -> str:
+    """Which state carries the leakage and which device is off in it (from the schematic)."""
+    from . import schematic
+    top = max(states, key=states.get)
+    low = min(states, key=states.get)
+    if cell != "inv_1":
+        return f"Leakage: state {top} leaks most ({states[top]:.4f} nW at 1.8 V), state {low} least ({states[low]:.4f} nW)."
+    models = {m.replace("sky130_fd_pr__", "") for m, *_ in schematic.devices(cell)}
+    pfet = next(m for m in models if m.startswith("pfet"))
+    nfet = next(m for m in models if m.startswith("nfet"))
+    off = {"A": pfet, "!A": nfet}
+    return (f"Leakage at 1.8 V: {states[top] / sum(states.values()) * 100:.0f} % of it is the state {top}, where the "
+            f"{off[top]} is off ({states[top]:.4f} nW); in the state {low} the {off[low]} is off and leaks "
+            f"{states[low]:.4f} nW. The mean is high against the kit's because our pull-up is the standard-Vt "
+            f"{pfet}, where the kit's inv_1 has pfet_01v8_hvt.")
 
 
 def datasheet_path(cell: str) -> Path:
@@ -146,3 +207,69 @@ def write_datasheets() -> list[Path]:
         p.write_text(datasheet_md(c))
         out.append(p)
     return out
+
+
+# --- the README's figure table --------------------------------------------------------------
+README_BEGIN = "<!-- figures: generated by `make lib` from lib/, the datasheets' sources and figures.json; do not edit -->"
+README_END = "<!-- figures: end -->"
+
+
+def readme_figures() -> str:
+    """The README's table: inv_1 beside sky130_fd_sc_hd__inv_1, every number read from
+    the Liberty files (checked by the independent bench) or figures.json (re-measured in CI)."""
+    from . import cells, liberty, sim, vddmin
+    lay = cells.layout("inv_1")
+    hd = _hd_cell("sky130_fd_sc_hd__inv_1")
+    hd_t = {}
+    for p in hd.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            hd_t = {g.group_name: liberty._table(g) for g in t.groups}
+    libs = {c: liberty.read(liberty.lib_path(c)) for c in STATED}
+    (_, _, _, t18), = liberty.arcs(libs["tt_025C_1v80"], "inv_1")
+    (_, _, _, t05), = liberty.arcs(libs["tt_025C_0v50"], "inv_1")
+    s18, s05 = STATED["tt_025C_1v80"], STATED["tt_025C_0v50"]
+    at = lambda t, k, pt: liberty.interp(t[k], *pt)
+    vm = vddmin.stated("inv_1")
+    rows = [
+        ("area", f"{lay.width * T.ROW_H:.4f} um2 ({lay.width:.2f} x {T.ROW_H:.2f})", f"{float(hd['area']):g} um2"),
+        (f"tp A->Y rise / fall, 1.8 V tt, {s18[0] * 1000:g} ps slew, {s18[1] * 1000:g} fF",
+         f"{at(t18, 'cell_rise', s18) * 1000:.1f} / {at(t18, 'cell_fall', s18) * 1000:.1f} ps",
+         f"{at(hd_t, 'cell_rise', s18) * 1000:.1f} / {at(hd_t, 'cell_fall', s18) * 1000:.1f} ps"),
+        (f"tp A->Y rise / fall, 0.5 V tt, {s05[0]:g} ns slew, {s05[1] * 1000:g} fF",
+         f"{at(t05, 'cell_rise', s05):.1f} / {at(t05, 'cell_fall', s05):.1f} ns", "-"),
+        ("input capacitance A, 1.8 V tt", f"{liberty.pin_cap(libs['tt_025C_1v80'], 'inv_1', 'A') * 1000:.2f} fF",
+         f"{float(next(q for q in hd.get_groups('pin') if liberty._name(q) == 'A')['capacitance']) * 1000:.2f} fF"),
+        ("leakage, mean over input states, 1.8 V tt",
+         f"{float(liberty.cell_group(libs['tt_025C_1v80'], 'inv_1')['cell_leakage_power']):.4f} nW",
+         f"{float(hd['cell_leakage_power']):.4f} nW"),
+        (f"lowest working VDD, {1e3 / sim.PERIOD_NS:g} MHz vectors, FO{sim.FANOUT} load, 25 C", f"{vm['tt']:.2f} V at tt, {vm['ss']:.2f} V at ss", "-"),
+    ]
+    rows += _ring_rows()
+    out = [README_BEGIN, "", "| figure | inv_1 | sky130_fd_sc_hd__inv_1 |", "|---|---|---|"]
+    out += [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    return "\n".join(out + ["", README_END])
+
+
+def _ring_rows() -> list[tuple[str, str, str]]:
+    """The 11-stage ring's figures, once probefabric.ring has stated them."""
+    try:
+        from . import ring
+        r = ring.stated("inv_1")
+    except (ImportError, KeyError, FileNotFoundError):
+        return []
+    return ring.readme_rows(r)
+
+
+def readme_with_figures(text: str) -> str:
+    """The README text with its figure table replaced by the generated one."""
+    if README_BEGIN not in text or README_END not in text:
+        raise ValueError("README.md has no generated figure table markers")
+    a, rest = text.split(README_BEGIN, 1)
+    _, b = rest.split(README_END, 1)
+    return a + readme_figures() + b
+
+
+def write_readme_figures() -> Path:
+    p = ROOT / "README.md"
+    p.write_text(readme_with_figures(p.read_text()))
+    return p

@@ -16,3 +16,9 @@ def test_datasheet_is_generated(cell):
 def test_datasheet_states_vddmin_and_area():
     text = docs.datasheet_path("inv_1").read_text()
     assert "V at tt" in text and "V at ss" in text and "3.7536" in text
+
+
+def test_readme_figure_table_is_generated():
+    text = (ROOT / "README.md").read_text()
+    assert text == docs.readme_with_figures(text), "run `make lib`"
+    assert "| area |" in text

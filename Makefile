@@ -13,7 +13,7 @@ all: $(STAMP)
 	$(PY) -m probefabric all
 
 $(STAMP): requirements.txt
-	test -x $(PY) || python3 -m venv .venv
+	test -x $(PY) || python3.11 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt
 	rm -f .venv/.installed-* && touch $@
 

@@ -71,6 +71,16 @@ puts "PFDRC_END"
     return errors
 
 
+def rule_names(errors: dict[str, int]) -> set[str]:
+    """The rule names Magic's DRC messages end with: 'li.3' of 'Local interconnect
+    spacing < 0.17um (li.3)'.  A message with no trailing name keeps its full text."""
+    names = set()
+    for msg in errors:
+        m = re.search(r"\(([^()]+)\)\s*$", msg)
+        names.add(m.group(1) if m else msg)
+    return names
+
+
 def extract(src: Path, top: str, cwd: Path, parasitics: bool = False, devices: bool = True) -> Path:
     """Extract `top`: an LVS netlist, or with parasitics R and C for simulation."""
     cwd = Path(cwd).resolve()

@@ -19,6 +19,7 @@ PIN_GRID = TRACK
 PIN_GRID_OFFSET = TRACK / 2
 DBU = 0.001                  # GDS database unit (1 nm); Magic internal unit is 0.005
 MAG_UNIT = 0.005
+MFG_GRID = 0.005             # manufacturing grid: the KLayout deck's x.1b (ongrid 0.005), tech LEF MANUFACTURINGGRID
 
 # --- supply rails --------------------------------------------------------------
 RAIL_M1_W = 0.48             # met1 VGND/VPWR rail, centred on the row edge
@@ -61,6 +62,8 @@ TAP_NSDM_Y = (TAP_PSDM_Y[1], round(ROW_H - IMPLANT_MIN, 3))                 # 1.
 LICON = 0.17                 # licon.1
 MCON = 0.17                  # ct.1
 LI_W = 0.17                  # li.1
+LI_SPACE = 0.17              # li.3: li1 spacing
+DIFF_SPACE = 0.27            # diff/tap.3 (the KLayout deck's difftap.3): diffusion and tap spacing
 POLY_W = GATE_L
 DIFF_ENC_LICON_END = 0.06    # licon.5c: diff enclosure of licon on one pair of sides
 DIFF_END_EXT = LICON / 2 + DIFF_ENC_LICON_END  # diffusion end beyond a contact column centre

@@ -49,6 +49,10 @@ def klayout_deck() -> Path:
     return kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
 
 
+def klayout_lydrc() -> Path:
+    return kit_file("libs.tech/klayout/drc/sky130A.lydrc")
+
+
 def spice_lib() -> Path:
     return kit_file("libs.tech/combined/sky130.lib.spice")
 
@@ -67,7 +71,7 @@ def hd_lib(corner: str = "tt_025C_1v80") -> Path:
 
 def check_kit() -> None:
     """Fail at once, naming the first missing file, before any step runs."""
-    for f in (magicrc, magic_tech, netgen_setup, klayout_deck, spice_lib, spiceinit):
+    for f in (magicrc, magic_tech, netgen_setup, klayout_deck, klayout_lydrc, spice_lib, spiceinit):
         f()
 
 

@@ -8,13 +8,24 @@ import pytest
 from probefabric import arrays, cells, gds_edit, klayout_drc, magic, signoff, template as T
 from probefabric.geometry import Rect
 
+from conftest import WORKERS, parallel
+
 CELLS = cells.names()
 
 
-@pytest.mark.parametrize("context", ["row", "array"])
-@pytest.mark.parametrize("cell", CELLS)
-def test_drc_clean(cell, context, tmp_path):
-    m, k = signoff.drc_context(cell, context, tmp_path)
+CONTEXTS = [(cell, context) for cell in CELLS for context in ("row", "array")]
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    """(Magic, KLayout) errors of every cell in each context, the runs side by side."""
+    base = tmp_path_factory.mktemp("drc")
+    return parallel(lambda cc: signoff.drc_context(*cc, base / f"{cc[1]}_{cc[0]}"), CONTEXTS)
+
+
+@pytest.mark.parametrize("cell,context", CONTEXTS)
+def test_drc_clean(cell, context, clean):
+    m, k = clean[(cell, context)]
     assert m == {}, f"Magic DRC of {cell} in {context}: {m}"
     assert k == {}, f"KLayout DRC of {cell} in {context}: {k}"
 
@@ -43,7 +54,7 @@ RIGHT_TAP_X = cells.layout(CELL).width + min(r[0] for r in cells.layout(arrays.T
 class Limit:
     name: str
     magic: str                # rule name at the end of Magic's message
-    klayout: str | None       # the KLayout deck's category; None: sky130A_mr.drc has no such rule
+    klayout: str              # the KLayout decks' category
     layer: str
     box: Rect                 # the one inv_1 rectangle edited
     side: str                 # its side that is moved
@@ -83,12 +94,12 @@ LIMITS = [
     Limit("diff.spacing", "diff/tap.3", "difftap.3", "diff", (0.315, 0.300, 1.065, 0.720), "right",
           RIGHT_TAP_X - T.DIFF_SPACE, +1),
     # The gate contact's poly pad (licon 0.375..0.545 x 0.935..1.105).  sky130A_mr.drc has no
-    # front-end enclosure rule at all (its FEOL section encloses only nwell holes by dnwell,
-    # nwell.6, and core poly licons by npc, licon.6), so Magic alone can flag these.
-    Limit("poly.enclosure", "licon.8", None, "poly", (0.295, 0.885, 0.625, 1.155), "bottom",
+    # front-end enclosure rule; the FEOL section of the kit's sky130A.lydrc (run beside it by
+    # probefabric.klayout_drc) names these licon.8 and licon.8a.
+    Limit("poly.enclosure", "licon.8", "licon.8", "poly", (0.295, 0.885, 0.625, 1.155), "bottom",
           0.935 - T.POLY_ENC_PCON, +1),
     # its ends keep only 0.05, so its sides must keep 0.08 (one pair of opposite sides)
-    Limit("poly.enclosure.end", "licon.8a", None, "poly", (0.295, 0.885, 0.625, 1.155), "left",
+    Limit("poly.enclosure.end", "licon.8a", "licon.8a", "poly", (0.295, 0.885, 0.625, 1.155), "left",
           0.375 - T.POLY_ENC_PCON_END, +1),
 ]
 
@@ -111,7 +122,7 @@ def limits(tmp_path_factory) -> dict[str, tuple[dict[str, int], dict[str, int]]]
             edits[_at_run(lim)] = lim.at
         for run, to in edits.items():
             inputs[run] = gds_edit.move_edge(gds, CELL, lim.layer, lim.box, lim.side, to, out / run / f"{TOP}.gds")
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {run: (pool.submit(magic.drc, g, TOP, out / run / "magic"),
                       pool.submit(klayout_drc.run, g, TOP, out / run / "klayout"))
                 for run, g in inputs.items()}
@@ -127,11 +138,7 @@ def test_one_step_past_the_rule_is_flagged(lim, limits):
     m, k = limits[f"{lim.name}.past"]
     edit = f"{lim.layer} {lim.box} {lim.side} to {lim.past}"
     assert magic.rule_names(m) == {lim.magic}, f"Magic on {edit}: want only {lim.magic}, got {m}"
-    if lim.klayout:
-        assert set(k) == {lim.klayout}, f"KLayout on {edit}: want only {lim.klayout}, got {k}"
-    else:
-        assert k == {}, (f"KLayout now reports {k} on {edit}: sky130A_mr.drc has gained a rule "
-                         f"for {lim.magic}; name it in this case")
+    assert set(k) == {lim.klayout}, f"KLayout on {edit}: want only {lim.klayout}, got {k}"
 
 
 @pytest.mark.parametrize("lim", LIMITS, ids=lambda lim: lim.name)

@@ -22,7 +22,7 @@ The other targets are:
 |---|---|
 | `make cell CELL=inv_1` | every sign-off step of one cell, printed one line per step (step, PASS/FAIL, the figure) |
 | `make gds` | `build/gds/<cell>.gds` and `build/mag/<cell>.mag` for every cell |
-| `make drc` / `make lvs` | Magic `drc(full)` plus the kit's KLayout deck on each cell between tap cells and in an abutment array / netgen LVS against the hdl21 schematic |
+| `make drc` / `make lvs` | Magic `drc(full)` plus the kit's KLayout decks on each cell between tap cells and in an abutment array / netgen LVS against the hdl21 schematic |
 | `make lib` | regenerates the committed views: LEF, Liberty, the Verilog specify blocks, the datasheets and docs/template.md |
 | `make block` | the OpenROAD-routed block, with DRC, LVS and STA on its merged GDS |
 
@@ -31,12 +31,18 @@ The other targets are:
 | path | what is there |
 |---|---|
 | `cells/<cell>/` | the cell's sources: `<cell>.stick`, `schematic.py` (hdl21), the Verilog model `<cell>.v`, the committed `<cell>.lef`, and the generated `datasheet.md` |
-| `probefabric/` | the generators and sign-off drivers. `template.py` holds every figure of the template; the other modules are `stick`, `geometry` (GDS and .mag), `magic`, `klayout_drc`, `lvs`, `spice`, `sim`, `vddmin`, `liberty`, `verilog`, `lef`, `xor`, `flow` and `docs` |
+| `probefabric/` | the generators and sign-off drivers. `template.py` holds every figure of the template; the other modules are `stick`, `geometry` (GDS and .mag), `magic`, `klayout_drc`, `gds_edit`, `lvs`, `spice`, `sim`, `vddmin`, `liberty`, `verilog`, `lef`, `xor`, `flow` and `docs` |
 | `lib/` | the committed Liberty files (`probefabric__tt_025C_1v80.lib`, `probefabric__tt_025C_0v50.lib`) |
 | `lef/probefabric_tech.lef` | our SITE. The layers come from the platform's technology LEF |
 | `flow/` | the routed block: its Verilog, its SDC, and our OpenROAD platform patches. The platform itself is copied from sky130hd into `build/` at run time |
 | `tests/cases/` | test inputs we wrote, such as the malformed stick files. `tests/fixtures/` holds files taken from elsewhere |
 | `UNMET.md` | the figures not yet met, one row each. `.ci/run` prints it |
+
+## How each check is run
+
+- **DRC.** Magic `drc(full)`, counted with `drc listall why`, and two of the kit's KLayout decks: `sky130A_mr.drc` with its `feol` and `beol` switches on, and beside it the FEOL section of `sky130A.lydrc`. `sky130A_mr.drc` has no front-end enclosure rule (no licon.8, licon.8a, poly.7 or poly.8). `sky130A.lydrc` has them, but its FEOL switch is a constant in the file set to false, so `probefabric/klayout_drc.py` runs a copy in the run folder with that one line set true and its BEOL and OFFGRID sections off. The rules are the kit's, unchanged.
+- **LVS.** netgen with the kit's `sky130A_setup.tcl`, and every W/L tolerance it sets capped at `lvs.TOLERANCE` (1e-4 relative). The kit's 1 % would pass a pfet drawn one 0.005 um grid step off (0.74 -> 0.745 is 0.68 %).
+- **Each gate at its limits.** Every gate has a case just past its limit on each side, which must fail and name the check, and a case just inside, which must pass. The list is in [docs/gates.md](docs/gates.md).
 
 ## Deviations from the statement of work
 

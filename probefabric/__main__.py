@@ -5,7 +5,7 @@ import argparse
 import sys
 import time
 
-from . import cells, docs, kit, lef, liberty, sim, signoff, stick, verilog, vddmin, xor
+from . import cells, docs, kit, lef, liberty, ring, sim, signoff, stick, verilog, vddmin, xor
 from .steps import StepResult
 
 
@@ -68,6 +68,8 @@ def regenerate_views() -> None:
         print(f"wrote {verilog.write(c)}")
         if sim.has_logic(c):
             print(f"wrote {vddmin.characterize(c)}")
+        if ring.applies(c):
+            print(f"wrote {ring.characterize(c)}")
     print(f"wrote {docs.write_template_md()}")
     for p in docs.write_datasheets():
         print(f"wrote {p}")

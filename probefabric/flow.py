@@ -5,13 +5,18 @@
 1. platform  -- $FLOW_HOME/platforms/sky130hd copied to build/flow/platform/probefabric
                 (never edited in place), its config.mk and Tcl replaced by flow/platform/*,
                 pointed at our tech LEF SITE, cell LEFs, Liberty and cell GDS.
-2. orfs      -- flow/block (structural Verilog of inv_1 cells, SDC, design config)
-                from netlist to 6_final.gds, WORK_HOME under build/flow/, OR_SEED fixed,
-                NUM_CORES <= 2.
+2. orfs      -- flow/block (structural Verilog of inv_1 cells, design config) from
+                netlist to 6_final.gds, WORK_HOME under build/flow/, OR_SEED fixed,
+                NUM_CORES <= 2, with the SDC that probefabric/block_spec.py writes from
+                flow/block/spec.toml for the spec's ORFS corner (and that corner's Liberty).
 3. sign-off  -- Magic DRC(full) and the kit's KLayout deck on the merged GDS, Magic
                 extraction + netgen LVS against the routed netlist expanded with the
-                hdl21 cell subcircuits, OpenSTA with our Liberty, instance count and
-                tap spacing from the routed DEF.
+                hdl21 cell subcircuits, instance count and tap spacing from the routed
+                DEF; then per Liberty corner of the spec, OpenROAD extraction of
+                6_final.odb with the rules of the corner's RC corner and OpenSTA with
+                that Liberty, SPEF and the corner's SDC (setup, hold, max slew, max
+                capacitance, max fanout), and the constraints OpenSTA holds compared
+                with the spec.
 """
 from __future__ import annotations
 
@@ -25,7 +30,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT, cells, kit, klayout_drc, lvs, magic, schematic, template as T
+from . import BUILD, ROOT, block_spec, cells, kit, klayout_drc, liberty, lvs, magic, schematic, template as T
 from .steps import StepResult, run_dir
 
 FLOW_SRC = ROOT / "flow"
@@ -39,7 +44,6 @@ FLOW_VARIANT = "base"
 MIN_INSTANCES = 40
 
 TECH_SITE_LEF = ROOT / "lef" / "probefabric_tech.lef"
-LIBERTY = ROOT / "lib" / "probefabric__tt_025C_1v80.lib"
 LOGIC_CELLS = ("inv_1",)
 TAP_CELL = "tap_1"
 FILL_CELL = "fill_1"
@@ -76,14 +80,21 @@ def cell_lef(name: str) -> Path:
     return ROOT / "cells" / name / f"{name}.lef"
 
 
+def orfs_liberty() -> Path:
+    """The Liberty ORFS places and routes against: the spec's ORFS corner."""
+    spec = block_spec.load(check_library=False)
+    return spec.corners[spec.orfs_corner].liberty
+
+
 def library_views() -> dict[str, object]:
     """Our tech LEF (the SITE), cell LEFs and Liberty; a missing one is named."""
-    need = [TECH_SITE_LEF, LIBERTY] + [cell_lef(c) for c in LOGIC_CELLS + PHYSICAL_CELLS]
+    lib = orfs_liberty()
+    need = [TECH_SITE_LEF, lib] + [cell_lef(c) for c in LOGIC_CELLS + PHYSICAL_CELLS]
     missing = [str(p) for p in need if not p.exists()]
     if missing:
         raise FlowError("missing library views (write them with probefabric.lef / probefabric.liberty): "
                         + ", ".join(missing))
-    return {"tech": TECH_SITE_LEF, "lib": LIBERTY,
+    return {"tech": TECH_SITE_LEF, "lib": lib,
             "lefs": [cell_lef(c) for c in LOGIC_CELLS + PHYSICAL_CELLS]}
 
 
@@ -146,6 +157,7 @@ class FlowRun:
     logs: Path
     seconds: float
     log: Path
+    sdc: Path                 # the SDC ORFS ran with (the spec's ORFS corner)
 
     @property
     def gds(self) -> Path:
@@ -155,10 +167,11 @@ class FlowRun:
         return self.results / name
 
 
-def orfs_env(plat: Path, work: Path) -> dict[str, str]:
+def orfs_env(plat: Path, work: Path, sdc: Path) -> dict[str, str]:
     env = dict(os.environ)
     env.update(pf_env())
-    env.update({"PF_PLATFORM_DIR": str(plat), "PF_BLOCK_DIR": str(BLOCK_SRC), "WORK_HOME": str(work),
+    env.update({"PF_PLATFORM_DIR": str(plat), "PF_BLOCK_DIR": str(BLOCK_SRC), "PF_SDC_FILE": str(sdc),
+                "PF_LIBERTY": orfs_liberty().name, "WORK_HOME": str(work),
                 "FLOW_VARIANT": FLOW_VARIANT, "OR_SEED": str(OR_SEED), "NUM_CORES": str(NUM_CORES),
                 "TMPDIR": "/tmp"})
     env.pop("MAKEFLAGS", None)
@@ -167,23 +180,26 @@ def orfs_env(plat: Path, work: Path) -> dict[str, str]:
 
 
 def run_orfs(target: str = "finish", out: Path | None = None) -> FlowRun:
-    """A fresh platform and work folder, then ORFS `make <target>` on pf_block."""
+    """A fresh platform and work folder, the SDC of the spec's ORFS corner, then
+    ORFS `make <target>` on pf_block."""
     base = Path(out or flow_build())
+    spec = block_spec.load()
     plat = build_platform(base / "platform" / PLATFORM)
     work = base / "work"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    sdc = block_spec.write_sdc(spec, spec.orfs_corner, base / "sdc")
     log = base / "orfs.log"
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK_SRC / 'config.mk'}",
            f"WORK_HOME={work}", f"FLOW_VARIANT={FLOW_VARIANT}", f"NUM_CORES={NUM_CORES}", f"OR_SEED={OR_SEED}", target]
     t0 = time.monotonic()
     with open(log, "w") as fh:
-        res = subprocess.run(cmd, cwd=base, env=orfs_env(plat, work), stdout=fh, stderr=subprocess.STDOUT,
+        res = subprocess.run(cmd, cwd=base, env=orfs_env(plat, work, sdc), stdout=fh, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - t0
     sub = Path(PLATFORM) / TOP / FLOW_VARIANT
-    fr = FlowRun(plat, work, work / "results" / sub, work / "reports" / sub, work / "logs" / sub, seconds, log)
+    fr = FlowRun(plat, work, work / "results" / sub, work / "reports" / sub, work / "logs" / sub, seconds, log, sdc)
     if res.returncode != 0:
         raise FlowError(f"ORFS `make {target}` failed (rc={res.returncode}); see {log}:\n"
                         + log.read_text()[-3000:])
@@ -306,24 +322,69 @@ def schematic_netlist(v: Path, out: Path) -> tuple[Path, Netlist]:
     return out, nl
 
 
-def run_sta(fr: FlowRun, cwd: Path, sdc: Path | None = None) -> dict[str, object]:
-    """OpenSTA on the routed netlist with our Liberty, the flow's SDC (or `sdc`) and SPEF."""
+def extract_spef(fr: FlowRun, rules: Path, cwd: Path, name: str) -> tuple[Path, Path]:
+    """OpenROAD (OpenRCX) extraction of 6_final.odb with the rules file `rules`.
+    Returns the SPEF and the rules file that OpenROAD's own log says it read."""
+    cwd = Path(cwd).resolve()
+    spef = cwd / f"{TOP}.{name}.spef"
+    out = openroad(f"read_db {fr.file('6_final.odb')}\n"
+                   "define_process_corner -ext_model_index 0 X\n"
+                   f"extract_parasitics -ext_model_file {rules}\n"
+                   f"write_spef {spef}\n", cwd, f"extract_{name}")
+    m = re.search(r"RCX-0435\]\s+Reading extraction model file\s+(\S+)", out)
+    if not m or not spef.exists():
+        raise FlowError(f"extraction with {rules} wrote no SPEF or named no rules file; see {cwd}/extract_{name}.log")
+    return spef, Path(m.group(1))
+
+
+# The checks one OpenSTA run judges, each named in a failure.
+STA_CHECKS = ("timed_path", "check_setup", "warnings", "parasitics", "setup", "hold",
+              "max_slew", "max_capacitance", "max_fanout")
+NO_LIMIT = 1e29                     # OpenSTA's limit when none is set is about 1e30
+
+
+def run_sta(fr: FlowRun, corner: str, cwd: Path, sdc: Path, spef: Path) -> dict[str, object]:
+    """OpenSTA on the routed netlist with the Liberty of `corner`, `sdc` and `spef`.
+    Reports worst setup and hold path (slack, arrival, required), the max slew,
+    capacitance and fanout checks (violations, limit and slack at the worst pin),
+    the library and units it used, the ports, and writes back the constraints it
+    holds (write_sdc) for the comparison with the spec."""
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
-    spef = fr.file("6_final.spef")
+    lib = liberty.lib_path(corner)
+    readback = cwd / "readback.sdc"
     script = f"""
-read_liberty {fr.platform / 'lib' / LIBERTY.name}
+read_liberty {lib}
 read_verilog {fr.file('6_final.v')}
 link_design {TOP}
-read_sdc {sdc or fr.file('6_final.sdc')}
-{f'read_spef {spef}' if spef.exists() else ''}
+read_sdc {sdc}
+read_spef {spef}
+set pf_lib [lindex [get_libs *] 0]
+puts "PF_LIBRARY [get_name $pf_lib] [get_property $pf_lib filename]"
+puts "PF_UNITS [sta::unit_scale time] [sta::unit_scale capacitance]"
+foreach p [get_ports *] {{ puts "PF_PORT [get_full_name $p] [get_property $p direction]" }}
+write_sdc -digits 9 {readback}
+puts "PF_ANNOTATION_BEGIN"
+report_parasitic_annotation
+puts "PF_ANNOTATION_END"
 puts "PF_CHECK_SETUP_BEGIN"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 puts "PF_CHECK_SETUP_END"
-report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 4
-puts "PF_WORST_SLACK [sta::format_time [sta::worst_slack_cmd max] 4]"
-report_wns -digits 4
-report_tns -digits 4
+report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins fanout}} -digits 4
+report_checks -path_delay min -format full_clock_expanded -fields {{slew cap input_pins fanout}} -digits 4
+foreach mm {{max min}} {{
+  set pe [lindex [find_timing_paths -path_delay $mm] 0]
+  if {{ $pe ne "" }} {{
+    puts "PF_PATH $mm [sta::format_time [$pe slack] 9] [sta::format_time [$pe data_arrival_time] 9] [sta::format_time [$pe data_required_time] 9]"
+  }}
+}}
+report_check_types -max_slew -max_capacitance -max_fanout -verbose
+puts "PF_VIOLATORS_BEGIN"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "PF_VIOLATORS_END"
+foreach c {{slew capacitance fanout}} {{
+  puts "PF_LIMIT max_$c [sta::max_${{c}}_violation_count] [sta::max_${{c}}_check_limit] [sta::max_${{c}}_check_slack]"
+}}
 puts "PF_CLOCK_PERIOD [get_property [get_clocks *] period]"
 puts "PF_DONE"
 exit
@@ -336,14 +397,110 @@ exit
     (cwd / "sta.log").write_text(out)
     if "PF_DONE" not in out:
         raise FlowError(f"OpenSTA did not finish; see {cwd / 'sta.log'}:\n{out[-2000:]}")
-    check = out.split("PF_CHECK_SETUP_BEGIN")[1].split("PF_CHECK_SETUP_END")[0].strip()
-    ws = re.search(r"PF_WORST_SLACK\s+(\S+)", out)
-    period = re.search(r"PF_CLOCK_PERIOD\s+(\S+)", out)
+
+    def between(tag: str) -> str:
+        return out.split(f"PF_{tag}_BEGIN")[1].split(f"PF_{tag}_END")[0].strip()
+
+    def tagged(tag: str) -> list[list[str]]:
+        return [l.split()[1:] for l in out.splitlines() if l.startswith(f"PF_{tag} ")]
+
+    paths = {f[0]: {"slack": float(f[1]), "arrival": float(f[2]), "required": float(f[3])} for f in tagged("PATH")}
+    limits = {f[0]: {"violations": int(f[1]), "limit": float(f[2]), "slack": float(f[3])} for f in tagged("LIMIT")}
+    for v in limits.values():                      # the worst pin's value: limit less slack
+        v["worst"] = v["limit"] - v["slack"]
+    annot = between("ANNOTATION")
+    unannotated = sum(int(n) for n in re.findall(r"Found (\d+) (?:partially )?unannotated drivers", annot))
+    library = tagged("LIBRARY")[0]
+    units = tagged("UNITS")[0]
+    period = tagged("CLOCK_PERIOD")
+    nan = {"slack": math.nan, "arrival": math.nan, "required": math.nan}
     warnings = [l for l in out.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
-    return {"worst_slack": float(ws.group(1)) if ws else math.nan,
-            "period": float(period.group(1)) if period else math.nan,
-            "check_setup": check, "warnings": warnings, "log": cwd / "sta.log",
-            "has_path": "Startpoint:" in out and "slack" in out}
+    return {"corner": corner, "setup": paths.get("max", nan), "hold": paths.get("min", nan), "limits": limits,
+            "period": float(period[0][0]) if period and period[0] else math.nan,
+            "check_setup": between("CHECK_SETUP"), "warnings": warnings,
+            "annotation": annot, "unannotated": unannotated if "Found" in annot else -1,
+            "violators": between("VIOLATORS"), "library": library[0], "liberty": Path(library[1]),
+            "units": {"time": float(units[0]), "capacitance": float(units[1])},
+            "ports": dict(tagged("PORT")), "readback": readback, "sdc": Path(sdc), "spef": Path(spef),
+            "log": cwd / "sta.log", "has_path": "max" in paths and "min" in paths}
+
+
+def sta_corner(fr: FlowRun, spec: block_spec.BlockSpec, corner: str, cwd: Path, spef: Path | None = None,
+               extra_sdc: str = "") -> dict[str, object]:
+    """STA of the routed block at one Liberty corner of `spec`: the corner's SDC from
+    the spec (plus `extra_sdc`), parasitics extracted with the rules of the corner's
+    RC corner (or the given `spef`), then OpenSTA."""
+    cwd = Path(cwd).resolve()
+    cwd.mkdir(parents=True, exist_ok=True)
+    sdc = block_spec.write_sdc(spec, corner, cwd)
+    if extra_sdc:
+        with open(sdc, "a") as fh:
+            fh.write(extra_sdc)
+    rules = None
+    if spef is None:
+        spef, rules = extract_spef(fr, spec.rules(corner), cwd, spec.corners[corner].rc)
+    s = run_sta(fr, corner, cwd, sdc, spef)
+    s["rules"] = rules
+    return s
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.4g}"
+
+
+def check_sta(s: dict) -> tuple[bool, str, dict]:
+    """The one judge of an OpenSTA run (the sign-off step and its limit cases):
+    setup and hold slack >= 0, no max slew / capacitance / fanout violation, every
+    driver annotated, no check_setup finding or warning.  s['failed'] names the
+    checks that failed (STA_CHECKS)."""
+    failed: dict[str, str] = {}
+    setup, hold, lim = s["setup"], s["hold"], s["limits"]
+    if not s["has_path"] or not (math.isfinite(setup["slack"]) and math.isfinite(hold["slack"])):
+        failed["timed_path"] = "no timed setup and hold path"
+    if s["check_setup"]:
+        failed["check_setup"] = "check_setup: " + s["check_setup"].replace("\n", " | ")[:200]
+    if s["warnings"]:
+        failed["warnings"] = "warnings: " + " | ".join(s["warnings"])[:200]
+    if s["unannotated"] != 0:
+        failed["parasitics"] = f"{s['unannotated']} drivers without parasitics"
+    if setup["slack"] < 0:
+        failed["setup"] = f"setup slack {_fmt(setup['slack'])} ns"
+    if hold["slack"] < 0:
+        failed["hold"] = f"hold slack {_fmt(hold['slack'])} ns"
+    for c in ("max_slew", "max_capacitance", "max_fanout"):
+        v = lim.get(c)
+        if v is None or not 0 < v["limit"] < NO_LIMIT:
+            failed[c] = f"{c}: no limit"
+        elif v["violations"] > 0 or v["slack"] < 0:
+            # by the worst slack's sign too: OpenSTA counts a slack within 1e-15 (SI
+            # units, so 1 fF) of zero as met, and a cap 1 % over a 7 fF limit is less
+            failed[c] = (f"{c}: worst {_fmt(v['worst'])} over the limit {_fmt(v['limit'])} "
+                         f"({v['violations']} violations counted by OpenSTA)")
+    s["failed"] = list(failed)
+    fig = f"{s['corner']}: setup {_fmt(setup['slack'])} ns at a {s['period']:g} ns clock, hold {_fmt(hold['slack'])} ns"
+    parts = [f"{c.split('_', 1)[1]} {_fmt(lim[c]['worst'])}/{_fmt(lim[c]['limit'])}" for c in
+             ("max_slew", "max_capacitance", "max_fanout") if c in lim]
+    if parts:
+        fig += "; worst/limit " + ", ".join(parts)
+    if failed:
+        fig += "; FAILED " + "; ".join(failed.values())
+    return not failed, fig, s
+
+
+def check_constraints(spec: block_spec.BlockSpec, s: dict) -> tuple[bool, str, list[str]]:
+    """What the STA run held (OpenSTA's write_sdc, its library, the extraction's
+    rules file) against the spec: every value, and the Liberty / RC pair."""
+    w = block_spec.read_written_sdc(s["readback"])
+    bad = block_spec.compare(spec, s["corner"], w, s["ports"], s["units"])
+    bad += block_spec.corner_problems(spec, s["corner"], {"liberty": s["liberty"], "library": s["library"],
+                                                          "rules": s["rules"]})
+    n = len(w.input_delays) + len(w.output_delays) + len(w.loads) + len(w.drives) + len(w.derates) \
+        + sum(len(v) for v in w.limits.values()) + len(w.clocks)
+    fig = (f"{s['corner']}: {n} constraint values read back through OpenSTA agree with {spec.path.name}; "
+           f"Liberty {s['liberty'].name}, RC rules {Path(str(s['rules'])).name}")
+    if bad:
+        fig = f"{s['corner']}: {len(bad)} mismatches with {spec.path.name}: " + " | ".join(bad)[:400]
+    return not bad, fig, bad
 
 
 @dataclass
@@ -470,18 +627,6 @@ def check_lvs(layout_spice: Path, schem_spice: Path, cwd: Path, top: str = TOP) 
     return res.ok, f"{res.reason} ({res.report})", res
 
 
-def check_sta(s: dict) -> tuple[bool, str, dict]:
-    problems = []
-    if not s["has_path"] or not math.isfinite(s["worst_slack"]):
-        problems.append("no timed path")
-    if s["check_setup"]:
-        problems.append("check_setup: " + s["check_setup"].replace("\n", " | ")[:200])
-    if s["warnings"]:
-        problems.append("warnings: " + " | ".join(s["warnings"])[:200])
-    fig = f"worst slack {s['worst_slack']:.3f} ns at a {s['period']:g} ns clock"
-    return not problems, fig + ("; " + "; ".join(problems) if problems else ""), s
-
-
 @dataclass
 class BlockReport:
     flow: FlowRun | None = None
@@ -526,6 +671,14 @@ def run_block() -> BlockReport:
     rep = BlockReport()
     try:
         kit.check_kit()
+        spec = block_spec.load()
+    except Exception as e:          # noqa: BLE001
+        rep.results.append(StepResult("block.spec", False, f"{type(e).__name__}: {e}".splitlines()[0][:300]))
+        return rep
+    rep.results.append(StepResult("block.spec", True, f"{spec.path.relative_to(ROOT)}: corners "
+                                  f"{', '.join(f'{n} (RC {c.rc})' for n, c in spec.corners.items())}; "
+                                  f"limits inside each Liberty's tables"))
+    try:
         fr = run_orfs("finish")
     except Exception as e:          # noqa: BLE001
         rep.results.append(StepResult("block.orfs", False, f"{type(e).__name__}: {e}".splitlines()[0][:300]))
@@ -559,7 +712,27 @@ def run_block() -> BlockReport:
         rep.paths["schematic_spice"], _ = schematic_netlist(v, d / f"{TOP}_schematic.spice")
         return check_lvs(rep.paths["layout_spice"], rep.paths["schematic_spice"], d / "netgen")
     _guard(rep, "block.lvs", do_lvs)
-    _guard(rep, "block.sta", lambda: check_sta(run_sta(fr, run_dir("block", "sta"))))
+    for corner in spec.corners:
+        def do_sta(corner=corner):
+            return check_sta(sta_corner(fr, spec, corner, run_dir("block", "sta", corner)))
+        _guard(rep, f"block.sta.{corner}", do_sta)
+        run = rep.figures.get(f"block.sta.{corner}")
+        if run is None:
+            rep.results.append(StepResult(f"block.sdc.{corner}", False, "no STA run to read back"))
+        else:
+            _guard(rep, f"block.sdc.{corner}", lambda run=run: check_constraints(spec, run))
+    return rep
+    for corner in spec.corners:
+        def do_sta(corner=corner):
+            s = sta_corner(fr, spec, corner, run_dir("block", "sta", corner))
+            rep.figures[f"block.sta.{corner}.run"] = s
+            return check_sta(s)
+        _guard(rep, f"block.sta.{corner}", do_sta)
+        run = rep.figures.get(f"block.sta.{corner}.run")
+        if run is None:
+            rep.results.append(StepResult(f"block.sdc.{corner}", False, "no STA run to read back"))
+        else:
+            _guard(rep, f"block.sdc.{corner}", lambda run=run: check_constraints(spec, run))
     return rep
 
 

@@ -5,17 +5,27 @@ asserted on its own.  The last tests feed the same checks a damaged input, to
 prove each one can fail.
 """
 import dataclasses
-import math
 import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from probefabric import flow, template as T
+from probefabric import ROOT, block_spec, flow, template as T
+
+# Parameters come from the spec's TOML as written; the checked spec is the `spec` fixture.
+SPEC_TOML = tomllib.loads(block_spec.SPEC.read_text())
+CORNERS = list(SPEC_TOML["corner"])
 
 
 @pytest.fixture(scope="module")
 def block():
     return flow.run_block()
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return block_spec.load()
 
 
 def _step(block, name):
@@ -69,14 +79,55 @@ def test_lvs(block):
     assert m and int(m.group(1)) == int(m.group(2)) == block.figures["instances"]["inv_1"]
 
 
-def test_sta(block):
-    r = _step(block, "block.sta")
+def _sta(block, corner):
+    return block.figures[f"block.sta.{corner}"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_clean_at_each_corner(block, corner):
+    r = _step(block, f"block.sta.{corner}")
     assert r.ok, r.figure
-    s = block.figures["block.sta"]
-    assert math.isfinite(s["worst_slack"]) and s["has_path"]
-    assert s["check_setup"] == "", s["check_setup"]
-    assert s["warnings"] == [], s["warnings"]
-    assert s["worst_slack"] >= 0, f"timing not met at {s['period']} ns: {s['worst_slack']}"
+    s = _sta(block, corner)
+    assert s["failed"] == [], r.figure
+    assert s["has_path"] and s["setup"]["slack"] >= 0 and s["hold"]["slack"] >= 0, r.figure
+    assert s["check_setup"] == "" and s["warnings"] == [] and s["unannotated"] == 0, r.figure
+    for c in ("max_slew", "max_capacitance", "max_fanout"):
+        assert s["limits"][c]["violations"] == 0 and s["limits"][c]["worst"] > 0, (c, s["limits"][c])
+    assert s["violators"] == "", s["violators"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_used_the_spec_corner_pair(block, corner, spec):
+    """The Liberty OpenSTA read and the rules OpenROAD extracted with are the spec's pair."""
+    s = _sta(block, corner)
+    assert s["library"] == f"probefabric__{corner}" and s["liberty"] == spec.corners[corner].liberty
+    assert s["rules"].resolve() == spec.rules(corner).resolve()
+    assert block_spec.corner_problems(spec, corner, s) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_constraints_read_back_through_opensta(block, corner, spec):
+    """OpenSTA's own write_sdc of what it holds, recorded command by command, equals the spec."""
+    r = _step(block, f"block.sdc.{corner}")
+    assert r.ok, r.figure
+    s = _sta(block, corner)
+    w = block_spec.read_written_sdc(s["readback"])
+    assert block_spec.compare(spec, corner, w, s["ports"], s["units"]) == []
+    inputs = [p for p, d in s["ports"].items() if d == "input"]
+    outputs = [p for p, d in s["ports"].items() if d == "output"]
+    assert len(inputs) == 3 and len(outputs) == 11, s["ports"]
+    # every port was read back, for min and max, rise and fall
+    assert len(w.input_delays) == len(w.drives) == 4 * len(inputs)
+    assert len(w.output_delays) == 4 * len(outputs) and len(w.loads) == 2 * len(outputs)
+    assert len(w.derates) == 16 and set(w.limits) == {"set_max_transition", "set_max_capacitance", "set_max_fanout"}
+
+
+def test_orfs_ran_with_the_spec_corner_sdc(block, spec):
+    """ORFS's own final SDC (its write_sdc) holds the spec's ORFS-corner values."""
+    s = _sta(block, spec.orfs_corner)
+    assert block.flow.sdc.name == block_spec.sdc_name(spec, spec.orfs_corner)
+    w = block_spec.read_written_sdc(block.flow.file("6_final.sdc"))
+    assert block_spec.compare(spec, spec.orfs_corner, w, s["ports"], s["units"]) == []
 
 
 # --- each check can fail -----------------------------------------------------------------
@@ -106,12 +157,13 @@ def test_lvs_catches_a_miswired_inverter(block, tmp_path):
     assert not ok, fig
 
 
-def test_sta_catches_an_unconstrained_output(block, tmp_path):
+def test_sta_catches_an_unconstrained_output(block, tmp_path, spec):
+    s = _sta(block, spec.orfs_corner)
     sdc = tmp_path / "no_output_delay.sdc"
-    sdc.write_text("\n".join(l for l in flow.BLOCK_SRC.joinpath("constraint.sdc").read_text().splitlines()
-                             if "set_output_delay" not in l) + "\n")
-    ok, fig, s = flow.check_sta(flow.run_sta(block.flow, tmp_path / "sta", sdc=sdc))
-    assert not ok and "unconstrained" in s["check_setup"].lower(), fig
+    sdc.write_text("".join(l for l in block_spec.sdc_text(spec, spec.orfs_corner).splitlines(True)
+                           if not l.startswith("set_output_delay")))
+    ok, fig, bad = flow.check_sta(flow.run_sta(block.flow, spec.orfs_corner, tmp_path / "sta", sdc, s["spef"]))
+    assert not ok and "check_setup" in bad["failed"] and "unconstrained" in bad["check_setup"].lower(), fig
 
 
 def test_tap_check_catches_missing_taps(block):
@@ -120,3 +172,158 @@ def test_tap_check_catches_missing_taps(block):
     fewer = dataclasses.replace(pl, comps=[c for c in pl.comps if c[1] != "tap_1" or c[3] == keep_one_row])
     ok, fig, _ = flow.tap_check(fewer)
     assert not ok, fig
+
+
+# --- the STA limits, each just past (FAIL, naming the check) and just inside (PASS) ----------
+# Only OpenSTA reruns, on the routed block and SPEF of the module's flow run.
+
+def _with(spec, corner, **changes):
+    c = dataclasses.replace(spec.corners[corner], **{k: v for k, v in changes.items() if k != "max_fanout"})
+    spec = dataclasses.replace(spec, corners={**spec.corners, corner: c})
+    return dataclasses.replace(spec, max_fanout=changes["max_fanout"]) if "max_fanout" in changes else spec
+
+
+def _limit_case(block, spec, corner, check):
+    """(the failing case, the passing case) of one check: each (spec, extra SDC)."""
+    s = _sta(block, corner)
+    if check == "setup":
+        need = s["period"] - s["setup"]["slack"]          # the critical path's required period T
+        return [(_with(spec, corner, period_ns=f * need), "") for f in (0.99, 1.01)]
+    if check == "hold":
+        # a hold requirement 1 % past / short of the shortest path's arrival A
+        a, req = s["hold"]["arrival"], s["hold"]["required"]
+        return [(spec, f"set_clock_uncertainty -hold {f * a - req!r} [get_clocks {spec.clock}]\n") for f in (1.01, 0.99)]
+    worst = s["limits"][check]["worst"]
+    if check == "max_slew":
+        return [(_with(spec, corner, max_transition_ns=f * worst), "") for f in (0.99, 1.01)]
+    if check == "max_capacitance":
+        return [(_with(spec, corner, max_capacitance_pf=f * worst), "") for f in (0.99, 1.01)]
+    assert check == "max_fanout" and worst == int(worst)
+    return [(_with(spec, corner, max_fanout=int(worst) + d), "") for d in (-1, 0)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("check", ["setup", "hold", "max_slew", "max_capacitance", "max_fanout"])
+def test_sta_limit_cases(block, corner, check, tmp_path, spec):
+    spef = _sta(block, corner)["spef"]
+    cases = _limit_case(block, spec, corner, check)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        runs = list(ex.map(lambda i: flow.check_sta(flow.sta_corner(block.flow, cases[i][0], corner, tmp_path / f"c{i}",
+                                                                    spef=spef, extra_sdc=cases[i][1])), range(2)))
+    (fail_ok, fail_fig, fail), (pass_ok, pass_fig, _) = runs
+    assert not fail_ok and fail["failed"] == [check], fail_fig
+    assert check.split("_", 1)[-1] in fail_fig.split("FAILED", 1)[1], fail_fig
+    assert pass_ok, pass_fig
+
+
+# --- the spec: every value is compared, and held to the Liberty tables ----------------------
+
+def _spec_keys(kind):
+    """(dotted key, value) of every scalar of spec.toml of the given Python type(s)."""
+    out = []
+
+    def walk(prefix, d):
+        for k, v in d.items():
+            key = f"{prefix}.{k}" if prefix else k
+            if isinstance(v, dict):
+                walk(key, v)
+            elif isinstance(v, kind) and not isinstance(v, bool):
+                out.append((key, v))
+    walk("", SPEC_TOML)
+    return out
+
+
+def _damaged_spec(spec, tmp_path, key, value):
+    """spec.toml with the value of `key` (on its own line) replaced."""
+    lines = block_spec.SPEC.read_text().splitlines(True)
+    n = spec.lines[key] - 1
+    name = key.rsplit(".", 1)[-1]
+    new, k = re.subn(rf"^(\s*{re.escape(name)}\s*=\s*)[^#\n]*", lambda m: m.group(1) + value, lines[n])
+    assert k == 1, lines[n]
+    lines[n] = new
+    p = tmp_path / "spec.toml"
+    p.write_text("".join(lines))
+    return p
+
+
+def _mismatches(block, spec, corners):
+    out = []
+    for c in corners:
+        s = _sta(block, c)
+        w = block_spec.read_written_sdc(s["readback"])
+        out += block_spec.compare(spec, c, w, s["ports"], s["units"]) + block_spec.corner_problems(spec, c, s)
+    return out
+
+
+@pytest.mark.parametrize("key,value", _spec_keys((int, float)), ids=lambda x: str(x))
+def test_a_damaged_spec_number_is_named(block, tmp_path, key, value, spec):
+    bad_value = value + 1 if isinstance(value, int) else value * 1.01
+    damaged = block_spec.load(_damaged_spec(spec, tmp_path, key, repr(bad_value)), check_library=False)
+    corners = [key.split(".")[1]] if key.startswith("corner.") else CORNERS
+    bad = _mismatches(block, damaged, corners)
+    assert bad and all(b.startswith(key) for b in bad), bad
+
+
+@pytest.mark.parametrize("key,value", [("design", '"pf_other"'), ("clock.name", '"vclk2"'),
+                                       ("drive.pin", '"A"'), ("drive.cell", '"tap_1"'),
+                                       ("rc.nom.rules", '"libs.tech/openlane/rules.openrcx.sky130A.max.calibre"')])
+def test_a_damaged_spec_name_is_named(block, tmp_path, key, value, spec):
+    damaged = block_spec.load(_damaged_spec(spec, tmp_path, key, value), check_library=False)
+    bad = _mismatches(block, damaged, CORNERS)
+    assert bad and any(key in b for b in bad), bad
+
+
+def test_the_corner_pair_is_checked(block, spec):
+    """The 1.8 V run judged as the 0.5 V corner: wrong Liberty; other rules: wrong RC."""
+    a, b = CORNERS[0], CORNERS[1]
+    bad = block_spec.corner_problems(spec, b, _sta(block, a))
+    assert any(b in x and "Liberty" in x for x in bad), bad
+    other = dict(_sta(block, a), rules=spec.rules(a).with_name(spec.rules(a).name.replace(".nom.", ".max.")))
+    bad = block_spec.corner_problems(spec, a, other)
+    assert len(bad) == 1 and "rc.nom.rules" in bad[0], bad
+
+
+def test_a_constraint_outside_the_spec_is_named(block, tmp_path, spec):
+    corner = spec.orfs_corner
+    s = flow.sta_corner(block.flow, spec, corner, tmp_path, spef=_sta(block, corner)["spef"],
+                        extra_sdc=f"set_clock_uncertainty 0.01 [get_clocks {spec.clock}]\n")
+    s["rules"] = _sta(block, corner)["rules"]
+    ok, fig, bad = flow.check_constraints(spec, s)
+    assert not ok and len(bad) == 1 and "set_clock_uncertainty" in bad[0], fig
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key,axis", [("max_transition_ns", "slew"), ("max_capacitance_pf", "load"),
+                                      ("drive_input_transition_ns", "slew")])
+def test_spec_limits_inside_the_liberty_tables(tmp_path, corner, key, axis, spec):
+    """At the table's end a value loads; 1 % past it the spec is refused, naming key and line."""
+    lo, hi = block_spec.table_ranges(spec.corners[corner].liberty)[axis]
+    full = f"corner.{corner}.{key}"
+    ends = [(hi, hi * 1.01)] + ([(lo, lo * 0.99)] if key.startswith("drive") else [])
+    for inside, past in ends:
+        loaded = block_spec.load(_damaged_spec(spec, tmp_path, full, repr(inside)))
+        assert getattr(loaded.corners[corner], key) == inside
+        with pytest.raises(block_spec.SpecError) as e:
+            block_spec.load(_damaged_spec(spec, tmp_path, full, repr(past)))
+        assert f"spec.toml:{spec.lines[full]}: {full}" in str(e.value), e.value
+
+
+def test_spec_errors_name_file_line_and_key(tmp_path, spec):
+    p = _damaged_spec(spec, tmp_path, "derate.late", "0.97")
+    with pytest.raises(block_spec.SpecError, match=rf"spec.toml:{spec.lines['derate.early']}: derates must bracket 1"):
+        block_spec.load(p)
+    p = _damaged_spec(spec, tmp_path, "limits.max_fanout", "-3")
+    with pytest.raises(block_spec.SpecError, match=rf"spec.toml:{spec.lines['limits.max_fanout']}: limits.max_fanout must be positive"):
+        block_spec.load(p)
+    p.write_text(block_spec.SPEC.read_text() + "\n[corner.tt_025C_1v80x]\nrc = \"nom\"\n")
+    with pytest.raises(block_spec.SpecError, match=r"spec.toml:\d+: \[corner.tt_025C_1v80x\] has no period_ns"):
+        block_spec.load(p)
+
+
+def test_docs_cite_the_spec_not_its_figures(spec):
+    text = (ROOT / "docs" / "block.md").read_text()
+    assert "flow/block/spec.toml" in text
+    for c in spec.corners.values():
+        for v, unit in ((c.period_ns, "ns"), (c.input_delay_ns, "ns"), (c.max_transition_ns, "ns"),
+                        (c.max_capacitance_pf, "pF")):
+            assert f"{v:g} {unit}" not in text, f"docs/block.md types the spec figure {v:g} {unit}"

@@ -1,9 +1,13 @@
 # ORFS design config of pf_block on the probefabric platform.
 # probefabric/flow.py runs it with PF_PLATFORM_DIR (the platform it built under
-# build/), PF_BLOCK_DIR (this folder), WORK_HOME, OR_SEED and NUM_CORES set.
-ifndef PF_PLATFORM_DIR
-$(error PF_PLATFORM_DIR is not set: run the block through probefabric/flow.py (make block))
+# build/), PF_BLOCK_DIR (this folder), PF_SDC_FILE (the SDC it wrote from
+# spec.toml for the spec's ORFS corner), WORK_HOME, OR_SEED and NUM_CORES set.
+define pf_need_block
+ifndef $(1)
+$$(error $(1) is not set: run the block through probefabric/flow.py (make block))
 endif
+endef
+$(foreach v,PF_PLATFORM_DIR PF_BLOCK_DIR PF_SDC_FILE,$(eval $(call pf_need_block,$(v))))
 export DESIGN_NAME     = pf_block
 export PLATFORM        = probefabric
 export PLATFORM_DIR    = $(PF_PLATFORM_DIR)
@@ -11,7 +15,8 @@ export PLATFORM_DIR    = $(PF_PLATFORM_DIR)
 # Purely structural: the Verilog is the netlist; Yosys does not run.
 export SYNTH_NETLIST_FILES = $(PF_BLOCK_DIR)/pf_block.v
 export VERILOG_FILES       = $(PF_BLOCK_DIR)/pf_block.v
-export SDC_FILE            = $(PF_BLOCK_DIR)/constraint.sdc
+# Written from spec.toml (the block's one timing spec), never committed.
+export SDC_FILE            = $(PF_SDC_FILE)
 
 # Floorplan: a wide core (aspect 1:4), so that rows are long enough for two taps
 # in a row at 2 x TAP_DISTANCE and the checkerboard of taps shows.

@@ -2,13 +2,14 @@
 # into build/, never edited in $FLOW_HOME) pointed at the probefabric cells.
 # probefabric/flow.py copies this file over the copy's config.mk and exports
 # PF_TRACK, PF_SITE_W, PF_ROW_H, PF_RAIL_W and PF_TAP_DISTANCE from
-# probefabric/template.py; the Tcl files beside this one read them.
+# probefabric/template.py; the Tcl files beside this one read them.  PF_LIBERTY
+# names the Liberty of the block spec's ORFS corner (flow/block/spec.toml).
 define pf_need
 ifndef $(1)
 $$(error $(1) is not set: build the platform with probefabric/flow.py)
 endif
 endef
-$(foreach v,PF_TRACK PF_SITE_W PF_ROW_H PF_RAIL_W PF_TAP_DISTANCE,$(eval $(call pf_need,$(v))))
+$(foreach v,PF_TRACK PF_SITE_W PF_ROW_H PF_RAIL_W PF_TAP_DISTANCE PF_LIBERTY,$(eval $(call pf_need,$(v))))
 
 export PROCESS = 130
 
@@ -16,7 +17,7 @@ export PROCESS = 130
 # The kit's tech LEF with the probefabric SITE added (flow.py merges them).
 export TECH_LEF = $(PLATFORM_DIR)/lef/probefabric.tlef
 export SC_LEF = $(PLATFORM_DIR)/lef/probefabric_merged.lef
-export LIB_FILES = $(PLATFORM_DIR)/lib/probefabric__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
+export LIB_FILES = $(PLATFORM_DIR)/lib/$(PF_LIBERTY) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds) $(ADDITIONAL_GDS)
 
 # Physical-only cells are never logic.

@@ -34,7 +34,7 @@ The other targets are:
 | `probefabric/` | the generators and sign-off drivers. `template.py` holds every figure of the template; the other modules are `stick`, `geometry` (GDS and .mag), `magic`, `klayout_drc`, `lvs`, `spice`, `sim`, `vddmin`, `liberty`, `verilog`, `lef`, `xor`, `flow` and `docs` |
 | `lib/` | the committed Liberty files (`probefabric__tt_025C_1v80.lib`, `probefabric__tt_025C_0v50.lib`) |
 | `lef/probefabric_tech.lef` | our SITE. The layers come from the platform's technology LEF |
-| `flow/` | the routed block: its Verilog, its SDC, and our OpenROAD platform patches. The platform itself is copied from sky130hd into `build/` at run time |
+| `flow/` | the routed block: its Verilog, its timing spec `flow/block/spec.toml` (the SDC is written from it at run time; see [docs/block.md](docs/block.md)), and our OpenROAD platform patches. The platform itself is copied from sky130hd into `build/` at run time |
 | `tests/cases/` | test inputs we wrote, such as the malformed stick files. `tests/fixtures/` holds files taken from elsewhere |
 | `UNMET.md` | the figures not yet met, one row each. `.ci/run` prints it |
 
@@ -56,6 +56,6 @@ These are measured by `make` on the Magic-extracted netlists with R and C. Each 
 | lowest working VDD, 1 MHz vectors, FO4 load, 25 C | 0.41 V at tt, 0.49 V at ss | - |
 
 - tap_1 is 0.92 um wide; place one at most every 28 um in a row (LU.2: 15 um).
-- The routed block has 45 inv_1, 9 tap_1 and 227 fill_1 on a 48.4 x 15.1 um die. Magic DRC and the KLayout deck both report 0 errors, netgen LVS matches, and STA reports a worst slack of +2.05 ns at a 5 ns clock.
+- The routed block has 45 inv_1, 9 tap_1 and 227 fill_1 on a 48.4 x 15.1 um die. Magic DRC and the KLayout deck both report 0 errors, netgen LVS matches, and STA at each Liberty corner of [flow/block/spec.toml](flow/block/spec.toml), with its RC corner, is clean in setup, hold, max slew, max capacitance and max fanout (`make block` prints the slacks).
 - `bash .ci/run` takes about 4 minutes on this machine; pytest prints every test's time at the end.
 - hdl21 and sky130-hdl21 installed cleanly from PyPI, so the gdstk/Magic-Tcl fallback is not used.

@@ -1,0 +1,594 @@
+"""An independent bench for inv_1's Liberty entries and its stated VDDmin.
+
+Written apart from probefabric/liberty.py: it shares only the Liberty READER
+(probefabric.liberty.read, arcs, interp, pin_group, cell_group, _name), the
+kit's paths (probefabric.kit), the datasheet's stated point
+(probefabric.docs.STATED) and the device under test, the Magic-extracted R+C
+netlist (probefabric.sim.extracted, called by tests/test_bench.py).  Its decks are the readable
+templates in tests/cases/bench/*.sp, filled with str.format; its .meas
+statements are read back from ngspice's own output by its own runner.
+
+What the bench reads from the Liberty file and nothing else: the operating
+conditions (process corner, temperature, VDD), the thresholds and the slew
+derate of the header, the pins and power pins, the table indices (for the
+points) and the function (for VDDmin's expected output).  The VALUES under
+test (tables, senses, capacitances, leakages) are only compared with, so a
+damaged copy of the file gives the same deck (tests/test_bench.py asserts it).
+
+Measured per corner in ONE ngspice session (each point is an instance of
+its own, with its own supply, ideal ramp input and load capacitor; the
+input rises at T_UP and falls at T_DOWN = T_UP + W):
+  timing_sense     drive the input up: the output falls -> negative_unate
+  cell_rise/fall   input at input_threshold_pct_* to output at output_threshold_pct_*
+  *_transition     output between slew_lower/upper_threshold_pct_*, over slew_derate
+  *_power          energy from VDD over the window of the output edge, less
+                   the window x the supply current at its end (the final
+                   state's leakage), less 1/2 C_load VDD^2 (the header's convention)
+  *_capacitance    charge from the input source over its rise (fall) / VDD
+  leakage[when]    VDD x supply current of a static instance (operating point)
+  cell_leakage_power   the mean over the states, as the header states it
+at four points per corner: the smallest grid point, the largest, the centre
+of grid cell (3, 2) (off the grid: the table is interpolated) and the
+datasheet's stated point.  Tolerances and their reasons: see `tolerance`.
+
+VDDmin, a second definition (one session per process corner): the cell
+driven straight from an ideal ramp (no driver cell), an FO4 load of extracted
+inv_1 inputs, 1 MHz vectors, full swing = within 10 % of the expected rail at
+the end of each vector, VDD swept in 10 mV steps over a bounded range.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from probefabric import kit, liberty
+from probefabric.docs import STATED
+
+CASES = Path(__file__).parent / "cases" / "bench"
+CELL = "inv_1"
+CORNERS = ("tt_025C_1v80", "tt_025C_0v50")
+DONE = "BENCH_DONE"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# the simulation's own settings
+GMIN = 1e-20           # S: the leakage converges below 1e-17 (within 1e-5 from 1e-17 to 1e-21)
+ABSTOL = 1e-15         # A: the A=0 leakage at 0.5 V is 0.23 pA; ngspice's default 1 pA is coarser than that
+STEPS_PER_SLEW = 20    # time step = the smallest table slew / 20
+WINDOW_SLEWS = 10      # each window W = 10 x the largest table slew (settling is checked)
+SETTLED = 0.02         # the output at the end of each window within 2 % of VDD of a rail
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------ ngspice runner
+@dataclass
+class Run:
+    deck: Path
+    log: Path
+    values: list[tuple[str, float]]     # every "name = value" line, in output order
+
+    def get(self, name: str) -> float:
+        hits = [v for n, v in self.values if n == name.lower()]
+        if len(hits) != 1:
+            raise BenchError(f"{self.deck}: measurement {name} {'missing' if not hits else 'repeated'} "
+                             f"in ngspice's output ({self.log})")
+        return hits[0]
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def run_ngspice(text: str, folder: Path, name: str) -> Run:
+    """Run `text` with `ngspice -b` in its own folder (the kit's spinit as .spiceinit,
+    one thread); fail naming the deck on any error or failed measurement."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    shutil.copyfile(kit.spiceinit(), folder / ".spiceinit")
+    res = subprocess.run([kit.tool("ngspice"), "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    out = res.stdout + "\n" + res.stderr
+    log.write_text(out)
+    errors = [l.strip() for l in out.splitlines()
+              if re.match(r"\s*(error|fatal)", l, re.I) or "failed!" in l or "Timestep too small" in l]
+    if res.returncode != 0 or errors or not re.search(rf"^{DONE}\s*$", res.stdout, re.M):
+        why = errors[0] if errors else f"exit {res.returncode}" + ("" if DONE in res.stdout else ", no end marker")
+        raise BenchError(f"ngspice run of {deck} failed: {why} (log {log})")
+    values = [(m.group(1).lower(), float(m.group(2))) for m in map(_VALUE.match, res.stdout.splitlines()) if m]
+    return Run(deck, log, values)
+
+
+def template(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+def num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = Path(netlist).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise BenchError(f"{netlist}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+# ------------------------------------------------------------------ the Liberty file, as read
+@dataclass
+class Lib:
+    path: Path
+    corner: str
+    process: str
+    temp: float
+    vdd: float
+    pct: dict[str, float]        # threshold name -> percent of VDD
+    derate: float
+    supply_pins: list[str]       # power and nwell pins: tied to the instance's VDD
+    ground_pins: list[str]
+    input: str
+    output: str
+    function: str
+    sense: str
+    tables: dict                 # kind -> (index_1, index_2, values)
+    caps: dict[str, float]       # capacitance, rise_capacitance, fall_capacitance
+    leakage: dict[str, float]    # when -> nW
+    cell_leakage: float
+
+
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+              "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")
+
+
+def _s(x) -> str:
+    return str(x).strip().strip('"')
+
+
+def read_lib(path: Path, cell: str = CELL) -> Lib:
+    lib = liberty.read(path)
+    oc_name = _s(lib["default_operating_conditions"])
+    oc = next((g for g in lib.get_groups("operating_conditions") if liberty._name(g) == oc_name), None)
+    if oc is None:
+        raise BenchError(f"{path}: no operating_conditions ({oc_name})")
+    process = oc_name.split("_")[0]
+    if process not in PROCESSES:
+        raise BenchError(f"{path}: operating conditions {oc_name} name no process corner ({', '.join(PROCESSES)})")
+    missing = [k for k in THRESHOLDS + ("slew_derate_from_library",) if k not in lib]
+    if missing:
+        raise BenchError(f"{path}: the header declares no {', '.join(missing)}")
+    c = liberty.cell_group(lib, cell)
+    pg = {liberty._name(g): _s(g["pg_type"]) for g in c.get_groups("pg_pin")}
+    pins = {liberty._name(p): _s(p["direction"]) for p in c.get_groups("pin")}
+    ins = [p for p, d in pins.items() if d == "input"]
+    outs = [p for p, d in pins.items() if d == "output"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise BenchError(f"{path}: {cell} is not a one-input one-output cell ({pins})")
+    arcs = [a for a in liberty.arcs(lib, cell) if a[0] == outs[0] and a[1] == ins[0]]
+    if len(arcs) != 1:
+        raise BenchError(f"{path}: {cell} has {len(arcs)} arcs {ins[0]} -> {outs[0]}, not one")
+    ip = liberty.pin_group(lib, cell, ins[0])
+    return Lib(path=Path(path), corner=oc_name, process=process, temp=float(oc["temperature"]),
+               vdd=float(oc["voltage"]), pct={k: float(lib[k]) for k in THRESHOLDS},
+               derate=float(lib["slew_derate_from_library"]),
+               supply_pins=[p for p, t in pg.items() if t in ("primary_power", "nwell")],
+               ground_pins=[p for p, t in pg.items() if t in ("primary_ground", "pwell")],
+               input=ins[0], output=outs[0], function=_s(liberty.pin_group(lib, cell, outs[0])["function"]),
+               sense=arcs[0][2], tables=arcs[0][3],
+               caps={k: float(ip[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance")},
+               leakage={_s(g["when"]): float(g["value"]) for g in c.get_groups("leakage_power")},
+               cell_leakage=float(c["cell_leakage_power"]))
+
+
+def evaluate(expr: str, env: dict[str, int]) -> int:
+    """A Liberty boolean function (! ' & * space | + ^ parentheses) at one input state."""
+    toks = re.findall(r"[A-Za-z_]\w*|[!'&*|+^()01]", expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = take()
+        if t == "!":
+            v = 1 - atom()
+        elif t == "(":
+            v = disj()
+            if take() != ")":
+                raise BenchError(f"function {expr!r}: unbalanced parenthesis")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t in env:
+            v = env[t]
+        else:
+            raise BenchError(f"function {expr!r}: unknown pin {t!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def conj():
+        v = atom()
+        while peek() not in (None, ")", "|", "+", "^"):
+            if peek() in ("&", "*"):
+                take()
+            v &= atom()
+        return v
+
+    def disj():
+        v = conj()
+        while peek() in ("|", "+", "^"):
+            op = take()
+            w = conj()
+            v = v ^ w if op == "^" else v | w
+        return v
+
+    v = disj()
+    if peek() is not None:
+        raise BenchError(f"function {expr!r}: unexpected {peek()!r}")
+    return v
+
+
+def when_state(when: str, pins: list[str]) -> dict[str, int]:
+    """A leakage `when` of the form 'A', '!A', 'A&!B' as an input state."""
+    state = {}
+    for term in when.replace(" ", "").split("&"):
+        name = term.lstrip("!")
+        if name not in pins or name in state:
+            raise BenchError(f"leakage when {when!r}: not a full state of {pins}")
+        state[name] = 0 if term.startswith("!") else 1
+    if set(state) != set(pins):
+        raise BenchError(f"leakage when {when!r}: not a full state of {pins}")
+    return state
+
+
+# ------------------------------------------------------------------ points
+@dataclass(frozen=True)
+class Point:
+    tag: str
+    label: str
+    slew: float     # ns
+    load: float     # pF
+
+
+def points(lib: Lib) -> list[Point]:
+    """The smallest grid point, the largest, the geometric centre of grid cell
+    (3, 2) (off the grid in both indices) and the datasheet's stated point."""
+    i1, i2, _ = lib.tables["cell_rise"]
+    for kind, (j1, j2, _) in lib.tables.items():
+        if (j1, j2) != (i1, i2):
+            raise BenchError(f"{lib.path}: {kind} has other indices than cell_rise")
+    off = (math.sqrt(i1[3] * i1[4]), math.sqrt(i2[2] * i2[3]))
+    s_slew, s_load = STATED[lib.corner]
+    return [Point("pmin", "min [0][0]", i1[0], i2[0]),
+            Point("pmax", f"max [{len(i1) - 1}][{len(i2) - 1}]", i1[-1], i2[-1]),
+            Point("poff", "off-grid [3.5][2.5]", off[0], off[1]),
+            Point("pstated", "datasheet", s_slew, s_load)]
+
+
+# ------------------------------------------------------------------ the deck
+@dataclass
+class Timing:
+    t_up: float      # ns
+    t_down: float
+    t_stop: float    # the last measurement
+    tstep: float
+    t_end: float     # the simulation's end: past t_stop, so that every measurement is inside it
+
+
+def timing(lib: Lib) -> Timing:
+    slews = lib.tables["cell_rise"][0]
+    w = WINDOW_SLEWS * max(slews)
+    tstep = min(slews) / STEPS_PER_SLEW
+    return Timing(0.1 * w, 1.1 * w, 2.1 * w, tstep, 2.1 * w + 10 * tstep)
+
+
+def _ports(lib: Lib, ports: list[str], vdd_node: str, conn: dict[str, str]) -> str:
+    net = {**{p: vdd_node for p in lib.supply_pins}, **{p: "0" for p in lib.ground_pins}, **conn}
+    missing = [p for p in ports if p not in net]
+    if missing:
+        raise BenchError(f"{CELL} ports {missing} are neither Liberty pins nor power pins of {lib.path}")
+    return " ".join(net[p] for p in ports)
+
+
+def deck(lib: Lib, netlist: Path) -> str:
+    ports = subckt_ports(netlist, CELL)
+    t = timing(lib)
+    v, pct = lib.vdd, lib.pct
+    lv = lambda k: num(pct[k] / 100 * v)
+    blocks = []
+    for p in points(lib):
+        thr = lib.derate * p.slew            # time between the slew thresholds
+        up = thr / ((pct["slew_upper_threshold_pct_rise"] - pct["slew_lower_threshold_pct_rise"]) / 100)
+        down = thr / ((pct["slew_upper_threshold_pct_fall"] - pct["slew_lower_threshold_pct_fall"]) / 100)
+        blocks.append(template("point.sp").format(
+            tag=p.tag, label=f"{p.label} ({num(p.slew)} ns, {num(p.load)} pF)", cell=CELL,
+            slew=num(p.slew), derate=num(lib.derate), load=num(p.load), vdd=num(v),
+            rise_lo=num(pct["slew_lower_threshold_pct_rise"]), rise_hi=num(pct["slew_upper_threshold_pct_rise"]),
+            fall_lo=num(pct["slew_lower_threshold_pct_fall"]), fall_hi=num(pct["slew_upper_threshold_pct_fall"]),
+            ramp_up=num(up), ramp_down=num(down), t_up=num(t.t_up), t_up_end=num(t.t_up + up),
+            t_down=num(t.t_down), t_down_end=num(t.t_down + down), t_stop=num(t.t_stop),
+            ports=_ports(lib, ports, f"vdd_{p.tag}", {lib.input: f"in_{p.tag}", lib.output: f"out_{p.tag}"}),
+            in_rise_v=lv("input_threshold_pct_rise"), in_fall_v=lv("input_threshold_pct_fall"),
+            out_rise_v=lv("output_threshold_pct_rise"), out_fall_v=lv("output_threshold_pct_fall"),
+            rise_lo_v=lv("slew_lower_threshold_pct_rise"), rise_hi_v=lv("slew_upper_threshold_pct_rise"),
+            fall_lo_v=lv("slew_lower_threshold_pct_fall"), fall_hi_v=lv("slew_upper_threshold_pct_fall")))
+    prints = []
+    for k, level in enumerate((0, 1)):
+        tag = f"s{k}"
+        blocks.append(template("static.sp").format(
+            tag=tag, pin=lib.input, level=level, when=("" if level else "!") + lib.input, cell=CELL, vdd=num(v),
+            ports=_ports(lib, ports, f"vdd_{tag}", {lib.input: f"vdd_{tag}" if level else "0",
+                                                    lib.output: f"out_{tag}"})))
+        prints.append(f"print V{tag}dd#branch")
+    return template("deck.sp").format(
+        title=f"{CELL} Liberty bench, {lib.corner}: {lib.process} {num(lib.temp)} C {num(v)} V",
+        model_lib=kit.spice_lib(), process=lib.process, temp=num(lib.temp), netlist=Path(netlist).resolve(),
+        instances="\n".join(blocks), gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}",
+        tstep=num(t.tstep) + "n", tstop=num(t.t_end) + "n", prints="\n".join(prints))
+
+
+# ------------------------------------------------------------------ measuring
+@dataclass
+class Measured:
+    corner: str
+    sense: str
+    points: dict[str, dict[str, float]]      # point tag -> figure -> value (ns, pJ, pF)
+    leakage: dict[int, float]                # input level -> nW
+    deck: Path | None = None
+
+
+def measure(lib: Lib, netlist: Path, folder: Path) -> Measured:
+    """One ngspice session: every point and both static states of `lib`'s corner."""
+    r = run_ngspice(deck(lib, netlist), folder, f"bench_{lib.corner}")
+    v, t, pct = lib.vdd, timing(lib), lib.pct
+    senses, figs = set(), {}
+    for p in points(lib):
+        g = lambda name: r.get(f"{p.tag}_{name}")
+        levels = [g("out_start"), g("out_between"), g("out_end")]
+        for name, x in zip(("start", "between", "end"), levels):
+            if min(abs(x), abs(x - v)) > SETTLED * v:
+                raise BenchError(f"{r.deck}: point {p.tag}: output {x:.4g} V at the window's {name}, "
+                                 f"not within {SETTLED:.0%} of a rail: the window is too short")
+        hi = [x > v / 2 for x in levels]
+        if hi[0] == hi[1] or hi[1] == hi[2]:
+            raise BenchError(f"{r.deck}: point {p.tag}: the output does not follow the input ({levels})")
+        senses.add("negative_unate" if hi[0] else "positive_unate")
+        f = {}
+        for win, t_in in (("up", g("in_up")), ("down", g("in_down"))):
+            d = "rise" if (hi[0] if win == "down" else not hi[0]) else "fall"   # the output's direction
+            lo_t, hi_t = g(f"{win}_{d}_lo"), g(f"{win}_{d}_hi")
+            f[f"cell_{d}"] = g(f"{win}_out_{d}") - t_in
+            f[f"{d}_transition"] = abs(hi_t - lo_t) / lib.derate
+            w = (t.t_down - t.t_up if win == "up" else t.t_stop - t.t_down) * 1e-9
+            energy = -v * (g(f"q_{win}") - g(f"i_{win}") * w)             # the source's current is < 0 when it delivers
+            f[f"{d}_power"] = energy * 1e12 - 0.5 * p.load * v * v        # pJ (p.load in pF)
+        f["cell_rise"], f["cell_fall"] = f["cell_rise"] * 1e9, f["cell_fall"] * 1e9
+        f["rise_transition"], f["fall_transition"] = f["rise_transition"] * 1e9, f["fall_transition"] * 1e9
+        f["rise_capacitance"] = -g("qin_up") / v * 1e12
+        f["fall_capacitance"] = g("qin_down") / v * 1e12
+        f["capacitance"] = (f["rise_capacitance"] + f["fall_capacitance"]) / 2
+        figs[p.tag] = f
+    if len(senses) != 1:
+        raise BenchError(f"{r.deck}: the output goes both ways at different points")
+    leak = {level: -r.get(f"vs{k}dd#branch") * v * 1e9 for k, level in enumerate((0, 1))}
+    return Measured(lib.corner, senses.pop(), figs, leak, r.deck)
+
+
+# ------------------------------------------------------------------ comparing
+# Tolerances (|Liberty - bench| allowed).  The two benches share the physics
+# and the conventions but not the numerics (time step, window, gmin, abstol):
+# on the grid they agreed within 0.35 % everywhere when these were chosen
+# (worst: fall_power, 0.5 V, [0][0], 0.32 %; cell_fall, 0.5 V, [0][0], 0.17 %).
+TIME_REL_GRID = 0.01     # ~6x the worst seen; a factor 2, a rise/fall swap (11 % apart at
+                         # 0.5 V [0][0], 48 % at 1.8 V) are far outside
+TIME_REL_OFF = 0.05      # off the grid the Liberty means its bilinear interpolation: up to
+                         # 2.7 % from the simulation here (transitions, 0.5 V), 3.6 % at the
+                         # worst grid-cell centre per probefabric.liberty's docstring
+TIME_FLOOR_STEPS = 1     # ... or one bench time step (0.5 ps at 1.8 V, 0.5 ns at 0.5 V): the
+                         # resolution of a .meas crossing, for the 10 ps figures at 1.8 V
+POWER_REL = 0.02         # ~6x the worst seen (0.32 %)
+POWER_FLOOR_CV2 = 0.01   # ... or 1 % of 1/2 C_load VDD^2, the energy the convention moves per
+                         # edge: fall_power is that less a small short-circuit energy, and
+                         # crosses zero at large slews (1.8 V [7][0] is +0.18 fJ)
+CAP_REL = 0.01           # the input charge of a full edge depends on the end states only (seen:
+                         # within 0.06 % at every point, either corner); a doubling is 100 %
+LEAK_REL = 0.01          # below the 6 % the old ngspice-gmin libs were off at A=1 (3.2x at A=0);
+                         # the Liberty prints leakage to 1 fW: 0.44 % of the smallest state (0.114 pW)
+TIME = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+@dataclass
+class Row:
+    entry: str
+    corner: str
+    point: str
+    lib: float | str
+    bench: float | str
+    tol: float | None          # allowed |lib - bench|, same unit (None: must be equal)
+    why: str = "equal"
+
+    @property
+    def ok(self) -> bool:
+        if self.tol is None:
+            return self.lib == self.bench
+        return abs(self.lib - self.bench) <= self.tol
+
+    @property
+    def ratio(self) -> float | None:
+        if self.tol is None or self.bench == 0:
+            return None
+        return self.lib / self.bench
+
+
+def tolerance(entry: str, bench: float, *, on_grid: bool = True, load_pf: float = 0.0, vdd: float = 0.0,
+              tstep_ns: float = 0.0) -> tuple[float, str]:
+    """The allowed |Liberty - bench| of one figure (its unit), and the rule."""
+    if entry in TIME:
+        rel = TIME_REL_GRID if on_grid else TIME_REL_OFF
+        floor = TIME_FLOOR_STEPS * tstep_ns
+        return max(rel * abs(bench), floor), f"{rel:.0%} or {num(floor)} ns"
+    if entry in POWER:
+        floor = POWER_FLOOR_CV2 * 0.5 * load_pf * vdd * vdd
+        return max(POWER_REL * abs(bench), floor), f"{POWER_REL:.0%} or {num(floor)} pJ"
+    if entry.endswith("capacitance"):
+        return CAP_REL * abs(bench), f"{CAP_REL:.0%}"
+    if entry.startswith("leakage") or entry == "cell_leakage_power":
+        return LEAK_REL * abs(bench), f"{LEAK_REL:.0%}"
+    raise BenchError(f"no tolerance for {entry}")
+
+
+def compare(lib: Lib, m: Measured) -> list[Row]:
+    """Every entry of `lib` that the bench measured, as a row (entry, point, Liberty, bench)."""
+    if lib.corner != m.corner:
+        raise BenchError(f"{lib.path} is corner {lib.corner}, the measurement {m.corner}")
+    rows = [Row("timing_sense", lib.corner, "input driven up", lib.sense, m.sense, None)]
+    tstep = timing(lib).tstep
+    for p in points(lib):
+        f = m.points[p.tag]
+        for kind in TIME + POWER:
+            tab = liberty.interp(lib.tables[kind], p.slew, p.load)
+            tol, why = tolerance(kind, f[kind], on_grid=p.tag != "poff", load_pf=p.load, vdd=lib.vdd,
+                                 tstep_ns=tstep)
+            rows.append(Row(kind, lib.corner, p.label, tab, f[kind], tol, why))
+        for kind in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            tol, why = tolerance(kind, f[kind])
+            rows.append(Row(kind, lib.corner, p.label, lib.caps[kind], f[kind], tol, why))
+    levels = {}
+    for when, value in lib.leakage.items():
+        level = when_state(when, [lib.input])[lib.input]
+        levels.setdefault(level, []).append(when)
+        tol, why = tolerance("leakage", m.leakage[level])
+        rows.append(Row(f"leakage[{when}]", lib.corner, f"{lib.input}={level}", value, m.leakage[level], tol, why))
+    if sorted(levels) != [0, 1] or any(len(w) != 1 for w in levels.values()):
+        rows.append(Row("leakage_power states", lib.corner, "when", ", ".join(lib.leakage),
+                        f"!{lib.input}, {lib.input}", None))
+    mean = sum(m.leakage.values()) / len(m.leakage)
+    tol, why = tolerance("cell_leakage_power", mean)
+    rows.append(Row("cell_leakage_power", lib.corner, "mean of states", lib.cell_leakage, mean, tol, why))
+    return rows
+
+
+def failures(rows: list[Row]) -> list[str]:
+    return [f"{r.entry} {r.corner} {r.point}: Liberty {r.lib}, bench {r.bench} (tolerance {r.why})"
+            for r in rows if not r.ok]
+
+
+def table(rows: list[Row]) -> str:
+    """The rows as a Markdown table."""
+    out = ["| entry | corner | point | Liberty | bench | ratio | tolerance | |", "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        g = (lambda x: f"{x:.5g}") if r.tol is not None else str
+        ratio = "" if r.ratio is None else f"{r.ratio:.4f}"
+        out.append(f"| {r.entry} | {r.corner} | {r.point} | {g(r.lib)} | {g(r.bench)} | {ratio} | {r.why} | "
+                   f"{'ok' if r.ok else 'FAIL'} |")
+    return "\n".join(out)
+
+
+# ------------------------------------------------------------------ VDDmin, a second definition
+VDDMIN_PROCESSES = ("tt", "ss")
+VDDMIN_TEMP = 25.0
+VECTORS = (0, 1, 1, 0, 0, 1, 0)     # the input per vector: both edges twice, both holds
+PERIOD_NS = 1000.0                  # one vector per microsecond: 1 MHz
+EDGE_NS = 1.0                       # the ideal ramp's edge
+SAMPLE_BEFORE_NS = 1.0              # the output is sampled this long before the next vector
+FANOUT = 4
+SWING = 0.10                        # full swing: within 10 % of VDD of the expected rail
+VDD_STEP = 0.01
+
+
+@dataclass
+class VddminSweep:
+    process: str
+    vddmin: float                   # the lowest VDD of the unbroken passing run from the top
+    first_fail: float               # the step below it
+    steps: list[tuple[float, float, str]]    # (VDD, worst sample's distance from its rail / VDD, where)
+    deck: Path
+
+    @property
+    def crossing(self) -> float:
+        """Where the worst distance crosses SWING between vddmin and first_fail
+        (log-linear: subthreshold currents go exponentially with VDD)."""
+        d = {v: w for v, w, _ in self.steps}
+        a, b = math.log(d[self.vddmin]), math.log(d[self.first_fail])
+        return self.vddmin - (self.vddmin - self.first_fail) * (math.log(SWING) - a) / (b - a)
+
+
+VDDMIN_STEPS_BELOW = 1     # the ideal ramp may pass one 10 mV step below the stated VDDmin, never above
+
+
+def vddmin_problems(ideal: float, stated: float) -> list[str]:
+    """The second definition against the stated VDDmin.  The stated bench drives the
+    cell through an extracted inv_1, whose own slow edge at low VDD eats into the
+    1 us vector: the ideal ramp can only do as well or better.  Measured: the driver
+    costs 6-8 mV (crossings, interpolated) at tt and ss, less than one step."""
+    lo = round(stated - VDDMIN_STEPS_BELOW * VDD_STEP, 3)
+    if not lo - 1e-9 <= ideal <= stated + 1e-9:
+        return [f"ideal-ramp VDDmin {ideal:.2f} V outside [{lo:.2f}, {stated:.2f}] V (stated {stated:.2f} V)"]
+    return []
+
+
+def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int) -> str:
+    ports = subckt_ports(netlist, CELL)
+    pwl = [(0.0, VECTORS[0])]
+    for k in range(1, len(VECTORS)):
+        pwl += [(k * PERIOD_NS, VECTORS[k - 1]), (k * PERIOD_NS + EDGE_NS, VECTORS[k])]
+    loads = [f"Xload{k} " + _ports(lib, ports, "vdd", {lib.input: "out", lib.output: f"load_out{k}"}) + f" {CELL}"
+             for k in range(FANOUT)]
+    samples = [f".meas tran sample{k} find v(out) at={num((k + 1) * PERIOD_NS - SAMPLE_BEFORE_NS)}n"
+               for k in range(len(VECTORS))]
+    return template("vddmin.sp").format(
+        title=f"{CELL} VDDmin from an ideal ramp, FO{FANOUT}, {process} {num(VDDMIN_TEMP)} C",
+        cell=CELL, edge=num(EDGE_NS), fanout=FANOUT, period=num(PERIOD_NS), before=num(SAMPLE_BEFORE_NS),
+        model_lib=kit.spice_lib(), process=process, temp=num(VDDMIN_TEMP), netlist=Path(netlist).resolve(),
+        v_top=num(v_top), step=num(VDD_STEP), count=count,
+        pwl=" ".join(f"{num(t)}n {x}" for t, x in pwl),
+        dut_ports=_ports(lib, ports, "vdd", {lib.input: "in", lib.output: "out"}),
+        loads="\n".join(loads), samples="\n".join(samples),
+        tstep=num(PERIOD_NS / 500) + "n", tstop=num(len(VECTORS) * PERIOD_NS) + "n")
+
+
+def vddmin_sweep(lib: Lib, netlist: Path, process: str, folder: Path, v_top: float, count: int) -> VddminSweep:
+    """VDD from v_top down in 10 mV steps (count steps) in one ngspice session."""
+    r = run_ngspice(vddmin_deck(lib, netlist, process, v_top, count), folder, f"vddmin_{process}")
+    groups: list[list[tuple[str, float]]] = []
+    for name, x in r.values:
+        if name == "bench_vdd":
+            groups.append([])
+        elif name.startswith("sample") and groups:
+            groups[-1].append((name, x))
+    if len(groups) != count or any(len(g) != len(VECTORS) for g in groups):
+        raise BenchError(f"{r.deck}: {len(groups)} of {count} VDD steps reported in full")
+    want = [evaluate(lib.function, {lib.input: a}) for a in VECTORS]
+    steps = []
+    for k, g in enumerate(groups):
+        vdd = round(v_top - k * VDD_STEP, 3)
+        dist = [((vdd - x) if w else x) / vdd for (_, x), w in zip(g, want)]     # from the expected rail
+        n = max(range(len(dist)), key=dist.__getitem__)
+        steps.append((vdd, max(dist[n], 1e-9), f"vector {n}: want {want[n]}, got {g[n][1]:.3g} V"))
+    if steps[0][1] > SWING:
+        raise BenchError(f"{r.deck}: fails at the top of the range, {v_top} V ({steps[0][2]}): raise the range")
+    vmin = fail = None
+    for vdd, worst, _ in steps:
+        if worst > SWING:
+            fail = vdd
+            break
+        vmin = vdd
+    if fail is None:
+        raise BenchError(f"{r.deck}: passes down to the bottom of the range, {steps[-1][0]} V: lower the range")
+    return VddminSweep(process, vmin, fail, steps, r.deck)

@@ -66,7 +66,7 @@ def _table_at(tables: dict, kind: str, slew: float, load: float) -> float:
 
 def datasheet_md(cell: str) -> str:
     import json
-    from . import cells, liberty, schematic, vddmin
+    from . import cells, liberty, schematic, sim, vddmin
     lay = cells.layout(cell)
     area = lay.width * T.ROW_H
     devs = schematic.devices(cell)
@@ -131,6 +131,12 @@ def datasheet_md(cell: str) -> str:
         out.append(_leakage_note(cell, states["tt_025C_1v80"]))
         fig = vddmin.stated(cell)
         out += ["", f"Lowest working supply: **{fig['tt']:.2f} V at tt**, **{fig['ss']:.2f} V at ss** (25 C). Bench: {fig['bench']}."]
+        out += [f"A second definition, {cell} driven from an ideal ramp into the same FO{sim.FANOUT} load "
+                "(tests/bench_inv.py, its own decks), must find its lowest working supply between one "
+                f"{vddmin.V_STEP * 1000:.0f} mV step below the stated value and the stated value: the stated bench drives "
+                "through an extracted inv_1, whose own slow edge at these supplies takes part of each vector, so the "
+                "ideal ramp can only do as well or better."]
+        out += ring_section(cell)
     else:
         from .sim import LEAK_BOUND_A
         out += ["", f"No logic: sign-off is a stated DC test on the extracted netlist (VPWR to VGND current at 1.8 V and 0.5 V "
@@ -250,14 +256,40 @@ def readme_figures() -> str:
     return "\n".join(out + ["", README_END])
 
 
-def _ring_rows() -> list[tuple[str, str, str]]:
-    """The 11-stage ring's figures, once probefabric.ring has stated them."""
-    try:
-        from . import ring
-        r = ring.stated("inv_1")
-    except (ImportError, KeyError, FileNotFoundError):
+def _freq(hz: float) -> str:
+    for unit, f in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if hz >= f:
+            return f"{hz / f:.4g} {unit}"
+    return f"{hz:.4g} Hz"
+
+
+def _ring_rows(cell: str = "inv_1") -> list[tuple[str, str, str]]:
+    """The ring's figures (probefabric.ring, re-measured in CI): (figure, ours, the kit's)."""
+    from . import ring
+    r = ring.stated(cell)
+    rows = []
+    for corner in ("tt", "ss"):
+        for v in ("1.80", "0.50"):
+            o, k = r["ours"][corner][v], r["kit"][corner][v]
+            rows.append((f"{r['stages']}-stage ring, {corner}, {float(v):.1f} V: frequency; energy per cycle per stage",
+                         f"{_freq(o['freq_hz'])}; {o['energy_fj']:.4g} fJ", f"{_freq(k['freq_hz'])}; {k['energy_fj']:.4g} fJ"))
+    rows.append((f"{r['stages']}-stage ring, lowest VDD swinging within 10 % of both rails",
+                  f"{r['ours']['tt']['lowest_swing_v']:.2f} V at tt, {r['ours']['ss']['lowest_swing_v']:.2f} V at ss",
+                  f"{r['kit']['tt']['lowest_swing_v']:.2f} V at tt, {r['kit']['ss']['lowest_swing_v']:.2f} V at ss"))
+    return rows
+
+
+def ring_section(cell: str) -> list[str]:
+    """The datasheet's ring table, beside the kit's same cell extracted the same way."""
+    from . import ring
+    if not ring.applies(cell):
         return []
-    return ring.readme_rows(r)
+    r = ring.stated(cell)
+    out = ["", f"## {r['stages']}-stage ring oscillator", "",
+           f"| figure | {cell} | {r['kit']['cell']} (extracted the same way) |", "|---|---|---|"]
+    out += [f"| {a} | {b} | {c} |" for a, b, c in _ring_rows(cell)]
+    out += ["", f"Bench: {r['bench']}. `make lib` measures both rings; CI re-runs ours at both corners (tests/test_ring.py)."]
+    return out
 
 
 def readme_with_figures(text: str) -> str:

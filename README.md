@@ -64,10 +64,15 @@ These are measured by `make` on the Magic-extracted netlists with R and C. Each 
 | input capacitance A, 1.8 V tt | 1.97 fF | 2.30 fF |
 | leakage, mean over input states, 1.8 V tt | 0.1465 nW | 0.0053 nW |
 | lowest working VDD, 1 MHz vectors, FO4 load, 25 C | 0.41 V at tt, 0.49 V at ss | - |
+| 11-stage ring, tt, 1.8 V: frequency; energy per cycle per stage | 1.235 GHz; 11.06 fJ | 995.4 MHz; 15.51 fJ |
+| 11-stage ring, tt, 0.5 V: frequency; energy per cycle per stage | 1.028 MHz; 0.7402 fJ | 52.53 kHz; 1.016 fJ |
+| 11-stage ring, ss, 1.8 V: frequency; energy per cycle per stage | 987.9 MHz; 11 fJ | 819.5 MHz; 15.52 fJ |
+| 11-stage ring, ss, 0.5 V: frequency; energy per cycle per stage | 248.5 kHz; 0.7328 fJ | 9.115 kHz; 1.042 fJ |
+| 11-stage ring, lowest VDD swinging within 10 % of both rails | 0.17 V at tt, 0.20 V at ss | 0.23 V at tt, 0.30 V at ss |
 
 <!-- figures: end -->
 
-- tap_1 is 0.92 um wide; place one at most every 28 um in a row (LU.2: 15 um).
-- The routed block has 45 inv_1, 9 tap_1 and 227 fill_1 on a 48.4 x 15.1 um die. Magic DRC and the KLayout deck both report 0 errors, netgen LVS matches, and STA at each Liberty corner of [flow/block/spec.toml](flow/block/spec.toml), with its RC corner, is clean in setup, hold, max slew, max capacitance and max fanout (`make block` prints the slacks).
+- tap_1's width and the tap spacing are in [docs/template.md](docs/template.md) and tap_1's datasheet.
+- The routed block is the 45 inv_1 of `flow/block/pf_block.v` with taps and fills. Magic DRC and both KLayout decks report 0 errors on its merged GDS, netgen LVS matches, and STA at each Liberty corner of [flow/block/spec.toml](flow/block/spec.toml), with its RC corner, is clean in setup, hold, max slew, max capacitance and max fanout. `make block` prints its cell counts, die size and slacks; [docs/block.md](docs/block.md) says how it is checked.
 - `bash .ci/run` takes about 4 minutes on this machine; pytest prints every test's time at the end.
 - hdl21 and sky130-hdl21 installed cleanly from PyPI, so the gdstk/Magic-Tcl fallback is not used.

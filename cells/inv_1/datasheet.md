@@ -22,3 +22,16 @@ Both libraries take 1/2 C V^2 off each edge: over load, the kit's rise_power mov
 Leakage at 1.8 V: 99 % of it is the state A, where the pfet_01v8 is off (0.2915 nW); in the state !A the nfet_01v8_lvt is off and leaks 0.0015 nW. The mean is high against the kit's because our pull-up is the standard-Vt pfet_01v8, where the kit's inv_1 has pfet_01v8_hvt.
 
 Lowest working supply: **0.41 V at tt**, **0.49 V at ss** (25 C). Bench: VDD swept 1.80 V down in 10 mV steps (161 steps, one ngspice session per corner); inputs through extracted inv_1, FO4 load of extracted inv_1 inputs, one vector per 1 us (1 MHz vector rate), output within 10 % of each rail by the end of each vector; 25 C.
+A second definition, inv_1 driven from an ideal ramp into the same FO4 load (tests/bench_inv.py, its own decks), must find its lowest working supply between one 10 mV step below the stated value and the stated value: the stated bench drives through an extracted inv_1, whose own slow edge at these supplies takes part of each vector, so the ideal ramp can only do as well or better.
+
+## 11-stage ring oscillator
+
+| figure | inv_1 | sky130_fd_sc_hd__inv_1 (extracted the same way) |
+|---|---|---|
+| 11-stage ring, tt, 1.8 V: frequency; energy per cycle per stage | 1.235 GHz; 11.06 fJ | 995.4 MHz; 15.51 fJ |
+| 11-stage ring, tt, 0.5 V: frequency; energy per cycle per stage | 1.028 MHz; 0.7402 fJ | 52.53 kHz; 1.016 fJ |
+| 11-stage ring, ss, 1.8 V: frequency; energy per cycle per stage | 987.9 MHz; 11 fJ | 819.5 MHz; 15.52 fJ |
+| 11-stage ring, ss, 0.5 V: frequency; energy per cycle per stage | 248.5 kHz; 0.7328 fJ | 9.115 kHz; 1.042 fJ |
+| 11-stage ring, lowest VDD swinging within 10 % of both rails | 0.17 V at tt, 0.20 V at ss | 0.23 V at tt, 0.30 V at ss |
+
+Bench: 11-stage ring of the Magic-extracted (R+C) cell, no wire load beyond the extraction; ideal supplies, VPB = VPWR = VDD, VNB = VGND = 0; 25 C; kicked by .ic v(n0)=0; cycles counted on rising VDD/2 crossings of n0, the first 2 skipped and cycles 3..8 measured by .meas; frequency = 6 / their span; energy per cycle per stage = VDD x supply charge over them / (6 x 11); time step = period / 200; full swing = every ring node's max above 90 % and min below 10 % of VDD over those cycles; lowest swinging VDD: 10 mV steps down from 0.40 V (tt) / 0.50 V (ss), the lowest of the unbroken run of full-swing steps; one ngspice session per ring and corner. `make lib` measures both rings; CI re-runs ours at both corners (tests/test_ring.py).

@@ -1,0 +1,26 @@
+# Every gate at its limits
+
+Each check that CI runs is fed a case just past its limit, on each side and for each
+kind of figure it judges, which must fail and name the check that failed, and a case
+just inside, which must pass. Most cases feed the check a scaled, shifted or edited
+input instead of re-running a flow, so they cost seconds. The limits themselves live
+in the code named in the second column; this page names them and does not restate them.
+
+| gate | limit (where it lives) | just past: must fail | just inside: must pass | tests |
+|---|---|---|---|---|
+| Liberty, committed vs regenerated | `liberty.REL_TOL` (1 %), or `liberty.ABS_TOL_PS` (0.5 ps) for time figures | every table kind (cell_rise, cell_fall, rise/fall_transition, rise/fall_power) and every scalar kind (capacitance, rise/fall_capacitance, cell_leakage_power, leakage per state) x1.012 and x0.988, at both corners; the smallest delay and transition +-0.6 ps; a changed timing_sense, timing_type or function | x1.008 and x0.992; +-0.4 ps | `test_liberty.py::test_compare_*` |
+| Off-grid re-simulation | `liberty.RESIM_REL` (5 %) or `liberty.RESIM_ABS_PS` (2 ps), whichever is larger | +-6 % on the 0.5 V tables; +-2.4 ps on the 1.8 V smallest grid cell | +-4 %; +-1.6 ps | `test_liberty.py::test_resimulation_*` |
+| Independent bench vs Liberty | the bench's tolerances (`tests/bench_inv.py`, each with its reason) | each tolerance's relative part and floor at 1.01x, both sides; damaged copies: rise/fall tables swapped, transitions swapped, timing_sense flipped, a capacitance doubled, a power table halved, leakage states swapped, cell_leakage_power written as the min | 0.99x | `test_bench.py` |
+| Full swing | `sim.HIGH`, `sim.LOW` (within 10 % of each rail) | an output stopping at 88 % of VDD; a low at 12 % | 92 %; 8 % | `test_sim.py::test_full_swing_*` |
+| DC test of no-logic cells | `sim.LEAK_BOUND_A` | 1.02 x the bound (a resistor in ngspice, and the verdict at each VDD) | 0.98 x | `test_sim.py` |
+| VDDmin, stated vs measured | one `vddmin.V_STEP` | stated two steps above or below the measured | one step off; equal | `test_vddmin.py::test_stated_value_*` |
+| VDDmin, statement of work | `vddmin.REQUIRED` (0.50 V at tt) | measured one step above 0.50 V at tt | 0.50 V | `test_vddmin.py::test_required_half_volt_at_tt` |
+| VDDmin, second definition | stated value minus one step .. stated value | one step further either way | the ends of the margin | `test_bench.py::test_vddmin_margin_at_its_limits` |
+| Ring oscillator, stated vs measured | `ring.FREQ_TOL`; one step of lowest VDD; full swing | frequency or energy 2.5 % off; lowest VDD one or two steps off; a node at 88 % or 12 % of VDD | 1.5 % off; exact; 92 % and 8 % | `test_ring.py::test_judge_*` |
+| Tap spacing | `template.TAP_DISTANCE` (2 x in a row) | two taps one site (0.46 um) further apart than 2 x TAP_DISTANCE; a diffusion 0.1 um past TAP_DISTANCE from a tap | exactly 2 x TAP_DISTANCE; 0.1 um inside | `test_tap_spacing.py` |
+| STA setup and hold, each corner | the spec's period and delays (`flow/block/spec.toml`) | a period 1 % shorter than the critical path needs; a hold requirement 1 % past the shortest path | 1 % longer; 1 % short | `test_block.py::test_sta_limit_cases` |
+| STA max slew, max capacitance, max fanout | the spec's limits | a limit 1 % below the worst slew or load; a fanout limit one below the worst | 1 % above; equal | `test_block.py::test_sta_limit_cases` |
+| Block constraints vs spec | equality, through OpenSTA's read-back | every number of the spec changed by 1 %; a name, the Liberty/RC pair, an extra constraint | the spec as written | `test_block.py` |
+| LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); A and Y swapped; gate and drain swapped; a pin of a device-less cell dropped | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
+| LEF | byte equality; pin rect on its net's shape | one coordinate +-0.005 um; a CRLF copy; a pin rect moved 0.005 um off its li1 | an equal copy; a rect moved 0.005 um along its li1 | `test_lef.py` |
+| DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a: each flagged by Magic and by KLayout under that rule and no other | the same shape exactly at the rule; the unedited row | `test_drc.py` |

@@ -441,15 +441,19 @@ def compare(spec: BlockSpec, corner: str, w: WrittenSdc, ports: dict[str, str],
     outputs = sorted(p for p, d in ports.items() if d == "output")
     if not inputs or not outputs:
         bad.append(f"ports: OpenSTA reports inputs {inputs} and outputs {outputs}")
+    def io_delay(kind: str, delays: dict, want: float, p: str, mm: str, rf: str) -> None:
+        """One port's input or output delay for one min/max and rise/fall, against the spec."""
+        got = delays.get((p, mm, rf))
+        if got is None:
+            bad.append(f"{ck}.{kind}_delay_ns at {p} ({mm} {rf}): spec {want!r}, OpenSTA holds none")
+        else:
+            diff(f"{ck}.{kind}_delay_ns", f"at {p} ({mm} {rf})", want, got[1])
+            diff("clock.name", f"({kind} delay at {p})", spec.clock, got[0])
+
     for p in inputs:
         for mm in ("min", "max"):
             for rf in ("rise", "fall"):
-                got = w.input_delays.get((p, mm, rf))
-                if got is None:
-                    bad.append(f"{ck}.input_delay_ns at {p} ({mm} {rf}): spec {c.input_delay_ns!r}, OpenSTA holds none")
-                else:
-                    diff(f"{ck}.input_delay_ns", f"at {p} ({mm} {rf})", c.input_delay_ns, got[1])
-                    diff("clock.name", f"(input delay at {p})", spec.clock, got[0])
+                io_delay("input", w.input_delays, c.input_delay_ns, p, mm, rf)
                 d = w.drives.get((p, mm, rf))
                 if d is None:
                     bad.append(f"drive.cell at {p} ({mm} {rf}): spec {spec.drive_cell!r}, OpenSTA holds none")
@@ -464,12 +468,7 @@ def compare(spec: BlockSpec, corner: str, w: WrittenSdc, ports: dict[str, str],
     for p in outputs:
         for mm in ("min", "max"):
             for rf in ("rise", "fall"):
-                got = w.output_delays.get((p, mm, rf))
-                if got is None:
-                    bad.append(f"{ck}.output_delay_ns at {p} ({mm} {rf}): spec {c.output_delay_ns!r}, OpenSTA holds none")
-                else:
-                    diff(f"{ck}.output_delay_ns", f"at {p} ({mm} {rf})", c.output_delay_ns, got[1])
-                    diff("clock.name", f"(output delay at {p})", spec.clock, got[0])
+                io_delay("output", w.output_delays, c.output_delay_ns, p, mm, rf)
             if (p, mm) not in w.loads:
                 bad.append(f"load.output_pf at {p} ({mm}): spec {spec.output_load_pf!r}, OpenSTA holds none")
             else:

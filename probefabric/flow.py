@@ -722,18 +722,6 @@ def run_block() -> BlockReport:
         else:
             _guard(rep, f"block.sdc.{corner}", lambda run=run: check_constraints(spec, run))
     return rep
-    for corner in spec.corners:
-        def do_sta(corner=corner):
-            s = sta_corner(fr, spec, corner, run_dir("block", "sta", corner))
-            rep.figures[f"block.sta.{corner}.run"] = s
-            return check_sta(s)
-        _guard(rep, f"block.sta.{corner}", do_sta)
-        run = rep.figures.get(f"block.sta.{corner}.run")
-        if run is None:
-            rep.results.append(StepResult(f"block.sdc.{corner}", False, "no STA run to read back"))
-        else:
-            _guard(rep, f"block.sdc.{corner}", lambda run=run: check_constraints(spec, run))
-    return rep
 
 
 def step_block() -> list[StepResult]:

@@ -27,7 +27,7 @@ TESTS := tests/test_stick.py tests/test_drc.py tests/test_xor.py tests/test_lvs.
 test: $(STAMP)
 	@missing=$$(ls tests/test_*.py | grep -vxF "$$(printf '%s\n' $(TESTS))"); \
 	  if [ -n "$$missing" ]; then echo "tests not listed in the Makefile's TESTS: $$missing"; exit 1; fi
-	$(PY) -m pytest -q -ra -p no:cacheprovider --durations=0 $(TESTS)
+	$(PY) -m pytest -q -ra -p no:cacheprovider --durations=10 $(TESTS)
 
 gds: $(STAMP)
 	$(PY) -m probefabric gds

@@ -47,6 +47,7 @@ def pytest_runtest_logreport(report):
     _FILE_SECONDS[report.nodeid.split("::")[0]] += report.duration
 
 
+@pytest.hookimpl(trylast=True)
 def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
     tr.section("time per test file (setup + call + teardown)")

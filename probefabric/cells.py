@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import importlib.util
+import json
 from pathlib import Path
 
 from . import CELLS_DIR, BUILD, geometry, stick
@@ -46,3 +47,26 @@ def schematic_module(name: str):
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+# --- stated figures: cells/<cell>/figures.json, one key per bench ---------------------------
+def figures_path(name: str) -> Path:
+    return folder(name) / "figures.json"
+
+
+def stated_figures(name: str, key: str) -> dict:
+    """The figures a bench stated under `key` (e.g. "vddmin", "ring"); a missing one is named."""
+    p = figures_path(name)
+    data = json.loads(p.read_text()) if p.exists() else {}
+    if key not in data:
+        raise KeyError(f"{p} holds no \"{key}\" figures: run `make lib`")
+    return data[key]
+
+
+def write_stated_figures(name: str, key: str, figures: dict) -> Path:
+    """Store `figures` under `key` in cells/<cell>/figures.json, other keys kept."""
+    p = figures_path(name)
+    data = json.loads(p.read_text()) if p.exists() else {}
+    data[key] = figures
+    p.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
+    return p

@@ -65,6 +65,10 @@ def hd_gds() -> Path:
     return kit_file("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 
 
+def hd_spice() -> Path:
+    return kit_file("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
 def hd_lib(corner: str = "tt_025C_1v80") -> Path:
     return kit_file(f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib")
 

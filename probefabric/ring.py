@@ -36,15 +36,13 @@ cell ("ours") and the kit's ("kit"), written by `characterize`, read by
 """
 from __future__ import annotations
 
-import json
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, magic, sim, spice
+from . import cells, kit, magic, sim, spice, vddmin
 from .steps import run_dir
-from .vddmin import figures_path
 
 STAGES = 11
 SKIP = 2                    # start-up cycles, not measured
@@ -55,11 +53,11 @@ ACCEPT = 0.10               # a run measures when its period is within 10 % of i
 ESCALATE = 5.0              # fewer than 3 cycles in a run: next estimate x5
 MAX_RUNS = 12               # transient runs per VDD point (5**11 covers any plausible period)
 FIRST_ESTIMATE_S = 100e-12  # below the period of any 11-stage ring of a cell at 1.8 V
-HIGH, LOW = 0.9, 0.1        # full swing: max > 0.9 VDD and min < 0.1 VDD on every ring node
+HIGH, LOW = sim.HIGH, sim.LOW   # full swing, the library's one definition: within 10 % of each rail on every node
 VDDS = (1.8, 0.5)           # the datasheet's supplies, measured in this order
-CORNERS = ("tt", "ss")
+CORNERS = vddmin.CORNERS
 TEMP = sim.TEMP             # 25 C
-V_STEP = 0.01
+V_STEP = vddmin.V_STEP
 # the sweep starts below the fixed points to stay cheap; each start must pass
 # (the kit's extracted inv_1 ring swings down to 0.23 V tt / 0.30 V ss)
 V_START = {"tt": 0.40, "ss": 0.50}
@@ -341,15 +339,11 @@ def measure_all(cell: str, run: Path | None = None) -> dict[tuple[str, str], Rin
 
 def write_figures(cell: str, rings: dict[tuple[str, str], Ring]) -> Path:
     """Store the stated ring figures in cells/<cell>/figures.json under "ring" (other keys kept)."""
-    p = figures_path(cell)
-    data = json.loads(p.read_text()) if p.exists() else {}
     fig = {"bench": bench_statement(), "stages": STAGES, "step_v": V_STEP, "temp_c": TEMP}
     for w in RINGS:
         fig[w] = {"cell": rings[(w, CORNERS[0])].cell,
                   **{c: ring_figures(rings[(w, c)]) for c in CORNERS}}
-    data["ring"] = fig
-    p.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
-    return p
+    return cells.write_stated_figures(cell, "ring", fig)
 
 
 def characterize(cell: str) -> Path:
@@ -360,10 +354,7 @@ def stated(cell: str) -> dict:
     """The "ring" figures of cells/<cell>/figures.json: bench, and per ring
     ("ours", "kit") the cell name and per corner {"1.80": {freq_hz, energy_fj,
     high, low}, "0.50": {...}, lowest_swing_v, first_fail_v}."""
-    data = json.loads(figures_path(cell).read_text())
-    if "ring" not in data:
-        raise RingError(f"{figures_path(cell)} holds no \"ring\" figures: run `make lib`")
-    return data["ring"]
+    return cells.stated_figures(cell, "ring")
 
 
 # ---------------------------------------------------------------- judging

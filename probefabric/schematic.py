@@ -30,13 +30,24 @@ def write_spice(name: str, path: Path) -> Path:
     return path
 
 
-def devices(name: str) -> list[tuple[str, float, float, int]]:
-    """(model, W, L, m) of every transistor, counted from the hdl21 netlist."""
+def _device_records(name: str) -> list[tuple[str, list[str], float, float, int]]:
+    """(model, [d, g, s, b], W, L, m) of every transistor of the hdl21 netlist."""
     import re
     out = []
     text = spice(name).replace("\n+", " ")
     for line in text.splitlines():
         m = re.search(r"(sky130_fd_pr__\w+)\s+.*?\bw='([\d.]+)'\s+l='([\d.]+)'.*?\bm='(\d+)'", line)
         if line.lstrip().lower().startswith("x") and m:
-            out.append((m.group(1), float(m.group(2)), float(m.group(3)), int(m.group(4))))
+            nets = line.split()[1:5]
+            out.append((m.group(1), nets, float(m.group(2)), float(m.group(3)), int(m.group(4))))
     return out
+
+
+def devices(name: str) -> list[tuple[str, float, float, int]]:
+    """(model, W, L, m) of every transistor, counted from the hdl21 netlist."""
+    return [(model, w, l, m) for model, _, w, l, m in _device_records(name)]
+
+
+def gates(name: str) -> list[tuple[str, str]]:
+    """(model, gate net) of every transistor of the hdl21 netlist."""
+    return [(model, nets[1]) for model, nets, *_ in _device_records(name)]

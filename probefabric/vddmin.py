@@ -12,7 +12,6 @@ The stated values live in cells/<cell>/figures.json (written by
 """
 from __future__ import annotations
 
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,10 +61,6 @@ def sweep(cell: str, corner: str, run: Path | None = None, stick_path: Path | No
     return Sweep(corner, vmin, fail, count, res.deck)
 
 
-def figures_path(cell: str) -> Path:
-    return cells.folder(cell) / "figures.json"
-
-
 def bench_statement() -> str:
     return (f"VDD swept {V_START:.2f} V down in {V_STEP * 1000:.0f} mV steps ({COUNT} steps, one ngspice "
             f"session per corner); inputs through extracted inv_1, FO{sim.FANOUT} load of extracted inv_1 inputs, "
@@ -74,17 +69,13 @@ def bench_statement() -> str:
 
 
 def stated(cell: str) -> dict:
-    return json.loads(figures_path(cell).read_text())["vddmin"]
+    return cells.stated_figures(cell, "vddmin")
 
 
 def write_figures(cell: str, results: dict[str, Sweep]) -> Path:
     """Store the stated VDDmin per corner in cells/<cell>/figures.json (other keys kept)."""
-    p = figures_path(cell)
-    data = json.loads(p.read_text()) if p.exists() else {}
-    data["vddmin"] = {"bench": bench_statement(), "step_v": V_STEP,
-                      **{c: results[c].vddmin for c in sorted(results)}}
-    p.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
-    return p
+    return cells.write_stated_figures(cell, "vddmin", {"bench": bench_statement(), "step_v": V_STEP,
+                                                       **{c: results[c].vddmin for c in sorted(results)}})
 
 
 def characterize(cell: str) -> Path:

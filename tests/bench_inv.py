@@ -35,6 +35,21 @@ VDDmin, a second definition (one session per process corner): the cell
 driven straight from an ideal ramp (no driver cell), an FO4 load of extracted
 inv_1 inputs, 1 MHz vectors, full swing = within 10 % of the expected rail at
 the end of each vector, VDD swept in 10 mV steps over a bounded range.
+
+The 11-stage ring oscillator (one session per process corner; template
+tests/cases/bench/ring.sp), written apart from probefabric/ring.py (it imports
+neither that nor probefabric.spice): eleven extracted inv_1 in a ring, ideal
+supply, 25 C, no initial condition: from the ring's DC operating point a 10 ps
+current pulse pulls 1 fF x VDD out of ring1, and the cycles are counted on
+rising VDD/2 crossings of ring6.  Per VDD point, pilot runs (bounded by count)
+find a period estimate; the measuring run then lasts RING_SPAN estimated
+periods, skips SKIP_CYCLES and measures MEASURED_CYCLES whole cycles:
+frequency = cycles / their span, energy per cycle per stage = VDD x supply
+charge over them / (cycles x 11), full swing = every node's max above 90 % and
+min below 10 % of VDD over them.  Points: 1.8 V and 0.5 V, and the stated
+lowest full-swing VDD with its neighbours (LOWEST_STEPS).  Only the VDD points
+come from the stated figures: the deck is the same whatever frequency and
+energy are stated.  Tolerances: RING_FREQ_REL, RING_ENERGY_REL.
 """
 from __future__ import annotations
 
@@ -592,3 +607,176 @@ def vddmin_sweep(lib: Lib, netlist: Path, process: str, folder: Path, v_top: flo
     if fail is None:
         raise BenchError(f"{r.deck}: passes down to the bottom of the range, {steps[-1][0]} V: lower the range")
     return VddminSweep(process, vmin, fail, steps, r.deck)
+
+
+# ------------------------------------------------------------------ the 11-stage ring oscillator
+RING_STAGES = 11
+RING_PROCESSES = ("tt", "ss")
+RING_TEMP = 25.0
+RING_VDDS = (1.8, 0.5)            # the stated points of frequency and energy
+KICK_NODE = 1                     # the pulse pulls charge out of ring1 ...
+MEAS_NODE = 6                     # ... and the cycles are counted on ring6, five stages on
+KICK_C_FF = 1.0                   # kick charge = 1 fF x VDD (a ring node holds a few fF)
+KICK_AT_PS, KICK_PS = 1.0, 10.0   # the pulse: 1 ps edges, 10 ps of full current
+SKIP_CYCLES = 3                   # start-up cycles on the measuring node, not measured
+MEASURED_CYCLES = 5
+RING_SPAN = SKIP_CYCLES + MEASURED_CYCLES + 4    # the measuring run: estimated periods
+RING_STEPS = 300                  # time steps per estimated period in the measuring run
+PILOT_SPAN, PILOT_STEPS, PILOT_RISES = 30, 20, 4
+ESCALATE = 10.0                   # a pilot with too few crossings: the estimate x 10
+MAX_PILOTS = 6                    # per point: 10^5 above the first estimate
+FIRST_ESTIMATE_S = 20e-12         # below any 11-stage ring at 1.8 V (22 inverter delays)
+CARRY = 0.3                       # each later point starts from the period before x 0.3
+RING_HIGH, RING_LOW = 0.9, 0.1    # full swing: every node's max > 90 %, min < 10 % of VDD
+LOWEST_STEPS = (2, 1, 0, -1, -2)  # around the stated lowest swinging VDD, in VDD_STEPs: the
+                                  # stated value and one step below judge it; the others are
+                                  # what a stated value one or two steps off would be judged on
+# Tolerances of the ring against the stated figures.  The two benches share the
+# physics (cell, models, ring, 25 C) and differ in the start, the measuring node,
+# the cycles measured and the time step; when these were chosen they agreed within
+# 0.05 % in frequency (1.8 V, both corners) and 0.14 % in energy (ss 0.5 V).  What
+# is left is numerics: at 150 or 200 steps per period instead of 300 the worst was
+# 0.06 % and 0.30 %, and abstol 1e-15 with reltol 1e-4 moves ss 0.5 V to 0.06 %.
+RING_FREQ_REL = 0.005             # 8x the worst seen; a 10 % error is 20x outside
+RING_ENERGY_REL = 0.01            # 3x the worst of any variant; a factor 2 is 100x outside
+
+
+@dataclass
+class RingPoint:
+    vdd: float
+    period_s: float | None        # None: no oscillation found by the pilots
+    last_period_s: float | None   # the last measured cycle alone (start-up over?)
+    energy_j: float | None        # per cycle per stage
+    high: float | None            # the lowest node maximum over the measured cycles / VDD
+    low: float | None             # the highest node minimum / VDD
+    pilots: int
+
+    @property
+    def freq_hz(self) -> float | None:
+        return None if self.period_s is None else 1.0 / self.period_s
+
+    @property
+    def full_swing(self) -> bool:
+        return self.high is not None and self.high > RING_HIGH and self.low < RING_LOW
+
+
+def ring_node(k: int) -> str:
+    return f"ring{(k - 1) % RING_STAGES + 1}"
+
+
+def ring_deck(lib: Lib, netlist: Path, process: str, vdds: list[float]) -> str:
+    ports = subckt_ports(netlist, CELL)
+    instances = [f"Xstage{k} " + _ports(lib, ports, "vdd", {lib.input: ring_node(k), lib.output: ring_node(k + 1)})
+                 + f" {CELL}" for k in range(1, RING_STAGES + 1)]
+    swing = []
+    for k in range(1, RING_STAGES + 1):
+        swing += [f"    meas tran ring_max{k} max v({ring_node(k)}) from=$&t_first to=$&t_last",
+                  f"    meas tran ring_min{k} min v({ring_node(k)}) from=$&t_first to=$&t_last"]
+    kick = [KICK_AT_PS, KICK_AT_PS + 1, KICK_AT_PS + KICK_PS, KICK_AT_PS + KICK_PS + 1]
+    return template("ring.sp").format(
+        title=f"{RING_STAGES}-stage ring of {CELL}, {process} {num(RING_TEMP)} C", stages=RING_STAGES, cell=CELL,
+        temp=num(RING_TEMP), process=process, model_lib=kit.spice_lib(), netlist=Path(netlist).resolve(),
+        kick_c=num(KICK_C_FF), kick_node=ring_node(KICK_NODE), kick_ps=num(KICK_PS), kick_at_ps=num(KICK_AT_PS),
+        meas_node=ring_node(MEAS_NODE), meas_stages=MEAS_NODE - KICK_NODE, v_first=num(vdds[0]),
+        instances="\n".join(instances), kick_t0=num(kick[0]), kick_t1=num(kick[1]), kick_t2=num(kick[2]),
+        kick_t3=num(kick[3]), kick_s_per_v=num(KICK_C_FF * 1e-15 / (KICK_PS * 1e-12)),
+        max_pilots=MAX_PILOTS, pilot_span=PILOT_SPAN, pilot_steps=PILOT_STEPS, pilot_rises=PILOT_RISES,
+        escalate=num(ESCALATE), first_estimate=num(FIRST_ESTIMATE_S), carry=num(CARRY), span=RING_SPAN,
+        steps=RING_STEPS, r_first=SKIP_CYCLES + 1, r_before_last=SKIP_CYCLES + MEASURED_CYCLES,
+        r_last=SKIP_CYCLES + MEASURED_CYCLES + 1, cycles=MEASURED_CYCLES,
+        vdds=" ".join(num(v) for v in vdds), count=len(vdds), swing="\n".join(swing))
+
+
+def ring_session(lib: Lib, netlist: Path, process: str, vdds: list[float], folder: Path) -> list[RingPoint]:
+    """One ngspice session: the ring at each of `vdds` (going down), in order."""
+    if list(vdds) != sorted(vdds, reverse=True):
+        raise BenchError(f"ring VDDs {vdds}: not going down (each point starts from the period before)")
+    r = run_ngspice(ring_deck(lib, netlist, process, list(vdds)), folder, f"ring_{process}")
+    groups: list[dict[str, float]] = []
+    for name, x in r.values:
+        if name == "bench_vdd":
+            groups.append({})
+        if groups:
+            groups[-1][name] = x
+    if [round(g["bench_vdd"], 3) for g in groups] != [round(v, 3) for v in vdds]:
+        raise BenchError(f"{r.deck}: VDD points {[g['bench_vdd'] for g in groups]} reported for {list(vdds)}")
+    pts = []
+    for g in groups:
+        v = g["bench_vdd"]
+        if g.get("bench_estimate", -1) < 0:
+            pts.append(RingPoint(v, None, None, None, None, None, int(g["bench_pilots"])))
+            continue
+        span = g["t_last"] - g["t_first"]
+        pts.append(RingPoint(v, span / MEASURED_CYCLES, g["t_last"] - g["t_before_last"],
+                             -v * g["q_vdd"] / (MEASURED_CYCLES * RING_STAGES),
+                             min(g[f"ring_max{k}"] for k in range(1, RING_STAGES + 1)) / v,
+                             max(g[f"ring_min{k}"] for k in range(1, RING_STAGES + 1)) / v,
+                             int(g["bench_pilots"])))
+    return pts
+
+
+def ring_vdds(stated_corner: dict) -> list[float]:
+    """The points of one corner's session: the stated supplies of frequency and
+    energy, then LOWEST_STEPS around the stated lowest swinging VDD (going down)."""
+    low = stated_corner["lowest_swing_v"]
+    return [*RING_VDDS, *(round(low + k * VDD_STEP, 3) for k in LOWEST_STEPS)]
+
+
+def ring_at(points: list[RingPoint], vdd: float) -> RingPoint | None:
+    return next((p for p in points if abs(p.vdd - vdd) < 1e-6), None)
+
+
+def ring_problems(stated_point: dict, p: RingPoint) -> list[str]:
+    """Failures (each naming its check) of a bench point against the stated
+    {"freq_hz", "energy_fj"} at its VDD; the ring must swing fully there."""
+    if p.period_s is None:
+        return [f"ring frequency {p.vdd:.2f} V: no oscillation in {p.pilots} pilot runs"]
+    why = []
+    for check, bench, stated, unit, rel in (
+            ("ring frequency", p.freq_hz, stated_point["freq_hz"], "Hz", RING_FREQ_REL),
+            ("ring energy", p.energy_j * 1e15, stated_point["energy_fj"], "fJ", RING_ENERGY_REL)):
+        if not abs(stated - bench) <= rel * abs(bench):
+            why.append(f"{check} {p.vdd:.2f} V: stated {stated:.5g} {unit}, bench {bench:.5g} {unit} "
+                       f"({100 * (stated / bench - 1):+.2f} %, tolerance {100 * rel:g} %)")
+    if not p.full_swing:
+        why.append(f"ring swing {p.vdd:.2f} V: not full (lowest max {100 * p.high:.1f} %, highest min "
+                   f"{100 * p.low:.1f} % of VDD)")
+    return why
+
+
+def ring_lowest_problems(stated_v: float, points: list[RingPoint]) -> list[str]:
+    """Failures of a stated lowest full-swing VDD: the bench must swing fully at
+    it and not one VDD_STEP below it (both must be among the bench's points)."""
+    below_v = round(stated_v - VDD_STEP, 3)
+    at, below = ring_at(points, stated_v), ring_at(points, below_v)
+    if at is None:
+        return [f"ring lowest VDD: the bench has no point at the stated {stated_v:.2f} V"]
+    if not at.full_swing:
+        return [f"ring lowest VDD: no full swing at the stated {stated_v:.2f} V"
+                + ("" if at.high is None else f" (lowest max {100 * at.high:.1f} %, highest min "
+                                               f"{100 * at.low:.1f} % of VDD)")]
+    if below is None:
+        return [f"ring lowest VDD: the bench has no point at {below_v:.2f} V, one step below the stated"]
+    if below.full_swing:
+        return [f"ring lowest VDD: still full swing at {below_v:.2f} V, one step below the stated "
+                f"{stated_v:.2f} V"]
+    return []
+
+
+def ring_table(process: str, stated_corner: dict, points: list[RingPoint]) -> str:
+    """Stated against bench, as a Markdown table."""
+    out = [f"| {process} | VDD | stated | bench | stated/bench | swing (max, min) |", "|---|---|---|---|---|---|"]
+    for p in points:
+        sp = stated_corner.get(f"{p.vdd:.2f}")
+        swing = "no oscillation" if p.high is None else \
+            f"{100 * p.high:.1f} %, {100 * p.low:.1f} % ({'full' if p.full_swing else 'not full'})"
+        if sp:
+            out.append(f"| frequency | {p.vdd:.2f} V | {sp['freq_hz']:.5g} Hz | {p.freq_hz:.5g} Hz | "
+                       f"{sp['freq_hz'] / p.freq_hz:.5f} | {swing} |")
+            out.append(f"| energy/cycle/stage | {p.vdd:.2f} V | {sp['energy_fj']:.5g} fJ | "
+                       f"{p.energy_j * 1e15:.5g} fJ | {sp['energy_fj'] / (p.energy_j * 1e15):.5f} | |")
+        else:
+            mark = " (stated lowest)" if abs(p.vdd - stated_corner["lowest_swing_v"]) < 1e-6 else ""
+            freq = "" if p.freq_hz is None else f"{p.freq_hz:.5g} Hz"
+            out.append(f"| swing{mark} | {p.vdd:.2f} V | | {freq} | | {swing} |")
+    return "\n".join(out)

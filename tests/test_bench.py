@@ -1,10 +1,13 @@
 """The independent bench (tests/bench_inv.py, decks tests/cases/bench/*.sp) against
 the committed Liberty files and the stated VDDmin of inv_1.
 
-One module-scoped fixture runs four ngspice sessions concurrently: the Liberty
-bench at each corner (every point and both static states in one session) and
-the ideal-ramp VDDmin sweep at tt and at ss.  The damaged copies are text edits
+One module-scoped fixture runs six ngspice sessions, four at a time: the
+11-stage ring at tt and at ss (first: the longest), the Liberty bench at each
+corner (every point and both static states in one session) and the ideal-ramp
+VDDmin sweep at tt and at ss.  The damaged copies are text edits
 of the committed files; each must fail the bench, naming the damaged entry."""
+import ast
+import dataclasses
 import json
 import re
 import time
@@ -16,7 +19,7 @@ import pytest
 import bench_inv as B
 from probefabric import liberty, sim
 
-FIGURES = Path(__file__).parents[1] / "cells" / B.CELL / "figures.json"     # the stated VDDmin
+FIGURES = Path(__file__).parents[1] / "cells" / B.CELL / "figures.json"     # the stated VDDmin and ring
 
 VDDMIN_HALF_RANGE = 0.05      # the sweep: stated +- 50 mV (11 steps of 10 mV)
 
@@ -26,9 +29,12 @@ def bench(tmp_path_factory):
     run = tmp_path_factory.mktemp("bench")
     net = sim.extracted(B.CELL, run / "dut")
     libs = {c: B.read_lib(liberty.lib_path(c)) for c in B.CORNERS}
-    stated = json.loads(FIGURES.read_text())["vddmin"]
+    figures = json.loads(FIGURES.read_text())
+    stated, ring_stated = figures["vddmin"], figures["ring"]["ours"]
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=4) as ex:
+        rings = {p: ex.submit(B.ring_session, libs[B.CORNERS[0]], net, p, B.ring_vdds(ring_stated[p]),
+                              run / f"ring_{p}") for p in B.RING_PROCESSES}
         meas = {c: ex.submit(B.measure, libs[c], net, run / c) for c in B.CORNERS}
         sweeps = {p: ex.submit(B.vddmin_sweep, libs[B.CORNERS[0]], net, p, run / f"vddmin_{p}",
                                round(stated[p] + VDDMIN_HALF_RANGE, 3),
@@ -36,9 +42,10 @@ def bench(tmp_path_factory):
                   for p in B.VDDMIN_PROCESSES}
         out = {"libs": libs, "net": net, "stated": stated, "run": run,
                "measured": {c: f.result() for c, f in meas.items()},
-               "sweeps": {p: f.result() for p, f in sweeps.items()}}
+               "sweeps": {p: f.result() for p, f in sweeps.items()},
+               "ring_stated": ring_stated, "rings": {p: f.result() for p, f in rings.items()}}
     out["wall_s"] = time.monotonic() - t0
-    print(f"\nbench sessions (4 concurrent): {out['wall_s']:.1f} s wall")
+    print(f"\nbench sessions (6, 4 concurrent): {out['wall_s']:.1f} s wall")
     return out
 
 
@@ -224,3 +231,108 @@ def test_liberty_function_evaluator():
     assert B.when_state("!A", ["A"]) == {"A": 0}
     with pytest.raises(B.BenchError, match="not a full state"):
         B.when_state("B", ["A"])
+
+
+# ------------------------------------------------------------------ the 11-stage ring
+def _ring_points(bench, process):
+    return bench["rings"][process], bench["ring_stated"][process]
+
+
+@pytest.mark.parametrize("process", B.RING_PROCESSES)
+def test_ring_frequency_energy_and_swing_agree_with_the_stated(bench, process):
+    pts, stated = _ring_points(bench, process)
+    print("\n" + B.ring_table(process, stated, pts))
+    assert [p.vdd for p in pts] == B.ring_vdds(stated)
+    for p in pts:
+        if p.period_s is not None:     # start-up is over: the last cycle is the mean cycle
+            assert abs(p.last_period_s / p.period_s - 1) < 1e-3, p
+    for v in B.RING_VDDS:
+        assert B.ring_problems(stated[f"{v:.2f}"], B.ring_at(pts, v)) == []
+
+
+@pytest.mark.parametrize("process", B.RING_PROCESSES)
+def test_ring_swings_at_the_stated_lowest_vdd_and_not_one_step_below(bench, process):
+    pts, stated = _ring_points(bench, process)
+    low = stated["lowest_swing_v"]
+    assert B.ring_at(pts, low).full_swing and not B.ring_at(pts, round(low - B.VDD_STEP, 3)).full_swing
+    assert B.ring_lowest_problems(low, pts) == []
+
+
+@pytest.mark.parametrize("process", B.RING_PROCESSES)
+@pytest.mark.parametrize("steps", (2, -2, 1, -1))
+def test_ring_lowest_vdd_stated_steps_off_fails(bench, process, steps):
+    """A stated value off by steps is judged on the bench's own points at it and one
+    step below (LOWEST_STEPS simulates them): too high, the ring still swings one
+    step below; too low, it does not swing at the stated value."""
+    pts, stated = _ring_points(bench, process)
+    off = round(stated["lowest_swing_v"] + steps * B.VDD_STEP, 3)
+    assert B.ring_at(pts, off) is not None and (steps < 0 or B.ring_at(pts, round(off - B.VDD_STEP, 3)))
+    why = B.ring_lowest_problems(off, pts)
+    want = "still full swing at" if steps > 0 else "no full swing at the stated"
+    assert len(why) == 1 and why[0].startswith("ring lowest VDD: " + want), why
+
+
+def _stated_as(p: B.RingPoint, freq: float = 1.0, energy: float = 1.0) -> dict:
+    return {"freq_hz": p.freq_hz * freq, "energy_fj": p.energy_j * 1e15 * energy}
+
+
+@pytest.mark.parametrize("process", B.RING_PROCESSES)
+@pytest.mark.parametrize("side", (1, -1))
+@pytest.mark.parametrize("where,caught", [(1.01, True), (0.99, False)])
+def test_ring_tolerances_at_their_limits(bench, process, side, where, caught):
+    pts, _ = _ring_points(bench, process)
+    for v in B.RING_VDDS:
+        p = B.ring_at(pts, v)
+        for check, kw, rel in (("ring frequency", "freq", B.RING_FREQ_REL), ("ring energy", "energy", B.RING_ENERGY_REL)):
+            why = B.ring_problems(_stated_as(p, **{kw: 1 + side * where * rel}), p)
+            assert (why != []) == caught, why
+            if caught:
+                assert len(why) == 1 and why[0].startswith(f"{check} {v:.2f} V"), why
+
+
+@pytest.mark.parametrize("factor", (2.0, 0.5, 1.1, 0.9))
+def test_ring_catches_a_factor_of_two_and_a_ten_percent_frequency(bench, factor):
+    p = B.ring_at(bench["rings"]["tt"], B.RING_VDDS[0])
+    assert B.ring_problems(_stated_as(p, freq=factor), p)[0].startswith("ring frequency")
+    if factor in (2.0, 0.5):
+        assert B.ring_problems(_stated_as(p, energy=factor), p)[0].startswith("ring energy")
+
+
+@pytest.mark.parametrize("high,low,full", [(0.899, 0.05, False), (0.901, 0.05, True), (0.95, 0.101, False),
+                                           (0.95, 0.099, True)])
+def test_ring_swing_at_its_limits(bench, high, low, full):
+    """Just past and just inside each rail limit, at a stated point and at the stated lowest VDD."""
+    pts, stated = _ring_points(bench, "tt")
+    p = dataclasses.replace(B.ring_at(pts, B.RING_VDDS[0]), high=high, low=low)
+    assert p.full_swing is full
+    why = B.ring_problems(_stated_as(p), p)
+    assert why == [] if full else (len(why) == 1 and why[0].startswith("ring swing 1.80 V")), why
+    lowest = stated["lowest_swing_v"]
+    edited = [dataclasses.replace(q, high=high, low=low) if abs(q.vdd - lowest) < 1e-6 else q for q in pts]
+    why = B.ring_lowest_problems(lowest, edited)
+    assert why == [] if full else (len(why) == 1 and why[0].startswith("ring lowest VDD: no full swing")), why
+
+
+def test_ring_tolerances_as_stated():
+    assert (B.RING_FREQ_REL, B.RING_ENERGY_REL) == (0.005, 0.01)
+
+
+def test_ring_deck_is_independent_of_the_ring_code_and_of_the_stated_figures(bench):
+    """bench_inv imports neither probefabric.ring nor probefabric.spice; the deck has no
+    .ic (ring.py starts from .ic v(n0)=0) and measures another node than the kicked one;
+    only the VDD points come from the stated figures."""
+    tree = ast.parse(Path(B.__file__).read_text())
+    imported = {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+    imported |= {f"{n.module}.{a.name}" for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
+    assert not {m for m in imported if m.startswith(("probefabric.ring", "probefabric.spice"))}, imported
+    stated = bench["ring_stated"]["tt"]
+    deck = B.ring_deck(bench["libs"][B.CORNERS[0]], bench["net"], "tt", B.ring_vdds(stated))
+    assert ".ic" not in deck.lower() and B.ring_node(B.KICK_NODE) != B.ring_node(B.MEAS_NODE)
+    doubled = {k: ({**v, "freq_hz": 2 * v["freq_hz"], "energy_fj": 2 * v["energy_fj"]} if isinstance(v, dict) else v)
+               for k, v in stated.items()}
+    assert B.ring_deck(bench["libs"][B.CORNERS[0]], bench["net"], "tt", B.ring_vdds(doubled)) == deck
+
+
+def test_ring_session_wants_vdd_going_down(tmp_path):
+    with pytest.raises(B.BenchError, match="not going down"):
+        B.ring_session(None, tmp_path / "none.spice", "tt", [0.5, 1.8], tmp_path)

@@ -306,7 +306,8 @@ def ring_section(cell: str) -> list[str]:
     out = ["", f"## {r['stages']}-stage ring oscillator", "",
            f"| figure | {cell} | {r['kit']['cell']} (extracted the same way) |", "|---|---|---|"]
     out += [f"| {a} | {b} | {c} |" for a, b, c in _ring_rows(cell)]
-    out += ["", f"Bench: {r['bench']}. `make lib` measures both rings; CI re-runs ours at both corners (tests/test_ring.py)."]
+    out += ["", f"Bench: {r['bench']}. `make lib` measures both rings; CI re-runs ours at both corners (tests/test_ring.py), and a ring bench of "
+                "its own (tests/bench_inv.py: another kick, another node, its own measures) re-measures every figure of ours."]
     return out
 
 

@@ -17,6 +17,7 @@ in the code named in the second column; this page names them and does not restat
 | VDDmin, statement of work | `vddmin.REQUIRED` (0.50 V at tt) | measured one step above 0.50 V at tt | 0.50 V | `test_vddmin.py::test_required_half_volt_at_tt` |
 | VDDmin, second definition | stated value minus one step .. stated value | one step further either way | the ends of the margin | `test_bench.py::test_vddmin_margin_at_its_limits` |
 | Ring oscillator, stated vs measured | `ring.FREQ_TOL`; one step of lowest VDD; full swing | frequency or energy 2.5 % off; lowest VDD one or two steps off; a node at 88 % or 12 % of VDD | 1.5 % off; exact; 92 % and 8 % | `test_ring.py::test_judge_*` |
+| Ring, independent bench vs stated | `RING_FREQ_REL`, `RING_ENERGY_REL` in `tests/bench_inv.py`; lowest VDD exact | each tolerance at 1.01x, both sides; a factor of 2; a 10 % frequency error; lowest VDD one or two steps off | 0.99x | `test_bench.py` |
 | Tap spacing | `template.TAP_DISTANCE` (2 x in a row) | two taps one site (0.46 um) further apart than 2 x TAP_DISTANCE; a diffusion 0.1 um past TAP_DISTANCE from a tap | exactly 2 x TAP_DISTANCE; 0.1 um inside | `test_tap_spacing.py` |
 | STA setup and hold, each corner | the spec's period and delays (`flow/block/spec.toml`) | a period 1 % shorter than the critical path needs; a hold requirement 1 % past the shortest path | 1 % longer; 1 % short | `test_block.py::test_sta_limit_cases` |
 | STA max slew, max capacitance, max fanout | the spec's limits | a limit 1 % below the worst slew or load; a fanout limit one below the worst | 1 % above; equal | `test_block.py::test_sta_limit_cases` |

@@ -34,4 +34,4 @@ A second definition, inv_1 driven from an ideal ramp into the same FO4 load (tes
 | 11-stage ring, ss, 0.5 V: frequency; energy per cycle per stage | 248.5 kHz; 0.7328 fJ | 9.115 kHz; 1.042 fJ |
 | 11-stage ring, lowest VDD swinging within 10 % of both rails | 0.17 V at tt, 0.20 V at ss | 0.23 V at tt, 0.30 V at ss |
 
-Bench: 11-stage ring of the Magic-extracted (R+C) cell, no wire load beyond the extraction; ideal supplies, VPB = VPWR = VDD, VNB = VGND = 0; 25 C; kicked by .ic v(n0)=0; cycles counted on rising VDD/2 crossings of n0, the first 2 skipped and cycles 3..8 measured by .meas; frequency = 6 / their span; energy per cycle per stage = VDD x supply charge over them / (6 x 11); time step = period / 200; full swing = every ring node's max above 90 % and min below 10 % of VDD over those cycles; lowest swinging VDD: 10 mV steps down from 0.40 V (tt) / 0.50 V (ss), the lowest of the unbroken run of full-swing steps; one ngspice session per ring and corner. `make lib` measures both rings; CI re-runs ours at both corners (tests/test_ring.py).
+Bench: 11-stage ring of the Magic-extracted (R+C) cell, no wire load beyond the extraction; ideal supplies, VPB = VPWR = VDD, VNB = VGND = 0; 25 C; kicked by .ic v(n0)=0; cycles counted on rising VDD/2 crossings of n0, the first 2 skipped and cycles 3..8 measured by .meas; frequency = 6 / their span; energy per cycle per stage = VDD x supply charge over them / (6 x 11); time step = period / 200; full swing = every ring node's max above 90 % and min below 10 % of VDD over those cycles; lowest swinging VDD: 10 mV steps down from 0.40 V (tt) / 0.50 V (ss), the lowest of the unbroken run of full-swing steps; one ngspice session per ring and corner. `make lib` measures both rings; CI re-runs ours at both corners (tests/test_ring.py), and a ring bench of its own (tests/bench_inv.py: another kick, another node, its own measures) re-measures every figure of ours.

@@ -1,0 +1,91 @@
+"""saff_nand_1: the conventional sense-amplifier flip-flop with a NAND SR latch.
+
+../shared/seeds/000_0ecf09690a80fb53.txt, section III.A (Fig. 4): a precharged sense
+stage turns the rising clock edge into a low-going pulse on SET (D=1) or RESET (D=0);
+a latch of two cross-coupled NAND2 holds the result as Q and QB.
+
+Sizes (the template's devices: nfet_01v8_lvt, pfet_01v8; W >= 0.42 um, L 0.15 um,
+fingers of 0.42 um where more is wanted).  Why each is what it is:
+- Every device starts at the minimum, 0.42 um: the paper's design is minimum-sized,
+  and SET, RESET and the clock are the nodes whose capacitance costs energy each cycle.
+- The cross-coupled nfets (set_nx, reset_nx) and the clock foot (foot) have two
+  fingers (0.84 um).  They carry the evaluation current of the three-high stack; at
+  0.5 V the lvt nfets work in subthreshold and the stack must win against the
+  precharge pfets' leakage with margin, and the regeneration gets faster.  The two
+  fingers also let the n diffusion run as one strip (an Euler path with no break),
+  so the extra width costs no area.
+- The D inverter has two fingers on both devices (0.84 um): DB must settle as fast
+  as D reaches the input nfet, or the setup time grows by the inverter's delay; the
+  two fingers again fall out of the diffusion sharing.
+- The bridge nfet (bridge, the paper's M6) stays at 0.42 um: it only keeps the
+  stack's midpoints from floating when D changes during evaluation.
+- The NAND latch is minimum-sized: it is ratioless (no fight), and its pfets, which
+  pull Q or QB up, set the 0.5 V speed into a load; they are pfet_01v8 of 0.42 um
+  like the rest of the p row, which keeps the row one height for routing.
+"""
+import hdl21 as h
+import sky130_hdl21.primitives as s
+from sky130_hdl21 import MosParams as P
+
+L = 0.15
+W = 0.42                       # every finger
+
+
+def nfet(fingers: int = 1):
+    return s.NMOS_1p8V_LOW(P(w=round(W * fingers, 3), l=L, nf=fingers))
+
+
+def pfet(fingers: int = 1):
+    return s.PMOS_1p8V_STD(P(w=round(W * fingers, 3), l=L, nf=fingers))
+
+
+@h.module
+class sense_stage:
+    """Precharged sense amplifier: SET or RESET falls on the rising CLK edge."""
+    CLK, D = h.Inputs(2)
+    SET, RESET = h.Outputs(2)          # active low: SET falls when D=1 at the edge
+    VPWR, VGND, VPB, VNB = h.Inouts(4)
+    DB, NL, NR, NF = h.Signals(4)      # D inverted; left and right stack midpoints; clock foot
+    # D inverter
+    inv_n = nfet(2)(d=DB, g=D, s=VGND, b=VNB)
+    inv_p = pfet(2)(d=DB, g=D, s=VPWR, b=VPB)
+    # precharge while CLK is low (the paper's M11, M12)
+    set_pre = pfet()(d=SET, g=CLK, s=VPWR, b=VPB)
+    reset_pre = pfet()(d=RESET, g=CLK, s=VPWR, b=VPB)
+    # cross-coupled inverters between SET and RESET
+    set_px = pfet()(d=SET, g=RESET, s=VPWR, b=VPB)
+    reset_px = pfet()(d=RESET, g=SET, s=VPWR, b=VPB)
+    set_nx = nfet(2)(d=SET, g=RESET, s=NL, b=VNB)
+    reset_nx = nfet(2)(d=RESET, g=SET, s=NR, b=VNB)
+    # input pair, the always-on bridge (M6) and the clock foot
+    in_d = nfet()(d=NL, g=D, s=NF, b=VNB)
+    in_db = nfet()(d=NR, g=DB, s=NF, b=VNB)
+    bridge = nfet()(d=NL, g=VPWR, s=NR, b=VNB)
+    foot = nfet(2)(d=NF, g=CLK, s=VGND, b=VNB)
+
+
+@h.module
+class nand_sr_latch:
+    """Two cross-coupled NAND2: Q = !(SET & QB), QB = !(RESET & Q)."""
+    SET, RESET = h.Inputs(2)
+    Q, QB = h.Outputs(2)
+    VPWR, VGND, VPB, VNB = h.Inouts(4)
+    XQ, XQB = h.Signals(2)             # the nfet stacks' midpoints
+    q_pset = pfet()(d=Q, g=SET, s=VPWR, b=VPB)
+    q_pqb = pfet()(d=Q, g=QB, s=VPWR, b=VPB)
+    q_nqb = nfet()(d=Q, g=QB, s=XQ, b=VNB)      # the late input (QB) next to the output
+    q_nset = nfet()(d=XQ, g=SET, s=VGND, b=VNB)
+    qb_preset = pfet()(d=QB, g=RESET, s=VPWR, b=VPB)
+    qb_pq = pfet()(d=QB, g=Q, s=VPWR, b=VPB)
+    qb_nq = nfet()(d=QB, g=Q, s=XQB, b=VNB)
+    qb_nreset = nfet()(d=XQB, g=RESET, s=VGND, b=VNB)
+
+
+@h.module
+class saff_nand_1:
+    CLK, D = h.Inputs(2)
+    Q, QB = h.Outputs(2)
+    VPWR, VGND, VPB, VNB = h.Inouts(4)
+    SET, RESET = h.Signals(2)
+    sense = sense_stage()(CLK=CLK, D=D, SET=SET, RESET=RESET, VPWR=VPWR, VGND=VGND, VPB=VPB, VNB=VNB)
+    latch = nand_sr_latch()(SET=SET, RESET=RESET, Q=Q, QB=QB, VPWR=VPWR, VGND=VGND, VPB=VPB, VNB=VNB)

@@ -133,14 +133,45 @@ def build(st: Stick) -> Layout:
             if g and kind in ("ndiff", "pdiff"):
                 lay.devices.append(Device("nfet" if kind == "ndiff" else "pfet", tuple(T.snap(v) for v in g)))
 
+    nudge, nudge_run = _poly_contact_nudges(st, polys)
+    npc_runs: dict[int, list[Rect]] = {}
+
     # contacts: what lies under a licon decides its kind and its pads
     for c in st.contacts:
-        x, y = c.col * gx, c.k * gy
+        x, y = c.col * gx + nudge.get(id(c), 0.0), c.k * gy
         cut = _sq(x, y, T.LICON / 2)
+        if c.kind == "via1":
+            v = _sq(x, y, T.VIA1 / 2)
+            lay.add("via", v)
+            m1 = [s for s in st.m1_straps if s.c0 <= c.col <= s.c1 and s.k0 <= c.k <= s.k1]
+            m2 = [s for s in st.m2_straps if s.c0 <= c.col <= s.c1 and s.k0 <= c.k <= s.k1]
+            # via.5a / m2.5: the 0.085 overhang on the pair of sides along the strap (met2 runs
+            # horizontally, met1 vertically unless a horizontal met1 strap passes)
+            m1_x = any(s.c0 != s.c1 for s in m1) and not any(s.k0 != s.k1 for s in m1)
+            m2_y = any(s.k0 != s.k1 for s in m2) and not any(s.c0 != s.c1 for s in m2)
+            if c.pad:
+                m1_x = m2_y = None
+                m1_x, m2_y = c.pad == "h", c.pad == "v"
+            lay.add("met1", _grow(v, T.VIA1_M1_ENC_END, T.VIA1_M1_ENC) if m1_x else _grow(v, T.VIA1_M1_ENC, T.VIA1_M1_ENC_END))
+            lay.add("met2", _grow(v, T.VIA1_M2_ENC, T.VIA1_M2_ENC_END) if m2_y else _grow(v, T.VIA1_M2_ENC_END, T.VIA1_M2_ENC))
+            lay.contacts.append(("via1", _sq(x, y, T.VIA1_MAG / 2)))
+            continue
         if c.kind == "mcon":
             lay.add("mcon", cut)
             lay.add("li1", cut)
-            lay.add("met1", _grow(cut, T.M1_ENC_MCON_END, T.M1_ENC_MCON_END))
+            # m1.4/m1.5: 0.03 all round and 0.06 on one pair of sides: the pair along the
+            # met1 strap through the contact (a square 0.06 pad when none passes)
+            m1 = [s for s in st.m1_straps if s.c0 <= c.col <= s.c1 and s.k0 <= c.k <= s.k1]
+            along_x = any(s.c0 != s.c1 for s in m1)
+            along_y = any(s.k0 != s.k1 for s in m1)
+            if c.pad:
+                along_x, along_y = c.pad == "h", c.pad == "v"
+            if along_x and not along_y:
+                lay.add("met1", _grow(cut, T.M1_ENC_MCON_END, T.M1_ENC_MCON))
+            elif along_y and not along_x:
+                lay.add("met1", _grow(cut, T.M1_ENC_MCON, T.M1_ENC_MCON_END))
+            else:
+                lay.add("met1", _grow(cut, T.M1_ENC_MCON_END, T.M1_ENC_MCON_END))
             lay.contacts.append(("mcon", cut))
             continue
         on_poly = any(_inside(x, y, p) for p in polys)
@@ -152,7 +183,18 @@ def build(st: Stick) -> Layout:
         through = [s for s in st.straps if s.c0 <= c.col <= s.c1 and s.k0 <= c.k <= s.k1]
         vertical = any(s.k0 != s.k1 for s in through)
         horizontal = any(s.c0 != s.c1 for s in through)
-        if on_poly:
+        if c.pad:
+            vertical, horizontal = c.pad == "v", c.pad == "h"
+        if on_poly and id(c) in nudge:
+            # in a row of neighbouring gate contacts the poly pad takes its licon.8a
+            # overhang up and down, so that pads one poly pitch apart keep poly.2;
+            # their npc is one rectangle over the whole row (drawn below: npc.2)
+            lay.add("poly", _grow(cut, T.POLY_ENC_PCON, T.POLY_ENC_PCON_END))
+            npc_runs.setdefault(nudge_run[id(c)], []).append(_grow(cut, T.NPC_ENC_PCON, T.NPC_ENC_PCON))
+            lay.add("li1", _grow(cut, 0, T.LI_ENC_LICON) if vertical and not horizontal
+                    else _grow(cut, T.LI_ENC_LICON, 0))
+            lay.contacts.append(("pc", cut))
+        elif on_poly:
             lay.add("poly", _grow(cut, T.POLY_ENC_PCON_END, T.POLY_ENC_PCON))
             lay.add("npc", _grow(cut, T.NPC_ENC_PCON, T.NPC_ENC_PCON))
             lay.add("li1", _grow(cut, 0, T.LI_ENC_LICON) if vertical and not horizontal
@@ -166,18 +208,73 @@ def build(st: Stick) -> Layout:
             raise StickError(st.path, c.line, f"licon at ({c.col},{c.k}) lands on neither diffusion nor poly")
         lay.add("licon1", cut)
 
+    for rs in npc_runs.values():
+        lay.add("npc", (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs)))
+
     # li1 straps, by net
     h = T.LI_W / 2
     for s in st.straps:
         r = (s.c0 * gx - h, s.k0 * gy - h, s.c1 * gx + h, s.k1 * gy + h)
         lay.add("li1", r)
         lay.nets.setdefault(s.net, []).append(tuple(T.snap(v) for v in r))
+    h1 = T.M1_STRAP_W / 2
+    for s in st.m1_straps:
+        lay.add("met1", (s.c0 * gx - h1, s.k0 * gy - h1, s.c1 * gx + h1, s.k1 * gy + h1))
+    h2 = T.M2_STRAP_W / 2
+    for s in st.m2_straps:
+        lay.add("met2", (s.c0 * gx - h2, s.k0 * gy - h2, s.c1 * gx + h2, s.k1 * gy + h2))
+    li_all = lay.shapes.get("li1", [])
     for p in st.pins:
-        if not any(_covers_grid_point(r) for r in lay.nets[p.name]):
+        # the pin is the net's li1: its straps and the pads they touch (the LEF view's PORT)
+        shapes = list(lay.nets[p.name])
+        shapes += [r for r in li_all if any(_and(_grow(r, 1e-6, 1e-6), q) for q in lay.nets[p.name])]
+        if not any(_covers_grid_point(r) for r in shapes):
             raise StickError(st.path, p.line, f"pin '{p.name}' covers no point of the {T.PIN_GRID} um pin grid")
         first = lay.nets[p.name][0]
         lay.labels.append(Label("li1", p.name, first, p.direction))
     return lay
+
+
+def _poly_contact_nudges(st: Stick, polys: list[Rect]) -> tuple[dict[int, float], dict[int, int]]:
+    """x offsets of gate contacts that sit one poly pitch apart at the same level.
+
+    Two licons on neighbouring poly columns (0.46 um) have poly pads 0.27 wide at best
+    (licon.8 0.05 each side), 0.19 apart: under poly.2 (0.21).  Their li1 pads, 0.33 wide
+    with the li.5 overhang left and right, are 0.13 apart: under li.3 (0.17).  So a run
+    of such contacts is spread apart symmetrically by PCON_NUDGE per pitch (0.04: both
+    rules met), on the 0.005 um grid; a run whose outer contact would move more than
+    PCON_NUDGE_MAX (0.04, which keeps the pad poly.2 from the next plain poly column)
+    is refused.
+    """
+    gx, gy = T.GRID_X, T.GRID_Y
+    on_poly = [c for c in st.contacts if c.kind == "licon"
+               and any(_inside(c.col * gx, c.k * gy, p) for p in polys)]
+    out: dict[int, float] = {}
+    run_of: dict[int, int] = {}
+    by_level: dict[int, list] = {}
+    for c in on_poly:
+        by_level.setdefault(c.k, []).append(c)
+    for k, cs in by_level.items():
+        cs.sort(key=lambda c: c.col)
+        runs, run = [], [cs[0]]
+        for c in cs[1:]:
+            if c.col - run[-1].col == 2:
+                run.append(c)
+            else:
+                runs.append(run)
+                run = [c]
+        runs.append(run)
+        for run in runs:
+            if len(run) < 2:
+                continue
+            for i, c in enumerate(run):
+                o = round((i - (len(run) - 1) / 2) * T.PCON_NUDGE, 3)
+                if abs(o) > T.PCON_NUDGE_MAX + 1e-9:
+                    raise StickError(st.path, c.line, f"gate contact at ({c.col},{c.k}) is one of {len(run)} in a row, "
+                                     f"one poly pitch apart: at most {int(2 * T.PCON_NUDGE_MAX / T.PCON_NUDGE) + 1} fit")
+                out[id(c)] = o
+                run_of[id(c)] = id(run[0])
+    return out, run_of
 
 
 # --- writers ---------------------------------------------------------------------------
@@ -245,10 +342,11 @@ def mag_text(lay: Layout) -> str:
     order += [("ndiff", nd), ("pdiff", pd), ("psubdiff", pt), ("nsubdiff", nt), ("poly", s.get("poly", []))]
     order.append(("nfetlvt", [d.rect for d in lay.devices if d.kind == "nfet"]))
     order.append(("pfet", [d.rect for d in lay.devices if d.kind == "pfet"]))
-    order += [("locali", s.get("li1", [])), ("metal1", s.get("met1", []))]
+    order += [("locali", s.get("li1", [])), ("metal1", s.get("met1", [])), ("metal2", s.get("met2", []))]
     for t in ("ndc", "pdc", "psc", "nsc", "pc"):
         order.append((t, [r for k, r in lay.contacts if k == t]))
     order.append(("viali", s.get("mcon", [])))
+    order.append(("via1", [r for k, r in lay.contacts if k == "via1"]))
 
     out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     for t, rects in order:

@@ -118,9 +118,10 @@ def macro_text(lay: Layout) -> str:
     s += f"  SYMMETRY X Y ;\n  SITE {T.SITE_NAME} ;\n"
     for name in sorted(pins):
         s += f"  PIN {name}\n{pins[name]}  END {name}\n"
-    if obs_li or obs_m1:
+    obs_m2 = sorted({_nm(x) for x in lay.shapes.get("met2", [])})
+    if obs_li or obs_m1 or obs_m2:
         s += "  OBS\n"
-        for layer, rects in (("li1", obs_li), ("met1", obs_m1)):
+        for layer, rects in (("li1", obs_li), ("met1", obs_m1), ("met2", obs_m2)):
             if rects:
                 s += f"      LAYER {layer} ;\n" + "".join(_rect(r) for r in rects)
         s += "  END\n"

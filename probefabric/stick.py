@@ -15,7 +15,7 @@ from . import template as T
 VERSION = 1
 KINDS = ("core", "welltap", "spacer")
 ROW_KINDS = {"n": "ndiff", "p": "pdiff", "ptap": "ptap", "ntap": "ntap"}
-BLOCKS = ("diffusion", "poly", "contacts", "li", "pins")
+BLOCKS = ("diffusion", "poly", "contacts", "li", "met1", "met2", "pins")
 DIRECTIONS = ("input", "output", "inout")
 POWER_NETS = ("VPWR", "VGND", "VPB", "VNB")
 NET_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -60,6 +60,9 @@ class Contact:
     col: int
     k: int
     line: int
+    pad: str = ""        # pad orientation: "h" or "v" puts the longer overhang (li.5 for a licon's
+                         # li1, m1.5 for an mcon's met1, via.5a/m2.5 for a via1's met1 and met2)
+                         # left-right or up-down; "" lets the straps through it decide
 
 
 @dataclass
@@ -90,6 +93,8 @@ class Stick:
     poly_straps: list[PolyStrap] = field(default_factory=list)
     contacts: list[Contact] = field(default_factory=list)
     straps: list[LiStrap] = field(default_factory=list)
+    m1_straps: list[LiStrap] = field(default_factory=list)   # met1 straps of internal nets, on mcon
+    m2_straps: list[LiStrap] = field(default_factory=list)   # met2 straps of internal nets, on via1
     pins: list[Pin] = field(default_factory=list)
 
     @property
@@ -199,13 +204,15 @@ def _read_item(st: Stick, block: str, n: int, toks: list[str]) -> None:
         else:
             raise StickError(p, n, f"unknown layer '{toks[0]}' in poly: expected 'col <c> <k0> <k1>' or 'strap <k> <c0> <c1>'")
     elif block == "contacts":
-        if toks[0] not in ("licon", "mcon"):
-            raise StickError(p, n, f"unknown layer '{toks[0]}' in contacts (licon or mcon)")
-        if len(toks) != 3:
-            raise StickError(p, n, f"expected '{toks[0]} <col> <level>'")
-        c, k = (_int(p, n, t, "grid index") for t in toks[1:])
-        st.contacts.append(Contact(toks[0], c, k, n))
-    elif block == "li":
+        if toks[0] not in ("licon", "mcon", "via1"):
+            raise StickError(p, n, f"unknown layer '{toks[0]}' in contacts (licon, mcon or via1)")
+        if len(toks) not in (3, 4):
+            raise StickError(p, n, f"expected '{toks[0]} <col> <level> [h|v]'")
+        if len(toks) == 4 and toks[3] not in ("h", "v"):
+            raise StickError(p, n, f"unknown {toks[0]} pad '{toks[3]}' (h: the longer overhang left and right, v: up and down)")
+        c, k = (_int(p, n, t, "grid index") for t in toks[1:3])
+        st.contacts.append(Contact(toks[0], c, k, n, toks[3] if len(toks) == 4 else ""))
+    elif block in ("li", "met1", "met2"):
         # <net> <c0> <k0> <c1> <k1>
         if len(toks) != 5:
             raise StickError(p, n, "expected '<net> <col0> <level0> <col1> <level1>'")
@@ -213,8 +220,11 @@ def _read_item(st: Stick, block: str, n: int, toks: list[str]) -> None:
             raise StickError(p, n, f"bad net name '{toks[0]}'")
         c0, k0, c1, k1 = (_int(p, n, t, "grid index") for t in toks[1:])
         if c0 != c1 and k0 != k1:
-            raise StickError(p, n, "an li1 strap is either horizontal or vertical")
-        st.straps.append(LiStrap(toks[0], min(c0, c1), min(k0, k1), max(c0, c1), max(k0, k1), n))
+            raise StickError(p, n, f"an {'li1' if block == 'li' else block} strap is either horizontal or vertical")
+        if block != "li" and toks[0] in POWER_NETS:
+            raise StickError(p, n, f"{block} strap of '{toks[0]}': the met1 rails are the template's; a supply reaches them in li1")
+        strap = LiStrap(toks[0], min(c0, c1), min(k0, k1), max(c0, c1), max(k0, k1), n)
+        {"li": st.straps, "met1": st.m1_straps, "met2": st.m2_straps}[block].append(strap)
     elif block == "pins":
         if len(toks) != 2 or toks[1] not in DIRECTIONS:
             raise StickError(p, n, f"expected '<name> <{'|'.join(DIRECTIONS)}>'")
@@ -260,6 +270,18 @@ def _check(st: Stick) -> None:
         if s.net in ("VGND", "VPWR") and not any(k == (0 if s.net == "VGND" else nk) for k in (s.k0, s.k1)) \
                 and not any(o.net == s.net and o is not s for o in st.straps):
             raise StickError(p, s.line, f"{s.net} strap does not reach its rail")
+    for layer, straps, vias in (("met1", st.m1_straps, ("mcon", "via1")), ("met2", st.m2_straps, ("via1",))):
+        on = {(c.col, c.k) for c in st.contacts if c.kind in vias}
+        landed = set()
+        for s in straps:
+            if s.c0 < 1 or s.c1 > nc - 1 or s.k0 < 1 or s.k1 > nk - 1:
+                raise StickError(p, s.line, f"{layer} strap ({s.c0},{s.k0})-({s.c1},{s.k1}) outside the cell, on its edge "
+                                 f"or on a rail (columns 1..{nc - 1}, levels 1..{nk - 1})")
+            if any((c, k) in on for c in range(s.c0, s.c1 + 1) for k in range(s.k0, s.k1 + 1)):
+                landed.add(s.net)
+        for s in straps:
+            if s.net not in landed:
+                raise StickError(p, s.line, f"{layer} of '{s.net}' lands on no {' or '.join(vias)}: it connects to nothing")
     nets = {s.net for s in st.straps}
     for q in st.pins:
         if q.name not in nets:

@@ -44,6 +44,12 @@ LICON_SPACE_DIFF = 0.19      # licon.14 (poly licon to diffusion)
 LICON_SPACE_PDIFF = 0.235    # licon.9 + psdm.5a (poly licon to p diffusion)
 WP_MAX = round(PDIFF_TOP - (PCON_Y + 0.085 + LICON_SPACE_PDIFF), 3)   # 0.74
 GATE_L = 0.15                # poly.1a
+# Gate contacts on neighbouring poly columns (one SITE_W apart, same level) are spread
+# apart by PCON_NUDGE per pitch: poly pads 0.27 wide then keep poly.2 (0.21) and li1 pads
+# 0.33 wide keep li.3 (0.17).  The outer one of a run moves at most PCON_NUDGE_MAX, which
+# keeps its poly pad poly.2 from the next poly column (0.385 - 0.135 - 0.04 = 0.21).
+PCON_NUDGE = 0.04
+PCON_NUDGE_MAX = 0.04
 
 # --- implants and marker layers --------------------------------------------------
 # Every cell: nsdm and lvtn below NWELL_Y, psdm and nwell above, bands the full cell
@@ -73,6 +79,15 @@ POLY_ENC_PCON_END = 0.08     # licon.8a: ... on one pair of sides
 NPC_ENC_PCON = 0.10          # licon.15: npc enclosure of poly licon
 M1_ENC_MCON = 0.03           # ct.4 / m1.4: met1 enclosure of mcon
 M1_ENC_MCON_END = 0.06       # m1.5: ... on one pair of sides
+M1_STRAP_W = 0.14            # m1.1: met1 minimum width, for the cells' internal met1 straps
+# met2 inside a cell (its internal straps; the router sees them as OBS) and via1 to it
+VIA1 = 0.15                  # via.1a
+VIA1_M1_ENC = 0.055          # via.4a: met1 enclosure of via1
+VIA1_M1_ENC_END = 0.085      # via.5a: ... on one pair of sides
+VIA1_M2_ENC = 0.055          # m2.4: met2 enclosure of via1
+VIA1_M2_ENC_END = 0.085      # m2.5: ... on one pair of sides
+VIA1_MAG = VIA1 + 2 * VIA1_M1_ENC   # Magic draws via1 as its 0.26 um met1 footprint (width v1/m1)
+M2_STRAP_W = 0.14            # m2.1
 IMPLANT_ENC_DIFF = 0.125     # nsd.5a / psd.5a; also the cell-edge keep-out of diffusion
 TAP_ENC_LICON = 0.12         # licon.7: tap enclosure of licon on one pair of sides
 TAP_END_EXT = LICON / 2 + TAP_ENC_LICON      # tap end beyond a contact column centre
@@ -97,6 +112,7 @@ LAYERS = {
     "li1": (67, 20), "li1.label": (67, 5), "li1.pin": (67, 16),
     "mcon": (67, 44),
     "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16),
+    "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "areaid.sc": (81, 4), "prBoundary": (235, 4),
 }

@@ -8,17 +8,18 @@ Sizes (the template's devices: nfet_01v8_lvt, pfet_01v8; W >= 0.42 um, L 0.15 um
 fingers of 0.42 um where more is wanted).  Why each is what it is:
 - Every device starts at the minimum, 0.42 um: the paper's design is minimum-sized,
   and SET, RESET and the clock are the nodes whose capacitance costs energy each cycle.
-- The cross-coupled nfets (set_nx, reset_nx) and the clock foot (foot) have two
-  fingers (0.84 um).  They carry the evaluation current of the three-high stack; at
-  0.5 V the lvt nfets work in subthreshold and the stack must win against the
-  precharge pfets' leakage with margin, and the regeneration gets faster.  The two
-  fingers also let the n diffusion run as one strip (an Euler path with no break),
-  so the extra width costs no area.
-- The D inverter has two fingers on both devices (0.84 um): DB must settle as fast
-  as D reaches the input nfet, or the setup time grows by the inverter's delay; the
-  two fingers again fall out of the diffusion sharing.
-- The bridge nfet (bridge, the paper's M6) stays at 0.42 um: it only keeps the
-  stack's midpoints from floating when D changes during evaluation.
+- The clock foot (foot) has two fingers (0.84 um): it carries the evaluation current of
+  whichever side discharges, so at 0.5 V, where the lvt nfets work in subthreshold, it
+  sets how fast the three-high stack wins against the precharge pfets' leakage.  In the
+  layout its two fingers sit either side of one VGND contact with the input pair's
+  shared node NF outside them, which is also what keeps NF's wiring short.
+- The cross-coupled nfets (set_nx, reset_nx), the input pair (in_d, in_db) and the
+  bridge nfet (bridge, the paper's M6) stay at 0.42 um: wider input or cross-coupled
+  devices add capacitance on SET, RESET, D and DB for little speed, and the bridge only
+  keeps the stack's midpoints from floating when D changes during evaluation.
+- The precharge and cross-coupled pfets stay at 0.42 um: they only restore SET and RESET
+  during the clock's low half, which is long at both supplies the cell is made for.
+- The D inverter is minimum-sized: DB drives one 0.42 um gate.
 - The NAND latch is minimum-sized: it is ratioless (no fight), and its pfets, which
   pull Q or QB up, set the 0.5 V speed into a load; they are pfet_01v8 of 0.42 um
   like the rest of the p row, which keeps the row one height for routing.
@@ -47,16 +48,16 @@ class sense_stage:
     VPWR, VGND, VPB, VNB = h.Inouts(4)
     DB, NL, NR, NF = h.Signals(4)      # D inverted; left and right stack midpoints; clock foot
     # D inverter
-    inv_n = nfet(2)(d=DB, g=D, s=VGND, b=VNB)
-    inv_p = pfet(2)(d=DB, g=D, s=VPWR, b=VPB)
+    inv_n = nfet()(d=DB, g=D, s=VGND, b=VNB)
+    inv_p = pfet()(d=DB, g=D, s=VPWR, b=VPB)
     # precharge while CLK is low (the paper's M11, M12)
     set_pre = pfet()(d=SET, g=CLK, s=VPWR, b=VPB)
     reset_pre = pfet()(d=RESET, g=CLK, s=VPWR, b=VPB)
     # cross-coupled inverters between SET and RESET
     set_px = pfet()(d=SET, g=RESET, s=VPWR, b=VPB)
     reset_px = pfet()(d=RESET, g=SET, s=VPWR, b=VPB)
-    set_nx = nfet(2)(d=SET, g=RESET, s=NL, b=VNB)
-    reset_nx = nfet(2)(d=RESET, g=SET, s=NR, b=VNB)
+    set_nx = nfet()(d=SET, g=RESET, s=NL, b=VNB)
+    reset_nx = nfet()(d=RESET, g=SET, s=NR, b=VNB)
     # input pair, the always-on bridge (M6) and the clock foot
     in_d = nfet()(d=NL, g=D, s=NF, b=VNB)
     in_db = nfet()(d=NR, g=DB, s=NF, b=VNB)

@@ -31,10 +31,19 @@ GDS and Magic `.mag` files.
 | | `ptap <c0> <c1>` / `ntap <c0> <c1>` | A tap row, allowed only in `welltap` cells. Its height is set by the template (its implant island). |
 | `poly` | `col <c> <k0> <k1>` | A vertical poly line (the gate) on column c, from level k0 to k1. |
 | | `strap <k> <c0> <c1>` | A horizontal poly dogleg at level k. |
-| `contacts` | `licon <c> <k>` | A contact on diffusion, a tap or poly. What lies under it picks the contact kind and its pad. It must not sit on a gate. |
-| | `mcon <c> <k>` | li1 to met1. |
+| `contacts` | `licon <c> <k> [h\|v]` | A contact on diffusion, a tap or poly. What lies under it picks the contact kind and its pad. It must not sit on a gate. `h`/`v` puts the li1 pad's 0.08 µm overhang (li.5) left-right or up-down; without it the straps through the contact decide. |
+| | `mcon <c> <k> [h\|v]` | li1 to met1; `h`/`v` orients the met1 pad's 0.06 µm overhang (m1.5). |
+| | `via1 <c> <k> [h\|v]` | met1 to met2; `h`/`v` orients both pads' 0.085 µm overhang (via.5a, m2.5). |
 | `li` | `<net> <c0> <k0> <c1> <k1>` | A horizontal or vertical li1 strap of a net. VGND and VPWR straps reach their rail (level 0 or 14). |
+| `met1` | `<net> <c0> <k0> <c1> <k1>` | A horizontal or vertical met1 strap (0.14 µm, m1.1) of an internal net. A net's met1 must land on an mcon or a via1, keep off the cell edge (columns 1 … 2n−1) and the rails (levels 1 … 13); the supplies stay in li1. |
+| `met2` | `<net> <c0> <k0> <c1> <k1>` | The same in met2 (0.14 µm, m2.1), landing on a via1. In the LEF view all met2, and all met1 but the rails, is OBS. |
 | `pins` | `<name> <input\|output\|inout>` | A signal pin. It needs an li1 strap of its own net. VPWR, VGND, VPB and VNB come from the template and are not declared. |
+
+Gate contacts one poly pitch apart at the same level (a *run*) cannot keep poly.2
+(0.21 µm) and li.3 (0.17 µm) with centred pads, so the generator spreads a run apart by
+`PCON_NUDGE` (0.04 µm) per pitch about its middle, gives its poly pads the licon.8a
+overhang up and down, and draws one npc rectangle over the run (npc.2). A run of more
+than three is refused: its outer contacts would move past `PCON_NUDGE_MAX`.
 
 The template adds everything else: the met1/li1 rails with one mcon per
 site, the n-well and the nsdm/psdm/lvtn bands at their fixed heights,
@@ -56,6 +65,13 @@ file per cause. Examples:
 - `wrong version '2'`
 - `licon at (3,3) sits on a gate`
 - `pin 'B' has no li1 strap`
+- `met1 of 'Y' lands on no mcon or via1: it connects to nothing`
+- `met1 strap of 'VPWR': the met1 rails are the template's; a supply reaches them in li1`
+- `unknown licon pad 'x' (h: the longer overhang left and right, v: up and down)`
+- `gate contact at (1,7) is one of 4 in a row, one poly pitch apart: at most 3 fit`
+
+A pin is its net's li1: the straps and the pads they touch (the LEF PORT); it must
+cover a point of the 0.34 µm pin grid.
 
 ## Worked example: `cells/inv_1/inv_1.stick`
 

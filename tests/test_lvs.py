@@ -57,7 +57,8 @@ def _lvs_text(signed_off, cell, text, tmp_path):
 
 
 def _blocks(text):
-    blocks = list(DEVICE_BLOCK.finditer(text))
+    """The transistor blocks (not the subcircuit instances of a hierarchical schematic)."""
+    blocks = [b for b in DEVICE_BLOCK.finditer(text) if "sky130_fd_pr__" in b.group()]
     assert blocks, "no device in the schematic text"
     return blocks
 
@@ -76,8 +77,10 @@ def _terminals(block):
     return line, line[1:].split()
 
 
-def _ports(text):
-    return re.search(r"^\.SUBCKT \S+\n\+([^\n]*)", text, re.M | re.I).group(1).split()
+def _ports(text, cell=None):
+    """The port list of `.SUBCKT <cell>` (default: the first subcircuit)."""
+    name = re.escape(cell) if cell else r"\S+"
+    return re.search(rf"^\.SUBCKT {name}\n\+([^\n]*)", text, re.M | re.I).group(1).split()
 
 
 def _step_cases():
@@ -128,18 +131,22 @@ def test_tolerance_covers_every_device():
 
 @pytest.mark.parametrize("cell", WITH_DEVICES)
 def test_pin_swap_fails(signed_off, tmp_path, cell):
-    """The first device's gate and drain nets (inv_1: A and Y), both cell pins, exchanged on
-    every device: the same circuit with two pins swapped, so netgen fails pin matching."""
+    """Two pins exchanged on every device (the cell's first two inputs, or its input and its
+    output when it has one input: inv_1's A and Y, saff_nand_1's CLK and D): the same
+    devices with two pins swapped, so netgen fails."""
+    from probefabric import sim
+    ins, outs = sim.signal_pins(cell)
+    a, b = (ins[:2] if len(ins) >= 2 else [ins[0], outs[0]])
     good = signed_off[cell].schematic.read_text()
-    _, (drain, gate, *_) = _terminals(_blocks(good)[0].group())
-    assert {drain, gate} <= set(_ports(good)), f"{cell}: {drain}, {gate} are not both pins"
+    assert {a, b} <= set(_ports(good, cell)), f"{cell}: {a}, {b} are not both pins"
     text = good
-    for b in reversed(_blocks(good)):
-        line, nets = _terminals(b.group())
-        swapped = "+ " + " ".join({drain: gate, gate: drain}.get(n, n) for n in nets) + " "
-        text = text[:b.start()] + b.group().replace(line, swapped, 1) + text[b.end():]
+    for blk in reversed(_blocks(good)):
+        line, nets = _terminals(blk.group())
+        swapped = "+ " + " ".join({a: b, b: a}.get(n, n) for n in nets) + " "
+        text = text[:blk.start()] + blk.group().replace(line, swapped, 1) + text[blk.end():]
     r = _lvs_text(signed_off, cell, text, tmp_path)
-    assert not r.ok and "unmatched pins" in r.reason and "property errors" not in r.reason, r.reason
+    assert not r.ok and ("unmatched pins" in r.reason or "netlists do not match" in r.reason) \
+        and "property errors" not in r.reason, r.reason
 
 
 @pytest.mark.parametrize("cell", WITH_DEVICES)
@@ -195,3 +202,56 @@ def test_inner_node_cut_fails_lvs(damaged, tmp_path):
     damaged("inv_1", "  Y 4 3 4 11", "  Y 4 3 4 4\n  Yp 4 9 4 11")
     r = _lvs(tmp_path)
     assert not r.ok, "LVS passed with the Y strap between the drains cut"
+
+
+# --- saff_nand_1: the statement's planted fault and the issue's damaged copies -----------------
+
+def _lvs_cell(cell, tmp_path):
+    _, mag = cells.write_views(cell, tmp_path)
+    return signoff.lvs_cell(cell, mag, tmp_path)
+
+
+def test_saff_precharge_contact_on_set_cut_fails_lvs(damaged, tmp_path):
+    """The planted fault: the precharge pfet's contact on SET (set_pre's drain, p row column 22)
+    removed; LVS catches it (the function check catches it too: tests/test_sim.py)."""
+    damaged("saff_nand_1", "  licon 22 11\n", "")
+    r = _lvs_cell("saff_nand_1", tmp_path)
+    assert not r.ok and "netlists do not match" in r.reason, r.reason
+
+
+def test_saff_set_to_latch_strap_cut_fails_lvs(damaged, tmp_path):
+    """An inner node cut: the met1 strap that brings SET down to the NAND latch's gate contact."""
+    damaged("saff_nand_1", "  SET 37 7 37 9\n", "")
+    r = _lvs_cell("saff_nand_1", tmp_path)
+    assert not r.ok and "netlists do not match" in r.reason, r.reason
+
+
+def test_saff_d_and_clk_swapped_fails_lvs(tmp_path, monkeypatch):
+    """D and CLK exchanged in the layout: every strap of one net renamed to the other (the
+    pins block is untouched), so the pin labelled D sits on the clock's gates."""
+    text = cells.stick_path("saff_nand_1").read_text()
+    swapped = re.sub(r"^(  )(D|CLK)( \d+ \d+ \d+ \d+)", lambda m: m.group(1) + {"D": "CLK", "CLK": "D"}[m.group(2)] + m.group(3),
+                     text, flags=re.M)
+    assert swapped != text and swapped.count("\n  CLK ") >= 2
+    path = tmp_path / "saff_nand_1.stick"
+    path.write_text(swapped)
+    real = cells.stick_path
+    monkeypatch.setattr(cells, "stick_path", lambda n: path if n == "saff_nand_1" else real(n))
+    r = _lvs_cell("saff_nand_1", tmp_path / "run")
+    assert not r.ok and "unmatched pins" in r.reason or "netlists do not match" in r.reason, r.reason
+
+
+def test_saff_output_latch_has_eight_transistors():
+    """The output latch is its own hdl21 module; the netlist hdl21 writes of it alone holds
+    8 transistors (two NAND2), and the whole flip-flop 20 devices (21 fingers)."""
+    import io
+    import hdl21 as h
+    mod = cells.schematic_module("saff_nand_1")
+    buf = io.StringIO()
+    h.netlist(mod.nand_sr_latch, dest=buf, fmt="spice")
+    latch = buf.getvalue()
+    assert len(re.findall(r"^\+ sky130_fd_pr__\w+", latch, re.M)) == 8
+    assert ".SUBCKT nand_sr_latch" in latch and ".SUBCKT sense_stage" not in latch
+    devs = schematic.devices("saff_nand_1")
+    assert len(devs) == 20
+    assert sum(int(re.search(r"nf='(\d+)'", b.group()).group(1)) for b in _blocks(schematic.spice("saff_nand_1"))) == 21

@@ -64,11 +64,31 @@ def _table_at(tables: dict, kind: str, slew: float, load: float) -> float:
     return liberty.interp(tables[kind], slew, load)
 
 
+def _cell_toml(cell: str) -> dict:
+    import tomllib
+    from . import cells
+    f = cells.folder(cell) / "cell.toml"
+    return tomllib.loads(f.read_text()) if f.exists() else {}
+
+
 def kit_cell(cell: str) -> str | None:
-    """The kit's cell of the same name and function (sky130_fd_sc_hd__<cell>), if the kit has one."""
+    """The kit's cell we compare with: cell.toml's [kit] cell (a flip-flop's counterpart,
+    e.g. dfxtp_1), else the kit's cell of the same name (sky130_fd_sc_hd__<cell>), if any."""
     from . import kit
-    name = f"sky130_fd_sc_hd__{cell}"
+    name = "sky130_fd_sc_hd__" + _cell_toml(cell).get("kit", {}).get("cell", cell)
     return name if f'cell ("{name}")' in kit.hd_lib().read_text() else None
+
+
+def area_aim(cell: str) -> tuple[float, float, float, float | None] | None:
+    """(our area, the kit cell's Liberty area, ratio, aimed ratio or None) in um2, or None
+    when the kit has no counterpart."""
+    from . import cells
+    name = kit_cell(cell)
+    if not name:
+        return None
+    ours = round(cells.layout(cell).width * T.ROW_H, 4)
+    theirs = float(_hd_cell(name)["area"])
+    return ours, theirs, round(ours / theirs, 3), _cell_toml(cell).get("kit", {}).get("area_aim")
 
 
 def _hd_tables(hd) -> dict:
@@ -91,6 +111,24 @@ def _hd_models(name: str) -> list[str]:
     if not m:
         raise ValueError(f"{kit.hd_spice()}: no .subckt {name}")
     return sorted({t.replace("sky130_fd_pr__", "") for t in m.group(0).split() if t.startswith("sky130_fd_pr__")})
+
+
+def area_row(cell: str, kit_name: str, ratio: float) -> str:
+    """The first two columns of the UNMET.md row of an area aim not met."""
+    return f"| {cell} area / {kit_name.removeprefix('sky130_fd_sc_hd__')} area | {ratio:.3f}"
+
+
+def area_problems(cell: str, kit_name: str, ratio: float, aim: float, unmet_text: str) -> list[str]:
+    """An area above its aim must be a row of UNMET.md with the measured ratio; one within it
+    must not be."""
+    row = area_row(cell, kit_name, ratio)
+    listed = [l for l in unmet_text.splitlines() if l.startswith(f"| {cell} area /")]
+    if ratio > aim + 1e-9:
+        if not any(l.startswith(row) for l in listed):
+            return [f"{cell}: area {ratio:.3f} x {kit_name} is above the aim {aim:g} and UNMET.md has no row '{row} ...'"]
+    elif listed:
+        return [f"{cell}: area {ratio:.3f} x {kit_name} meets the aim {aim:g} but UNMET.md still lists it"]
+    return []
 
 
 def datasheet_md(cell: str) -> str:

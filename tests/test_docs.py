@@ -22,3 +22,29 @@ def test_readme_figure_table_is_generated():
     text = (ROOT / "README.md").read_text()
     assert text == docs.readme_with_figures(text), "run `make lib`"
     assert "| area |" in text
+
+
+def test_area_aims():
+    """Every cell with an area aim (cell.toml [kit] area_aim) meets it, or UNMET.md lists it
+    with the measured ratio."""
+    from probefabric import ROOT
+    unmet = (ROOT / "UNMET.md").read_text()
+    checked = 0
+    for cell in cells.names():
+        a = docs.area_aim(cell)
+        if a and a[3] is not None:
+            checked += 1
+            assert docs.area_problems(cell, docs.kit_cell(cell), a[2], a[3], unmet) == []
+    assert checked >= 1
+
+
+@pytest.mark.parametrize("factor,listed,ok", [(1.01, False, False), (1.01, True, True),
+                                              (0.99, True, False), (0.99, False, True)],
+                         ids=["1pct-over-unlisted-fails", "1pct-over-listed-passes",
+                              "1pct-under-listed-fails", "1pct-under-unlisted-passes"])
+def test_area_aim_limit(factor, listed, ok):
+    """The area gate on both sides of its aim: over it only a UNMET.md row lets it pass,
+    under it a stale row fails."""
+    ratio = round(0.8 * factor, 3)
+    text = docs.area_row("x_1", "sky130_fd_sc_hd__dfxtp_1", ratio) + " ... |\n" if listed else ""
+    assert (docs.area_problems("x_1", "sky130_fd_sc_hd__dfxtp_1", ratio, 0.8, text) == []) == ok

@@ -4,3 +4,4 @@ One row per figure the library does not meet yet. `.ci/run` prints this list; no
 
 | figure | measured | wanted | test |
 |---|---|---|---|
+| saff_nand_1 area / dfxtp_1 area | 1.258 (23 sites, 25.18 um2) | <= 0.80 (16.02 um2, 14 sites) | tests/test_docs.py::test_area_aims |

@@ -587,7 +587,9 @@ def problems(stated_fig: dict, measured_fig: dict) -> list[str]:
 # ---------------------------------------------------------------- the kit against kit-baseline.md
 # dfxtp_1 from our bench against ../shared/notes/kit-baseline.md (tests/cases/kit_baseline_dfxtp_1.toml):
 BASELINE_TCQ_S = 0.3e-12    # the note gives 0.1 ps; a 25 C bench moves clk->Q by 0.6 ps
-BASELINE_SH_S = 0.5e-12     # the note's own bisection bracket (0.2 ps) + ours (0.15 ps) + its rounding
+# the note's bisection ran at a 2 ps time step (its reference clk->Q, 404.2 / 270.5 ps, is what 2 ps gives):
+# ours at 10 ps moves setup/hold by up to 0.35 ps (with another flop beside it in the session), plus our bracket
+BASELINE_SH_S = 0.5e-12
 BASELINE_POWER_REL = 0.006  # the 10 ps time step alone puts 0.1-0.3 % between us; 1 fF more on Q is 1.8 %
 BASELINE_KEYS = {"tcq_rise_ps": ("tcq_rise_s", 1e-12), "tcq_fall_ps": ("tcq_fall_s", 1e-12),
                  "setup_rise_ps": ("setup_rise_s", 1e-12), "setup_fall_ps": ("setup_fall_s", 1e-12),

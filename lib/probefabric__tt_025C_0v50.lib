@@ -49,6 +49,134 @@ library ("probefabric__tt_025C_0v50") {
     index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
     index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
   }
+  cell (buf_2) {
+    area : 6.5688;
+    cell_leakage_power : 0.0061115;
+    leakage_power () {
+      when : "!A";
+      value : 0.008035;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.004188;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00144017;
+      rise_capacitance : 0.00144016;
+      fall_capacitance : 0.00144018;
+      max_transition : 500;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("59.5278, 61.8456, 66.1153, 74.1173, 89.6627, 120.501, 174.348", \
+                 "66.3425, 68.6589, 72.9246, 80.9222, 96.4673, 127.316, 181.173", \
+                 "79.9974, 82.3092, 86.5663, 94.5545, 110.096, 140.95, 194.824", \
+                 "100.545, 102.851, 107.103, 115.084, 130.622, 161.482, 215.369", \
+                 "134.893, 137.199, 141.447, 149.426, 164.965, 195.83, 249.728", \
+                 "189.899, 192.213, 196.469, 204.447, 219.981, 250.848, 304.752", \
+                 "271.381, 273.791, 278.118, 286.109, 301.616, 332.458, 386.353", \
+                 "384.422, 387.718, 393.078, 401.79, 417.403, 448.05, 501.816");
+        }
+        rise_transition (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("16.0726, 18.3979, 23.3167, 33.8472, 56.0129, 101.335, 181.005", \
+                 "16.0771, 18.3983, 23.3195, 33.849, 56.0137, 101.335, 181.005", \
+                 "16.085, 18.4102, 23.328, 33.8587, 56.016, 101.335, 181.005", \
+                 "16.1194, 18.4341, 23.3516, 33.8676, 56.0185, 101.336, 181.005", \
+                 "16.1852, 18.4935, 23.3878, 33.889, 56.0232, 101.336, 181.005", \
+                 "16.3774, 18.6469, 23.4893, 33.9324, 56.0347, 101.337, 181.005", \
+                 "18.1931, 20.0515, 24.3549, 34.3091, 56.1261, 101.342, 181.005", \
+                 "26.5349, 27.6238, 30.4415, 38.1184, 57.6297, 101.603, 181.011");
+        }
+        cell_fall (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("72.9482, 75.0749, 78.9002, 85.7822, 98.5897, 123.433, 166.519", \
+                 "78.8977, 81.0231, 84.8457, 91.7234, 104.53, 129.381, 172.473", \
+                 "90.802, 92.9222, 96.7355, 103.602, 116.401, 141.258, 184.365", \
+                 "108.67, 110.784, 114.588, 121.443, 134.234, 159.095, 202.219", \
+                 "138.479, 140.59, 144.391, 151.242, 164.031, 188.897, 232.037", \
+                 "186.149, 188.27, 192.08, 198.937, 211.728, 236.598, 279.749", \
+                 "253.834, 256.28, 260.463, 267.605, 280.433, 305.228, 348.334", \
+                 "336.162, 339.562, 345.064, 353.646, 367.617, 392.823, 435.761");
+        }
+        fall_transition (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("15.3015, 17.1475, 20.9457, 28.9002, 45.5867, 80.0239, 140.964", \
+                 "15.3004, 17.1431, 20.9459, 28.9041, 45.5876, 80.0234, 140.964", \
+                 "15.3051, 17.1578, 20.9628, 28.9102, 45.5929, 80.0244, 140.964", \
+                 "15.329, 17.1862, 20.9881, 28.9266, 45.5997, 80.0252, 140.964", \
+                 "15.3985, 17.2468, 21.0352, 28.9556, 45.6115, 80.0277, 140.964", \
+                 "15.6019, 17.4134, 21.1536, 29.0204, 45.6354, 80.0322, 140.965", \
+                 "19.3404, 20.7061, 23.7157, 30.618, 46.3215, 80.1644, 140.971", \
+                 "28.5391, 29.5652, 31.8687, 37.46, 51.1371, 82.6344, 141.847");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (pf_8x7_p) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000585197, 0.000650211, 0.000778802, 0.00103304, 0.00153678, 0.00253894, 0.00428945", \
+                 "0.000582502, 0.000647431, 0.000775901, 0.00102993, 0.00153372, 0.0025363, 0.0042872", \
+                 "0.000578136, 0.000642851, 0.000770911, 0.00102453, 0.00152812, 0.00253101, 0.0042826", \
+                 "0.000573091, 0.000637521, 0.000765257, 0.00101854, 0.00152206, 0.00252522, 0.00427735", \
+                 "0.000567431, 0.000631621, 0.000759117, 0.00101235, 0.0015159, 0.0025193, 0.00427195", \
+                 "0.000562791, 0.000626872, 0.000754236, 0.00100732, 0.00151084, 0.00251444, 0.00426735", \
+                 "0.000560947, 0.000624797, 0.000751857, 0.00100467, 0.00150799, 0.00251149, 0.0042647", \
+                 "0.000563126, 0.000626624, 0.000753358, 0.00100553, 0.00150843, 0.00251163, 0.00426463");
+        }
+        fall_power (pf_8x7_p) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.00077815, 0.000719205, 0.0005997, 0.000356845, -0.00013596, -0.0011308, -0.00287844", \
+                 "0.000776755, 0.00071775, 0.00059807, 0.000355025, -0.000137825, -0.00113232, -0.00287963", \
+                 "0.00077417, 0.000714935, 0.00059481, 0.000351095, -0.00014218, -0.00113641, -0.00288301", \
+                 "0.00077048, 0.000710845, 0.00059014, 0.00034571, -0.000148075, -0.00114214, -0.00288795", \
+                 "0.00076484, 0.000704775, 0.00058356, 0.00033867, -0.00015538, -0.00114922, -0.00289426", \
+                 "0.00075866, 0.00069839, 0.000576865, 0.000331635, -0.000162505, -0.00115615, -0.00290064", \
+                 "0.000754874, 0.000694269, 0.000572325, 0.000326685, -0.00016776, -0.0011615, -0.00290573", \
+                 "0.000754982, 0.00069389, 0.000571285, 0.000324944, -0.000170141, -0.00116419, -0.00290855");
+        }
+      }
+    }
+  }
   cell (fill_1) {
     area : 1.0948;
     cell_leakage_power : 0;

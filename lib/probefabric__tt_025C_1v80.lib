@@ -49,6 +49,134 @@ library ("probefabric__tt_025C_1v80") {
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
     index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
   }
+  cell (buf_2) {
+    area : 6.5688;
+    cell_leakage_power : 0.439428;
+    leakage_power () {
+      when : "!A";
+      value : 0.58441;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.294446;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00184793;
+      rise_capacitance : 0.00184788;
+      fall_capacitance : 0.00184798;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0484286, 0.0513159, 0.0565661, 0.0660381, 0.0834853, 0.117001, 0.175036", \
+                 "0.0515447, 0.0544303, 0.0596772, 0.0691434, 0.0865946, 0.120127, 0.178173", \
+                 "0.0579446, 0.0608149, 0.0660351, 0.0754679, 0.0929088, 0.126472, 0.184556", \
+                 "0.0669798, 0.0698413, 0.0750416, 0.0844468, 0.101871, 0.135457, 0.193586", \
+                 "0.0773637, 0.0803979, 0.085821, 0.0954565, 0.113064, 0.146661, 0.2048", \
+                 "0.0873663, 0.0906699, 0.0964467, 0.106443, 0.124285, 0.158089, 0.21632", \
+                 "0.0954958, 0.0991721, 0.105479, 0.116052, 0.134317, 0.168205, 0.226481", \
+                 "0.100606, 0.104717, 0.111742, 0.123201, 0.142195, 0.17636, 0.234543");
+        }
+        rise_transition (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0171594, 0.0201353, 0.0260451, 0.0379371, 0.0622804, 0.112112, 0.200293", \
+                 "0.0171617, 0.0201332, 0.0260395, 0.0379414, 0.0622809, 0.112111, 0.200292", \
+                 "0.0171653, 0.0201406, 0.0260545, 0.0379598, 0.0622905, 0.112113, 0.200293", \
+                 "0.0176633, 0.0205639, 0.0263682, 0.038159, 0.062383, 0.112137, 0.200296", \
+                 "0.0194019, 0.0222242, 0.0278701, 0.0393536, 0.0630818, 0.112381, 0.200324", \
+                 "0.0218621, 0.0246496, 0.0300858, 0.0410939, 0.0642843, 0.113101, 0.200676", \
+                 "0.024809, 0.0277061, 0.0330995, 0.0436924, 0.0659999, 0.113934, 0.201152", \
+                 "0.0282037, 0.0314099, 0.0370427, 0.0474176, 0.0687385, 0.115301, 0.201672");
+        }
+        cell_fall (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0612521, 0.0639087, 0.0685573, 0.0763526, 0.0892276, 0.111135, 0.145966", \
+                 "0.0647823, 0.0674329, 0.0720761, 0.0798723, 0.0927557, 0.114672, 0.149508", \
+                 "0.072352, 0.0749925, 0.0796208, 0.0874056, 0.100296, 0.12223, 0.15708", \
+                 "0.0842276, 0.0868534, 0.0914618, 0.099236, 0.11214, 0.134106, 0.168983", \
+                 "0.10332, 0.106009, 0.110703, 0.118574, 0.131586, 0.153658, 0.1886", \
+                 "0.127262, 0.130241, 0.135417, 0.143977, 0.157812, 0.180659, 0.215919", \
+                 "0.155081, 0.158394, 0.164163, 0.17362, 0.18852, 0.212425, 0.248641", \
+                 "0.188589, 0.192246, 0.198628, 0.209154, 0.225532, 0.25088, 0.28805");
+        }
+        fall_transition (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0146234, 0.0166272, 0.0203171, 0.0270309, 0.0395559, 0.0639127, 0.107114", \
+                 "0.0146275, 0.0166332, 0.0203151, 0.0270341, 0.0395555, 0.0639104, 0.107112", \
+                 "0.0146413, 0.0166441, 0.0203373, 0.0270485, 0.0395668, 0.0639106, 0.107112", \
+                 "0.0146883, 0.016697, 0.0203934, 0.0271077, 0.0396037, 0.063927, 0.107116", \
+                 "0.0157388, 0.0177018, 0.0212662, 0.027772, 0.0400474, 0.0641795, 0.107231", \
+                 "0.0183809, 0.0204355, 0.024112, 0.0306283, 0.0426599, 0.0660592, 0.108218", \
+                 "0.0216389, 0.0238504, 0.0277572, 0.0343972, 0.0461935, 0.0691561, 0.110729", \
+                 "0.0253076, 0.0277248, 0.0319788, 0.0390834, 0.0509577, 0.0731956, 0.11358");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (pf_8x7_p) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0084018, 0.00925852, 0.0109646, 0.0143363, 0.0209583, 0.0340191, 0.0567472", \
+                 "0.00832069, 0.00917722, 0.0108815, 0.0142508, 0.0208745, 0.0339428, 0.056675", \
+                 "0.00821105, 0.00906146, 0.0107547, 0.0141088, 0.0207288, 0.0338107, 0.0565595", \
+                 "0.0081498, 0.00898375, 0.0106537, 0.0139824, 0.0205893, 0.0336816, 0.056452", \
+                 "0.00818774, 0.00900516, 0.0106491, 0.0139459, 0.0205262, 0.0336125, 0.0563957", \
+                 "0.00841018, 0.00921003, 0.0108259, 0.0140854, 0.0206279, 0.033691, 0.0564723", \
+                 "0.00891139, 0.00969232, 0.0112776, 0.0144938, 0.0209875, 0.0340114, 0.0567755", \
+                 "0.00986707, 0.0106234, 0.0121681, 0.0153238, 0.0217439, 0.0347026, 0.0574283");
+        }
+        fall_power (pf_8x7_p) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0122312, 0.0114687, 0.00993816, 0.00682562, 0.000475415, -0.0123914, -0.0350221", \
+                 "0.012138, 0.0113738, 0.009841, 0.00672948, 0.000383561, -0.0124782, -0.0351063", \
+                 "0.012045, 0.0112755, 0.00973595, 0.0066193, 0.000277703, -0.0125733, -0.0351928", \
+                 "0.0119953, 0.0112186, 0.00966685, 0.00654224, 0.000205487, -0.0126269, -0.0352288", \
+                 "0.012109, 0.0113142, 0.00973807, 0.00658939, 0.000243575, -0.0125767, -0.0351599", \
+                 "0.0125066, 0.0116824, 0.0100691, 0.00688059, 0.000505745, -0.0123226, -0.0348987", \
+                 "0.0132676, 0.0124045, 0.0107406, 0.00749952, 0.00107977, -0.0117763, -0.0343614", \
+                 "0.0145343, 0.013625, 0.0118947, 0.00858339, 0.00210314, -0.0107976, -0.0334077");
+        }
+      }
+    }
+  }
   cell (fill_1) {
     area : 1.0948;
     cell_leakage_power : 0;

@@ -2,7 +2,7 @@
 
 The array has three rows, the middle one flipped so rails are shared, and in
 each row every cell abuts every cell on its left and right, each side both
-as drawn and mirrored.  Both a GDS (for KLayout) and a .mag (for Magic) are
+as drawn and mirrored; a tap follows each such pair.  Both a GDS (for KLayout) and a .mag (for Magic) are
 written from one placement list.
 """
 from __future__ import annotations
@@ -31,13 +31,15 @@ def between_taps(cell: str) -> list[Placement]:
 
 
 def abutment(cell_names: list[str], rows: int = 3) -> list[Placement]:
-    """Every ordered pair (a, b) of cells, each as drawn and mirrored, side by side."""
+    """Every ordered pair (a, b) of cells, each as drawn and mirrored, side by side.
+    A tap follows each pair, so that no diffusion is more than one cell width
+    from a tap (LU.2/LU.3: 15 um) however wide the library's cells are."""
     names = sorted(set(cell_names) | {TAP})
     widths = {n: cells.layout(n).width for n in names}
     seq: list[tuple[str, bool]] = []
     for a, b in itertools.product(names, repeat=2):
         for ma, mb in itertools.product((False, True), repeat=2):
-            seq += [(a, ma), (b, mb)]
+            seq += [(a, ma), (b, mb), (TAP, False)]
     return [p for r in range(rows) for p in _row(seq if r % 2 == 0 else seq[::-1], r, widths)]
 
 

@@ -1,4 +1,5 @@
-"""An independent bench for inv_1's Liberty entries and its stated VDDmin.
+"""An independent bench for the Liberty entries and the stated VDDmin of every
+one-input one-output logic cell (inv_1, buf_2), and for inv_1's ring.
 
 Written apart from probefabric/liberty.py: it shares only the Liberty READER
 (probefabric.liberty.read, arcs, interp, pin_group, cell_group, _name), the
@@ -31,9 +32,9 @@ at four points per corner: the smallest grid point, the largest, the centre
 of grid cell (3, 2) (off the grid: the table is interpolated) and the
 datasheet's stated point.  Tolerances and their reasons: see `tolerance`.
 
-VDDmin, a second definition (one session per process corner): the cell
+VDDmin, a second definition (one session per cell and process corner): the cell
 driven straight from an ideal ramp (no driver cell), an FO4 load of extracted
-inv_1 inputs, 1 MHz vectors, full swing = within 10 % of the expected rail at
+inv_1 inputs (LOAD_CELL, the stated bench's load), 1 MHz vectors, full swing = within 10 % of the expected rail at
 the end of each vector, VDD swept in 10 mV steps over a bounded range.
 
 The 11-stage ring oscillator (one session per process corner; template
@@ -65,7 +66,8 @@ from probefabric import kit, liberty
 from probefabric.docs import STATED
 
 CASES = Path(__file__).parent / "cases" / "bench"
-CELL = "inv_1"
+CELL = "inv_1"              # the ring's cell, and the cell the damaged copies edit
+LOAD_CELL = "inv_1"         # the VDDmin load: FO4 of its input, as the stated bench's
 CORNERS = ("tt_025C_1v80", "tt_025C_0v50")
 DONE = "BENCH_DONE"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -141,6 +143,7 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 @dataclass
 class Lib:
     path: Path
+    cell: str
     corner: str
     process: str
     temp: float
@@ -192,7 +195,7 @@ def read_lib(path: Path, cell: str = CELL) -> Lib:
     if len(arcs) != 1:
         raise BenchError(f"{path}: {cell} has {len(arcs)} arcs {ins[0]} -> {outs[0]}, not one")
     ip = liberty.pin_group(lib, cell, ins[0])
-    return Lib(path=Path(path), corner=oc_name, process=process, temp=float(oc["temperature"]),
+    return Lib(path=Path(path), cell=cell, corner=oc_name, process=process, temp=float(oc["temperature"]),
                vdd=float(oc["voltage"]), pct={k: float(lib[k]) for k in THRESHOLDS},
                derate=float(lib["slew_derate_from_library"]),
                supply_pins=[p for p, t in pg.items() if t in ("primary_power", "nwell")],
@@ -316,12 +319,12 @@ def _ports(lib: Lib, ports: list[str], vdd_node: str, conn: dict[str, str]) -> s
     net = {**{p: vdd_node for p in lib.supply_pins}, **{p: "0" for p in lib.ground_pins}, **conn}
     missing = [p for p in ports if p not in net]
     if missing:
-        raise BenchError(f"{CELL} ports {missing} are neither Liberty pins nor power pins of {lib.path}")
+        raise BenchError(f"{lib.cell} ports {missing} are neither Liberty pins nor power pins of {lib.path}")
     return " ".join(net[p] for p in ports)
 
 
 def deck(lib: Lib, netlist: Path) -> str:
-    ports = subckt_ports(netlist, CELL)
+    ports = subckt_ports(netlist, lib.cell)
     t = timing(lib)
     v, pct = lib.vdd, lib.pct
     lv = lambda k: num(pct[k] / 100 * v)
@@ -331,7 +334,7 @@ def deck(lib: Lib, netlist: Path) -> str:
         up = thr / ((pct["slew_upper_threshold_pct_rise"] - pct["slew_lower_threshold_pct_rise"]) / 100)
         down = thr / ((pct["slew_upper_threshold_pct_fall"] - pct["slew_lower_threshold_pct_fall"]) / 100)
         blocks.append(template("point.sp").format(
-            tag=p.tag, label=f"{p.label} ({num(p.slew)} ns, {num(p.load)} pF)", cell=CELL,
+            tag=p.tag, label=f"{p.label} ({num(p.slew)} ns, {num(p.load)} pF)", cell=lib.cell,
             slew=num(p.slew), derate=num(lib.derate), load=num(p.load), vdd=num(v),
             rise_lo=num(pct["slew_lower_threshold_pct_rise"]), rise_hi=num(pct["slew_upper_threshold_pct_rise"]),
             fall_lo=num(pct["slew_lower_threshold_pct_fall"]), fall_hi=num(pct["slew_upper_threshold_pct_fall"]),
@@ -346,12 +349,12 @@ def deck(lib: Lib, netlist: Path) -> str:
     for k, level in enumerate((0, 1)):
         tag = f"s{k}"
         blocks.append(template("static.sp").format(
-            tag=tag, pin=lib.input, level=level, when=("" if level else "!") + lib.input, cell=CELL, vdd=num(v),
+            tag=tag, pin=lib.input, level=level, when=("" if level else "!") + lib.input, cell=lib.cell, vdd=num(v),
             ports=_ports(lib, ports, f"vdd_{tag}", {lib.input: f"vdd_{tag}" if level else "0",
                                                     lib.output: f"out_{tag}"})))
         prints.append(f"print V{tag}dd#branch")
     return template("deck.sp").format(
-        title=f"{CELL} Liberty bench, {lib.corner}: {lib.process} {num(lib.temp)} C {num(v)} V",
+        title=f"{lib.cell} Liberty bench, {lib.corner}: {lib.process} {num(lib.temp)} C {num(v)} V",
         model_lib=kit.spice_lib(), process=lib.process, temp=num(lib.temp), netlist=Path(netlist).resolve(),
         instances="\n".join(blocks), gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}",
         tstep=num(t.tstep) + "n", tstop=num(t.t_end) + "n", prints="\n".join(prints))
@@ -369,7 +372,7 @@ class Measured:
 
 def measure(lib: Lib, netlist: Path, folder: Path) -> Measured:
     """One ngspice session: every point and both static states of `lib`'s corner."""
-    r = run_ngspice(deck(lib, netlist), folder, f"bench_{lib.corner}")
+    r = run_ngspice(deck(lib, netlist), folder, f"bench_{lib.cell}_{lib.corner}")
     v, t, pct = lib.vdd, timing(lib), lib.pct
     senses, figs = set(), {}
     for p in points(lib):
@@ -558,19 +561,25 @@ def vddmin_problems(ideal: float, stated: float) -> list[str]:
     return []
 
 
-def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int) -> str:
-    ports = subckt_ports(netlist, CELL)
+def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int,
+                load: Lib, load_netlist: Path) -> str:
+    """`lib`/`netlist`: the cell under test; `load`/`load_netlist`: LOAD_CELL's (its pins
+    from its own Liberty entry, the same file)."""
+    ports = subckt_ports(netlist, lib.cell)
+    load_ports = subckt_ports(load_netlist, load.cell)
     pwl = [(0.0, VECTORS[0])]
     for k in range(1, len(VECTORS)):
         pwl += [(k * PERIOD_NS, VECTORS[k - 1]), (k * PERIOD_NS + EDGE_NS, VECTORS[k])]
-    loads = [f"Xload{k} " + _ports(lib, ports, "vdd", {lib.input: "out", lib.output: f"load_out{k}"}) + f" {CELL}"
-             for k in range(FANOUT)]
+    loads = [f"Xload{k} " + _ports(load, load_ports, "vdd", {load.input: "out", load.output: f"load_out{k}"})
+             + f" {load.cell}" for k in range(FANOUT)]
+    netlists = dict.fromkeys(Path(n).resolve() for n in (netlist, load_netlist))
     samples = [f".meas tran sample{k} find v(out) at={num((k + 1) * PERIOD_NS - SAMPLE_BEFORE_NS)}n"
                for k in range(len(VECTORS))]
     return template("vddmin.sp").format(
-        title=f"{CELL} VDDmin from an ideal ramp, FO{FANOUT}, {process} {num(VDDMIN_TEMP)} C",
-        cell=CELL, edge=num(EDGE_NS), fanout=FANOUT, period=num(PERIOD_NS), before=num(SAMPLE_BEFORE_NS),
-        model_lib=kit.spice_lib(), process=process, temp=num(VDDMIN_TEMP), netlist=Path(netlist).resolve(),
+        title=f"{lib.cell} VDDmin from an ideal ramp, FO{FANOUT}, {process} {num(VDDMIN_TEMP)} C",
+        cell=lib.cell, load_cell=load.cell, edge=num(EDGE_NS), fanout=FANOUT, period=num(PERIOD_NS),
+        before=num(SAMPLE_BEFORE_NS), model_lib=kit.spice_lib(), process=process, temp=num(VDDMIN_TEMP),
+        includes="\n".join(f".include {n}" for n in netlists),
         v_top=num(v_top), step=num(VDD_STEP), count=count,
         pwl=" ".join(f"{num(t)}n {x}" for t, x in pwl),
         dut_ports=_ports(lib, ports, "vdd", {lib.input: "in", lib.output: "out"}),
@@ -578,9 +587,11 @@ def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int)
         tstep=num(PERIOD_NS / 500) + "n", tstop=num(len(VECTORS) * PERIOD_NS) + "n")
 
 
-def vddmin_sweep(lib: Lib, netlist: Path, process: str, folder: Path, v_top: float, count: int) -> VddminSweep:
+def vddmin_sweep(lib: Lib, netlist: Path, process: str, folder: Path, v_top: float, count: int,
+                 load: Lib, load_netlist: Path) -> VddminSweep:
     """VDD from v_top down in 10 mV steps (count steps) in one ngspice session."""
-    r = run_ngspice(vddmin_deck(lib, netlist, process, v_top, count), folder, f"vddmin_{process}")
+    r = run_ngspice(vddmin_deck(lib, netlist, process, v_top, count, load, load_netlist), folder,
+                    f"vddmin_{lib.cell}_{process}")
     groups: list[list[tuple[str, float]]] = []
     for name, x in r.values:
         if name == "bench_vdd":
@@ -665,16 +676,16 @@ def ring_node(k: int) -> str:
 
 
 def ring_deck(lib: Lib, netlist: Path, process: str, vdds: list[float]) -> str:
-    ports = subckt_ports(netlist, CELL)
+    ports = subckt_ports(netlist, lib.cell)
     instances = [f"Xstage{k} " + _ports(lib, ports, "vdd", {lib.input: ring_node(k), lib.output: ring_node(k + 1)})
-                 + f" {CELL}" for k in range(1, RING_STAGES + 1)]
+                 + f" {lib.cell}" for k in range(1, RING_STAGES + 1)]
     swing = []
     for k in range(1, RING_STAGES + 1):
         swing += [f"    meas tran ring_max{k} max v({ring_node(k)}) from=$&t_first to=$&t_last",
                   f"    meas tran ring_min{k} min v({ring_node(k)}) from=$&t_first to=$&t_last"]
     kick = [KICK_AT_PS, KICK_AT_PS + 1, KICK_AT_PS + KICK_PS, KICK_AT_PS + KICK_PS + 1]
     return template("ring.sp").format(
-        title=f"{RING_STAGES}-stage ring of {CELL}, {process} {num(RING_TEMP)} C", stages=RING_STAGES, cell=CELL,
+        title=f"{RING_STAGES}-stage ring of {lib.cell}, {process} {num(RING_TEMP)} C", stages=RING_STAGES, cell=lib.cell,
         temp=num(RING_TEMP), process=process, model_lib=kit.spice_lib(), netlist=Path(netlist).resolve(),
         kick_c=num(KICK_C_FF), kick_node=ring_node(KICK_NODE), kick_ps=num(KICK_PS), kick_at_ps=num(KICK_AT_PS),
         meas_node=ring_node(MEAS_NODE), meas_stages=MEAS_NODE - KICK_NODE, v_first=num(vdds[0]),

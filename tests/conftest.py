@@ -1,12 +1,13 @@
 import os
 import time
+import tomllib
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from probefabric import cells
+from probefabric import cells, sim
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
@@ -15,12 +16,35 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 WORKERS = 4
 
 
-def parallel(fn, items, workers: int = WORKERS) -> dict:
+def parallel(fn, items, workers: int = WORKERS, keep_errors: bool = False) -> dict:
     """{item: fn(item)} with the calls run concurrently (they are subprocess-bound);
-    the first exception is raised."""
+    the first exception is raised, or with keep_errors each item's exception is its value
+    (so that one cell's failure fails only that cell's tests)."""
     items = list(items)
+
+    def call(item):
+        try:
+            return fn(item)
+        except Exception as e:          # noqa: BLE001 - handed to the test of that item
+            if not keep_errors:
+                raise
+            return e
     with ThreadPoolExecutor(max_workers=min(workers, len(items)) or 1) as ex:
-        return dict(zip(items, ex.map(fn, items)))
+        return dict(zip(items, ex.map(call, items)))
+
+
+def ok(value):
+    """A parallel(keep_errors=True) value, or that item's exception raised."""
+    if isinstance(value, Exception):
+        raise value
+    return value
+
+
+# The library's cells with logic (a function check and a VDD sweep), and among them the
+# combinational ones (no [ff] group in cell.toml).
+LOGIC_CELLS = [c for c in cells.names() if sim.has_logic(c)]
+COMBINATIONAL_CELLS = [c for c in LOGIC_CELLS
+                       if "ff" not in tomllib.loads((cells.folder(c) / "cell.toml").read_text())]
 
 
 @pytest.fixture

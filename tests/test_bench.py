@@ -1,11 +1,12 @@
 """The independent bench (tests/bench_inv.py, decks tests/cases/bench/*.sp) against
-the committed Liberty files and the stated VDDmin of inv_1.
+the committed Liberty files and the stated VDDmin of every combinational cell
+(inv_1, buf_2), and the stated ring of inv_1.
 
-One module-scoped fixture runs six ngspice sessions, four at a time: the
-11-stage ring at tt and at ss (first: the longest), the Liberty bench at each
+One module-scoped fixture runs its ngspice sessions four at a time: the 11-stage
+ring at tt and at ss (first: the longest), and per cell the Liberty bench at each
 corner (every point and both static states in one session) and the ideal-ramp
-VDDmin sweep at tt and at ss.  The damaged copies are text edits
-of the committed files; each must fail the bench, naming the damaged entry."""
+VDDmin sweep at tt and at ss.  The damaged copies are text edits of inv_1's entry
+in the committed files; each must fail the bench, naming the damaged entry."""
 import ast
 import dataclasses
 import json
@@ -17,9 +18,18 @@ from pathlib import Path
 import pytest
 
 import bench_inv as B
+from conftest import COMBINATIONAL_CELLS
 from probefabric import liberty, sim
 
-FIGURES = Path(__file__).parents[1] / "cells" / B.CELL / "figures.json"     # the stated VDDmin and ring
+CELLS = COMBINATIONAL_CELLS          # one input and one output each (B.read_lib refuses any other)
+CELL_CORNERS = [(c, k) for c in CELLS for k in B.CORNERS]
+CELL_PROCESSES = [(c, p) for c in CELLS for p in B.VDDMIN_PROCESSES]
+
+
+def _figures(cell: str) -> dict:
+    """The stated VDDmin (and inv_1's ring) of a cell."""
+    return json.loads((Path(__file__).parents[1] / "cells" / cell / "figures.json").read_text())
+
 
 VDDMIN_HALF_RANGE = 0.05      # the sweep: stated +- 50 mV (11 steps of 10 mV)
 
@@ -27,48 +37,54 @@ VDDMIN_HALF_RANGE = 0.05      # the sweep: stated +- 50 mV (11 steps of 10 mV)
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     run = tmp_path_factory.mktemp("bench")
-    net = sim.extracted(B.CELL, run / "dut")
-    libs = {c: B.read_lib(liberty.lib_path(c)) for c in B.CORNERS}
-    figures = json.loads(FIGURES.read_text())
-    stated, ring_stated = figures["vddmin"], figures["ring"]["ours"]
+    assert B.CELL in CELLS and B.LOAD_CELL in CELLS
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        nets = dict(zip(CELLS, ex.map(lambda c: sim.extracted(c, run / "dut" / c), CELLS)))
+    libs = {(c, k): B.read_lib(liberty.lib_path(k), c) for c, k in CELL_CORNERS}
+    stated = {c: _figures(c)["vddmin"] for c in CELLS}
+    ring_stated = _figures(B.CELL)["ring"]["ours"]
+    ring_lib, load = libs[(B.CELL, B.CORNERS[0])], libs[(B.LOAD_CELL, B.CORNERS[0])]
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=4) as ex:
-        rings = {p: ex.submit(B.ring_session, libs[B.CORNERS[0]], net, p, B.ring_vdds(ring_stated[p]),
+        rings = {p: ex.submit(B.ring_session, ring_lib, nets[B.CELL], p, B.ring_vdds(ring_stated[p]),
                               run / f"ring_{p}") for p in B.RING_PROCESSES}
-        meas = {c: ex.submit(B.measure, libs[c], net, run / c) for c in B.CORNERS}
-        sweeps = {p: ex.submit(B.vddmin_sweep, libs[B.CORNERS[0]], net, p, run / f"vddmin_{p}",
-                               round(stated[p] + VDDMIN_HALF_RANGE, 3),
-                               round(2 * VDDMIN_HALF_RANGE / B.VDD_STEP) + 1)
-                  for p in B.VDDMIN_PROCESSES}
-        out = {"libs": libs, "net": net, "stated": stated, "run": run,
-               "measured": {c: f.result() for c, f in meas.items()},
-               "sweeps": {p: f.result() for p, f in sweeps.items()},
+        meas = {ck: ex.submit(B.measure, libs[ck], nets[ck[0]], run / ck[0] / ck[1]) for ck in CELL_CORNERS}
+        sweeps = {(c, p): ex.submit(B.vddmin_sweep, libs[(c, B.CORNERS[0])], nets[c], p, run / f"vddmin_{c}_{p}",
+                                    round(stated[c][p] + VDDMIN_HALF_RANGE, 3),
+                                    round(2 * VDDMIN_HALF_RANGE / B.VDD_STEP) + 1, load, nets[B.LOAD_CELL])
+                  for c, p in CELL_PROCESSES}
+        out = {"libs": libs, "nets": nets, "stated": stated, "run": run,
+               "measured": {ck: f.result() for ck, f in meas.items()},
+               "sweeps": {cp: f.result() for cp, f in sweeps.items()},
                "ring_stated": ring_stated, "rings": {p: f.result() for p, f in rings.items()}}
     out["wall_s"] = time.monotonic() - t0
-    print(f"\nbench sessions (6, 4 concurrent): {out['wall_s']:.1f} s wall")
+    n = len(rings) + len(meas) + len(sweeps)
+    print(f"\nbench sessions ({n}, 4 concurrent): {out['wall_s']:.1f} s wall")
     return out
 
 
 # ------------------------------------------------------------------ the committed files pass
-@pytest.mark.parametrize("corner", B.CORNERS)
-def test_committed_liberty_agrees_with_the_bench(bench, corner):
-    rows = B.compare(bench["libs"][corner], bench["measured"][corner])
+@pytest.mark.parametrize("cell,corner", CELL_CORNERS)
+def test_committed_liberty_agrees_with_the_bench(bench, cell, corner):
+    rows = B.compare(bench["libs"][(cell, corner)], bench["measured"][(cell, corner)])
     print("\n" + B.table(rows))
     # every entry at every point: sense, 4 points x (4 time + 2 power + 3 capacitance), 2 states, the mean
     assert len(rows) == 1 + 4 * 9 + 2 + 1
     assert not B.failures(rows), "\n".join(B.failures(rows))
 
 
-@pytest.mark.parametrize("corner", B.CORNERS)
-def test_every_datasheet_figure_is_remeasured(bench, corner):
+@pytest.mark.parametrize("cell,corner", CELL_CORNERS)
+def test_every_datasheet_figure_is_remeasured(bench, cell, corner):
     """The datasheet prints delays and energies at the stated point, the pin
     capacitance and the leakage: each is a row of the bench."""
-    rows = B.compare(bench["libs"][corner], bench["measured"][corner])
+    lib = bench["libs"][(cell, corner)]
+    rows = B.compare(lib, bench["measured"][(cell, corner)])
     at_stated = {r.entry for r in rows if r.point == "datasheet"}
     assert {"cell_rise", "cell_fall", "rise_power", "fall_power", "capacitance"} <= at_stated
-    stated = next(p for p in B.points(bench["libs"][corner]) if p.tag == "pstated")
+    stated = next(p for p in B.points(lib) if p.tag == "pstated")
     assert (stated.slew, stated.load) == B.STATED[corner]
-    assert {r.entry for r in rows} >= {"leakage[!A]", "leakage[A]", "cell_leakage_power", "timing_sense"}
+    a = lib.input
+    assert {r.entry for r in rows} >= {f"leakage[!{a}]", f"leakage[{a}]", "cell_leakage_power", "timing_sense"}
 
 
 # ------------------------------------------------------------------ damaged copies fail
@@ -95,15 +111,19 @@ def _replace_once(text: str, a: str, b: str) -> str:
     return text.replace(a, b)
 
 
-def _min_leakage(text: str) -> str:
-    """inv_1's cell_leakage_power written as the min over its states."""
-    start = text.index("  cell (inv_1)")
-    end = text.index("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else len(text)
-    cell = text[start:end]
+def _min_leakage(cell: str) -> str:
+    """A cell's cell_leakage_power written as the min over its states."""
     vals = [float(v) for v in re.findall(r'when : "!?A";\s*value : ([-\d.e+]+);', cell)]
     assert len(vals) == 2
-    return text[:start] + re.sub(r"(cell_leakage_power : )([-\d.e+]+);", lambda m: f"{m.group(1)}{min(vals):.6g};",
-                                 cell, count=1) + text[end:]
+    return re.sub(r"(cell_leakage_power : )([-\d.e+]+);", lambda m: f"{m.group(1)}{min(vals):.6g};", cell, count=1)
+
+
+def _in_cell(text: str, cell: str, edit) -> str:
+    """`edit` applied to one cell's group of a Liberty text only."""
+    start = text.index(f"  cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    return text[:start] + edit(text[start:end]) + text[end:]
 
 
 DAMAGES = {
@@ -129,15 +149,16 @@ def test_damaged_copy_fails_naming_the_entry(bench, corner, damage, tmp_path):
     edit, entries = DAMAGES[damage]
     committed = liberty.lib_path(corner)
     text = committed.read_text()
-    damaged = edit(text)
+    damaged = _in_cell(text, B.CELL, edit)
     assert damaged != text
     path = tmp_path / committed.name
     path.write_text(damaged)
-    lib = B.read_lib(path)
+    lib = B.read_lib(path, B.CELL)
     # the bench's deck reads only the header, pins and indices: the damaged copy gives the
     # same deck, so the corner's one measurement judges it
-    assert B.deck(lib, bench["net"]) == B.deck(bench["libs"][corner], bench["net"])
-    rows = B.compare(lib, bench["measured"][corner])
+    net = bench["nets"][B.CELL]
+    assert B.deck(lib, net) == B.deck(bench["libs"][(B.CELL, corner)], net)
+    rows = B.compare(lib, bench["measured"][(B.CELL, corner)])
     failed = {r.entry for r in rows if not r.ok}
     assert failed == entries, f"{damage}: failed {sorted(failed)}\n" + "\n".join(B.failures(rows))
 
@@ -184,10 +205,10 @@ def test_timing_sense_must_be_equal():
 
 
 # ------------------------------------------------------------------ VDDmin, second definition
-@pytest.mark.parametrize("process", B.VDDMIN_PROCESSES)
-def test_ideal_ramp_vddmin_agrees_with_the_stated(bench, process):
-    s, stated = bench["sweeps"][process], bench["stated"][process]
-    print(f"\n{process}: ideal-ramp VDDmin {s.vddmin:.2f} V (first fail {s.first_fail:.2f} V, "
+@pytest.mark.parametrize("cell,process", CELL_PROCESSES)
+def test_ideal_ramp_vddmin_agrees_with_the_stated(bench, cell, process):
+    s, stated = bench["sweeps"][(cell, process)], bench["stated"][cell][process]
+    print(f"\n{cell} {process}: ideal-ramp VDDmin {s.vddmin:.2f} V (first fail {s.first_fail:.2f} V, "
           f"crossing {s.crossing:.4f} V), stated {stated:.2f} V")
     assert s.first_fail == pytest.approx(s.vddmin - B.VDD_STEP)
     assert s.first_fail < s.crossing <= s.vddmin
@@ -326,11 +347,12 @@ def test_ring_deck_is_independent_of_the_ring_code_and_of_the_stated_figures(ben
     imported |= {f"{n.module}.{a.name}" for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
     assert not {m for m in imported if m.startswith(("probefabric.ring", "probefabric.spice"))}, imported
     stated = bench["ring_stated"]["tt"]
-    deck = B.ring_deck(bench["libs"][B.CORNERS[0]], bench["net"], "tt", B.ring_vdds(stated))
+    lib, net = bench["libs"][(B.CELL, B.CORNERS[0])], bench["nets"][B.CELL]
+    deck = B.ring_deck(lib, net, "tt", B.ring_vdds(stated))
     assert ".ic" not in deck.lower() and B.ring_node(B.KICK_NODE) != B.ring_node(B.MEAS_NODE)
     doubled = {k: ({**v, "freq_hz": 2 * v["freq_hz"], "energy_fj": 2 * v["energy_fj"]} if isinstance(v, dict) else v)
                for k, v in stated.items()}
-    assert B.ring_deck(bench["libs"][B.CORNERS[0]], bench["net"], "tt", B.ring_vdds(doubled)) == deck
+    assert B.ring_deck(lib, net, "tt", B.ring_vdds(doubled)) == deck
 
 
 def test_ring_session_wants_vdd_going_down(tmp_path):

@@ -9,9 +9,10 @@ import pytest
 
 from probefabric import cells, kit, liberty
 
-from conftest import parallel
+from conftest import COMBINATIONAL_CELLS, ok, parallel
 
 CORNERS = list(liberty.CORNERS)
+CELL_CORNERS = [(c, k) for c in COMBINATIONAL_CELLS for k in CORNERS]
 
 
 @pytest.fixture(scope="module")
@@ -35,14 +36,20 @@ def test_regenerated_figures_equal_committed(corner, regenerated):
 def test_committed_library_content(corner):
     lib = liberty.read(liberty.lib_path(corner))
     assert [liberty._name(c) for c in lib.get_groups("cell")] == cells.names()
-    (pin, rel, sense, t), = liberty.arcs(lib, "inv_1")
-    assert (pin, rel, sense) == ("Y", "A", "negative_unate")
-    assert set(t) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        vals = t[kind][2]
-        assert all(v > 0 for row in vals for v in row)
-        assert all(row[j] < row[j + 1] for row in vals for j in range(len(row) - 1)), f"{kind} not rising with load"
-    assert 0.0005 < liberty.pin_cap(lib, "inv_1", "A") < 0.005
+    assert [(p, r, s) for p, r, s, _ in liberty.arcs(lib, "inv_1")] == [("Y", "A", "negative_unate")]
+    assert [(p, r, s) for p, r, s, _ in liberty.arcs(lib, "buf_2")] == [("X", "A", "positive_unate")]
+    for cell in COMBINATIONAL_CELLS:
+        want = [(a.output, a.related, a.sense) for a in liberty.cell_arcs(cell)]
+        assert [(p, r, s) for p, r, s, _ in liberty.arcs(lib, cell)] == want, cell
+        for _, rel, _, t in liberty.arcs(lib, cell):
+            assert set(t) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                              "fall_power"}
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                vals = t[kind][2]
+                assert all(v > 0 for row in vals for v in row), (cell, kind)
+                assert all(row[j] < row[j + 1] for row in vals for j in range(len(row) - 1)), \
+                    f"{cell} {kind} not rising with load"
+            assert 0.0005 < liberty.pin_cap(lib, cell, rel) < 0.005, cell
     for c in ("tap_1", "fill_1"):
         g = liberty.cell_group(lib, c)
         assert g.get_groups("pin") == [] and g.get_groups("pg_pin")
@@ -58,16 +65,18 @@ def _off_grid_point(corner: str) -> tuple[float, float]:
 @pytest.fixture(scope="module")
 def off_grid(tmp_path_factory):
     base = tmp_path_factory.mktemp("offgrid")
-    return parallel(lambda c: liberty.measure_point(c, "inv_1", *_off_grid_point(c), base / c), CORNERS)
+    return parallel(lambda ck: liberty.measure_point(ck[1], ck[0], *_off_grid_point(ck[1]), base / ck[0] / ck[1]),
+                    CELL_CORNERS, keep_errors=True)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_off_grid_arc_matches_interpolation(corner, off_grid):
-    """inv_1 A->Y re-simulated off the grid, in its own session: within 5 % or 2 ps of the table."""
+@pytest.mark.parametrize("cell,corner", CELL_CORNERS)
+def test_off_grid_arc_matches_interpolation(cell, corner, off_grid):
+    """Each combinational cell's arc re-simulated off the grid, in its own session: within
+    5 % or 2 ps of the table."""
     slew, load = _off_grid_point(corner)
     assert slew not in liberty.CORNERS[corner].slews_ns and load not in liberty.LOADS_PF
-    (_, _, _, t), = liberty.arcs(liberty.read(liberty.lib_path(corner)), "inv_1")
-    assert liberty.resim_problems(t, slew, load, off_grid[corner]) == []
+    (_, _, _, t), = liberty.arcs(liberty.read(liberty.lib_path(corner)), cell)
+    assert liberty.resim_problems(t, slew, load, ok(off_grid[(cell, corner)])) == []
 
 
 def _sta(lib, tmp_path):
@@ -92,11 +101,12 @@ def test_halved_delay_is_caught_by_the_compare(regenerated, tmp_path):
     corner = "tt_025C_1v80"
     committed = liberty.lib_path(corner)
     text = committed.read_text()
-    m = re.search(r"cell_rise \(\w+\) \{.*?values\(\"([^,\"]+),", text, re.S)
+    m = re.search(r"cell_rise \(\w+\) \{.*?values\(\"([^,\"]+),", text[text.index("  cell (inv_1)"):], re.S)
     assert m, "no cell_rise table found"
     value = float(m.group(1))
     damaged = tmp_path / committed.name
-    damaged.write_text(text[:m.start(1)] + f"{value / 2:.6g}" + text[m.end(1):])
+    at = text.index("  cell (inv_1)")
+    damaged.write_text(text[:at + m.start(1)] + f"{value / 2:.6g}" + text[at + m.end(1):])
     # the damaged copy is still a well-formed library that OpenSTA accepts ...
     assert liberty.figures(liberty.read(damaged))["inv_1/Y/A/cell_rise[0][0]"] == pytest.approx(value / 2, rel=1e-5)
     rc, out = _sta(damaged, tmp_path)
@@ -156,7 +166,7 @@ def test_compare_at_its_half_picosecond_floor(kind, shift_ps, caught):
 def test_compare_catches_a_changed_word(attr, value):
     lib = liberty.read(liberty.lib_path("tt_025C_1v80"))
     words = liberty.attributes(lib)
-    key = next(k for k in words if k.endswith(f"/{attr}"))
+    key = next(k for k in words if k.endswith(f"/{attr}") and words[k] != value)
     assert liberty.compare_attributes(words, dict(words)) == []
     bad = liberty.compare_attributes({**words, key: value}, words)
     assert len(bad) == 1 and bad[0].startswith(f"{key}:"), bad

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from probefabric import cells, kit, lvs, schematic, signoff
+from probefabric import cells, kit, lvs, schematic, signoff, sim
 from probefabric import template as T
 
 CELLS = cells.names()
@@ -128,11 +128,11 @@ def test_tolerance_covers_every_device():
 
 @pytest.mark.parametrize("cell", WITH_DEVICES)
 def test_pin_swap_fails(signed_off, tmp_path, cell):
-    """The first device's gate and drain nets (inv_1: A and Y), both cell pins, exchanged on
-    every device: the same circuit with two pins swapped, so netgen fails pin matching."""
+    """The cell's first two signal pins (inv_1: A and Y; buf_2: A and X) exchanged on every
+    device: the same circuit with two pins swapped, so netgen fails pin matching."""
     good = signed_off[cell].schematic.read_text()
-    _, (drain, gate, *_) = _terminals(_blocks(good)[0].group())
-    assert {drain, gate} <= set(_ports(good)), f"{cell}: {drain}, {gate} are not both pins"
+    drain, gate = [p for p in _ports(good) if p not in sim.POWER][:2]
+    assert any({drain, gate} & set(_terminals(b.group())[1]) for b in _blocks(good)), f"{cell}: {drain}, {gate}"
     text = good
     for b in reversed(_blocks(good)):
         line, nets = _terminals(b.group())

@@ -1,13 +1,16 @@
 """ngspice on the extracted (R+C) netlists: function against the Verilog
-model (inv_1), DC leakage (tap_1, fill_1), and the damaged inner node.  The
-simulations run side by side in one module fixture; each test asserts on one."""
+model (every cell with logic), DC leakage (tap_1, fill_1), and the damaged inner
+node.  The simulations run side by side in one module fixture; each test asserts
+on one."""
 from pathlib import Path
 
 import pytest
 
 from probefabric import cells, sim, spice
 
-from conftest import parallel
+from conftest import LOGIC_CELLS, ok, parallel
+
+FUNCTION_RUNS = [(c, k) for c in LOGIC_CELLS for k in sim.CORNERS]
 
 CUT_OLD, CUT_NEW = "  Y 4 3 4 11\n", "  Y 4 3 4 5\n"      # the li1 Y strap shortened: drains apart
 LEAKY = ".subckt tap_1 VGND VPWR\nR0 VPWR VGND 1.7647G\n.ends\n"      # 1.02 nA at 1.8 V: 2 % past the bound
@@ -31,8 +34,7 @@ def runs(tmp_path_factory):
         return str(e.value)
 
     jobs = {
-        "tt": lambda d: sim.check_function("inv_1", "tt", sim.VDDS, d),
-        "ss": lambda d: sim.check_function("inv_1", "ss", sim.VDDS, d),
+        **{f"{c}.{k}": (lambda d, c=c, k=k: sim.check_function(c, k, sim.VDDS, d)) for c, k in FUNCTION_RUNS},
         "cut_net": lambda d: sim.extracted("inv_1", d, cut),
         "cut": lambda d: sim.check_function("inv_1", "tt", sim.VDDS, d, cut),
         "tap_1": lambda d: sim.check_dc("tap_1", d),
@@ -41,14 +43,14 @@ def runs(tmp_path_factory):
         "split": lambda d: sim.check_dc("tap_1", d, netlist=base / "split.spice"),
         "broken": failed_run,
     }
-    out = parallel(lambda k: jobs[k](base / k), jobs)
+    out = parallel(lambda k: jobs[k](base / k), jobs, keep_errors=True)
     out["base"] = base
     return out
 
 
-@pytest.mark.parametrize("corner", sim.CORNERS)
-def test_inv_1_matches_model_with_full_swing(corner, runs):
-    checks = runs[corner]
+@pytest.mark.parametrize("cell,corner", FUNCTION_RUNS)
+def test_matches_model_with_full_swing(cell, corner, runs):
+    checks = ok(runs[f"{cell}.{corner}"])
     assert [c.vdd for c in checks] == list(sim.VDDS)
     for c in checks:
         assert c.ok, f"{corner} {c.vdd} V: {c.detail}"
@@ -59,15 +61,15 @@ def test_inv_1_matches_model_with_full_swing(corner, runs):
 def test_inner_node_cut_fails_the_function_check(runs):
     """inv_1 with the li1 Y strap shortened: the n and p drains are separate,
     Y can no longer be pulled up."""
-    pfet = [l.split() for l in runs["cut_net"].read_text().splitlines() if "sky130_fd_pr__pfet" in l]
+    pfet = [l.split() for l in ok(runs["cut_net"]).read_text().splitlines() if "sky130_fd_pr__pfet" in l]
     assert len(pfet) == 1 and not any(t.split(".")[0] == "Y" for t in pfet[0][1:5])   # p drain is not Y
-    for c in runs["cut"]:
+    for c in ok(runs["cut"]):
         assert not c.ok and c.mismatches > 0, f"the cut inner node passed at {c.vdd} V"
 
 
 @pytest.mark.parametrize("cell", ["tap_1", "fill_1"])
 def test_no_logic_cells_dc(cell, runs):
-    r = runs[cell]
+    r = ok(runs[cell])
     assert r.ok, r.why
     assert set(r.currents) == set(sim.VDDS)
     assert all(i < sim.LEAK_BOUND_A for i in r.currents.values())
@@ -78,15 +80,15 @@ def test_no_logic_cells_dc(cell, runs):
 
 
 def test_dc_check_catches_a_leak_and_unmerged_wells(runs):
-    r = runs["leaky"]
+    r = ok(runs["leaky"])
     assert not r.ok and "bound" in r.why
     assert r.currents[1.8] == pytest.approx(1.02e-9, rel=1e-3)
-    r = runs["split"]
+    r = ok(runs["split"])
     assert not r.ok and "wells not merged" in r.why
 
 
 def test_failed_run_names_the_deck(runs):
-    assert str(runs["base"] / "broken" / "broken.sp") in runs["broken"]
+    assert str(runs["base"] / "broken" / "broken.sp") in ok(runs["broken"])
 
 
 def test_step_results_name_corner_and_vdd(tmp_path, monkeypatch):

@@ -1,25 +1,27 @@
-"""VDDmin: re-run the one-session sweep per corner; it must agree with the
-stated value (cells/<cell>/figures.json) within one step, and inv_1 must
-work at 0.50 V at tt."""
+"""VDDmin: re-run the one-session sweep per cell with logic and corner; it must agree
+with the stated value (cells/<cell>/figures.json) within one step, and every cell
+must work at 0.50 V at tt."""
 import pytest
 
 from probefabric import vddmin
 
-from conftest import parallel
+from conftest import LOGIC_CELLS, ok, parallel
+
+SWEEPS = [(c, k) for c in LOGIC_CELLS for k in vddmin.CORNERS]
 
 
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
-    """Both corners' sweeps of inv_1, run side by side (one ngspice session each)."""
+    """Each cell's sweeps at both corners, run side by side (one ngspice session each)."""
     base = tmp_path_factory.mktemp("vddmin")
-    return parallel(lambda c: vddmin.sweep("inv_1", c, base / c), vddmin.CORNERS)
+    return parallel(lambda ck: vddmin.sweep(ck[0], ck[1], base / ck[0] / ck[1]), SWEEPS, keep_errors=True)
 
 
-@pytest.mark.parametrize("corner", vddmin.CORNERS)
-def test_inv_1_vddmin_as_stated(corner, sweeps):
-    stated = vddmin.stated("inv_1")
-    s = sweeps[corner]
-    assert s.vddmin is not None, f"inv_1 fails at {vddmin.V_START} V at {corner}"
+@pytest.mark.parametrize("cell,corner", SWEEPS)
+def test_vddmin_as_stated(cell, corner, sweeps):
+    stated = vddmin.stated(cell)
+    s = ok(sweeps[(cell, corner)])
+    assert s.vddmin is not None, f"{cell} fails at {vddmin.V_START} V at {corner}"
     assert s.first_fail is not None and s.first_fail == pytest.approx(s.vddmin - vddmin.V_STEP)
     assert abs(s.vddmin - stated[corner]) <= vddmin.V_STEP + 1e-9, \
         f"{corner}: measured {s.vddmin} V, stated {stated[corner]} V"

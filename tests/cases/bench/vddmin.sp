@@ -1,11 +1,11 @@
 * {title}
 * VDDmin, second definition (tests/bench_inv.py fills this template): {cell} driven
 * straight from an ideal ramp (no driver cell; edges {edge} ns, amplitude VDD),
-* loaded by the inputs of {fanout} extracted {cell}, one vector per {period} ns (1 MHz);
+* loaded by the inputs of {fanout} extracted {load_cell}, one vector per {period} ns (1 MHz);
 * the output is sampled {before} ns before each next vector.
 .lib {model_lib} {process}
 .temp {temp}
-.include {netlist}
+{includes}
 Vdd vdd 0 {v_top}
 Vramp ramp 0 PWL({pwl})
 Bin in 0 V=v(ramp)*v(vdd)

@@ -21,7 +21,8 @@ in the code named in the second column; this page names them and does not restat
 | Tap spacing | `template.TAP_DISTANCE` (2 x in a row) | two taps one site (0.46 um) further apart than 2 x TAP_DISTANCE; a diffusion 0.1 um past TAP_DISTANCE from a tap | exactly 2 x TAP_DISTANCE; 0.1 um inside | `test_tap_spacing.py` |
 | STA setup and hold, each corner | the spec's period and delays (`flow/block/spec.toml`) | a period 1 % shorter than the critical path needs; a hold requirement 1 % past the shortest path | 1 % longer; 1 % short | `test_block.py::test_sta_limit_cases` |
 | STA max slew, max capacitance, max fanout | the spec's limits | a limit 1 % below the worst slew or load; a fanout limit one below the worst | 1 % above; equal | `test_block.py::test_sta_limit_cases` |
+| STA parasitics, each corner | every driver with a net annotated from the SPEF (open outputs have no net) | the routed block's SPEF with one net taken out | the full SPEF, with the registers' eight open QB pins | `test_block.py::test_sta_catches_a_net_without_parasitics` |
 | Block constraints vs spec | equality, through OpenSTA's read-back | every number of the spec changed by 1 %; a name, the Liberty/RC pair, an extra constraint | the spec as written | `test_block.py` |
-| LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); A and Y swapped; gate and drain swapped; a pin of a device-less cell dropped | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
+| LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); two signal pins (A and Y, A and X) swapped; gate and drain swapped; a pin of a device-less cell dropped | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
 | LEF | byte equality; pin rect on its net's shape | one coordinate +-0.005 um; a CRLF copy; a pin rect moved 0.005 um off its li1 | an equal copy; a rect moved 0.005 um along its li1 | `test_lef.py` |
 | DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a: each flagged by Magic and by KLayout under that rule and no other | the same shape exactly at the rule; the unedited row | `test_drc.py` |

@@ -52,6 +52,7 @@ class BlockSpec:
     design: str
     orfs_corner: str
     clock: str
+    clock_port: str                   # the input pin the clock enters on (its source)
     drive_cell: str
     drive_pin: str
     output_load_pf: float
@@ -73,7 +74,7 @@ class BlockSpec:
 # --- reading ------------------------------------------------------------------------------
 
 _SCHEMA_TOP = {"design": str, "orfs_corner": str}
-_SCHEMA_TABLES = {"clock": {"name": str}, "drive": {"cell": str, "pin": str}, "load": {"output_pf": float},
+_SCHEMA_TABLES = {"clock": {"name": str, "port": str}, "drive": {"cell": str, "pin": str}, "load": {"output_pf": float},
                   "derate": {"early": float, "late": float}, "limits": {"max_fanout": int}}
 _SCHEMA_CORNER = {"rc": str, "period_ns": float, "input_delay_ns": float, "output_delay_ns": float,
                   "drive_input_transition_ns": float, "max_transition_ns": float, "max_capacitance_pf": float}
@@ -162,7 +163,7 @@ def load(path: Path | None = None, check_library: bool = True) -> BlockSpec:
         raise SpecError(f"{path}:{lines.get('derate.early', 0)}: derates must bracket 1 "
                         f"(early {d['early']} <= 1 <= late {d['late']})")
     spec = BlockSpec(path=path, design=top["design"], orfs_corner=top["orfs_corner"], clock=tabs["clock"]["name"],
-                     drive_cell=tabs["drive"]["cell"], drive_pin=tabs["drive"]["pin"],
+                     clock_port=tabs["clock"]["port"],                      drive_cell=tabs["drive"]["cell"], drive_pin=tabs["drive"]["pin"],
                      output_load_pf=tabs["load"]["output_pf"], derate_early=d["early"], derate_late=d["late"],
                      max_fanout=tabs["limits"]["max_fanout"], corners=corners, rc_rules=rc_rules, lines=lines)
     for n in rc_rules:
@@ -183,6 +184,8 @@ def table_ranges(lib_path: Path) -> dict[str, tuple[float, float]]:
     slew, load = [0.0, math.inf], [0.0, math.inf]
     for c in lib.get_groups("cell"):
         for _, _, _, tables in liberty.arcs(lib, liberty._name(c)):
+            if not set(liberty.TIME_KINDS) <= set(tables):
+                continue                    # a timing check (setup, hold): no delay is looked up
             for kind in liberty.TIME_KINDS:
                 i1, i2, _ = tables[kind]
                 slew = [max(slew[0], min(i1)), min(slew[1], max(i1))]
@@ -233,9 +236,10 @@ def sdc_text(spec: BlockSpec, corner: str) -> str:
     t = _num(c.drive_input_transition_ns)
     return "\n".join([
         f"# {spec.design} at {corner}: written by probefabric/block_spec.py from {rel}; do not edit.",
-        "# Purely combinational: a virtual clock (no source) times every input-to-output path.",
-        f"create_clock -name {spec.clock} -period {_num(c.period_ns)}",
-        f"set_input_delay {_num(c.input_delay_ns)} -clock {spec.clock} [all_inputs]",
+        f"# One real clock on the pin {spec.clock_port}, propagated through the clock tree; io delays relative to it.",
+        f"create_clock -name {spec.clock} -period {_num(c.period_ns)} [get_ports {spec.clock_port}]",
+        f"set_propagated_clock [get_clocks {spec.clock}]",
+        f"set_input_delay {_num(c.input_delay_ns)} -clock {spec.clock} [all_inputs -no_clocks]",
         f"set_output_delay {_num(c.output_delay_ns)} -clock {spec.clock} [all_outputs]",
         f"set_driving_cell -lib_cell {spec.drive_cell} -pin {spec.drive_pin} "
         f"-input_transition_rise {t} -input_transition_fall {t} [all_inputs]",
@@ -265,6 +269,7 @@ def write_sdc(spec: BlockSpec, corner: str, out_dir: Path) -> Path:
 _SDC_SYNTAX = {
     "current_design": (set(), set()),
     "create_clock": ({"-name", "-period", "-waveform", "-comment"}, {"-add"}),
+    "set_propagated_clock": (set(), set()),
     "set_input_delay": ({"-clock", "-reference_pin"},
                         {"-clock_fall", "-level_sensitive", "-rise", "-fall", "-max", "-min", "-add_delay",
                          "-network_latency_included", "-source_latency_included"}),
@@ -321,6 +326,7 @@ class WrittenSdc:
     """What the constraints say, as recorded from OpenSTA's own write_sdc."""
     design: str = ""
     clocks: dict[str, dict] = field(default_factory=dict)                  # name -> {period, sources}
+    propagated: list[str] = field(default_factory=list)                    # clocks (or pins) set propagated
     input_delays: dict[tuple[str, str, str], tuple[str, float]] = field(default_factory=dict)  # (port, min|max, rise|fall) -> (clock, v)
     output_delays: dict[tuple[str, str, str], tuple[str, float]] = field(default_factory=dict)
     loads: dict[tuple[str, str], float] = field(default_factory=dict)      # (port, min|max) -> pF
@@ -373,6 +379,8 @@ def _record(w: WrittenSdc, cmd: str, opts: dict, pos: list[str], names_of) -> No
     elif cmd == "create_clock":
         w.clocks[opts["-name"]] = {"period": float(opts["-period"]), "sources": names_of(pos),
                                    "waveform": [float(x) for x in opts.get("-waveform", "").split()]}
+    elif cmd == "set_propagated_clock":
+        w.propagated += names_of(pos)
     elif cmd in ("set_input_delay", "set_output_delay"):
         table = w.input_delays if cmd == "set_input_delay" else w.output_delays
         if "-reference_pin" in opts or "-clock_fall" in opts:
@@ -436,10 +444,15 @@ def compare(spec: BlockSpec, corner: str, w: WrittenSdc, ports: dict[str, str],
     clk = w.clocks.get(spec.clock)
     if clk:
         diff(f"{ck}.period_ns", "", c.period_ns, clk["period"])
-        diff("clock.name", "(sources: a virtual clock has none)", [], clk["sources"])
+        diff("clock.port", "(the clock's sources)", [spec.clock_port], clk["sources"])
+    diff("clock.name", "(the propagated clocks)", [spec.clock], sorted(w.propagated))
+    if ports.get(spec.clock_port) != "input":
+        bad.append(f"clock.port: {spec.clock_port!r} ({spec.where('clock.port')}) is no input of the design "
+                   f"(OpenSTA: {ports.get(spec.clock_port)})")
+    data_inputs = sorted(p for p, d in ports.items() if d == "input" and p != spec.clock_port)
     inputs = sorted(p for p, d in ports.items() if d == "input")
     outputs = sorted(p for p, d in ports.items() if d == "output")
-    if not inputs or not outputs:
+    if not data_inputs or not outputs:
         bad.append(f"ports: OpenSTA reports inputs {inputs} and outputs {outputs}")
     def io_delay(kind: str, delays: dict, want: float, p: str, mm: str, rf: str) -> None:
         """One port's input or output delay for one min/max and rise/fall, against the spec."""
@@ -453,7 +466,8 @@ def compare(spec: BlockSpec, corner: str, w: WrittenSdc, ports: dict[str, str],
     for p in inputs:
         for mm in ("min", "max"):
             for rf in ("rise", "fall"):
-                io_delay("input", w.input_delays, c.input_delay_ns, p, mm, rf)
+                if p in data_inputs:
+                    io_delay("input", w.input_delays, c.input_delay_ns, p, mm, rf)
                 d = w.drives.get((p, mm, rf))
                 if d is None:
                     bad.append(f"drive.cell at {p} ({mm} {rf}): spec {spec.drive_cell!r}, OpenSTA holds none")
@@ -473,7 +487,8 @@ def compare(spec: BlockSpec, corner: str, w: WrittenSdc, ports: dict[str, str],
                 bad.append(f"load.output_pf at {p} ({mm}): spec {spec.output_load_pf!r}, OpenSTA holds none")
             else:
                 diff("load.output_pf", f"at {p} ({mm})", spec.output_load_pf, w.loads[(p, mm)])
-    extra = sorted({k[0] for k in list(w.input_delays) + list(w.drives)} - set(inputs)) \
+    extra = sorted({k[0] for k in w.input_delays} - set(data_inputs)) \
+        + sorted({k[0] for k in w.drives} - set(inputs)) \
         + sorted({k[0] for k in list(w.output_delays) + list(w.loads)} - set(outputs))
     if extra:
         bad.append(f"io constraints on objects that are no port of that direction: {extra}")

@@ -5,8 +5,8 @@
 1. platform  -- $FLOW_HOME/platforms/sky130hd copied to build/flow/platform/probefabric
                 (never edited in place), its config.mk and Tcl replaced by flow/platform/*,
                 pointed at our tech LEF SITE, cell LEFs, Liberty and cell GDS.
-2. orfs      -- flow/block (structural Verilog of inv_1 cells, design config) from
-                netlist to 6_final.gds, WORK_HOME under build/flow/, OR_SEED fixed,
+2. orfs      -- flow/block (structural Verilog of inv_1, buf_2 and saff_nand_1 cells,
+                design config) from netlist to 6_final.gds (the clock tree of buf_2), WORK_HOME under build/flow/, OR_SEED fixed,
                 NUM_CORES <= 2, with the SDC that probefabric/block_spec.py writes from
                 flow/block/spec.toml for the spec's ORFS corner (and that corner's Liberty).
 3. sign-off  -- Magic DRC(full) and the kit's KLayout deck on the merged GDS, Magic
@@ -30,7 +30,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT, block_spec, cells, kit, klayout_drc, liberty, lvs, magic, schematic, template as T
+from . import BUILD, ROOT, block_spec, cells, kit, klayout_drc, liberty, lvs, magic, schematic, sim, template as T
 from .steps import StepResult, run_dir
 
 FLOW_SRC = ROOT / "flow"
@@ -44,7 +44,8 @@ FLOW_VARIANT = "base"
 MIN_INSTANCES = 40
 
 TECH_SITE_LEF = ROOT / "lef" / "probefabric_tech.lef"
-LOGIC_CELLS = ("inv_1",)
+LOGIC_CELLS = ("inv_1", "buf_2", "saff_nand_1")
+CLOCK_BUFFER = "buf_2"               # the clock tree's cell (the platform's CTS_BUF_LIST)
 TAP_CELL = "tap_1"
 FILL_CELL = "fill_1"
 PHYSICAL_CELLS = (TAP_CELL, FILL_CELL)
@@ -171,7 +172,7 @@ def orfs_env(plat: Path, work: Path, sdc: Path) -> dict[str, str]:
     env = dict(os.environ)
     env.update(pf_env())
     env.update({"PF_PLATFORM_DIR": str(plat), "PF_BLOCK_DIR": str(BLOCK_SRC), "PF_SDC_FILE": str(sdc),
-                "PF_LIBERTY": orfs_liberty().name, "WORK_HOME": str(work),
+                "PF_LIBERTY": orfs_liberty().name, "PF_CLOCK_BUFFER": CLOCK_BUFFER, "WORK_HOME": str(work),
                 "FLOW_VARIANT": FLOW_VARIANT, "OR_SEED": str(OR_SEED), "NUM_CORES": str(NUM_CORES),
                 "TMPDIR": "/tmp"})
     env.pop("MAKEFLAGS", None)
@@ -298,24 +299,30 @@ def _spice_name(n: str) -> str:
 
 
 def schematic_netlist(v: Path, out: Path) -> tuple[Path, Netlist]:
-    """The routed Verilog as a SPICE top cell, with each used cell's hdl21 subcircuit."""
+    """The routed Verilog as a SPICE top cell, with each used cell's hdl21 subcircuit
+    (and the subcircuits it instantiates).  An output pin left open (saff_nand_1's QB)
+    gets a net of its own; any other pin left open is an error."""
     nl = read_verilog(v)
     used = sorted({c for _, c, _ in nl.insts})
     parts = [f"* {TOP}: routed netlist {v.name} with the hdl21 subcircuits of {', '.join(used)}\n"]
     orders: dict[str, list[str]] = {}
+    outputs: dict[str, list[str]] = {}
     for c in used:
         sp = schematic.spice(c)
-        m = re.search(r"^\.SUBCKT\s+(\S+)\s*\n((?:\+[^\n]*\n)*)", sp, re.M | re.I)
-        if not m or m.group(1) != c:
+        m = re.search(rf"^\.SUBCKT\s+{re.escape(c)}\s*\n((?:\+[^\n]*\n)*)", sp, re.M | re.I)
+        if not m:
             raise FlowError(f"hdl21 netlist of {c} has no .SUBCKT {c}")
-        orders[c] = m.group(2).replace("+", " ").split()
+        orders[c] = m.group(1).replace("+", " ").split()
+        outputs[c] = sim.signal_pins(c)[1]
         parts.append(sp)
     lines = [f".SUBCKT {TOP} " + " ".join(_spice_name(p) for p in nl.ports)]
     for name, c, pins in nl.insts:
-        missing = [p for p in orders[c] if p not in pins]
+        open_ = [p for p in orders[c] if not pins.get(p)]
+        missing = [p for p in open_ if p not in outputs[c]]
         if missing:
             raise FlowError(f"instance {name} ({c}) leaves pins unconnected in {v}: {missing}")
-        lines.append(f"X{_spice_name(name)} " + " ".join(_spice_name(pins[p]) for p in orders[c]) + f" {c}")
+        nets = {p: pins[p] if p not in open_ else f"{name}.{p}.open" for p in orders[c]}
+        lines.append(f"X{_spice_name(name)} " + " ".join(_spice_name(nets[p]) for p in orders[c]) + f" {c}")
     lines.append(".ENDS")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(parts) + "\n" + "\n".join(lines) + "\n.end\n")
@@ -365,8 +372,13 @@ puts "PF_UNITS [sta::unit_scale time] [sta::unit_scale capacitance]"
 foreach p [get_ports *] {{ puts "PF_PORT [get_full_name $p] [get_property $p direction]" }}
 write_sdc -digits 9 {readback}
 puts "PF_ANNOTATION_BEGIN"
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 puts "PF_ANNOTATION_END"
+foreach pin [get_pins -hierarchical *] {{
+  if {{ [get_property $pin direction] eq "output" && [$pin net] eq "NULL" }} {{
+    puts "PF_OPEN_OUTPUT [get_full_name $pin]"
+  }}
+}}
 puts "PF_CHECK_SETUP_BEGIN"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 puts "PF_CHECK_SETUP_END"
@@ -409,7 +421,12 @@ exit
     for v in limits.values():                      # the worst pin's value: limit less slack
         v["worst"] = v["limit"] - v["slack"]
     annot = between("ANNOTATION")
-    unannotated = sum(int(n) for n in re.findall(r"Found (\d+) (?:partially )?unannotated drivers", annot))
+    # drivers OpenSTA lists as unannotated, less the output pins left open (no net, nothing
+    # to extract: saff_nand_1's QB); each partially annotated driver counts
+    open_outputs = {f[0] for f in tagged("OPEN_OUTPUT")}
+    counts = [int(n) for n in re.findall(r"Found (\d+) (?:partially )?unannotated drivers", annot)]
+    listed = [l.strip() for l in annot.split("Found", 2)[1].splitlines()[1:]] if len(counts) == 2 else []
+    unannotated = len([p for p in listed if p and p not in open_outputs]) + (counts[1] if len(counts) == 2 else 0)
     library = tagged("LIBRARY")[0]
     units = tagged("UNITS")[0]
     period = tagged("CLOCK_PERIOD")
@@ -418,7 +435,8 @@ exit
     return {"corner": corner, "setup": paths.get("max", nan), "hold": paths.get("min", nan), "limits": limits,
             "period": float(period[0][0]) if period and period[0] else math.nan,
             "check_setup": between("CHECK_SETUP"), "warnings": warnings,
-            "annotation": annot, "unannotated": unannotated if "Found" in annot else -1,
+            "annotation": annot, "unannotated": unannotated if len(counts) == 2 else -1,
+            "open_outputs": sorted(open_outputs),
             "violators": between("VIOLATORS"), "library": library[0], "liberty": Path(library[1]),
             "units": {"time": float(units[0]), "capacitance": float(units[1])},
             "ports": dict(tagged("PORT")), "readback": readback, "sdc": Path(sdc), "spef": Path(spef),

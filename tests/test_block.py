@@ -1,4 +1,5 @@
-"""pf_block (45 inv_1) through ORFS on the probefabric platform, then its sign-off.
+"""pf_block (inv_1 logic, an 8-bit shift register of saff_nand_1 on a real clock, a buf_2
+output and the clock tree's buf_2) through ORFS on the probefabric platform, then its sign-off.
 
 The flow runs once for the module (about half a minute on 2 cores); each check is
 asserted on its own.  The last tests feed the same checks a damaged input, to
@@ -43,8 +44,12 @@ def test_instances(block):
     assert r.ok, r.figure
     n = block.figures["instances"]
     assert n["inv_1"] >= flow.MIN_INSTANCES
-    assert set(n) <= {"inv_1", "tap_1", "fill_1"}, f"cells not of our library in the block: {n}"
+    assert set(n) <= set(flow.LOGIC_CELLS + flow.PHYSICAL_CELLS), f"cells not of our library in the block: {n}"
     assert n.get("fill_1", 0) > 0, "no fill cells: rows are not filled"
+    # every cell of the library is in it: the 8 registers, and buf_2 on the output and in the clock tree
+    assert n["saff_nand_1"] == 8, n
+    clock_tree = [name for name, c, *_ in block.placement.comps if c == flow.CLOCK_BUFFER and name != "sr_out"]
+    assert n[flow.CLOCK_BUFFER] == 1 + len(clock_tree) and clock_tree, n
 
 
 def test_taps_at_stated_spacing(block):
@@ -74,9 +79,10 @@ def test_lvs(block):
     assert r.ok, r.figure
     text = block.figures["block.lvs"].report.read_text()
     assert "Final result: Circuits match uniquely." in text
-    # the top cell was really compared: all the inverters on both sides
-    m = re.search(r"inv_1 \((\d+)\)\s*\|inv_1 \((\d+)\)", text)
-    assert m and int(m.group(1)) == int(m.group(2)) == block.figures["instances"]["inv_1"]
+    # the top cell was really compared: every logic cell on both sides
+    for cell in flow.LOGIC_CELLS:
+        m = re.search(rf"{cell} \((\d+)\)\s*\|{cell} \((\d+)\)", text)
+        assert m and int(m.group(1)) == int(m.group(2)) == block.figures["instances"][cell], cell
 
 
 def _sta(block, corner):
@@ -115,11 +121,13 @@ def test_constraints_read_back_through_opensta(block, corner, spec):
     assert block_spec.compare(spec, corner, w, s["ports"], s["units"]) == []
     inputs = [p for p, d in s["ports"].items() if d == "input"]
     outputs = [p for p, d in s["ports"].items() if d == "output"]
-    assert len(inputs) == 3 and len(outputs) == 11, s["ports"]
-    # every port was read back, for min and max, rise and fall
-    assert len(w.input_delays) == len(w.drives) == 4 * len(inputs)
+    assert sorted(inputs) == ["a", "b", "c", spec.clock_port, "d"] and len(outputs) == 12, s["ports"]
+    # every port was read back, for min and max, rise and fall; the clock's pin has no input delay
+    assert len(w.input_delays) == 4 * (len(inputs) - 1) and len(w.drives) == 4 * len(inputs)
+    assert not any(k[0] == spec.clock_port for k in w.input_delays)
     assert len(w.output_delays) == 4 * len(outputs) and len(w.loads) == 2 * len(outputs)
     assert len(w.derates) == 16 and set(w.limits) == {"set_max_transition", "set_max_capacitance", "set_max_fanout"}
+    assert w.clocks[spec.clock]["sources"] == [spec.clock_port] and w.propagated == [spec.clock]
 
 
 def test_orfs_ran_with_the_spec_corner_sdc(block, spec):
@@ -164,6 +172,20 @@ def test_sta_catches_an_unconstrained_output(block, tmp_path, spec):
                            if not l.startswith("set_output_delay")))
     ok, fig, bad = flow.check_sta(flow.run_sta(block.flow, spec.orfs_corner, tmp_path / "sta", sdc, s["spef"]))
     assert not ok and "check_setup" in bad["failed"] and "unconstrained" in bad["check_setup"].lower(), fig
+
+
+def test_sta_catches_a_net_without_parasitics(block, tmp_path, spec):
+    """One net's parasitics taken out of the SPEF fails the parasitics check, naming it; the
+    output pins left open (saff_nand_1's QB: no net) are all that the full SPEF leaves out."""
+    corner = spec.orfs_corner
+    s = _sta(block, corner)
+    assert s["unannotated"] == 0 and s["open_outputs"] == [f"sr_{k}/QB" for k in range(8)], s["annotation"]
+    text = s["spef"].read_text()
+    m = re.search(r"^\*D_NET (\S+) .*?^\*END\n", text, re.M | re.S)
+    bad = tmp_path / "one_net_less.spef"
+    bad.write_text(text[:m.start()] + text[m.end():])
+    ok, fig, run = flow.check_sta(flow.run_sta(block.flow, corner, tmp_path / "sta", s["sdc"], bad))
+    assert not ok and run["failed"] == ["parasitics"] and run["unannotated"] == 1, fig
 
 
 def test_tap_check_catches_missing_taps(block):
@@ -264,7 +286,7 @@ def test_a_damaged_spec_number_is_named(block, tmp_path, key, value, spec):
     assert bad and all(b.startswith(key) for b in bad), bad
 
 
-@pytest.mark.parametrize("key,value", [("design", '"pf_other"'), ("clock.name", '"vclk2"'),
+@pytest.mark.parametrize("key,value", [("design", '"pf_other"'), ("clock.name", '"clk2"'), ("clock.port", '"d"'),
                                        ("drive.pin", '"A"'), ("drive.cell", '"tap_1"'),
                                        ("rc.nom.rules", '"libs.tech/openlane/rules.openrcx.sky130A.max.calibre"')])
 def test_a_damaged_spec_name_is_named(block, tmp_path, key, value, spec):

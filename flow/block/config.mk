@@ -25,8 +25,9 @@ export CORE_ASPECT_RATIO = 0.25
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
 
-# The library has one logic cell (inv_1), no buffer and no tie cell: nothing may
-# be inserted or resized, so every step that buffers or resizes is switched off.
+# The netlist is kept as written: the only cells the flow adds are the clock
+# tree's buf_2 (CTS), the taps and the fills.  No tie cell in the library, and
+# nothing is buffered, resized or cloned, so every step that would is off.
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0

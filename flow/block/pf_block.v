@@ -1,11 +1,16 @@
-// pf_block: 45 probefabric inv_1 cells, purely structural (taken by ORFS as the
-// synthesised netlist: SYNTH_NETLIST_FILES, no Yosys).  Three parts:
-//   chain_a: a -> 24 inverters -> ya          (even count: ya = a)
-//   tree_b : b -> 1 -> 3 -> 9 inverters -> yt[8:0]  (fanout tree, 13 cells: yt = ~b)
-//   chain_c: c -> 8 inverters -> yc           (yc = c)
-module pf_block (a, b, c, ya, yc, yt);
-  input a, b, c;
-  output ya, yc;
+// pf_block: purely structural (taken by ORFS as the synthesised netlist:
+// SYNTH_NETLIST_FILES, no Yosys), of the probefabric cells inv_1, buf_2 and
+// saff_nand_1.  Four parts:
+//   chain_a: a -> 24 inv_1 -> ya          (even count: ya = a)
+//   tree_b : b -> 1 -> 3 -> 9 inv_1 -> yt[8:0]  (fanout tree, 13 cells: yt = ~b)
+//   chain_c: c -> 8 inv_1 -> yc           (yc = c)
+//   shift  : an 8-bit shift register of saff_nand_1 clocked from the pin clk:
+//            each stage's D is its predecessor's Q (the first's: the pin d)
+//            through a pair of inv_1; the last Q leaves through a buf_2 on q.
+//            The QB outputs are left open.
+module pf_block (a, b, c, clk, d, q, ya, yc, yt);
+  input a, b, c, clk, d;
+  output q, ya, yc;
   output [8:0] yt;
 
   wire [22:0] ca;
@@ -59,5 +64,33 @@ module pf_block (a, b, c, ya, yc, yt);
   inv_1 cc_5 (.A(cc[4]), .Y(cc[5]));
   inv_1 cc_6 (.A(cc[5]), .Y(cc[6]));
   inv_1 cc_7 (.A(cc[6]), .Y(yc));
+
+  // the shift register: sq[k] is stage k's Q, sn[k] / sd[k] the inverter pair before stage k
+  wire [7:0] sq, sn, sd;
+  inv_1 sr_0_n (.A(d), .Y(sn[0]));
+  inv_1 sr_0_p (.A(sn[0]), .Y(sd[0]));
+  saff_nand_1 sr_0 (.CLK(clk), .D(sd[0]), .Q(sq[0]), .QB());
+  inv_1 sr_1_n (.A(sq[0]), .Y(sn[1]));
+  inv_1 sr_1_p (.A(sn[1]), .Y(sd[1]));
+  saff_nand_1 sr_1 (.CLK(clk), .D(sd[1]), .Q(sq[1]), .QB());
+  inv_1 sr_2_n (.A(sq[1]), .Y(sn[2]));
+  inv_1 sr_2_p (.A(sn[2]), .Y(sd[2]));
+  saff_nand_1 sr_2 (.CLK(clk), .D(sd[2]), .Q(sq[2]), .QB());
+  inv_1 sr_3_n (.A(sq[2]), .Y(sn[3]));
+  inv_1 sr_3_p (.A(sn[3]), .Y(sd[3]));
+  saff_nand_1 sr_3 (.CLK(clk), .D(sd[3]), .Q(sq[3]), .QB());
+  inv_1 sr_4_n (.A(sq[3]), .Y(sn[4]));
+  inv_1 sr_4_p (.A(sn[4]), .Y(sd[4]));
+  saff_nand_1 sr_4 (.CLK(clk), .D(sd[4]), .Q(sq[4]), .QB());
+  inv_1 sr_5_n (.A(sq[4]), .Y(sn[5]));
+  inv_1 sr_5_p (.A(sn[5]), .Y(sd[5]));
+  saff_nand_1 sr_5 (.CLK(clk), .D(sd[5]), .Q(sq[5]), .QB());
+  inv_1 sr_6_n (.A(sq[5]), .Y(sn[6]));
+  inv_1 sr_6_p (.A(sn[6]), .Y(sd[6]));
+  saff_nand_1 sr_6 (.CLK(clk), .D(sd[6]), .Q(sq[6]), .QB());
+  inv_1 sr_7_n (.A(sq[6]), .Y(sn[7]));
+  inv_1 sr_7_p (.A(sn[7]), .Y(sd[7]));
+  saff_nand_1 sr_7 (.CLK(clk), .D(sd[7]), .Q(sq[7]), .QB());
+  buf_2 sr_out (.A(sq[7]), .X(q));
 
 endmodule

@@ -3,13 +3,14 @@
 # probefabric/flow.py copies this file over the copy's config.mk and exports
 # PF_TRACK, PF_SITE_W, PF_ROW_H, PF_RAIL_W and PF_TAP_DISTANCE from
 # probefabric/template.py; the Tcl files beside this one read them.  PF_LIBERTY
-# names the Liberty of the block spec's ORFS corner (flow/block/spec.toml).
+# names the Liberty of the block spec's ORFS corner (flow/block/spec.toml),
+# PF_CLOCK_BUFFER the clock tree's cell (probefabric/flow.py, CLOCK_BUFFER).
 define pf_need
 ifndef $(1)
 $$(error $(1) is not set: build the platform with probefabric/flow.py)
 endif
 endef
-$(foreach v,PF_TRACK PF_SITE_W PF_ROW_H PF_RAIL_W PF_TAP_DISTANCE PF_LIBERTY,$(eval $(call pf_need,$(v))))
+$(foreach v,PF_TRACK PF_SITE_W PF_ROW_H PF_RAIL_W PF_TAP_DISTANCE PF_LIBERTY PF_CLOCK_BUFFER,$(eval $(call pf_need,$(v))))
 
 export PROCESS = 130
 
@@ -25,12 +26,16 @@ export DONT_USE_CELLS = tap_1 fill_1
 export FILL_CELLS = fill_1
 
 # --- synthesis ---------------------------------------------------------------------
-# No tie cell and no buffer in the library: blocks are given as structural
-# netlists (SYNTH_NETLIST_FILES), so TIEHI/TIELO_CELL_AND_PORT and
-# MIN_BUF_CELL_AND_PORTS are left unset and SKIP_REPAIR_TIE_FANOUT = 1.
+# No tie cell in the library: blocks are given as structural netlists
+# (SYNTH_NETLIST_FILES), so TIEHI/TIELO_CELL_AND_PORT are left unset and
+# SKIP_REPAIR_TIE_FANOUT = 1.  buf_2 is the library's buffer.
+export MIN_BUF_CELL_AND_PORTS = $(PF_CLOCK_BUFFER) A X
 export ABC_DRIVER_CELL = inv_1
 export ABC_LOAD_IN_FF = 2
 export MATCH_CELL_FOOTPRINT = 1
+
+# --- clock tree: buf_2 only ---------------------------------------------------------
+export CTS_BUF_LIST = $(PF_CLOCK_BUFFER)
 
 # --- no resizer: see no_resize.tcl ------------------------------------------------
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/no_resize.tcl

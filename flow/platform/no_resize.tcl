@@ -1,21 +1,21 @@
-# The probefabric library has one logic cell (inv_1) and no buffer, so OpenROAD's
-# resizer can neither buffer nor resize (repair_design / repair_timing stop at
-# once with RSZ-0022 "no buffers found").  Blocks on this platform are structural
-# netlists whose cells are kept as written: this hook, sourced by ORFS before the
-# floorplan and resize steps (PRE_FLOORPLAN_TCL, PRE_RESIZE_TCL), replaces the
-# flow's two resizer helpers by a note.  Timing is still reported (final report,
-# and OpenSTA in probefabric/flow.py), never repaired.
+# Blocks on this platform are structural netlists whose cells are kept as
+# written: OpenROAD's resizer neither buffers, resizes nor clones in them.  This
+# hook, sourced by ORFS before the floorplan, resize, global-route and CTS steps
+# (PRE_FLOORPLAN_TCL, PRE_RESIZE_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_CTS_TCL), replaces
+# the flow's two resizer helpers by a note.  Timing is still reported (final
+# report, and OpenSTA in probefabric/flow.py), never repaired.  The one thing the
+# flow builds is the clock tree: clock_tree_synthesis places buf_2 (CTS_BUF_LIST)
+# on each real clock.
 proc repair_design_helper { } {
-  puts "probefabric: no buffer cell in the library, repair_design skipped"
+  puts "probefabric: the netlist is kept as written, repair_design skipped"
 }
 proc repair_timing_helper { args } {
-  puts "probefabric: no buffer cell in the library, repair_timing $args skipped"
+  puts "probefabric: the netlist is kept as written, repair_timing $args skipped"
 }
 
-# CTS wants a clock buffer even when there is nothing to build.  A block whose
-# clocks are all virtual (no source pin: purely combinational) has no clock net,
-# so clock_tree_synthesis is skipped for it; any real clock still goes to the
-# real command (which then fails for want of a buffer: correct, not hidden).
+# A block whose clocks are all virtual (no source pin: purely combinational) has
+# no clock net, so clock_tree_synthesis is skipped for it; a real clock goes to
+# the real command.
 if { [info commands clock_tree_synthesis] ne "" && [info commands pf_orig_clock_tree_synthesis] eq "" } {
   rename clock_tree_synthesis pf_orig_clock_tree_synthesis
   proc clock_tree_synthesis { args } {

@@ -1,18 +1,29 @@
 # The routed block and its timing spec
 
-`pf_block` (`flow/block/pf_block.v`) is a structural netlist of our inv_1 cells that
+`pf_block` (`flow/block/pf_block.v`) is a structural netlist of our cells that
 OpenROAD-flow-scripts places and routes on the probefabric platform (`make block`,
-`probefabric/flow.py`).
+`probefabric/flow.py`). It holds every cell of the library: chains and a fanout tree of
+inv_1, and a register stage, an 8-bit shift register of saff_nand_1 clocked from the
+input pin `clk` (each stage's D is its predecessor's Q through a pair of inv_1, the first
+stage's the pin `d`; the last Q leaves on the pin `q` through a buf_2). The netlist is
+kept as written: the resizer neither buffers nor resizes (`flow/platform/no_resize.tcl`),
+and the only cells the flow adds are the taps, the fills and the clock tree, which
+OpenROAD's clock tree synthesis builds of buf_2 (the platform's `CTS_BUF_LIST`: the
+library's one buffer). The registers' QB outputs are left open; the LVS netlist gives each
+an open net of its own.
 
 ## One spec: `flow/block/spec.toml`
 
 Every timing figure of the block lives in [`flow/block/spec.toml`](../flow/block/spec.toml),
 and only there; this page and the README cite it instead of repeating its numbers.
 Per Liberty corner (`tt_025C_1v80`, `tt_025C_0v50`) it gives the clock period, the
-input and output delays (absolute, in the Liberty's time unit), the slew into the
-driving cell, the max transition and max capacitance and the RC corner; for the
-whole block the virtual clock's name, the driving cell and pin, the output load,
-the early/late timing derates, the max fanout, and which corner ORFS routes at.
+input and output delays (relative to the clock, in the Liberty's time unit), the slew
+into the driving cell, the max transition and max capacitance and the RC corner; for
+the whole block the clock's name and the input pin it enters on, the driving cell and
+pin, the output load, the early/late timing derates, the max fanout, and which corner
+ORFS routes at. The SDC creates the clock on its pin and sets it propagated, so that
+after clock tree synthesis both setup and hold see the tree's latency and skew; the
+input delays are set on every input but the clock's pin.
 The comments in the spec say where each figure comes from: the limits are the top
 of the Liberty tables' indices, and the RC corner `nom` is the kit's nominal
 OpenRCX rules (`*.calibre`).
@@ -30,12 +41,16 @@ For each Liberty corner of the spec, `make block` (steps `block.sta.<corner>` an
 1. extracts the routed `6_final.odb` with OpenROAD's `extract_parasitics` and the
    rules file of the corner's RC corner, into a SPEF in the run folder;
 2. runs OpenSTA with that corner's Liberty, the routed netlist, the corner's SDC
-   and that SPEF, and reports worst setup and hold slack and the max slew, max
-   capacitance and max fanout checks; each must be clean (`flow.check_sta`, the
-   one judge, also used by the limit cases below);
+   and that SPEF, and reports worst setup and hold slack (register to register,
+   input to register, register to output and input to output, all on the one
+   clock) and the max slew, max capacitance and max fanout checks; each must be
+   clean, every driver with a net must have its parasitics (an output pin left
+   open has no net: the registers' QB), and check_setup must find nothing
+   (`flow.check_sta`, the one judge, also used by the limit cases below);
 3. has OpenSTA write back the constraints it holds (`write_sdc`); that file is
    evaluated in a Tcl interpreter whose SDC commands record their arguments, and
-   every value, port by port, is compared with the spec, together with the
+   every value, port by port, is compared with the spec (the clock's period, its
+   source pin and that it is propagated among them), together with the
    Liberty and rules file the step actually used (`block_spec.compare`,
    `block_spec.corner_problems`).
 
@@ -45,5 +60,6 @@ the critical path's required period fails setup and 1 % longer passes; a hold
 requirement 1 % past the shortest path's arrival fails hold and 1 % short of it
 passes; a max transition or max capacitance 1 % below the worst value fails and
 1 % above passes; a max fanout one below the worst fanout fails and equal to it
-passes. Each number of the spec, changed by 1 %, makes the read-back comparison
-fail and name that key.
+passes. A SPEF with one net's parasitics taken out fails the parasitics check.
+Each number of the spec, changed by 1 %, makes the read-back comparison fail and
+name that key.

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from probefabric import cells, kit, lvs, schematic, signoff
+from probefabric import cells, kit, lvs, schematic, signoff, sim
 from probefabric import template as T
 
 CELLS = cells.names()
@@ -132,7 +132,7 @@ def test_tolerance_covers_every_device():
 @pytest.mark.parametrize("cell", WITH_DEVICES)
 def test_pin_swap_fails(signed_off, tmp_path, cell):
     """Two pins exchanged on every device (the cell's first two inputs, or its input and its
-    output when it has one input: inv_1's A and Y, saff_nand_1's CLK and D): the same
+    output when it has one input: inv_1's A and Y, buf_2's A and X, saff_nand_1's CLK and D): the same
     devices with two pins swapped, so netgen fails."""
     from probefabric import sim
     ins, outs = sim.signal_pins(cell)

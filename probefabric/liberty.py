@@ -1,7 +1,7 @@
 """Our own Liberty characterizer on ngspice, and the reader of its files.
 
-Per corner ONE ngspice session (models loaded once) runs one transient with
-many independent instances of the extracted (R+C) netlists:
+Combinational cells: per corner ONE ngspice session (models loaded once) runs
+one transient with many independent instances of the extracted (R+C) netlists:
   * per timing arc, one instance per (input slew, load) grid point, each
     with its own supply source, its own ideal-ramp input and its own load
     capacitor: the input rises at T0 and falls at T0 + W;
@@ -37,13 +37,22 @@ interpolation at grid-cell centres missed the simulation by up to 8 %
 (transitions at 0.5 V, where the output transition turns from load- to
 slew-dominated); with this grid the worst centre is within 0.72 of the
 5 %-or-2-ps tolerance at both corners.
+
+Flip-flops (a cell.toml with an [ff] table): three more sessions per corner,
+arcs, constraints (setup, hold, min pulse width by bisection inside .control)
+and leakage; see the flip-flop section below and the Liberty header, which
+states every convention.  The sessions of a corner run side by side
+(characterize_library), each in its own folder.
 """
 from __future__ import annotations
 
 import itertools
 import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from . import ROOT, cells, spice, stick, template as T
 from .steps import StepResult, run_dir
@@ -113,23 +122,43 @@ def pin_cap(lib, cell: str, pin: str) -> float:
 
 
 def _table(g):
+    """(index_1, index_2, values as rows) of one table group; a 1-D table has index_2 [] and one row."""
     import numpy as np
-    return (list(g.get_array("index_1")[0]), list(g.get_array("index_2")[0]),
-            [list(r) for r in np.atleast_2d(g.get_array("values"))])
+    i2 = list(g.get_array("index_2")[0]) if "index_2" in g else []
+    return (list(g.get_array("index_1")[0]), i2, [list(r) for r in np.atleast_2d(g.get_array("values"))])
 
 
-def arcs(lib, cell: str):
-    """[(output pin, related pin, timing_sense, {table kind: (idx1, idx2, values)})]."""
+def _word(g, key: str, default: str = "") -> str:
+    return str(g[key]).strip('"') if key in g else default
+
+
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising",
+                    "removal_rising", "min_pulse_width", "minimum_period")
+
+
+def timings(lib, cell: str):
+    """[(pin, related pin, timing_type, timing_sense, {table kind: table})] of every timing group, in file order."""
     out = []
     for p in cell_group(lib, cell).get_groups("pin"):
         for t in p.get_groups("timing"):
-            tables = {g.group_name: _table(g) for g in t.groups}
-            ip = {}
-            for ipg in p.get_groups("internal_power"):
-                if str(ipg["related_pin"]).strip('"') == str(t["related_pin"]).strip('"'):
-                    ip = {g.group_name: _table(g) for g in ipg.groups}
-            tables.update(ip)
-            out.append((_name(p), str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"'), tables))
+            out.append((_name(p), _word(t, "related_pin"), _word(t, "timing_type", "combinational"),
+                        _word(t, "timing_sense"), {g.group_name: _table(g) for g in t.groups}))
+    return out
+
+
+def arcs(lib, cell: str):
+    """The delay arcs (every timing group but the constraints):
+    [(output pin, related pin, timing_sense, {table kind: (idx1, idx2, values)})], each with
+    the output's internal_power tables of the same related pin."""
+    out = []
+    for pin, rel, ttype, sense, tables in timings(lib, cell):
+        if ttype in CONSTRAINT_TYPES:
+            continue
+        ip = {}
+        for ipg in pin_group(lib, cell, pin).get_groups("internal_power"):
+            if _word(ipg, "related_pin") == rel:
+                ip = {g.group_name: _table(g) for g in ipg.groups}
+        out.append((pin, rel, sense, {**tables, **ip}))
     return out
 
 
@@ -148,55 +177,94 @@ def interp(table, x: float, y: float) -> float:
     return a * (1 - fx) + b * fx
 
 
+PIN_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "min_pulse_width_high", "min_pulse_width_low")
+
+
+def _timing_key(cell: str, pin: str, rel: str, ttype: str) -> str:
+    """A timing group's figure prefix: cell/pin/related, and the timing_type unless combinational."""
+    return f"{cell}/{pin}/{rel}" + ("" if ttype == "combinational" else f"/{ttype}")
+
+
 def figures(lib) -> dict[str, float]:
-    """Every number of a library, flat: 'cell/pin/related/table[i][j]', pin caps, leakages."""
+    """Every number of a library, flat: 'cell/pin/related[/timing_type]/table[i][j]' (1-D tables:
+    'table[j]'), internal power 'cell/pin/related/table[..]' ('self' for an input pin's own),
+    pin scalars (capacitances, min pulse widths), leakage by state."""
     out: dict[str, float] = {}
+
+    def put(key: str, x) -> None:
+        if key in out:
+            raise LibertyError(f"two entries of the library would both be {key}")
+        out[key] = float(x)
+
+    def put_table(base: str, kind: str, table) -> None:
+        _, i2, vals = table
+        for i, row in enumerate(vals):
+            for j, x in enumerate(row):
+                put(f"{base}/{kind}[{i}][{j}]" if i2 else f"{base}/{kind}[{j}]", x)
+
     for c in lib.get_groups("cell"):
         cn = _name(c)
-        out[f"{cn}/area"] = float(c["area"])
-        out[f"{cn}/cell_leakage_power"] = float(c["cell_leakage_power"])
+        put(f"{cn}/area", c["area"])
+        put(f"{cn}/cell_leakage_power", c["cell_leakage_power"])
         for lp in c.get_groups("leakage_power"):
-            out[f"{cn}/leakage[{str(lp['when']).strip(chr(34))}]"] = float(lp["value"])
+            put(f"{cn}/leakage[{_word(lp, 'when')}]", lp["value"])
         for p in c.get_groups("pin"):
             pn = _name(p)
-            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for k in PIN_SCALARS:
                 if k in p:
-                    out[f"{cn}/{pn}/{k}"] = float(p[k])
-        for pin, rel, sense, tables in arcs(lib, cn):
-            for kind, (_, _, vals) in tables.items():
-                for i, row in enumerate(vals):
-                    for j, x in enumerate(row):
-                        out[f"{cn}/{pin}/{rel}/{kind}[{i}][{j}]"] = float(x)
+                    put(f"{cn}/{pn}/{k}", p[k])
+            for ipg in p.get_groups("internal_power"):
+                for g in ipg.groups:
+                    put_table(f"{cn}/{pn}/{_word(ipg, 'related_pin', 'self')}", g.group_name, _table(g))
+        for pin, rel, ttype, _, tables in timings(lib, cn):
+            for kind, table in tables.items():
+                put_table(_timing_key(cn, pin, rel, ttype), kind, table)
     return out
 
 
 TIME_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+PULSE_KINDS = ("min_pulse_width_high", "min_pulse_width_low")
 REL_TOL = 0.01                 # committed vs regenerated: 1 % ...
 ABS_TOL_PS = 0.5               # ... or, for time figures, 0.5 ps, whichever is larger
 
 
+def is_time(key: str) -> bool:
+    """A figure in ns: a delay, transition or constraint table entry, or a min pulse width."""
+    return any(f"/{t}[" in key for t in TIME_KINDS + CONSTRAINT_KINDS) or key.endswith(PULSE_KINDS)
+
+
 def attributes(lib) -> dict[str, str]:
-    """Every non-numeric entry that changes a tool's reading of a cell: pin direction
-    and function, and each arc's timing_sense and timing_type."""
+    """Every non-numeric entry that changes a tool's reading of a cell: the ff group (its
+    state variables, clocked_on, next_state), pin direction, function and clock, and each
+    timing group's timing_type and timing_sense (groups of one pin and related pin are
+    told apart by their order: 'pin/related#1' is the second)."""
     out: dict[str, str] = {}
     for c in lib.get_groups("cell"):
         cn = _name(c)
+        for n, f in enumerate(c.get_groups("ff")):
+            key = f"{cn}/ff" + (f"#{n}" if n else "")
+            out[key] = ",".join(str(a).strip('"') for a in f.args)
+            for k in ("clocked_on", "next_state"):
+                out[f"{key}/{k}"] = _word(f, k, "(none)")
         for p in c.get_groups("pin"):
             pn = _name(p)
-            for k in ("direction", "function"):
+            for k in ("direction", "function", "clock"):
                 if k in p:
-                    out[f"{cn}/{pn}/{k}"] = str(p[k]).strip('"')
+                    out[f"{cn}/{pn}/{k}"] = str(p[k]).strip('"').lower() if k == "clock" else _word(p, k)
+            seen: dict[str, int] = {}
             for t in p.get_groups("timing"):
-                rel = str(t["related_pin"]).strip('"')
+                rel = _word(t, "related_pin")
+                n = seen[rel] = seen.get(rel, -1) + 1
                 for k in ("timing_sense", "timing_type"):
-                    out[f"{cn}/{pn}/{rel}/{k}"] = str(t[k]).strip('"') if k in t else "(none)"
+                    out[f"{cn}/{pn}/{rel}" + (f"#{n}" if n else "") + f"/{k}"] = _word(t, k, "(none)")
     return out
 
 
 def figure_tolerance(key: str, regenerated: float, rel: float = REL_TOL, abs_ps: float = ABS_TOL_PS) -> float:
     """The allowed |committed - regenerated| of one figure (same units as the figure)."""
     tol = rel * abs(regenerated)
-    if any(f"/{t}[" in key for t in TIME_KINDS):
+    if is_time(key):
         tol = max(tol, abs_ps * 1e-3)            # time figures are in ns
     return tol
 
@@ -218,7 +286,8 @@ def compare_attributes(a: dict[str, str], b: dict[str, str]) -> list[str]:
 
 def compare(committed: Path, regenerated: Path, rel: float = REL_TOL, abs_ps: float = ABS_TOL_PS) -> list[str]:
     """Entries of `committed` that differ from `regenerated`: numbers by more than 1 %
-    (time figures: or 0.5 ps, whichever larger), words (sense, type, function) at all.
+    (time figures: or 0.5 ps, whichever larger), words (ff group, direction, function,
+    clock, timing type and sense) at all.
     Empty list = equal."""
     la, lb = read(committed), read(regenerated)
     return compare_attributes(attributes(la), attributes(lb)) + compare_figures(figures(la), figures(lb), rel, abs_ps)
@@ -283,15 +352,44 @@ def _ramp(t0: float, tr: float, w: float, v: float, up_first: bool = True) -> st
     return "PWL(" + " ".join(f"{spice.fmt(t)}n {spice.fmt(x)}" for t, x in pts) + ")"
 
 
+Netlist = Callable[[str, Path], Path]      # (cell, folder) -> a SPICE file holding .subckt <cell>
+
+
+def extracted_netlist(cell: str, folder: Path) -> Path:
+    """The product's source: the Magic-extracted R+C netlist of the cell's layout."""
+    from .sim import extracted
+    return extracted(cell, folder)
+
+
+def schematic_netlist(cell: str, folder: Path) -> Path:
+    """The hdl21 schematic's netlist (no parasitics): for a cell whose layout is not drawn yet."""
+    from . import schematic
+    return schematic.write_spice(cell, Path(folder) / f"{cell}.sp")
+
+
+extracted_netlist.what = "the Magic-extracted (R+C) netlists"
+schematic_netlist.what = "the hdl21 schematic netlists (no parasitics)"
+
+
+def netlist_source(netlist: Netlist) -> str:
+    """The words the Liberty header uses for a netlist source (its `what`)."""
+    return getattr(netlist, "what", f"the netlists of {getattr(netlist, '__name__', netlist)}")
+
+
+def netlists(names: list[str], run: Path, netlist: Netlist = extracted_netlist) -> dict[str, Path]:
+    return {c: netlist(c, Path(run) / "x" / c) for c in names}
+
+
 def characterize(corner: str, run: Path | None = None, points: list[Point] | None = None,
-                 cell_names: list[str] | None = None) -> CornerData:
-    """Run the corner's one ngspice session.  `points` (default: the whole
-    grid of every arc) may name off-grid (slew, load) points instead."""
-    from .sim import extracted, signal_pins
+                 cell_names: list[str] | None = None, nets: dict[str, Path] | None = None) -> CornerData:
+    """Run the corner's ngspice session of the combinational (and no-logic) cells.
+    `points` (default: the whole grid of every arc) may name off-grid (slew, load)
+    points instead; `nets` (default: extracted) the netlist of each cell."""
+    from .sim import signal_pins
     cn = CORNERS[corner]
     run = Path(run or run_dir("liberty", corner))
-    names = cell_names or cells.names()
-    nets = {c: extracted(c, run / "x" / c) for c in names}
+    names = [c for c in (cell_names or cells.names()) if flip_flop(c) is None]
+    nets = nets or netlists(names, run)
     arcs_ = [a for c in names for a in cell_arcs(c)]
     if points is None:
         points = [Point(k, i, j, s, l) for k in range(len(arcs_))
@@ -390,6 +488,532 @@ def characterize(corner: str, run: Path | None = None, points: list[Point] | Non
     return data
 
 
+# ------------------------------------------------------------------ flip-flops
+# A cell whose cell.toml has an [ff] table (clocked_on, next_state) is a positive-edge
+# flip-flop: Liberty's ff (IQ, IQN) group, each output's [function] IQ or IQN.  Its
+# figures come from three ngspice sessions per corner, each of many instances side by
+# side (FF_* constants below; the Liberty header states every convention):
+#   arcs      one instance per (CLK slew, load): five rising CLK edges capture 0, 1, 1, 0, 0,
+#             so edges 1 and 3 move the outputs and edges 2 and 4 leave them unchanged;
+#   constraints  setup, hold and min pulse width, each instance bisected by itself in a
+#             fixed count of transients (`alter` of its PWL sources inside .control);
+#   leakage   one instance per (CLK, inputs, state), its state set by a clock edge, then
+#             held until its supply current no longer moves.
+STATE, STATE_N = "IQ", "IQN"      # the ff group's state variables
+FF_SLEW_INDEX = (0, 3, 7)         # the corner's slews used for CLK and data transitions
+ARC_STEP = 1 / 200                # arc bench's longest time step, x scale_ns (against S/1000: clock-to-Q within 0.1 ps)
+FF_STEP = 1 / 100                 # the other benches' (against S/1000: clock-to-Q within 0.4 ps)
+ARC_HALF = 4.0                    # arc bench: each CLK phase, x scale_ns
+SH_LOAD_PF = LOADS_PF[3]          # constraint bench: load on each output
+SH_EDGE = 1.6                     # constraint bench: the test edge starts at 0.1 + 1.6 x scale_ns ...
+SH_AFTER = 2.25                   # ... and the transient ends 2.25 x scale_ns after it
+SH_HALF_WINDOW = 0.25             # setup/hold search: +-(0.25 x scale_ns + half the CLK and data ramps)
+SH_MOVE = 0.5                     # min-pulse-width-low bench: data move 0.5 x scale_ns after its first edge
+MPW_WINDOW = 0.5                  # min pulse width search: from the ramp's length to that + 0.5 x scale_ns
+SH_STEPS = 12                     # bisection transients: resolution = window / 2^12
+PUSHOUT = 0.10                    # a capture passes if each output's clock-to-output <= 110 % of the reference ...
+RAIL = 0.10                       # ... and it ends within 10 % of its rail (also: the leakage states' outputs)
+LEAK_HOLD_MS = 100.0              # leakage bench: hold after the state is set
+LEAK_SETTLED_NW = LEAK_RES_NW     # ... the supply current at half and at the whole hold agree to this
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    cell: str
+    clock: str
+    next_state: str
+    data: tuple[str, ...]             # the other inputs, in pin order
+    outputs: dict                     # output pin -> STATE | STATE_N
+
+    def captured(self, env: dict[str, int]) -> int:
+        return _eval(self.next_state, env)
+
+    def combo(self, value: int, fixed: dict[str, int] | None = None) -> dict[str, int]:
+        """The first data combination (holding `fixed`) whose next state is `value`."""
+        free = [x for x in self.data if x not in (fixed or {})]
+        for bits in itertools.product((0, 1), repeat=len(free)):
+            env = {**(fixed or {}), **dict(zip(free, bits))}
+            if self.captured(env) == value:
+                return env
+        raise LibertyError(f"{self.cell}: next_state {self.next_state} never becomes {value}")
+
+    def level(self, pin: str, state: int) -> int:
+        """The output's value when the state IQ is `state`."""
+        return state if self.outputs[pin] == STATE else 1 - state
+
+
+def _toml_line(path: Path, key: str) -> int:
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if re.match(rf"\s*{re.escape(key)}\s*=", line):
+            return n
+    return 1
+
+
+def flip_flop(cell: str, path: Path | None = None) -> FlipFlop | None:
+    """The cell's [ff] table from cells/<cell>/cell.toml, or from `path` (None for a cell
+    without one); a table that does not describe a flip-flop of the cell's pins is an
+    error naming the file and line."""
+    from .sim import signal_pins
+    path = Path(path or cells.folder(cell) / "cell.toml")
+    if not path.exists():
+        return None
+    try:
+        meta = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise LibertyError(f"{path}: {e}") from None
+    ff = meta.get("ff")
+    if ff is None:
+        return None
+    for k in ff:
+        if k not in ("clocked_on", "next_state"):
+            raise LibertyError(f"{path}:{_toml_line(path, k)}: [ff] {k} is not supported "
+                               f"(a flip-flop here has clocked_on and next_state only)")
+    for k in ("clocked_on", "next_state"):
+        if not isinstance(ff.get(k), str):
+            raise LibertyError(f"{path}: [ff] needs {k} = \"...\"")
+    ins, outs = signal_pins(cell)
+    clock = ff["clocked_on"]
+    if clock not in ins:
+        raise LibertyError(f"{path}:{_toml_line(path, 'clocked_on')}: clocked_on = \"{clock}\" is not an "
+                           f"input pin of {cell} (inputs: {', '.join(ins)})")
+    data = tuple(x for x in ins if x != clock)
+    try:
+        values = {_eval(ff["next_state"], dict(zip(data, bits)))
+                  for bits in itertools.product((0, 1), repeat=len(data))}
+    except Exception as e:
+        raise LibertyError(f"{path}:{_toml_line(path, 'next_state')}: next_state = \"{ff['next_state']}\" "
+                           f"is not a function of the data inputs {', '.join(data)} ({e})") from None
+    if values != {0, 1}:
+        raise LibertyError(f"{path}:{_toml_line(path, 'next_state')}: next_state = \"{ff['next_state']}\" "
+                           f"is constant")
+    funcs = meta.get("function", {})
+    for o in outs:
+        if o not in funcs:
+            raise LibertyError(f"{path}: [function] has no entry for the output {o}")
+        if funcs[o] not in (STATE, STATE_N):
+            raise LibertyError(f"{path}:{_toml_line(path, o)}: [function] {o} = \"{funcs[o]}\": a "
+                               f"flip-flop's output is {STATE} or {STATE_N}")
+    return FlipFlop(cell, clock, ff["next_state"], data, {o: funcs[o] for o in outs})
+
+
+def constraint_pins(ff: FlipFlop) -> list[tuple[str, dict[str, int]]]:
+    """(data pin, the other data pins held) of every data pin the next state depends on."""
+    out = []
+    for x in ff.data:
+        others = [y for y in ff.data if y != x]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            if ff.captured({**side, x: 0}) != ff.captured({**side, x: 1}):
+                out.append((x, side))
+                break
+    return out
+
+
+def ff_slews(corner: Corner) -> tuple[float, ...]:
+    return tuple(corner.slews_ns[i] for i in FF_SLEW_INDEX)
+
+
+@dataclass
+class FlipFlopData:
+    ff: FlipFlop
+    slews: tuple[float, ...]
+    arcs: dict = field(default_factory=dict)         # (output, table kind) -> [slew][load]
+    clk_power: dict = field(default_factory=dict)    # rise_power/fall_power -> [slew] (pJ)
+    caps: dict = field(default_factory=dict)         # pin -> (rise, fall) pF
+    constraints: dict = field(default_factory=dict)  # (pin, timing_type, kind) -> [data slew][clock slew] (ns)
+    pulse: dict = field(default_factory=dict)        # min_pulse_width_high/low -> ns
+    leak: dict = field(default_factory=dict)         # when -> nW
+
+
+def _pwl(points, unit: str = "") -> str:
+    return "PWL(" + " ".join(f"{spice.fmt(t)}{unit} {spice.fmt(v)}" for t, v in points) + ")"
+
+
+def _ff_instance(k: str, ff: FlipFlop, ports: list[str], V: float, clk: str, data: dict[str, str],
+                 load_pf: float | None) -> list[str]:
+    """Supply p<k>, CLK c<k>, data d<k>_<pin>, outputs o<k>_<pin> (each with its load, if any)."""
+    pw = {"VPWR": f"p{k}", "VPB": f"p{k}", "VGND": "0", "VNB": "0"}
+    conn = {**pw, ff.clock: f"c{k}", **{x: f"d{k}_{x.lower()}" for x in ff.data},
+            **{o: f"o{k}_{o.lower()}" for o in ff.outputs}}
+    lines = [f"vp{k} p{k} 0 {spice.fmt(V)}", f"vc{k} c{k} 0 {clk}"]
+    lines += [f"vd{k}_{x.lower()} d{k}_{x.lower()} 0 {data[x]}" for x in ff.data]
+    lines.append(spice.instance(f"f{k}", ff.cell, ports, conn))
+    if load_pf is not None:
+        lines += [f"cl{k}_{o.lower()} o{k}_{o.lower()} 0 {spice.fmt(load_pf * 1e3)}f" for o in ff.outputs]
+    return lines
+
+
+def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path) -> dict[str, FlipFlopData]:
+    """Clock-to-output arcs, their internal energy, the CLK pin's internal energy and every
+    input's capacitance, from one transient of one instance per (CLK slew, load)."""
+    cn = CORNERS[corner]
+    V, S = cn.vdd, cn.scale_ns
+    P, t0 = ARC_HALF * S, 0.1 * S
+    slews = ff_slews(cn)
+    mid_slew = slews[len(slews) // 2]
+    trd = mid_slew / (HI - LO)
+    edge = [t0 + 2 * e * P for e in range(5)]          # CLK rises (ramp start); falls P later
+    t_end = edge[4] + 2 * P
+    to_1, to_0 = t0 + 1.5 * P, t0 + 5.5 * P             # the data move to capture 1, then back to capture 0
+    lo, mid, hi = (spice.fmt(f * V) for f in (LO, MID, HI))
+    eps = 0.001 * P
+    windows = {"r1": (edge[1], edge[1] + P), "r2": (edge[2], edge[2] + P), "r3": (edge[3], edge[3] + P),
+               "r4": (edge[4], edge[4] + P), "f1": (edge[1] + P, edge[2]), "f4": (edge[4] + P, edge[4] + 2 * P)}
+    body, ctl, probes = [f"* flip-flop arcs, corner {corner}: CLK phase {spice.fmt(P)} ns"], [], []
+    for ff in ffs:
+        ports = spice.subckt_ports(nets[ff.cell], ff.cell)
+        c0, c1 = ff.combo(0), ff.combo(1)
+        for i, slew in enumerate(slews):
+            trc = slew / (HI - LO)
+            clk = [(0.0, 0.0)]
+            for t in edge:
+                clk += [(t, 0.0), (t + trc, V), (t + P, V), (t + P + trc, 0.0)]
+            data = {x: _pwl([(0, c0[x] * V), (to_1, c0[x] * V), (to_1 + trd, c1[x] * V),
+                             (to_0, c1[x] * V), (to_0 + trd, c0[x] * V)], "n") for x in ff.data}
+            for j, load in enumerate(LOADS_PF):
+                k = f"a{len(probes)}"
+                body += _ff_instance(k, ff, ports, V, _pwl(clk, "n"), data, load)
+                m = {}
+                for e, state in ((1, 1), (3, 0)):
+                    for o in ff.outputs:
+                        on = f"v(o{k}_{o.lower()})"
+                        d = "rise" if ff.level(o, state) else "fall"
+                        a, b = (lo, hi) if d == "rise" else (hi, lo)
+                        td = spice.fmt(edge[e]) + "n"
+                        m[f"d{e}_{o}"] = f"trig at={spice.fmt(edge[e] + trc / 2)}n targ {on} val={mid} {d}=1 td={td}"
+                        m[f"t{e}_{o}"] = f"trig {on} val={a} {d}=1 td={td} targ {on} val={b} {d}=1 td={td}"
+                for w, (ta, tb) in windows.items():
+                    m[f"q{w}"] = f"integ i(vp{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
+                    m[f"i{w}"] = f"find i(vp{k}) at={spice.fmt(tb - eps)}n"
+                    m[f"c{w}"] = f"integ i(vc{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
+                for x in ff.data:
+                    for nm, ta in (("to1", to_1), ("to0", to_0)):
+                        m[f"{nm}_{x}"] = f"integ i(vd{k}_{x.lower()}) from={spice.fmt(ta)}n to={spice.fmt(ta + P / 2)}n"
+                for nm, spec in m.items():
+                    ctl.append(f"meas tran {nm}_{k} {spec}")
+                ctl.append(f"echo PF fa {len(probes)} " + " ".join(f"$&{nm}_{k}" for nm in m))
+                probes.append((ff, i, j, list(m)))
+    ctl = [f"tran {spice.fmt(S * ARC_STEP)}n {spice.fmt(t_end)}n"] + ctl
+    res = spice.run(spice.deck(f"probefabric flip-flop arcs {corner}", "\n".join(body), "\n".join(ctl),
+                               cn.model, cn.temp, [nets[f.cell] for f in ffs]), run, "ff_arcs")
+    rows = {int(r[0]): r[1:] for r in res.rows("fa")}
+    out = {ff.cell: FlipFlopData(ff, slews) for ff in ffs}
+    raw: dict = {}
+    for n, (ff, i, j, names) in enumerate(probes):
+        r = rows.get(n)
+        if r is None or len(r) != len(names) or None in r:
+            bad = [nm for nm, x in zip(names, r or []) if x is None] or ["(no line)"]
+            raise LibertyError(f"{res.deck}: {ff.cell} arc bench at CLK slew {slews[i]} ns, load "
+                               f"{LOADS_PF[j]} pF: measurement {', '.join(bad)} failed")
+        raw[(ff.cell, i, j)] = dict(zip(names, r))
+    ns = 1e9
+    for ff in ffs:
+        d = out[ff.cell]
+
+        def energy(f, w):       # J from VPWR over a window, less the final state's leakage
+            ta, tb = windows[w]
+            return -V * f[f"q{w}"] - (-f[f"i{w}"]) * V * (tb - ta) * 1e-9
+
+        for i in range(len(slews)):
+            f = raw[(ff.cell, i, len(LOADS_PF) // 2)]
+            d.clk_power.setdefault("rise_power", []).append((energy(f, "r2") + energy(f, "r4")) / 2 * 1e12)
+            d.clk_power.setdefault("fall_power", []).append((energy(f, "f1") + energy(f, "f4")) / 2 * 1e12)
+        f = raw[(ff.cell, len(slews) // 2, len(LOADS_PF) // 2)]
+        d.caps[ff.clock] = (-(f["cr2"] + f["cr4"]) / 2 / V * 1e12, (f["cf1"] + f["cf4"]) / 2 / V * 1e12)
+        c0, c1 = ff.combo(0), ff.combo(1)
+        for x in ff.data:
+            if c0[x] == c1[x]:
+                raise LibertyError(f"{ff.cell}: data pin {x} does not toggle in the arc bench (c0 {c0}, c1 {c1}); "
+                                   f"its capacitance is not measured")
+            q_r, q_f = (f[f"to1_{x}"], f[f"to0_{x}"]) if c1[x] else (f[f"to0_{x}"], f[f"to1_{x}"])
+            d.caps[x] = (-q_r / V * 1e12, q_f / V * 1e12)
+        for o in ff.outputs:
+            for i in range(len(slews)):
+                for e, state, w in ((1, 1, "r1"), (3, 0, "r3")):
+                    d_ = "rise" if ff.level(o, state) else "fall"
+                    row = []
+                    for j, load in enumerate(LOADS_PF):
+                        f = raw[(ff.cell, i, j)]
+                        # POWER_CONVENTION, per output edge; the clock's own share (CLK rise_power) is
+                        # the CLK pin's, the rest is split evenly over the outputs that all switch
+                        half_cv2 = 0.5 * load * 1e-12 * V * V
+                        e_int = energy(f, w) - len(ff.outputs) * half_cv2 - d.clk_power["rise_power"][i] * 1e-12
+                        row.append({f"cell_{d_}": f[f"d{e}_{o}"] * ns, f"{d_}_transition": f[f"t{e}_{o}"] * ns,
+                                    f"{d_}_power": e_int / len(ff.outputs) * 1e12})
+                    for kind in row[0]:
+                        d.arcs.setdefault((o, kind), []).append([r[kind] for r in row])
+    return out
+
+
+@dataclass
+class _Probe:
+    """One instance of the constraint bench, bisected on its own: its CLK and data PWL
+    points are (a, b, value) with time a + b * m (s), m the figure searched (s)."""
+    cell: str
+    key: tuple                        # (pin, timing_type, kind, data slew index, clock slew index) or (pulse kind, state)
+    clk: list
+    data: dict
+    start: int                        # the state before the test edge
+    captured: int                     # the state it must capture
+    lo: float                         # the search window (s)
+    hi: float
+    far: float                        # the reference: clock-to-output with m here
+    tc: float                         # the test edge's 50 % time (s)
+
+
+def _at(points, m: float):
+    return [(a + b * m, v) for a, b, v in points]
+
+
+def _ff_constraints(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path) -> dict[str, dict]:
+    """Setup, hold and min pulse width of every flip-flop at `corner`.  Each instance starts
+    in the state opposite to what its test edge (at tB) captures (a .nodeset on the outputs
+    at the initial operating point, CLK low), and its figure m is bisected SH_STEPS times
+    between a failing and a passing bound.  A capture passes when every output crosses 50 %
+    toward its new value within (1 + PUSHOUT) x its clock-to-output at m = far, and sits
+    within 10 % of that rail at the end."""
+    cn = CORNERS[corner]
+    V, S = cn.vdd, cn.scale_ns
+    ns = 1e-9
+    t0 = 0.1 * S * ns                 # the min-pulse-width-low bench's first rising edge
+    tB = t0 + SH_EDGE * S * ns        # the test edge's ramp start
+    t_end = tB + SH_AFTER * S * ns
+    margin = 0.01 * S * ns
+    slews = ff_slews(cn)
+    probes: list[_Probe] = []
+    for ff in ffs:
+        for x, side in constraint_pins(ff):
+            for ttype in ("setup_rising", "hold_rising"):
+                for kind, (before, after) in (("rise_constraint", (0, 1)), ("fall_constraint", (1, 0))):
+                    vb, va = {**side, x: before}, {**side, x: after}
+                    for a, sd in enumerate(slews):
+                        for b, sc in enumerate(slews):
+                            trd, trc = sd / (HI - LO) * ns, sc / (HI - LO) * ns
+                            tc = tB + trc / 2
+                            half = SH_HALF_WINDOW * S * ns + (trc + trd) / 2
+                            clk = [(0, 0, 0), (tB, 0, 0), (tB + trc, 0, V)]
+                            # the reference (far): x moves at the transient's start (setup) or after its end (hold)
+                            if ttype == "setup_rising":      # x moves before -> after, m before the edge
+                                pts = {x: [(0, 0, vb[x] * V), (tc - trd / 2, -1, vb[x] * V),
+                                           (tc + trd / 2, -1, va[x] * V)]}
+                                start, captured = ff.captured(vb), ff.captured(va)
+                                far = tc - trd / 2 - margin
+                            else:                            # x holds `before` and moves m after the edge
+                                pts = {x: [(0, 0, vb[x] * V), (tc - trd / 2, 1, vb[x] * V),
+                                           (tc + trd / 2, 1, va[x] * V)]}
+                                start, captured = ff.captured(va), ff.captured(vb)
+                                far = t_end - tc + trd / 2 + margin
+                            pts.update({y: [(0, 0, v * V)] for y, v in side.items()})
+                            probes.append(_Probe(ff.cell, (x, ttype, kind, a, b), clk, pts, start, captured,
+                                                 -half, half, far, tc))
+        # min pulse width, at the fastest CLK and data slew: high (the test edge's own pulse)
+        # and low (the gap before it, after a first edge at t0 that keeps the state), each
+        # capturing 1 and 0; the figure is the larger of the two
+        trc = trd = slews[0] / (HI - LO) * ns
+        for kind in PULSE_KINDS:
+            for state in (1, 0):
+                new, old = ff.combo(state), ff.combo(1 - state)
+                if kind == "min_pulse_width_high":     # the reference: CLK falls after the end
+                    clk = [(0, 0, 0), (tB, 0, 0), (tB + trc, 0, V), (tB, 1, V), (tB + trc, 1, 0)]
+                    pts = {y: [(0, 0, new[y] * V)] for y in ff.data}
+                    far = t_end - tB + margin
+                else:                                  # the reference: a low phase 0.25 x scale_ns past the window
+                    far = trc + (MPW_WINDOW + 0.25) * S * ns
+                    clk = [(0, 0, 0), (t0, 0, 0), (t0 + trc, 0, V), (tB, -1, V), (tB + trc, -1, 0),
+                           (tB, 0, 0), (tB + trc, 0, V)]
+                    t_move = t0 + SH_MOVE * S * ns
+                    pts = {y: [(0, 0, old[y] * V), (t_move, 0, old[y] * V), (t_move + trd, 0, new[y] * V)]
+                           for y in ff.data}
+                probes.append(_Probe(ff.cell, (kind, state), clk, pts, 1 - state, state,
+                                     trc, trc + MPW_WINDOW * S * ns, far, tB + trc / 2))
+    ffd = {ff.cell: ff for ff in ffs}
+    mid, lo_v, hi_v = MID * V, RAIL * V, (1 - RAIL) * V
+    eps = 1e-3 * S * ns
+    body, nodeset, init, ref, alters, step, after, fin = [f"* flip-flop constraints, corner {corner}"], [], [], [], [], [], [], []
+    for n, pr in enumerate(probes):
+        ff, k = ffd[pr.cell], f"s{n}"
+        body += _ff_instance(k, ff, spice.subckt_ports(nets[ff.cell], ff.cell), V, _pwl(_at(pr.clk, pr.far)),
+                             {y: _pwl(_at(p, pr.far)) for y, p in pr.data.items()}, SH_LOAD_PF)
+        nodeset += [f"v(o{k}_{o.lower()})={spice.fmt(ff.level(o, pr.start) * V)}" for o in ff.outputs]
+        init += [f"let lo_{k} = {pr.lo!r}", f"let hi_{k} = {pr.hi!r}", f"let m_{k} = 0", f"let ok_{k} = 0",
+                 f"let np_{k} = 0", f"let nf_{k} = 0"]
+        conds = []
+        for o in ff.outputs:
+            on, ol = f"v(o{k}_{o.lower()})", o.lower()
+            level = ff.level(o, pr.captured)
+            init.append(f"let at_{k}_{ol} = 0")
+            ref += [f"meas tran r_{k}_{ol} trig at={pr.tc!r} targ {on} val={mid!r} "
+                    f"{'rise' if level else 'fall'}=1 td={tB!r}",
+                    f"meas tran e_{k}_{ol} find {on} at={t_end - eps!r}",
+                    f"let at_{k}_{ol} = {pr.tc!r} + {1 + PUSHOUT!r} * r_{k}_{ol}"]
+            step += [f"meas tran a_{k}_{ol} find {on} at=$&at_{k}_{ol}",
+                     f"meas tran e_{k}_{ol} find {on} at={t_end - eps!r}"]
+            conds += ([f"(a_{k}_{ol} gt {mid!r})", f"(e_{k}_{ol} gt {hi_v!r})"] if level else
+                      [f"(a_{k}_{ol} lt {mid!r})", f"(e_{k}_{ol} lt {lo_v!r})"])
+        ref.append(f"echo PF shref {n} " + " ".join(f"$&r_{k}_{o.lower()} $&e_{k}_{o.lower()} $&at_{k}_{o.lower()}"
+                                                   for o in ff.outputs))
+        step.append(f"let ok_{k} = " + " & ".join(conds))
+        alters.append(f"let m_{k} = (lo_{k} + hi_{k}) / 2")
+        for src, pts in ((f"vc{k}", pr.clk), *((f"vd{k}_{y.lower()}", p) for y, p in pr.data.items())):
+            if all(b == 0 for _, b, _ in pts):
+                continue
+            vec = []
+            for q, (a, b, v) in enumerate(pts):
+                if b:
+                    alters.append(f"let t_{src}_{q} = {a!r} + ({b}) * m_{k}")
+                    vec.append(f"$&t_{src}_{q} {v!r}")
+                else:
+                    vec.append(f"{a!r} {v!r}")
+            alters.append(f"alter @{src}[pwl] = [ {' '.join(vec)} ]")
+        after += [f"if ok_{k}", f"  let hi_{k} = m_{k}", f"  let np_{k} = np_{k} + 1", "else",
+                  f"  let lo_{k} = m_{k}", f"  let nf_{k} = nf_{k} + 1", "end"]
+        fin.append(f"echo PF sh {n} $&lo_{k} $&hi_{k} $&np_{k} $&nf_{k}")
+    body.append(".nodeset " + " ".join(nodeset))
+    tran = f"tran {spice.fmt(S * FF_STEP)}n {spice.fmt(t_end / ns)}n"
+    # the vectors live in the const plot (made before the first tran), so that `destroy all`
+    # after each transient keeps them; $& substitutes them into meas and alter lines
+    ctl = init + [tran] + ref + ["destroy all", "let n = 0", f"while n lt {SH_STEPS}"] + alters + [tran] + \
+        step + ["destroy all"] + after + ["let n = n + 1", "end"] + fin
+    res = spice.run(spice.deck(f"probefabric flip-flop constraints {corner}", "\n".join(body), "\n".join(ctl),
+                               cn.model, cn.temp, [nets[f.cell] for f in ffs]), run, "ff_constraints")
+    refs = {int(r[0]): r[1:] for r in res.rows("shref")}
+    found = {int(r[0]): r[1:] for r in res.rows("sh")}
+    out: dict[str, dict] = {ff.cell: {} for ff in ffs}
+    for n, pr in enumerate(probes):
+        ff = ffd[pr.cell]
+        r, f = refs.get(n), found.get(n)
+        what = f"{res.deck}: {pr.cell} {' '.join(str(x) for x in pr.key)}"
+        if r is None or None in r or f is None or None in f:
+            raise LibertyError(f"{what}: the reference or the bisection was not reported ({r}, {f})")
+        levels = [ff.level(o, pr.captured) for o in ff.outputs]
+        bad = reference_problems(list(ff.outputs), levels, [r[3 * q + 1] for q in range(len(levels))],
+                                 [r[3 * q + 2] for q in range(len(levels))], V, t_end - eps) + \
+            bisection_problems(*f[2:], pr.lo / ns, pr.hi / ns)
+        if bad:
+            raise LibertyError(f"{what}: {'; '.join(bad)}")
+        out[pr.cell][pr.key] = f[1] / ns
+    return out
+
+
+def reference_problems(outputs: list[str], levels: list[int], ends: list[float], judged_at: list[float],
+                       vdd: float, last: float) -> list[str]:
+    """Why a constraint instance's reference capture (the data long settled) fails: each
+    output must end within RAIL of its new level's rail, and the time its push-out is judged
+    at (its clock-to-output x (1 + PUSHOUT) past the edge) must come before `last` (s)."""
+    bad = []
+    for o, level, v, t in zip(outputs, levels, ends, judged_at):
+        if not (v >= (1 - RAIL) * vdd if level else v <= RAIL * vdd):
+            bad.append(f"the reference capture leaves {o} at {v:.4g} V, not within {RAIL:.0%} of {level * vdd:g} V")
+        if not t < last:
+            bad.append(f"{o}'s push-out is judged at {t:.4g} s, past the transient ({last:.4g} s)")
+    return bad
+
+
+def bisection_problems(n_pass: float, n_fail: float, lo_ns: float, hi_ns: float) -> list[str]:
+    """A bisection's result stands only if it saw both a passing and a failing capture
+    (else the figure lies outside its window)."""
+    if n_pass >= 1 and n_fail >= 1:
+        return []
+    return [f"the bisection saw {int(n_pass)} passing and {int(n_fail)} failing captures in {SH_STEPS}: "
+            f"the figure lies outside [{lo_ns:.4g}, {hi_ns:.4g}] ns"]
+
+
+def _ff_leakage(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path) -> dict[str, dict]:
+    """Leakage of every (CLK, data, state): a clock edge captures the state, the data then
+    take their values (CLK high: in its high phase; CLK low: after it falls), and the
+    instance holds for LEAK_HOLD_MS, solved with gear integration (no trapezoidal ringing),
+    abstol 1 fA and gmin LEAK_GMIN; the supply current at the end is the leakage, and
+    must agree with the one at half the hold."""
+    cn = CORNERS[corner]
+    V, S = cn.vdd, cn.scale_ns
+    t_edge, trc = 0.1 * S, ff_slews(cn)[0] / (HI - LO)
+    hold = LEAK_HOLD_MS * 1e-3        # s (the ramps below are in ns)
+    body, ctl, states = [f"* flip-flop leakage, corner {corner}"], [], []
+    for ff in ffs:
+        ports = spice.subckt_ports(nets[ff.cell], ff.cell)
+        state_pin = next((o for o, f in ff.outputs.items() if f == STATE), None) or next(iter(ff.outputs))
+        for clk_high in (0, 1):
+            for bits in itertools.product((0, 1), repeat=len(ff.data)):
+                target = dict(zip(ff.data, bits))
+                for state in (0, 1):
+                    k = f"l{len(states)}"
+                    start = ff.combo(state)
+                    clk = [(0, 0), (t_edge, 0), (t_edge + trc, V)]
+                    if not clk_high:
+                        clk += [(t_edge + 2 * S, V), (t_edge + 2 * S + trc, 0)]
+                    t_move = t_edge + (2 if clk_high else 3) * S
+                    data = {x: _pwl([(0, start[x] * V), (t_move, start[x] * V), (t_move + trc, target[x] * V)], "n")
+                            for x in ff.data}
+                    body += _ff_instance(k, ff, ports, V, _pwl(clk, "n"), data, None)
+                    level = ff.level(state_pin, state)
+                    terms = [ff.clock if clk_high else f"!{ff.clock}"] + \
+                        [x if v else f"!{x}" for x, v in target.items()] + [state_pin if level else f"!{state_pin}"]
+                    ctl += [f"meas tran ie_{k} find i(vp{k}) at={hold!r}",
+                            f"meas tran ih_{k} find i(vp{k}) at={hold / 2!r}",
+                            f"meas tran v_{k} find v(o{k}_{state_pin.lower()}) at={hold!r}",
+                            f"echo PF fl {len(states)} $&ie_{k} $&ih_{k} $&v_{k}"]
+                    states.append((ff.cell, "&".join(terms), level))
+    ctl = ["option method=gear", "option abstol=1e-15", f"option gmin={LEAK_GMIN:g}",
+           f"tran {spice.fmt(S * FF_STEP)}n {hold!r} 0 {hold / 100!r}"] + ctl
+    res = spice.run(spice.deck(f"probefabric flip-flop leakage {corner}", "\n".join(body), "\n".join(ctl),
+                               cn.model, cn.temp, [nets[f.cell] for f in ffs]), run, "ff_leakage")
+    rows = {int(r[0]): r[1:] for r in res.rows("fl")}
+    out: dict[str, dict] = {ff.cell: {} for ff in ffs}
+    for n, (cell, when, level) in enumerate(states):
+        r = rows.get(n)
+        if r is None or None in r:
+            raise LibertyError(f"{res.deck}: {cell} leakage state {when} not measured")
+        bad = leakage_problems(level, r[2], r[0], r[1], V)
+        if bad:
+            raise LibertyError(f"{res.deck}: {cell} leakage state {when}: {'; '.join(bad)}")
+        out[cell][when] = round(-r[0] * V * 1e9 / LEAK_RES_NW) * LEAK_RES_NW + 0.0
+    return out
+
+
+def leakage_problems(level: int, v_out: float, i_end: float, i_half: float, vdd: float) -> list[str]:
+    """Why a leakage state's reading does not stand: its output must hold the state's rail
+    (within RAIL), and the supply current at the end of the hold must agree with the one at
+    half the hold to LEAK_SETTLED_NW."""
+    bad = []
+    if not (v_out >= (1 - RAIL) * vdd if level else v_out <= RAIL * vdd):
+        bad.append(f"the output holds {v_out:.4g} V, not within {RAIL:.0%} of {level * vdd:g} V")
+    if abs(i_end - i_half) * vdd * 1e9 > LEAK_SETTLED_NW:
+        bad.append(f"the supply current still moves ({i_half:.6g} A at half the hold, {i_end:.6g} A at its end)")
+    return bad
+
+
+def characterize_library(corner: str, run: Path, cell_names: list[str] | None = None,
+                         netlist: Netlist = extracted_netlist, workers: int = 2):
+    """Every cell at `corner`: the combinational session and the flip-flops' three, `workers`
+    at a time (longest first), each in its own folder under `run`.
+    Returns (CornerData, {flip-flop: FlipFlopData})."""
+    names = cell_names or cells.names()
+    run = Path(run)
+    nets = netlists(names, run, netlist)
+    ffs = [f for f in (flip_flop(c) for c in names) if f]
+    sessions = {}
+    if ffs:
+        sessions["ff_constraints"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_constraints")
+        sessions["ff_arcs"] = lambda: _ff_arcs(corner, ffs, nets, run / "ff_arcs")
+    sessions["combinational"] = lambda: characterize(corner, run / "combinational", cell_names=names, nets=nets)
+    if ffs:
+        sessions["ff_leakage"] = lambda: _ff_leakage(corner, ffs, nets, run / "ff_leakage")
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futures = {k: ex.submit(f) for k, f in sessions.items()}
+        res = {k: f.result() for k, f in futures.items()}
+    ffd = {}
+    for ff in ffs:
+        d = ffd[ff.cell] = res["ff_arcs"][ff.cell]
+        d.leak = res["ff_leakage"][ff.cell]
+        found = res["ff_constraints"][ff.cell]
+        n = len(d.slews)
+        for (pin, ttype, kind, a, b), v in ((k, v) for k, v in found.items() if len(k) == 5):
+            d.constraints.setdefault((pin, ttype, kind), [[0.0] * n for _ in range(n)])[a][b] = v
+        for kind in PULSE_KINDS:
+            d.pulse[kind] = max(v for k, v in found.items() if k[0] == kind)
+    return res["combinational"], ffd
+
+
 # ------------------------------------------------------------------ writing
 def _g(x: float) -> str:
     return f"{x:.6g}"
@@ -404,18 +1028,151 @@ def _values(rows, ind: str) -> str:
     return "values(" + sep.join(_row(r) for r in rows) + ");"
 
 
-def lib_text(d: CornerData, cell_names: list[str]) -> str:
+def _table_lines(kind: str, tmpl: str, idx1, idx2, rows, ind: str) -> list[str]:
+    """One table group: index_1 (and index_2 for a 2-D table) and values, rows over index_1."""
+    lines = [f'{ind}{kind} ({tmpl}) {{', f'{ind}  index_1 ({_row(idx1)});']
+    if idx2 is not None:
+        lines.append(f'{ind}  index_2 ({_row(idx2)});')
+    return lines + [f'{ind}  {_values(rows, ind + "  ")}', f'{ind}}}']
+
+
+def _pg_pin_lines(cell: str) -> list[str]:
+    pg = _power_pins(cell)
+    lines = []
+    for p in pg:
+        typ = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}[p]
+        lines += [f'    pg_pin ({p}) {{', f'      voltage_name : {p};', f'      pg_type : {typ};']
+        if p in ("VPB", "VNB"):
+            lines.append('      physical_connection : device_layer;')
+        if p == "VPWR" and "VPB" in pg:
+            lines.append('      related_bias_pin : VPB;')
+        if p == "VGND" and "VNB" in pg:
+            lines.append('      related_bias_pin : VNB;')
+        lines.append('    }')
+    return lines
+
+
+def _input_pin_lines(pin: str, rise_cap: float, fall_cap: float, max_transition: float, extra=()) -> list[str]:
+    return [f'    pin ({pin}) {{', '      direction : input;', *extra, '      related_power_pin : VPWR;',
+            '      related_ground_pin : VGND;', f'      capacitance : {_g((rise_cap + fall_cap) / 2)};',
+            f'      rise_capacitance : {_g(rise_cap)};', f'      fall_capacitance : {_g(fall_cap)};',
+            f'      max_transition : {_g(max_transition)};']
+
+
+def _leakage_lines(leaks: dict[str, float]) -> list[str]:
+    return [x for s, v in leaks.items()
+            for x in ('    leakage_power () {', f'      when : "{s}";', f'      value : {_g(v)};', '    }')]
+
+
+def _ff_templates(cn: Corner) -> dict[str, tuple[str, list[str]]]:
+    """The flip-flop tables' templates: kind -> (name, template lines)."""
+    s, loads = ff_slews(cn), LOADS_PF
+    n, m = len(s), len(loads)
+    t = {"arc": (f"pf_ff_{n}x{m}", "lu_table_template", ("input_net_transition", "total_output_net_capacitance"), (s, loads)),
+         "arc_power": (f"pf_ff_{n}x{m}_p", "power_lut_template", ("input_transition_time", "total_output_net_capacitance"),
+                       (s, loads)),
+         "constraint": (f"pf_ff_c{n}x{n}", "lu_table_template", ("constrained_pin_transition", "related_pin_transition"),
+                        (s, s)),
+         "clock_power": (f"pf_ff_{n}_p", "power_lut_template", ("input_transition_time",), (s,))}
+    out = {}
+    for kind, (name, group, variables, indices) in t.items():
+        lines = [f'  {group} ({name}) {{'] + [f'    variable_{k + 1} : {v};' for k, v in enumerate(variables)] + \
+            [f'    index_{k + 1} ({_row(x)});' for k, x in enumerate(indices)] + ['  }']
+        out[kind] = (name, lines)
+    return out
+
+
+def _ff_cell_lines(d: FlipFlopData, cn: Corner) -> list[str]:
+    ff, s, loads = d.ff, d.slews, LOADS_PF
+    tm = {k: name for k, (name, _) in _ff_templates(cn).items()}
+    st = stick.parse(cells.stick_path(ff.cell))
+    L = [f'  cell ({ff.cell}) {{', f'    area : {_g(round(st.width * T.ROW_H, 4))};',
+         f'    cell_leakage_power : {_g(sum(d.leak.values()) / len(d.leak))};']
+    L += _leakage_lines(d.leak)
+    L += [f'    ff ({STATE}, {STATE_N}) {{', f'      clocked_on : "{ff.clock}";', f'      next_state : "{ff.next_state}";',
+          '    }']
+    L += _pg_pin_lines(ff.cell)
+    from .sim import signal_pins
+    for pin in signal_pins(ff.cell)[0]:
+        if pin == ff.clock:
+            L += _input_pin_lines(pin, *d.caps[pin], s[-1], ['      clock : true;'])
+            L += [f'      {k} : {_g(d.pulse[k])};' for k in PULSE_KINDS]
+            L += ['      internal_power () {']
+            for kind in ("rise_power", "fall_power"):
+                L += _table_lines(kind, tm["clock_power"], s, None, [d.clk_power[kind]], "        ")
+            L += ['      }', '    }']
+            continue
+        L += _input_pin_lines(pin, *d.caps[pin], s[-1])
+        for ttype in ("setup_rising", "hold_rising"):
+            if (pin, ttype, "rise_constraint") not in d.constraints:
+                continue
+            L += ['      timing () {', f'        related_pin : "{ff.clock}";', f'        timing_type : {ttype};']
+            for kind in CONSTRAINT_KINDS:
+                L += _table_lines(kind, tm["constraint"], s, s, d.constraints[(pin, ttype, kind)], "        ")
+            L.append('      }')
+        L.append('    }')
+    for o, state in ff.outputs.items():
+        L += [f'    pin ({o}) {{', '      direction : output;', f'      function : "{state}";',
+              '      related_power_pin : VPWR;', '      related_ground_pin : VGND;',
+              f'      max_capacitance : {_g(loads[-1])};',
+              '      timing () {', f'        related_pin : "{ff.clock}";', '        timing_sense : non_unate;',
+              '        timing_type : rising_edge;']
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table_lines(kind, tm["arc"], s, loads, d.arcs[(o, kind)], "        ")
+        L += ['      }', '      internal_power () {', f'        related_pin : "{ff.clock}";']
+        for kind in ("rise_power", "fall_power"):
+            L += _table_lines(kind, tm["arc_power"], s, loads, d.arcs[(o, kind)], "        ")
+        L += ['      }', '    }']
+    L.append('  }')
+    return L
+
+
+def _ff_header(cn: Corner) -> str:
+    s = ff_slews(cn)
+    S = cn.scale_ns
+    ramp = lambda x: x / (HI - LO)
+    res_lo = 2 * (SH_HALF_WINDOW * S + ramp(s[0])) / 2 ** SH_STEPS
+    res_hi = 2 * (SH_HALF_WINDOW * S + ramp(s[-1])) / 2 ** SH_STEPS
+    return (f'  /* Flip-flops (cells with an ff group), on the same netlists, CLK and data from linear ramps (their '
+            f'transitions {", ".join(_g(x) for x in s)} ns), the state before each edge set by an earlier edge or by a '
+            f'nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table\'s load, '
+            f'both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR '
+            f'over the capturing edge\'s half period ({_g(ARC_HALF * S)} ns), less the final state\'s leakage, less '
+            f'1/2 C_load VDD^2 on each output edge, less the CLK pin\'s rise_power at that transition, shared equally '
+            f'by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that '
+            f'leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less '
+            f'leakage and the mean over data 0 and 1, at load {_g(LOADS_PF[len(LOADS_PF) // 2])} pF. Pin capacitance '
+            f'at transition {_g(s[len(s) // 2])} ns. Setup and hold (index_1 data transition, index_2 CLK transition, '
+            f'data 50 % to CLK 50 %): a capture passes when every output, loaded with {_g(SH_LOAD_PF)} pF, crosses '
+            f'50 % toward the captured value within {_g(100 * (1 + PUSHOUT))} % of its clock-to-output with the data '
+            f'long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change '
+            f'before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old '
+            f'value to pass (negative: the change may come that long before CLK); each by bisection, {SH_STEPS} '
+            f'transients within +-({_g(SH_HALF_WINDOW * S)} ns + half the two ramps), a resolution of '
+            f'{_g(res_lo * 1e3)} to {_g(res_hi * 1e3)} ps. min_pulse_width_high (low): the narrowest CLK high pulse '
+            f'that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection '
+            f'({_g(MPW_WINDOW * S * 1e3 / 2 ** SH_STEPS)} ps resolution) at transition {_g(s[0])} ns, the larger over '
+            f'capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state ({STATE}, '
+            f'named by its output in `when`), the state set by a clock edge and held {_g(LEAK_HOLD_MS)} ms (gear '
+            f'integration, abstol 1 fA, gmin {LEAK_GMIN:g} S; the current then agrees with the one at half the hold '
+            f'to {_g(LEAK_SETTLED_NW * 1e6)} fW). */')
+
+
+def lib_text(d: CornerData, cell_names: list[str], ffd: dict[str, FlipFlopData] | None = None,
+             source: str = "the Magic-extracted (R+C) netlists") -> str:
     cn = d.corner
+    ffd = ffd or {}
     slews, loads = cn.slews_ns, LOADS_PF
     n1, n2 = len(slews), len(loads)
     tmpl = f"pf_{n1}x{n2}"
     L = [f'library ("{PREFIX}{cn.name}") {{',
-         f'  /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner {cn.model}, '
+         f'  /* Written by probefabric.liberty from ngspice on {source}; corner {cn.model}, '
          f'{_g(cn.temp)} C, {_g(cn.vdd)} V.  Do not edit: regenerate. */',
          f'  /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. '
          f'Power: {POWER_CONVENTION}. Pin capacitance: charge from the input source over its rise (fall) / VDD; '
          f'capacitance is the mean of the two. Leakage: VDD x supply current per input state; '
          f'cell_leakage_power is the mean over states. */',
+         _ff_header(cn) if ffd else None,
          '  technology (cmos);', '  delay_model : table_lookup;',
          '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
          '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -440,37 +1197,27 @@ def lib_text(d: CornerData, cell_names: list[str]) -> str:
          f'  power_lut_template ({tmpl}_p) {{',
          '    variable_1 : input_transition_time;', '    variable_2 : total_output_net_capacitance;',
          f'    index_1 ({_row(slews)});', f'    index_2 ({_row(loads)});', '  }']
+    if ffd:
+        L += [x for _, lines in _ff_templates(cn).values() for x in lines]
+    from .sim import functions, signal_pins
     for c in cell_names:
+        if c in ffd:
+            L += _ff_cell_lines(ffd[c], cn)
+            continue
         st = stick.parse(cells.stick_path(c))
-        from .sim import signal_pins
         ins, outs = signal_pins(c)
-        pg = _power_pins(c)
         leaks = {s: v for (cc, s), v in d.leak.items() if cc == c}
         L += [f'  cell ({c}) {{', f'    area : {_g(round(st.width * T.ROW_H, 4))};',
               f'    cell_leakage_power : {_g(sum(leaks.values()) / len(leaks))};']
         if ins:
-            for s, v in leaks.items():
-                L += ['    leakage_power () {', f'      when : "{s}";', f'      value : {_g(v)};', '    }']
-        for p in pg:
-            typ = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}[p]
-            L += [f'    pg_pin ({p}) {{', f'      voltage_name : {p};', f'      pg_type : {typ};']
-            if p in ("VPB", "VNB"):
-                L.append('      physical_connection : device_layer;')
-            if p == "VPWR" and "VPB" in pg:
-                L.append('      related_bias_pin : VPB;')
-            if p == "VGND" and "VNB" in pg:
-                L.append('      related_bias_pin : VNB;')
-            L.append('    }')
+            L += _leakage_lines(leaks)
+        L += _pg_pin_lines(c)
         carcs = [(k, a) for k, a in enumerate(d.arcs) if a.cell == c]
         for n in ins:
             ks = [k for k, a in carcs if a.related == n]
             mid = (ks[0], len(slews) // 2, len(loads) // 2)
-            cr, cf = d.points[mid]["rise_capacitance"], d.points[mid]["fall_capacitance"]
-            L += [f'    pin ({n}) {{', '      direction : input;', '      related_power_pin : VPWR;',
-                  '      related_ground_pin : VGND;', f'      capacitance : {_g((cr + cf) / 2)};',
-                  f'      rise_capacitance : {_g(cr)};', f'      fall_capacitance : {_g(cf)};',
-                  f'      max_transition : {_g(slews[-1])};', '    }']
-        from .sim import functions
+            L += _input_pin_lines(n, d.points[mid]["rise_capacitance"], d.points[mid]["fall_capacitance"], slews[-1])
+            L.append('    }')
         for o in outs:
             L += [f'    pin ({o}) {{', '      direction : output;', f'      function : "{functions(c)[o]}";',
                   '      related_power_pin : VPWR;', '      related_ground_pin : VGND;',
@@ -482,13 +1229,11 @@ def lib_text(d: CornerData, cell_names: list[str]) -> str:
                 L += ['      timing () {', f'        related_pin : "{a.related}";',
                       f'        timing_sense : {a.sense};', '        timing_type : combinational;']
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    L += [f'        {kind} ({tmpl}) {{', f'          index_1 ({_row(slews)});',
-                          f'          index_2 ({_row(loads)});', f'          {_values(tab(kind), " " * 10)}', '        }']
+                    L += _table_lines(kind, tmpl, slews, loads, tab(kind), "        ")
                 L.append('      }')
                 L += ['      internal_power () {', f'        related_pin : "{a.related}";']
                 for kind in ("rise_power", "fall_power"):
-                    L += [f'        {kind} ({tmpl}_p) {{', f'          index_1 ({_row(slews)});',
-                          f'          index_2 ({_row(loads)});', f'          {_values(tab(kind), " " * 10)}', '        }']
+                    L += _table_lines(kind, f"{tmpl}_p", slews, loads, tab(kind), "        ")
                 L.append('      }')
             L.append('    }')
         L.append('  }')
@@ -503,13 +1248,14 @@ def _power_pins(cell: str) -> list[str]:
     return [n for n in schematic.module(cell).ports if n in POWER]
 
 
-def generate(corner: str, out_dir: Path | None = None, run: Path | None = None) -> Path:
+def generate(corner: str, out_dir: Path | None = None, run: Path | None = None,
+             netlist: Netlist = extracted_netlist, workers: int = 2) -> Path:
     """Characterize every cell at `corner` and write <out_dir>/probefabric__<corner>.lib."""
     names = cells.names()
-    d = characterize(corner, run, cell_names=names)
+    d, ffd = characterize_library(corner, Path(run or run_dir("liberty", corner)), names, netlist, workers)
     path = lib_path(corner, out_dir)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lib_text(d, names))
+    path.write_text(lib_text(d, names, ffd, netlist_source(netlist)))
     return path
 
 

@@ -1,9 +1,11 @@
 """Our Liberty files: regenerated figures equal the committed ones, the
-tables interpolate to a fresh simulation, OpenSTA reads them cleanly, and a
-damaged copy is caught by the compare."""
+tables interpolate to a fresh simulation, OpenSTA reads them cleanly, Yosys
+maps a D flip-flop onto ours, and a damaged copy is caught by the compare."""
+import json
 import math
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +14,8 @@ from probefabric import cells, kit, liberty
 from conftest import parallel
 
 CORNERS = list(liberty.CORNERS)
+FLIP_FLOPS = [c for c in cells.names() if liberty.flip_flop(c)]
+CASES = Path(__file__).parent / "cases" / "liberty"
 
 
 @pytest.fixture(scope="module")
@@ -28,6 +32,14 @@ def test_regenerated_figures_equal_committed(corner, regenerated):
     n1, n2 = len(liberty.CORNERS[corner].slews_ns), len(liberty.LOADS_PF)
     assert sum(k.startswith("inv_1/Y/A/cell_rise[") for k in figs) == n1 * n2
     assert {k.split("/")[0] for k in figs} == set(cells.names())
+    n_ff, n_load = len(liberty.FF_SLEW_INDEX), len(liberty.LOADS_PF)
+    for cell in FLIP_FLOPS:
+        ff = liberty.flip_flop(cell)
+        for o in ff.outputs:
+            assert sum(k.startswith(f"{cell}/{o}/{ff.clock}/rising_edge/cell_rise[") for k in figs) == n_ff * n_load
+        for x, _ in liberty.constraint_pins(ff):
+            for ttype in ("setup_rising", "hold_rising"):
+                assert sum(k.startswith(f"{cell}/{x}/{ff.clock}/{ttype}/rise_constraint[") for k in figs) == n_ff ** 2
     assert liberty.compare(committed, regenerated[corner]) == []
 
 
@@ -73,8 +85,9 @@ def test_off_grid_arc_matches_interpolation(corner, off_grid):
 def _sta(lib, tmp_path):
     name = f"probefabric__{lib.stem.split('__')[1]}"
     tcl = tmp_path / "read.tcl"
+    reports = "".join(f"report_lib_cell {name}/{c}\n" for c in ["inv_1"] + FLIP_FLOPS)
     tcl.write_text(f"read_liberty {lib}\nputs \"PF_CELLS [llength [get_lib_cells {name}/*]]\"\n"
-                   f"report_lib_cell {name}/inv_1\nputs PF_STA_DONE\nexit\n")
+                   f"{reports}puts PF_STA_DONE\nexit\n")
     r = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return r.returncode, r.stdout + r.stderr
@@ -86,6 +99,10 @@ def test_opensta_reads_without_warnings(corner, tmp_path):
     assert rc == 0 and "PF_STA_DONE" in out, out
     assert f"PF_CELLS {len(cells.names())}" in out, out
     assert not re.search(r"warning|error", out, re.I), out
+    for cell in FLIP_FLOPS:      # OpenSTA took the flip-flop's checks and its clock-to-output arcs
+        report = out[out.index(f"Cell {cell}"):]
+        for word in ("width", "setup", "hold", "Reg Clk to Q"):
+            assert word in report, f"{cell}: no '{word}' arc in OpenSTA's report:\n{report}"
 
 
 def test_halved_delay_is_caught_by_the_compare(regenerated, tmp_path):
@@ -138,14 +155,14 @@ def test_compare_at_its_one_percent_limit(corner, kind, factor, caught):
         assert len(bad) == 1 and bad[0].startswith(f"{key}:"), bad
 
 
-@pytest.mark.parametrize("kind", liberty.TIME_KINDS)
+@pytest.mark.parametrize("kind", liberty.TIME_KINDS + liberty.CONSTRAINT_KINDS)
 @pytest.mark.parametrize("shift_ps,caught", [(0.6, True), (-0.6, True), (0.4, False), (-0.4, False)])
 def test_compare_at_its_half_picosecond_floor(kind, shift_ps, caught):
-    """The smallest delay of the 1.8 V library is a few ps: there 1 % is far below 0.5 ps,
-    so the floor is the bound judged."""
+    """The smallest delay (constraint) of the 1.8 V library is a few ps: there 1 % is far
+    below 0.5 ps, so the floor is the bound judged."""
     regenerated = COMMITTED["tt_025C_1v80"]
     key = min((k for k in regenerated if f"/{kind}[" in k), key=lambda k: abs(regenerated[k]))
-    assert 0.01 * regenerated[key] < 0.3e-3, f"{key} = {regenerated[key]} ns: 1 % of it is not under the floor"
+    assert 0.01 * abs(regenerated[key]) < 0.3e-3, f"{key} = {regenerated[key]} ns: 1 % of it is not under the floor"
     damaged = {**regenerated, key: regenerated[key] + shift_ps * 1e-3}
     bad = liberty.compare_figures(damaged, regenerated)
     assert (bad != []) == caught, f"{key} {shift_ps:+} ps: {bad}"
@@ -192,3 +209,213 @@ def test_resimulation_at_its_two_picosecond_floor(kind, off_ps, caught):
     bad, value = _resim_case("tt_025C_1v80", kind, off_ps, relative=False, cell=0)   # ~10 ps: 5 % < 2 ps
     assert value * 0.05 < liberty.RESIM_ABS_PS * 1e-3 * 0.8, f"{kind} = {value} ns: 5 % of it is not under 2 ps"
     assert (bad != []) == caught, bad
+
+
+# --- flip-flops -----------------------------------------------------------------------------
+
+def _ff_kinds(cell: str) -> list[str]:
+    """A key prefix (tables: up to '[') or a whole key of every kind of flip-flop entry."""
+    ff = liberty.flip_flop(cell)
+    c, clk = cell, ff.clock
+    kinds = [f"{c}/{x}/{clk}/{t}/{k}[" for x, _ in liberty.constraint_pins(ff)
+             for t in ("setup_rising", "hold_rising") for k in liberty.CONSTRAINT_KINDS]
+    kinds += [f"{c}/{o}/{clk}/rising_edge/{k}[" for o in ff.outputs for k in liberty.TIME_KINDS]
+    kinds += [f"{c}/{o}/{clk}/{k}[" for o in ff.outputs for k in ("rise_power", "fall_power")]
+    kinds += [f"{c}/{clk}/self/{k}[" for k in ("rise_power", "fall_power")]
+    kinds += [f"{c}/{p}/{k}" for p in (clk, *ff.data) for k in ("capacitance", "rise_capacitance", "fall_capacitance")]
+    kinds += [f"{c}/{clk}/{k}" for k in liberty.PULSE_KINDS]
+    kinds += [f"{c}/cell_leakage_power"] + [k for k in COMMITTED[CORNERS[0]] if k.startswith(f"{c}/leakage[")]
+    return kinds
+
+
+FF_KINDS = [k for c in FLIP_FLOPS for k in _ff_kinds(c)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", FF_KINDS)
+@pytest.mark.parametrize("factor,caught", [(1.012, True), (0.988, True), (1.008, False), (0.992, False)])
+def test_compare_flip_flop_entries_at_their_one_percent_limit(corner, kind, factor, caught):
+    regenerated = COMMITTED[corner]
+    keys = [k for k in regenerated if k.startswith(kind) and (kind.endswith("[") or k == kind)]
+    assert keys, f"no {kind} entry in the committed {corner} library"
+    key = max(keys, key=lambda k: abs(regenerated[k]))
+    if liberty.is_time(key):
+        assert abs(regenerated[key]) * 0.008 > liberty.ABS_TOL_PS * 1e-3, f"{key} is under the floor's reach"
+    bad = liberty.compare_figures({**regenerated, key: regenerated[key] * factor}, regenerated)
+    assert (bad != []) == caught, f"{key} x {factor}: {bad}"
+    if caught:
+        assert len(bad) == 1 and bad[0].startswith(f"{key}:"), bad
+
+
+def _swapped(text: str, start: int, a: str, b: str) -> str:
+    """`text` with the words a and b swapped inside the group that opens after `start`."""
+    depth, end = 0, start
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    part = text[start:end].replace(a, "\0").replace(b, a).replace("\0", b)
+    assert part != text[start:end], f"neither {a} nor {b} in the group at {start}"
+    return text[:start] + part + text[end:]
+
+
+@pytest.mark.parametrize("cell", FLIP_FLOPS)
+@pytest.mark.parametrize("edit", ["rising_edge->falling_edge", "setup<->hold", "rise<->fall constraint",
+                                  "cell_rise<->cell_fall", "next_state", "clocked_on", "state variables",
+                                  "clock false"])
+def test_compare_catches_a_changed_flip_flop_word(cell, edit, tmp_path):
+    """An edited copy of the committed library: each changed word or swapped table is named."""
+    committed = liberty.lib_path("tt_025C_1v80")
+    text = committed.read_text()
+    ff = liberty.flip_flop(cell)
+    out, (x, _) = next(iter(ff.outputs)), liberty.constraint_pins(ff)[0]
+    at_cell = text.index(f"  cell ({cell}) {{")
+    at_out, at_x = (text.index(f"    pin ({p}) {{", at_cell) for p in (out, x))
+    start, a, b, named = {
+        "rising_edge->falling_edge": (at_out, "rising_edge", "falling_edge", f"{cell}/{out}/{ff.clock}/timing_type"),
+        "setup<->hold": (at_x, "setup_rising", "hold_rising", f"{cell}/{x}/{ff.clock}/timing_type"),
+        "rise<->fall constraint": (at_x, "rise_constraint", "fall_constraint",
+                                   f"{cell}/{x}/{ff.clock}/setup_rising/rise_constraint["),
+        "cell_rise<->cell_fall": (at_out, "cell_rise", "cell_fall", f"{cell}/{out}/{ff.clock}/rising_edge/cell_rise["),
+        "next_state": (at_cell, f'next_state : "{ff.next_state}"', f'next_state : "!({ff.next_state})"',
+                       f"{cell}/ff/next_state"),
+        "clocked_on": (at_cell, f'clocked_on : "{ff.clock}"', f'clocked_on : "{x}"', f"{cell}/ff/clocked_on"),
+        "state variables": (at_cell, f"ff ({liberty.STATE}, {liberty.STATE_N})",
+                            f"ff ({liberty.STATE_N}, {liberty.STATE})", f"{cell}/ff:"),
+        "clock false": (at_cell, "clock : true", "clock : false", f"{cell}/{ff.clock}/clock"),
+    }[edit]
+    damaged = tmp_path / committed.name
+    damaged.write_text(_swapped(text, start, a, b))
+    assert liberty.compare(committed, committed) == []
+    bad = liberty.compare(damaged, committed)
+    assert any(line.startswith(named) for line in bad), f"{edit}: {named} not named in {bad}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLIP_FLOPS)
+def test_flip_flop_tables_are_sane(corner, cell):
+    lib = liberty.read(liberty.lib_path(corner))
+    ff, words, figs = liberty.flip_flop(cell), liberty.attributes(lib), COMMITTED[corner]
+    assert words[f"{cell}/ff"] == f"{liberty.STATE},{liberty.STATE_N}"
+    assert (words[f"{cell}/ff/clocked_on"], words[f"{cell}/ff/next_state"]) == (ff.clock, ff.next_state)
+    assert words[f"{cell}/{ff.clock}/clock"] == "true"
+    loads = liberty.LOADS_PF
+    for o, state in ff.outputs.items():
+        assert words[f"{cell}/{o}/function"] == state
+        assert (words[f"{cell}/{o}/{ff.clock}/timing_type"], words[f"{cell}/{o}/{ff.clock}/timing_sense"]) == \
+            ("rising_edge", "non_unate")
+        (_, _, _, t), = [a for a in liberty.arcs(lib, cell) if a[0] == o]
+        for kind in liberty.TIME_KINDS:
+            i1, i2, vals = t[kind]
+            assert (i1, i2) == (list(liberty.ff_slews(liberty.CORNERS[corner])), loads)
+            assert all(v > 0 for row in vals for v in row), f"{o} {kind}: {vals}"
+            assert all(row[j] < row[j + 1] for row in vals for j in range(len(row) - 1)), f"{o} {kind} not rising with load"
+    scale = liberty.CORNERS[corner].scale_ns
+    for x, _ in liberty.constraint_pins(ff):
+        assert [words.get(f"{cell}/{x}/{ff.clock}" + s + "/timing_type") for s in ("", "#1", "#2")] == \
+            ["setup_rising", "hold_rising", None]
+        for kind in liberty.CONSTRAINT_KINDS:
+            setup, hold = ([figs[k] for k in figs if k.startswith(f"{cell}/{x}/{ff.clock}/{t}/{kind}[")]
+                           for t in ("setup_rising", "hold_rising"))
+            assert len(setup) == len(hold) == len(liberty.FF_SLEW_INDEX) ** 2
+            assert all(math.isfinite(v) and abs(v) < 2 * scale for v in setup + hold), (setup, hold)
+            # the data must hold still over a window of positive width around the edge
+            assert all(s + h > 0 for s, h in zip(setup, hold)), f"{kind}: setup {setup}, hold {hold}"
+    for k in liberty.PULSE_KINDS:
+        assert 0 < figs[f"{cell}/{ff.clock}/{k}"] < scale
+    assert 0.0005 < figs[f"{cell}/{ff.clock}/capacitance"] < 0.01
+    assert all(figs[k] > 0 for k in figs if k.startswith(f"{cell}/{ff.clock}/self/"))
+    leaks = {k: v for k, v in figs.items() if k.startswith(f"{cell}/leakage[")}
+    assert len(leaks) == 2 ** (len(ff.data) + 2) and all(v > 0 for v in leaks.values()), leaks
+
+
+def _dff_mapping_problems(lib: Path, tmp_path, cell: str = "saff_nand_1") -> list[str]:
+    """Yosys synthesizes tests/cases/liberty/dff.v and maps its flip-flop with dfflibmap onto
+    `lib`: what keeps the netlist from being one `cell` and nothing else."""
+    out = tmp_path / "mapped.json"
+    script = f"read_verilog {CASES / 'dff.v'}; synth -top dff_top; dfflibmap -liberty {lib}; opt_clean; write_json {out}"
+    r = subprocess.run([kit.tool("yosys"), "-q", "-p", script], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, cwd=tmp_path)
+    if r.returncode != 0:
+        return [f"yosys failed: {(r.stdout + r.stderr).strip()}"]
+    counts: dict[str, int] = {}
+    for c in json.loads(out.read_text())["modules"]["dff_top"]["cells"].values():
+        counts[c["type"]] = counts.get(c["type"], 0) + 1
+    return [] if counts == {cell: 1} else [f"mapped netlist holds {counts}, not one {cell}"]
+
+
+def test_yosys_maps_a_d_flip_flop_onto_saff_nand_1(tmp_path):
+    assert _dff_mapping_problems(liberty.lib_path("tt_025C_1v80"), tmp_path) == []
+
+
+def test_yosys_maps_nothing_without_the_ff_group(tmp_path):
+    """The mapping check can fail: with the ff groups taken out, Yosys has no flip-flop to map to."""
+    text = liberty.lib_path("tt_025C_1v80").read_text()
+    stripped = re.sub(r"    ff \(IQ, IQN\) \{.*?\n    \}\n", "", text, flags=re.S)
+    assert stripped != text
+    lib = tmp_path / "no_ff.lib"
+    lib.write_text(stripped)
+    problems = _dff_mapping_problems(lib, tmp_path)
+    assert len(problems) == 1 and "cannot be legalized" in problems[0], problems
+
+
+def test_flip_flop_table_of_cell_toml_is_read():
+    ff = liberty.flip_flop("saff_nand_1", CASES / "ff_good.toml")
+    assert (ff.clock, ff.next_state, ff.data, ff.outputs) == ("CLK", "D", ("D",), {"Q": "IQ", "QB": "IQN"})
+    assert liberty.flip_flop("inv_1") is None
+
+
+@pytest.mark.parametrize("case,line,word", [("ff_clear_pin", 5, "clear"), ("ff_clock_not_a_pin", 3, "CK"),
+                                            ("ff_next_state_unknown", 4, "SE"), ("ff_output_not_state", 8, "QB")])
+def test_a_bad_flip_flop_table_names_file_and_line(case, line, word):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(liberty.LibertyError) as e:
+        liberty.flip_flop("saff_nand_1", path)
+    assert str(e.value).startswith(f"{path}:{line}:") and word in str(e.value), str(e.value)
+
+
+# --- the flip-flop benches' own gates, at their limits (fed numbers, no simulation) -------
+
+@pytest.mark.parametrize("level,end_rel,at_rel,caught", [
+    (1, 0.9 * 1.002, 0.999, False), (1, 0.9 * 0.998, 0.999, True),       # ends within 10 % of VDD
+    (0, 0.1 * 0.998, 0.999, False), (0, 0.1 * 1.002, 0.999, True),       # ... of ground
+    (1, 0.95, 1.001, True)])                                           # push-out judged past the transient
+def test_reference_capture_at_its_limits(level, end_rel, at_rel, caught):
+    vdd, last = 1.8, 4e-9
+    bad = liberty.reference_problems(["Q"], [level], [end_rel * vdd], [at_rel * last], vdd, last)
+    assert (bad != []) == caught, bad
+    if caught:
+        assert len(bad) == 1 and "Q" in bad[0], bad
+
+
+@pytest.mark.parametrize("n_pass,n_fail,caught", [(1, 1, False), (11, 1, False), (0, 12, True), (12, 0, True)])
+def test_bisection_stands_only_with_a_pass_and_a_fail(n_pass, n_fail, caught):
+    bad = liberty.bisection_problems(n_pass, n_fail, -0.25, 0.25)
+    assert (bad != []) == caught, bad
+    if caught:
+        assert "outside [-0.25, 0.25] ns" in bad[0]
+
+
+@pytest.mark.parametrize("level,v_rel,moved_fw,caught", [
+    (1, 0.9 * 1.002, 0.0, False), (1, 0.9 * 0.998, 0.0, True),
+    (0, 0.1 * 0.998, 0.0, False), (0, 0.1 * 1.002, 0.0, True),
+    (1, 1.0, 0.8, False), (1, 1.0, 1.2, True), (1, 1.0, -1.2, True)])
+def test_leakage_state_at_its_limits(level, v_rel, moved_fw, caught):
+    """The output holds the state's rail, and the supply current at half and at the whole
+    hold agree to 1 fW (LEAK_SETTLED_NW)."""
+    vdd = 0.5
+    i_end = -20e-12
+    i_half = i_end + moved_fw * 1e-15 / vdd * (liberty.LEAK_SETTLED_NW / 1e-6)
+    bad = liberty.leakage_problems(level, v_rel * vdd, i_end, i_half, vdd)
+    assert (bad != []) == caught, bad
+    if caught:
+        assert len(bad) == 1, bad
+
+
+def test_every_flip_flop_entry_has_its_limit_cases():
+    """Each flip-flop figure of the libraries is of a kind the one-percent limit test covers."""
+    for corner in CORNERS:
+        for cell in FLIP_FLOPS:
+            kinds = _ff_kinds(cell)
+            for k in (k for k in COMMITTED[corner] if k.startswith(f"{cell}/") and k != f"{cell}/area"):
+                assert any(k.startswith(p) and (p.endswith("[") or k == p) for p in kinds), f"{k}: no limit case"

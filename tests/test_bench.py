@@ -129,7 +129,11 @@ def test_damaged_copy_fails_naming_the_entry(bench, corner, damage, tmp_path):
     edit, entries = DAMAGES[damage]
     committed = liberty.lib_path(corner)
     text = committed.read_text()
-    damaged = edit(text)
+    # the damage goes into inv_1's cell group only (the library holds other cells' tables too)
+    start = text.index("  cell (inv_1)")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    damaged = text[:start] + edit(text[start:end]) + text[end:]
     assert damaged != text
     path = tmp_path / committed.name
     path.write_text(damaged)

@@ -47,6 +47,7 @@ states every convention.  The sessions of a corner run side by side
 from __future__ import annotations
 
 import itertools
+import math
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -1012,6 +1013,63 @@ def characterize_library(corner: str, run: Path, cell_names: list[str] | None = 
         for kind in PULSE_KINDS:
             d.pulse[kind] = max(v for k, v in found.items() if k[0] == kind)
     return res["combinational"], ffd
+
+
+def flip_flop_problems(figs: dict[str, float], words: dict[str, str], cell: str, corner: str) -> list[str]:
+    """What is not sane in a flip-flop's entries (from figures() and attributes()): the ff
+    group and the words; delays and transitions positive and rising with load; setup and
+    hold finite and inside the bench's reach (2 x scale_ns), and the data's still window
+    around the edge, setup + hold, of positive width at every transition pair; min pulse
+    widths and leakage states positive."""
+    ff, cn = flip_flop(cell), CORNERS[corner]
+    bad = []
+
+    def word(key: str, want: str) -> None:
+        if words.get(key) != want:
+            bad.append(f"{key} is {words.get(key, '(missing)')}, not {want}")
+
+    def table(prefix: str) -> list[list[float]]:
+        keys = [k for k in figs if k.startswith(prefix)]
+        rows: dict[int, dict[int, float]] = {}
+        for k in keys:
+            i, j = (int(x) for x in re.findall(r"\[(\d+)\]", k[len(prefix) - 1:]))
+            rows.setdefault(i, {})[j] = figs[k]
+        return [[r[j] for j in sorted(r)] for _, r in sorted(rows.items())]
+
+    word(f"{cell}/ff", f"{STATE},{STATE_N}")
+    word(f"{cell}/ff/clocked_on", ff.clock)
+    word(f"{cell}/ff/next_state", ff.next_state)
+    word(f"{cell}/{ff.clock}/clock", "true")
+    for o, state in ff.outputs.items():
+        word(f"{cell}/{o}/function", state)
+        word(f"{cell}/{o}/{ff.clock}/timing_type", "rising_edge")
+        word(f"{cell}/{o}/{ff.clock}/timing_sense", "non_unate")
+        for kind in TIME_KINDS:
+            vals = table(f"{cell}/{o}/{ff.clock}/rising_edge/{kind}[")
+            if not vals or any(v <= 0 for r in vals for v in r):
+                bad.append(f"{cell}/{o} {kind}: not all positive ({vals})")
+            elif any(r[j] >= r[j + 1] for r in vals for j in range(len(r) - 1)):
+                bad.append(f"{cell}/{o} {kind}: not rising with load ({vals})")
+    for x, _ in constraint_pins(ff):
+        word(f"{cell}/{x}/{ff.clock}/timing_type", "setup_rising")
+        word(f"{cell}/{x}/{ff.clock}#1/timing_type", "hold_rising")
+        for kind in CONSTRAINT_KINDS:
+            setup, hold = (table(f"{cell}/{x}/{ff.clock}/{t}/{kind}[") for t in ("setup_rising", "hold_rising"))
+            flat = [v for r in setup + hold for v in r]
+            if not setup or not hold or not all(math.isfinite(v) and abs(v) < 2 * cn.scale_ns for v in flat):
+                bad.append(f"{cell}/{x} {kind}: setup {setup}, hold {hold} not finite inside +-{2 * cn.scale_ns:g} ns")
+                continue
+            for i, (rs, rh) in enumerate(zip(setup, hold)):
+                for j, (vs, vh) in enumerate(zip(rs, rh)):
+                    if not vs + vh > 0:
+                        bad.append(f"{cell}/{x} {kind}[{i}][{j}]: setup {vs:.6g} + hold {vh:.6g} ns is not positive")
+    for k in PULSE_KINDS:
+        if not 0 < figs.get(f"{cell}/{ff.clock}/{k}", 0) < cn.scale_ns:
+            bad.append(f"{cell}/{ff.clock}/{k} = {figs.get(f'{cell}/{ff.clock}/{k}')} not in (0, {cn.scale_ns:g}) ns")
+    leaks = {k: v for k, v in figs.items() if k.startswith(f"{cell}/leakage[")}
+    if len(leaks) != 2 ** (len(ff.data) + 2) or not all(v > 0 for v in leaks.values()):
+        bad.append(f"{cell}: leakage states {leaks}")
+    return bad
 
 
 # ------------------------------------------------------------------ writing

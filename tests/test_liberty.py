@@ -295,38 +295,72 @@ def test_compare_catches_a_changed_flip_flop_word(cell, edit, tmp_path):
 @pytest.mark.parametrize("cell", FLIP_FLOPS)
 def test_flip_flop_tables_are_sane(corner, cell):
     lib = liberty.read(liberty.lib_path(corner))
-    ff, words, figs = liberty.flip_flop(cell), liberty.attributes(lib), COMMITTED[corner]
-    assert words[f"{cell}/ff"] == f"{liberty.STATE},{liberty.STATE_N}"
-    assert (words[f"{cell}/ff/clocked_on"], words[f"{cell}/ff/next_state"]) == (ff.clock, ff.next_state)
-    assert words[f"{cell}/{ff.clock}/clock"] == "true"
-    loads = liberty.LOADS_PF
-    for o, state in ff.outputs.items():
-        assert words[f"{cell}/{o}/function"] == state
-        assert (words[f"{cell}/{o}/{ff.clock}/timing_type"], words[f"{cell}/{o}/{ff.clock}/timing_sense"]) == \
-            ("rising_edge", "non_unate")
+    figs = COMMITTED[corner]
+    assert liberty.flip_flop_problems(figs, liberty.attributes(lib), cell, corner) == []
+    ff = liberty.flip_flop(cell)
+    for o in ff.outputs:
         (_, _, _, t), = [a for a in liberty.arcs(lib, cell) if a[0] == o]
         for kind in liberty.TIME_KINDS:
-            i1, i2, vals = t[kind]
-            assert (i1, i2) == (list(liberty.ff_slews(liberty.CORNERS[corner])), loads)
-            assert all(v > 0 for row in vals for v in row), f"{o} {kind}: {vals}"
-            assert all(row[j] < row[j + 1] for row in vals for j in range(len(row) - 1)), f"{o} {kind} not rising with load"
-    scale = liberty.CORNERS[corner].scale_ns
-    for x, _ in liberty.constraint_pins(ff):
-        assert [words.get(f"{cell}/{x}/{ff.clock}" + s + "/timing_type") for s in ("", "#1", "#2")] == \
-            ["setup_rising", "hold_rising", None]
-        for kind in liberty.CONSTRAINT_KINDS:
-            setup, hold = ([figs[k] for k in figs if k.startswith(f"{cell}/{x}/{ff.clock}/{t}/{kind}[")]
-                           for t in ("setup_rising", "hold_rising"))
-            assert len(setup) == len(hold) == len(liberty.FF_SLEW_INDEX) ** 2
-            assert all(math.isfinite(v) and abs(v) < 2 * scale for v in setup + hold), (setup, hold)
-            # the data must hold still over a window of positive width around the edge
-            assert all(s + h > 0 for s, h in zip(setup, hold)), f"{kind}: setup {setup}, hold {hold}"
-    for k in liberty.PULSE_KINDS:
-        assert 0 < figs[f"{cell}/{ff.clock}/{k}"] < scale
+            assert t[kind][:2] == (list(liberty.ff_slews(liberty.CORNERS[corner])), liberty.LOADS_PF)
     assert 0.0005 < figs[f"{cell}/{ff.clock}/capacitance"] < 0.01
     assert all(figs[k] > 0 for k in figs if k.startswith(f"{cell}/{ff.clock}/self/"))
-    leaks = {k: v for k, v in figs.items() if k.startswith(f"{cell}/leakage[")}
-    assert len(leaks) == 2 ** (len(ff.data) + 2) and all(v > 0 for v in leaks.values()), leaks
+
+
+def _ff_damage(corner: str, cell: str, case: str):
+    """(figures, words) of the committed library with one entry moved to just past (or just
+    inside) a sanity limit, and the words the problem must name."""
+    figs, words = dict(COMMITTED[corner]), liberty.attributes(liberty.read(liberty.lib_path(corner)))
+    ff, scale = liberty.flip_flop(cell), liberty.CORNERS[corner].scale_ns
+    out, (x, _) = next(iter(ff.outputs)), liberty.constraint_pins(ff)[0]
+    arc = f"{cell}/{out}/{ff.clock}/rising_edge/cell_rise"
+    setup, hold = (f"{cell}/{x}/{ff.clock}/{t}/rise_constraint[0][0]" for t in ("setup_rising", "hold_rising"))
+    mpw, leak = f"{cell}/{ff.clock}/min_pulse_width_high", next(k for k in figs if k.startswith(f"{cell}/leakage["))
+    eps = 1e-6
+    edits = {
+        "setup + hold just negative": ({hold: -figs[setup] - eps}, "[0][0]: setup"),
+        "setup + hold just positive": ({hold: -figs[setup] + eps}, None),
+        "delay equal at two loads": ({f"{arc}[0][1]": figs[f"{arc}[0][0]"]}, "not rising with load"),
+        "delay just rising": ({f"{arc}[0][1]": figs[f"{arc}[0][0]"] + eps}, None),
+        "delay zero": ({f"{arc}[0][0]": 0.0}, "not all positive"),
+        "setup past the bench's reach": ({setup: 2 * scale * 1.001}, "not finite inside"),
+        "setup inside the bench's reach": ({setup: 2 * scale * 0.999}, None),
+        "pulse width past a scale": ({mpw: scale * 1.001}, "min_pulse_width_high"),
+        "pulse width inside a scale": ({mpw: scale * 0.999}, None),
+        "pulse width zero": ({mpw: 0.0}, "min_pulse_width_high"),
+        "leakage zero": ({leak: 0.0}, "leakage states"),
+        "leakage just positive": ({leak: 1e-9}, None),
+    }
+    figs_edit, named = edits[case]
+    figs.update(figs_edit)
+    return figs, words, named
+
+
+FF_DAMAGES = ["setup + hold just negative", "setup + hold just positive", "delay equal at two loads",
+              "delay just rising", "delay zero", "setup past the bench's reach", "setup inside the bench's reach",
+              "pulse width past a scale", "pulse width inside a scale", "pulse width zero", "leakage zero",
+              "leakage just positive"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLIP_FLOPS)
+@pytest.mark.parametrize("case", FF_DAMAGES)
+def test_flip_flop_sanity_at_its_limits(corner, cell, case):
+    figs, words, named = _ff_damage(corner, cell, case)
+    bad = liberty.flip_flop_problems(figs, words, cell, corner)
+    if named is None:
+        assert bad == [], f"{case}: {bad}"
+    else:
+        assert len(bad) == 1 and named in bad[0], f"{case}: {bad}"
+
+
+@pytest.mark.parametrize("cell", FLIP_FLOPS)
+def test_flip_flop_sanity_names_a_changed_word(cell):
+    corner = "tt_025C_1v80"
+    lib = liberty.read(liberty.lib_path(corner))
+    ff = liberty.flip_flop(cell)
+    key = f"{cell}/{next(iter(ff.outputs))}/{ff.clock}/timing_type"
+    bad = liberty.flip_flop_problems(COMMITTED[corner], {**liberty.attributes(lib), key: "falling_edge"}, cell, corner)
+    assert len(bad) == 1 and bad[0].startswith(f"{key} is falling_edge"), bad
 
 
 def _dff_mapping_problems(lib: Path, tmp_path, cell: str = "saff_nand_1") -> list[str]:

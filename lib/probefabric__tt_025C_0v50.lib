@@ -1,6 +1,7 @@
 library ("probefabric__tt_025C_0v50") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 0.5 V.  Do not edit: regenerate. */
   /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
+  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 10, 70, 500 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4000 ns), less the final state's leakage, less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 70 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -250 and 500 ns, each end widened by half the two ramps, a resolution of 382.487 to 1180.01 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (488.281 ps resolution) at transition 10 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -48,6 +49,28 @@ library ("probefabric__tt_025C_0v50") {
     variable_2 : total_output_net_capacitance;
     index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
     index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  lu_table_template (pf_ff_3x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 70, 500");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  power_lut_template (pf_ff_3x7_p) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 70, 500");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  lu_table_template (pf_ff_c2x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("10, 500");
+    index_2 ("10, 70, 500");
+  }
+  power_lut_template (pf_ff_3_p) {
+    variable_1 : input_transition_time;
+    index_1 ("10, 70, 500");
   }
   cell (fill_1) {
     area : 1.0948;
@@ -197,6 +220,243 @@ library ("probefabric__tt_025C_0v50") {
                  "-9.7779e-05, -0.000159045, -0.000281943, -0.00052877, -0.00102457, -0.00201995, -0.00376643", \
                  "-9.81079e-05, -0.000159981, -0.000283728, -0.000531509, -0.00102815, -0.00202384, -0.00376991", \
                  "-9.59406e-05, -0.000158626, -0.000283513, -0.000532644, -0.00103063, -0.00202736, -0.0037737");
+        }
+      }
+    }
+  }
+  cell (saff_nand_1) {
+    area : 25.1804;
+    cell_leakage_power : 0.005326;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 0.003305;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 0.003305;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 0.004628;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 0.004628;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 0.006024;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 0.006024;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 0.007347;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 0.007347;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00219328;
+      rise_capacitance : 0.00221228;
+      fall_capacitance : 0.00217427;
+      max_transition : 500;
+      min_pulse_width_high : 492.253;
+      min_pulse_width_low : 243.717;
+      internal_power () {
+        rise_power (pf_ff_3_p) {
+          index_1 ("10, 70, 500");
+          values("0.000265828, 0.000263165, 0.000260877");
+        }
+        fall_power (pf_ff_3_p) {
+          index_1 ("10, 70, 500");
+          values("0.00171655, 0.0017106, 0.00167633");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00313557;
+      rise_capacitance : 0.00312302;
+      fall_capacitance : 0.00314812;
+      max_transition : 500;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("-21.4925, -63.916, -303.906", \
+                 "293.75, 245.361, -52.002");
+        }
+        fall_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("42.7653, -3.96322, -287.5", \
+                 "331.25, 285.205, -4.80143");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("148.332, 176.326, 398.437", \
+                 "170.312, 205.518, 401.123");
+        }
+        fall_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("302.091, 340.658, 571.094", \
+                 "642.969, 683.643, 939.209");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("363.165, 371.031, 386.245, 415.62, 473.027, 586.857, 785.497", \
+                 "407.077, 414.945, 430.165, 459.545, 516.95, 630.78, 829.424", \
+                 "675.358, 683.232, 698.459, 727.843, 785.246, 899.077, 1097.73");
+        }
+        rise_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("92.7044, 100.924, 117.878, 153.306, 227.402, 379.865, 649.013", \
+                 "92.8245, 101.035, 117.938, 153.352, 227.421, 379.869, 649.011", \
+                 "93.069, 101.244, 118.091, 153.446, 227.457, 379.875, 649.008");
+        }
+        cell_fall (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("482.488, 504.29, 547.699, 634.112, 806.284, 1149.75, 1749.99", \
+                 "526.05, 547.86, 591.265, 677.683, 849.86, 1193.33, 1793.57", \
+                 "790.082, 811.886, 855.29, 941.701, 1113.87, 1457.35, 2057.6");
+        }
+        fall_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("80.7492, 90.4594, 109.935, 148.966, 227.142, 383.658, 657.693", \
+                 "80.7564, 90.4623, 109.947, 148.958, 227.135, 383.656, 657.691", \
+                 "80.7563, 90.4532, 109.943, 148.962, 227.136, 383.624, 657.676");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000520583, 0.00052147, 0.000522987, 0.000525212, 0.000527977, 0.000530659, 0.000531091", \
+                 "0.000520657, 0.00052155, 0.000523119, 0.000525421, 0.0005281, 0.000532303, 0.000533851", \
+                 "0.000529067, 0.000548707, 0.000501769, 0.000503547, 0.000522797, 0.000529903, 0.000528612");
+        }
+        fall_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000562518, 0.000563471, 0.000565041, 0.000567326, 0.000570084, 0.000572829, 0.000575685", \
+                 "0.000561028, 0.000561993, 0.000563516, 0.000565865, 0.000568609, 0.00056762, 0.000573486", \
+                 "0.000585156, 0.000585524, 0.000551669, 0.000546804, 0.000567844, 0.000575818, 0.00057477");
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("346.855, 354.617, 369.698, 398.952, 456.287, 570.087, 768.703", \
+                 "390.414, 398.18, 413.266, 442.524, 499.864, 613.67, 812.288", \
+                 "654.415, 662.188, 677.284, 706.546, 763.883, 877.698, 1076.34");
+        }
+        rise_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("95.0041, 103.336, 120.521, 156.271, 230.663, 383.3, 652.489", \
+                 "95.0812, 103.435, 120.617, 156.315, 230.674, 383.304, 652.487", \
+                 "95.4636, 103.731, 120.844, 156.454, 230.73, 383.313, 652.486");
+        }
+        cell_fall (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("499.431, 521.249, 564.675, 651.09, 823.264, 1166.74, 1766.99", \
+                 "543.354, 565.171, 608.598, 695.013, 867.186, 1210.66, 1810.91", \
+                 "811.655, 833.471, 876.897, 963.308, 1135.48, 1478.95, 2079.2");
+        }
+        fall_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("84.1094, 93.8015, 113.268, 152.264, 230.415, 386.901, 660.92", \
+                 "84.1089, 93.8108, 113.274, 152.264, 230.409, 386.901, 660.918", \
+                 "84.1096, 93.8117, 113.275, 152.27, 230.412, 386.869, 660.902");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000562518, 0.000563471, 0.000565041, 0.000567326, 0.000570084, 0.000572829, 0.000575685", \
+                 "0.000561028, 0.000561993, 0.000563516, 0.000565865, 0.000568609, 0.00056762, 0.000573486", \
+                 "0.000585156, 0.000585524, 0.000551669, 0.000546804, 0.000567844, 0.000575818, 0.00057477");
+        }
+        fall_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000520583, 0.00052147, 0.000522987, 0.000525212, 0.000527977, 0.000530659, 0.000531091", \
+                 "0.000520657, 0.00052155, 0.000523119, 0.000525421, 0.0005281, 0.000532303, 0.000533851", \
+                 "0.000529067, 0.000548707, 0.000501769, 0.000503547, 0.000522797, 0.000529903, 0.000528612");
         }
       }
     }

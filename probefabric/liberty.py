@@ -494,24 +494,28 @@ def characterize(corner: str, run: Path | None = None, points: list[Point] | Non
 # flip-flop: Liberty's ff (IQ, IQN) group, each output's [function] IQ or IQN.  Its
 # figures come from three ngspice sessions per corner, each of many instances side by
 # side (FF_* constants below; the Liberty header states every convention):
-#   arcs      one instance per (CLK slew, load): five rising CLK edges capture 0, 1, 1, 0, 0,
-#             so edges 1 and 3 move the outputs and edges 2 and 4 leave them unchanged;
+#   arcs      one instance per (CLK slew, load), starting in state 0 (a .nodeset on the
+#             outputs, CLK low): two rising CLK edges capture 1, then 0; and one per (CLK
+#             slew, state) whose data hold the state, for the CLK pin's own energy;
 #   constraints  setup, hold and min pulse width, each instance bisected by itself in a
 #             fixed count of transients (`alter` of its PWL sources inside .control);
 #   leakage   one instance per (CLK, inputs, state), its state set by a clock edge, then
 #             held until its supply current no longer moves.
 STATE, STATE_N = "IQ", "IQN"      # the ff group's state variables
-FF_SLEW_INDEX = (0, 3, 7)         # the corner's slews used for CLK and data transitions
+FF_SLEW_INDEX = (0, 3, 7)         # the corner's slews used for CLK transitions (and the arcs' data moves: the middle)
+FF_DATA_SLEW_INDEX = (0, 7)       # ... and for the constrained data transitions (setup and hold tables)
 ARC_STEP = 1 / 200                # arc bench's longest time step, x scale_ns (against S/1000: clock-to-Q within 0.1 ps)
 FF_STEP = 1 / 100                 # the other benches' (against S/1000: clock-to-Q within 0.4 ps)
 ARC_HALF = 4.0                    # arc bench: each CLK phase, x scale_ns
 SH_LOAD_PF = LOADS_PF[3]          # constraint bench: load on each output
-SH_EDGE = 1.6                     # constraint bench: the test edge starts at 0.1 + 1.6 x scale_ns ...
+SH_EDGE = 2.0                     # constraint bench: the test edge starts at 0.1 + 2.0 x scale_ns ...
 SH_AFTER = 1.6                    # ... and the transient ends 1.6 x scale_ns after it
-SH_HALF_WINDOW = 0.25             # setup/hold search: +-(0.25 x scale_ns + half the CLK and data ramps)
+SH_WINDOW = (-0.25, 0.5)          # setup/hold search: from -0.25 to +0.5 x scale_ns, each widened by half the
+                                  # CLK and data ramps (the extracted saff_nand_1 holds for 0.32 x scale_ns at 0.5 V)
 SH_MOVE = 0.5                     # min-pulse-width-low bench: data move 0.5 x scale_ns after its first edge
-MPW_WINDOW = 0.5                  # min pulse width search: from the ramp's length to that + 0.5 x scale_ns
-SH_STEPS = 12                     # bisection transients: resolution = window / 2^12
+MPW_WINDOW = 1.0                  # min pulse width search: from the ramp's length to that + 1 x scale_ns
+SH_STEPS = 11                     # bisection transients: resolution = window / 2^11 (against the time step's
+                                  # own error: S/100 and S/50 moved setup and hold by up to 1.8 ps at 1.8 V)
 PUSHOUT = 0.10                    # a capture passes if each output's clock-to-output <= 110 % of the reference ...
 RAIL = 0.10                       # ... and it ends within 10 % of its rail (also: the leakage states' outputs)
 LEAK_HOLD_MS = 100.0              # leakage bench: hold after the state is set
@@ -614,6 +618,10 @@ def ff_slews(corner: Corner) -> tuple[float, ...]:
     return tuple(corner.slews_ns[i] for i in FF_SLEW_INDEX)
 
 
+def ff_data_slews(corner: Corner) -> tuple[float, ...]:
+    return tuple(corner.slews_ns[i] for i in FF_DATA_SLEW_INDEX)
+
+
 @dataclass
 class FlipFlopData:
     ff: FlipFlop
@@ -645,68 +653,88 @@ def _ff_instance(k: str, ff: FlipFlop, ports: list[str], V: float, clk: str, dat
 
 
 def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path) -> dict[str, FlipFlopData]:
-    """Clock-to-output arcs, their internal energy, the CLK pin's internal energy and every
-    input's capacitance, from one transient of one instance per (CLK slew, load)."""
+    """Clock-to-output arcs and their internal energy (one instance per CLK slew and load,
+    starting in state 0: a rising edge captures 1, the next one 0), the CLK pin's internal
+    energy and capacitance (one instance per CLK slew and state, the data holding that
+    state: its edges leave the outputs unchanged) and the data pins' capacitance, all in
+    one transient."""
     cn = CORNERS[corner]
     V, S = cn.vdd, cn.scale_ns
-    P, t0 = ARC_HALF * S, 0.1 * S
+    P = ARC_HALF * S
     slews = ff_slews(cn)
-    mid_slew = slews[len(slews) // 2]
+    mid_slew, mid_load = slews[len(slews) // 2], LOADS_PF[len(LOADS_PF) // 2]
     trd = mid_slew / (HI - LO)
-    edge = [t0 + 2 * e * P for e in range(5)]          # CLK rises (ramp start); falls P later
-    t_end = edge[4] + 2 * P
-    to_1, to_0 = t0 + 1.5 * P, t0 + 5.5 * P             # the data move to capture 1, then back to capture 0
+    to_1 = 0.1 * S                                      # the data move to capture 1 ...
+    edge = [to_1 + P / 2, to_1 + 2.5 * P]               # ... CLK rises (ramp start), falls P later
+    to_0 = edge[0] + 1.5 * P                            # ... and the data move back to capture 0
+    t_end = edge[1] + P
     lo, mid, hi = (spice.fmt(f * V) for f in (LO, MID, HI))
     eps = 0.001 * P
-    windows = {"r1": (edge[1], edge[1] + P), "r2": (edge[2], edge[2] + P), "r3": (edge[3], edge[3] + P),
-               "r4": (edge[4], edge[4] + P), "f1": (edge[1] + P, edge[2]), "f4": (edge[4] + P, edge[4] + 2 * P)}
-    body, ctl, probes = [f"* flip-flop arcs, corner {corner}: CLK phase {spice.fmt(P)} ns"], [], []
+    windows = {"r1": (edge[0], edge[0] + P), "f1": (edge[0] + P, edge[1]), "r3": (edge[1], t_end)}
+    body, ctl, probes, nodeset = [f"* flip-flop arcs, corner {corner}: CLK phase {spice.fmt(P)} ns", ".options klu"], \
+        [], [], []
+
+    def clock(trc: float) -> str:
+        pts = [(0.0, 0.0)]
+        for t in edge:
+            pts += [(t, 0.0), (t + trc, V), (t + P, V), (t + P + trc, 0.0)]
+        return _pwl(pts, "n")
+
+    def probe(ff: FlipFlop, what: tuple, clk: str, data: dict[str, str], load: float, state: int, m: dict) -> None:
+        k = f"a{len(probes)}"
+        body.extend(_ff_instance(k, ff, spice.subckt_ports(nets[ff.cell], ff.cell), V, clk, data, load))
+        nodeset.extend(f"v(o{k}_{o.lower()})={spice.fmt(ff.level(o, state) * V)}" for o in ff.outputs)
+        m = {nm: spec.replace("<k>", k) for nm, spec in m.items()}
+        for o in ff.outputs:          # the nodeset took: each output at its state's rail before the first edge
+            m[f"s_{o}"] = f"find v(o{k}_{o.lower()}) at={spice.fmt(edge[0])}n"
+        for w, (ta, tb) in windows.items():
+            m[f"q{w}"] = f"integ i(vp{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
+            m[f"i{w}"] = f"find i(vp{k}) at={spice.fmt(tb - eps)}n"
+            m[f"c{w}"] = f"integ i(vc{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
+        ctl.extend(f"meas tran {nm}_{k} {spec}" for nm, spec in m.items())
+        ctl.append(f"echo PF fa {len(probes)} " + " ".join(f"$&{nm}_{k}" for nm in m))
+        probes.append((ff, what, state, list(m)))
+
     for ff in ffs:
-        ports = spice.subckt_ports(nets[ff.cell], ff.cell)
         c0, c1 = ff.combo(0), ff.combo(1)
+        moving = {x: _pwl([(0, c0[x] * V), (to_1, c0[x] * V), (to_1 + trd, c1[x] * V),
+                           (to_0, c1[x] * V), (to_0 + trd, c0[x] * V)], "n") for x in ff.data}
         for i, slew in enumerate(slews):
             trc = slew / (HI - LO)
-            clk = [(0.0, 0.0)]
-            for t in edge:
-                clk += [(t, 0.0), (t + trc, V), (t + P, V), (t + P + trc, 0.0)]
-            data = {x: _pwl([(0, c0[x] * V), (to_1, c0[x] * V), (to_1 + trd, c1[x] * V),
-                             (to_0, c1[x] * V), (to_0 + trd, c0[x] * V)], "n") for x in ff.data}
             for j, load in enumerate(LOADS_PF):
-                k = f"a{len(probes)}"
-                body += _ff_instance(k, ff, ports, V, _pwl(clk, "n"), data, load)
                 m = {}
-                for e, state in ((1, 1), (3, 0)):
+                for e, state in ((0, 1), (1, 0)):
                     for o in ff.outputs:
-                        on = f"v(o{k}_{o.lower()})"
-                        d = "rise" if ff.level(o, state) else "fall"
+                        on, d = f"v(o<k>_{o.lower()})", "rise" if ff.level(o, state) else "fall"
                         a, b = (lo, hi) if d == "rise" else (hi, lo)
                         td = spice.fmt(edge[e]) + "n"
                         m[f"d{e}_{o}"] = f"trig at={spice.fmt(edge[e] + trc / 2)}n targ {on} val={mid} {d}=1 td={td}"
                         m[f"t{e}_{o}"] = f"trig {on} val={a} {d}=1 td={td} targ {on} val={b} {d}=1 td={td}"
-                for w, (ta, tb) in windows.items():
-                    m[f"q{w}"] = f"integ i(vp{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
-                    m[f"i{w}"] = f"find i(vp{k}) at={spice.fmt(tb - eps)}n"
-                    m[f"c{w}"] = f"integ i(vc{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
                 for x in ff.data:
                     for nm, ta in (("to1", to_1), ("to0", to_0)):
-                        m[f"{nm}_{x}"] = f"integ i(vd{k}_{x.lower()}) from={spice.fmt(ta)}n to={spice.fmt(ta + P / 2)}n"
-                for nm, spec in m.items():
-                    ctl.append(f"meas tran {nm}_{k} {spec}")
-                ctl.append(f"echo PF fa {len(probes)} " + " ".join(f"$&{nm}_{k}" for nm in m))
-                probes.append((ff, i, j, list(m)))
+                        m[f"{nm}_{x}"] = f"integ i(vd<k>_{x.lower()}) from={spice.fmt(ta)}n to={spice.fmt(ta + P / 2)}n"
+                probe(ff, ("arc", i, j), clock(trc), moving, load, 0, m)
+            for state in (0, 1):
+                held = {x: _pwl([(0, v * V)]) for x, v in ff.combo(state).items()}
+                probe(ff, ("clock", i, state), clock(trc), held, mid_load, state, {})
+    body.append(".nodeset " + " ".join(nodeset))
     ctl = [f"tran {spice.fmt(S * ARC_STEP)}n {spice.fmt(t_end)}n"] + ctl
     res = spice.run(spice.deck(f"probefabric flip-flop arcs {corner}", "\n".join(body), "\n".join(ctl),
                                cn.model, cn.temp, [nets[f.cell] for f in ffs]), run, "ff_arcs")
     rows = {int(r[0]): r[1:] for r in res.rows("fa")}
-    out = {ff.cell: FlipFlopData(ff, slews) for ff in ffs}
     raw: dict = {}
-    for n, (ff, i, j, names) in enumerate(probes):
+    for n, (ff, what, state, names) in enumerate(probes):
         r = rows.get(n)
+        where = f"{res.deck}: {ff.cell} {what[0]} bench at CLK slew {slews[what[1]]} ns"
         if r is None or len(r) != len(names) or None in r:
             bad = [nm for nm, x in zip(names, r or []) if x is None] or ["(no line)"]
-            raise LibertyError(f"{res.deck}: {ff.cell} arc bench at CLK slew {slews[i]} ns, load "
-                               f"{LOADS_PF[j]} pF: measurement {', '.join(bad)} failed")
-        raw[(ff.cell, i, j)] = dict(zip(names, r))
+            raise LibertyError(f"{where}: measurement {', '.join(bad)} failed")
+        f = raw[(ff.cell, *what)] = dict(zip(names, r))
+        for o in ff.outputs:
+            v, level = f[f"s_{o}"], ff.level(o, state)
+            if not (v >= (1 - RAIL) * V if level else v <= RAIL * V):
+                raise LibertyError(f"{where}: {o} starts at {v:.4g} V, not at the rail of state {state} (nodeset)")
+    out = {ff.cell: FlipFlopData(ff, slews) for ff in ffs}
     ns = 1e9
     for ff in ffs:
         d = out[ff.cell]
@@ -716,11 +744,12 @@ def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path)
             return -V * f[f"q{w}"] - (-f[f"i{w}"]) * V * (tb - ta) * 1e-9
 
         for i in range(len(slews)):
-            f = raw[(ff.cell, i, len(LOADS_PF) // 2)]
-            d.clk_power.setdefault("rise_power", []).append((energy(f, "r2") + energy(f, "r4")) / 2 * 1e12)
-            d.clk_power.setdefault("fall_power", []).append((energy(f, "f1") + energy(f, "f4")) / 2 * 1e12)
-        f = raw[(ff.cell, len(slews) // 2, len(LOADS_PF) // 2)]
-        d.caps[ff.clock] = (-(f["cr2"] + f["cr4"]) / 2 / V * 1e12, (f["cf1"] + f["cf4"]) / 2 / V * 1e12)
+            clk = [raw[(ff.cell, "clock", i, state)] for state in (0, 1)]
+            d.clk_power.setdefault("rise_power", []).append(sum(energy(f, "r1") for f in clk) / 2 * 1e12)
+            d.clk_power.setdefault("fall_power", []).append(sum(energy(f, "f1") for f in clk) / 2 * 1e12)
+        clk = [raw[(ff.cell, "clock", len(slews) // 2, state)] for state in (0, 1)]
+        d.caps[ff.clock] = (-sum(f["cr1"] for f in clk) / 2 / V * 1e12, sum(f["cf1"] for f in clk) / 2 / V * 1e12)
+        f = raw[(ff.cell, "arc", len(slews) // 2, len(LOADS_PF) // 2)]
         c0, c1 = ff.combo(0), ff.combo(1)
         for x in ff.data:
             if c0[x] == c1[x]:
@@ -730,11 +759,11 @@ def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path)
             d.caps[x] = (-q_r / V * 1e12, q_f / V * 1e12)
         for o in ff.outputs:
             for i in range(len(slews)):
-                for e, state, w in ((1, 1, "r1"), (3, 0, "r3")):
+                for e, state, w in ((0, 1, "r1"), (1, 0, "r3")):
                     d_ = "rise" if ff.level(o, state) else "fall"
                     row = []
                     for j, load in enumerate(LOADS_PF):
-                        f = raw[(ff.cell, i, j)]
+                        f = raw[(ff.cell, "arc", i, j)]
                         # POWER_CONVENTION, per output edge; the clock's own share (CLK rise_power) is
                         # the CLK pin's, the rest is split evenly over the outputs that all switch
                         half_cv2 = 0.5 * load * 1e-12 * V * V
@@ -766,8 +795,10 @@ def _at(points, m: float):
     return [(a + b * m, v) for a, b, v in points]
 
 
-def _ff_constraints(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path) -> dict[str, dict]:
-    """Setup, hold and min pulse width of every flip-flop at `corner`.  Each instance starts
+def _ff_constraints(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path,
+                    kinds: tuple[str, ...]) -> dict[str, dict]:
+    """Those of setup_rising, hold_rising and the min pulse widths (PULSE_KINDS) named in
+    `kinds`, of every flip-flop at `corner`, in one ngspice session.  Each instance starts
     in the state opposite to what its test edge (at tB) captures (a .nodeset on the outputs
     at the initial operating point, CLK low), and its figure m is bisected SH_STEPS times
     between a failing and a passing bound.  A capture passes when every output crosses 50 %
@@ -784,14 +815,14 @@ def _ff_constraints(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run
     probes: list[_Probe] = []
     for ff in ffs:
         for x, side in constraint_pins(ff):
-            for ttype in ("setup_rising", "hold_rising"):
+            for ttype in (t for t in ("setup_rising", "hold_rising") if t in kinds):
                 for kind, (before, after) in (("rise_constraint", (0, 1)), ("fall_constraint", (1, 0))):
                     vb, va = {**side, x: before}, {**side, x: after}
-                    for a, sd in enumerate(slews):
+                    for a, sd in enumerate(ff_data_slews(cn)):
                         for b, sc in enumerate(slews):
                             trd, trc = sd / (HI - LO) * ns, sc / (HI - LO) * ns
                             tc = tB + trc / 2
-                            half = SH_HALF_WINDOW * S * ns + (trc + trd) / 2
+                            widen = (trc + trd) / 2
                             clk = [(0, 0, 0), (tB, 0, 0), (tB + trc, 0, V)]
                             # the reference (far): x moves at the transient's start (setup) or after its end (hold)
                             if ttype == "setup_rising":      # x moves before -> after, m before the edge
@@ -806,12 +837,12 @@ def _ff_constraints(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run
                                 far = t_end - tc + trd / 2 + margin
                             pts.update({y: [(0, 0, v * V)] for y, v in side.items()})
                             probes.append(_Probe(ff.cell, (x, ttype, kind, a, b), clk, pts, start, captured,
-                                                 -half, half, far, tc))
+                                                 SH_WINDOW[0] * S * ns - widen, SH_WINDOW[1] * S * ns + widen, far, tc))
         # min pulse width, at the fastest CLK and data slew: high (the test edge's own pulse)
         # and low (the gap before it, after a first edge at t0 that keeps the state), each
         # capturing 1 and 0; the figure is the larger of the two
         trc = trd = slews[0] / (HI - LO) * ns
-        for kind in PULSE_KINDS:
+        for kind in (k for k in PULSE_KINDS if k in kinds):
             for state in (1, 0):
                 new, old = ff.combo(state), ff.combo(1 - state)
                 if kind == "min_pulse_width_high":     # the reference: CLK falls after the end
@@ -830,7 +861,8 @@ def _ff_constraints(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run
     ffd = {ff.cell: ff for ff in ffs}
     mid, lo_v, hi_v = MID * V, RAIL * V, (1 - RAIL) * V
     eps = 1e-3 * S * ns
-    body, nodeset, init, ref, alters, step, after, fin = [f"* flip-flop constraints, corner {corner}"], [], [], [], [], [], [], []
+    body, nodeset, init, ref, alters, step, after, fin = [f"* flip-flop constraints, corner {corner}", ".options klu"], \
+        [], [], [], [], [], [], []
     for n, pr in enumerate(probes):
         ff, k = ffd[pr.cell], f"s{n}"
         body += _ff_instance(k, ff, spice.subckt_ports(nets[ff.cell], ff.cell), V, _pwl(_at(pr.clk, pr.far)),
@@ -923,13 +955,13 @@ def _ff_leakage(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Pa
     """Leakage of every (CLK, data, state): a clock edge captures the state, the data then
     take their values (CLK high: in its high phase; CLK low: after it falls), and the
     instance holds for LEAK_HOLD_MS, solved with gear integration (no trapezoidal ringing),
-    abstol 1 fA and gmin LEAK_GMIN; the supply current at the end is the leakage, and
-    must agree with the one at half the hold."""
+    abstol 1 fA and gmin LEAK_GMIN; the supply current at the hold's end is the leakage,
+    and must agree with the one at half the hold."""
     cn = CORNERS[corner]
     V, S = cn.vdd, cn.scale_ns
     t_edge, trc = 0.1 * S, ff_slews(cn)[0] / (HI - LO)
     hold = LEAK_HOLD_MS * 1e-3        # s (the ramps below are in ns)
-    body, ctl, states = [f"* flip-flop leakage, corner {corner}"], [], []
+    body, ctl, states = [f"* flip-flop leakage, corner {corner}", ".options klu"], [], []
     for ff in ffs:
         ports = spice.subckt_ports(nets[ff.cell], ff.cell)
         state_pin = next((o for o, f in ff.outputs.items() if f == STATE), None) or next(iter(ff.outputs))
@@ -955,7 +987,8 @@ def _ff_leakage(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Pa
                             f"echo PF fl {len(states)} $&ie_{k} $&ih_{k} $&v_{k}"]
                     states.append((ff.cell, "&".join(terms), level))
     ctl = ["option method=gear", "option abstol=1e-15", f"option gmin={LEAK_GMIN:g}",
-           f"tran {spice.fmt(S * FF_STEP)}n {hold!r} 0 {hold / 100!r}"] + ctl
+           # read before the last point: the step that lands on tstop gave a current off by 0.2 %
+           f"tran {spice.fmt(S * FF_STEP)}n {1.25 * hold!r} 0 {hold / 100!r}"] + ctl
     res = spice.run(spice.deck(f"probefabric flip-flop leakage {corner}", "\n".join(body), "\n".join(ctl),
                                cn.model, cn.temp, [nets[f.cell] for f in ffs]), run, "ff_leakage")
     rows = {int(r[0]): r[1:] for r in res.rows("fl")}
@@ -985,7 +1018,7 @@ def leakage_problems(level: int, v_out: float, i_end: float, i_half: float, vdd:
 
 def characterize_library(corner: str, run: Path, cell_names: list[str] | None = None,
                          netlist: Netlist = extracted_netlist, workers: int = 2):
-    """Every cell at `corner`: the combinational session and the flip-flops' three, `workers`
+    """Every cell at `corner`: the combinational session and the flip-flops' four, `workers`
     at a time (longest first), each in its own folder under `run`.
     Returns (CornerData, {flip-flop: FlipFlopData})."""
     names = cell_names or cells.names()
@@ -993,8 +1026,9 @@ def characterize_library(corner: str, run: Path, cell_names: list[str] | None = 
     nets = netlists(names, run, netlist)
     ffs = [f for f in (flip_flop(c) for c in names) if f]
     sessions = {}
-    if ffs:
-        sessions["ff_constraints"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_constraints")
+    if ffs:        # setup apart from hold and the pulse widths: two sessions of about equal length
+        sessions["ff_hold"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_hold", ("hold_rising", *PULSE_KINDS))
+        sessions["ff_setup"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_setup", ("setup_rising",))
         sessions["ff_arcs"] = lambda: _ff_arcs(corner, ffs, nets, run / "ff_arcs")
     sessions["combinational"] = lambda: characterize(corner, run / "combinational", cell_names=names, nets=nets)
     if ffs:
@@ -1006,10 +1040,10 @@ def characterize_library(corner: str, run: Path, cell_names: list[str] | None = 
     for ff in ffs:
         d = ffd[ff.cell] = res["ff_arcs"][ff.cell]
         d.leak = res["ff_leakage"][ff.cell]
-        found = res["ff_constraints"][ff.cell]
-        n = len(d.slews)
+        found = {**res["ff_setup"][ff.cell], **res["ff_hold"][ff.cell]}
+        n_data, n = len(FF_DATA_SLEW_INDEX), len(d.slews)
         for (pin, ttype, kind, a, b), v in ((k, v) for k, v in found.items() if len(k) == 5):
-            d.constraints.setdefault((pin, ttype, kind), [[0.0] * n for _ in range(n)])[a][b] = v
+            d.constraints.setdefault((pin, ttype, kind), [[0.0] * n for _ in range(n_data)])[a][b] = v
         for kind in PULSE_KINDS:
             d.pulse[kind] = max(v for k, v in found.items() if k[0] == kind)
     return res["combinational"], ffd
@@ -1124,13 +1158,13 @@ def _leakage_lines(leaks: dict[str, float]) -> list[str]:
 
 def _ff_templates(cn: Corner) -> dict[str, tuple[str, list[str]]]:
     """The flip-flop tables' templates: kind -> (name, template lines)."""
-    s, loads = ff_slews(cn), LOADS_PF
+    s, ds, loads = ff_slews(cn), ff_data_slews(cn), LOADS_PF
     n, m = len(s), len(loads)
     t = {"arc": (f"pf_ff_{n}x{m}", "lu_table_template", ("input_net_transition", "total_output_net_capacitance"), (s, loads)),
          "arc_power": (f"pf_ff_{n}x{m}_p", "power_lut_template", ("input_transition_time", "total_output_net_capacitance"),
                        (s, loads)),
-         "constraint": (f"pf_ff_c{n}x{n}", "lu_table_template", ("constrained_pin_transition", "related_pin_transition"),
-                        (s, s)),
+         "constraint": (f"pf_ff_c{len(ds)}x{n}", "lu_table_template",
+                        ("constrained_pin_transition", "related_pin_transition"), (ds, s)),
          "clock_power": (f"pf_ff_{n}_p", "power_lut_template", ("input_transition_time",), (s,))}
     out = {}
     for kind, (name, group, variables, indices) in t.items():
@@ -1166,7 +1200,8 @@ def _ff_cell_lines(d: FlipFlopData, cn: Corner) -> list[str]:
                 continue
             L += ['      timing () {', f'        related_pin : "{ff.clock}";', f'        timing_type : {ttype};']
             for kind in CONSTRAINT_KINDS:
-                L += _table_lines(kind, tm["constraint"], s, s, d.constraints[(pin, ttype, kind)], "        ")
+                L += _table_lines(kind, tm["constraint"], ff_data_slews(cn), s, d.constraints[(pin, ttype, kind)],
+                                  "        ")
             L.append('      }')
         L.append('    }')
     for o, state in ff.outputs.items():
@@ -1186,14 +1221,14 @@ def _ff_cell_lines(d: FlipFlopData, cn: Corner) -> list[str]:
 
 
 def _ff_header(cn: Corner) -> str:
-    s = ff_slews(cn)
+    s, ds = ff_slews(cn), ff_data_slews(cn)
     S = cn.scale_ns
     ramp = lambda x: x / (HI - LO)
-    res_lo = 2 * (SH_HALF_WINDOW * S + ramp(s[0])) / 2 ** SH_STEPS
-    res_hi = 2 * (SH_HALF_WINDOW * S + ramp(s[-1])) / 2 ** SH_STEPS
-    return (f'  /* Flip-flops (cells with an ff group), on the same netlists, CLK and data from linear ramps (their '
-            f'transitions {", ".join(_g(x) for x in s)} ns), the state before each edge set by an earlier edge or by a '
-            f'nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table\'s load, '
+    res_lo = ((SH_WINDOW[1] - SH_WINDOW[0]) * S + ramp(s[0]) + ramp(ds[0])) / 2 ** SH_STEPS
+    res_hi = ((SH_WINDOW[1] - SH_WINDOW[0]) * S + ramp(s[-1]) + ramp(ds[-1])) / 2 ** SH_STEPS
+    return (f'  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear '
+            f'ramps (their transitions {", ".join(_g(x) for x in s)} ns), the state before each edge set by an earlier '
+            f'edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table\'s load, '
             f'both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR '
             f'over the capturing edge\'s half period ({_g(ARC_HALF * S)} ns), less the final state\'s leakage, less '
             f'1/2 C_load VDD^2 on each output edge, less the CLK pin\'s rise_power at that transition, shared equally '
@@ -1206,8 +1241,8 @@ def _ff_header(cn: Corner) -> str:
             f'long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change '
             f'before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old '
             f'value to pass (negative: the change may come that long before CLK); each by bisection, {SH_STEPS} '
-            f'transients within +-({_g(SH_HALF_WINDOW * S)} ns + half the two ramps), a resolution of '
-            f'{_g(res_lo * 1e3)} to {_g(res_hi * 1e3)} ps. min_pulse_width_high (low): the narrowest CLK high pulse '
+            f'transients between {_g(SH_WINDOW[0] * S)} and {_g(SH_WINDOW[1] * S)} ns, each end widened by half the '
+            f'two ramps, a resolution of {_g(res_lo * 1e3)} to {_g(res_hi * 1e3)} ps. min_pulse_width_high (low): the narrowest CLK high pulse '
             f'that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection '
             f'({_g(MPW_WINDOW * S * 1e3 / 2 ** SH_STEPS)} ps resolution) at transition {_g(s[0])} ns, the larger over '
             f'capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state ({STATE}, '

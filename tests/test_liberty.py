@@ -39,7 +39,8 @@ def test_regenerated_figures_equal_committed(corner, regenerated):
             assert sum(k.startswith(f"{cell}/{o}/{ff.clock}/rising_edge/cell_rise[") for k in figs) == n_ff * n_load
         for x, _ in liberty.constraint_pins(ff):
             for ttype in ("setup_rising", "hold_rising"):
-                assert sum(k.startswith(f"{cell}/{x}/{ff.clock}/{ttype}/rise_constraint[") for k in figs) == n_ff ** 2
+                assert sum(k.startswith(f"{cell}/{x}/{ff.clock}/{ttype}/rise_constraint[") for k in figs) == \
+                    len(liberty.FF_DATA_SLEW_INDEX) * n_ff
     assert liberty.compare(committed, regenerated[corner]) == []
 
 
@@ -155,13 +156,14 @@ def test_compare_at_its_one_percent_limit(corner, kind, factor, caught):
         assert len(bad) == 1 and bad[0].startswith(f"{key}:"), bad
 
 
-@pytest.mark.parametrize("kind", liberty.TIME_KINDS + liberty.CONSTRAINT_KINDS)
+@pytest.mark.parametrize("kind", liberty.TIME_KINDS + ("constraint",))
 @pytest.mark.parametrize("shift_ps,caught", [(0.6, True), (-0.6, True), (0.4, False), (-0.4, False)])
 def test_compare_at_its_half_picosecond_floor(kind, shift_ps, caught):
-    """The smallest delay (constraint) of the 1.8 V library is a few ps: there 1 % is far
+    """The smallest delay (setup or hold) of the 1.8 V library is a few ps: there 1 % is far
     below 0.5 ps, so the floor is the bound judged."""
     regenerated = COMMITTED["tt_025C_1v80"]
-    key = min((k for k in regenerated if f"/{kind}[" in k), key=lambda k: abs(regenerated[k]))
+    kinds = liberty.CONSTRAINT_KINDS if kind == "constraint" else (kind,)
+    key = min((k for k in regenerated if any(f"/{t}[" in k for t in kinds)), key=lambda k: abs(regenerated[k]))
     assert 0.01 * abs(regenerated[key]) < 0.3e-3, f"{key} = {regenerated[key]} ns: 1 % of it is not under the floor"
     damaged = {**regenerated, key: regenerated[key] + shift_ps * 1e-3}
     bad = liberty.compare_figures(damaged, regenerated)

@@ -1,6 +1,7 @@
 library ("probefabric__tt_025C_0v50") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 0.5 V.  Do not edit: regenerate. */
   /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
+  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 10, 70, 500 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4000 ns), less the final state's leakage, less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 70 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -250 and 500 ns, each end widened by half the two ramps, a resolution of 382.487 to 1180.01 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (488.281 ps resolution) at transition 10 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -49,133 +50,27 @@ library ("probefabric__tt_025C_0v50") {
     index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
     index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
   }
-  cell (buf_2) {
-    area : 6.5688;
-    cell_leakage_power : 0.0061115;
-    leakage_power () {
-      when : "!A";
-      value : 0.008035;
-    }
-    leakage_power () {
-      when : "A";
-      value : 0.004188;
-    }
-    pg_pin (VPWR) {
-      voltage_name : VPWR;
-      pg_type : primary_power;
-      related_bias_pin : VPB;
-    }
-    pg_pin (VGND) {
-      voltage_name : VGND;
-      pg_type : primary_ground;
-      related_bias_pin : VNB;
-    }
-    pg_pin (VPB) {
-      voltage_name : VPB;
-      pg_type : nwell;
-      physical_connection : device_layer;
-    }
-    pg_pin (VNB) {
-      voltage_name : VNB;
-      pg_type : pwell;
-      physical_connection : device_layer;
-    }
-    pin (A) {
-      direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      capacitance : 0.00144017;
-      rise_capacitance : 0.00144016;
-      fall_capacitance : 0.00144018;
-      max_transition : 500;
-    }
-    pin (X) {
-      direction : output;
-      function : "A";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      max_capacitance : 0.03;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (pf_8x7) {
-          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("59.5278, 61.8456, 66.1153, 74.1173, 89.6627, 120.501, 174.348", \
-                 "66.3425, 68.6589, 72.9246, 80.9222, 96.4673, 127.316, 181.173", \
-                 "79.9974, 82.3092, 86.5663, 94.5545, 110.096, 140.95, 194.824", \
-                 "100.545, 102.851, 107.103, 115.084, 130.622, 161.482, 215.369", \
-                 "134.893, 137.199, 141.447, 149.426, 164.965, 195.83, 249.728", \
-                 "189.899, 192.213, 196.469, 204.447, 219.981, 250.848, 304.752", \
-                 "271.381, 273.791, 278.118, 286.109, 301.616, 332.458, 386.353", \
-                 "384.422, 387.718, 393.078, 401.79, 417.403, 448.05, 501.816");
-        }
-        rise_transition (pf_8x7) {
-          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("16.0726, 18.3979, 23.3167, 33.8472, 56.0129, 101.335, 181.005", \
-                 "16.0771, 18.3983, 23.3195, 33.849, 56.0137, 101.335, 181.005", \
-                 "16.085, 18.4102, 23.328, 33.8587, 56.016, 101.335, 181.005", \
-                 "16.1194, 18.4341, 23.3516, 33.8676, 56.0185, 101.336, 181.005", \
-                 "16.1852, 18.4935, 23.3878, 33.889, 56.0232, 101.336, 181.005", \
-                 "16.3774, 18.6469, 23.4893, 33.9324, 56.0347, 101.337, 181.005", \
-                 "18.1931, 20.0515, 24.3549, 34.3091, 56.1261, 101.342, 181.005", \
-                 "26.5349, 27.6238, 30.4415, 38.1184, 57.6297, 101.603, 181.011");
-        }
-        cell_fall (pf_8x7) {
-          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("72.9482, 75.0749, 78.9002, 85.7822, 98.5897, 123.433, 166.519", \
-                 "78.8977, 81.0231, 84.8457, 91.7234, 104.53, 129.381, 172.473", \
-                 "90.802, 92.9222, 96.7355, 103.602, 116.401, 141.258, 184.365", \
-                 "108.67, 110.784, 114.588, 121.443, 134.234, 159.095, 202.219", \
-                 "138.479, 140.59, 144.391, 151.242, 164.031, 188.897, 232.037", \
-                 "186.149, 188.27, 192.08, 198.937, 211.728, 236.598, 279.749", \
-                 "253.834, 256.28, 260.463, 267.605, 280.433, 305.228, 348.334", \
-                 "336.162, 339.562, 345.064, 353.646, 367.617, 392.823, 435.761");
-        }
-        fall_transition (pf_8x7) {
-          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("15.3015, 17.1475, 20.9457, 28.9002, 45.5867, 80.0239, 140.964", \
-                 "15.3004, 17.1431, 20.9459, 28.9041, 45.5876, 80.0234, 140.964", \
-                 "15.3051, 17.1578, 20.9628, 28.9102, 45.5929, 80.0244, 140.964", \
-                 "15.329, 17.1862, 20.9881, 28.9266, 45.5997, 80.0252, 140.964", \
-                 "15.3985, 17.2468, 21.0352, 28.9556, 45.6115, 80.0277, 140.964", \
-                 "15.6019, 17.4134, 21.1536, 29.0204, 45.6354, 80.0322, 140.965", \
-                 "19.3404, 20.7061, 23.7157, 30.618, 46.3215, 80.1644, 140.971", \
-                 "28.5391, 29.5652, 31.8687, 37.46, 51.1371, 82.6344, 141.847");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power (pf_8x7_p) {
-          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000585197, 0.000650211, 0.000778802, 0.00103304, 0.00153678, 0.00253894, 0.00428945", \
-                 "0.000582502, 0.000647431, 0.000775901, 0.00102993, 0.00153372, 0.0025363, 0.0042872", \
-                 "0.000578136, 0.000642851, 0.000770911, 0.00102453, 0.00152812, 0.00253101, 0.0042826", \
-                 "0.000573091, 0.000637521, 0.000765257, 0.00101854, 0.00152206, 0.00252522, 0.00427735", \
-                 "0.000567431, 0.000631621, 0.000759117, 0.00101235, 0.0015159, 0.0025193, 0.00427195", \
-                 "0.000562791, 0.000626872, 0.000754236, 0.00100732, 0.00151084, 0.00251444, 0.00426735", \
-                 "0.000560947, 0.000624797, 0.000751857, 0.00100467, 0.00150799, 0.00251149, 0.0042647", \
-                 "0.000563126, 0.000626624, 0.000753358, 0.00100553, 0.00150843, 0.00251163, 0.00426463");
-        }
-        fall_power (pf_8x7_p) {
-          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00077815, 0.000719205, 0.0005997, 0.000356845, -0.00013596, -0.0011308, -0.00287844", \
-                 "0.000776755, 0.00071775, 0.00059807, 0.000355025, -0.000137825, -0.00113232, -0.00287963", \
-                 "0.00077417, 0.000714935, 0.00059481, 0.000351095, -0.00014218, -0.00113641, -0.00288301", \
-                 "0.00077048, 0.000710845, 0.00059014, 0.00034571, -0.000148075, -0.00114214, -0.00288795", \
-                 "0.00076484, 0.000704775, 0.00058356, 0.00033867, -0.00015538, -0.00114922, -0.00289426", \
-                 "0.00075866, 0.00069839, 0.000576865, 0.000331635, -0.000162505, -0.00115615, -0.00290064", \
-                 "0.000754874, 0.000694269, 0.000572325, 0.000326685, -0.00016776, -0.0011615, -0.00290573", \
-                 "0.000754982, 0.00069389, 0.000571285, 0.000324944, -0.000170141, -0.00116419, -0.00290855");
-        }
-      }
-    }
+  lu_table_template (pf_ff_3x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 70, 500");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  power_lut_template (pf_ff_3x7_p) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 70, 500");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  lu_table_template (pf_ff_c2x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("10, 500");
+    index_2 ("10, 70, 500");
+  }
+  power_lut_template (pf_ff_3_p) {
+    variable_1 : input_transition_time;
+    index_1 ("10, 70, 500");
   }
   cell (fill_1) {
     area : 1.0948;
@@ -325,6 +220,243 @@ library ("probefabric__tt_025C_0v50") {
                  "-9.7779e-05, -0.000159045, -0.000281943, -0.00052877, -0.00102457, -0.00201995, -0.00376643", \
                  "-9.81079e-05, -0.000159981, -0.000283728, -0.000531509, -0.00102815, -0.00202384, -0.00376991", \
                  "-9.59406e-05, -0.000158626, -0.000283513, -0.000532644, -0.00103063, -0.00202736, -0.0037737");
+        }
+      }
+    }
+  }
+  cell (saff_nand_1) {
+    area : 25.1804;
+    cell_leakage_power : 0.005326;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 0.003305;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 0.003305;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 0.004628;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 0.004628;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 0.006024;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 0.006024;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 0.007347;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 0.007347;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00219328;
+      rise_capacitance : 0.00221228;
+      fall_capacitance : 0.00217427;
+      max_transition : 500;
+      min_pulse_width_high : 492.253;
+      min_pulse_width_low : 243.717;
+      internal_power () {
+        rise_power (pf_ff_3_p) {
+          index_1 ("10, 70, 500");
+          values("0.000265828, 0.000263165, 0.000260877");
+        }
+        fall_power (pf_ff_3_p) {
+          index_1 ("10, 70, 500");
+          values("0.00171655, 0.0017106, 0.00167633");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00313557;
+      rise_capacitance : 0.00312302;
+      fall_capacitance : 0.00314812;
+      max_transition : 500;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("-21.4925, -63.916, -303.906", \
+                 "293.75, 245.361, -52.002");
+        }
+        fall_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("42.7653, -3.96322, -287.5", \
+                 "331.25, 285.205, -4.80143");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("148.332, 176.326, 398.437", \
+                 "170.312, 205.518, 401.123");
+        }
+        fall_constraint (pf_ff_c2x3) {
+          index_1 ("10, 500");
+          index_2 ("10, 70, 500");
+          values("302.091, 340.658, 571.094", \
+                 "642.969, 683.643, 939.209");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("363.165, 371.031, 386.245, 415.62, 473.027, 586.857, 785.497", \
+                 "407.077, 414.945, 430.165, 459.545, 516.95, 630.78, 829.424", \
+                 "675.358, 683.232, 698.459, 727.843, 785.246, 899.077, 1097.73");
+        }
+        rise_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("92.7044, 100.924, 117.878, 153.306, 227.402, 379.865, 649.013", \
+                 "92.8245, 101.035, 117.938, 153.352, 227.421, 379.869, 649.011", \
+                 "93.069, 101.244, 118.091, 153.446, 227.457, 379.875, 649.008");
+        }
+        cell_fall (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("482.488, 504.29, 547.699, 634.112, 806.284, 1149.75, 1749.99", \
+                 "526.05, 547.86, 591.265, 677.683, 849.86, 1193.33, 1793.57", \
+                 "790.082, 811.886, 855.29, 941.701, 1113.87, 1457.35, 2057.6");
+        }
+        fall_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("80.7492, 90.4594, 109.935, 148.966, 227.142, 383.658, 657.693", \
+                 "80.7564, 90.4623, 109.947, 148.958, 227.135, 383.656, 657.691", \
+                 "80.7563, 90.4532, 109.943, 148.962, 227.136, 383.624, 657.676");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000520583, 0.00052147, 0.000522987, 0.000525212, 0.000527977, 0.000530659, 0.000531091", \
+                 "0.000520657, 0.00052155, 0.000523119, 0.000525421, 0.0005281, 0.000532303, 0.000533851", \
+                 "0.000529067, 0.000548707, 0.000501769, 0.000503547, 0.000522797, 0.000529903, 0.000528612");
+        }
+        fall_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000562518, 0.000563471, 0.000565041, 0.000567326, 0.000570084, 0.000572829, 0.000575685", \
+                 "0.000561028, 0.000561993, 0.000563516, 0.000565865, 0.000568609, 0.00056762, 0.000573486", \
+                 "0.000585156, 0.000585524, 0.000551669, 0.000546804, 0.000567844, 0.000575818, 0.00057477");
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("346.855, 354.617, 369.698, 398.952, 456.287, 570.087, 768.703", \
+                 "390.414, 398.18, 413.266, 442.524, 499.864, 613.67, 812.288", \
+                 "654.415, 662.188, 677.284, 706.546, 763.883, 877.698, 1076.34");
+        }
+        rise_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("95.0041, 103.336, 120.521, 156.271, 230.663, 383.3, 652.489", \
+                 "95.0812, 103.435, 120.617, 156.315, 230.674, 383.304, 652.487", \
+                 "95.4636, 103.731, 120.844, 156.454, 230.73, 383.313, 652.486");
+        }
+        cell_fall (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("499.431, 521.249, 564.675, 651.09, 823.264, 1166.74, 1766.99", \
+                 "543.354, 565.171, 608.598, 695.013, 867.186, 1210.66, 1810.91", \
+                 "811.655, 833.471, 876.897, 963.308, 1135.48, 1478.95, 2079.2");
+        }
+        fall_transition (pf_ff_3x7) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("84.1094, 93.8015, 113.268, 152.264, 230.415, 386.901, 660.92", \
+                 "84.1089, 93.8108, 113.274, 152.264, 230.409, 386.901, 660.918", \
+                 "84.1096, 93.8117, 113.275, 152.27, 230.412, 386.869, 660.902");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000562518, 0.000563471, 0.000565041, 0.000567326, 0.000570084, 0.000572829, 0.000575685", \
+                 "0.000561028, 0.000561993, 0.000563516, 0.000565865, 0.000568609, 0.00056762, 0.000573486", \
+                 "0.000585156, 0.000585524, 0.000551669, 0.000546804, 0.000567844, 0.000575818, 0.00057477");
+        }
+        fall_power (pf_ff_3x7_p) {
+          index_1 ("10, 70, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000520583, 0.00052147, 0.000522987, 0.000525212, 0.000527977, 0.000530659, 0.000531091", \
+                 "0.000520657, 0.00052155, 0.000523119, 0.000525421, 0.0005281, 0.000532303, 0.000533851", \
+                 "0.000529067, 0.000548707, 0.000501769, 0.000503547, 0.000522797, 0.000529903, 0.000528612");
         }
       }
     }

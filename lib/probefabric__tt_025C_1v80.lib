@@ -1,6 +1,7 @@
 library ("probefabric__tt_025C_1v80") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 1.8 V.  Do not edit: regenerate. */
   /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
+  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 0.01, 0.07, 0.5 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4 ns), less the final state's leakage, less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 0.07 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -0.25 and 0.5 ns, each end widened by half the two ramps, a resolution of 0.382487 to 1.18001 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (0.488281 ps resolution) at transition 0.01 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -49,133 +50,27 @@ library ("probefabric__tt_025C_1v80") {
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
     index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
   }
-  cell (buf_2) {
-    area : 6.5688;
-    cell_leakage_power : 0.439428;
-    leakage_power () {
-      when : "!A";
-      value : 0.58441;
-    }
-    leakage_power () {
-      when : "A";
-      value : 0.294446;
-    }
-    pg_pin (VPWR) {
-      voltage_name : VPWR;
-      pg_type : primary_power;
-      related_bias_pin : VPB;
-    }
-    pg_pin (VGND) {
-      voltage_name : VGND;
-      pg_type : primary_ground;
-      related_bias_pin : VNB;
-    }
-    pg_pin (VPB) {
-      voltage_name : VPB;
-      pg_type : nwell;
-      physical_connection : device_layer;
-    }
-    pg_pin (VNB) {
-      voltage_name : VNB;
-      pg_type : pwell;
-      physical_connection : device_layer;
-    }
-    pin (A) {
-      direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      capacitance : 0.00184793;
-      rise_capacitance : 0.00184788;
-      fall_capacitance : 0.00184798;
-      max_transition : 0.5;
-    }
-    pin (X) {
-      direction : output;
-      function : "A";
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      max_capacitance : 0.03;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (pf_8x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0484286, 0.0513159, 0.0565661, 0.0660381, 0.0834853, 0.117001, 0.175036", \
-                 "0.0515447, 0.0544303, 0.0596772, 0.0691434, 0.0865946, 0.120127, 0.178173", \
-                 "0.0579446, 0.0608149, 0.0660351, 0.0754679, 0.0929088, 0.126472, 0.184556", \
-                 "0.0669798, 0.0698413, 0.0750416, 0.0844468, 0.101871, 0.135457, 0.193586", \
-                 "0.0773637, 0.0803979, 0.085821, 0.0954565, 0.113064, 0.146661, 0.2048", \
-                 "0.0873663, 0.0906699, 0.0964467, 0.106443, 0.124285, 0.158089, 0.21632", \
-                 "0.0954958, 0.0991721, 0.105479, 0.116052, 0.134317, 0.168205, 0.226481", \
-                 "0.100606, 0.104717, 0.111742, 0.123201, 0.142195, 0.17636, 0.234543");
-        }
-        rise_transition (pf_8x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0171594, 0.0201353, 0.0260451, 0.0379371, 0.0622804, 0.112112, 0.200293", \
-                 "0.0171617, 0.0201332, 0.0260395, 0.0379414, 0.0622809, 0.112111, 0.200292", \
-                 "0.0171653, 0.0201406, 0.0260545, 0.0379598, 0.0622905, 0.112113, 0.200293", \
-                 "0.0176633, 0.0205639, 0.0263682, 0.038159, 0.062383, 0.112137, 0.200296", \
-                 "0.0194019, 0.0222242, 0.0278701, 0.0393536, 0.0630818, 0.112381, 0.200324", \
-                 "0.0218621, 0.0246496, 0.0300858, 0.0410939, 0.0642843, 0.113101, 0.200676", \
-                 "0.024809, 0.0277061, 0.0330995, 0.0436924, 0.0659999, 0.113934, 0.201152", \
-                 "0.0282037, 0.0314099, 0.0370427, 0.0474176, 0.0687385, 0.115301, 0.201672");
-        }
-        cell_fall (pf_8x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0612521, 0.0639087, 0.0685573, 0.0763526, 0.0892276, 0.111135, 0.145966", \
-                 "0.0647823, 0.0674329, 0.0720761, 0.0798723, 0.0927557, 0.114672, 0.149508", \
-                 "0.072352, 0.0749925, 0.0796208, 0.0874056, 0.100296, 0.12223, 0.15708", \
-                 "0.0842276, 0.0868534, 0.0914618, 0.099236, 0.11214, 0.134106, 0.168983", \
-                 "0.10332, 0.106009, 0.110703, 0.118574, 0.131586, 0.153658, 0.1886", \
-                 "0.127262, 0.130241, 0.135417, 0.143977, 0.157812, 0.180659, 0.215919", \
-                 "0.155081, 0.158394, 0.164163, 0.17362, 0.18852, 0.212425, 0.248641", \
-                 "0.188589, 0.192246, 0.198628, 0.209154, 0.225532, 0.25088, 0.28805");
-        }
-        fall_transition (pf_8x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0146234, 0.0166272, 0.0203171, 0.0270309, 0.0395559, 0.0639127, 0.107114", \
-                 "0.0146275, 0.0166332, 0.0203151, 0.0270341, 0.0395555, 0.0639104, 0.107112", \
-                 "0.0146413, 0.0166441, 0.0203373, 0.0270485, 0.0395668, 0.0639106, 0.107112", \
-                 "0.0146883, 0.016697, 0.0203934, 0.0271077, 0.0396037, 0.063927, 0.107116", \
-                 "0.0157388, 0.0177018, 0.0212662, 0.027772, 0.0400474, 0.0641795, 0.107231", \
-                 "0.0183809, 0.0204355, 0.024112, 0.0306283, 0.0426599, 0.0660592, 0.108218", \
-                 "0.0216389, 0.0238504, 0.0277572, 0.0343972, 0.0461935, 0.0691561, 0.110729", \
-                 "0.0253076, 0.0277248, 0.0319788, 0.0390834, 0.0509577, 0.0731956, 0.11358");
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        rise_power (pf_8x7_p) {
-          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0084018, 0.00925852, 0.0109646, 0.0143363, 0.0209583, 0.0340191, 0.0567472", \
-                 "0.00832069, 0.00917722, 0.0108815, 0.0142508, 0.0208745, 0.0339428, 0.056675", \
-                 "0.00821105, 0.00906146, 0.0107547, 0.0141088, 0.0207288, 0.0338107, 0.0565595", \
-                 "0.0081498, 0.00898375, 0.0106537, 0.0139824, 0.0205893, 0.0336816, 0.056452", \
-                 "0.00818774, 0.00900516, 0.0106491, 0.0139459, 0.0205262, 0.0336125, 0.0563957", \
-                 "0.00841018, 0.00921003, 0.0108259, 0.0140854, 0.0206279, 0.033691, 0.0564723", \
-                 "0.00891139, 0.00969232, 0.0112776, 0.0144938, 0.0209875, 0.0340114, 0.0567755", \
-                 "0.00986707, 0.0106234, 0.0121681, 0.0153238, 0.0217439, 0.0347026, 0.0574283");
-        }
-        fall_power (pf_8x7_p) {
-          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0122312, 0.0114687, 0.00993816, 0.00682562, 0.000475415, -0.0123914, -0.0350221", \
-                 "0.012138, 0.0113738, 0.009841, 0.00672948, 0.000383561, -0.0124782, -0.0351063", \
-                 "0.012045, 0.0112755, 0.00973595, 0.0066193, 0.000277703, -0.0125733, -0.0351928", \
-                 "0.0119953, 0.0112186, 0.00966685, 0.00654224, 0.000205487, -0.0126269, -0.0352288", \
-                 "0.012109, 0.0113142, 0.00973807, 0.00658939, 0.000243575, -0.0125767, -0.0351599", \
-                 "0.0125066, 0.0116824, 0.0100691, 0.00688059, 0.000505745, -0.0123226, -0.0348987", \
-                 "0.0132676, 0.0124045, 0.0107406, 0.00749952, 0.00107977, -0.0117763, -0.0343614", \
-                 "0.0145343, 0.013625, 0.0118947, 0.00858339, 0.00210314, -0.0107976, -0.0334077");
-        }
-      }
-    }
+  lu_table_template (pf_ff_3x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.07, 0.5");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  power_lut_template (pf_ff_3x7_p) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.07, 0.5");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+  }
+  lu_table_template (pf_ff_c2x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.01, 0.5");
+    index_2 ("0.01, 0.07, 0.5");
+  }
+  power_lut_template (pf_ff_3_p) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.07, 0.5");
   }
   cell (fill_1) {
     area : 1.0948;
@@ -325,6 +220,243 @@ library ("probefabric__tt_025C_1v80") {
                  "-0.00149763, -0.00236174, -0.00403054, -0.00727905, -0.0137082, -0.0265794, -0.0491812", \
                  "-0.000896834, -0.00183512, -0.00362217, -0.00701577, -0.0135735, -0.0265271, -0.0491629", \
                  "0.000183535, -0.000835398, -0.00276517, -0.00637421, -0.0131644, -0.0262972, -0.0490351");
+        }
+      }
+    }
+  }
+  cell (saff_nand_1) {
+    area : 25.1804;
+    cell_leakage_power : 0.0831701;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 0.050922;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 0.050922;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 0.072145;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 0.072145;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 0.094193;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 0.094196;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 0.115419;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 0.115419;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00282833;
+      rise_capacitance : 0.00284242;
+      fall_capacitance : 0.00281424;
+      max_transition : 0.5;
+      min_pulse_width_high : 0.242741;
+      min_pulse_width_low : 0.351139;
+      internal_power () {
+        rise_power (pf_ff_3_p) {
+          index_1 ("0.01, 0.07, 0.5");
+          values("0.00497271, 0.00486148, 0.00475754");
+        }
+        fall_power (pf_ff_3_p) {
+          index_1 ("0.01, 0.07, 0.5");
+          values("0.0269271, 0.0266029, 0.0269008");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00340362;
+      rise_capacitance : 0.00338504;
+      fall_capacitance : 0.00342219;
+      max_transition : 0.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (pf_ff_c2x3) {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.01, 0.07, 0.5");
+          values("-0.0119303, -0.0216471, -0.00078125", \
+                 "0.192969, 0.176465, 0.13562");
+        }
+        fall_constraint (pf_ff_c2x3) {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.01, 0.07, 0.5");
+          values("0.0446777, 0.0348551, 0.0304687", \
+                 "0.224219, 0.212158, 0.205241");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (pf_ff_c2x3) {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.01, 0.07, 0.5");
+          values("0.0458252, 0.0555583, 0.0546875", \
+                 "0.115625, 0.125, 0.1368");
+        }
+        fall_constraint (pf_ff_c2x3) {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.01, 0.07, 0.5");
+          values("0.138387, 0.14786, 0.167187", \
+                 "0.346094, 0.351611, 0.340942");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.218168, 0.22637, 0.242284, 0.27274, 0.330904, 0.443546, 0.637997", \
+                 "0.229205, 0.237416, 0.253324, 0.283779, 0.341956, 0.454608, 0.649073", \
+                 "0.252592, 0.260955, 0.277088, 0.307869, 0.366434, 0.479467, 0.673998");
+        }
+        rise_transition (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.125059, 0.133928, 0.152319, 0.190473, 0.269406, 0.43159, 0.720165", \
+                 "0.125082, 0.133979, 0.152366, 0.190537, 0.269455, 0.431605, 0.720174", \
+                 "0.128475, 0.137226, 0.155432, 0.193233, 0.271589, 0.432847, 0.720667");
+        }
+        cell_fall (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.288333, 0.303475, 0.333247, 0.3915, 0.505612, 0.731036, 1.12381", \
+                 "0.297279, 0.312418, 0.342188, 0.400438, 0.514554, 0.739992, 1.13278", \
+                 "0.314452, 0.329748, 0.359774, 0.418381, 0.532914, 0.758671, 1.15156");
+        }
+        fall_transition (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0607709, 0.0674199, 0.0808701, 0.107967, 0.16284, 0.273302, 0.466715", \
+                 "0.0607842, 0.0674087, 0.080872, 0.107988, 0.162839, 0.273294, 0.466717", \
+                 "0.0611672, 0.0677937, 0.0811905, 0.108244, 0.163018, 0.273328, 0.46671");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (pf_ff_3x7_p) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.00732418, 0.00734713, 0.00738592, 0.00744451, 0.00752335, 0.00761983, 0.00772968", \
+                 "0.00731959, 0.00734272, 0.00738087, 0.00743893, 0.00751759, 0.0076147, 0.00772513", \
+                 "0.00730462, 0.00732577, 0.00736086, 0.00741496, 0.00748759, 0.00758211, 0.00769279");
+        }
+        fall_power (pf_ff_3x7_p) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.00817535, 0.00819902, 0.00824051, 0.00830207, 0.00838136, 0.00847631, 0.00858353", \
+                 "0.00815753, 0.00818129, 0.00822242, 0.00828371, 0.00836327, 0.00845894, 0.00856664", \
+                 "0.00814515, 0.00816737, 0.00820536, 0.00826224, 0.00833757, 0.00843334, 0.0085434");
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.213951, 0.222053, 0.237802, 0.268044, 0.326005, 0.438563, 0.633107", \
+                 "0.222879, 0.23097, 0.246722, 0.276968, 0.334946, 0.447518, 0.642072", \
+                 "0.239943, 0.248189, 0.264183, 0.294777, 0.353167, 0.46619, 0.660853");
+        }
+        rise_transition (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.129317, 0.138093, 0.156348, 0.194469, 0.273554, 0.436212, 0.725541", \
+                 "0.12933, 0.138116, 0.156367, 0.194499, 0.273577, 0.436221, 0.725549", \
+                 "0.133026, 0.141702, 0.15974, 0.197415, 0.275858, 0.437539, 0.726093");
+        }
+        cell_fall (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.293828, 0.308986, 0.338776, 0.397006, 0.510943, 0.735805, 1.12746", \
+                 "0.304883, 0.320041, 0.349826, 0.408052, 0.521992, 0.746867, 1.13853", \
+                 "0.328392, 0.343697, 0.373724, 0.432274, 0.5466, 0.77173, 1.16345");
+        }
+        fall_transition (pf_ff_3x7) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0618716, 0.068568, 0.0819695, 0.109097, 0.163907, 0.274278, 0.467613", \
+                 "0.0619007, 0.0685508, 0.0819774, 0.109118, 0.163908, 0.274274, 0.46761", \
+                 "0.0622816, 0.0689272, 0.0822782, 0.109339, 0.164055, 0.274317, 0.467615");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (pf_ff_3x7_p) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.00817535, 0.00819902, 0.00824051, 0.00830207, 0.00838136, 0.00847631, 0.00858353", \
+                 "0.00815753, 0.00818129, 0.00822242, 0.00828371, 0.00836327, 0.00845894, 0.00856664", \
+                 "0.00814515, 0.00816737, 0.00820536, 0.00826224, 0.00833757, 0.00843334, 0.0085434");
+        }
+        fall_power (pf_ff_3x7_p) {
+          index_1 ("0.01, 0.07, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.00732418, 0.00734713, 0.00738592, 0.00744451, 0.00752335, 0.00761983, 0.00772968", \
+                 "0.00731959, 0.00734272, 0.00738087, 0.00743893, 0.00751759, 0.0076147, 0.00772513", \
+                 "0.00730462, 0.00732577, 0.00736086, 0.00741496, 0.00748759, 0.00758211, 0.00769279");
         }
       }
     }

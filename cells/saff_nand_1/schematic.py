@@ -20,9 +20,13 @@ fingers of 0.42 um where more is wanted).  Why each is what it is:
 - The precharge and cross-coupled pfets stay at 0.42 um: they only restore SET and RESET
   during the clock's low half, which is long at both supplies the cell is made for.
 - The D inverter is minimum-sized: DB drives one 0.42 um gate.
-- The NAND latch is minimum-sized: it is ratioless (no fight), and its pfets, which
-  pull Q or QB up, set the 0.5 V speed into a load; they are pfet_01v8 of 0.42 um
-  like the rest of the p row, which keeps the row one height for routing.
+- The NAND latch is ratioless (no fight), but at 0.5 V it must finish flipping while
+  CLK is still high: when the precharge brings SET (RESET) back up, Q (QB) holds only
+  if the other output has already fallen.  The pfets that SET and RESET drive (q_pset,
+  qb_preset) pull Q or QB up into the output's load and start that flip, so they have
+  two fingers (0.84 um): on the extracted cell with an FO4 load this moved the lowest
+  working supply at tt from 0.51 V to below 0.50 V at 1 MHz.  The feedback pfets and
+  the nfet stacks stay at 0.42 um: stronger feedback pfets fight the flip.
 """
 import hdl21 as h
 import sky130_hdl21.primitives as s
@@ -72,11 +76,11 @@ class nand_sr_latch:
     Q, QB = h.Outputs(2)
     VPWR, VGND, VPB, VNB = h.Inouts(4)
     XQ, XQB = h.Signals(2)             # the nfet stacks' midpoints
-    q_pset = pfet()(d=Q, g=SET, s=VPWR, b=VPB)
+    q_pset = pfet(2)(d=Q, g=SET, s=VPWR, b=VPB)
     q_pqb = pfet()(d=Q, g=QB, s=VPWR, b=VPB)
     q_nqb = nfet()(d=Q, g=QB, s=XQ, b=VNB)      # the late input (QB) next to the output
     q_nset = nfet()(d=XQ, g=SET, s=VGND, b=VNB)
-    qb_preset = pfet()(d=QB, g=RESET, s=VPWR, b=VPB)
+    qb_preset = pfet(2)(d=QB, g=RESET, s=VPWR, b=VPB)
     qb_pq = pfet()(d=QB, g=Q, s=VPWR, b=VPB)
     qb_nq = nfet()(d=QB, g=Q, s=XQB, b=VNB)
     qb_nreset = nfet()(d=XQB, g=RESET, s=VGND, b=VNB)

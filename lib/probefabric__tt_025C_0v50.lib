@@ -320,7 +320,7 @@ library ("probefabric__tt_025C_0v50") {
           index_1 ("10, 500");
           index_2 ("10, 70, 500");
           values("-21.4925, -63.916, -303.906", \
-                 "293.75, 245.361, -52.002");
+                 "293.75, 244.531, -52.002");
         }
         fall_constraint (pf_ff_c2x3) {
           index_1 ("10, 500");

@@ -341,7 +341,7 @@ library ("probefabric__tt_025C_1v80") {
         fall_constraint (pf_ff_c2x3) {
           index_1 ("0.01, 0.5");
           index_2 ("0.01, 0.07, 0.5");
-          values("0.138387, 0.14786, 0.167187", \
+          values("0.138387, 0.147428, 0.167187", \
                  "0.346094, 0.351611, 0.340942");
         }
       }

@@ -1026,9 +1026,11 @@ def characterize_library(corner: str, run: Path, cell_names: list[str] | None = 
     nets = netlists(names, run, netlist)
     ffs = [f for f in (flip_flop(c) for c in names) if f]
     sessions = {}
-    if ffs:        # setup apart from hold and the pulse widths: two sessions of about equal length
-        sessions["ff_hold"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_hold", ("hold_rising", *PULSE_KINDS))
-        sessions["ff_setup"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_setup", ("setup_rising",))
+    if ffs:        # the constraints in two sessions of equal length
+        sessions["ff_hold"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_hold",
+                                                      ("hold_rising", "min_pulse_width_low"))
+        sessions["ff_setup"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_setup",
+                                                       ("setup_rising", "min_pulse_width_high"))
         sessions["ff_arcs"] = lambda: _ff_arcs(corner, ffs, nets, run / "ff_arcs")
     sessions["combinational"] = lambda: characterize(corner, run / "combinational", cell_names=names, nets=nets)
     if ffs:

@@ -455,3 +455,16 @@ def test_every_flip_flop_entry_has_its_limit_cases():
             kinds = _ff_kinds(cell)
             for k in (k for k in COMMITTED[corner] if k.startswith(f"{cell}/") and k != f"{cell}/area"):
                 assert any(k.startswith(p) and (p.endswith("[") or k == p) for p in kinds), f"{k}: no limit case"
+
+
+def test_the_netlist_source_is_one_argument(tmp_path):
+    """generate(netlist=...) takes the extracted (the product's) or the schematic netlist:
+    both hold the cell with the same ports, and the committed files say which they came from."""
+    from probefabric import spice
+    for cell in FLIP_FLOPS:
+        extracted = liberty.extracted_netlist(cell, tmp_path / "x" / cell)
+        schematic = liberty.schematic_netlist(cell, tmp_path / "s" / cell)
+        assert sorted(spice.subckt_ports(extracted, cell)) == sorted(spice.subckt_ports(schematic, cell))
+    for corner in CORNERS:
+        head = liberty.lib_path(corner).read_text().splitlines()[1]
+        assert f"ngspice on {liberty.netlist_source(liberty.extracted_netlist)};" in head, head

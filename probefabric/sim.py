@@ -3,11 +3,31 @@
 Function bench (shared with vddmin.py): each input is driven through an
 extracted inv_1 (so its edges are a real cell's at every VDD), and each
 output drives a fanout-of-4 load: the inputs of four extracted inv_1.
-Vectors come one every PERIOD_NS (a 1 MHz vector rate); each output is
-sampled 1 ns before the next vector.  A sample is '1' at >= 90 % of VDD,
-'0' at <= 10 %, else 'x' (no full swing).  The same vectors go through the
-cell's Verilog model in Icarus; the check passes when every sample equals
-the model's output.
+A sample is '1' at >= 90 % of VDD, '0' at <= 10 %, else 'x' (no full
+swing).  The same stimulus goes through the cell's Verilog model in Icarus
+(verilog.simulate); the check passes when every sample equals the model's
+output.  The DUT netlist is one argument: the Magic-extracted one by default,
+or any netlist holding the cell's .subckt (the hdl21 schematic, a damaged copy).
+
+Combinational cells: every ordered pair of input combinations (`vectors`),
+one vector every PERIOD_NS (a 1 MHz vector rate); each output is sampled
+SAMPLE_BEFORE_NS before the next vector.
+
+Flip-flops (cells whose cell.toml has an [ff] group): the clock runs at one
+period per cycle, its active edge half a period into each cycle; the data
+input changes at the start of each cycle, half a period away from the active
+edge, and takes DATA_BITS (0101..., 0011..., 00001111...: every transition
+0->0, 0->1, 1->1, 1->0 of the captured bit).  Each output is sampled
+SAMPLE_BEFORE_NS before the next active edge, i.e. at the end of each cycle.
+Every bench starts from a clock edge: at power-up the NAND latch of
+saff_nand_1 sits metastable (Q = QB ~ 0.3 V at 0.5 V), the model's state is
+X until the first active edge, and no sample is taken before it (no .ic).
+The clock period is PERIOD_NS (1 MHz) at every (corner, VDD) of the function
+check except those in FF_PERIOD_NS: at ss, 0.5 V the sense stage's precharge
+and the latch's output edges into FO4 take longer than half of a 1 us
+period (see FF_PERIOD_NS for the figures), so the function check runs that
+point with a 10 us clock; the VDD sweep (vddmin.py) keeps 1 MHz everywhere
+and states the VDD where that stops working.
 
 DC test (cells with no logic: tap_1, fill_1): the current from VPWR to VGND
 of the extracted netlist at 1.8 V and 0.5 V must be below LEAK_BOUND_A.
@@ -15,6 +35,7 @@ of the extracted netlist at 1.8 V and 0.5 V must be below LEAK_BOUND_A.
 from __future__ import annotations
 
 import itertools
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,7 +43,8 @@ from pathlib import Path
 from . import cells, geometry, magic, spice, stick, verilog
 from .steps import StepResult, run_dir
 
-PERIOD_NS = 1000.0        # one vector per 1 us: a 1 MHz vector rate
+PERIOD_NS = 1000.0        # one vector / one clock cycle per 1 us: 1 MHz
+SAMPLE_BEFORE_NS = 1.0    # outputs sampled this long before the next vector / active clock edge
 EDGE_NS = 1.0             # edge of the ideal source behind the driver inverter
 FANOUT = 4                # the load: pin A of four extracted inv_1
 VDDS = (1.8, 0.5)
@@ -32,6 +54,24 @@ LEAK_BOUND_A = 1e-9       # DC test bound: 1 nA from VPWR to VGND (no-logic cell
 HIGH, LOW = 0.9, 0.1      # full swing: within 10 % of each rail
 DRIVER = "inv_1"
 POWER = ("VPWR", "VGND", "VPB", "VNB")
+# Flip-flops: the captured data, cycle by cycle: 0101 covers 0->1 and 1->0, 0011 adds
+# 0->0 and 1->1, 00001111 holds each value for four cycles.
+DATA_BITS = "01010101" + "00110011" + "00001111"
+FF_STATE = ("IQ", "IQN")  # the state and its complement, as the outputs' functions name them
+# The function check's clock period where 1 MHz is too fast.  Measured on saff_nand_1
+# (schematic netlist, 8 fF on Q and QB): at ss, 0.5 V a 1 MHz clock fails and a 10 us
+# period works; ss at 0.6 V works at 1 MHz.
+FF_PERIOD_NS = {("ss", 0.5): 10000.0}
+# Flip-flop benches: ngspice's default reltol (1e-3) lets the time step (up to period/200)
+# step over the sense stage's decision, a small differential that the cross-coupled pair
+# then amplifies: saff_nand_1 at tt, 1.8 V latched the wrong value in most cycles.  With
+# these options every captured bit and every SET/RESET level agreed with runs at a 10 ps
+# and 20 ps maximum step.
+FF_OPTIONS = ".option reltol=1e-4 trtol=1"
+
+
+class CellTomlError(Exception):
+    pass
 
 
 # ---------------------------------------------------------------- netlists
@@ -57,12 +97,81 @@ def has_logic(cell: str) -> bool:
     return bool(ins or outs)
 
 
-def functions(cell: str) -> dict[str, str]:
-    """Output -> Liberty function, from cells/<cell>/cell.toml."""
+# ---------------------------------------------------------------- cell.toml
+def _cell_toml(cell: str) -> tuple[Path, dict]:
     f = cells.folder(cell) / "cell.toml"
     if not f.exists():
-        return {}
-    return dict(tomllib.loads(f.read_text()).get("function", {}))
+        return f, {}
+    try:
+        return f, tomllib.loads(f.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise CellTomlError(f"{f}: {e}") from None
+
+
+def _toml_error(path: Path, key: str, cause: str) -> CellTomlError:
+    """An error naming the file, the line that sets `key` (or the [ff] header) and the cause."""
+    lines = path.read_text().splitlines()
+    n = next((i + 1 for i, l in enumerate(lines) if re.match(rf"\s*{re.escape(key)}\s*=", l)), None)
+    n = n or next((i + 1 for i, l in enumerate(lines) if l.strip() == "[ff]"), 1)
+    return CellTomlError(f"{path}:{n}: {cause}")
+
+
+def functions(cell: str) -> dict[str, str]:
+    """Output -> Liberty function, from cells/<cell>/cell.toml."""
+    return dict(_cell_toml(cell)[1].get("function", {}))
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    clock: str                 # the clocked_on pin
+    edge: str                  # "posedge" or "negedge"
+    next_state: str            # Liberty expression of the data inputs
+    data: tuple[str, ...]      # the inputs next_state reads
+
+    @property
+    def active(self) -> int:
+        """The clock's level after its active edge."""
+        return 1 if self.edge == "posedge" else 0
+
+
+def flip_flop(cell: str) -> FlipFlop | None:
+    """The [ff] group of cells/<cell>/cell.toml (Liberty's ff (IQ, IQN): clocked_on,
+    next_state), checked against the cell's pins; None for a cell without one."""
+    path, data = _cell_toml(cell)
+    ff = data.get("ff")
+    if ff is None:
+        return None
+    for key in ff:
+        if key not in ("clocked_on", "next_state"):
+            raise _toml_error(path, key, f"[ff] key '{key}' is not supported (clocked_on, next_state)")
+    for key in ("clocked_on", "next_state"):
+        if not isinstance(ff.get(key), str):
+            raise _toml_error(path, key, f"[ff] needs {key} as a string")
+    ins, outs = signal_pins(cell)
+    m = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*('?)\s*", ff["clocked_on"])
+    if not m or m.group(2) not in ins or (m.group(1) and m.group(3)):
+        raise _toml_error(path, "clocked_on", f"clocked_on '{ff['clocked_on']}' is not an input pin or its "
+                                               f"negation (inputs: {', '.join(ins)})")
+    clock, edge = m.group(2), "negedge" if (m.group(1) or m.group(3)) else "posedge"
+    names = set(re.findall(r"[A-Za-z_]\w*", ff["next_state"]))
+    if not names or not names <= set(ins) - {clock}:
+        raise _toml_error(path, "next_state", f"next_state '{ff['next_state']}' must read input pins other "
+                                              f"than the clock (inputs: {', '.join(ins)})")
+    funcs = functions(cell)
+    for o in outs:
+        if funcs.get(o, "").strip() not in FF_STATE:
+            raise _toml_error(path, o, f"output {o}: function '{funcs.get(o)}' must be one of {', '.join(FF_STATE)}")
+    return FlipFlop(clock, edge, ff["next_state"], tuple(sorted(names)))
+
+
+# ---------------------------------------------------------------- stimulus
+@dataclass
+class Stimulus:
+    """What every input does and when the outputs are sampled (times in ns)."""
+    waves: dict[str, list[tuple[float, int]]]   # input -> [(time, value)], the first at 0, ascending
+    sample_ns: list[float]
+    period_ns: float                            # the vector / clock period
+    end_ns: float
 
 
 def vectors(inputs: list[str]) -> list[dict[str, int]]:
@@ -73,67 +182,148 @@ def vectors(inputs: list[str]) -> list[dict[str, int]]:
     return [dict(zip(inputs, c)) for c in seq]
 
 
+def vector_stimulus(vecs: list[dict[str, int]], period_ns: float = PERIOD_NS) -> Stimulus:
+    """One vector per period, applied at k * period; sampled just before the next."""
+    n = len(vecs)
+    waves = {name: [(k * period_ns, v[name]) for k, v in enumerate(vecs)] for name in vecs[0]}
+    return Stimulus(waves, [(k + 1) * period_ns - SAMPLE_BEFORE_NS for k in range(n)], period_ns, n * period_ns)
+
+
+def clock_period_ns(corner: str, vdd: float) -> float:
+    """The flip-flop function check's clock period at (corner, VDD)."""
+    return FF_PERIOD_NS.get((corner, round(vdd, 3)), PERIOD_NS)
+
+
+def ff_stimulus(ff: FlipFlop, period_ns: float = PERIOD_NS, bits: str = DATA_BITS) -> Stimulus:
+    """Cycle k spans [k P, (k+1) P): the data takes bits[k] at k P, the clock's active
+    edge comes at k P + P/2 and its other edge at (k+1) P; the outputs are sampled
+    just before the next active edge."""
+    if len(ff.data) != 1:
+        raise CellTomlError(f"the flip-flop bench drives one data input; next_state '{ff.next_state}' "
+                            f"reads {', '.join(ff.data)}")
+    P, n = period_ns, len(bits)
+    idle = 1 - ff.active
+    clk = [(0.0, idle)] + [t for k in range(n) for t in ((k * P + P / 2, ff.active), ((k + 1) * P, idle))]
+    data = [(k * P, int(b)) for k, b in enumerate(bits)]
+    return Stimulus({ff.clock: clk, ff.data[0]: data},
+                    [(k + 1) * P + P / 2 - SAMPLE_BEFORE_NS for k in range(n)], P, (n + 0.5) * P)
+
+
+def stimulus(cell: str, corner: str, vdd: float, stick_path: Path | None = None, fixed_period: bool = False) -> Stimulus:
+    """The cell's function stimulus: a flip-flop's clocked data sequence (at the
+    function check's period for (corner, VDD), or at PERIOD_NS with fixed_period)
+    or a combinational cell's vectors."""
+    ff = flip_flop(cell)
+    if ff is None:
+        return vector_stimulus(vectors(signal_pins(cell, stick_path)[0]))
+    return ff_stimulus(ff, PERIOD_NS if fixed_period else clock_period_ns(corner, vdd))
+
+
 # ---------------------------------------------------------------- bench
 @dataclass
 class Bench:
     body: str
     outputs: list[str]         # node names of the cell's outputs in the deck
-    sample_ns: list[float]
+    stim: Stimulus
     includes: list[Path]
+    options: str = ""          # simulator options the bench needs (FF_OPTIONS for flip-flops)
+
+    @property
+    def sample_ns(self) -> list[float]:
+        return self.stim.sample_ns
 
 
-def bench(cell: str, dut_net: Path, drv_net: Path, vecs: list[dict[str, int]], vdd: float) -> Bench:
-    """The function bench circuit; VDD is source `vvdd`, altered by .control."""
-    ins, outs = list(vecs[0]), None
+def bench(cell: str, dut_net: Path, drv_net: Path, stim: Stimulus, tag: str = "",
+          cap_load_ff: dict[str, float] | None = None) -> Bench:
+    """One function bench circuit (its node and instance names end in `tag`, so
+    several benches can share a deck); the supply is node `vdd` (see `session_body`).
+    An output named in `cap_load_ff` drives a capacitor of that many fF
+    instead of the FO4 load."""
+    cap_load_ff = cap_load_ff or {}
+    ins = list(stim.waves)
     dut_ports = spice.subckt_ports(dut_net, cell)
     drv_ports = spice.subckt_ports(drv_net, DRIVER)
+    missing = [p for p in ins if p not in dut_ports]
+    if missing:
+        raise spice.SpiceError(f"{dut_net}: .subckt {cell} has no port(s) {', '.join(missing)}")
     outs = [p for p in dut_ports if p not in ins and p not in POWER]
     pw = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    L = [f"VVDD vdd 0 {spice.fmt(vdd)}"]
-    n = len(vecs)
-    for name in ins:
+    L = []
+    for name, wave in stim.waves.items():
         # the ideal source is the complement (the driver inverts), 0..1, scaled by VDD
-        pts = [(0.0, 1 - vecs[0][name])]
-        for k in range(1, n):
-            t = k * PERIOD_NS
-            pts += [(t, 1 - vecs[k - 1][name]), (t + EDGE_NS, 1 - vecs[k][name])]
+        pts = [(0.0, 1 - wave[0][1])]
+        for (_, prev), (t, v) in zip(wave, wave[1:]):
+            if v != prev:
+                pts += [(t, 1 - prev), (t + EDGE_NS, 1 - v)]
         pwl = " ".join(f"{spice.fmt(t)}n {v}" for t, v in pts)
-        L.append(f"VS_{name} s_{name} 0 PWL({pwl})")
-        L.append(f"BS_{name} sn_{name} 0 V=v(s_{name})*v(vdd)")
-        L.append(spice.instance(f"drv_{name}", DRIVER, drv_ports, {**pw, "A": f"sn_{name}", "Y": f"in_{name}"}))
-    conn = {**pw, **{p: f"in_{p}" for p in ins}, **{p: f"out_{p}" for p in outs}}
-    L.append(spice.instance("dut", cell, dut_ports, conn))
+        L.append(f"VS_{name}{tag} s_{name}{tag} 0 PWL({pwl})")
+        L.append(f"BS_{name}{tag} sn_{name}{tag} 0 V=v(s_{name}{tag})*v(vdd)")
+        L.append(spice.instance(f"drv_{name}{tag}", DRIVER, drv_ports,
+                                {**pw, "A": f"sn_{name}{tag}", "Y": f"in_{name}{tag}"}))
+    conn = {**pw, **{p: f"in_{p}{tag}" for p in ins}, **{p: f"out_{p}{tag}" for p in outs}}
+    L.append(spice.instance(f"dut{tag}", cell, dut_ports, conn))
     for p in outs:
+        if p in cap_load_ff:
+            L.append(f"CL_{p}{tag} out_{p}{tag} 0 {spice.fmt(cap_load_ff[p])}f")
+            continue
         for k in range(FANOUT):
-            L.append(spice.instance(f"ld_{p}_{k}", DRIVER, drv_ports, {**pw, "A": f"out_{p}", "Y": f"ldy_{p}_{k}"}))
+            L.append(spice.instance(f"ld_{p}_{k}{tag}", DRIVER, drv_ports,
+                                    {**pw, "A": f"out_{p}{tag}", "Y": f"ldy_{p}_{k}{tag}"}))
     includes = [dut_net] if dut_net == drv_net else [dut_net, drv_net]
-    return Bench("\n".join(L), [f"out_{p}" for p in outs],
-                 [(k + 1) * PERIOD_NS - 1.0 for k in range(n)], includes)
+    return Bench("\n".join(L), [f"out_{p}{tag}" for p in outs], stim, includes,
+                 FF_OPTIONS if flip_flop(cell) else "")
 
 
-def sweep_control(b: Bench, vdd_expr: str, count: int, init: str = "") -> str:
-    """A bounded .control loop: `count` transient runs, VDD = vdd_expr(n),
-    each echoing `PF step <vdd> <sample per output per vector>`."""
-    t_end = (len(b.sample_ns)) * PERIOD_NS
+def output_pin(node: str, tag: str = "") -> str:
+    return node[len("out_"):len(node) - len(tag)]
+
+
+def session_body(benches: list[Bench], vdd: float) -> str:
+    """A deck's circuit: the benches' options, the one supply (source `vvdd` on
+    node `vdd`, altered by .control) and the benches."""
+    opts = sorted({b.options for b in benches if b.options})
+    return "\n".join(opts + [f"VVDD vdd 0 {spice.fmt(vdd)}"] + [b.body for b in benches])
+
+
+def sweep_control(benches: list[Bench], vdd_expr: str, count: int, init: str = "") -> str:
+    """A bounded .control loop: `count` transient runs of the benches (one
+    stimulus timing), VDD = vdd_expr(n), each echoing
+    `PF step <vdd> <sample per output per sample time, bench after bench>`."""
+    stim = benches[0].stim
+    if any(b.stim.sample_ns != stim.sample_ns or b.stim.end_ns != stim.end_ns for b in benches):
+        raise ValueError("benches of one transient need one stimulus timing")
     meas, names = [], []
-    for o in b.outputs:
-        for k, t in enumerate(b.sample_ns):
-            nm = f"s_{o}_{k}"
-            meas.append(f"  meas tran {nm} find v({o}) at={spice.fmt(t)}n")
-            names.append(nm)
+    for b in benches:
+        for o in b.outputs:
+            for k, t in enumerate(b.sample_ns):
+                nm = f"s_{o}_{k}"
+                meas.append(f"  meas tran {nm} find v({o}) at={spice.fmt(t)}n")
+                names.append(nm)
     return "\n".join([
         init,
         "let n = 0",
         f"while n < {count}",
         f"  let v = {vdd_expr}",
         "  alter vvdd dc = v",
-        f"  tran {spice.fmt(PERIOD_NS / 200)}n {spice.fmt(t_end)}n",
+        f"  tran {spice.fmt(stim.period_ns / 200)}n {spice.fmt(stim.end_ns)}n",
         *meas,
         "  echo PF step $&v " + " ".join(f"$&{nm}" for nm in names),
         "  destroy all",
         "  let n = n + 1",
         "end",
     ])
+
+
+def split_row(row: list[float | None], benches: list[Bench]) -> list[list[float | None]]:
+    """One `PF step` row of several benches -> one [vdd, samples...] row per bench."""
+    out, i = [], 1
+    for b in benches:
+        n = len(b.outputs) * len(b.sample_ns)
+        out.append([row[0]] + row[i:i + n])
+        i += n
+    if i != len(row):
+        raise spice.SpiceError(f"a step row has {len(row) - 1} samples, the benches {i - 1}")
+    return out
 
 
 def classify(v: float | None, vdd: float) -> str:
@@ -150,21 +340,22 @@ class Check:
     worst_high: float          # lowest '1'-expected sample / VDD
     worst_low: float           # highest '0'-expected sample / VDD
     detail: str
+    period_ns: float = PERIOD_NS
 
 
-def judge(row: list[float | None], expected: list[dict[str, str]], outs: list[str]) -> Check:
+def judge(row: list[float | None], expected: list[dict[str, str]], outs: list[str], tag: str = "") -> Check:
     """One VDD's samples against the Verilog model's outputs."""
     vdd, samples = row[0], row[1:]
     nv = len(expected)
     mism, hi, lo, first = 0, 1.0, 0.0, ""
     for i, o in enumerate(outs):
-        pin = o[len("out_"):]
+        pin = output_pin(o, tag)
         for k in range(nv):
             v = samples[i * nv + k]
             want = expected[k][pin]
             got = classify(v, vdd)
             if want not in "01":
-                raise ValueError(f"the Verilog model gave '{want}' for {pin} at vector {k}")
+                raise ValueError(f"the Verilog model gave '{want}' for {pin} at sample {k}")
             if v is not None:
                 if want == "1":
                     hi = min(hi, v / vdd)
@@ -173,33 +364,54 @@ def judge(row: list[float | None], expected: list[dict[str, str]], outs: list[st
             if got != want:
                 mism += 1
                 if not first:
-                    first = f"vector {k} {pin}: want {want}, got {'none' if v is None else f'{v:.4g} V'}"
+                    first = f"sample {k} {pin}: want {want}, got {'none' if v is None else f'{v:.4g} V'}"
     return Check(vdd, mism == 0, mism, hi, lo, first)
 
 
-def expected(cell: str, vecs, cwd: Path) -> list[dict[str, str]]:
-    return verilog.simulate(cell, vecs, PERIOD_NS, cwd)
+def expected(cell: str, stim: Stimulus, cwd: Path) -> list[dict[str, str]]:
+    """The Verilog model's outputs at the stimulus' sample times."""
+    return verilog.simulate(cell, stim.waves, stim.sample_ns, cwd)
+
+
+def netlists(cell: str, run: Path, stick_path: Path | None = None, netlist: Path | None = None) -> tuple[Path, Path]:
+    """(DUT netlist, driver netlist): `netlist` when given, else the cell's extracted one."""
+    dut = Path(netlist) if netlist else extracted(cell, run / "dut", stick_path)
+    drv = dut if cell == DRIVER and stick_path is None and netlist is None else extracted(DRIVER, run / "drv")
+    return dut, drv
 
 
 # ---------------------------------------------------------------- function
 def check_function(cell: str, corner: str, vdds=VDDS, run: Path | None = None,
-                   stick_path: Path | None = None) -> list[Check]:
-    """One ngspice session (one corner): the bench at each VDD in turn."""
+                   stick_path: Path | None = None, netlist: Path | None = None) -> list[Check]:
+    """The bench at each VDD in turn: one ngspice session per (corner, stimulus
+    timing), i.e. one per corner unless a flip-flop's clock period differs
+    between the VDDs (FF_PERIOD_NS)."""
     run = Path(run or run_dir("sim", cell, corner))
-    ins, outs = signal_pins(cell, stick_path)
-    vecs = vectors(ins)
-    want = expected(cell, vecs, run / "verilog")
-    dut = extracted(cell, run / "dut", stick_path)
-    drv = dut if cell == DRIVER and stick_path is None else extracted(DRIVER, run / "drv")
-    b = bench(cell, dut, drv, vecs, vdds[0])
-    vl = " ".join(spice.fmt(v) for v in vdds)
-    ctl = sweep_control(b, "vlist[n]", len(vdds), init=f"compose vlist values {vl}")
-    res = spice.run(spice.deck(f"{cell} function {corner}", b.body, ctl, corner, TEMP, b.includes),
-                    run, "function")
-    rows = res.rows("step")
-    if len(rows) != len(vdds):
-        raise spice.SpiceError(f"{res.deck}: {len(rows)} of {len(vdds)} VDD steps reported")
-    return [judge(r, want, b.outputs) for r in rows]
+    dut, drv = netlists(cell, run, stick_path, netlist)
+    groups: dict[float, list[float]] = {}
+    stims = {}
+    for v in vdds:
+        st = stimulus(cell, corner, v, stick_path)
+        groups.setdefault(st.period_ns, []).append(v)
+        stims[st.period_ns] = st
+    checks: dict[float, Check] = {}
+    for period, vs in groups.items():
+        sub = run if len(groups) == 1 else run / f"period_{spice.fmt(period)}ns"
+        st = stims[period]
+        want = expected(cell, st, sub / "verilog")
+        b = bench(cell, dut, drv, st)
+        vl = " ".join(spice.fmt(v) for v in vs)
+        ctl = sweep_control([b], "vlist[n]", len(vs), init=f"compose vlist values {vl}")
+        res = spice.run(spice.deck(f"{cell} function {corner}", session_body([b], vs[0]), ctl, corner,
+                                   TEMP, b.includes), sub, "function")
+        rows = res.rows("step")
+        if len(rows) != len(vs):
+            raise spice.SpiceError(f"{res.deck}: {len(rows)} of {len(vs)} VDD steps reported")
+        for v, r in zip(vs, rows):
+            c = judge(r, want, b.outputs)
+            c.period_ns = period
+            checks[v] = c
+    return [checks[v] for v in vdds]
 
 
 def _vtag(vdd: float) -> str:
@@ -207,14 +419,14 @@ def _vtag(vdd: float) -> str:
 
 
 def _fig(c: Check, corner: str) -> str:
-    s = f"{corner} {c.vdd:.2f} V, FO{FANOUT}, {PERIOD_NS / 1000:g} us/vector: "
+    s = f"{corner} {c.vdd:.2f} V, FO{FANOUT}, {c.period_ns / 1000:g} us/vector: "
     if c.ok:
         return s + f"matches model; swing low <= {100 * c.worst_low:.1f} %, high >= {100 * c.worst_high:.1f} % VDD"
     return s + f"{c.mismatches} mismatches ({c.detail})"
 
 
 def steps_function(cell: str, corner: str, vdds=VDDS) -> list[StepResult]:
-    """sim.function.<corner>.<vdd> for each VDD, from one ngspice session."""
+    """sim.function.<corner>.<vdd> for each VDD."""
     try:
         checks = check_function(cell, corner, vdds, run_dir("sim", cell, corner))
     except Exception as e:      # a failed run is a failed step, named

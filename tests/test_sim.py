@@ -1,6 +1,7 @@
 """ngspice on the extracted (R+C) netlists: function against the Verilog
 model (inv_1), DC leakage (tap_1, fill_1), and the damaged inner node.  The
 simulations run side by side in one module fixture; each test asserts on one."""
+import re
 from pathlib import Path
 
 import pytest
@@ -124,3 +125,147 @@ def test_dc_bound_at_its_limit(vdd, factor, caught):
     currents[vdd] = factor * sim.LEAK_BOUND_A
     why = sim.dc_problems(currents)
     assert (why != []) == caught, why
+
+
+# --- flip-flops: the clocked function check ---------------------------------------------
+# Every cell with an [ff] group in its cell.toml; a new flip-flop needs only its folder.
+FF_CELLS = [c for c in cells.names() if sim.flip_flop(c)]
+FF_POINTS = [(corner, vdd) for corner in sim.CORNERS for vdd in sim.VDDS]
+
+
+def _subckt_edit(net: Path, cell: str, out: Path, swap: tuple[str, str] | None = None,
+                 force_low: str | None = None) -> Path:
+    """A copy of `net` with two ports of .subckt `cell` swapped in its header (the
+    instance's connections cross) or one port tied to VGND by a 0 V source."""
+    lines = net.read_text().replace("\n+", " ").splitlines()
+    head = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", l, re.I))
+    if swap:
+        toks = lines[head].split()
+        i, j = toks.index(swap[0]), toks.index(swap[1])
+        toks[i], toks[j] = toks[j], toks[i]
+        lines[head] = " ".join(toks)
+    if force_low:
+        end = next(i for i in range(head, len(lines)) if lines[i].strip().lower().startswith(".ends"))
+        lines.insert(end, f"Vforce_{force_low} {force_low} VGND 0")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+DAMAGES = {"d_clk_swapped": {"swap": ("D", "CLK")}, "qb_forced_low": {"force_low": "QB"}}
+
+
+@pytest.fixture(scope="module")
+def ff_runs(tmp_path_factory):
+    """The four (corner, VDD) points of each flip-flop, and the damaged copies at
+    tt 1.8 V, side by side (one ngspice session each)."""
+    base = tmp_path_factory.mktemp("sim_ff")
+
+    def damaged(cell, name, d):
+        net = sim.extracted(cell, d / "x")
+        bad = _subckt_edit(net, cell, d / f"{cell}_{name}.spice", **DAMAGES[name])
+        return bad, sim.check_function(cell, "tt", (1.8,), d, netlist=bad)[0]
+
+    jobs = {}
+    for cell in FF_CELLS:
+        for corner, vdd in FF_POINTS:
+            jobs[(cell, corner, vdd)] = lambda d, c=cell, k=corner, v=vdd: sim.check_function(c, k, (v,), d)[0]
+        for name in DAMAGES:
+            jobs[(cell, name)] = lambda d, c=cell, n=name: damaged(c, n, d)
+    out = parallel(lambda k: jobs[k](base.joinpath(*map(str, k))), jobs)
+    return out
+
+
+def test_there_is_a_flip_flop():
+    assert "saff_nand_1" in FF_CELLS
+
+
+@pytest.mark.parametrize("corner,vdd", FF_POINTS)
+@pytest.mark.parametrize("cell", FF_CELLS)
+def test_flip_flop_matches_model_with_full_swing(cell, corner, vdd, ff_runs):
+    c = ff_runs[(cell, corner, vdd)]
+    assert c.vdd == vdd and c.period_ns == sim.clock_period_ns(corner, vdd)
+    assert c.ok and c.mismatches == 0, f"{cell} {corner} {vdd} V: {c.detail}"
+    assert c.worst_high >= sim.HIGH and c.worst_low <= sim.LOW
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+@pytest.mark.parametrize("cell", FF_CELLS)
+def test_damaged_flip_flop_fails_the_function_check(cell, damage, ff_runs):
+    bad, c = ff_runs[(cell, damage)]
+    ports = spice.subckt_ports(bad, cell)
+    if damage == "d_clk_swapped":
+        assert ports.index("D") < ports.index("CLK")          # the edit applied
+    else:
+        assert "Vforce_QB QB VGND 0" in bad.read_text()
+    assert not c.ok and c.mismatches > 0, f"the function check missed {damage} of {cell}"
+    assert c.detail.startswith("sample ") and ("Q:" in c.detail or "QB:" in c.detail), c.detail
+    print(f"\n{cell} {damage}: the function check caught it: {c.mismatches} mismatches, first {c.detail}")
+
+
+def test_flip_flop_stimulus_covers_every_transition_and_pattern():
+    ff = sim.FlipFlop("CLK", "posedge", "D", ("D",))
+    st = sim.ff_stimulus(ff)
+    P = sim.PERIOD_NS
+    bits = [v for _, v in st.waves["D"]]
+    assert "".join(map(str, bits)) == sim.DATA_BITS
+    assert {(a, b) for a, b in zip(bits, bits[1:])} == {(0, 0), (0, 1), (1, 1), (1, 0)}
+    for pattern in ("01010101", "00110011", "00001111"):
+        assert pattern in sim.DATA_BITS
+    rising = [t for (t, v) in st.waves["CLK"] if v == 1]
+    changes = [t for t, _ in st.waves["D"]]
+    assert len(rising) == len(bits) == len(st.sample_ns)
+    for k, t in enumerate(rising):                  # D changes half a period before each edge
+        assert t - changes[k] == P / 2
+        assert st.sample_ns[k] == pytest.approx(t + P - sim.SAMPLE_BEFORE_NS)   # just before the next edge
+    assert st.sample_ns[0] > rising[0]               # nothing sampled before the first edge
+    assert st.end_ns > st.sample_ns[-1]
+    neg = sim.ff_stimulus(sim.FlipFlop("CLK", "negedge", "D", ("D",)))
+    assert neg.waves["CLK"][0] == (0.0, 1) and [t for t, v in neg.waves["CLK"] if v == 0] == rising
+
+
+def test_flip_flop_clock_period_per_corner_and_vdd():
+    assert sim.clock_period_ns("ss", 0.5) == 10 * sim.PERIOD_NS
+    for corner, vdd in [("tt", 1.8), ("tt", 0.5), ("ss", 1.8), ("ss", 0.51), ("ss", 0.49)]:
+        assert sim.clock_period_ns(corner, vdd) == sim.PERIOD_NS
+
+
+@pytest.mark.parametrize("pin,want,fraction,ok", [("QB", "1", 0.88, False), ("QB", "1", 0.92, True),
+                                                  ("QB", "0", 0.12, False), ("QB", "0", 0.08, True),
+                                                  ("Q", "1", 0.88, False), ("Q", "1", 0.92, True),
+                                                  ("Q", "0", 0.12, False), ("Q", "0", 0.08, True)])
+def test_each_output_of_a_flip_flop_is_judged_at_each_sample(pin, want, fraction, ok):
+    """The last sample of one output where it should be `want`, moved to its swing limit:
+    caught and named (Q and QB each, at each rail)."""
+    vdd, bits = 0.5, "0110"
+    expect = [{"Q": b, "QB": "10"[int(b)]} for b in bits]
+    rows = {o: [vdd * int(w[o]) for w in expect] for o in ("Q", "QB")}
+    k = max(i for i, w in enumerate(expect) if w[pin] == want)
+    rows[pin][k] = fraction * vdd
+    c = sim.judge([vdd] + rows["Q"] + rows["QB"], expect, ["out_Q", "out_QB"])
+    assert c.ok == ok, c
+    if not ok:
+        assert c.mismatches == 1 and c.detail.startswith(f"sample {k} {pin}:"), c.detail
+
+
+@pytest.mark.parametrize("toml,line,why", [
+    ('[ff]\nclocked_on = "CLK"\nnext_state = "D"\nclear = "R"\n', 4, "[ff] key 'clear' is not supported"),
+    ('[ff]\nclocked_on = "CK"\nnext_state = "D"\n', 2, "clocked_on 'CK' is not an input pin"),
+    ('[ff]\nclocked_on = "CLK"\nnext_state = "CLK"\n', 3, "next_state 'CLK' must read input pins other than the clock"),
+    ('[ff]\nclocked_on = "CLK"\n', 1, "[ff] needs next_state"),
+    ('[ff]\nclocked_on = "CLK"\nnext_state = "D"\n[function]\nQ = "IQ"\nQB = "!IQ"\n', 6,
+     "output QB: function '!IQ' must be one of IQ, IQN"),
+])
+def test_bad_ff_group_names_file_line_and_cause(tmp_path, monkeypatch, toml, line, why):
+    cell = "saff_nand_1"
+    d = tmp_path / cell
+    d.mkdir()
+    (d / f"{cell}.stick").write_text(cells.stick_path(cell).read_text())
+    if "[function]" not in toml:
+        toml += '[function]\nQ = "IQ"\nQB = "IQN"\n'
+    (d / "cell.toml").write_text(toml)
+    real = cells.folder
+    monkeypatch.setattr(cells, "folder", lambda n: d if n == cell else real(n))
+    with pytest.raises(sim.CellTomlError) as e:
+        sim.flip_flop(cell)
+    assert str(e.value).startswith(f"{d / 'cell.toml'}:{line}: ") and why in str(e.value), str(e.value)

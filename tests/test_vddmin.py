@@ -1,24 +1,36 @@
 """VDDmin: re-run the one-session sweep per corner; it must agree with the
-stated value (cells/<cell>/figures.json) within one step, and inv_1 must
-work at 0.50 V at tt."""
+stated value (cells/<cell>/figures.json) within one step, and the FO4 figure
+must be at or below 0.50 V at tt.  inv_1 is swept from V_START; a flip-flop's
+bench (24 clock cycles per step) is re-checked over a window around each stated
+value (vddmin.recheck: the same sweep, 4 steps), FO4 and the heavy load, every
+session side by side."""
 import pytest
 
-from probefabric import vddmin
+from probefabric import cells, sim, vddmin
+from probefabric.vddmin import FO4, HEAVY
 
 from conftest import parallel
+
+FF_CELLS = [c for c in cells.names() if sim.flip_flop(c)]
 
 
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
-    """Both corners' sweeps of inv_1, run side by side (one ngspice session each)."""
+    """Both corners' sweeps of inv_1, and each flip-flop's re-check windows, side by side
+    (one ngspice session each)."""
     base = tmp_path_factory.mktemp("vddmin")
-    return parallel(lambda c: vddmin.sweep("inv_1", c, base / c), vddmin.CORNERS)
+    jobs = {("inv_1", c): lambda d, c=c: vddmin.sweep("inv_1", c, d)[FO4] for c in vddmin.CORNERS}
+    for cell in FF_CELLS:
+        for c in vddmin.CORNERS:
+            for load in vddmin.loads(cell):
+                jobs[(cell, c, load)] = lambda d, cell=cell, c=c, load=load: vddmin.recheck(cell, c, load, d)
+    return parallel(lambda k: jobs[k](base.joinpath(*k)), jobs)
 
 
 @pytest.mark.parametrize("corner", vddmin.CORNERS)
 def test_inv_1_vddmin_as_stated(corner, sweeps):
     stated = vddmin.stated("inv_1")
-    s = sweeps[corner]
+    s = sweeps[("inv_1", corner)]
     assert s.vddmin is not None, f"inv_1 fails at {vddmin.V_START} V at {corner}"
     assert s.first_fail is not None and s.first_fail == pytest.approx(s.vddmin - vddmin.V_STEP)
     assert abs(s.vddmin - stated[corner]) <= vddmin.V_STEP + 1e-9, \
@@ -27,14 +39,39 @@ def test_inv_1_vddmin_as_stated(corner, sweeps):
         assert s.vddmin <= vddmin.REQUIRED[corner] + 1e-9
 
 
+@pytest.mark.parametrize("load", [FO4, HEAVY])
+@pytest.mark.parametrize("corner", vddmin.CORNERS)
+@pytest.mark.parametrize("cell", FF_CELLS)
+def test_flip_flop_vddmin_as_stated(cell, corner, load, sweeps):
+    s, why = sweeps[(cell, corner, load)]
+    want = vddmin.stated_vddmin(cell, corner, load)
+    print(f"\n{cell} {corner} {load}: passes down to {s.vddmin} V, fails at {s.first_fail} V; stated {want} V")
+    assert why == [], f"{cell} {corner} {load}: {why}"
+    assert s.first_fail == pytest.approx(s.vddmin - vddmin.V_STEP)
+    if load == FO4 and corner in vddmin.REQUIRED:
+        assert s.vddmin <= vddmin.REQUIRED[corner] + 1e-9
+
+
+@pytest.mark.parametrize("cell", FF_CELLS)
+def test_flip_flop_figures_are_stated(cell):
+    fig = vddmin.stated(cell)
+    assert fig["bench"] == vddmin.bench_statement(cell), "the bench changed since `make lib`: re-run it"
+    assert fig["heavy_load"]["pin"] == vddmin.heavy_pin(cell) == "Q"
+    assert fig["heavy_load"]["load_ff"] == vddmin.HEAVY_LOAD_FF
+    for corner in vddmin.CORNERS:
+        assert isinstance(fig[corner], float) and isinstance(fig["heavy_load"][corner], float)
+    assert fig["tt"] <= vddmin.REQUIRED["tt"]
+
+
 # --- the gate at its limits (no simulation: the measured value is given) -------------------
 
+@pytest.mark.parametrize("load", [FO4, HEAVY])
 @pytest.mark.parametrize("corner", vddmin.CORNERS)
 @pytest.mark.parametrize("steps,caught", [(2, True), (-2, True), (1, False), (-1, False), (0, False)])
-def test_stated_value_at_its_one_step_limit(corner, steps, caught):
+def test_stated_value_at_its_one_step_limit(corner, steps, caught, load):
     measured = 0.45
     stated = round(measured + steps * vddmin.V_STEP, 3)
-    why = vddmin.problems(measured, stated, corner)
+    why = vddmin.problems(measured, stated, corner, load)
     assert (why != []) == caught, why
     if caught:
         assert len(why) == 1 and "stated" in why[0], why
@@ -48,3 +85,25 @@ def test_required_half_volt_at_tt(steps, caught):
     if caught:
         assert why == [f"above the required {vddmin.REQUIRED['tt']:.2f} V at tt"]
     assert vddmin.problems(measured, measured, "ss") == []   # no requirement at ss
+    assert vddmin.problems(measured, measured, "tt", HEAVY) == []   # nor for the heavy load
+
+
+def _window(stated: float, vddmin_steps: int | None, passes_to_bottom: bool = False) -> vddmin.Sweep:
+    """A re-check window's outcome: the sweep passes down to stated + vddmin_steps steps."""
+    if vddmin_steps is None:
+        return vddmin.Sweep("tt", FO4, None, round(stated + vddmin.V_STEP, 3), 4, None)
+    v = round(stated + vddmin_steps * vddmin.V_STEP, 3)
+    return vddmin.Sweep("tt", FO4, v, None if passes_to_bottom else round(v - vddmin.V_STEP, 3), 4, None)
+
+
+@pytest.mark.parametrize("outcome,caught,why", [
+    (dict(vddmin_steps=None), True, "fails at 0.46 V, one step above"),       # the real one is 2 steps above
+    (dict(vddmin_steps=-2, passes_to_bottom=True), True, "passes at 0.43 V, 2 steps below"),   # 2 or more below
+    (dict(vddmin_steps=1), False, ""), (dict(vddmin_steps=0), False, ""), (dict(vddmin_steps=-1), False, ""),
+])
+def test_recheck_window_at_its_limits(outcome, caught, why):
+    stated = 0.45
+    got = vddmin.window_problems(_window(stated, **outcome), stated, "ss")
+    assert (got != []) == caught, got
+    if caught:
+        assert len(got) == 1 and why in got[0], got

@@ -1,5 +1,6 @@
 """Verilog models are written from the Liberty files and behave as stated."""
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -49,5 +50,165 @@ endmodule
 
 
 def test_model_simulation_gives_the_inverse(tmp_path):
-    vecs = [{"A": a} for a in (0, 1, 1, 0)]
-    assert [o["Y"] for o in verilog.simulate("inv_1", vecs, 1000.0, tmp_path)] == ["1", "0", "0", "1"]
+    waves = {"A": [(0.0, 0), (1000.0, 1), (2000.0, 1), (3000.0, 0)]}
+    out = verilog.simulate("inv_1", waves, [999.0, 1999.0, 2999.0, 3999.0], tmp_path)
+    assert [o["Y"] for o in out] == ["1", "0", "0", "1"]
+
+
+# --- flip-flops ------------------------------------------------------------------------------
+# Until lib/ holds our flip-flop's entries, the model is written from a hand-written Liberty
+# file (tests/cases/liberty_ff/, two corners, made-up figures that can be told apart).
+FIXTURE_LIBS = Path(__file__).parent / "cases" / "liberty_ff"
+FF = "saff_nand_1"
+
+
+def _lib_timing(lib_dir: Path, corner: str, pin: str, ttype: str) -> dict:
+    """{table kind: values[0][0]} and the reference-point delays of one timing group, read
+    straight from the Liberty file (not through probefabric.verilog)."""
+    lib = liberty.read(liberty.lib_path(corner, lib_dir))
+    (t,) = [t for t in liberty.pin_group(lib, FF, pin).get_groups("timing") if str(t["timing_type"]) == ttype]
+    out = {}
+    for g in t.groups:
+        i1, i2 = list(g.get_array("index_1")[0]), list(g.get_array("index_2")[0])
+        vals = [list(r) for r in g.get_array("values")]
+        out[g.group_name] = vals[0][0]
+        if ttype.endswith("_edge"):
+            load = verilog.REF_FANOUT * liberty.pin_cap(lib, "inv_1", "A")
+            out[g.group_name] = liberty.interp((i1, i2, vals), i1[0], load)
+    return out
+
+
+@pytest.fixture(scope="module")
+def ff_model(tmp_path_factory):
+    path = tmp_path_factory.mktemp("ffmodel") / f"{FF}.v"
+    path.write_text(verilog.model_text(FF, FIXTURE_LIBS))
+    return path
+
+
+@pytest.mark.parametrize("corner,define", [("tt_025C_1v80", None), ("tt_025C_0v50", "PROBEFABRIC_0V50")])
+def test_ff_model_specify_is_the_liberty_at_the_reference_point(ff_model, corner, define):
+    text = ff_model.read_text()
+    block = text.split("`ifdef PROBEFABRIC_0V50")[1].split("`endif")[0]
+    alt, default = block.split("`else")
+    lines = (alt if define else default).splitlines()
+    for pin, pol in (("Q", "+"), ("QB", "-")):
+        t = _lib_timing(FIXTURE_LIBS, corner, pin, "rising_edge")
+        assert f"    (posedge CLK => ({pin} {pol}: D)) = ({t['cell_rise']:.4f}, {t['cell_fall']:.4f});" in lines
+    for kind in ("setup", "hold"):
+        t = _lib_timing(FIXTURE_LIBS, corner, "D", f"{kind}_rising")
+        for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            lim = max(0.0, t[table])
+            args = f"{edge} D, posedge CLK" if kind == "setup" else f"posedge CLK, {edge} D"
+            assert f"    ${kind}({args}, {lim:.4f}, notifier);" in lines
+    # the fixture's hold fall_constraint is negative at both corners: written as 0
+    assert _lib_timing(FIXTURE_LIBS, corner, "D", "hold_rising")["fall_constraint"] < 0
+    assert "    $hold(posedge CLK, negedge D, 0.0000, notifier);" in lines
+
+
+def _run_tb(model: Path, tb_body: str, tmp_path: Path, define: str | None = None) -> str:
+    tb = tmp_path / "tb.v"
+    tb.write_text(f"""`timescale 1ns / 1ps
+module tb; reg CLK, D; wire Q, QB; {FF} dut(.CLK(CLK), .D(D), .Q(Q), .QB(QB));
+initial begin
+{tb_body}
+  $finish;
+end
+endmodule
+""")
+    cmd = [kit.tool("iverilog"), "-g2012", "-gspecify", "-o", str(tmp_path / "a.vvp")]
+    cmd += [f"-D{define}"] if define else []
+    subprocess.run(cmd + [str(model), str(tb)], check=True, capture_output=True)
+    return subprocess.run([kit.tool("vvp"), "-n", str(tmp_path / "a.vvp")], capture_output=True, text=True).stdout
+
+
+def _at(events: list[tuple[float, str]]) -> str:
+    """A testbench body from (absolute time in ns, statement), in time order."""
+    out, now = [], 0.0
+    for t, stmt in sorted(events, key=lambda e: e[0]):
+        out.append(f"  #{t - now:.4f} {stmt}")
+        now = t
+    return "\n".join(out)
+
+
+def test_ff_model_is_x_until_the_first_edge_then_follows_d_after_the_liberty_delay(ff_model, tmp_path):
+    q = _lib_timing(FIXTURE_LIBS, "tt_025C_1v80", "Q", "rising_edge")
+    qb = _lib_timing(FIXTURE_LIBS, "tt_025C_1v80", "QB", "rising_edge")
+    eps = 0.002
+    ev = [(0, "CLK = 0; D = 1;"), (500, '$display("S0 %b %b", Q, QB);'), (500, "CLK = 1;"),
+          (1000, "CLK = 0;"), (1001, "D = 0;"), (1499, '$display("S5 %b %b", Q, QB);'), (1500, "CLK = 1;")]
+    # first edge (D = 1): Q rises after its cell_rise, QB falls after its cell_fall; second edge: D = 0
+    for t0, (qk, qbk), names in ((500, ("cell_rise", "cell_fall"), ("S1", "S2", "S3", "S4")),
+                                 (1500, ("cell_fall", "cell_rise"), ("S6", "S7", "S8", "S9"))):
+        ev += [(t0 + q[qk] - eps, f'$display("{names[0]} %b", Q);'), (t0 + q[qk] + eps, f'$display("{names[1]} %b", Q);'),
+               (t0 + qb[qbk] - eps, f'$display("{names[2]} %b", QB);'),
+               (t0 + qb[qbk] + eps, f'$display("{names[3]} %b", QB);')]
+    out = _run_tb(ff_model, _at(ev), tmp_path)
+    got = dict(l.split(None, 1) for l in out.splitlines() if l.startswith("S"))
+    assert [got[f"S{k}"] for k in range(10)] == ["x x", "x", "1", "x", "0", "1 0", "1", "0", "0", "1"], out
+    assert "violated" not in out, out
+
+
+@pytest.mark.parametrize("define,corner", [(None, "tt_025C_1v80"), ("PROBEFABRIC_0V50", "tt_025C_0v50")])
+@pytest.mark.parametrize("kind,edge,late", [("setup", "posedge", True), ("setup", "posedge", False),
+                                            ("setup", "negedge", True), ("setup", "negedge", False),
+                                            ("hold", "posedge", True), ("hold", "posedge", False)])
+def test_ff_model_reports_a_timing_violation_just_past_its_limit(ff_model, tmp_path, define, corner, kind, edge, late):
+    """D changes 1 % (at least 2 ps) inside the limit (reported, the state goes X) or
+    as far outside it (no report, D captured)."""
+    table = "rise_constraint" if edge == "posedge" else "fall_constraint"
+    lim = _lib_timing(FIXTURE_LIBS, corner, "D", f"{kind}_rising")[table]
+    assert lim > 0
+    margin = max(0.01 * lim, 0.002)        # 1 %, or 2 ps (the model's time precision is 1 ps)
+    gap = lim - margin if late else lim + margin
+    d0, d1 = (0, 1) if edge == "posedge" else (1, 0)
+    if kind == "setup":     # D changes `gap` before the edge
+        body = f"""  CLK = 0; D = {d0}; #1000 CLK = 1; #1000 CLK = 0; #{1000 - gap:.4f} D = {d1}; #{gap:.4f} CLK = 1;
+  #1000 $display("Q %b", Q);"""
+        captured = str(d1)
+    else:                   # D changes `gap` after the edge
+        body = f"""  CLK = 0; D = {d1}; #1000 CLK = 1; #1000 CLK = 0; D = {d0}; #1000 CLK = 1; #{gap:.4f} D = {d1};
+  #1000 $display("Q %b", Q);"""
+        captured = str(d0)
+    out = _run_tb(ff_model, body, tmp_path, define)
+    args = f"{edge} D, posedge CLK" if kind == "setup" else f"posedge CLK, {edge} D"
+    reports = [l for l in out.splitlines() if "violated" in l]
+    if late:
+        assert reports == [f"tb.dut: ${kind}({args}, {lim:.4f}) violated at {3000 if kind == 'setup' else 3000 + gap:.3f} ns"], out
+        assert "Q x" in out, out
+    else:
+        assert reports == [], out
+        assert f"Q {captured}" in out, out
+
+
+def test_ff_model_simulation_follows_the_clocked_data(ff_model, tmp_path):
+    from probefabric import sim
+    stim = sim.ff_stimulus(sim.flip_flop(FF))
+    out = verilog.simulate(FF, stim.waves, stim.sample_ns, tmp_path, model=ff_model)
+    assert "".join(o["Q"] for o in out) == sim.DATA_BITS
+    assert "".join(o["QB"] for o in out) == "".join("10"[int(b)] for b in sim.DATA_BITS)
+
+
+def _fixture_copy(tmp_path: Path, old: str, new: str) -> Path:
+    """The fixture Liberty pair with one edit in the 0.5 V file."""
+    for corner in (verilog.DEFAULT_CORNER, verilog.ALT_CORNER):
+        text = liberty.lib_path(corner, FIXTURE_LIBS).read_text()
+        if corner == verilog.ALT_CORNER:
+            assert text.count(old) == 1, old
+            text = text.replace(old, new)
+        liberty.lib_path(corner, tmp_path).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("old,new,why", [
+    ('next_state : "D";', 'next_state : "!D";', "ff group says"),
+    ("timing_type : setup_rising;", "timing_type : setup_falling;", "no setup_rising timing on CLK"),
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "no hold_rising timing on CLK"),
+    ("function : \"IQN\";\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;",
+     "function : \"IQN\";\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : falling_edge;",
+     "saff_nand_1/QB has no rising_edge timing on CLK"),
+])
+def test_ff_model_refuses_a_liberty_that_disagrees(tmp_path, old, new, why):
+    libs = _fixture_copy(tmp_path, old, new)
+    with pytest.raises(verilog.VerilogError) as e:
+        verilog.model_text(FF, libs)
+    assert why in str(e.value) and str(liberty.lib_path(verilog.ALT_CORNER, libs)) in str(e.value), str(e.value)

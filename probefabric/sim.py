@@ -23,11 +23,15 @@ Every bench starts from a clock edge: at power-up the NAND latch of
 saff_nand_1 sits metastable (Q = QB ~ 0.3 V at 0.5 V), the model's state is
 X until the first active edge, and no sample is taken before it (no .ic).
 The clock period is PERIOD_NS (1 MHz) at every (corner, VDD) of the function
-check except those in FF_PERIOD_NS: at ss, 0.5 V the sense stage's precharge
-and the latch's output edges into FO4 take longer than half of a 1 us
-period (see FF_PERIOD_NS for the figures), so the function check runs that
-point with a 10 us clock; the VDD sweep (vddmin.py) keeps 1 MHz everywhere
-and states the VDD where that stops working.
+check except those in FF_PERIOD_NS, a stated figure: ss at 0.5 V runs with a
+10 us clock.  Why: the sense stage pulls SET or RESET low only while the clock
+is high, half the period, and the NAND latch must have flipped far enough to
+hold itself before SET/RESET return high.  On saff_nand_1's extracted netlist
+(FO4 loads) the later of Q and QB reaches its rail 4.8 us after the rising
+edge at ss, 0.5 V (0.91 us at tt): a 1 us clock (0.5 us high) fails there, a
+10 us one passes.  tt keeps the statement of work's 1 MHz (it fails there at
+0.5 V; with a 1.5 us clock it passes).  The VDD sweep (vddmin.py) keeps 1 MHz
+at both corners and states the lowest VDD where 1 MHz still works.
 
 DC test (cells with no logic: tap_1, fill_1): the current from VPWR to VGND
 of the extracted netlist at 1.8 V and 0.5 V must be below LEAK_BOUND_A.
@@ -58,15 +62,16 @@ POWER = ("VPWR", "VGND", "VPB", "VNB")
 # 0->0 and 1->1, 00001111 holds each value for four cycles.
 DATA_BITS = "01010101" + "00110011" + "00001111"
 FF_STATE = ("IQ", "IQN")  # the state and its complement, as the outputs' functions name them
-# The function check's clock period where 1 MHz is too fast.  Measured on saff_nand_1
-# (schematic netlist, 8 fF on Q and QB): at ss, 0.5 V a 1 MHz clock fails and a 10 us
-# period works; ss at 0.6 V works at 1 MHz.
+# The function check's clock period where 1 MHz is too fast (see the module docstring):
+# ss at 0.5 V, where saff_nand_1 (extracted, FO4) needs 4.8 us from the rising clock edge
+# until the later of Q and QB is within 10 % of its rail (measured with a 10 us clock).
 FF_PERIOD_NS = {("ss", 0.5): 10000.0}
 # Flip-flop benches: ngspice's default reltol (1e-3) lets the time step (up to period/200)
 # step over the sense stage's decision, a small differential that the cross-coupled pair
-# then amplifies: saff_nand_1 at tt, 1.8 V latched the wrong value in most cycles.  With
-# these options every captured bit and every SET/RESET level agreed with runs at a 10 ps
-# and 20 ps maximum step.
+# then amplifies: saff_nand_1 latched the wrong value in 6 of 48 samples (extracted, ss,
+# 1.8 V) and in most cycles (schematic, tt, 1.8 V).  With these options the four function
+# points (first 8 cycles) and the VDDmin windows (FO4 and 30 fF, tt and ss) gave the same
+# bits and the same VDDmin as runs at reltol 1e-6 / 1e-5 with a 10x / 5x smaller step.
 FF_OPTIONS = ".option reltol=1e-4 trtol=1"
 
 
@@ -347,6 +352,8 @@ def judge(row: list[float | None], expected: list[dict[str, str]], outs: list[st
     """One VDD's samples against the Verilog model's outputs."""
     vdd, samples = row[0], row[1:]
     nv = len(expected)
+    if vdd is None or len(samples) != nv * len(outs):
+        raise ValueError(f"a row of {len(samples)} samples at VDD {vdd}; want {nv} for each of {', '.join(outs)}")
     mism, hi, lo, first = 0, 1.0, 0.0, ""
     for i, o in enumerate(outs):
         pin = output_pin(o, tag)
@@ -400,13 +407,15 @@ def check_function(cell: str, corner: str, vdds=VDDS, run: Path | None = None,
         st = stims[period]
         want = expected(cell, st, sub / "verilog")
         b = bench(cell, dut, drv, st)
+        # a one-value `compose` makes a scalar, which cannot be indexed
         vl = " ".join(spice.fmt(v) for v in vs)
-        ctl = sweep_control([b], "vlist[n]", len(vs), init=f"compose vlist values {vl}")
+        ctl = (sweep_control([b], "vlist[n]", len(vs), init=f"compose vlist values {vl}") if len(vs) > 1
+               else sweep_control([b], spice.fmt(vs[0]), 1))
         res = spice.run(spice.deck(f"{cell} function {corner}", session_body([b], vs[0]), ctl, corner,
                                    TEMP, b.includes), sub, "function")
         rows = res.rows("step")
-        if len(rows) != len(vs):
-            raise spice.SpiceError(f"{res.deck}: {len(rows)} of {len(vs)} VDD steps reported")
+        if [r[0] for r in rows] != list(vs):
+            raise spice.SpiceError(f"{res.deck}: VDD steps {[r[0] for r in rows]} reported, not {list(vs)}")
         for v, r in zip(vs, rows):
             c = judge(r, want, b.outputs)
             c.period_ns = period
@@ -418,8 +427,8 @@ def _vtag(vdd: float) -> str:
     return f"{vdd:.2f}".replace(".", "v")
 
 
-def _fig(c: Check, corner: str) -> str:
-    s = f"{corner} {c.vdd:.2f} V, FO{FANOUT}, {c.period_ns / 1000:g} us/vector: "
+def _fig(c: Check, corner: str, clocked: bool = False) -> str:
+    s = f"{corner} {c.vdd:.2f} V, FO{FANOUT}, {c.period_ns / 1000:g} us{' clock' if clocked else '/vector'}: "
     if c.ok:
         return s + f"matches model; swing low <= {100 * c.worst_low:.1f} %, high >= {100 * c.worst_high:.1f} % VDD"
     return s + f"{c.mismatches} mismatches ({c.detail})"
@@ -431,7 +440,8 @@ def steps_function(cell: str, corner: str, vdds=VDDS) -> list[StepResult]:
         checks = check_function(cell, corner, vdds, run_dir("sim", cell, corner))
     except Exception as e:      # a failed run is a failed step, named
         return [StepResult(f"sim.function.{corner}.{_vtag(v)}", False, str(e).splitlines()[0]) for v in vdds]
-    return [StepResult(f"sim.function.{corner}.{_vtag(c.vdd)}", c.ok, _fig(c, corner)) for c in checks]
+    clocked = flip_flop(cell) is not None
+    return [StepResult(f"sim.function.{corner}.{_vtag(c.vdd)}", c.ok, _fig(c, corner, clocked)) for c in checks]
 
 
 def step_function(cell: str, corner: str, vdd: float) -> StepResult:

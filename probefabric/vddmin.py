@@ -13,6 +13,10 @@ slower ss 0.5 V clock: ss states a VDDmin above 0.5 V), the data sequence of
 sim.DATA_BITS, every captured bit of Q and QB checked at the end of its
 cycle.  The same session also sweeps a second bench with HEAVY_LOAD_FF on
 the true output (Q) in place of its FO4 load: a stated figure, not required.
+A flip-flop's sweep is long (saff_nand_1, extracted: about 11 s a step for
+both loads, 35 min for both corners side by side), so `make lib` and the
+sign-off step run it whole and CI re-checks each stated value over a 4-step
+window of the same sweep (`recheck`), which holds the same +-1 step gate.
 
 The stated values live in cells/<cell>/figures.json (written by
 `write_figures`, read by the datasheet and by tests/test_vddmin.py).
@@ -191,7 +195,7 @@ def step_vddmin(cell: str, corner: str) -> StepResult:
             figs.append(f"{what}: fails at {V_START:.2f} V already")
             why.append(f"{what} fails at {V_START:.2f} V")
             continue
-        figs.append(f"{what}: VDDmin {s.vddmin:.2f} V (next step {s.first_fail} V fails), stated {want[load]}")
+        figs.append(f"{what}: VDDmin {s.vddmin:.2f} V (next step {s.first_fail} V fails), stated {want[load]} V")
         why += [f"{what}: {w}" for w in problems(s.vddmin, want[load], corner, load)]
-    fig = "; ".join(figs) + ", 1 MHz" + ("; " + "; ".join(why) if why else "")
+    fig = "1 MHz; " + "; ".join(figs) + ("; " + "; ".join(why) if why else "")
     return StepResult(name, not why, fig)

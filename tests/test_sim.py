@@ -1,6 +1,8 @@
 """ngspice on the extracted (R+C) netlists: function against the Verilog
-model (inv_1), DC leakage (tap_1, fill_1), and the damaged inner node.  The
-simulations run side by side in one module fixture; each test asserts on one."""
+model (inv_1, and every flip-flop at tt/ss, 1.8/0.5 V with its clocked data
+sequence), DC leakage (tap_1, fill_1), the damaged inner node and damaged
+flip-flop netlists.  The simulations run side by side in module fixtures;
+each test asserts on one."""
 import re
 from pathlib import Path
 
@@ -135,17 +137,23 @@ FF_POINTS = [(corner, vdd) for corner in sim.CORNERS for vdd in sim.VDDS]
 
 def _subckt_edit(net: Path, cell: str, out: Path, swap: tuple[str, str] | None = None,
                  force_low: str | None = None) -> Path:
-    """A copy of `net` with two ports of .subckt `cell` swapped in its header (the
-    instance's connections cross) or one port tied to VGND by a 0 V source."""
+    """A copy of `net` with two pins crossed inside .subckt `cell` (every node of one
+    pin's net, e.g. CLK or CLK.t3, renamed to the other's and back: the same as
+    crossing them at the instance) or one pin tied to VGND by a 0 V source."""
     lines = net.read_text().replace("\n+", " ").splitlines()
     head = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", l, re.I))
+    end = next(i for i in range(head, len(lines)) if lines[i].strip().lower().startswith(".ends"))
     if swap:
-        toks = lines[head].split()
-        i, j = toks.index(swap[0]), toks.index(swap[1])
-        toks[i], toks[j] = toks[j], toks[i]
-        lines[head] = " ".join(toks)
+        a, b = swap
+
+        def cross(tok: str) -> str:
+            base, dot, rest = tok.partition(".")
+            return {a: b, b: a}.get(base, base) + dot + rest if "=" not in tok else tok
+        for i in range(head + 1, end):
+            toks = lines[i].split()
+            if toks and toks[0][0].upper() in "XRC":
+                lines[i] = " ".join([toks[0]] + [cross(t) for t in toks[1:]])
     if force_low:
-        end = next(i for i in range(head, len(lines)) if lines[i].strip().lower().startswith(".ends"))
         lines.insert(end, f"Vforce_{force_low} {force_low} VGND 0")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
@@ -164,7 +172,7 @@ def ff_runs(tmp_path_factory):
     def damaged(cell, name, d):
         net = sim.extracted(cell, d / "x")
         bad = _subckt_edit(net, cell, d / f"{cell}_{name}.spice", **DAMAGES[name])
-        return bad, sim.check_function(cell, "tt", (1.8,), d, netlist=bad)[0]
+        return net, bad, sim.check_function(cell, "tt", (1.8,), d, netlist=bad)[0]
 
     jobs = {}
     for cell in FF_CELLS:
@@ -192,10 +200,13 @@ def test_flip_flop_matches_model_with_full_swing(cell, corner, vdd, ff_runs):
 @pytest.mark.parametrize("damage", DAMAGES)
 @pytest.mark.parametrize("cell", FF_CELLS)
 def test_damaged_flip_flop_fails_the_function_check(cell, damage, ff_runs):
-    bad, c = ff_runs[(cell, damage)]
-    ports = spice.subckt_ports(bad, cell)
-    if damage == "d_clk_swapped":
-        assert ports.index("D") < ports.index("CLK")          # the edit applied
+    net, bad, c = ff_runs[(cell, damage)]
+    assert spice.subckt_ports(bad, cell) == spice.subckt_ports(net, cell)
+    if damage == "d_clk_swapped":                          # the edit applied: D's gates are now CLK's
+        gates = lambda p: [l.split()[2].split(".")[0] for l in p.read_text().splitlines() if l.startswith("X")]
+        assert gates(bad).count("D") == gates(net).count("CLK") > 0
+        assert gates(bad).count("CLK") == gates(net).count("D") > 0
+        assert gates(net).count("D") != gates(net).count("CLK")
     else:
         assert "Vforce_QB QB VGND 0" in bad.read_text()
     assert not c.ok and c.mismatches > 0, f"the function check missed {damage} of {cell}"

@@ -60,7 +60,7 @@ def test_flip_flop_figures_are_stated(cell):
     assert fig["heavy_load"]["load_ff"] == vddmin.HEAVY_LOAD_FF
     for corner in vddmin.CORNERS:
         assert isinstance(fig[corner], float) and isinstance(fig["heavy_load"][corner], float)
-    assert fig["tt"] <= vddmin.REQUIRED["tt"]
+    assert fig["tt"] <= vddmin.REQUIRED["tt"], f"stated tt VDDmin {fig['tt']} V is above the required {vddmin.REQUIRED['tt']} V"
 
 
 # --- the gate at its limits (no simulation: the measured value is given) -------------------

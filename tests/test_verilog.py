@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from probefabric import kit, liberty, verilog
+from probefabric import cells, kit, liberty, verilog
 
-CELLS = ["inv_1", "tap_1", "fill_1"]
+CELLS = cells.names()
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -56,15 +56,17 @@ def test_model_simulation_gives_the_inverse(tmp_path):
 
 
 # --- flip-flops ------------------------------------------------------------------------------
-# Until lib/ holds our flip-flop's entries, the model is written from a hand-written Liberty
-# file (tests/cases/liberty_ff/, two corners, made-up figures that can be told apart).
+# Each check runs on two models: the committed cells/<ff>/<ff>.v against lib/, and one written
+# from a hand-written Liberty pair (tests/cases/liberty_ff/: made-up figures that can be told
+# apart, a negative hold constraint) against that pair.
 FIXTURE_LIBS = Path(__file__).parent / "cases" / "liberty_ff"
 FF = "saff_nand_1"
+T = 10000.0                 # ns between events of the testbenches: far beyond any delay or constraint
 
 
 def _lib_timing(lib_dir: Path, corner: str, pin: str, ttype: str) -> dict:
-    """{table kind: values[0][0]} and the reference-point delays of one timing group, read
-    straight from the Liberty file (not through probefabric.verilog)."""
+    """{table kind: value at the smallest slews}, delays at the FO4 reference load, of one
+    timing group, read straight from the Liberty file (not through probefabric.verilog)."""
     lib = liberty.read(liberty.lib_path(corner, lib_dir))
     (t,) = [t for t in liberty.pin_group(lib, FF, pin).get_groups("timing") if str(t["timing_type"]) == ttype]
     out = {}
@@ -78,34 +80,38 @@ def _lib_timing(lib_dir: Path, corner: str, pin: str, ttype: str) -> dict:
     return out
 
 
-@pytest.fixture(scope="module")
-def ff_model(tmp_path_factory):
+@pytest.fixture(scope="module", params=["committed", "fixture"])
+def ff_model(request, tmp_path_factory):
+    """(model, the Liberty folder it is written from)."""
+    if request.param == "committed":
+        return verilog.model_path(FF), liberty.LIB_DIR
     path = tmp_path_factory.mktemp("ffmodel") / f"{FF}.v"
     path.write_text(verilog.model_text(FF, FIXTURE_LIBS))
-    return path
+    return path, FIXTURE_LIBS
 
 
 @pytest.mark.parametrize("corner,define", [("tt_025C_1v80", None), ("tt_025C_0v50", "PROBEFABRIC_0V50")])
 def test_ff_model_specify_is_the_liberty_at_the_reference_point(ff_model, corner, define):
-    text = ff_model.read_text()
-    block = text.split("`ifdef PROBEFABRIC_0V50")[1].split("`endif")[0]
+    model, libs = ff_model
+    block = model.read_text().split("`ifdef PROBEFABRIC_0V50")[1].split("`endif")[0]
     alt, default = block.split("`else")
     lines = (alt if define else default).splitlines()
     for pin, pol in (("Q", "+"), ("QB", "-")):
-        t = _lib_timing(FIXTURE_LIBS, corner, pin, "rising_edge")
+        t = _lib_timing(libs, corner, pin, "rising_edge")
         assert f"    (posedge CLK => ({pin} {pol}: D)) = ({t['cell_rise']:.4f}, {t['cell_fall']:.4f});" in lines
     for kind in ("setup", "hold"):
-        t = _lib_timing(FIXTURE_LIBS, corner, "D", f"{kind}_rising")
+        t = _lib_timing(libs, corner, "D", f"{kind}_rising")
         for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-            lim = max(0.0, t[table])
+            lim = max(0.0, t[table])          # a negative constraint is written as 0
             args = f"{edge} D, posedge CLK" if kind == "setup" else f"posedge CLK, {edge} D"
             assert f"    ${kind}({args}, {lim:.4f}, notifier);" in lines
-    # the fixture's hold fall_constraint is negative at both corners: written as 0
-    assert _lib_timing(FIXTURE_LIBS, corner, "D", "hold_rising")["fall_constraint"] < 0
-    assert "    $hold(posedge CLK, negedge D, 0.0000, notifier);" in lines
+    if libs == FIXTURE_LIBS:                  # the fixture's negative hold, written as 0
+        assert _lib_timing(libs, corner, "D", "hold_rising")["fall_constraint"] < 0
+        assert "    $hold(posedge CLK, negedge D, 0.0000, notifier);" in lines
 
 
 def _run_tb(model: Path, tb_body: str, tmp_path: Path, define: str | None = None) -> str:
+    """Icarus on the model and a testbench (iverilog must compile both)."""
     tb = tmp_path / "tb.v"
     tb.write_text(f"""`timescale 1ns / 1ps
 module tb; reg CLK, D; wire Q, QB; {FF} dut(.CLK(CLK), .D(D), .Q(Q), .QB(QB));
@@ -117,7 +123,8 @@ endmodule
 """)
     cmd = [kit.tool("iverilog"), "-g2012", "-gspecify", "-o", str(tmp_path / "a.vvp")]
     cmd += [f"-D{define}"] if define else []
-    subprocess.run(cmd + [str(model), str(tb)], check=True, capture_output=True)
+    r = subprocess.run(cmd + [str(model), str(tb)], capture_output=True, text=True)
+    assert r.returncode == 0, f"iverilog failed on {model}: {r.stdout}{r.stderr}"
     return subprocess.run([kit.tool("vvp"), "-n", str(tmp_path / "a.vvp")], capture_output=True, text=True).stdout
 
 
@@ -130,50 +137,54 @@ def _at(events: list[tuple[float, str]]) -> str:
     return "\n".join(out)
 
 
-def test_ff_model_is_x_until_the_first_edge_then_follows_d_after_the_liberty_delay(ff_model, tmp_path):
-    q = _lib_timing(FIXTURE_LIBS, "tt_025C_1v80", "Q", "rising_edge")
-    qb = _lib_timing(FIXTURE_LIBS, "tt_025C_1v80", "QB", "rising_edge")
+@pytest.mark.parametrize("corner,define", [("tt_025C_1v80", None), ("tt_025C_0v50", "PROBEFABRIC_0V50")])
+def test_ff_model_is_x_until_the_first_edge_then_follows_d_after_the_liberty_delay(ff_model, corner, define, tmp_path):
+    model, libs = ff_model
+    q = _lib_timing(libs, corner, "Q", "rising_edge")
+    qb = _lib_timing(libs, corner, "QB", "rising_edge")
     eps = 0.002
-    ev = [(0, "CLK = 0; D = 1;"), (500, '$display("S0 %b %b", Q, QB);'), (500, "CLK = 1;"),
-          (1000, "CLK = 0;"), (1001, "D = 0;"), (1499, '$display("S5 %b %b", Q, QB);'), (1500, "CLK = 1;")]
-    # first edge (D = 1): Q rises after its cell_rise, QB falls after its cell_fall; second edge: D = 0
-    for t0, (qk, qbk), names in ((500, ("cell_rise", "cell_fall"), ("S1", "S2", "S3", "S4")),
-                                 (1500, ("cell_fall", "cell_rise"), ("S6", "S7", "S8", "S9"))):
+    e1, e2 = T, 3 * T                       # the two rising edges: D = 1, then D = 0
+    ev = [(0, "CLK = 0; D = 1;"), (e1 - 1, '$display("S0 %b %b", Q, QB);'), (e1, "CLK = 1;"),
+          (2 * T, "CLK = 0;"), (2 * T + 1, "D = 0;"), (e2 - 1, '$display("S5 %b %b", Q, QB);'), (e2, "CLK = 1;")]
+    for t0, (qk, qbk), names in ((e1, ("cell_rise", "cell_fall"), ("S1", "S2", "S3", "S4")),
+                                 (e2, ("cell_fall", "cell_rise"), ("S6", "S7", "S8", "S9"))):
         ev += [(t0 + q[qk] - eps, f'$display("{names[0]} %b", Q);'), (t0 + q[qk] + eps, f'$display("{names[1]} %b", Q);'),
                (t0 + qb[qbk] - eps, f'$display("{names[2]} %b", QB);'),
                (t0 + qb[qbk] + eps, f'$display("{names[3]} %b", QB);')]
-    out = _run_tb(ff_model, _at(ev), tmp_path)
+    out = _run_tb(model, _at(ev), tmp_path, define)
     got = dict(l.split(None, 1) for l in out.splitlines() if l.startswith("S"))
     assert [got[f"S{k}"] for k in range(10)] == ["x x", "x", "1", "x", "0", "1 0", "1", "0", "0", "1"], out
     assert "violated" not in out, out
 
 
 @pytest.mark.parametrize("define,corner", [(None, "tt_025C_1v80"), ("PROBEFABRIC_0V50", "tt_025C_0v50")])
-@pytest.mark.parametrize("kind,edge,late", [("setup", "posedge", True), ("setup", "posedge", False),
-                                            ("setup", "negedge", True), ("setup", "negedge", False),
-                                            ("hold", "posedge", True), ("hold", "posedge", False)])
+@pytest.mark.parametrize("kind,edge", [("setup", "posedge"), ("setup", "negedge"), ("hold", "posedge"),
+                                       ("hold", "negedge")])
+@pytest.mark.parametrize("late", [True, False])
 def test_ff_model_reports_a_timing_violation_just_past_its_limit(ff_model, tmp_path, define, corner, kind, edge, late):
-    """D changes 1 % (at least 2 ps) inside the limit (reported, the state goes X) or
-    as far outside it (no report, D captured)."""
+    """D changes 1 % (at least 2 ps) inside the limit (reported, the state goes X) or as far
+    outside it (no report, D captured).  A limit written as 0 (a negative constraint) has
+    no inside: D changing that far outside, and at the edge itself, is not reported."""
+    model, libs = ff_model
     table = "rise_constraint" if edge == "posedge" else "fall_constraint"
-    lim = _lib_timing(FIXTURE_LIBS, corner, "D", f"{kind}_rising")[table]
-    assert lim > 0
+    lim = max(0.0, _lib_timing(libs, corner, "D", f"{kind}_rising")[table])
     margin = max(0.01 * lim, 0.002)        # 1 %, or 2 ps (the model's time precision is 1 ps)
-    gap = lim - margin if late else lim + margin
+    gap = (lim - margin if late else lim + margin) if lim > 0 else (0.0 if late else margin)
     d0, d1 = (0, 1) if edge == "posedge" else (1, 0)
-    if kind == "setup":     # D changes `gap` before the edge
-        body = f"""  CLK = 0; D = {d0}; #1000 CLK = 1; #1000 CLK = 0; #{1000 - gap:.4f} D = {d1}; #{gap:.4f} CLK = 1;
-  #1000 $display("Q %b", Q);"""
-        captured = str(d1)
-    else:                   # D changes `gap` after the edge
-        body = f"""  CLK = 0; D = {d1}; #1000 CLK = 1; #1000 CLK = 0; D = {d0}; #1000 CLK = 1; #{gap:.4f} D = {d1};
-  #1000 $display("Q %b", Q);"""
-        captured = str(d0)
-    out = _run_tb(ff_model, body, tmp_path, define)
+    if kind == "setup":     # D changes `gap` before the third edge, to the value that edge should capture
+        ev = [(0, f"CLK = 0; D = {d0};"), (T, "CLK = 1;"), (2 * T, "CLK = 0;"), (3 * T - gap, f"D = {d1};"),
+              (3 * T, "CLK = 1;")]
+        captured, t_report = str(d1), 3 * T
+    else:                   # D changes `gap` after the third edge, away from the value that edge captures
+        ev = [(0, f"CLK = 0; D = {d1};"), (T, "CLK = 1;"), (2 * T, f"CLK = 0; D = {d0};"), (3 * T, "CLK = 1;"),
+              (3 * T + gap, f"D = {d1};")]
+        captured, t_report = str(d0), 3 * T + gap
+    ev.append((4 * T, '$display("Q %b", Q);'))
+    out = _run_tb(model, _at(ev), tmp_path, define)
     args = f"{edge} D, posedge CLK" if kind == "setup" else f"posedge CLK, {edge} D"
     reports = [l for l in out.splitlines() if "violated" in l]
-    if late:
-        assert reports == [f"tb.dut: ${kind}({args}, {lim:.4f}) violated at {3000 if kind == 'setup' else 3000 + gap:.3f} ns"], out
+    if late and lim > 0:
+        assert reports == [f"tb.dut: ${kind}({args}, {lim:.4f}) violated at {t_report:.3f} ns"], out
         assert "Q x" in out, out
     else:
         assert reports == [], out
@@ -183,7 +194,7 @@ def test_ff_model_reports_a_timing_violation_just_past_its_limit(ff_model, tmp_p
 def test_ff_model_simulation_follows_the_clocked_data(ff_model, tmp_path):
     from probefabric import sim
     stim = sim.ff_stimulus(sim.flip_flop(FF))
-    out = verilog.simulate(FF, stim.waves, stim.sample_ns, tmp_path, model=ff_model)
+    out = verilog.simulate(FF, stim.waves, stim.sample_ns, tmp_path, model=ff_model[0])
     assert "".join(o["Q"] for o in out) == sim.DATA_BITS
     assert "".join(o["QB"] for o in out) == "".join("10"[int(b)] for b in sim.DATA_BITS)
 

@@ -72,6 +72,134 @@ library ("probefabric__tt_025C_0v50") {
     variable_1 : input_transition_time;
     index_1 ("10, 70, 500");
   }
+  cell (buf_2) {
+    area : 6.5688;
+    cell_leakage_power : 0.0061115;
+    leakage_power () {
+      when : "!A";
+      value : 0.008035;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.004188;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00144017;
+      rise_capacitance : 0.00144016;
+      fall_capacitance : 0.00144018;
+      max_transition : 500;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("59.5278, 61.8456, 66.1153, 74.1173, 89.6627, 120.501, 174.348", \
+                 "66.3425, 68.6589, 72.9246, 80.9222, 96.4673, 127.316, 181.173", \
+                 "79.9974, 82.3092, 86.5663, 94.5545, 110.096, 140.95, 194.824", \
+                 "100.545, 102.851, 107.103, 115.084, 130.622, 161.482, 215.369", \
+                 "134.893, 137.199, 141.447, 149.426, 164.965, 195.83, 249.728", \
+                 "189.899, 192.213, 196.469, 204.447, 219.981, 250.848, 304.752", \
+                 "271.381, 273.791, 278.118, 286.109, 301.616, 332.458, 386.353", \
+                 "384.422, 387.718, 393.078, 401.79, 417.403, 448.05, 501.816");
+        }
+        rise_transition (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("16.0726, 18.3979, 23.3167, 33.8472, 56.0129, 101.335, 181.005", \
+                 "16.0771, 18.3983, 23.3195, 33.849, 56.0137, 101.335, 181.005", \
+                 "16.085, 18.4102, 23.328, 33.8587, 56.016, 101.335, 181.005", \
+                 "16.1194, 18.4341, 23.3516, 33.8676, 56.0185, 101.336, 181.005", \
+                 "16.1852, 18.4935, 23.3878, 33.889, 56.0232, 101.336, 181.005", \
+                 "16.3774, 18.6469, 23.4893, 33.9324, 56.0347, 101.337, 181.005", \
+                 "18.1931, 20.0515, 24.3549, 34.3091, 56.1261, 101.342, 181.005", \
+                 "26.5349, 27.6238, 30.4415, 38.1184, 57.6297, 101.603, 181.011");
+        }
+        cell_fall (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("72.9482, 75.0749, 78.9002, 85.7822, 98.5897, 123.433, 166.519", \
+                 "78.8977, 81.0231, 84.8457, 91.7234, 104.53, 129.381, 172.473", \
+                 "90.802, 92.9222, 96.7355, 103.602, 116.401, 141.258, 184.365", \
+                 "108.67, 110.784, 114.588, 121.443, 134.234, 159.095, 202.219", \
+                 "138.479, 140.59, 144.391, 151.242, 164.031, 188.897, 232.037", \
+                 "186.149, 188.27, 192.08, 198.937, 211.728, 236.598, 279.749", \
+                 "253.834, 256.28, 260.463, 267.605, 280.433, 305.228, 348.334", \
+                 "336.162, 339.562, 345.064, 353.646, 367.617, 392.823, 435.761");
+        }
+        fall_transition (pf_8x7) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("15.3015, 17.1475, 20.9457, 28.9002, 45.5867, 80.0239, 140.964", \
+                 "15.3004, 17.1431, 20.9459, 28.9041, 45.5876, 80.0234, 140.964", \
+                 "15.3051, 17.1578, 20.9628, 28.9102, 45.5929, 80.0244, 140.964", \
+                 "15.329, 17.1862, 20.9881, 28.9266, 45.5997, 80.0252, 140.964", \
+                 "15.3985, 17.2468, 21.0352, 28.9556, 45.6115, 80.0277, 140.964", \
+                 "15.6019, 17.4134, 21.1536, 29.0204, 45.6354, 80.0322, 140.965", \
+                 "19.3404, 20.7061, 23.7157, 30.618, 46.3215, 80.1644, 140.971", \
+                 "28.5391, 29.5652, 31.8687, 37.46, 51.1371, 82.6344, 141.847");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (pf_8x7_p) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.000585197, 0.000650211, 0.000778802, 0.00103304, 0.00153678, 0.00253894, 0.00428945", \
+                 "0.000582502, 0.000647431, 0.000775901, 0.00102993, 0.00153372, 0.0025363, 0.0042872", \
+                 "0.000578136, 0.000642851, 0.000770911, 0.00102453, 0.00152812, 0.00253101, 0.0042826", \
+                 "0.000573091, 0.000637521, 0.000765257, 0.00101854, 0.00152206, 0.00252522, 0.00427735", \
+                 "0.000567431, 0.000631621, 0.000759117, 0.00101235, 0.0015159, 0.0025193, 0.00427195", \
+                 "0.000562791, 0.000626872, 0.000754236, 0.00100732, 0.00151084, 0.00251444, 0.00426735", \
+                 "0.000560947, 0.000624797, 0.000751857, 0.00100467, 0.00150799, 0.00251149, 0.0042647", \
+                 "0.000563126, 0.000626624, 0.000753358, 0.00100553, 0.00150843, 0.00251163, 0.00426463");
+        }
+        fall_power (pf_8x7_p) {
+          index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.00077815, 0.000719205, 0.0005997, 0.000356845, -0.00013596, -0.0011308, -0.00287844", \
+                 "0.000776755, 0.00071775, 0.00059807, 0.000355025, -0.000137825, -0.00113232, -0.00287963", \
+                 "0.00077417, 0.000714935, 0.00059481, 0.000351095, -0.00014218, -0.00113641, -0.00288301", \
+                 "0.00077048, 0.000710845, 0.00059014, 0.00034571, -0.000148075, -0.00114214, -0.00288795", \
+                 "0.00076484, 0.000704775, 0.00058356, 0.00033867, -0.00015538, -0.00114922, -0.00289426", \
+                 "0.00075866, 0.00069839, 0.000576865, 0.000331635, -0.000162505, -0.00115615, -0.00290064", \
+                 "0.000754874, 0.000694269, 0.000572325, 0.000326685, -0.00016776, -0.0011615, -0.00290573", \
+                 "0.000754982, 0.00069389, 0.000571285, 0.000324944, -0.000170141, -0.00116419, -0.00290855");
+        }
+      }
+    }
+  }
   cell (fill_1) {
     area : 1.0948;
     cell_leakage_power : 0;
@@ -155,7 +283,7 @@ library ("probefabric__tt_025C_0v50") {
                  "57.4427, 61.3923, 69.1454, 84.6127, 115.458, 177.031, 284.698", \
                  "82.656, 89.2477, 99.0032, 114.485, 145.328, 206.918, 314.602", \
                  "113.182, 124.141, 140.442, 162.054, 193.158, 254.752, 362.453", \
-                 "146.027, 163.241, 189.026, 223.476, 264.916, 326.53, 434.241", \
+                 "146.027, 163.24, 189.026, 223.476, 264.916, 326.53, 434.241", \
                  "178.558, 204.492, 243.726, 296.712, 361.105, 434.231, 541.94");
         }
         rise_transition (pf_8x7) {
@@ -163,12 +291,12 @@ library ("probefabric__tt_025C_0v50") {
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
           values("19.0955, 24.7935, 36.178, 58.9485, 104.49, 195.573, 354.968", \
                  "19.0998, 24.7918, 36.1772, 58.9494, 104.49, 195.573, 354.968", \
-                 "19.5901, 24.8712, 36.1769, 58.9485, 104.491, 195.573, 354.967", \
+                 "19.5901, 24.8712, 36.1769, 58.9485, 104.491, 195.573, 354.968", \
                  "24.546, 28.3059, 37.4491, 58.9485, 104.49, 195.573, 354.967", \
                  "39.5379, 40.8757, 46.203, 62.5658, 104.501, 195.573, 354.968", \
-                 "66.2026, 67.9929, 70.1888, 78.4719, 110.456, 195.573, 354.967", \
-                 "104.74, 107.928, 111.878, 115.824, 133.247, 201.634, 354.967", \
-                 "158.973, 164.784, 172.043, 179.417, 186.152, 230, 359.791");
+                 "66.2055, 67.9936, 70.1887, 78.4716, 110.457, 195.573, 354.967", \
+                 "104.741, 107.929, 111.879, 115.824, 133.247, 201.634, 354.967", \
+                 "158.973, 164.784, 172.043, 179.418, 186.152, 230, 359.791");
         }
         cell_fall (pf_8x7) {
           index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
@@ -179,8 +307,8 @@ library ("probefabric__tt_025C_0v50") {
                  "60.5145, 63.6562, 69.91, 82.3391, 107.041, 156.239, 242.174", \
                  "93.9379, 97.9539, 104.328, 116.731, 141.437, 190.669, 276.639", \
                  "141.809, 148.48, 158.377, 171.897, 196.568, 245.804, 331.803", \
-                 "205.647, 216.234, 231.951, 252.821, 279.391, 328.587, 414.59", \
-                 "290.676, 306.934, 331.173, 363.453, 402.393, 452.876, 538.838");
+                 "205.645, 216.232, 231.95, 252.82, 279.39, 328.587, 414.589", \
+                 "290.675, 306.933, 331.173, 363.453, 402.393, 452.876, 538.838");
         }
         fall_transition (pf_8x7) {
           index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
@@ -191,8 +319,8 @@ library ("probefabric__tt_025C_0v50") {
                  "16.3628, 19.8693, 27.8605, 45.2345, 80.1287, 149.918, 272.051", \
                  "23.3224, 25.2518, 30.9126, 45.7095, 80.1291, 149.919, 272.051", \
                  "38.9402, 39.8379, 41.9438, 51.7701, 80.8943, 149.919, 272.051", \
-                 "62.569, 63.9467, 65.713, 69.1982, 89.3534, 150.243, 272.051", \
-                 "97.3012, 99.5714, 102.4, 105.42, 113.566, 159.431, 272.051");
+                 "62.5677, 63.9458, 65.7147, 69.1992, 89.3543, 150.243, 272.051", \
+                 "97.3029, 99.5727, 102.401, 105.421, 113.567, 159.431, 272.051");
         }
       }
       internal_power () {
@@ -200,14 +328,14 @@ library ("probefabric__tt_025C_0v50") {
         rise_power (pf_8x7_p) {
           index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000429806, 0.000493144, 0.000619009, 0.000869754, 0.00137024, 0.00237047, 0.00412049", \
+          values("0.000429806, 0.000493144, 0.000619009, 0.000869754, 0.00137024, 0.00237048, 0.00412049", \
                  "0.000427529, 0.000491219, 0.000617659, 0.000868959, 0.00136989, 0.00237042, 0.00412064", \
                  "0.000424475, 0.000488439, 0.000615339, 0.000867319, 0.00136892, 0.00236995, 0.00412044", \
                  "0.00042209, 0.000485989, 0.000612989, 0.000865339, 0.00136752, 0.00236911, 0.00411994", \
                  "0.000420444, 0.000484099, 0.000610869, 0.000863214, 0.00136576, 0.0023679, 0.00411919", \
-                 "0.000420214, 0.000483459, 0.000609694, 0.000861584, 0.00136401, 0.00236646, 0.00411819", \
-                 "0.000422027, 0.000484704, 0.000610199, 0.000861229, 0.00136296, 0.0023652, 0.00411714", \
-                 "0.000426944, 0.00048889, 0.00061331, 0.00086304, 0.00136346, 0.00236473, 0.00411635");
+                 "0.00042021, 0.000483454, 0.000609694, 0.000861584, 0.00136401, 0.00236646, 0.00411819", \
+                 "0.000422025, 0.000484704, 0.000610194, 0.000861229, 0.00136296, 0.0023652, 0.00411714", \
+                 "0.000426944, 0.00048889, 0.00061331, 0.000863035, 0.00136346, 0.00236473, 0.00411635");
         }
         fall_power (pf_8x7_p) {
           index_1 ("10, 20, 40, 70, 120, 200, 320, 500");
@@ -217,47 +345,47 @@ library ("probefabric__tt_025C_0v50") {
                  "-8.79632e-05, -0.000148172, -0.000269961, -0.000516329, -0.00101313, -0.00201096, -0.00375998", \
                  "-9.22468e-05, -0.000152654, -0.000274511, -0.00052048, -0.00101636, -0.00201314, -0.00376139", \
                  "-9.56548e-05, -0.000156427, -0.000278697, -0.000524877, -0.00102037, -0.00201619, -0.00376351", \
-                 "-9.7779e-05, -0.000159045, -0.000281943, -0.00052877, -0.00102457, -0.00201995, -0.00376643", \
-                 "-9.81079e-05, -0.000159981, -0.000283728, -0.000531509, -0.00102815, -0.00202384, -0.00376991", \
-                 "-9.59406e-05, -0.000158626, -0.000283513, -0.000532644, -0.00103063, -0.00202736, -0.0037737");
+                 "-9.7779e-05, -0.000159045, -0.000281943, -0.00052877, -0.00102457, -0.00201996, -0.00376643", \
+                 "-9.81204e-05, -0.00015999, -0.000283733, -0.000531512, -0.00102815, -0.00202385, -0.00376992", \
+                 "-9.59428e-05, -0.000158627, -0.000283514, -0.000532646, -0.00103064, -0.00202736, -0.0037737");
         }
       }
     }
   }
   cell (saff_nand_1) {
     area : 25.1804;
-    cell_leakage_power : 0.005326;
+    cell_leakage_power : 0.006757;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.003305;
+      value : 0.004736;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.003305;
+      value : 0.004736;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.004628;
+      value : 0.006059;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.004628;
+      value : 0.006059;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.006024;
+      value : 0.007455;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.006024;
+      value : 0.007455;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.007347;
+      value : 0.008778;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.007347;
+      value : 0.008778;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -288,20 +416,20 @@ library ("probefabric__tt_025C_0v50") {
       clock : true;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00219328;
-      rise_capacitance : 0.00221228;
-      fall_capacitance : 0.00217427;
+      capacitance : 0.0021825;
+      rise_capacitance : 0.00220145;
+      fall_capacitance : 0.00216354;
       max_transition : 500;
-      min_pulse_width_high : 492.253;
-      min_pulse_width_low : 243.717;
+      min_pulse_width_high : 429.753;
+      min_pulse_width_low : 279.85;
       internal_power () {
         rise_power (pf_ff_3_p) {
           index_1 ("10, 70, 500");
-          values("0.000265828, 0.000263165, 0.000260877");
+          values("0.000339677, 0.00033726, 0.000332583");
         }
         fall_power (pf_ff_3_p) {
           index_1 ("10, 70, 500");
-          values("0.00171655, 0.0017106, 0.00167633");
+          values("0.00180355, 0.00179772, 0.00176368");
         }
       }
     }
@@ -309,9 +437,9 @@ library ("probefabric__tt_025C_0v50") {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00313557;
-      rise_capacitance : 0.00312302;
-      fall_capacitance : 0.00314812;
+      capacitance : 0.00334493;
+      rise_capacitance : 0.00333234;
+      fall_capacitance : 0.00335752;
       max_transition : 500;
       timing () {
         related_pin : "CLK";
@@ -319,13 +447,13 @@ library ("probefabric__tt_025C_0v50") {
         rise_constraint (pf_ff_c2x3) {
           index_1 ("10, 500");
           index_2 ("10, 70, 500");
-          values("-21.4925, -63.916, -303.906", \
-                 "293.75, 244.531, -52.002");
+          values("-19.1976, -61.7594, -296.094", \
+                 "295.312, 246.191, -47.2819");
         }
         fall_constraint (pf_ff_c2x3) {
           index_1 ("10, 500");
           index_2 ("10, 70, 500");
-          values("42.7653, -3.96322, -287.5", \
+          values("43.5303, -2.66927, -287.5", \
                  "331.25, 285.205, -4.80143");
         }
       }
@@ -335,14 +463,14 @@ library ("probefabric__tt_025C_0v50") {
         rise_constraint (pf_ff_c2x3) {
           index_1 ("10, 500");
           index_2 ("10, 70, 500");
-          values("148.332, 176.326, 398.437", \
-                 "170.312, 205.518, 401.123");
+          values("159.806, 189.266, 402.344", \
+                 "175, 208.008, 398.763");
         }
         fall_constraint (pf_ff_c2x3) {
           index_1 ("10, 500");
           index_2 ("10, 70, 500");
-          values("302.091, 340.658, 571.094", \
-                 "642.969, 683.643, 939.209");
+          values("322.746, 360.067, 592.187", \
+                 "671.094, 711.865, 963.989");
         }
       }
     }
@@ -359,30 +487,30 @@ library ("probefabric__tt_025C_0v50") {
         cell_rise (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("363.165, 371.031, 386.245, 415.62, 473.027, 586.857, 785.497", \
-                 "407.077, 414.945, 430.165, 459.545, 516.95, 630.78, 829.424", \
-                 "675.358, 683.232, 698.459, 727.843, 785.246, 899.077, 1097.73");
+          values("372.706, 378.086, 388.009, 405.742, 437.22, 495.444, 594.967", \
+                 "417.135, 422.529, 432.474, 450.231, 481.733, 539.968, 639.491", \
+                 "686.415, 691.845, 701.839, 719.652, 751.195, 809.445, 908.972");
         }
         rise_transition (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("92.7044, 100.924, 117.878, 153.306, 227.402, 379.865, 649.013", \
-                 "92.8245, 101.035, 117.938, 153.352, 227.421, 379.869, 649.011", \
-                 "93.069, 101.244, 118.091, 153.446, 227.457, 379.875, 649.008");
+          values("77.6019, 80.6413, 87.0052, 100.735, 131.687, 201.311, 331.929", \
+                 "77.9398, 80.9399, 87.2887, 100.926, 131.81, 201.358, 331.939", \
+                 "78.6869, 81.6453, 87.8796, 101.372, 132.039, 201.445, 331.961");
         }
         cell_fall (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("482.488, 504.29, 547.699, 634.112, 806.284, 1149.75, 1749.99", \
-                 "526.05, 547.86, 591.265, 677.683, 849.86, 1193.33, 1793.57", \
-                 "790.082, 811.886, 855.29, 941.701, 1113.87, 1457.35, 2057.6");
+          values("430.512, 445.691, 475.611, 534.484, 650.794, 882.12, 1286.13", \
+                 "473.427, 488.608, 518.53, 577.402, 693.716, 925.043, 1329.05", \
+                 "736.396, 751.58, 781.507, 840.385, 956.703, 1188.03, 1592.05");
         }
         fall_transition (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("80.7492, 90.4594, 109.935, 148.966, 227.142, 383.658, 657.693", \
-                 "80.7564, 90.4623, 109.947, 148.958, 227.135, 383.656, 657.691", \
-                 "80.7563, 90.4532, 109.943, 148.962, 227.136, 383.624, 657.676");
+          values("89.0942, 98.6969, 117.942, 156.495, 233.668, 388.047, 658.244", \
+                 "89.0887, 98.6863, 117.931, 156.494, 233.664, 388.048, 658.24", \
+                 "89.0972, 98.6924, 117.934, 156.495, 233.664, 388.025, 658.237");
         }
       }
       internal_power () {
@@ -390,16 +518,16 @@ library ("probefabric__tt_025C_0v50") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000520583, 0.00052147, 0.000522987, 0.000525212, 0.000527977, 0.000530659, 0.000531091", \
-                 "0.000520657, 0.00052155, 0.000523119, 0.000525421, 0.0005281, 0.000532303, 0.000533851", \
-                 "0.000529067, 0.000548707, 0.000501769, 0.000503547, 0.000522797, 0.000529903, 0.000528612");
+          values("0.000592465, 0.00059357, 0.000595348, 0.000598115, 0.000601744, 0.000605479, 0.000608264", \
+                 "0.000592815, 0.000593757, 0.000595641, 0.00059844, 0.000602026, 0.000605796, 0.000607502", \
+                 "0.000508832, 0.000589592, 0.000589058, 0.000556824, 0.000578518, 0.000615973, 0.000603657");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000562518, 0.000563471, 0.000565041, 0.000567326, 0.000570084, 0.000572829, 0.000575685", \
-                 "0.000561028, 0.000561993, 0.000563516, 0.000565865, 0.000568609, 0.00056762, 0.000573486", \
-                 "0.000585156, 0.000585524, 0.000551669, 0.000546804, 0.000567844, 0.000575818, 0.00057477");
+          values("0.0005703, 0.000571243, 0.000572906, 0.000575417, 0.000578686, 0.000581988, 0.000584406", \
+                 "0.000568473, 0.000569582, 0.000571125, 0.000573694, 0.000576973, 0.000580314, 0.000582811", \
+                 "0.000577975, 0.000646197, 0.000527804, 0.000598955, 0.000583372, 0.000582902, 0.000587972");
         }
       }
     }
@@ -416,30 +544,30 @@ library ("probefabric__tt_025C_0v50") {
         cell_rise (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("346.855, 354.617, 369.698, 398.952, 456.287, 570.087, 768.703", \
-                 "390.414, 398.18, 413.266, 442.524, 499.864, 613.67, 812.288", \
-                 "654.415, 662.188, 677.284, 706.546, 763.883, 877.698, 1076.34");
+          values("311.347, 316.421, 325.829, 342.805, 373.49, 431.231, 530.667", \
+                 "354.189, 359.278, 368.702, 385.711, 416.406, 474.155, 573.592", \
+                 "616.985, 622.109, 631.584, 648.648, 679.384, 737.149, 836.589");
         }
         rise_transition (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("95.0041, 103.336, 120.521, 156.271, 230.663, 383.3, 652.489", \
-                 "95.0812, 103.435, 120.617, 156.315, 230.674, 383.304, 652.487", \
-                 "95.4636, 103.731, 120.844, 156.454, 230.73, 383.313, 652.486");
+          values("67.1918, 70.5152, 77.4489, 92.2124, 124.727, 196.233, 328.151", \
+                 "67.3844, 70.746, 77.5876, 92.3383, 124.828, 196.25, 328.159", \
+                 "68.1763, 71.4521, 78.2083, 92.7504, 125.07, 196.334, 328.177");
         }
         cell_fall (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("499.431, 521.249, 564.675, 651.09, 823.264, 1166.74, 1766.99", \
-                 "543.354, 565.171, 608.598, 695.013, 867.186, 1210.66, 1810.91", \
-                 "811.655, 833.471, 876.897, 963.308, 1135.48, 1478.95, 2079.2");
+          values("490.752, 506.143, 536.382, 595.623, 712.216, 943.67, 1347.73", \
+                 "535.252, 550.644, 580.888, 640.139, 756.735, 988.191, 1392.26", \
+                 "804.691, 820.094, 850.35, 909.606, 1026.21, 1257.67, 1661.74");
         }
         fall_transition (pf_ff_3x7) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("84.1094, 93.8015, 113.268, 152.264, 230.415, 386.901, 660.92", \
-                 "84.1089, 93.8108, 113.274, 152.264, 230.409, 386.901, 660.918", \
-                 "84.1096, 93.8117, 113.275, 152.27, 230.412, 386.869, 660.902");
+          values("82.7727, 92.366, 111.602, 150.156, 227.323, 381.712, 651.914", \
+                 "82.7781, 92.3712, 111.606, 150.158, 227.326, 381.712, 651.907", \
+                 "82.7712, 92.3623, 111.597, 150.153, 227.328, 381.686, 651.905");
         }
       }
       internal_power () {
@@ -447,16 +575,16 @@ library ("probefabric__tt_025C_0v50") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000562518, 0.000563471, 0.000565041, 0.000567326, 0.000570084, 0.000572829, 0.000575685", \
-                 "0.000561028, 0.000561993, 0.000563516, 0.000565865, 0.000568609, 0.00056762, 0.000573486", \
-                 "0.000585156, 0.000585524, 0.000551669, 0.000546804, 0.000567844, 0.000575818, 0.00057477");
+          values("0.0005703, 0.000571243, 0.000572906, 0.000575417, 0.000578686, 0.000581988, 0.000584406", \
+                 "0.000568473, 0.000569582, 0.000571125, 0.000573694, 0.000576973, 0.000580314, 0.000582811", \
+                 "0.000577975, 0.000646197, 0.000527804, 0.000598955, 0.000583372, 0.000582902, 0.000587972");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000520583, 0.00052147, 0.000522987, 0.000525212, 0.000527977, 0.000530659, 0.000531091", \
-                 "0.000520657, 0.00052155, 0.000523119, 0.000525421, 0.0005281, 0.000532303, 0.000533851", \
-                 "0.000529067, 0.000548707, 0.000501769, 0.000503547, 0.000522797, 0.000529903, 0.000528612");
+          values("0.000592465, 0.00059357, 0.000595348, 0.000598115, 0.000601744, 0.000605479, 0.000608264", \
+                 "0.000592815, 0.000593757, 0.000595641, 0.00059844, 0.000602026, 0.000605796, 0.000607502", \
+                 "0.000508832, 0.000589592, 0.000589058, 0.000556824, 0.000578518, 0.000615973, 0.000603657");
         }
       }
     }

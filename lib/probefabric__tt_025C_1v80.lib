@@ -72,6 +72,134 @@ library ("probefabric__tt_025C_1v80") {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.07, 0.5");
   }
+  cell (buf_2) {
+    area : 6.5688;
+    cell_leakage_power : 0.439428;
+    leakage_power () {
+      when : "!A";
+      value : 0.58441;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.294446;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00184793;
+      rise_capacitance : 0.00184788;
+      fall_capacitance : 0.00184798;
+      max_transition : 0.5;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0484286, 0.0513159, 0.0565661, 0.0660381, 0.0834853, 0.117001, 0.175036", \
+                 "0.0515447, 0.0544303, 0.0596772, 0.0691434, 0.0865946, 0.120127, 0.178173", \
+                 "0.0579446, 0.0608149, 0.0660351, 0.0754679, 0.0929088, 0.126472, 0.184556", \
+                 "0.0669798, 0.0698413, 0.0750416, 0.0844468, 0.101871, 0.135457, 0.193586", \
+                 "0.0773637, 0.0803979, 0.085821, 0.0954565, 0.113064, 0.146661, 0.2048", \
+                 "0.0873663, 0.0906699, 0.0964467, 0.106443, 0.124285, 0.158089, 0.21632", \
+                 "0.0954958, 0.0991721, 0.105479, 0.116052, 0.134317, 0.168205, 0.226481", \
+                 "0.100606, 0.104717, 0.111742, 0.123201, 0.142195, 0.17636, 0.234543");
+        }
+        rise_transition (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0171594, 0.0201353, 0.0260451, 0.0379371, 0.0622804, 0.112112, 0.200293", \
+                 "0.0171617, 0.0201332, 0.0260395, 0.0379414, 0.0622809, 0.112111, 0.200292", \
+                 "0.0171653, 0.0201406, 0.0260545, 0.0379598, 0.0622905, 0.112113, 0.200293", \
+                 "0.0176633, 0.0205639, 0.0263682, 0.038159, 0.062383, 0.112137, 0.200296", \
+                 "0.0194019, 0.0222242, 0.0278701, 0.0393536, 0.0630818, 0.112381, 0.200324", \
+                 "0.0218621, 0.0246496, 0.0300858, 0.0410939, 0.0642843, 0.113101, 0.200676", \
+                 "0.024809, 0.0277061, 0.0330995, 0.0436924, 0.0659999, 0.113934, 0.201152", \
+                 "0.0282037, 0.0314099, 0.0370427, 0.0474176, 0.0687385, 0.115301, 0.201672");
+        }
+        cell_fall (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0612521, 0.0639087, 0.0685573, 0.0763526, 0.0892276, 0.111135, 0.145966", \
+                 "0.0647823, 0.0674329, 0.0720761, 0.0798723, 0.0927557, 0.114672, 0.149508", \
+                 "0.072352, 0.0749925, 0.0796208, 0.0874056, 0.100296, 0.12223, 0.15708", \
+                 "0.0842276, 0.0868534, 0.0914618, 0.099236, 0.11214, 0.134106, 0.168983", \
+                 "0.10332, 0.106009, 0.110703, 0.118574, 0.131586, 0.153658, 0.1886", \
+                 "0.127262, 0.130241, 0.135417, 0.143977, 0.157812, 0.180659, 0.215919", \
+                 "0.155081, 0.158394, 0.164163, 0.17362, 0.18852, 0.212425, 0.248641", \
+                 "0.188589, 0.192246, 0.198628, 0.209154, 0.225532, 0.25088, 0.28805");
+        }
+        fall_transition (pf_8x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0146234, 0.0166272, 0.0203171, 0.0270309, 0.0395559, 0.0639127, 0.107114", \
+                 "0.0146275, 0.0166332, 0.0203151, 0.0270341, 0.0395555, 0.0639104, 0.107112", \
+                 "0.0146413, 0.0166441, 0.0203373, 0.0270485, 0.0395668, 0.0639106, 0.107112", \
+                 "0.0146883, 0.016697, 0.0203934, 0.0271077, 0.0396037, 0.063927, 0.107116", \
+                 "0.0157388, 0.0177018, 0.0212662, 0.027772, 0.0400474, 0.0641795, 0.107231", \
+                 "0.0183809, 0.0204355, 0.024112, 0.0306283, 0.0426599, 0.0660592, 0.108218", \
+                 "0.0216389, 0.0238504, 0.0277572, 0.0343972, 0.0461935, 0.0691561, 0.110729", \
+                 "0.0253076, 0.0277248, 0.0319788, 0.0390834, 0.0509577, 0.0731956, 0.11358");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (pf_8x7_p) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0084018, 0.00925852, 0.0109646, 0.0143363, 0.0209583, 0.0340191, 0.0567472", \
+                 "0.00832069, 0.00917722, 0.0108815, 0.0142508, 0.0208745, 0.0339428, 0.056675", \
+                 "0.00821105, 0.00906146, 0.0107547, 0.0141088, 0.0207288, 0.0338107, 0.0565595", \
+                 "0.0081498, 0.00898375, 0.0106537, 0.0139824, 0.0205893, 0.0336816, 0.056452", \
+                 "0.00818774, 0.00900516, 0.0106491, 0.0139459, 0.0205262, 0.0336125, 0.0563957", \
+                 "0.00841018, 0.00921003, 0.0108259, 0.0140854, 0.0206279, 0.033691, 0.0564723", \
+                 "0.00891139, 0.00969232, 0.0112776, 0.0144938, 0.0209875, 0.0340114, 0.0567755", \
+                 "0.00986707, 0.0106234, 0.0121681, 0.0153238, 0.0217439, 0.0347026, 0.0574283");
+        }
+        fall_power (pf_8x7_p) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
+          values("0.0122312, 0.0114687, 0.00993816, 0.00682562, 0.000475415, -0.0123914, -0.0350221", \
+                 "0.012138, 0.0113738, 0.009841, 0.00672948, 0.000383561, -0.0124782, -0.0351063", \
+                 "0.012045, 0.0112755, 0.00973595, 0.0066193, 0.000277703, -0.0125733, -0.0351928", \
+                 "0.0119953, 0.0112186, 0.00966685, 0.00654224, 0.000205487, -0.0126269, -0.0352288", \
+                 "0.012109, 0.0113142, 0.00973807, 0.00658939, 0.000243575, -0.0125767, -0.0351599", \
+                 "0.0125066, 0.0116824, 0.0100691, 0.00688059, 0.000505745, -0.0123226, -0.0348987", \
+                 "0.0132676, 0.0124045, 0.0107406, 0.00749952, 0.00107977, -0.0117763, -0.0343614", \
+                 "0.0145343, 0.013625, 0.0118947, 0.00858339, 0.00210314, -0.0107976, -0.0334077");
+        }
+      }
+    }
+  }
   cell (fill_1) {
     area : 1.0948;
     cell_leakage_power : 0;
@@ -155,7 +283,7 @@ library ("probefabric__tt_025C_1v80") {
                  "0.0431899, 0.0491071, 0.0590063, 0.0758764, 0.109662, 0.176992, 0.294378", \
                  "0.054517, 0.0622456, 0.0752391, 0.0958212, 0.12951, 0.196572, 0.313894", \
                  "0.0686724, 0.0783738, 0.0949796, 0.121561, 0.161834, 0.228553, 0.345521", \
-                 "0.0865103, 0.0980721, 0.118307, 0.151508, 0.202475, 0.277403, 0.39365", \
+                 "0.0865104, 0.0980721, 0.118307, 0.151508, 0.202475, 0.277403, 0.39365", \
                  "0.110251, 0.123665, 0.147426, 0.18743, 0.250525, 0.344212, 0.466869");
         }
         rise_transition (pf_8x7) {
@@ -166,33 +294,33 @@ library ("probefabric__tt_025C_1v80") {
                  "0.0237953, 0.0288924, 0.0401145, 0.0647974, 0.115186, 0.215951, 0.392284", \
                  "0.0317646, 0.0357402, 0.0450692, 0.0666468, 0.115186, 0.215952, 0.392284", \
                  "0.0411173, 0.0472396, 0.0573368, 0.0754946, 0.118474, 0.215952, 0.392284", \
-                 "0.0525843, 0.060552, 0.0738425, 0.0949056, 0.13203, 0.21988, 0.392284", \
-                 "0.0661197, 0.0760479, 0.0929714, 0.119668, 0.159812, 0.237487, 0.395986", \
+                 "0.0525843, 0.060552, 0.0738425, 0.0949056, 0.132031, 0.21988, 0.392284", \
+                 "0.0661197, 0.0760479, 0.0929715, 0.119669, 0.159812, 0.237487, 0.395986", \
                  "0.0833486, 0.0950227, 0.115617, 0.149161, 0.199645, 0.275788, 0.418014");
         }
         cell_fall (pf_8x7) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0153251, 0.017868, 0.0227841, 0.0323617, 0.0512627, 0.0888763, 0.154603", \
+          values("0.0153244, 0.0178675, 0.0227839, 0.0323616, 0.0512626, 0.0888763, 0.154603", \
                  "0.0183357, 0.0208959, 0.025864, 0.035517, 0.0544882, 0.0921519, 0.157905", \
-                 "0.0227778, 0.0262873, 0.0321711, 0.0419459, 0.0609905, 0.0987212, 0.164517", \
+                 "0.0227778, 0.0262872, 0.032171, 0.0419458, 0.0609905, 0.0987212, 0.164517", \
                  "0.0261026, 0.030799, 0.0386932, 0.0512007, 0.0708541, 0.108626, 0.174459", \
-                 "0.0284847, 0.0345616, 0.0449017, 0.0614233, 0.0864685, 0.125252, 0.191091", \
-                 "0.0290898, 0.0367328, 0.0498233, 0.0710221, 0.103501, 0.151297, 0.217843", \
+                 "0.0284847, 0.0345616, 0.0449017, 0.0614232, 0.0864685, 0.125252, 0.191091", \
+                 "0.0290898, 0.0367327, 0.0498233, 0.0710221, 0.103501, 0.151297, 0.217843", \
                  "0.0267165, 0.0361383, 0.0522894, 0.0785833, 0.119395, 0.18, 0.258031", \
                  "0.0196236, 0.031118, 0.0508259, 0.082938, 0.133068, 0.208473, 0.30615");
         }
         fall_transition (pf_8x7) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0103174, 0.0134513, 0.0197606, 0.0323947, 0.0576768, 0.108268, 0.196809", \
+          values("0.0103173, 0.0134513, 0.0197606, 0.0323947, 0.0576768, 0.108268, 0.196809", \
                  "0.0109658, 0.0137577, 0.0197477, 0.0323925, 0.0576797, 0.108268, 0.196809", \
                  "0.0152979, 0.0177416, 0.0224827, 0.0333769, 0.0576752, 0.108267, 0.196809", \
                  "0.0207082, 0.0239284, 0.029477, 0.0388541, 0.0600191, 0.108266, 0.196809", \
-                 "0.0279794, 0.0321435, 0.0392307, 0.050712, 0.069527, 0.112013, 0.196808", \
-                 "0.0377142, 0.0429024, 0.051815, 0.066309, 0.0888766, 0.126402, 0.202125", \
+                 "0.0279794, 0.0321434, 0.0392307, 0.050712, 0.0695271, 0.112013, 0.196808", \
+                 "0.0377142, 0.0429024, 0.051815, 0.066309, 0.0888767, 0.126402, 0.202125", \
                  "0.0504951, 0.0567982, 0.067628, 0.085417, 0.113319, 0.155719, 0.221966", \
-                 "0.0676613, 0.0752905, 0.0883271, 0.109686, 0.143571, 0.195279, 0.264331");
+                 "0.0676613, 0.0752905, 0.0883271, 0.109686, 0.143571, 0.19528, 0.264333");
         }
       }
       internal_power () {
@@ -206,58 +334,58 @@ library ("probefabric__tt_025C_1v80") {
                  "0.00620118, 0.00701568, 0.00865582, 0.0119489, 0.018522, 0.0315912, 0.0543553", \
                  "0.00640613, 0.00719093, 0.00878247, 0.012008, 0.0185137, 0.0315471, 0.0543096", \
                  "0.00682704, 0.0075794, 0.00911698, 0.0122603, 0.0186606, 0.0315972, 0.0543094", \
-                 "0.00754454, 0.0082598, 0.00973735, 0.0127879, 0.0190566, 0.0318393, 0.0544321", \
+                 "0.00754454, 0.0082598, 0.00973735, 0.0127877, 0.0190566, 0.0318393, 0.0544321", \
                  "0.00871141, 0.00937998, 0.0107845, 0.0137261, 0.0198367, 0.0324108, 0.0548017");
         }
         fall_power (pf_8x7_p) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.32, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("-0.00149341, -0.00224991, -0.00380994, -0.00699906, -0.013445, -0.0263851, -0.0490551", \
+          values("-0.00149341, -0.00224992, -0.00380994, -0.00699906, -0.013445, -0.0263851, -0.0490551", \
                  "-0.00162979, -0.00237469, -0.00391063, -0.00706843, -0.0134863, -0.0264073, -0.0490671", \
-                 "-0.00176631, -0.00251455, -0.00404184, -0.00717287, -0.013556, -0.0264482, -0.0490905", \
+                 "-0.00176631, -0.00251456, -0.00404185, -0.00717287, -0.013556, -0.0264482, -0.0490905", \
                  "-0.00182828, -0.00259543, -0.00413845, -0.00726869, -0.0136313, -0.026497, -0.04912", \
-                 "-0.00177211, -0.00257652, -0.00416433, -0.00732927, -0.0136996, -0.0265504, -0.0491553", \
-                 "-0.00149763, -0.00236174, -0.00403054, -0.00727905, -0.0137082, -0.0265794, -0.0491812", \
-                 "-0.000896834, -0.00183512, -0.00362217, -0.00701577, -0.0135735, -0.0265271, -0.0491629", \
-                 "0.000183535, -0.000835398, -0.00276517, -0.00637421, -0.0131644, -0.0262972, -0.0490351");
+                 "-0.00177212, -0.00257653, -0.00416433, -0.00732928, -0.0136996, -0.0265504, -0.0491553", \
+                 "-0.00149764, -0.00236174, -0.00403055, -0.00727905, -0.0137082, -0.0265794, -0.0491812", \
+                 "-0.000896834, -0.00183512, -0.00362218, -0.00701577, -0.0135735, -0.0265271, -0.0491629", \
+                 "0.0001836, -0.000835333, -0.0027651, -0.00637416, -0.0131644, -0.0262974, -0.0490354");
         }
       }
     }
   }
   cell (saff_nand_1) {
     area : 25.1804;
-    cell_leakage_power : 0.0831701;
+    cell_leakage_power : 0.105823;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.050922;
+      value : 0.073573;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.050922;
+      value : 0.073573;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.072145;
+      value : 0.094802;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.072145;
+      value : 0.094804;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.094193;
+      value : 0.116844;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.094196;
+      value : 0.116847;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.115419;
+      value : 0.13807;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.115419;
+      value : 0.138073;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -288,20 +416,20 @@ library ("probefabric__tt_025C_1v80") {
       clock : true;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00282833;
-      rise_capacitance : 0.00284242;
-      fall_capacitance : 0.00281424;
+      capacitance : 0.0028175;
+      rise_capacitance : 0.00283156;
+      fall_capacitance : 0.00280344;
       max_transition : 0.5;
-      min_pulse_width_high : 0.242741;
-      min_pulse_width_low : 0.351139;
+      min_pulse_width_high : 0.197819;
+      min_pulse_width_low : 0.404362;
       internal_power () {
         rise_power (pf_ff_3_p) {
           index_1 ("0.01, 0.07, 0.5");
-          values("0.00497271, 0.00486148, 0.00475754");
+          values("0.00656691, 0.00646431, 0.00628192");
         }
         fall_power (pf_ff_3_p) {
           index_1 ("0.01, 0.07, 0.5");
-          values("0.0269271, 0.0266029, 0.0269008");
+          values("0.0279979, 0.0276801, 0.0279408");
         }
       }
     }
@@ -309,9 +437,9 @@ library ("probefabric__tt_025C_1v80") {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00340362;
-      rise_capacitance : 0.00338504;
-      fall_capacitance : 0.00342219;
+      capacitance : 0.00361349;
+      rise_capacitance : 0.00359529;
+      fall_capacitance : 0.00363168;
       max_transition : 0.5;
       timing () {
         related_pin : "CLK";
@@ -319,14 +447,14 @@ library ("probefabric__tt_025C_1v80") {
         rise_constraint (pf_ff_c2x3) {
           index_1 ("0.01, 0.5");
           index_2 ("0.01, 0.07, 0.5");
-          values("-0.0119303, -0.0216471, -0.00078125", \
-                 "0.192969, 0.176465, 0.13562");
+          values("-0.00925293, -0.0181966, 0.0078125", \
+                 "0.207812, 0.190576, 0.15214");
         }
         fall_constraint (pf_ff_c2x3) {
           index_1 ("0.01, 0.5");
           index_2 ("0.01, 0.07, 0.5");
-          values("0.0446777, 0.0348551, 0.0304687", \
-                 "0.224219, 0.212158, 0.205241");
+          values("0.0485026, 0.0383057, 0.0359375", \
+                 "0.227344, 0.215479, 0.208781");
         }
       }
       timing () {
@@ -335,14 +463,14 @@ library ("probefabric__tt_025C_1v80") {
         rise_constraint (pf_ff_c2x3) {
           index_1 ("0.01, 0.5");
           index_2 ("0.01, 0.07, 0.5");
-          values("0.0458252, 0.0555583, 0.0546875", \
-                 "0.115625, 0.125, 0.1368");
+          values("0.05118, 0.0598714, 0.0617187", \
+                 "0.120312, 0.12832, 0.14034");
         }
         fall_constraint (pf_ff_c2x3) {
           index_1 ("0.01, 0.5");
           index_2 ("0.01, 0.07, 0.5");
-          values("0.138387, 0.147428, 0.167187", \
-                 "0.346094, 0.351611, 0.340942");
+          values("0.146037, 0.155192, 0.175", \
+                 "0.361719, 0.366553, 0.358643");
         }
       }
     }
@@ -359,30 +487,30 @@ library ("probefabric__tt_025C_1v80") {
         cell_rise (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.218168, 0.22637, 0.242284, 0.27274, 0.330904, 0.443546, 0.637997", \
-                 "0.229205, 0.237416, 0.253324, 0.283779, 0.341956, 0.454608, 0.649073", \
-                 "0.252592, 0.260955, 0.277088, 0.307869, 0.366434, 0.479467, 0.673998");
+          values("0.199144, 0.204251, 0.214008, 0.23221, 0.265593, 0.327097, 0.429347", \
+                 "0.210417, 0.215527, 0.225288, 0.243501, 0.276899, 0.338419, 0.440679", \
+                 "0.233191, 0.238455, 0.248486, 0.267127, 0.301129, 0.363319, 0.466127");
         }
         rise_transition (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.125059, 0.133928, 0.152319, 0.190473, 0.269406, 0.43159, 0.720165", \
-                 "0.125082, 0.133979, 0.152366, 0.190537, 0.269455, 0.431605, 0.720174", \
-                 "0.128475, 0.137226, 0.155432, 0.193233, 0.271589, 0.432847, 0.720667");
+          values("0.0815734, 0.0863728, 0.0960414, 0.115661, 0.155352, 0.236366, 0.381677", \
+                 "0.0816577, 0.0863619, 0.0960368, 0.115683, 0.155426, 0.23641, 0.381694", \
+                 "0.0848986, 0.0897115, 0.0993283, 0.118803, 0.158201, 0.238645, 0.383079");
         }
         cell_fall (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.288333, 0.303475, 0.333247, 0.3915, 0.505612, 0.731036, 1.12381", \
-                 "0.297279, 0.312418, 0.342188, 0.400438, 0.514554, 0.739992, 1.13278", \
-                 "0.314452, 0.329748, 0.359774, 0.418381, 0.532914, 0.758671, 1.15156");
+          values("0.245897, 0.256787, 0.278027, 0.319069, 0.398115, 0.551671, 0.816796", \
+                 "0.254593, 0.265472, 0.286713, 0.327756, 0.406802, 0.560363, 0.825492", \
+                 "0.270096, 0.281191, 0.302801, 0.344424, 0.424203, 0.578517, 0.84411");
         }
         fall_transition (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0607709, 0.0674199, 0.0808701, 0.107967, 0.16284, 0.273302, 0.466715", \
-                 "0.0607842, 0.0674087, 0.080872, 0.107988, 0.162839, 0.273294, 0.466717", \
-                 "0.0611672, 0.0677937, 0.0811905, 0.108244, 0.163018, 0.273328, 0.46671");
+          values("0.0569431, 0.0627298, 0.0744195, 0.0977032, 0.144646, 0.239089, 0.405054", \
+                 "0.056947, 0.062775, 0.0743849, 0.0977382, 0.144655, 0.239086, 0.405059", \
+                 "0.0573471, 0.0631471, 0.0747024, 0.0980427, 0.14487, 0.239234, 0.405074");
         }
       }
       internal_power () {
@@ -390,16 +518,16 @@ library ("probefabric__tt_025C_1v80") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00732418, 0.00734713, 0.00738592, 0.00744451, 0.00752335, 0.00761983, 0.00772968", \
-                 "0.00731959, 0.00734272, 0.00738087, 0.00743893, 0.00751759, 0.0076147, 0.00772513", \
-                 "0.00730462, 0.00732577, 0.00736086, 0.00741496, 0.00748759, 0.00758211, 0.00769279");
+          values("0.00826906, 0.00829139, 0.00833081, 0.00838795, 0.00846149, 0.00854006, 0.00861044", \
+                 "0.00827077, 0.00829283, 0.0083318, 0.00838877, 0.00846212, 0.00854105, 0.00861197", \
+                 "0.0082277, 0.00825094, 0.00828513, 0.00833904, 0.00840664, 0.00848223, 0.00855431");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00817535, 0.00819902, 0.00824051, 0.00830207, 0.00838136, 0.00847631, 0.00858353", \
-                 "0.00815753, 0.00818129, 0.00822242, 0.00828371, 0.00836327, 0.00845894, 0.00856664", \
-                 "0.00814515, 0.00816737, 0.00820536, 0.00826224, 0.00833757, 0.00843334, 0.0085434");
+          values("0.00826776, 0.00828981, 0.00832563, 0.00838107, 0.00844938, 0.00852174, 0.00858744", \
+                 "0.00823942, 0.00826199, 0.00829655, 0.00835164, 0.0084204, 0.00849321, 0.00855945", \
+                 "0.00823961, 0.00825969, 0.00829092, 0.00834095, 0.00840522, 0.00847721, 0.00854687");
         }
       }
     }
@@ -416,30 +544,30 @@ library ("probefabric__tt_025C_1v80") {
         cell_rise (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.213951, 0.222053, 0.237802, 0.268044, 0.326005, 0.438563, 0.633107", \
-                 "0.222879, 0.23097, 0.246722, 0.276968, 0.334946, 0.447518, 0.642072", \
-                 "0.239943, 0.248189, 0.264183, 0.294777, 0.353167, 0.46619, 0.660853");
+          values("0.176697, 0.181789, 0.191487, 0.209558, 0.242741, 0.3042, 0.407062", \
+                 "0.18537, 0.190459, 0.200159, 0.218231, 0.25141, 0.312885, 0.415752", \
+                 "0.200571, 0.205864, 0.215919, 0.234552, 0.268497, 0.330782, 0.434296");
         }
         rise_transition (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.129317, 0.138093, 0.156348, 0.194469, 0.273554, 0.436212, 0.725541", \
-                 "0.12933, 0.138116, 0.156367, 0.194499, 0.273577, 0.436221, 0.725549", \
-                 "0.133026, 0.141702, 0.15974, 0.197415, 0.275858, 0.437539, 0.726093");
+          values("0.0760812, 0.0810883, 0.0911179, 0.111415, 0.152477, 0.236151, 0.385939", \
+                 "0.0760638, 0.0811144, 0.0911588, 0.111443, 0.152475, 0.236163, 0.38594", \
+                 "0.0801826, 0.0852108, 0.0951555, 0.115221, 0.15581, 0.238751, 0.387529");
         }
         cell_fall (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.293828, 0.308986, 0.338776, 0.397006, 0.510943, 0.735805, 1.12746", \
-                 "0.304883, 0.320041, 0.349826, 0.408052, 0.521992, 0.746867, 1.13853", \
-                 "0.328392, 0.343697, 0.373724, 0.432274, 0.5466, 0.77173, 1.16345");
+          values("0.26581, 0.276737, 0.298031, 0.339109, 0.418015, 0.570781, 0.83385", \
+                 "0.277125, 0.288049, 0.309341, 0.350421, 0.429334, 0.58211, 0.845187", \
+                 "0.300104, 0.311192, 0.332779, 0.374321, 0.453822, 0.607235, 0.870677");
         }
         fall_transition (pf_ff_3x7) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0618716, 0.068568, 0.0819695, 0.109097, 0.163907, 0.274278, 0.467613", \
-                 "0.0619007, 0.0685508, 0.0819774, 0.109118, 0.163908, 0.274274, 0.46761", \
-                 "0.0622816, 0.0689272, 0.0822782, 0.109339, 0.164055, 0.274317, 0.467615");
+          values("0.0540657, 0.0598857, 0.0713459, 0.0945367, 0.140978, 0.234517, 0.398826", \
+                 "0.0540644, 0.0598505, 0.0713953, 0.0944982, 0.141007, 0.234513, 0.398823", \
+                 "0.0544631, 0.060156, 0.0717232, 0.0947696, 0.141205, 0.234627, 0.39885");
         }
       }
       internal_power () {
@@ -447,16 +575,16 @@ library ("probefabric__tt_025C_1v80") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00817535, 0.00819902, 0.00824051, 0.00830207, 0.00838136, 0.00847631, 0.00858353", \
-                 "0.00815753, 0.00818129, 0.00822242, 0.00828371, 0.00836327, 0.00845894, 0.00856664", \
-                 "0.00814515, 0.00816737, 0.00820536, 0.00826224, 0.00833757, 0.00843334, 0.0085434");
+          values("0.00826776, 0.00828981, 0.00832563, 0.00838107, 0.00844938, 0.00852174, 0.00858744", \
+                 "0.00823942, 0.00826199, 0.00829655, 0.00835164, 0.0084204, 0.00849321, 0.00855945", \
+                 "0.00823961, 0.00825969, 0.00829092, 0.00834095, 0.00840522, 0.00847721, 0.00854687");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00732418, 0.00734713, 0.00738592, 0.00744451, 0.00752335, 0.00761983, 0.00772968", \
-                 "0.00731959, 0.00734272, 0.00738087, 0.00743893, 0.00751759, 0.0076147, 0.00772513", \
-                 "0.00730462, 0.00732577, 0.00736086, 0.00741496, 0.00748759, 0.00758211, 0.00769279");
+          values("0.00826906, 0.00829139, 0.00833081, 0.00838795, 0.00846149, 0.00854006, 0.00861044", \
+                 "0.00827077, 0.00829283, 0.0083318, 0.00838877, 0.00846212, 0.00854105, 0.00861197", \
+                 "0.0082277, 0.00825094, 0.00828513, 0.00833904, 0.00840664, 0.00848223, 0.00855431");
         }
       }
     }

@@ -150,7 +150,9 @@ def datasheet_md(cell: str) -> str:
                    f"(LU.2/LU.3 allow {T.LU_MAX_DIST:g} um)")
     libs = {c: liberty.read(liberty.lib_path(c)) for c in STATED}
     arcs = {c: liberty.arcs(libs[c], cell) for c in STATED}
-    if any(arcs.values()):
+    if liberty.flip_flop(cell):
+        out += flip_flop_section(cell, libs, kit_name)
+    elif any(arcs.values()):
         heads = [f"{liberty.CORNERS[c].vdd:g} V {liberty.CORNERS[c].model} {liberty.CORNERS[c].temp:g} C" for c in STATED]
         out += ["", f"| figure | {' | '.join(heads)} |" + (f" {kit_name}, {heads[0]} |" if hd else ""),
                 "|---|---|---|" + ("---|" if hd else "")]
@@ -204,6 +206,72 @@ def datasheet_md(cell: str) -> str:
         out += ["", f"No logic: sign-off is a stated DC test on the extracted netlist (VPWR to VGND current at 1.8 V and 0.5 V "
                     f"below {LEAK_BOUND_A * 1e9:g} nA, wells tied to the right rails) instead of the Verilog comparison."]
     return "\n".join(out) + "\n"
+
+
+PAPER_TABLE2 = ("../shared/seeds/000_0ecf09690a80fb53.txt, Table 2 (a different process: context only): "
+                "conventional NAND-latch SAFF 9.1 um (pulse generator with inverter) + 16 um (output latch) "
+                "= 25.1 um in all, 8 transistors in the output latch")
+
+
+def flip_flop_section(cell: str, libs: dict, kit_name: str | None) -> list[str]:
+    """A flip-flop's datasheet body: devices beside the paper, the Liberty figures at the
+    stated point, the lowest supply, and the buyer's flip-flop table (probefabric.fftable)."""
+    from . import cells, fftable, liberty, schematic, vddmin
+    ff = liberty.flip_flop(cell)
+    devs = schematic.devices(cell)
+    mod = cells.schematic_module(cell)
+    import io
+    import hdl21 as h
+    subs = [v for v in vars(mod).values() if isinstance(v, h.Module) and v.name != cell]
+    out = ["", "## Devices", ""]
+    total = sum(w * m for _, w, _, m in devs)
+    out.append(f"- {len(devs)} transistors ({sum(m for *_, m in devs)} counting m), total width {total:.2f} um; "
+               + PAPER_TABLE2)
+    for sub in subs:
+        buf = io.StringIO()
+        h.netlist(sub, dest=buf, fmt="spice")
+        n = buf.getvalue().count("\n+ sky130_fd_pr__")
+        widths = [float(x) for x in __import__("re").findall(r"w='([\d.]+)'", buf.getvalue())]
+        out.append(f"- module {sub.name}: {n} transistors, total width {sum(widths):.2f} um")
+    heads = [f"{liberty.CORNERS[c].vdd:g} V {liberty.CORNERS[c].model} {liberty.CORNERS[c].temp:g} C" for c in STATED]
+    out += ["", "## Liberty figures", "",
+            f"| figure | {' | '.join(heads)} |", "|---|---|---|"]
+    rows: dict[str, list[str]] = {}
+    for c in STATED:
+        slew, load = STATED[c]
+        unit, k = ("ps", 1000.0) if liberty.CORNERS[c].vdd > 1 else ("ns", 1.0)
+        for pin, rel, ttype, sense, tables in liberty.timings(libs[c], cell):
+            if ttype == "rising_edge":
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    rows.setdefault(f"{kind.replace('_', ' ')} {rel}->{pin}", []).append(
+                        f"{liberty.interp(tables[kind], slew, load) * k:.1f} {unit}")
+            elif ttype in ("setup_rising", "hold_rising"):
+                for kind, edge in (("rise_constraint", "D rising"), ("fall_constraint", "D falling")):
+                    rows.setdefault(f"{ttype.split('_')[0]} {pin} ({edge})", []).append(
+                        f"{liberty.interp(tables[kind], slew, slew) * k:.1f} {unit}")
+        clk = liberty.pin_group(libs[c], cell, ff.clock)
+        rows.setdefault(f"{ff.clock} capacitance", []).append(f"{float(clk['capacitance']) * 1000:.2f} fF")
+        for kk in ("min_pulse_width_high", "min_pulse_width_low"):
+            if kk in clk:
+                rows.setdefault(f"{ff.clock} {kk.replace('_', ' ')}", []).append(f"{float(clk[kk]) * k:.1f} {unit}")
+        leak = float(liberty.cell_group(libs[c], cell)["cell_leakage_power"])
+        rows.setdefault("leakage (mean over states)", []).append(f"{leak:.4f} nW")
+    for name, vals in rows.items():
+        out.append(f"| {name} | {' | '.join(vals)} |")
+    s18, s05 = STATED["tt_025C_1v80"], STATED["tt_025C_0v50"]
+    out += ["", f"At a {ff.clock} (and data) slew of {s18[0] * 1000:g} ps (1.8 V) / {s05[0]:g} ns (0.5 V), 20-80 %, "
+                f"and {s18[1] * 1000:g} fF on each output, interpolated in lib/probefabric__tt_025C_*.lib. "
+                f"Internal energy: {liberty.POWER_CONVENTION}."]
+    fig = vddmin.stated(cell)
+    out += ["", "## Lowest working supply", "",
+            f"**{fig['tt']:.2f} V at tt**, **{fig['ss']:.2f} V at ss** (25 C). Bench: {fig['bench']}."]
+    heavy = fig.get("heavy_load")
+    if heavy:
+        out += [f"With {heavy['load_ff']:g} fF on {heavy['pin']}: {heavy['tt']:.2f} V at tt, {heavy['ss']:.2f} V at ss "
+                f"({heavy['bench']})."]
+    if fftable.applies(cell):
+        out += ["", "## The buyer's flip-flop table", "", fftable.table_md(cell)]
+    return out
 
 
 def _leakage_states(lib, cell: str) -> dict[str, float]:

@@ -652,7 +652,16 @@ def _ff_instance(k: str, ff: FlipFlop, ports: list[str], V: float, clk: str, dat
     return lines
 
 
-def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path) -> dict[str, FlipFlopData]:
+def _when(ff: FlipFlop, clk_high: int, data: dict[str, int], state: int) -> str:
+    """The leakage_power `when` of a static state: CLK level, data values and the state pin."""
+    pin = next((o for o, f in ff.outputs.items() if f == STATE), None) or next(iter(ff.outputs))
+    level = ff.level(pin, state)
+    return "&".join([ff.clock if clk_high else f"!{ff.clock}"] + [x if v else f"!{x}" for x, v in data.items()]
+                    + [pin if level else f"!{pin}"])
+
+
+def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path,
+             leak: dict[str, dict[str, float]]) -> dict[str, FlipFlopData]:
     """Clock-to-output arcs and their internal energy (one instance per CLK slew and load,
     starting in state 0: a rising edge captures 1, the next one 0), the CLK pin's internal
     energy and capacitance (one instance per CLK slew and state, the data holding that
@@ -689,7 +698,6 @@ def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path)
             m[f"s_{o}"] = f"find v(o{k}_{o.lower()}) at={spice.fmt(edge[0])}n"
         for w, (ta, tb) in windows.items():
             m[f"q{w}"] = f"integ i(vp{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
-            m[f"i{w}"] = f"find i(vp{k}) at={spice.fmt(tb - eps)}n"
             m[f"c{w}"] = f"integ i(vc{k}) from={spice.fmt(ta)}n to={spice.fmt(tb)}n"
         ctl.extend(f"meas tran {nm}_{k} {spec}" for nm, spec in m.items())
         ctl.append(f"echo PF fa {len(probes)} " + " ".join(f"$&{nm}_{k}" for nm in m))
@@ -739,14 +747,19 @@ def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path)
     for ff in ffs:
         d = out[ff.cell]
 
-        def energy(f, w):       # J from VPWR over a window, less the final state's leakage
-            ta, tb = windows[w]
-            return -V * f[f"q{w}"] - (-f[f"i{w}"]) * V * (tb - ta) * 1e-9
+        d.leak = leak[ff.cell]
+
+        def energy(f, w, when):   # J from VPWR over a window, less the final state's leakage (POWER_CONVENTION:
+            ta, tb = windows[w]   # the leakage bench's figure, not the current at the window's end, which
+            # still carries the edge's tail: the stack's midpoints charge for microseconds at 0.5 V)
+            return -V * f[f"q{w}"] - d.leak[when] * 1e-9 * (tb - ta) * 1e-9
 
         for i in range(len(slews)):
-            clk = [raw[(ff.cell, "clock", i, state)] for state in (0, 1)]
-            d.clk_power.setdefault("rise_power", []).append(sum(energy(f, "r1") for f in clk) / 2 * 1e12)
-            d.clk_power.setdefault("fall_power", []).append(sum(energy(f, "f1") for f in clk) / 2 * 1e12)
+            clk = [(raw[(ff.cell, "clock", i, state)], state) for state in (0, 1)]
+            d.clk_power.setdefault("rise_power", []).append(
+                sum(energy(f, "r1", _when(ff, 1, ff.combo(st), st)) for f, st in clk) / 2 * 1e12)
+            d.clk_power.setdefault("fall_power", []).append(
+                sum(energy(f, "f1", _when(ff, 0, ff.combo(st), st)) for f, st in clk) / 2 * 1e12)
         clk = [raw[(ff.cell, "clock", len(slews) // 2, state)] for state in (0, 1)]
         d.caps[ff.clock] = (-sum(f["cr1"] for f in clk) / 2 / V * 1e12, sum(f["cf1"] for f in clk) / 2 / V * 1e12)
         f = raw[(ff.cell, "arc", len(slews) // 2, len(LOADS_PF) // 2)]
@@ -767,7 +780,8 @@ def _ff_arcs(corner: str, ffs: list[FlipFlop], nets: dict[str, Path], run: Path)
                         # POWER_CONVENTION, per output edge; the clock's own share (CLK rise_power) is
                         # the CLK pin's, the rest is split evenly over the outputs that all switch
                         half_cv2 = 0.5 * load * 1e-12 * V * V
-                        e_int = energy(f, w) - len(ff.outputs) * half_cv2 - d.clk_power["rise_power"][i] * 1e-12
+                        e_int = energy(f, w, _when(ff, 1, ff.combo(state), state)) - len(ff.outputs) * half_cv2 \
+                            - d.clk_power["rise_power"][i] * 1e-12
                         row.append({f"cell_{d_}": f[f"d{e}_{o}"] * ns, f"{d_}_transition": f[f"t{e}_{o}"] * ns,
                                     f"{d_}_power": e_int / len(ff.outputs) * 1e12})
                     for kind in row[0]:
@@ -1031,17 +1045,16 @@ def characterize_library(corner: str, run: Path, cell_names: list[str] | None = 
                                                       ("hold_rising", "min_pulse_width_low"))
         sessions["ff_setup"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_setup",
                                                        ("setup_rising", "min_pulse_width_high"))
-        sessions["ff_arcs"] = lambda: _ff_arcs(corner, ffs, nets, run / "ff_arcs")
+        # the arcs' energies take the leakage states' figures: leakage first, in the same job
+        sessions["ff_arcs"] = lambda: _ff_arcs(corner, ffs, nets, run / "ff_arcs",
+                                               _ff_leakage(corner, ffs, nets, run / "ff_leakage"))
     sessions["combinational"] = lambda: characterize(corner, run / "combinational", cell_names=names, nets=nets)
-    if ffs:
-        sessions["ff_leakage"] = lambda: _ff_leakage(corner, ffs, nets, run / "ff_leakage")
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futures = {k: ex.submit(f) for k, f in sessions.items()}
         res = {k: f.result() for k, f in futures.items()}
     ffd = {}
     for ff in ffs:
         d = ffd[ff.cell] = res["ff_arcs"][ff.cell]
-        d.leak = res["ff_leakage"][ff.cell]
         found = {**res["ff_setup"][ff.cell], **res["ff_hold"][ff.cell]}
         n_data, n = len(FF_DATA_SLEW_INDEX), len(d.slews)
         for (pin, ttype, kind, a, b), v in ((k, v) for k, v in found.items() if len(k) == 5):
@@ -1232,7 +1245,8 @@ def _ff_header(cn: Corner) -> str:
             f'ramps (their transitions {", ".join(_g(x) for x in s)} ns), the state before each edge set by an earlier '
             f'edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table\'s load, '
             f'both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR '
-            f'over the capturing edge\'s half period ({_g(ARC_HALF * S)} ns), less the final state\'s leakage, less '
+            f'over the capturing edge\'s half period ({_g(ARC_HALF * S)} ns), less the final state\'s leakage (its leakage_power below '
+            f'times the window), less '
             f'1/2 C_load VDD^2 on each output edge, less the CLK pin\'s rise_power at that transition, shared equally '
             f'by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that '
             f'leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less '

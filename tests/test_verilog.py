@@ -190,7 +190,10 @@ def test_ff_model_reports_a_timing_violation_just_past_its_limit(ff_model, tmp_p
     args = f"{edge} D, posedge CLK" if kind == "setup" else f"posedge CLK, {edge} D"
     reports = [l for l in out.splitlines() if "violated" in l]
     if late and lim > 0:
-        assert reports == [f"tb.dut: ${kind}({args}, {lim:.4f}) violated at {t_report:.3f} ns"], out
+        # the testbench's event delays are rounded to its 1 ps precision one by one, so the
+        # edge may land one picosecond off the nominal time
+        assert len(reports) == 1 and reports[0].startswith(f"tb.dut: ${kind}({args}, {lim:.4f}) violated at "), out
+        assert abs(float(reports[0].split(" at ")[1].split()[0]) - t_report) <= 0.0011, out
         assert "Q x" in out, out
     else:
         assert reports == [], out

@@ -169,8 +169,9 @@ def _s(x) -> str:
     return str(x).strip().strip('"')
 
 
-def read_lib(path: Path, cell: str = CELL) -> Lib:
-    lib = liberty.read(path)
+def read_header(lib, path: Path) -> dict:
+    """The conditions of a parsed Liberty file: corner, process, temp, vdd, pct, derate
+    (the fields of Lib and of bench_ff.FfLib of those names)."""
     oc_name = _s(lib["default_operating_conditions"])
     oc = next((g for g in lib.get_groups("operating_conditions") if liberty._name(g) == oc_name), None)
     if oc is None:
@@ -181,8 +182,30 @@ def read_lib(path: Path, cell: str = CELL) -> Lib:
     missing = [k for k in THRESHOLDS + ("slew_derate_from_library",) if k not in lib]
     if missing:
         raise BenchError(f"{path}: the header declares no {', '.join(missing)}")
+    return dict(corner=oc_name, process=process, temp=float(oc["temperature"]), vdd=float(oc["voltage"]),
+                pct={k: float(lib[k]) for k in THRESHOLDS}, derate=float(lib["slew_derate_from_library"]))
+
+
+def power_pins(cell_group) -> tuple[list[str], list[str]]:
+    """(supply pins, ground pins) of a cell group: power and n-well pins, ground and p-well pins."""
+    pg = {liberty._name(g): _s(g["pg_type"]) for g in cell_group.get_groups("pg_pin")}
+    return ([p for p, t in pg.items() if t in ("primary_power", "nwell")],
+            [p for p, t in pg.items() if t in ("primary_ground", "pwell")])
+
+
+def ramps(pct: dict[str, float], derate: float, slew: float) -> tuple[float, float]:
+    """(rising, falling) duration of the linear ramp of a table slew: derate x slew
+    lies between the slew thresholds."""
+    thr = derate * slew
+    return (thr / ((pct["slew_upper_threshold_pct_rise"] - pct["slew_lower_threshold_pct_rise"]) / 100),
+            thr / ((pct["slew_upper_threshold_pct_fall"] - pct["slew_lower_threshold_pct_fall"]) / 100))
+
+
+def read_lib(path: Path, cell: str = CELL) -> Lib:
+    lib = liberty.read(path)
+    header = read_header(lib, path)
     c = liberty.cell_group(lib, cell)
-    pg = {liberty._name(g): _s(g["pg_type"]) for g in c.get_groups("pg_pin")}
+    supply, ground = power_pins(c)
     pins = {liberty._name(p): _s(p["direction"]) for p in c.get_groups("pin")}
     ins = [p for p, d in pins.items() if d == "input"]
     outs = [p for p, d in pins.items() if d == "output"]
@@ -192,12 +215,7 @@ def read_lib(path: Path, cell: str = CELL) -> Lib:
     if len(arcs) != 1:
         raise BenchError(f"{path}: {cell} has {len(arcs)} arcs {ins[0]} -> {outs[0]}, not one")
     ip = liberty.pin_group(lib, cell, ins[0])
-    return Lib(path=Path(path), corner=oc_name, process=process, temp=float(oc["temperature"]),
-               vdd=float(oc["voltage"]), pct={k: float(lib[k]) for k in THRESHOLDS},
-               derate=float(lib["slew_derate_from_library"]),
-               supply_pins=[p for p, t in pg.items() if t in ("primary_power", "nwell")],
-               ground_pins=[p for p, t in pg.items() if t in ("primary_ground", "pwell")],
-               input=ins[0], output=outs[0], function=_s(liberty.pin_group(lib, cell, outs[0])["function"]),
+    return Lib(path=Path(path), **header, supply_pins=supply, ground_pins=ground, input=ins[0], output=outs[0], function=_s(liberty.pin_group(lib, cell, outs[0])["function"]),
                sense=arcs[0][2], tables=arcs[0][3],
                caps={k: float(ip[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance")},
                leakage={_s(g["when"]): float(g["value"]) for g in c.get_groups("leakage_power")},
@@ -312,11 +330,13 @@ def timing(lib: Lib) -> Timing:
     return Timing(0.1 * w, 1.1 * w, 2.1 * w, tstep, 2.1 * w + 10 * tstep)
 
 
-def _ports(lib: Lib, ports: list[str], vdd_node: str, conn: dict[str, str]) -> str:
+def connect(lib: Lib, ports: list[str], vdd_node: str, conn: dict[str, str], cell: str = CELL) -> str:
+    """The subcircuit's ports in order, as nets: supply and well pins on `vdd_node`, ground
+    pins on 0, the signal pins as `conn` says (bench_ff.FfLib serves as `lib` too)."""
     net = {**{p: vdd_node for p in lib.supply_pins}, **{p: "0" for p in lib.ground_pins}, **conn}
     missing = [p for p in ports if p not in net]
     if missing:
-        raise BenchError(f"{CELL} ports {missing} are neither Liberty pins nor power pins of {lib.path}")
+        raise BenchError(f"{cell} ports {missing} are neither Liberty pins nor power pins of {lib.path}")
     return " ".join(net[p] for p in ports)
 
 
@@ -327,9 +347,7 @@ def deck(lib: Lib, netlist: Path) -> str:
     lv = lambda k: num(pct[k] / 100 * v)
     blocks = []
     for p in points(lib):
-        thr = lib.derate * p.slew            # time between the slew thresholds
-        up = thr / ((pct["slew_upper_threshold_pct_rise"] - pct["slew_lower_threshold_pct_rise"]) / 100)
-        down = thr / ((pct["slew_upper_threshold_pct_fall"] - pct["slew_lower_threshold_pct_fall"]) / 100)
+        up, down = ramps(pct, lib.derate, p.slew)
         blocks.append(template("point.sp").format(
             tag=p.tag, label=f"{p.label} ({num(p.slew)} ns, {num(p.load)} pF)", cell=CELL,
             slew=num(p.slew), derate=num(lib.derate), load=num(p.load), vdd=num(v),
@@ -337,7 +355,7 @@ def deck(lib: Lib, netlist: Path) -> str:
             fall_lo=num(pct["slew_lower_threshold_pct_fall"]), fall_hi=num(pct["slew_upper_threshold_pct_fall"]),
             ramp_up=num(up), ramp_down=num(down), t_up=num(t.t_up), t_up_end=num(t.t_up + up),
             t_down=num(t.t_down), t_down_end=num(t.t_down + down), t_stop=num(t.t_stop),
-            ports=_ports(lib, ports, f"vdd_{p.tag}", {lib.input: f"in_{p.tag}", lib.output: f"out_{p.tag}"}),
+            ports=connect(lib, ports, f"vdd_{p.tag}", {lib.input: f"in_{p.tag}", lib.output: f"out_{p.tag}"}),
             in_rise_v=lv("input_threshold_pct_rise"), in_fall_v=lv("input_threshold_pct_fall"),
             out_rise_v=lv("output_threshold_pct_rise"), out_fall_v=lv("output_threshold_pct_fall"),
             rise_lo_v=lv("slew_lower_threshold_pct_rise"), rise_hi_v=lv("slew_upper_threshold_pct_rise"),
@@ -347,7 +365,7 @@ def deck(lib: Lib, netlist: Path) -> str:
         tag = f"s{k}"
         blocks.append(template("static.sp").format(
             tag=tag, pin=lib.input, level=level, when=("" if level else "!") + lib.input, cell=CELL, vdd=num(v),
-            ports=_ports(lib, ports, f"vdd_{tag}", {lib.input: f"vdd_{tag}" if level else "0",
+            ports=connect(lib, ports, f"vdd_{tag}", {lib.input: f"vdd_{tag}" if level else "0",
                                                     lib.output: f"out_{tag}"})))
         prints.append(f"print V{tag}dd#branch")
     return template("deck.sp").format(
@@ -563,7 +581,7 @@ def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int)
     pwl = [(0.0, VECTORS[0])]
     for k in range(1, len(VECTORS)):
         pwl += [(k * PERIOD_NS, VECTORS[k - 1]), (k * PERIOD_NS + EDGE_NS, VECTORS[k])]
-    loads = [f"Xload{k} " + _ports(lib, ports, "vdd", {lib.input: "out", lib.output: f"load_out{k}"}) + f" {CELL}"
+    loads = [f"Xload{k} " + connect(lib, ports, "vdd", {lib.input: "out", lib.output: f"load_out{k}"}) + f" {CELL}"
              for k in range(FANOUT)]
     samples = [f".meas tran sample{k} find v(out) at={num((k + 1) * PERIOD_NS - SAMPLE_BEFORE_NS)}n"
                for k in range(len(VECTORS))]
@@ -573,7 +591,7 @@ def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int)
         model_lib=kit.spice_lib(), process=process, temp=num(VDDMIN_TEMP), netlist=Path(netlist).resolve(),
         v_top=num(v_top), step=num(VDD_STEP), count=count,
         pwl=" ".join(f"{num(t)}n {x}" for t, x in pwl),
-        dut_ports=_ports(lib, ports, "vdd", {lib.input: "in", lib.output: "out"}),
+        dut_ports=connect(lib, ports, "vdd", {lib.input: "in", lib.output: "out"}),
         loads="\n".join(loads), samples="\n".join(samples),
         tstep=num(PERIOD_NS / 500) + "n", tstop=num(len(VECTORS) * PERIOD_NS) + "n")
 
@@ -666,7 +684,7 @@ def ring_node(k: int) -> str:
 
 def ring_deck(lib: Lib, netlist: Path, process: str, vdds: list[float]) -> str:
     ports = subckt_ports(netlist, CELL)
-    instances = [f"Xstage{k} " + _ports(lib, ports, "vdd", {lib.input: ring_node(k), lib.output: ring_node(k + 1)})
+    instances = [f"Xstage{k} " + connect(lib, ports, "vdd", {lib.input: ring_node(k), lib.output: ring_node(k + 1)})
                  + f" {CELL}" for k in range(1, RING_STAGES + 1)]
     swing = []
     for k in range(1, RING_STAGES + 1):

@@ -336,3 +336,240 @@ def test_ring_deck_is_independent_of_the_ring_code_and_of_the_stated_figures(ben
 def test_ring_session_wants_vdd_going_down(tmp_path):
     with pytest.raises(B.BenchError, match="not going down"):
         B.ring_session(None, tmp_path / "none.spice", "tt", [0.5, 1.8], tmp_path)
+
+
+# ================================================================== the flip-flop (tests/bench_ff.py)
+import bench_ff as F
+
+
+def ff_netlist(run: Path) -> Path:
+    """The device under test: the Magic-extracted R+C netlist of the flip-flop."""
+    return sim.extracted(F.CELL, run / "dut")
+
+
+@pytest.fixture(scope="module")
+def ff_bench(tmp_path_factory):
+    """Per corner three ngspice sessions (leakage beside arcs, then setup and hold);
+    the two corners side by side: at most four sessions at once."""
+    run = tmp_path_factory.mktemp("ff_bench")
+    net = ff_netlist(run)
+    libs = {c: F.read_ff_lib(liberty.lib_path(c)) for c in F.CORNERS}
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        meas = {c: ex.submit(F.measure, libs[c], net, run / c) for c in F.CORNERS}
+        out = {"libs": libs, "net": net, "measured": {c: f.result() for c, f in meas.items()}}
+    out["wall_s"] = time.monotonic() - t0
+    print(f"\nflip-flop bench sessions (6, 4 concurrent): {out['wall_s']:.1f} s wall")
+    return out
+
+
+def _ff_rows(ff_bench, corner, lib=None):
+    return F.compare(lib or ff_bench["libs"][corner], ff_bench["measured"][corner])
+
+
+FF_ENTRIES = {"ff clocked_on", "ff next_state", "CLK clock", "D clock", "D timing_type", "cell_leakage_power",
+              "CLK capacitance", "CLK rise_capacitance", "CLK fall_capacitance", "CLK rise_power", "CLK fall_power",
+              *(f"{o} {k}" for o in ("Q", "QB") for k in ("function", "timing_type", *B.TIME)),
+              *(f"D {t} {k}" for t in ("setup_rising", "hold_rising") for k in ("rise_constraint", "fall_constraint"))}
+
+
+@pytest.mark.parametrize("corner", F.CORNERS)
+def test_ff_committed_liberty_agrees_with_the_bench(ff_bench, corner):
+    rows = _ff_rows(ff_bench, corner)
+    m = ff_bench["measured"][corner]
+    print("\n" + B.table(rows))
+    print(f"time unit {m.unit:.4g} ns, widest bisection bracket {m.bracket:.3g} ns, references "
+          + ", ".join(f"{t} {x:.4g} ns" for t, x in m.refs.items()))
+    assert FF_ENTRIES <= {r.entry for r in rows}
+    assert sum(r.entry.startswith("leakage[") for r in rows) >= 1
+    assert not B.failures(rows), "\n".join(B.failures(rows))
+
+
+@pytest.mark.parametrize("corner", F.CORNERS)
+def test_ff_bench_sees_a_rising_edge_flip_flop_capturing_d(ff_bench, corner):
+    """What the simulation says, apart from any file: the outputs change after rising
+    CLK edges only, Q takes D and QB its complement, and each CLK edge after the
+    first leaves the outputs of c0 and c1 as they are (their CLK power is the pin's own)."""
+    m = ff_bench["measured"][corner]
+    assert m.active_edge == "rising" and m.follows == {"Q": True, "QB": False}
+    for o in ("Q", "QB"):
+        assert set(m.arcs[o]) == set(B.TIME)
+    # rise and fall differ by far more than the time tolerance: a swap cannot hide
+    for o in ("Q", "QB"):
+        a = m.arcs[o]
+        assert abs(a["cell_rise"] - a["cell_fall"]) > 3 * B.TIME_REL_GRID * max(a["cell_rise"], a["cell_fall"])
+    # setup and hold differ by more than their tolerance, for each D edge
+    for d in ("rise", "fall"):
+        s, h = m.constraints[("setup", d)], m.constraints[("hold", d)]
+        ref = min(m.refs.values())
+        assert abs(s - h) > 2 * max(F.constraint_tolerance(s, ref)[0], F.constraint_tolerance(h, ref)[0])
+    assert m.bracket < F.CONSTRAINT_FLOOR_REF * min(m.refs.values()) / 4
+
+
+# ------------------------------------------------------------------ damaged copies
+def _cell_span(text: str, cell: str = F.CELL) -> tuple[int, int]:
+    start = text.index(f"cell ({cell})") if f"cell ({cell})" in text else text.index(f'cell ("{cell}")')
+    depth, i = 0, text.index("{", start)
+    for i in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+    return start, i + 1
+
+
+def _group_span(text: str, start: int, head: str) -> tuple[int, int]:
+    """The span of the first group whose head matches `head` (a regex) at or after `start`."""
+    m = re.compile(head).search(text, start)
+    assert m, head
+    depth, i = 0, text.index("{", m.start())
+    for i in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+    return m.start(), i + 1
+
+
+def _in_group(text: str, path: list[str], edit) -> str:
+    """Apply `edit` to the text of the group reached by `path` (regexes of nested group
+    heads) inside the flip-flop's cell group."""
+    a, b = _cell_span(text)
+    for head in path:
+        a, b = _group_span(text, a, head)
+    new = edit(text[a:b])
+    assert new != text[a:b], path
+    return text[:a] + new + text[b:]
+
+
+def _pin(name: str) -> str:
+    return rf'\bpin \("?{name}"?\)'
+
+
+def _timing_of(kind: str) -> str:
+    """The timing group whose timing_type is `kind` (a group head regex that looks ahead)."""
+    return rf"(?s)\btiming \(\) \{{(?=(?:(?!\btiming \(\)).)*?timing_type : \"?{kind}\"?;)"
+
+
+def _scale_values(text: str, kind: str, factor: float) -> str:
+    m = re.search(rf"\b{kind} \([^)]*\) \{{.*?values\s*\((.*?)\);", text, re.S)
+    assert m and len(re.findall(rf"\b{kind} \(", text)) == 1, kind
+    scaled = re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda n: f"{float(n.group()) * factor:.6g}", m.group(1))
+    return text[:m.start(1)] + scaled + text[m.end(1):]
+
+
+def _scale_attr_in(text: str, attr: str, factor: float) -> str:
+    pat = rf"(\b{attr} : )([-\d.e+]+);"
+    assert len(re.findall(pat, text)) == 1, attr
+    return re.sub(pat, lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};", text)
+
+
+def _swap_words(text: str, a: str, b: str) -> str:
+    assert text.count(a) == 1 and text.count(b) == 1, (a, b)
+    return text.replace(a, "\0").replace(b, a).replace("\0", b)
+
+
+def _replace_one(text: str, a: str, b: str) -> str:
+    assert text.count(a) == 1, a
+    return text.replace(a, b)
+
+
+FF_DAMAGES = {
+    "clk->Q rise and fall swapped on Q": (
+        lambda t: _in_group(t, [_pin("Q"), r"\btiming \(\)"], lambda g: _swap_words(g, " cell_rise (", " cell_fall (")),
+        {"Q cell_rise", "Q cell_fall"}),
+    "setup and hold swapped": (
+        lambda t: _in_group(t, [_pin("D")], lambda g: re.sub(
+            r"timing_type : (\"?)(setup|hold)_rising", lambda m: f"timing_type : {m.group(1)}"
+            f"{'hold' if m.group(2) == 'setup' else 'setup'}_rising", g)),
+        {f"D {t} {k}" for t in ("setup_rising", "hold_rising") for k in ("rise_constraint", "fall_constraint")}),
+    "Q's clock edge written falling": (
+        lambda t: _in_group(t, [_pin("Q"), r"\btiming \(\)"], lambda g: re.sub(r"rising_edge", "falling_edge", g)),
+        {"Q timing_type"}),
+    "Q cell_rise doubled": (
+        lambda t: _in_group(t, [_pin("Q"), r"\btiming \(\)"], lambda g: _scale_values(g, "cell_rise", 2)),
+        {"Q cell_rise"}),
+    "hold fall_constraint doubled": (
+        lambda t: _in_group(t, [_pin("D"), _timing_of("hold_rising")], lambda g: _scale_values(g, "fall_constraint", 2)),
+        {"D hold_rising fall_constraint"}),
+    "CLK capacitance doubled": (
+        lambda t: _in_group(t, [_pin("CLK")], lambda g: _scale_attr_in(g, "capacitance", 2)), {"CLK capacitance"}),
+    "CLK rise_power doubled": (
+        lambda t: _in_group(t, [_pin("CLK"), r"\binternal_power \(\)"], lambda g: _scale_values(g, "rise_power", 2)),
+        {"CLK rise_power"}),
+    "CLK fall_power halved": (
+        lambda t: _in_group(t, [_pin("CLK"), r"\binternal_power \(\)"], lambda g: _scale_values(g, "fall_power", 0.5)),
+        {"CLK fall_power"}),
+    "CLK not a clock": (
+        lambda t: _in_group(t, [_pin("CLK")], lambda g: re.sub(r"clock : (\"?)true", r"clock : \1false", g)),
+        {"CLK clock"}),
+    "Q and QB functions swapped": (
+        lambda t: _swap_words(t, 'function : "IQ";', 'function : "IQN";'), {"Q function", "QB function"}),
+}
+
+
+@pytest.mark.parametrize("damage", FF_DAMAGES)
+@pytest.mark.parametrize("corner", F.CORNERS)
+def test_ff_damaged_copy_fails_naming_the_entry(ff_bench, corner, damage, tmp_path):
+    edit, entries = FF_DAMAGES[damage]
+    committed = liberty.lib_path(corner)
+    text = committed.read_text()
+    damaged = edit(text)
+    assert damaged != text
+    path = tmp_path / committed.name
+    path.write_text(damaged)
+    lib, real = F.read_ff_lib(path), ff_bench["libs"][corner]
+    # the decks read only the header, pins and indices: the damaged copy gives the same
+    # decks, so the corner's one measurement judges it
+    net, unit = ff_bench["net"], ff_bench["measured"][corner].unit
+    assert F.arcs_deck(lib, net) == F.arcs_deck(real, net)
+    assert F.leakage_deck(lib, net) == F.leakage_deck(real, net)
+    assert F.constraints_deck(lib, net, unit) == F.constraints_deck(real, net, unit)
+    rows = _ff_rows(ff_bench, corner, lib)
+    failed = {r.entry for r in rows if not r.ok}
+    assert failed == entries, f"{damage}: failed {sorted(failed)}\n" + "\n".join(B.failures(rows))
+
+
+# ------------------------------------------------------------------ each tolerance at its limits
+@pytest.mark.parametrize("corner", F.CORNERS)
+@pytest.mark.parametrize("side", (1, -1))
+@pytest.mark.parametrize("where,caught", [(1.01, True), (0.99, False)])
+def test_ff_tolerances_at_their_limits(ff_bench, corner, side, where, caught):
+    """Every measured row of the real comparison, with the Liberty value put just past
+    (or just inside) its tolerance on each side: caught (or not), naming the entry."""
+    rows = [r for r in _ff_rows(ff_bench, corner) if r.tol is not None]
+    kinds = {r.why.split(" ")[0] for r in rows}
+    assert len(rows) >= 2 * 4 + 4 + 3 + 2 + 1 + 1 and len(kinds) >= 3
+    for r in rows:
+        edited = dataclasses.replace(r, lib=r.bench + side * where * r.tol)
+        assert edited.ok is not caught, edited
+        if caught:
+            assert B.failures([edited])[0].startswith(r.entry + " ")
+
+
+def test_ff_tolerances_as_stated():
+    assert (F.CONSTRAINT_REL, F.CONSTRAINT_FLOOR_REF, F.CLK_POWER_REL, F.PUSH_OUT) == (0.05, 0.02, 0.02, 0.10)
+
+
+def test_ff_words_must_be_equal():
+    assert B.Row("Q timing_type", "c", "p", "rising_edge", "rising_edge", None).ok
+    assert not B.Row("Q timing_type", "c", "p", "falling_edge", "rising_edge", None).ok
+
+
+def test_ff_leakage_when_states(ff_bench):
+    lib = ff_bench["libs"][F.CORNERS[0]]
+    assert F.when_states(lib, "CLK&D&!Q") == [(1, 1, 0)]
+    assert F.when_states(lib, "!CLK&!D&QB") == [(0, 0, 0)]
+    assert F.when_states(lib, f"CLK&!D&{lib.ff['state']}") == [(1, 0, 1)]
+    assert F.when_states(lib, "!CLK") == [s for s in F.STATES if s[0] == 0]
+
+
+def test_ff_bench_imports_only_the_reader():
+    """bench_ff takes from probefabric only the Liberty reader, the kit's paths and the
+    stated point (the netlist is an argument); never the characterizer."""
+    tree = ast.parse(Path(F.__file__).read_text())
+    imported = {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+    imported |= {f"{n.module}.{a.name}" for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
+    assert {m for m in imported if "probefabric" in m} == {"probefabric.kit", "probefabric.liberty",
+                                                            "probefabric.docs.STATED"}, imported
+    used = {n.attr for n in ast.walk(tree) if isinstance(n, ast.Attribute) and isinstance(n.value, ast.Name)
+            and n.value.id == "liberty"}
+    assert used <= {"read", "cell_group", "_name", "interp"}, used

@@ -52,8 +52,9 @@ Measured:
                     on an edge that leaves the outputs as they are; capacitance
                     the mean of the two; the mean over D = 0 and D = 1
   CLK rise/fall_power  energy from VDD over the window of a CLK edge that leaves
-                    the outputs as they are, less the window x the supply current
-                    at its end (leakage); per D, compared per `when` group
+                    the outputs as they are (D held), less the window x the static
+                    power of the state it leads to (the leakage session); per D,
+                    compared per `when` group (no `when`: the mean over D)
   leakage[when]     every (CLK, D, Q); cell_leakage_power the mean over the 8
 """
 from __future__ import annotations
@@ -78,8 +79,9 @@ BISECT_OUTPUT = "Q"                     # the output whose clk->Q push-out judge
 
 # the simulation's own settings
 GMIN, ABSTOL = B.GMIN, B.ABSTOL
-STEPS_PER_SLEW = 10        # time step: the stated slew / 10 (4 ps at 1.8 V; at / 20 the
-                           # figures moved < 0.05 ps and 0.05 %, the constraints not at all)
+STEPS_PER_SLEW = 10        # arcs' time step: the stated slew / 10 (4 ps at 1.8 V; at / 20 the
+                           # figures moved < 0.05 ps and 0.05 %)
+CONSTRAINT_STEPS_PER_SLEW = 5   # constraints' time step: the stated slew / 5 (8 ps at 1.8 V)
 ARC_WINDOW_SLEWS = 10      # arcs windows: 10 x the largest CLK slew of the clk->Q tables
                            # (the outputs settle within 2 % of a rail in each, checked)
 UNIT_RAMPS = 2             # constraints' time unit u: the slowest clk->Q, at least 2 input ramps
@@ -93,6 +95,7 @@ LEAK_EARLY_S = 3e-3        # ... and at 3 ms: the two within LEAK_SETTLED_REL
 LEAK_SETTLED_REL = 1e-3    # (seen: 1e-5 or better at both corners; 1 ms is 0.1 % off)
 LEAK_STEPS = 1000          # leakage run: at most 10 us steps (edges are breakpoints)
 
+CONSTRAINT_SESSIONS = (("sr", "sf"), ("hr", "hf"))   # side by side, two instances each
 CONSTRAINT_CASES = {       # tag -> (setup or hold, D's direction)
     "sr": ("setup", "rise"), "sf": ("setup", "fall"), "hr": ("hold", "rise"), "hf": ("hold", "fall")}
 
@@ -360,7 +363,6 @@ def arcs_deck(lib: FfLib, netlist: Path) -> str:
     for tag in ("c0", "c1"):
         for name, a, b in (("rise", e[1], f[1]), ("fall", f[1], e[2])):
             meas += [f"meas tran {tag}_q_{name} integ i(V{tag}dd) from={num(a)}n to={num(b)}n",
-                     f"meas tran {tag}_i_{name} find i(V{tag}dd) at={num(b)}n",
                      f"meas tran {tag}_qclk_{name} integ i(V{tag}clk) from={num(a)}n to={num(b)}n"]
     return B.template("ff_arcs.sp").format(
         **_header(lib, netlist, "arcs"), instances="\n".join(blocks), window=num(at.window),
@@ -408,19 +410,31 @@ def run_arcs(lib: FfLib, netlist: Path, folder: Path) -> tuple[dict, Path]:
             a[f"{d}_transition"] = abs(g(f"{d}_hi") - g(f"{d}_lo")) / lib.derate
         arcs[o] = a
     caps = {"rise_capacitance": [], "fall_capacitance": []}
-    power = {}
+    supply = {}
     for d in (0, 1):
-        tag, pw = f"c{d}", {}
+        tag = f"c{d}"
         for name, a, b in (("rise", at.e[1], at.f[1]), ("fall", at.f[1], at.e[2])):
-            energy = -v * (r.get(f"{tag}_q_{name}") - r.get(f"{tag}_i_{name}") * (b - a) * 1e-9)
-            pw[f"{name}_power"] = energy * 1e12                      # pJ
+            supply[(d, name)] = (-v * r.get(f"{tag}_q_{name}") * 1e12, b - a)      # pJ from VDD, ns
             q_clk = r.get(f"{tag}_qclk_{name}")                       # < 0 while the source delivers
             caps[f"{name}_capacitance"].append((-q_clk if name == "rise" else q_clk) / v * 1e12)
-        power[d] = pw
     clk_caps = {k: sum(x) / len(x) for k, x in caps.items()}
     clk_caps["capacitance"] = (clk_caps["rise_capacitance"] + clk_caps["fall_capacitance"]) / 2
-    return dict(active_edge=edge, follows=follows, arcs=arcs, clk_caps=clk_caps, clk_power=power,
+    return dict(active_edge=edge, follows=follows, arcs=arcs, clk_caps=clk_caps, clk_supply=supply,
                 tstep=at.tstep), r.deck
+
+
+def clk_power(supply: dict[tuple[int, str], tuple[float, float]],
+              leakage: dict[tuple[int, int, int], float]) -> dict[int, dict[str, float]]:
+    """{D: {rise_power, fall_power}} (pJ): the supply energy over each window less the
+    static power of the state it ends in (leakage session) x the window.  Not the supply
+    current at the window's end: after a falling edge the stack's midpoints go on
+    charging in subthreshold for microseconds (26 nA still after 6.5 ns at 1.8 V, against
+    0.05 nA of leakage), and that tail is the edge's own energy."""
+    out: dict[int, dict[str, float]] = {}
+    for (d, name), (energy, window) in supply.items():
+        state = (1 if name == "rise" else 0, d, d)           # CLK after the edge; Q = D, held
+        out.setdefault(d, {})[f"{name}_power"] = energy - leakage[state] * 1e-9 * window * 1e-9 * 1e12
+    return out
 
 
 def unit_of(lib: FfLib, arcs: dict[str, dict[str, float]]) -> float:
@@ -494,7 +508,7 @@ class ConstraintTimes:
 def constraint_times(lib: FfLib, unit: float) -> ConstraintTimes:
     u = unit
     return ConstraintTimes(u, u, 3 * u, 6 * u, 10 * u, -BISECT_SPAN_UNITS * u, BISECT_SPAN_UNITS * u,
-                           point(lib).slew / STEPS_PER_SLEW)
+                           point(lib).slew / CONSTRAINT_STEPS_PER_SLEW)
 
 
 def _sec(ns: float) -> str:
@@ -527,14 +541,15 @@ def _q_rises(tag: str) -> bool:
     return captured == FOLLOWS[BISECT_OUTPUT]
 
 
-def constraints_deck(lib: FfLib, netlist: Path, unit: float) -> str:
+def constraints_deck(lib: FfLib, netlist: Path, unit: float, tags: tuple[str, ...]) -> str:
     ports = B.subckt_ports(netlist, CELL)
     s, ct, pct = scale(lib), constraint_times(lib, unit), lib.pct
     c2_th = s.clk_th(ct.c2)
     clk = s.clock([ct.c1, ct.c2], [ct.c1_fall])
     out = BISECT_OUTPUT.lower()
     blocks, init, ref, judge, first, step, report = [], [], [], [], [], [], []
-    for tag, (kind, d) in CONSTRAINT_CASES.items():
+    for tag in tags:
+        kind, d = CONSTRAINT_CASES[tag]
         fixed, lead, ramp, after = _constraint_d(s, ct, tag)
         start = c2_th + _offset_sign(tag) * ct.hi - lead
         if min(start, c2_th + _offset_sign(tag) * ct.lo - lead) <= fixed[-1][0]:
@@ -563,7 +578,7 @@ def constraints_deck(lib: FfLib, netlist: Path, unit: float) -> str:
                  + f" $&ta_{tag} {num(fixed[-1][1])} $&tb_{tag} {num(after)} ]"]
         report += [f"echo ff_{tag}_{name} = $&{name}_{tag}" for name in ("lo", "hi", "ref", "fails", "first")]
     return B.template("ff_constraints.sp").format(
-        **_header(lib, netlist, "setup and hold"), instances="\n".join(blocks), unit=num(unit),
+        **_header(lib, netlist, "setup and hold: " + ", ".join(tags)), instances="\n".join(blocks), unit=num(unit),
         unit_ramps=UNIT_RAMPS, c1=num(ct.c1), c2=num(ct.c2), lo=num(ct.lo), hi=num(ct.hi), q=BISECT_OUTPUT,
         q_pct=num(pct["output_threshold_pct_rise"]), push=num(1 + PUSH_OUT), c_stop=num(ct.stop),
         init="\n".join(init), tstep=num(ct.tstep), tstop=num(ct.stop + 10 * ct.tstep), ref="\n".join(ref),
@@ -571,12 +586,14 @@ def constraints_deck(lib: FfLib, netlist: Path, unit: float) -> str:
         report="\n".join(report))
 
 
-def run_constraints(lib: FfLib, netlist: Path, folder: Path, unit: float) -> tuple[dict, Path]:
-    """The constraint session: a dict of FfMeasured fields, and the deck."""
-    r = B.run_ngspice(constraints_deck(lib, netlist, unit), folder, f"ff_constraints_{lib.corner}")
+def run_constraints(lib: FfLib, netlist: Path, folder: Path, unit: float, tags: tuple[str, ...]) -> tuple[dict, Path]:
+    """One constraint session: {constraints, refs, bracket} of its instances, and the deck."""
+    name = f"ff_{'_'.join(tags)}_{lib.corner}"
+    r = B.run_ngspice(constraints_deck(lib, netlist, unit, tags), folder, name)
     ct = constraint_times(lib, unit)
     cons, refs, bracket = {}, {}, 0.0
-    for tag, key in CONSTRAINT_CASES.items():
+    for tag in tags:
+        key = CONSTRAINT_CASES[tag]
         lo, hi = r.get(f"ff_{tag}_lo") * 1e9, r.get(f"ff_{tag}_hi") * 1e9
         if r.get(f"ff_{tag}_first") != 1:
             raise BenchError(f"{r.deck}: constraint {tag} fails at its safe end, {num(ct.hi)} ns")
@@ -585,7 +602,7 @@ def run_constraints(lib: FfLib, netlist: Path, folder: Path, unit: float) -> tup
         cons[key] = (lo + hi) / 2
         refs[tag] = r.get(f"ff_{tag}_ref") * 1e9
         bracket = max(bracket, hi - lo)
-    return dict(constraints=cons, refs=refs, bracket=bracket, unit=unit), r.deck
+    return dict(constraints=cons, refs=refs, bracket=bracket), r.deck
 
 
 # ------------------------------------------------------------------ one corner
@@ -607,15 +624,21 @@ class FfMeasured:
 
 
 def measure(lib: FfLib, netlist: Path, folder: Path) -> FfMeasured:
-    """The three sessions of one corner: leakage beside arcs, then constraints (whose
-    time unit comes from the arcs)."""
+    """The sessions of one corner, at most two at a time: leakage beside the arcs, then
+    the constraint sessions side by side (their time unit comes from the arcs)."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=1) as ex:
         leak = ex.submit(run_leakage, lib, netlist, folder / "leakage")
-        arcs, arcs_deck_path = run_arcs(lib, netlist, folder / "arcs")
-        cons, cons_deck = run_constraints(lib, netlist, folder / "constraints", unit_of(lib, arcs["arcs"]))
-        leakage, leak_deck = leak.result()
-    return FfMeasured(lib.corner, **arcs, **cons, leakage=leakage, decks=[arcs_deck_path, cons_deck, leak_deck])
+        arcs, arcs_path = run_arcs(lib, netlist, folder / "arcs")
+        leakage, leak_path = leak.result()
+        unit = unit_of(lib, arcs["arcs"])
+        later = ex.submit(run_constraints, lib, netlist, folder / "constraints", unit, CONSTRAINT_SESSIONS[1])
+        first, first_path = run_constraints(lib, netlist, folder / "constraints", unit, CONSTRAINT_SESSIONS[0])
+        second, second_path = later.result()
+    cons = {k: {**first[k], **second[k]} for k in ("constraints", "refs")}
+    power = clk_power(arcs.pop("clk_supply"), leakage)
+    return FfMeasured(lib.corner, **arcs, clk_power=power, **cons, bracket=max(first["bracket"], second["bracket"]),
+                      unit=unit, leakage=leakage, decks=[arcs_path, leak_path, first_path, second_path])
 
 
 # ------------------------------------------------------------------ comparing

@@ -522,7 +522,8 @@ def test_ff_damaged_copy_fails_naming_the_entry(ff_bench, corner, damage, tmp_pa
     net, unit = ff_bench["net"], ff_bench["measured"][corner].unit
     assert F.arcs_deck(lib, net) == F.arcs_deck(real, net)
     assert F.leakage_deck(lib, net) == F.leakage_deck(real, net)
-    assert F.constraints_deck(lib, net, unit) == F.constraints_deck(real, net, unit)
+    for tags in F.CONSTRAINT_SESSIONS:
+        assert F.constraints_deck(lib, net, unit, tags) == F.constraints_deck(real, net, unit, tags)
     rows = _ff_rows(ff_bench, corner, lib)
     failed = {r.entry for r in rows if not r.ok}
     assert failed == entries, f"{damage}: failed {sorted(failed)}\n" + "\n".join(B.failures(rows))

@@ -484,6 +484,10 @@ FF_DAMAGES = {
     "Q's clock edge written falling": (
         lambda t: _in_group(t, [_pin("Q"), r"\btiming \(\)"], lambda g: re.sub(r"rising_edge", "falling_edge", g)),
         {"Q timing_type"}),
+    "every clock edge written falling": (
+        lambda t: _in_group(t, [], lambda g: re.sub(r'clocked_on : ("?)CLK\1;', 'clocked_on : "!CLK";', re.sub(
+            r"(rising_edge|setup_rising|hold_rising)", lambda m: m.group(1).replace("rising", "falling"), g))),
+        {"Q timing_type", "QB timing_type", "D timing_type", "ff clocked_on"}),
     "Q cell_rise doubled": (
         lambda t: _in_group(t, [_pin("Q"), r"\btiming \(\)"], lambda g: _scale_values(g, "cell_rise", 2)),
         {"Q cell_rise"}),

@@ -60,6 +60,7 @@ Measured:
 from __future__ import annotations
 
 import itertools
+import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -75,29 +76,41 @@ CORNERS = B.CORNERS
 # (the file's clock, ff and function words are under test, so the deck cannot come from them).
 CLOCK, DATA = "CLK", "D"
 FOLLOWS = {"Q": True, "QB": False}      # output -> takes D's value (True) or its complement
-BISECT_OUTPUT = "Q"                     # the output whose clk->Q push-out judges setup and hold
 
 # the simulation's own settings
 GMIN, ABSTOL = B.GMIN, B.ABSTOL
-STEPS_PER_SLEW = 10        # arcs' time step: the stated slew / 10 (4 ps at 1.8 V; at / 20 the
-                           # figures moved < 0.05 ps and 0.05 %)
-CONSTRAINT_STEPS_PER_SLEW = 5   # constraints' time step: the stated slew / 5 (8 ps at 1.8 V)
+STEPS_PER_SLEW = 20        # arcs' time step: the point's CLK transition / 20 (3.5 ps at 1.8 V;
+                           # at half of it the figures moved < 0.05 ps and 0.05 %)
+CONSTRAINT_STEPS_PER_SLEW = 10  # constraints' time step: CLK transition / 10 (7 ps at 1.8 V; at half
+                                # of it the constraints moved by one bisection bracket)
 ARC_WINDOW_SLEWS = 10      # arcs windows: 10 x the largest CLK slew of the clk->Q tables
                            # (the outputs settle within 2 % of a rail in each, checked)
 UNIT_RAMPS = 2             # constraints' time unit u: the slowest clk->Q, at least 2 input ramps
 SETTLED = B.SETTLED
-PUSH_OUT = 0.10            # setup/hold criterion: clk->Q at most 10 % over its reference
-BISECT_SPAN_UNITS = 2      # D's edge from -2 u (fails) to +2 u (passes) off the CLK edge
-BISECT_STEPS = 12          # halvings: a bracket of 4 u / 4096 (0.4 ps at 1.8 V)
+PUSH_OUT = 0.10            # setup/hold criterion: each output's clk->Q at most 10 % over its reference ...
+END_BAND = 0.10            # ... and each output ends within 10 % of VDD of the captured value's rail
+BISECT_SPAN_UNITS = 1      # D's edge from -u (fails) to +u (passes) off the CLK edge
+BISECT_STEPS = 11          # halvings: a bracket of 2 u / 2048 (0.5 ps at 1.8 V)
 HOLD_PREP_UNITS = 1.5      # hold instances: D moves to the value to capture 1.5 u after c1
 LEAK_END_S = 10e-3         # leakage read after 10 ms ...
 LEAK_EARLY_S = 3e-3        # ... and at 3 ms: the two within LEAK_SETTLED_REL
 LEAK_SETTLED_REL = 1e-3    # (seen: 1e-5 or better at both corners; 1 ms is 0.1 % off)
 LEAK_STEPS = 1000          # leakage run: at most 10 us steps (edges are breakpoints)
 
-CONSTRAINT_SESSIONS = (("sr", "sf"), ("hr", "hf"))   # side by side, two instances each
-CONSTRAINT_CASES = {       # tag -> (setup or hold, D's direction)
-    "sr": ("setup", "rise"), "sf": ("setup", "fall"), "hr": ("hold", "rise"), "hf": ("hold", "fall")}
+# Constraint instances: tag -> (setup or hold, D's direction, history).  The clock's history
+# moves this cell's figures: after CLK falls, the sense stage's stack midpoints charge in
+# subthreshold for microseconds, so a capture after a long CLK-low phase evaluates later
+# (at 1.8 V clk->Q grows by 1 ps per decade of low time, 9 ps from a 7.5 ns low phase to
+# a settled start; setup and hold move by up to 10 ps).  Every figure is measured both
+# ways: "edge", the state set by a capturing edge u before (as in a running clock), and
+# "settled", the state from an initial condition on the outputs with CLK low (the DC
+# state of a long-stopped clock); the Liberty may hold any value between the two.
+CONSTRAINT_CASES = {
+    "sr": ("setup", "rise", "edge"), "sf": ("setup", "fall", "edge"),
+    "hr": ("hold", "rise", "edge"), "hf": ("hold", "fall", "edge"),
+    "srs": ("setup", "rise", "settled"), "sfs": ("setup", "fall", "settled"),
+    "hrs": ("hold", "rise", "settled"), "hfs": ("hold", "fall", "settled")}
+CONSTRAINT_SESSIONS = (("sr", "sf", "srs", "sfs"), ("hr", "hf", "hrs", "hfs"))   # side by side
 
 
 # ------------------------------------------------------------------ the Liberty file, as read
@@ -127,6 +140,7 @@ class PinPower:
 @dataclass
 class FfLib:
     path: Path
+    cell: str
     corner: str
     process: str
     temp: float
@@ -212,30 +226,52 @@ def read_ff_lib(path: Path, cell: str = CELL) -> FfLib:
                                     B._s(g["related_pin"]) if "related_pin" in g else None,
                                     {t.group_name: _table(t, templates, path) for t in g.groups})
                            for g in p.get_groups("internal_power")]
-    return FfLib(path=Path(path), **header, supply_pins=supply, ground_pins=ground, pins=pins, clock=clock, ff=ff,
+    return FfLib(path=Path(path), cell=cell, **header, supply_pins=supply, ground_pins=ground, pins=pins, clock=clock, ff=ff,
                  functions=functions, timings=timings, caps=caps, pin_power=pin_power,
                  leakage={B._s(g["when"]): float(g["value"]) for g in c.get_groups("leakage_power")},
                  cell_leakage=float(c["cell_leakage_power"]))
 
 
 # ------------------------------------------------------------------ the point
+CLK_VARIABLES = ("input_net_transition", "input_transition_time", "related_pin_transition")
+DATA_VARIABLES = ("constrained_pin_transition",)
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+
+
 @dataclass(frozen=True)
 class Point:
-    slew: float     # ns, CLK and D
+    clk: float      # ns: CLK's transition
+    data: float     # ns: D's transition
     load: float     # pF, on every output
+
+    @property
+    def label(self) -> str:
+        return f"CLK {num(self.clk)} ns, {DATA} {num(self.data)} ns, load {num(self.load)} pF"
+
+
+def _nearest(values: set[float], target: float, what: str, path: Path) -> float:
+    if not values:
+        raise BenchError(f"{path}: no {CELL} table is indexed by {what}")
+    return min(values, key=lambda x: (abs(math.log(x / target)), x))
 
 
 def point(lib: FfLib) -> Point:
+    """The grid point nearest (in ratio) the datasheet's stated point (STATED: slew and
+    load), per variable: a point of every table, so no interpolation blurs a comparison.
+    Only indices are read."""
     slew, load = STATED[lib.corner]
-    return Point(slew, load)
+    tables = [tab for t in lib.timings for tab in t.tables.values()]
+    tables += [tab for groups in lib.pin_power.values() for g in groups for tab in g.tables.values()]
+    idx = lambda names: {x for tab in tables for var, ix in zip(tab.variables, tab.index) if var in names for x in ix}
+    return Point(_nearest(idx(CLK_VARIABLES), slew, "a CLK transition", lib.path),
+                 _nearest(idx(DATA_VARIABLES), slew, "a data transition", lib.path),
+                 _nearest(idx(LOAD_VARIABLES), load, "a load", lib.path))
 
 
 def _variable_value(var: str, p: Point) -> float:
-    if var in ("input_net_transition", "input_transition_time", "constrained_pin_transition",
-               "related_pin_transition"):
-        return p.slew
-    if var == "total_output_net_capacitance":
-        return p.load
+    for names, x in ((CLK_VARIABLES, p.clk), (DATA_VARIABLES, p.data), (LOAD_VARIABLES, p.load)):
+        if var in names:
+            return x
     raise BenchError(f"table variable {var}: the bench has no value for it")
 
 
@@ -272,40 +308,61 @@ def edges(v0: float, changes: list[tuple[float, float, float]]) -> list[tuple[fl
 
 @dataclass
 class Scale:
-    """Times of one corner (ns)."""
-    slew: float
+    """The stimuli of one corner: ramps (ns) of the point's transitions, and levels."""
     load: float
-    up: float           # the ramp of the stated slew, rising ...
-    down: float         # ... and falling
+    clk_up: float
+    clk_down: float
+    d_up: float
+    d_down: float
     vdd: float
     pct: dict[str, float]
 
     def clk_th(self, start: float) -> float:
         """When a rising CLK ramp starting at `start` crosses input_threshold_pct_rise."""
-        return start + self.up * self.pct["input_threshold_pct_rise"] / 100
+        return start + self.clk_up * self.pct["input_threshold_pct_rise"] / 100
+
+    def d_ramp(self, rising: bool) -> float:
+        return self.d_up if rising else self.d_down
 
     def lead(self, rising: bool) -> float:
         """From the start of a D ramp to its input threshold crossing."""
         if rising:
-            return self.up * self.pct["input_threshold_pct_rise"] / 100
-        return self.down * (1 - self.pct["input_threshold_pct_fall"] / 100)
+            return self.d_up * self.pct["input_threshold_pct_rise"] / 100
+        return self.d_down * (1 - self.pct["input_threshold_pct_fall"] / 100)
+
+    def longest_ramp(self) -> float:
+        return max(self.clk_up, self.clk_down, self.d_up, self.d_down)
 
     def clock(self, rises: list[float], falls: list[float]) -> str:
-        ev = sorted([(t, self.up, self.vdd) for t in rises] + [(t, self.down, 0.0) for t in falls])
+        ev = sorted([(t, self.clk_up, self.vdd) for t in rises] + [(t, self.clk_down, 0.0) for t in falls])
         return pwl(edges(0.0, ev))
 
 
 def scale(lib: FfLib) -> Scale:
     p = point(lib)
-    up, down = B.ramps(lib.pct, lib.derate, p.slew)
-    return Scale(p.slew, p.load, up, down, lib.vdd, lib.pct)
+    return Scale(p.load, *B.ramps(lib.pct, lib.derate, p.clk), *B.ramps(lib.pct, lib.derate, p.data),
+                 lib.vdd, lib.pct)
 
 
-def _flop(lib: FfLib, ports: list[str], tag: str, what: str, clk: str, d: str, load: float) -> str:
+def _tstep(lib: FfLib, steps_per_slew: int) -> float:
+    """The time step: the point's CLK transition / steps_per_slew (D's edges are PWL
+    corners, which ngspice steps onto)."""
+    return point(lib).clk / steps_per_slew
+
+
+def _flop(lib: FfLib, ports: list[str], tag: str, what: str, clk: str, d: str, load: float,
+          state: int | None = None) -> str:
+    """One instance with its own supply, CLK and D sources and a load on every output;
+    `state`: the outputs start from an initial condition holding that state (else from
+    the first rising CLK edge)."""
     conn = {CLOCK: f"clk_{tag}", DATA: f"d_{tag}", **{o: f"{o.lower()}_{tag}" for o in lib.outputs}}
     loads = "\n".join(f"C{tag}{o.lower()} {o.lower()}_{tag} 0 {num(load)}p" for o in lib.outputs)
-    return B.template("ff_flop.sp").format(tag=tag, what=what, vdd=num(lib.vdd), clk=clk, d=d, cell=CELL,
-                                           ports=B.connect(lib, ports, f"vdd_{tag}", conn, CELL), loads=loads)
+    block = B.template("ff_flop.sp").format(tag=tag, what=what, vdd=num(lib.vdd), clk=clk, d=d, cell=CELL,
+                                            ports=B.connect(lib, ports, f"vdd_{tag}", conn), loads=loads)
+    if state is None:
+        return block
+    return block + "\n.ic " + " ".join(f"v({o.lower()}_{tag})={num(lib.vdd * (state if FOLLOWS[o] else 1 - state))}"
+                                     for o in lib.outputs)
 
 
 def _header(lib: FfLib, netlist: Path, session: str) -> dict:
@@ -335,7 +392,7 @@ def arc_times(lib: FfLib) -> ArcTimes:
     e1 = 0.2 * w
     e = [e1, e1 + 2 * w, e1 + 4 * w]
     f = [x + w for x in e]
-    return ArcTimes(w, e, f, [f[0] + w / 2, f[1] + w / 2], f[2] + w, point(lib).slew / STEPS_PER_SLEW)
+    return ArcTimes(w, e, f, [f[0] + w / 2, f[1] + w / 2], f[2] + w, _tstep(lib, STEPS_PER_SLEW))
 
 
 ARC_SAMPLES = ("f1", "e2", "f2", "e3", "f3", "end")     # output levels: after e1, before and after each edge
@@ -344,14 +401,26 @@ THRESHOLDS = {"out_rise": "output_threshold_pct_rise", "out_fall": "output_thres
               "fall_lo": "slew_lower_threshold_pct_fall", "fall_hi": "slew_upper_threshold_pct_fall"}
 
 
+HISTORIES = ("edge", "settled")
+
+
+def clk_windows(at: ArcTimes) -> dict[tuple[str, str], tuple[float, float]]:
+    """(rise|fall, history) -> the window of a CLK edge of c0, c1 (outputs unchanged): the
+    first rising edge and its fall come from a settled start, the second from an edge."""
+    e, f = at.e, at.f
+    return {("rise", "settled"): (e[0], f[0]), ("fall", "settled"): (f[0], e[1]),
+            ("rise", "edge"): (e[1], f[1]), ("fall", "edge"): (f[1], e[2])}
+
+
 def arcs_deck(lib: FfLib, netlist: Path) -> str:
     ports = B.subckt_ports(netlist, CELL)
     s, at = scale(lib), arc_times(lib)
     v, e, f = lib.vdd, at.e, at.f
     clk = s.clock(e, f)
     blocks = [_flop(lib, ports, "t", "D = 0, 1, 0 captured on e1, e2, e3", clk,
-                    pwl(edges(0.0, [(at.t_d[0], s.up, v), (at.t_d[1], s.down, 0.0)])), s.load)]
-    blocks += [_flop(lib, ports, f"c{d}", f"D held at {d}", clk, pwl([(0.0, d * v)]), s.load) for d in (0, 1)]
+                    pwl(edges(0.0, [(at.t_d[0], s.d_up, v), (at.t_d[1], s.d_down, 0.0)])), s.load)]
+    blocks += [_flop(lib, ports, f"c{d}", f"D held at {d}, the outputs from an initial condition at {d}", clk,
+                     pwl([(0.0, d * v)]), s.load, d) for d in (0, 1)]
     sample_t = dict(zip(ARC_SAMPLES, (f[0], e[1], f[1], e[2], f[2], at.stop)))
     meas = [f"meas tran {tag}_{o.lower()}_at_{name} find v({o.lower()}_{tag}) at={num(x)}n"
             for tag in ("t", "c0", "c1") for o in lib.outputs for name, x in sample_t.items()]
@@ -359,11 +428,13 @@ def arcs_deck(lib: FfLib, netlist: Path) -> str:
     # way (the direction comes from the levels)
     meas += [f"meas tran t_{o.lower()}_e{n + 1}_{name} when v({o.lower()}_t)={num(lib.pct[k] / 100 * v)} "
              f"td={num(e[n])}n cross=1" for o in lib.outputs for n in (1, 2) for name, k in THRESHOLDS.items()]
-    # supply energy and CLK charge over the windows of e2 (rise) and f2 (fall) where D is held
+    # supply energy over the windows of the capturing edges e2 and e3 (t), and supply energy
+    # and CLK charge over the windows of every edge of c0 and c1 (settled: e1 and f1, edge: e2 and f2)
+    meas += [f"meas tran t_q_e{n + 1} integ i(Vtdd) from={num(e[n])}n to={num(f[n])}n" for n in (1, 2)]
     for tag in ("c0", "c1"):
-        for name, a, b in (("rise", e[1], f[1]), ("fall", f[1], e[2])):
-            meas += [f"meas tran {tag}_q_{name} integ i(V{tag}dd) from={num(a)}n to={num(b)}n",
-                     f"meas tran {tag}_qclk_{name} integ i(V{tag}clk) from={num(a)}n to={num(b)}n"]
+        for (name, history), (a, b) in clk_windows(at).items():
+            meas += [f"meas tran {tag}_q_{name}_{history} integ i(V{tag}dd) from={num(a)}n to={num(b)}n",
+                     f"meas tran {tag}_qclk_{name}_{history} integ i(V{tag}clk) from={num(a)}n to={num(b)}n"]
     return B.template("ff_arcs.sp").format(
         **_header(lib, netlist, "arcs"), instances="\n".join(blocks), window=num(at.window),
         window_slews=ARC_WINDOW_SLEWS, e1=num(e[0]), e2=num(e[1]), e3=num(e[2]), f1=num(f[0]), f2=num(f[1]),
@@ -409,31 +480,55 @@ def run_arcs(lib: FfLib, netlist: Path, folder: Path) -> tuple[dict, Path]:
             a[f"cell_{d}"] = g(f"out_{d}") - s.clk_th(at.e[n - 1])
             a[f"{d}_transition"] = abs(g(f"{d}_hi") - g(f"{d}_lo")) / lib.derate
         arcs[o] = a
-    caps = {"rise_capacitance": [], "fall_capacitance": []}
-    supply = {}
-    for d in (0, 1):
-        tag = f"c{d}"
-        for name, a, b in (("rise", at.e[1], at.f[1]), ("fall", at.f[1], at.e[2])):
-            supply[(d, name)] = (-v * r.get(f"{tag}_q_{name}") * 1e12, b - a)      # pJ from VDD, ns
-            q_clk = r.get(f"{tag}_qclk_{name}")                       # < 0 while the source delivers
-            caps[f"{name}_capacitance"].append((-q_clk if name == "rise" else q_clk) / v * 1e12)
-    clk_caps = {k: sum(x) / len(x) for k, x in caps.items()}
-    clk_caps["capacitance"] = (clk_caps["rise_capacitance"] + clk_caps["fall_capacitance"]) / 2
+    # the supply energy of each capturing edge, as (pJ, window ns, the state it leads to, which way each output went)
+    captures = [(-v * r.get(f"t_q_e{n}") * 1e12, at.window, (1, d, d),
+                 {o: "rise" if lv[("t", o)][f"f{n}"] else "fall" for o in lib.outputs}) for n, d in ((2, 1), (3, 0))]
+    supply, clk_caps = {}, {}
+    for history in HISTORIES:
+        caps = {}
+        for name in ("rise", "fall"):
+            a, b = clk_windows(at)[(name, history)]
+            charges = []
+            for d in (0, 1):
+                supply[(d, name, history)] = (-v * r.get(f"c{d}_q_{name}_{history}") * 1e12, b - a)   # pJ, ns
+                q_clk = r.get(f"c{d}_qclk_{name}_{history}")          # < 0 while the source delivers
+                charges.append(-q_clk if name == "rise" else q_clk)
+            caps[f"{name}_capacitance"] = sum(charges) / len(charges) / v * 1e12      # the mean over D, pF
+        caps["capacitance"] = (caps["rise_capacitance"] + caps["fall_capacitance"]) / 2
+        clk_caps[history] = caps
     return dict(active_edge=edge, follows=follows, arcs=arcs, clk_caps=clk_caps, clk_supply=supply,
-                tstep=at.tstep), r.deck
+                captures=captures, tstep=at.tstep), r.deck
 
 
-def clk_power(supply: dict[tuple[int, str], tuple[float, float]],
-              leakage: dict[tuple[int, int, int], float]) -> dict[int, dict[str, float]]:
-    """{D: {rise_power, fall_power}} (pJ): the supply energy over each window less the
-    static power of the state it ends in (leakage session) x the window.  Not the supply
-    current at the window's end: after a falling edge the stack's midpoints go on
-    charging in subthreshold for microseconds (26 nA still after 6.5 ns at 1.8 V, against
-    0.05 nA of leakage), and that tail is the edge's own energy."""
-    out: dict[int, dict[str, float]] = {}
-    for (d, name), (energy, window) in supply.items():
+def clk_power(supply: dict[tuple[int, str, str], tuple[float, float]],
+              leakage: dict[tuple[int, int, int], float]) -> dict[str, dict[int, dict[str, float]]]:
+    """{history: {D: {rise_power, fall_power}}} (pJ): the supply energy over each window
+    less the static power of the state it ends in (leakage session) x the window.  Not
+    the supply current at the window's end: after a falling edge the stack's midpoints go
+    on charging in subthreshold for microseconds (26 nA still after 6.5 ns at 1.8 V,
+    against 0.05 nA of leakage), and that tail is the edge's own energy."""
+    out: dict[str, dict[int, dict[str, float]]] = {}
+    for (d, name, history), (energy, window) in supply.items():
         state = (1 if name == "rise" else 0, d, d)           # CLK after the edge; Q = D, held
-        out.setdefault(d, {})[f"{name}_power"] = energy - leakage[state] * 1e-9 * window * 1e-9 * 1e12
+        out.setdefault(history, {}).setdefault(d, {})[f"{name}_power"] = \
+            energy - leakage[state] * 1e-9 * window * 1e-9 * 1e12
+    return out
+
+
+def capture_power(captures: list, leakage: dict[tuple[int, int, int], float], clk_rise_pj: float, load_pf: float,
+                  vdd: float) -> list[tuple[dict[str, str], float]]:
+    """Per capturing edge: (which way each output went, the outputs' internal energy
+    together, pJ).  A power tool adds, for that edge, the CLK pin's rise_power and each
+    output's internal power and 1/2 C_load VDD^2 (switching): so the outputs' internal
+    energies add up to the edge's supply energy less leakage (as in clk_power), less
+    the CLK pin's rise_power (the bench's, the mean over D, as the Liberty has one
+    table), less 1/2 C_load VDD^2 per output edge.  Only their sum is physical: how a
+    file shares it among the outputs is its own convention."""
+    out = []
+    for energy, window, state, dirs in captures:
+        internal = (energy - leakage[state] * 1e-9 * window * 1e-9 * 1e12 - clk_rise_pj
+                    - len(dirs) * 0.5 * load_pf * vdd * vdd)
+        out.append((dirs, internal))
     return out
 
 
@@ -441,7 +536,7 @@ def unit_of(lib: FfLib, arcs: dict[str, dict[str, float]]) -> float:
     """The constraint session's time unit: the slowest clk->Q, at least UNIT_RAMPS input ramps."""
     s = scale(lib)
     return max(max(x for a in arcs.values() for k, x in a.items() if k.startswith("cell_")),
-               UNIT_RAMPS * max(s.up, s.down))
+               UNIT_RAMPS * s.longest_ramp())
 
 
 # ------------------------------------------------------------------ the leakage session
@@ -461,8 +556,8 @@ def leakage_deck(lib: FfLib, netlist: Path) -> str:
     for st in STATES:
         c, d, q = st
         tag = _state_tag(st)
-        clk = pwl(edges(0.0, [(at.e[0], s.up, v)] + ([] if c else [(at.f[0], s.down, 0.0)])))
-        dd = pwl(edges(q * v, [] if d == q else [(at.t_d[0], s.up if d else s.down, d * v)]))
+        clk = s.clock([at.e[0]], [] if c else [at.f[0]])
+        dd = pwl(edges(q * v, [] if d == q else [(at.t_d[0], s.d_ramp(bool(d)), d * v)]))
         blocks.append(_flop(lib, ports, tag, f"state {CLOCK}={c} {DATA}={d} Q={q}", clk, dd, s.load))
         meas += [f"meas tran {tag}_i_early find i(V{tag}dd) at={LEAK_EARLY_S:g}",
                  f"meas tran {tag}_i_end find i(V{tag}dd) at={LEAK_END_S:g}"]
@@ -508,7 +603,7 @@ class ConstraintTimes:
 def constraint_times(lib: FfLib, unit: float) -> ConstraintTimes:
     u = unit
     return ConstraintTimes(u, u, 3 * u, 6 * u, 10 * u, -BISECT_SPAN_UNITS * u, BISECT_SPAN_UNITS * u,
-                           point(lib).slew / CONSTRAINT_STEPS_PER_SLEW)
+                           _tstep(lib, CONSTRAINT_STEPS_PER_SLEW))
 
 
 def _sec(ns: float) -> str:
@@ -518,15 +613,15 @@ def _sec(ns: float) -> str:
 def _constraint_d(s: Scale, ct: ConstraintTimes, tag: str) -> tuple[list[tuple[float, float]], float, float, float]:
     """A constraint instance's D: the points before the tested edge, and the tested
     edge's lead (start to threshold crossing), duration and final level."""
-    kind, d = CONSTRAINT_CASES[tag]
+    kind, d, history = CONSTRAINT_CASES[tag]
     v, rising = s.vdd, d == "rise"
     before, after = (0.0, v) if rising else (v, 0.0)
-    if kind == "setup":        # D starts at the value the tested edge must replace
+    if kind == "setup" or history == "settled":   # D starts at its value before the tested edge
         fixed = [(0.0, before)]
     else:                      # D starts at the other value (captured at c1), then moves to `before`,
         prep = ct.c1 + HOLD_PREP_UNITS * ct.unit        # which the tested edge must capture
-        fixed = edges(after, [(prep, s.down if rising else s.up, before)])
-    return fixed, s.lead(rising), s.up if rising else s.down, after
+        fixed = edges(after, [(prep, s.d_ramp(not rising), before)])
+    return fixed, s.lead(rising), s.d_ramp(rising), after
 
 
 def _offset_sign(tag: str) -> int:
@@ -534,39 +629,46 @@ def _offset_sign(tag: str) -> int:
     return -1 if CONSTRAINT_CASES[tag][0] == "setup" else 1
 
 
-def _q_rises(tag: str) -> bool:
-    """Whether BISECT_OUTPUT rises on the tested edge of a constraint instance."""
-    kind, d = CONSTRAINT_CASES[tag]
-    captured = (d == "rise") if kind == "setup" else (d == "fall")   # hold: D leaves the captured value
-    return captured == FOLLOWS[BISECT_OUTPUT]
+def _captured(tag: str) -> int:
+    """The value the tested edge of a constraint instance must capture."""
+    kind, d, _ = CONSTRAINT_CASES[tag]
+    return int(d == "rise") if kind == "setup" else int(d == "fall")   # hold: D leaves the captured value
 
 
 def constraints_deck(lib: FfLib, netlist: Path, unit: float, tags: tuple[str, ...]) -> str:
     ports = B.subckt_ports(netlist, CELL)
-    s, ct, pct = scale(lib), constraint_times(lib, unit), lib.pct
+    s, ct, pct, v = scale(lib), constraint_times(lib, unit), lib.pct, lib.vdd
     c2_th = s.clk_th(ct.c2)
-    clk = s.clock([ct.c1, ct.c2], [ct.c1_fall])
-    out = BISECT_OUTPUT.lower()
+    clocks = {"edge": s.clock([ct.c1, ct.c2], [ct.c1_fall]), "settled": s.clock([ct.c2], [])}
     blocks, init, ref, judge, first, step, report = [], [], [], [], [], [], []
     for tag in tags:
-        kind, d = CONSTRAINT_CASES[tag]
+        kind, d, history = CONSTRAINT_CASES[tag]
         fixed, lead, ramp, after = _constraint_d(s, ct, tag)
         start = c2_th + _offset_sign(tag) * ct.hi - lead
         if min(start, c2_th + _offset_sign(tag) * ct.lo - lead) <= fixed[-1][0]:
             raise BenchError(f"constraint {tag}: D's tested edge overlaps its preparation")
-        blocks.append(_flop(lib, ports, tag, f"{kind}, D {d}s", clk,
-                            pwl(fixed + [(start, fixed[-1][1]), (start + ramp, after)]), s.load))
-        rises = _q_rises(tag)
-        vth = num(pct["output_threshold_pct_rise" if rises else "output_threshold_pct_fall"] / 100 * lib.vdd)
-        cmp = "gt" if rises else "lt"
+        # settled: the outputs start at the value the tested edge replaces
+        blocks.append(_flop(lib, ports, tag, f"{kind}, D {d}s, {history} start", clocks[history],
+                            pwl(fixed + [(start, fixed[-1][1]), (start + ramp, after)]), s.load,
+                            1 - _captured(tag) if history == "settled" else None))
         init += [f"let lo_{tag} = {_sec(ct.lo)}", f"let hi_{tag} = {_sec(ct.hi)}", f"let mid_{tag} = hi_{tag}"]
-        init += [f"let {name}_{tag} = 0" for name in ("ref", "tchk", "pass", "fails", "first", "ta", "tb")]
-        ref += [f"meas tran tref_{tag} when v({out}_{tag})={vth} td={num(ct.c2)}n {'rise' if rises else 'fall'}=1",
-                f"let ref_{tag} = tref_{tag} - {_sec(c2_th)}",
-                f"let tchk_{tag} = {_sec(c2_th)} + {1 + PUSH_OUT:g} * ref_{tag}"]
-        judge += [f"  meas tran qchk_{tag} find v({out}_{tag}) at=$&tchk_{tag}",
-                  f"  meas tran qend_{tag} find v({out}_{tag}) at={num(ct.stop)}n",
-                  f"  let pass_{tag} = (qchk_{tag} {cmp} {vth}) * (qend_{tag} {cmp} {vth})",
+        init += [f"let {name}_{tag} = 0" for name in ("pass", "fails", "first", "ta", "tb")]
+        checks = []
+        for o in lib.outputs:
+            node, oo = f"{o.lower()}_{tag}", f"{o.lower()}_{tag}"
+            rises = _captured(tag) == FOLLOWS[o]
+            vth = num(pct["output_threshold_pct_rise" if rises else "output_threshold_pct_fall"] / 100 * v)
+            end = num((1 - END_BAND) * v if rises else END_BAND * v)
+            cmp = "gt" if rises else "lt"
+            init += [f"let ref_{oo} = 0", f"let tchk_{oo} = 0"]
+            ref += [f"meas tran tref_{oo} when v({node})={vth} td={num(ct.c2)}n {'rise' if rises else 'fall'}=1",
+                    f"let ref_{oo} = tref_{oo} - {_sec(c2_th)}",
+                    f"let tchk_{oo} = {_sec(c2_th)} + {1 + PUSH_OUT:g} * ref_{oo}"]
+            judge += [f"  meas tran chk_{oo} find v({node}) at=$&tchk_{oo}",
+                      f"  meas tran end_{oo} find v({node}) at={num(ct.stop)}n"]
+            checks += [f"(chk_{oo} {cmp} {vth})", f"(end_{oo} {cmp} {end})"]
+            report.append(f"echo ff_{oo}_ref = $&ref_{oo}")
+        judge += [f"  let pass_{tag} = {' * '.join(checks)}",
                   f"  if pass_{tag} gt 0", f"    let hi_{tag} = mid_{tag}", "  else",
                   f"    let lo_{tag} = mid_{tag}", f"    let fails_{tag} = fails_{tag} + 1", "  end"]
         first.append(f"let first_{tag} = pass_{tag}")
@@ -576,33 +678,38 @@ def constraints_deck(lib: FfLib, netlist: Path, unit: float, tags: tuple[str, ..
                  f"  let tb_{tag} = ta_{tag} + {_sec(ramp)}",
                  f"  alter @v{tag}d[pwl] = [ " + " ".join(f"{_sec(t)} {num(x)}" for t, x in fixed)
                  + f" $&ta_{tag} {num(fixed[-1][1])} $&tb_{tag} {num(after)} ]"]
-        report += [f"echo ff_{tag}_{name} = $&{name}_{tag}" for name in ("lo", "hi", "ref", "fails", "first")]
+        report += [f"echo ff_{tag}_{name} = $&{name}_{tag}" for name in ("lo", "hi", "fails", "first")]
     return B.template("ff_constraints.sp").format(
         **_header(lib, netlist, "setup and hold: " + ", ".join(tags)), instances="\n".join(blocks), unit=num(unit),
-        unit_ramps=UNIT_RAMPS, c1=num(ct.c1), c2=num(ct.c2), lo=num(ct.lo), hi=num(ct.hi), q=BISECT_OUTPUT,
-        q_pct=num(pct["output_threshold_pct_rise"]), push=num(1 + PUSH_OUT), c_stop=num(ct.stop),
-        init="\n".join(init), tstep=num(ct.tstep), tstop=num(ct.stop + 10 * ct.tstep), ref="\n".join(ref),
-        judge="\n".join(judge), first="\n".join(first), steps=BISECT_STEPS, step="\n".join(step),
-        report="\n".join(report))
+        unit_ramps=UNIT_RAMPS, c1=num(ct.c1), c2=num(ct.c2), lo=num(ct.lo), hi=num(ct.hi),
+        q_pct=num(pct["output_threshold_pct_rise"]), push=num(1 + PUSH_OUT), end_pct=num(100 * END_BAND),
+        c_stop=num(ct.stop), init="\n".join(init), tstep=num(ct.tstep), tstop=num(ct.stop + 10 * ct.tstep),
+        ref="\n".join(ref), judge="\n".join(judge), first="\n".join(first), steps=BISECT_STEPS,
+        step="\n".join(step), report="\n".join(report))
 
 
-def run_constraints(lib: FfLib, netlist: Path, folder: Path, unit: float, tags: tuple[str, ...]) -> tuple[dict, Path]:
-    """One constraint session: {constraints, refs, bracket} of its instances, and the deck."""
+@dataclass
+class Bisected:
+    value: float                    # ns: the middle of the final bracket
+    bracket: float                  # ns: its width
+    refs: dict[str, float]          # output -> its reference clk->Q (ns), D at the safe end
+
+
+def run_constraints(lib: FfLib, netlist: Path, folder: Path, unit: float,
+                    tags: tuple[str, ...]) -> tuple[dict[str, Bisected], Path]:
+    """One constraint session: each instance's result, and the deck."""
     name = f"ff_{'_'.join(tags)}_{lib.corner}"
     r = B.run_ngspice(constraints_deck(lib, netlist, unit, tags), folder, name)
     ct = constraint_times(lib, unit)
-    cons, refs, bracket = {}, {}, 0.0
+    out = {}
     for tag in tags:
-        key = CONSTRAINT_CASES[tag]
         lo, hi = r.get(f"ff_{tag}_lo") * 1e9, r.get(f"ff_{tag}_hi") * 1e9
         if r.get(f"ff_{tag}_first") != 1:
             raise BenchError(f"{r.deck}: constraint {tag} fails at its safe end, {num(ct.hi)} ns")
         if r.get(f"ff_{tag}_fails") < 1 or abs(lo - ct.lo) < 1e-9 * unit:
             raise BenchError(f"{r.deck}: constraint {tag} passes down to the range's unsafe end, {num(ct.lo)} ns")
-        cons[key] = (lo + hi) / 2
-        refs[tag] = r.get(f"ff_{tag}_ref") * 1e9
-        bracket = max(bracket, hi - lo)
-    return dict(constraints=cons, refs=refs, bracket=bracket), r.deck
+        out[tag] = Bisected((lo + hi) / 2, hi - lo, {o: r.get(f"ff_{o.lower()}_{tag}_ref") * 1e9 for o in lib.outputs})
+    return out, r.deck
 
 
 # ------------------------------------------------------------------ one corner
@@ -612,15 +719,23 @@ class FfMeasured:
     active_edge: str                              # "rising"
     follows: dict[str, bool]                      # output -> takes D's value
     arcs: dict[str, dict[str, float]]             # output -> cell_rise, ... (ns)
-    clk_caps: dict[str, float]                    # pF
-    clk_power: dict[int, dict[str, float]]        # D -> rise_power, fall_power (pJ)
+    clk_caps: dict[str, dict[str, float]]         # history -> capacitance, rise_, fall_ (pF, the mean over D)
+    clk_power: dict[str, dict[int, dict[str, float]]]   # history -> D -> rise_power, fall_power (pJ)
+    captures: list[tuple[dict[str, str], float]]  # per capturing edge: output -> rise|fall, their internal pJ
     tstep: float                                  # ns: the arcs session's time step
-    constraints: dict[tuple[str, str], float]     # (setup|hold, rise|fall) -> ns
-    refs: dict[str, float]                        # constraint tag -> its reference clk->Q (ns)
-    bracket: float                                # ns: the widest final bisection bracket
+    arcs_settled: dict[str, dict[str, float]]     # output -> cell_rise, cell_fall from a settled start (ns)
+    bisected: dict[str, Bisected]                 # constraint tag -> its result
     unit: float                                   # ns: the constraint session's time unit
     leakage: dict[tuple[int, int, int], float]    # (CLK, D, Q) -> nW
     decks: list[Path] = field(default_factory=list)
+
+    def constraint(self, kind: str, d: str) -> dict[str, Bisected]:
+        """history -> the bisected setup or hold for D's edge d."""
+        return {h: self.bisected[tag] for tag, (k, dd, h) in CONSTRAINT_CASES.items() if (k, dd) == (kind, d)}
+
+    @property
+    def bracket(self) -> float:
+        return max(b.bracket for b in self.bisected.values())
 
 
 def measure(lib: FfLib, netlist: Path, folder: Path) -> FfMeasured:
@@ -635,10 +750,23 @@ def measure(lib: FfLib, netlist: Path, folder: Path) -> FfMeasured:
         later = ex.submit(run_constraints, lib, netlist, folder / "constraints", unit, CONSTRAINT_SESSIONS[1])
         first, first_path = run_constraints(lib, netlist, folder / "constraints", unit, CONSTRAINT_SESSIONS[0])
         second, second_path = later.result()
-    cons = {k: {**first[k], **second[k]} for k in ("constraints", "refs")}
+    bis = {**first, **second}
     power = clk_power(arcs.pop("clk_supply"), leakage)
-    return FfMeasured(lib.corner, **arcs, clk_power=power, **cons, bracket=max(first["bracket"], second["bracket"]),
-                      unit=unit, leakage=leakage, decks=[arcs_path, leak_path, first_path, second_path])
+    clk_rise = sum(pw["rise_power"] for pw in power["edge"].values()) / len(power["edge"])   # as t's captures
+    captures = capture_power(arcs.pop("captures"), leakage, clk_rise, point(lib).load, lib.vdd)
+    return FfMeasured(lib.corner, **arcs, clk_power=power, captures=captures, arcs_settled=settled_arcs(lib, bis),
+                      bisected=bis, unit=unit, leakage=leakage, decks=[arcs_path, leak_path, first_path, second_path])
+
+
+def settled_arcs(lib: FfLib, bis: dict[str, Bisected]) -> dict[str, dict[str, float]]:
+    """clk->Q from a settled start: the references of the settled hold instances (D at its
+    value since the start, changing only u after the edge)."""
+    out: dict[str, dict[str, float]] = {o: {} for o in lib.outputs}
+    for tag, (kind, _, history) in CONSTRAINT_CASES.items():
+        if kind == "hold" and history == "settled":
+            for o, ref in bis[tag].refs.items():
+                out[o]["cell_rise" if _captured(tag) == FOLLOWS[o] else "cell_fall"] = ref
+    return out
 
 
 # ------------------------------------------------------------------ comparing
@@ -672,12 +800,23 @@ def when_states(lib: FfLib, when: str) -> list[tuple[int, int, int]]:
     return out
 
 
+def _ranged(row, entry: str, where: str, value: float, figures: list[float], tolerance) -> Row:
+    """A row judging `value` against the range of the bench's figures (its two clock
+    histories): the middle, allowed half the range plus the rule's tolerance there."""
+    lo, hi = min(figures), max(figures)
+    mid = (lo + hi) / 2
+    tol, why = tolerance(mid)
+    if hi > lo:
+        why = f"{why} beyond the clock-history range {num(lo)}..{num(hi)}"
+    return row(entry, where, value, mid, tol + (hi - lo) / 2, why)
+
+
 def compare(lib: FfLib, m: FfMeasured) -> list[Row]:
     """Every entry of the flip-flop in `lib` that the bench measured, as a row."""
     if lib.corner != m.corner:
         raise BenchError(f"{lib.path} is corner {lib.corner}, the measurement {m.corner}")
     p, corner = point(lib), lib.corner
-    at = f"CLK {num(p.slew)} ns, load {num(p.load)} pF"
+    at = p.label
     edge = m.active_edge
     row = lambda entry, where, value, bench, tol=None, why=WORDS: Row(entry, corner, where, value, bench, tol, why)
     # the words
@@ -699,45 +838,63 @@ def compare(lib: FfLib, m: FfMeasured) -> list[Row]:
     for o in lib.outputs:
         for t in lib.timing(o):
             for kind in B.TIME:
+                figures = [m.arcs[o][kind]] + ([m.arcs_settled[o][kind]] if kind in m.arcs_settled[o] else [])
                 if kind not in t.tables:
-                    rows.append(row(f"{o} {kind}", at, "(missing)", m.arcs[o][kind]))
+                    rows.append(row(f"{o} {kind}", at, "(missing)", figures[0]))
                     continue
                 value, on_grid = at_point(t.tables[kind], p)
-                tol, why = B.tolerance(kind, m.arcs[o][kind], on_grid=on_grid, tstep_ns=m.tstep)
-                rows.append(row(f"{o} {kind}", at, value, m.arcs[o][kind], tol, why))
+                rows.append(_ranged(row, f"{o} {kind}", at, value, figures, lambda x: B.tolerance(
+                    kind, x, on_grid=on_grid, tstep_ns=m.tstep)))
     # setup and hold, per D edge
-    refs = {key: m.refs[tag] for tag, key in CONSTRAINT_CASES.items()}
     for t in d_arcs:
         which = t.timing_type.split("_")[0]
         for kind, d in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            if (which, d) not in m.constraints:
-                rows.append(row(f"{DATA} {t.timing_type} {kind}", at, "(not a setup or hold)", "setup, hold"))
+            entry = f"{DATA} {t.timing_type} {kind}"
+            runs = m.constraint(which, d)
+            if not runs:
+                rows.append(row(entry, at, "(not a setup or hold)", "setup, hold"))
                 continue
-            bench = m.constraints[(which, d)]
+            figures = [b.value for b in runs.values()]
             if kind not in t.tables:
-                rows.append(row(f"{DATA} {t.timing_type} {kind}", at, "(missing)", bench))
+                rows.append(row(entry, at, "(missing)", figures[0]))
                 continue
             value, _ = at_point(t.tables[kind], p)
-            tol, why = constraint_tolerance(bench, refs[(which, d)])
-            rows.append(row(f"{DATA} {t.timing_type} {kind}", at, value, bench, tol, why))
+            ref = min(min(b.refs.values()) for b in runs.values())
+            rows.append(_ranged(row, entry, at, value, figures, lambda x: constraint_tolerance(x, ref)))
     # the CLK pin: capacitance and the energy of an edge that leaves the outputs as they are
     for kind in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        tol, why = B.tolerance(kind, m.clk_caps[kind])
-        rows.append(row(f"{CLOCK} {kind}", f"slew {num(p.slew)} ns", lib.caps[CLOCK].get(kind, "(missing)"),
-                        m.clk_caps[kind], tol, why))
+        figures = [m.clk_caps[h][kind] for h in HISTORIES]
+        if kind not in lib.caps[CLOCK]:
+            rows.append(row(f"{CLOCK} {kind}", f"CLK {num(p.clk)} ns", "(missing)", figures[0]))
+            continue
+        rows.append(_ranged(row, f"{CLOCK} {kind}", f"CLK {num(p.clk)} ns", lib.caps[CLOCK][kind], figures,
+                            lambda x: B.tolerance(kind, x)))
     if not lib.pin_power[CLOCK]:
         rows.append(row(f"{CLOCK} internal_power", "pin", "(missing)", "rise_power, fall_power"))
     for g in lib.pin_power[CLOCK]:
         ds = sorted({st[1] for st in when_states(lib, g.when)}) if g.when else [0, 1]
         for kind in ("rise_power", "fall_power"):
-            bench = sum(m.clk_power[d][kind] for d in ds) / len(ds)
-            where = f"slew {num(p.slew)} ns, {DATA} in {ds}" + (f" (when {g.when})" if g.when else "")
+            figures = [sum(m.clk_power[h][d][kind] for d in ds) / len(ds) for h in HISTORIES]
+            where = f"CLK {num(p.clk)} ns, {DATA} in {ds}" + (f" (when {g.when})" if g.when else "")
             if kind not in g.tables:
-                rows.append(row(f"{CLOCK} {kind}", where, "(missing)", bench))
+                rows.append(row(f"{CLOCK} {kind}", where, "(missing)", figures[0]))
                 continue
             value, _ = at_point(g.tables[kind], p)
-            tol = CLK_POWER_REL * abs(bench)
-            rows.append(row(f"{CLOCK} {kind}", where, value, bench, tol, f"{CLK_POWER_REL:.0%}"))
+            rows.append(_ranged(row, f"{CLOCK} {kind}", where, value, figures,
+                                lambda x: (CLK_POWER_REL * abs(x), f"{CLK_POWER_REL:.0%}")))
+    # the outputs' internal power on a capturing edge: their sum (the file's split is its own)
+    for dirs, bench in m.captures:
+        entry = " + ".join(f"{o} {d}_power" for o, d in dirs.items())
+        values = []
+        for o, d in dirs.items():
+            groups = [g for g in lib.pin_power[o] if g.related == CLOCK and f"{d}_power" in g.tables]
+            if len(groups) == 1:
+                values.append(at_point(groups[0].tables[f"{d}_power"], p)[0])
+        if len(values) != len(dirs):
+            rows.append(row(entry, at, "(missing)", bench))
+            continue
+        tol, why = B.tolerance("rise_power", bench, load_pf=p.load, vdd=lib.vdd)
+        rows.append(row(entry, at, sum(values), bench, tol, why))
     # leakage: every `when` against the mean of the states it holds in; together they must
     # cover each state once
     covered = []

@@ -6,9 +6,9 @@
 * (hold: D rises / falls after it) each capture their start value on the CLK edge at
 * {c1} ns (no initial condition: nothing before it is judged) and are tested on the edge
 * at {c2} ns.  The offset of D's threshold crossing from CLK's (positive = away from the
-* edge) is bisected between {lo} ns (fails) and {hi} ns (passes).  Pass: {q} crosses
-* {q_pct} % of VDD toward its new value within {push} x its reference clk->Q (run 0, D at
-* {hi} ns) and is still past it at {c_stop} ns.
+* edge) is bisected between {lo} ns (fails) and {hi} ns (passes).  Pass: every output
+* crosses {q_pct} % of VDD toward the captured value within {push} x its own reference
+* clk->Q (run 0, D at {hi} ns), and at {c_stop} ns is within {end_pct} % of VDD of that rail.
 .lib {model_lib} {process}
 .temp {temp}
 .include {netlist}

@@ -11,51 +11,63 @@ from ngspice's own output.
 
 What the bench reads from the Liberty file and nothing else: the operating
 conditions, the thresholds and slew derate of the header, the signal pins and
-power pins, and the indices of the clk->Q tables (the largest CLK slew sets the
-arcs' windows) and of each compared table (to interpolate at the point).  The pin
-roles are the bench's own knowledge of the cell (CLOCK, DATA, FOLLOWS), checked by
-the simulation.  Everything under test (tables, capacitances, leakages and the
-words: clock, ff group, functions, timing types and senses) is only compared
-with, so a damaged copy of the file gives the same decks (tests/test_bench.py
-asserts it).  No deck sets an initial condition: at power-up the NAND latch may
-sit between the rails, so every instance is judged only after a rising CLK edge
-has set its state.
+power pins, and table indices (the point; the largest CLK transition sets the arcs'
+windows).  The pin roles are the bench's own knowledge of the cell (CLOCK, DATA,
+FOLLOWS), checked by the simulation.  Everything under test (tables, capacitances,
+leakages and the words: clock, ff group, functions, timing types and senses) is
+only compared with, so a damaged copy of the file gives the same decks
+(tests/test_bench.py asserts it).
 
-One point per corner, the datasheet's stated one (STATED: the CLK and D slew, and
-the load on every output); three ngspice sessions per corner:
+One point per corner: the grid point nearest the datasheet's stated slew and load
+(CLK 0.07 ns, D 0.01 ns, 8 fF at 1.8 V), so no interpolation blurs a comparison.
+The clock's history moves this cell's figures (see CONSTRAINT_CASES): each timing
+figure, CLK capacitance and CLK energy is measured after a capturing edge (a running
+clock) and from a settled start (an initial condition on the outputs with CLK low,
+a long-stopped clock), and the Liberty may hold any value between the two, within
+the entry's tolerance.  Otherwise every instance starts unknown (at power-up the
+NAND latch may sit between the rails) and is judged only after a rising CLK edge.
+Four ngspice sessions per corner, at most two at a time (measure()):
   arcs (ff_arcs.sp)    instance t captures D = 0, 1, 0 on three rising CLK edges;
-                       c0 and c1 hold D at 0 or 1, so their edges after the first
-                       leave the outputs as they are.  Windows of ARC_WINDOW_SLEWS
-                       x the largest CLK slew of the tables.
-  leakage (ff_leakage.sp)  every state (CLK, D, Q), reached by its own CLK and D
-                       edges, then VDD x the supply current after LEAK_END_S.
-  constraints (ff_constraints.sp), after the arcs: time unit u = the slowest
-                       clk->Q of the arcs (at least UNIT_RAMPS input ramps);
-                       instances sr, sf, hr, hf, run 0 at the safe end (their
-                       reference clk->Q), then BISECT_STEPS runs, each halving the
-                       bracket of D's offset (ngspice `alter` of D's PWL).
-The arcs and leakage sessions run side by side (measure()).
+                       c0 and c1 hold D at 0 or 1 from an initial condition, so
+                       every edge leaves their outputs as they are (the first from
+                       a settled start).  Windows of ARC_WINDOW_SLEWS x the largest
+                       CLK transition of the tables.
+  leakage (ff_leakage.sp), beside the arcs: every state (CLK, D, Q), reached by its
+                       own CLK and D edges, then VDD x the supply current after
+                       LEAK_END_S (gear integration).
+  setup, hold (ff_constraints.sp), two sessions side by side after the arcs: time
+                       unit u = the slowest clk->Q of the arcs (at least UNIT_RAMPS
+                       input ramps); per D edge an instance from each history; run
+                       0 at the safe end (each output's reference clk->Q), then
+                       BISECT_STEPS runs, each halving the bracket of D's offset
+                       (ngspice `alter` of D's PWL).
 Measured:
   active edge       the CLK edge after which the outputs of t change -> timing_type
-                    rising_edge on Q and QB, setup_rising/hold_rising on D,
-                    ff clocked_on "CLK", clock true on CLK (false on D)
-  next_state        the value the outputs of t take is D's at that edge -> "D";
-                    Q follows it, QB its complement -> functions IQ and IQN
+                    rising_edge on Q and QB, setup_rising/hold_rising on D, ff
+                    clocked_on "CLK", clock true on CLK (false on D)
+  next_state        the outputs of t take D's value at that edge -> "D"; Q follows
+                    it, QB its complement -> functions IQ and IQN
   timing_sense      Q rises on one edge and falls on another -> non_unate
-  cell_rise/fall    CLK at input_threshold_pct_rise to the output at output_threshold_pct_*
+  cell_rise/fall    CLK at input_threshold_pct_rise to the output at
+                    output_threshold_pct_* (settled: the settled hold instances'
+                    references)
   *_transition      the output between the slew thresholds, over slew_derate
-  setup, hold       per D edge: the offset of D's threshold crossing from CLK's at
-                    which Q's clk->Q has grown by PUSH_OUT over its reference, and
-                    Q ends at the captured value (setup: D before the edge; hold:
-                    D after it; positive = away from the edge)
+  setup, hold       per D edge: the offset of D's threshold crossing from CLK's
+                    (setup: D before the edge; hold: after it; positive = away
+                    from the edge) down to which every output still crosses its
+                    output threshold within 1 + PUSH_OUT of its reference clk->Q
+                    and ends within END_BAND of the captured value's rail
   CLK capacitance   charge from the CLK source over its rise (fall) window / VDD
-                    on an edge that leaves the outputs as they are; capacitance
-                    the mean of the two; the mean over D = 0 and D = 1
-  CLK rise/fall_power  energy from VDD over the window of a CLK edge that leaves
-                    the outputs as they are (D held), less the window x the static
-                    power of the state it leads to (the leakage session); per D,
-                    compared per `when` group (no `when`: the mean over D)
-  leakage[when]     every (CLK, D, Q); cell_leakage_power the mean over the 8
+                    on an edge that leaves the outputs as they are, the mean over
+                    D = 0 and 1; capacitance the mean of the two
+  CLK rise/fall_power  energy from VDD over that window, less the window x the
+                    static power of the state it leads to (not the current at
+                    the window's end: clk_power); per `when` group (none: the
+                    mean over D)
+  output power      per capturing edge of t, the outputs' internal energies
+                    together (capture_power): only their sum is physical
+  leakage[when]     the mean over the (CLK, D, Q) states the `when` holds in;
+                    cell_leakage_power the mean over all 8
 """
 from __future__ import annotations
 
@@ -770,10 +782,14 @@ def settled_arcs(lib: FfLib, bis: dict[str, Bisected]) -> dict[str, dict[str, fl
 
 
 # ------------------------------------------------------------------ comparing
-# Tolerances (|Liberty - bench| allowed) beyond bench_inv's (times, power, capacitance,
-# leakage: bench_inv.tolerance).  A constraint is judged against the clk->Q it protects:
+# Tolerances (|Liberty - bench| allowed, beyond the clock-history range where there is
+# one) besides bench_inv's (times, power, capacitance, leakage: bench_inv.tolerance).
+# A constraint is judged against the clk->Q it protects.  Its conditions are not all in
+# the file: the load on the outputs while it is bisected (here the point's, 8 fF) moves
+# it by up to 7 ps at 1.8 V and 6 ns at 0.5 V between 4 and 8 fF (2 % and 1.2 % of clk->Q).
 CONSTRAINT_REL = 0.05          # 5 % of the constraint ...
-CONSTRAINT_FLOOR_REF = 0.02    # ... or 2 % of its reference clk->Q (4.8 ps at 1.8 V, 6.7 ns at 0.5 V)
+CONSTRAINT_FLOOR_REF = 0.02    # ... or 2 % of its reference clk->Q (6.7 ps at 1.8 V, 10 ns at 0.5 V):
+                               # a factor 2 on setup D-rise (-22 ps, -64 ns) is 3x and 6x outside
 CLK_POWER_REL = 0.02           # the CLK pin's energies, as bench_inv.POWER_REL (no load: no floor)
 WORDS = "equal"
 

@@ -587,7 +587,23 @@ def test_ff_tolerances_at_their_limits(ff_bench, corner, side, where, caught):
 
 
 def test_ff_tolerances_as_stated():
-    assert (F.CONSTRAINT_REL, F.CONSTRAINT_FLOOR_REF, F.CLK_POWER_REL, F.PUSH_OUT) == (0.05, 0.02, 0.02, 0.10)
+    assert (F.CONSTRAINT_REL, F.CONSTRAINT_FLOOR_REF, F.CLK_POWER_REL, F.PUSH_OUT, F.END_BAND) == \
+        (0.05, 0.02, 0.02, 0.10, 0.10)
+
+
+@pytest.mark.parametrize("corner", F.CORNERS)
+def test_ff_point_is_a_grid_point_of_every_compared_table(ff_bench, corner):
+    """The point is the grid point nearest the datasheet's stated slew and load, per
+    variable: no comparison goes through an interpolation."""
+    lib = ff_bench["libs"][corner]
+    p = F.point(lib)
+    slew, load = F.STATED[corner]
+    assert (p.clk, p.data, p.load) == {"tt_025C_1v80": (0.07, 0.01, 0.008), "tt_025C_0v50": (70, 10, 0.008)}[corner]
+    assert p.load == load and min(p.clk, p.data) <= slew <= max(p.clk, p.data)
+    tables = [tab for t in lib.timings if t.timing_type != "min_pulse_width" for tab in t.tables.values()]
+    tables += [tab for pin in ("CLK", "Q", "QB") for g in lib.pin_power[pin] for tab in g.tables.values()]
+    assert len(tables) == 2 * 4 + 2 * 2 + 2 + 2 * 2
+    assert all(F.at_point(tab, p)[1] for tab in tables)
 
 
 def test_ff_words_must_be_equal():

@@ -4,10 +4,11 @@
 * CLK rises at {e1}, {e2}, {e3} ns and falls at {f1}, {f2}, {f3} ns: windows of {window} ns,
 * {window_slews} x the largest CLK slew of the clk->Q tables.  Instance t: D = 0, 1, 0 from
 * 0, {t_d1}, {t_d2} ns, so a rising-edge flop captures 0, 1, 0 at e1, e2, e3 (a falling-edge
-* one would change after f2 and f3 instead).  Instances c0, c1: D held at 0 or 1, so
-* every edge after e1 leaves the outputs as they are: the CLK pin's own energy and charge.
-* No initial condition: before e1 the latch may sit between the rails, and nothing
-* before e1 is measured.
+* one would change after f2 and f3 instead); t has no initial condition (before e1 its
+* latch may sit between the rails) and nothing of it before e1 is measured.  Instances
+* c0, c1: D held at 0 or 1, the outputs from an initial condition at D's value, so every
+* edge leaves them as they are (the CLK pin's own energy and charge): e1 and f1 from a
+* settled start, e2 and f2 after a full clock cycle.
 .lib {model_lib} {process}
 .temp {temp}
 .include {netlist}

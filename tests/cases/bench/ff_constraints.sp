@@ -2,10 +2,11 @@
 * The flip-flop bench, setup and hold (tests/bench_ff.py fills this template; nothing
 * here comes from probefabric.liberty).  Models: {model_lib} section {process}.
 * Time unit u = {unit} ns: the slowest clk->Q of the arcs session, at least {unit_ramps}
-* input ramps.  Instances sr, sf (setup: D rises / falls before the CLK edge) and hr, hf
-* (hold: D rises / falls after it) each capture their start value on the CLK edge at
-* {c1} ns (no initial condition: nothing before it is judged) and are tested on the edge
-* at {c2} ns.  The offset of D's threshold crossing from CLK's (positive = away from the
+* input ramps.  Instances s* (setup: D rises / falls before the CLK edge) and h* (hold:
+* D rises / falls after it), each tested on the CLK edge at {c2} ns.  Those tagged r or f
+* capture their start value on a CLK edge at {c1} ns (no initial condition: nothing before
+* it is judged); those tagged rs or fs start settled, from an initial condition on the
+* outputs with CLK low until the tested edge.  The offset of D's threshold crossing from CLK's (positive = away from the
 * edge) is bisected between {lo} ns (fails) and {hi} ns (passes).  Pass: every output
 * crosses {q_pct} % of VDD toward the captured value within {push} x its own reference
 * clk->Q (run 0, D at {hi} ns), and at {c_stop} ns is within {end_pct} % of VDD of that rail.

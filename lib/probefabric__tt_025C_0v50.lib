@@ -1,7 +1,7 @@
 library ("probefabric__tt_025C_0v50") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 0.5 V.  Do not edit: regenerate. */
   /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
-  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 10, 70, 500 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4000 ns), less the final state's leakage, less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 70 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -250 and 500 ns, each end widened by half the two ramps, a resolution of 382.487 to 1180.01 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (488.281 ps resolution) at transition 10 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
+  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 10, 70, 500 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4000 ns), less the final state's leakage (its leakage_power below times the window), less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 70 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -250 and 500 ns, each end widened by half the two ramps, a resolution of 382.487 to 1180.01 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (488.281 ps resolution) at transition 10 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -181,7 +181,7 @@ library ("probefabric__tt_025C_0v50") {
                  "0.000578136, 0.000642851, 0.000770911, 0.00102453, 0.00152812, 0.00253101, 0.0042826", \
                  "0.000573091, 0.000637521, 0.000765257, 0.00101854, 0.00152206, 0.00252522, 0.00427735", \
                  "0.000567431, 0.000631621, 0.000759117, 0.00101235, 0.0015159, 0.0025193, 0.00427195", \
-                 "0.000562791, 0.000626872, 0.000754236, 0.00100732, 0.00151084, 0.00251444, 0.00426735", \
+                 "0.000562792, 0.000626872, 0.000754236, 0.00100732, 0.00151084, 0.00251444, 0.00426735", \
                  "0.000560947, 0.000624797, 0.000751857, 0.00100467, 0.00150799, 0.00251149, 0.0042647", \
                  "0.000563126, 0.000626624, 0.000753358, 0.00100553, 0.00150843, 0.00251163, 0.00426463");
         }
@@ -354,10 +354,10 @@ library ("probefabric__tt_025C_0v50") {
   }
   cell (saff_nand_1) {
     area : 25.1804;
-    cell_leakage_power : 0.006757;
+    cell_leakage_power : 0.00675713;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.004736;
+      value : 0.004737;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
@@ -425,11 +425,11 @@ library ("probefabric__tt_025C_0v50") {
       internal_power () {
         rise_power (pf_ff_3_p) {
           index_1 ("10, 70, 500");
-          values("0.000339677, 0.00033726, 0.000332583");
+          values("0.000350135, 0.000347755, 0.000343227");
         }
         fall_power (pf_ff_3_p) {
           index_1 ("10, 70, 500");
-          values("0.00180355, 0.00179772, 0.00176368");
+          values("0.00188957, 0.00188552, 0.00186672");
         }
       }
     }
@@ -518,16 +518,16 @@ library ("probefabric__tt_025C_0v50") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000592465, 0.00059357, 0.000595348, 0.000598115, 0.000601744, 0.000605479, 0.000608264", \
-                 "0.000592815, 0.000593757, 0.000595641, 0.00059844, 0.000602026, 0.000605796, 0.000607502", \
-                 "0.000508832, 0.000589592, 0.000589058, 0.000556824, 0.000578518, 0.000615973, 0.000603657");
+          values("0.000591232, 0.000592272, 0.000594079, 0.000596847, 0.000600439, 0.000604177, 0.000606877", \
+                 "0.000591476, 0.000592484, 0.000594304, 0.000597086, 0.000600694, 0.000604491, 0.000607191", \
+                 "0.000591888, 0.0005929, 0.000594708, 0.00059747, 0.000601075, 0.000604805, 0.000607705");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0005703, 0.000571243, 0.000572906, 0.000575417, 0.000578686, 0.000581988, 0.000584406", \
-                 "0.000568473, 0.000569582, 0.000571125, 0.000573694, 0.000576973, 0.000580314, 0.000582811", \
-                 "0.000577975, 0.000646197, 0.000527804, 0.000598955, 0.000583372, 0.000582902, 0.000587972");
+          values("0.00056896, 0.000569965, 0.0005716, 0.00057411, 0.000577353, 0.000580698, 0.000583073", \
+                 "0.000567185, 0.000568227, 0.000569867, 0.000572382, 0.000575647, 0.000579012, 0.000581412", \
+                 "0.000571084, 0.000571991, 0.000573634, 0.000576146, 0.000579416, 0.000582776, 0.000585351");
         }
       }
     }
@@ -575,16 +575,16 @@ library ("probefabric__tt_025C_0v50") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.0005703, 0.000571243, 0.000572906, 0.000575417, 0.000578686, 0.000581988, 0.000584406", \
-                 "0.000568473, 0.000569582, 0.000571125, 0.000573694, 0.000576973, 0.000580314, 0.000582811", \
-                 "0.000577975, 0.000646197, 0.000527804, 0.000598955, 0.000583372, 0.000582902, 0.000587972");
+          values("0.00056896, 0.000569965, 0.0005716, 0.00057411, 0.000577353, 0.000580698, 0.000583073", \
+                 "0.000567185, 0.000568227, 0.000569867, 0.000572382, 0.000575647, 0.000579012, 0.000581412", \
+                 "0.000571084, 0.000571991, 0.000573634, 0.000576146, 0.000579416, 0.000582776, 0.000585351");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("10, 70, 500");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.000592465, 0.00059357, 0.000595348, 0.000598115, 0.000601744, 0.000605479, 0.000608264", \
-                 "0.000592815, 0.000593757, 0.000595641, 0.00059844, 0.000602026, 0.000605796, 0.000607502", \
-                 "0.000508832, 0.000589592, 0.000589058, 0.000556824, 0.000578518, 0.000615973, 0.000603657");
+          values("0.000591232, 0.000592272, 0.000594079, 0.000596847, 0.000600439, 0.000604177, 0.000606877", \
+                 "0.000591476, 0.000592484, 0.000594304, 0.000597086, 0.000600694, 0.000604491, 0.000607191", \
+                 "0.000591888, 0.0005929, 0.000594708, 0.00059747, 0.000601075, 0.000604805, 0.000607705");
         }
       }
     }

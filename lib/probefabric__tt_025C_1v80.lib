@@ -1,7 +1,7 @@
 library ("probefabric__tt_025C_1v80") {
   /* Written by probefabric.liberty from ngspice on the Magic-extracted (R+C) netlists; corner tt, 25 C, 1.8 V.  Do not edit: regenerate. */
   /* Delays 50 %/50 %, transitions 20 %-80 % (slew_derate_from_library 1), linear input ramps. Power: internal energy = energy from VPWR over the output transition, less the final state's leakage, less 1/2 C_load VDD^2 on each output edge (rise and fall). Pin capacitance: charge from the input source over its rise (fall) / VDD; capacitance is the mean of the two. Leakage: VDD x supply current per input state; cell_leakage_power is the mean over states. */
-  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 0.01, 0.07, 0.5 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4 ns), less the final state's leakage, less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 0.07 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -0.25 and 0.5 ns, each end widened by half the two ramps, a resolution of 0.382487 to 1.18001 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (0.488281 ps resolution) at transition 0.01 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
+  /* Flip-flops (cells with an ff group), on the same netlists (KLU solver), CLK and data from linear ramps (their transitions 0.01, 0.07, 0.5 ns), the state before each edge set by an earlier edge or by a nodeset on the outputs with CLK low. Arcs (rising_edge from CLK): each output loaded by the table's load, both outputs alike; delays from CLK 50 %. Output internal power (related_pin CLK): the energy from VPWR over the capturing edge's half period (4 ns), less the final state's leakage (its leakage_power below times the window), less 1/2 C_load VDD^2 on each output edge, less the CLK pin's rise_power at that transition, shared equally by the outputs (they switch together). CLK internal power: rise_power the energy of a rising edge that leaves the outputs unchanged, fall_power that of the falling edge after a rising edge, each less leakage and the mean over data 0 and 1, at load 0.004 pF. Pin capacitance at transition 0.07 ns. Setup and hold (index_1 data transition, index_2 CLK transition, data 50 % to CLK 50 %): a capture passes when every output, loaded with 0.004 pF, crosses 50 % toward the captured value within 110 % of its clock-to-output with the data long settled, and ends within 10 % of that rail; setup_rising is the least time the data may change before CLK and the new value pass, hold_rising the least time they must stay after CLK for the old value to pass (negative: the change may come that long before CLK); each by bisection, 11 transients between -0.25 and 0.5 ns, each end widened by half the two ramps, a resolution of 0.382487 to 1.18001 ps. min_pulse_width_high (low): the narrowest CLK high pulse that captures (low gap before a capturing edge), 50 % to 50 %, by the same criterion and bisection (0.488281 ps resolution) at transition 0.01 ns, the larger over capturing 0 and 1. Leakage: VDD x supply current per state of CLK, the data and the state (IQ, named by its output in `when`), the state set by a clock edge and held 100 ms (gear integration, abstol 1 fA, gmin 1e-18 S; the current then agrees with the one at half the hold to 1 fW). */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -425,11 +425,11 @@ library ("probefabric__tt_025C_1v80") {
       internal_power () {
         rise_power (pf_ff_3_p) {
           index_1 ("0.01, 0.07, 0.5");
-          values("0.00656691, 0.00646431, 0.00628192");
+          values("0.00656747, 0.00646486, 0.00628261");
         }
         fall_power (pf_ff_3_p) {
           index_1 ("0.01, 0.07, 0.5");
-          values("0.0279979, 0.0276801, 0.0279408");
+          values("0.0283364, 0.0280263, 0.028355");
         }
       }
     }
@@ -518,16 +518,16 @@ library ("probefabric__tt_025C_1v80") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00826906, 0.00829139, 0.00833081, 0.00838795, 0.00846149, 0.00854006, 0.00861044", \
-                 "0.00827077, 0.00829283, 0.0083318, 0.00838877, 0.00846212, 0.00854105, 0.00861197", \
-                 "0.0082277, 0.00825094, 0.00828513, 0.00833904, 0.00840664, 0.00848223, 0.00855431");
+          values("0.00826884, 0.00829116, 0.00833058, 0.00838773, 0.00846126, 0.00853983, 0.00861021", \
+                 "0.00827056, 0.00829261, 0.00833158, 0.00838855, 0.0084619, 0.00854083, 0.00861175", \
+                 "0.0082274, 0.00825062, 0.00828482, 0.00833873, 0.00840632, 0.00848192, 0.00855401");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00826776, 0.00828981, 0.00832563, 0.00838107, 0.00844938, 0.00852174, 0.00858744", \
-                 "0.00823942, 0.00826199, 0.00829655, 0.00835164, 0.0084204, 0.00849321, 0.00855945", \
-                 "0.00823961, 0.00825969, 0.00829092, 0.00834095, 0.00840522, 0.00847721, 0.00854687");
+          values("0.00826753, 0.00828958, 0.0083254, 0.00838084, 0.00844915, 0.00852151, 0.00858721", \
+                 "0.00823919, 0.00826178, 0.00829634, 0.00835142, 0.00842018, 0.00849299, 0.00855923", \
+                 "0.00823932, 0.00825939, 0.00829062, 0.00834066, 0.00840492, 0.00847692, 0.00854658");
         }
       }
     }
@@ -575,16 +575,16 @@ library ("probefabric__tt_025C_1v80") {
         rise_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00826776, 0.00828981, 0.00832563, 0.00838107, 0.00844938, 0.00852174, 0.00858744", \
-                 "0.00823942, 0.00826199, 0.00829655, 0.00835164, 0.0084204, 0.00849321, 0.00855945", \
-                 "0.00823961, 0.00825969, 0.00829092, 0.00834095, 0.00840522, 0.00847721, 0.00854687");
+          values("0.00826753, 0.00828958, 0.0083254, 0.00838084, 0.00844915, 0.00852151, 0.00858721", \
+                 "0.00823919, 0.00826178, 0.00829634, 0.00835142, 0.00842018, 0.00849299, 0.00855923", \
+                 "0.00823932, 0.00825939, 0.00829062, 0.00834066, 0.00840492, 0.00847692, 0.00854658");
         }
         fall_power (pf_ff_3x7_p) {
           index_1 ("0.01, 0.07, 0.5");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.03");
-          values("0.00826906, 0.00829139, 0.00833081, 0.00838795, 0.00846149, 0.00854006, 0.00861044", \
-                 "0.00827077, 0.00829283, 0.0083318, 0.00838877, 0.00846212, 0.00854105, 0.00861197", \
-                 "0.0082277, 0.00825094, 0.00828513, 0.00833904, 0.00840664, 0.00848223, 0.00855431");
+          values("0.00826884, 0.00829116, 0.00833058, 0.00838773, 0.00846126, 0.00853983, 0.00861021", \
+                 "0.00827056, 0.00829261, 0.00833158, 0.00838855, 0.0084619, 0.00854083, 0.00861175", \
+                 "0.0082274, 0.00825062, 0.00828482, 0.00833873, 0.00840632, 0.00848192, 0.00855401");
         }
       }
     }

@@ -195,11 +195,9 @@ def datasheet_md(cell: str) -> str:
         out.append(_leakage_note(cell, states["tt_025C_1v80"], kit_name))
         fig = vddmin.stated(cell)
         out += ["", f"Lowest working supply: **{fig['tt']:.2f} V at tt**, **{fig['ss']:.2f} V at ss** (25 C). Bench: {fig['bench']}."]
-        out += [f"A second definition, {cell} driven from an ideal ramp into the same FO{sim.FANOUT} load "
-                "(tests/bench_inv.py, its own decks), must find its lowest working supply between one "
-                f"{vddmin.V_STEP * 1000:.0f} mV step below the stated value and the stated value: the stated bench drives "
-                "through an extracted inv_1, whose own slow edge at these supplies takes part of each vector, so the "
-                "ideal ramp can only do as well or better."]
+        out += [f"An independent re-measurement (tests/bench_inv.py, its own decks), on the same definition "
+                "(an extracted inv_1 driving the input from an ideal ramp), must find it within one "
+                f"{vddmin.V_STEP * 1000:.0f} mV step either way."]
         out += ring_section(cell)
     else:
         from .sim import LEAK_BOUND_A

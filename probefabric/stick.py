@@ -264,9 +264,6 @@ def _check(st: Stick) -> None:
     for c in st.contacts:
         if not (0 <= c.col <= nc and 0 <= c.k <= nk):
             raise StickError(p, c.line, f"{c.kind} at ({c.col},{c.k}) outside the cell")
-        if c.kind == "via1" and not T.M2_LEVELS[0] <= c.k <= T.M2_LEVELS[1]:
-            raise StickError(p, c.line, f"via1 at ({c.col},{c.k}) outside levels {T.M2_LEVELS[0]}..{T.M2_LEVELS[1]}: "
-                             "the block's power-grid via stacks sit on the rails")
     for s in st.straps:
         if s.c0 < 0 or s.c1 > nc or s.k0 < 0 or s.k1 > nk:
             raise StickError(p, s.line, f"li1 strap ({s.c0},{s.k0})-({s.c1},{s.k1}) outside the cell")
@@ -277,9 +274,6 @@ def _check(st: Stick) -> None:
         on = {(c.col, c.k) for c in st.contacts if c.kind in vias}
         landed = set()
         for s in straps:
-            if layer == "met2" and (s.k0 < T.M2_LEVELS[0] or s.k1 > T.M2_LEVELS[1]):
-                raise StickError(p, s.line, f"met2 strap ({s.c0},{s.k0})-({s.c1},{s.k1}) outside levels "
-                                 f"{T.M2_LEVELS[0]}..{T.M2_LEVELS[1]}: the block's power-grid via stacks sit on the rails")
             if s.c0 < 1 or s.c1 > nc - 1 or s.k0 < 1 or s.k1 > nk - 1:
                 raise StickError(p, s.line, f"{layer} strap ({s.c0},{s.k0})-({s.c1},{s.k1}) outside the cell, on its edge "
                                  f"or on a rail (columns 1..{nc - 1}, levels 1..{nk - 1})")

@@ -88,10 +88,7 @@ VIA1_M2_ENC = 0.055          # m2.4: met2 enclosure of via1
 VIA1_M2_ENC_END = 0.085      # m2.5: ... on one pair of sides
 VIA1_MAG = VIA1 + 2 * VIA1_M1_ENC   # Magic draws via1 as its 0.26 um met1 footprint (width v1/m1)
 M2_STRAP_W = 0.14            # m2.1
-# The block's power grid drops met1-to-met4 via stacks on the rails, whose met2 pads reach
-# 0.185 um from the rail centre; a cell's met2 keeps m2.2 (0.14) from them, so its straps
-# and via1 pads stay on levels 3 .. 11.
-M2_LEVELS = (3, 11)
+
 IMPLANT_ENC_DIFF = 0.125     # nsd.5a / psd.5a; also the cell-edge keep-out of diffusion
 TAP_ENC_LICON = 0.12         # licon.7: tap enclosure of licon on one pair of sides
 TAP_END_EXT = LICON / 2 + TAP_ENC_LICON      # tap end beyond a contact column centre

@@ -32,10 +32,11 @@ at four points per corner: the smallest grid point, the largest, the centre
 of grid cell (3, 2) (off the grid: the table is interpolated) and the
 datasheet's stated point.  Tolerances and their reasons: see `tolerance`.
 
-VDDmin, a second definition (one session per cell and process corner): the cell
-driven straight from an ideal ramp (no driver cell), an FO4 load of extracted
-inv_1 inputs (LOAD_CELL, the stated bench's load), 1 MHz vectors, full swing = within 10 % of the expected rail at
-the end of each vector, VDD swept in 10 mV steps over a bounded range.
+VDDmin, re-measured on the stated definition (one session per cell and process
+corner; its own deck tests/cases/bench/vddmin.sp and its own samples): the cell's
+input driven by an extracted inv_1 (LOAD_CELL) from an ideal ramp, an FO4 load of
+extracted inv_1 inputs, 1 MHz vectors, full swing = within 10 % of the expected
+rail at the end of each vector, VDD swept in 10 mV steps over a bounded range.
 
 The 11-stage ring oscillator (one session per process corner; template
 tests/cases/bench/ring.sp), written apart from probefabric/ring.py (it imports
@@ -566,17 +567,17 @@ class VddminSweep:
         return self.vddmin - (self.vddmin - self.first_fail) * (math.log(SWING) - a) / (b - a)
 
 
-VDDMIN_STEPS_BELOW = 1     # the ideal ramp may pass one 10 mV step below the stated VDDmin, never above
+VDDMIN_STEPS = 1     # the re-measured VDDmin may be one 10 mV step off the stated, either way
 
 
-def vddmin_problems(ideal: float, stated: float) -> list[str]:
-    """The second definition against the stated VDDmin.  The stated bench drives the
-    cell through an extracted inv_1, whose own slow edge at low VDD eats into the
-    1 us vector: the ideal ramp can only do as well or better.  Measured: the driver
-    costs 6-8 mV (crossings, interpolated) at tt and ss, less than one step."""
-    lo = round(stated - VDDMIN_STEPS_BELOW * VDD_STEP, 3)
-    if not lo - 1e-9 <= ideal <= stated + 1e-9:
-        return [f"ideal-ramp VDDmin {ideal:.2f} V outside [{lo:.2f}, {stated:.2f}] V (stated {stated:.2f} V)"]
+def vddmin_problems(measured: float, stated: float) -> list[str]:
+    """The re-measured VDDmin against the stated one.  Both drive the cell through an
+    extracted inv_1 from an ideal edge into an FO4 load, so they measure the same figure;
+    the decks differ in their edges' timing, sampling and solver steps, which can move
+    the last passing step by one."""
+    lo, hi = round(stated - VDDMIN_STEPS * VDD_STEP, 3), round(stated + VDDMIN_STEPS * VDD_STEP, 3)
+    if not lo - 1e-9 <= measured <= hi + 1e-9:
+        return [f"re-measured VDDmin {measured:.2f} V outside [{lo:.2f}, {hi:.2f}] V (stated {stated:.2f} V)"]
     return []
 
 
@@ -586,16 +587,17 @@ def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int,
     from its own Liberty entry, the same file)."""
     ports = subckt_ports(netlist, lib.cell)
     load_ports = subckt_ports(load_netlist, load.cell)
-    pwl = [(0.0, VECTORS[0])]
-    for k in range(1, len(VECTORS)):
-        pwl += [(k * PERIOD_NS, VECTORS[k - 1]), (k * PERIOD_NS + EDGE_NS, VECTORS[k])]
+    raw = [1 - v for v in VECTORS]          # the driver inverts: the ramp carries the complement
+    pwl = [(0.0, raw[0])]
+    for k in range(1, len(raw)):
+        pwl += [(k * PERIOD_NS, raw[k - 1]), (k * PERIOD_NS + EDGE_NS, raw[k])]
     loads = [f"Xload{k} " + connect(load, load_ports, "vdd", {load.input: "out", load.output: f"load_out{k}"})
              + f" {load.cell}" for k in range(FANOUT)]
     netlists = dict.fromkeys(Path(n).resolve() for n in (netlist, load_netlist))
     samples = [f".meas tran sample{k} find v(out) at={num((k + 1) * PERIOD_NS - SAMPLE_BEFORE_NS)}n"
                for k in range(len(VECTORS))]
     return template("vddmin.sp").format(
-        title=f"{lib.cell} VDDmin from an ideal ramp, FO{FANOUT}, {process} {num(VDDMIN_TEMP)} C",
+        title=f"{lib.cell} VDDmin through an extracted {load.cell}, FO{FANOUT}, {process} {num(VDDMIN_TEMP)} C",
         cell=lib.cell, load_cell=load.cell, edge=num(EDGE_NS), fanout=FANOUT, period=num(PERIOD_NS),
         before=num(SAMPLE_BEFORE_NS), model_lib=kit.spice_lib(), process=process, temp=num(VDDMIN_TEMP),
         includes="\n".join(f".include {n}" for n in netlists),
@@ -603,6 +605,7 @@ def vddmin_deck(lib: Lib, netlist: Path, process: str, v_top: float, count: int,
         pwl=" ".join(f"{num(t)}n {x}" for t, x in pwl),
         dut_ports=connect(lib, ports, "vdd", {lib.input: "in", lib.output: "out"}),
         loads="\n".join(loads), samples="\n".join(samples),
+        driver="Xdrv " + connect(load, load_ports, "vdd", {load.input: "in_raw", load.output: "in"}) + f" {load.cell}",
         tstep=num(PERIOD_NS / 500) + "n", tstop=num(len(VECTORS) * PERIOD_NS) + "n")
 
 

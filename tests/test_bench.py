@@ -4,7 +4,7 @@ the committed Liberty files and the stated VDDmin of every combinational cell
 
 One module-scoped fixture runs its ngspice sessions four at a time: the 11-stage
 ring at tt and at ss (first: the longest), and per cell the Liberty bench at each
-corner (every point and both static states in one session) and the ideal-ramp
+corner (every point and both static states in one session) and the re-measured
 VDDmin sweep at tt and at ss.  The damaged copies are text edits of inv_1's entry
 in the committed files; each must fail the bench, naming the damaged entry."""
 import ast
@@ -206,23 +206,23 @@ def test_timing_sense_must_be_equal():
 
 # ------------------------------------------------------------------ VDDmin, second definition
 @pytest.mark.parametrize("cell,process", CELL_PROCESSES)
-def test_ideal_ramp_vddmin_agrees_with_the_stated(bench, cell, process):
+def test_remeasured_vddmin_agrees_with_the_stated(bench, cell, process):
     s, stated = bench["sweeps"][(cell, process)], bench["stated"][cell][process]
-    print(f"\n{cell} {process}: ideal-ramp VDDmin {s.vddmin:.2f} V (first fail {s.first_fail:.2f} V, "
+    print(f"\n{cell} {process}: re-measured VDDmin {s.vddmin:.2f} V (first fail {s.first_fail:.2f} V, "
           f"crossing {s.crossing:.4f} V), stated {stated:.2f} V")
     assert s.first_fail == pytest.approx(s.vddmin - B.VDD_STEP)
     assert s.first_fail < s.crossing <= s.vddmin
     assert B.vddmin_problems(s.vddmin, stated) == []
 
 
-@pytest.mark.parametrize("steps,caught", [(1, True), (0, False), (-1, False), (-2, True)])
+@pytest.mark.parametrize("steps,caught", [(2, True), (1, False), (0, False), (-1, False), (-2, True)])
 def test_vddmin_margin_at_its_limits(steps, caught):
     stated = 0.41
-    ideal = round(stated + steps * B.VDD_STEP, 3)
-    why = B.vddmin_problems(ideal, stated)
+    measured = round(stated + steps * B.VDD_STEP, 3)
+    why = B.vddmin_problems(measured, stated)
     assert (why != []) == caught, why
     if caught:
-        assert why[0].startswith(f"ideal-ramp VDDmin {ideal:.2f} V")
+        assert why[0].startswith(f"re-measured VDDmin {measured:.2f} V")
 
 
 # ------------------------------------------------------------------ the runner fails loudly

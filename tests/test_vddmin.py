@@ -1,6 +1,6 @@
 """VDDmin: re-run the one-session sweep per corner; it must agree with the
 stated value (cells/<cell>/figures.json) within one step, and the FO4 figure
-must be at or below 0.50 V at tt.  inv_1 is swept from V_START; a flip-flop's
+must be at or below 0.50 V at tt.  Combinational cells are swept from V_START; a flip-flop's
 bench (24 clock cycles per step) is re-checked over a window around each stated
 value (vddmin.recheck: the same sweep, 4 steps), FO4 and the heavy load, every
 session side by side."""

@@ -22,7 +22,8 @@ export SDC_FILE            = $(PF_SDC_FILE)
 # in a row at 2 x TAP_DISTANCE and the checkerboard of taps shows.
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 0.25
-export CORE_MARGIN = 2
+# the margin holds the power ring (flow/platform/pdn.tcl: 0.5 + 1.6 + 1.7 + 1.6 um; met5.1 and met5.2 are 1.6 um)
+export CORE_MARGIN = 6
 export PLACE_DENSITY = 0.50
 
 # The netlist is kept as written: the only cells the flow adds are the clock

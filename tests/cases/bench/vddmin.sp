@@ -1,6 +1,6 @@
 * {title}
-* VDDmin, second definition (tests/bench_inv.py fills this template): {cell} driven
-* straight from an ideal ramp (no driver cell; edges {edge} ns, amplitude VDD),
+* VDDmin, re-measured (tests/bench_inv.py fills this template): {cell} driven by an
+* extracted {load_cell} from an ideal ramp (edges {edge} ns, amplitude VDD), as stated,
 * loaded by the inputs of {fanout} extracted {load_cell}, one vector per {period} ns (1 MHz);
 * the output is sampled {before} ns before each next vector.
 .lib {model_lib} {process}
@@ -8,7 +8,8 @@
 {includes}
 Vdd vdd 0 {v_top}
 Vramp ramp 0 PWL({pwl})
-Bin in 0 V=v(ramp)*v(vdd)
+Bin in_raw 0 V=v(ramp)*v(vdd)
+{driver}
 Xdut {dut_ports} {cell}
 {loads}
 {samples}

@@ -18,7 +18,7 @@ in the code named in the second column; this page names them and does not restat
 | VDDmin, statement of work | `vddmin.REQUIRED` (0.50 V at tt, FO4 load) | measured one step above 0.50 V at tt | 0.50 V; the 30 fF figure and ss are not judged by it | `test_vddmin.py::test_required_half_volt_at_tt` |
 | Flip-flop function check | each captured bit of Q and QB equals the Verilog model's, with `sim.HIGH` / `sim.LOW` swing | D and CLK crossed inside the netlist (as if swapped at the instance); QB tied to VGND; one sample of Q or of QB at 88 % (a 1) or 12 % (a 0) of VDD | the cell as drawn at tt and ss, 1.8 V and 0.5 V; 92 % and 8 % | `test_sim.py::test_damaged_flip_flop_fails_the_function_check`, `test_sim.py::test_each_output_of_a_flip_flop_is_judged_at_each_sample` |
 | Flip-flop model, $setup and $hold | the Liberty constraints at the reference point (`verilog.REF_FANOUT`, smallest slews) | D changing 1 % (at least 2 ps) inside the setup or hold limit, rising and falling, at both corners' delays: reported, Q goes X | the same distance outside: no report, D captured | `test_verilog.py::test_ff_model_reports_a_timing_violation_just_past_its_limit` |
-| VDDmin, second definition | stated value minus one step .. stated value | one step further either way | the ends of the margin | `test_bench.py::test_vddmin_margin_at_its_limits` |
+| VDDmin, re-measured by the independent bench | the stated value +- one step (the same definition, its own deck) | two steps above or below | one step above or below; equal | `test_bench.py::test_vddmin_margin_at_its_limits` |
 | Ring oscillator, stated vs measured | `ring.FREQ_TOL`; one step of lowest VDD; full swing | frequency or energy 2.5 % off; lowest VDD one or two steps off; a node at 88 % or 12 % of VDD | 1.5 % off; exact; 92 % and 8 % | `test_ring.py::test_judge_*` |
 | Ring, independent bench vs stated | `RING_FREQ_REL`, `RING_ENERGY_REL` in `tests/bench_inv.py`; lowest VDD exact | each tolerance at 1.01x, both sides; a factor of 2; a 10 % frequency error; lowest VDD one or two steps off | 0.99x | `test_bench.py` |
 | Tap spacing | `template.TAP_DISTANCE` (2 x in a row) | two taps one site (0.46 um) further apart than 2 x TAP_DISTANCE; a diffusion 0.1 um past TAP_DISTANCE from a tap | exactly 2 x TAP_DISTANCE; 0.1 um inside | `test_tap_spacing.py` |

@@ -42,5 +42,5 @@ export SKIP_PIN_SWAP = 1
 # checks them (5_2_route.log: 0 net and 0 pin violations on pf_block).
 export SKIP_ANTENNA_REPAIR = 1
 # Pins on the top and bottom edges only (met2): on the left and right edges the met3 pins
-# met the router's met3 corner to corner (met3.2) with the ring's wide margin.
+# met the router's met3 corner to corner (met3.2) across the ring's wide margin.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

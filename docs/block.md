@@ -12,6 +12,12 @@ OpenROAD's clock tree synthesis builds of buf_2 (the platform's `CTS_BUF_LIST`: 
 library's one buffer). The registers' QB outputs are left open; the LVS netlist gives each
 an open net of its own.
 
+The power grid (`flow/platform/pdn.tcl`) is a met4/met5 ring in the core margin
+(`CORE_MARGIN` in `flow/block/config.mk`), with the met1 rails run out to it, so no
+met1-to-met4 via stack lands on a rail inside the rows: their met2 pads would meet the
+met2 that saff_nand_1 draws beside its rails. The signal pins sit on the top and bottom
+edges (met2), away from the ring's margin on the left and right.
+
 ## One spec: `flow/block/spec.toml`
 
 Every timing figure of the block lives in [`flow/block/spec.toml`](../flow/block/spec.toml),

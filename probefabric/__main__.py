@@ -5,7 +5,7 @@ import argparse
 import sys
 import time
 
-from . import cells, docs, kit, lef, liberty, ring, sim, signoff, stick, verilog, vddmin, xor
+from . import cells, docs, fftable, kit, lef, liberty, ring, sim, signoff, stick, verilog, vddmin, xor
 from .steps import StepResult
 
 
@@ -70,6 +70,8 @@ def regenerate_views() -> None:
             print(f"wrote {vddmin.characterize(c)}")
         if ring.applies(c):
             print(f"wrote {ring.characterize(c)}")
+        if fftable.applies(c):
+            print(f"wrote {fftable.characterize(c)}")
     print(f"wrote {docs.write_template_md()}")
     for p in docs.write_datasheets():
         print(f"wrote {p}")
@@ -84,7 +86,7 @@ def main(argv=None) -> int:
     c.add_argument("name")
     sub.add_parser("drc", help="Magic and KLayout DRC of every cell between taps and in the abutment array")
     sub.add_parser("lvs", help="netgen LVS of every cell")
-    sub.add_parser("lib", help="regenerate LEF, Liberty, Verilog specify blocks, VDDmin figures and datasheets")
+    sub.add_parser("lib", help="regenerate LEF, Liberty, Verilog specify blocks, VDDmin, ring and flip-flop table figures, and datasheets")
     sub.add_parser("block", help="the OpenROAD-routed block and its sign-off")
     sub.add_parser("all", help="every cell, every step, the library's Liberty, then the routed block")
     a = ap.parse_args(argv)

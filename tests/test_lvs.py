@@ -220,8 +220,9 @@ def test_saff_precharge_contact_on_set_cut_fails_lvs(damaged, tmp_path):
 
 
 def test_saff_set_to_latch_strap_cut_fails_lvs(damaged, tmp_path):
-    """An inner node cut: the met1 strap that brings SET down to the NAND latch's gate contact."""
-    damaged("saff_nand_1", "  SET 37 7 37 9\n", "")
+    """An inner node cut: the met2 strap that carries SET from the sense stage to the NAND
+    latch (its gate contacts at columns 33 and 37)."""
+    damaged("saff_nand_1", "  SET 26 5 30 5\n", "")
     r = _lvs_cell("saff_nand_1", tmp_path)
     assert not r.ok and "netlists do not match" in r.reason, r.reason
 
@@ -243,7 +244,7 @@ def test_saff_d_and_clk_swapped_fails_lvs(tmp_path, monkeypatch):
 
 def test_saff_output_latch_has_eight_transistors():
     """The output latch is its own hdl21 module; the netlist hdl21 writes of it alone holds
-    8 transistors (two NAND2), and the whole flip-flop 20 devices (21 fingers)."""
+    8 transistors (two NAND2), and the whole flip-flop 20 devices (23 fingers)."""
     import io
     import hdl21 as h
     mod = cells.schematic_module("saff_nand_1")
@@ -254,4 +255,4 @@ def test_saff_output_latch_has_eight_transistors():
     assert ".SUBCKT nand_sr_latch" in latch and ".SUBCKT sense_stage" not in latch
     devs = schematic.devices("saff_nand_1")
     assert len(devs) == 20
-    assert sum(int(re.search(r"nf='(\d+)'", b.group()).group(1)) for b in _blocks(schematic.spice("saff_nand_1"))) == 21
+    assert sum(int(re.search(r"nf='(\d+)'", b.group()).group(1)) for b in _blocks(schematic.spice("saff_nand_1"))) == 23

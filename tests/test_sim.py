@@ -162,6 +162,11 @@ def _subckt_edit(net: Path, cell: str, out: Path, swap: tuple[str, str] | None =
 
 
 DAMAGES = {"d_clk_swapped": {"swap": ("D", "CLK")}, "qb_forced_low": {"force_low": "QB"}}
+# saff_nand_1's layout damages (the same edits tests/test_lvs.py makes): the statement's
+# planted fault, the precharge pfet's contact on SET removed, and an inner node cut, the
+# met2 strap that carries SET from the sense stage to the latch (both its gate contacts)
+STICK_DAMAGES = {"precharge_contact_on_set_cut": ("  licon 22 11\n", ""),
+                 "set_to_latch_strap_cut": ("  SET 26 5 30 5\n", "")}
 
 
 @pytest.fixture(scope="module")
@@ -181,8 +186,24 @@ def ff_runs(tmp_path_factory):
             jobs[(cell, corner, vdd)] = lambda d, c=cell, k=corner, v=vdd: sim.check_function(c, k, (v,), d)[0]
         for name in DAMAGES:
             jobs[(cell, name)] = lambda d, c=cell, n=name: damaged(c, n, d)
+    for name, (old, new) in STICK_DAMAGES.items():
+        text = cells.stick_path("saff_nand_1").read_text()
+        assert text.count(old) == 1, f"damage {name} does not apply to saff_nand_1.stick"
+        path = base / f"saff_nand_1_{name}.stick"
+        path.write_text(text.replace(old, new))
+        jobs[("saff_nand_1", name)] = lambda d, p=path: sim.check_function("saff_nand_1", "tt", (1.8,), d, stick_path=p)[0]
     out = parallel(lambda k: jobs[k](base.joinpath(*map(str, k))), jobs)
     return out
+
+
+@pytest.mark.parametrize("damage", STICK_DAMAGES)
+def test_saff_layout_damage_fails_the_function_check(damage, ff_runs):
+    """The planted fault and the inner node cut, drawn into the stick file, extracted and run:
+    the function check fails (tests/test_lvs.py shows LVS fails on the same edits)."""
+    c = ff_runs[("saff_nand_1", damage)]
+    assert not c.ok and c.mismatches > 0, f"the function check missed {damage}"
+    print(f"\nsaff_nand_1 {damage}: caught by the function check ({c.mismatches} mismatches, first {c.detail}) "
+          f"and by LVS (tests/test_lvs.py)")
 
 
 def test_there_is_a_flip_flop():

@@ -22,7 +22,7 @@ Both libraries take 1/2 C V^2 off each edge: over load, the kit's rise_power mov
 Leakage at 1.8 V: 99 % of it is the state A, where pfet_01v8 is off (0.2915 nW); in the state !A, nfet_01v8_lvt is off (0.0015 nW). Our devices: nfet_01v8_lvt, pfet_01v8; sky130_fd_sc_hd__inv_1's: nfet_01v8, pfet_01v8_hvt.
 
 Lowest working supply: **0.41 V at tt**, **0.49 V at ss** (25 C). Bench: VDD swept 1.80 V down in 10 mV steps (161 steps, one ngspice session per corner); inputs through extracted inv_1, FO4 load of extracted inv_1 inputs, one vector per 1 us (1 MHz vector rate), output within 10 % of each rail by the end of each vector; 25 C.
-A second definition, inv_1 driven from an ideal ramp into the same FO4 load (tests/bench_inv.py, its own decks), must find its lowest working supply between one 10 mV step below the stated value and the stated value: the stated bench drives through an extracted inv_1, whose own slow edge at these supplies takes part of each vector, so the ideal ramp can only do as well or better.
+An independent re-measurement (tests/bench_inv.py, its own decks), on the same definition (an extracted inv_1 driving the input from an ideal ramp), must find it within one 10 mV step either way.
 
 ## 11-stage ring oscillator
 

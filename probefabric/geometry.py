@@ -150,7 +150,6 @@ def build(st: Stick) -> Layout:
             m1_x = any(s.c0 != s.c1 for s in m1) and not any(s.k0 != s.k1 for s in m1)
             m2_y = any(s.k0 != s.k1 for s in m2) and not any(s.c0 != s.c1 for s in m2)
             if c.pad:
-                m1_x = m2_y = None
                 m1_x, m2_y = c.pad == "h", c.pad == "v"
             lay.add("met1", _grow(v, T.VIA1_M1_ENC_END, T.VIA1_M1_ENC) if m1_x else _grow(v, T.VIA1_M1_ENC, T.VIA1_M1_ENC_END))
             lay.add("met2", _grow(v, T.VIA1_M2_ENC, T.VIA1_M2_ENC_END) if m2_y else _grow(v, T.VIA1_M2_ENC_END, T.VIA1_M2_ENC))

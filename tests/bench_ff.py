@@ -150,17 +150,7 @@ class PinPower:
 
 
 @dataclass
-class FfLib:
-    path: Path
-    cell: str
-    corner: str
-    process: str
-    temp: float
-    vdd: float
-    pct: dict[str, float]
-    derate: float
-    supply_pins: list[str]
-    ground_pins: list[str]
+class FfLib(B.LibHeader):
     pins: dict[str, str]                  # signal pin -> direction
     clock: dict[str, str]                 # input pin -> its `clock` word ("false" when absent)
     ff: dict[str, str] | None             # state, state_n, clocked_on, next_state

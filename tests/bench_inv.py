@@ -142,7 +142,8 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 # ------------------------------------------------------------------ the Liberty file, as read
 @dataclass
-class Lib:
+class LibHeader:
+    """What every bench reads from a Liberty file besides the values under test."""
     path: Path
     cell: str
     corner: str
@@ -153,6 +154,10 @@ class Lib:
     derate: float
     supply_pins: list[str]       # power and nwell pins: tied to the instance's VDD
     ground_pins: list[str]
+
+
+@dataclass
+class Lib(LibHeader):
     input: str
     output: str
     function: str

@@ -239,7 +239,7 @@ def test_saff_d_and_clk_swapped_fails_lvs(tmp_path, monkeypatch):
     real = cells.stick_path
     monkeypatch.setattr(cells, "stick_path", lambda n: path if n == "saff_nand_1" else real(n))
     r = _lvs_cell("saff_nand_1", tmp_path / "run")
-    assert not r.ok and "unmatched pins" in r.reason or "netlists do not match" in r.reason, r.reason
+    assert not r.ok and ("unmatched pins" in r.reason or "netlists do not match" in r.reason), r.reason
 
 
 def test_saff_output_latch_has_eight_transistors():

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from probefabric import cells, sim
+from probefabric import artifacts, cells, sim
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 # Independent tool runs of one fixture go side by side, each in its own run folder
-# and each ngspice run on one thread: one per core, at most 8 (at least 2).
-WORKERS = max(2, min(8, os.cpu_count() or 2))
+# and each ngspice run on one thread: one per core this process may use (`nproc`, so
+# taskset is honoured), at most 8 (at least 2).
+WORKERS = max(2, min(8, artifacts.cores()))
 
 
 def parallel(fn, items, workers: int = WORKERS, keep_errors: bool = False) -> dict:

@@ -62,6 +62,26 @@ def lef(cell: str) -> Path:
     return cell_dir(cell) / f"{cell}.lef"
 
 
+# --- per library -----------------------------------------------------------------------------
+def drc_dir() -> Path:
+    """build/drc/: the library-wide DRC layout and one report per deck."""
+    return BUILD / "drc"
+
+
+def liberty(corner: str) -> Path:
+    """build/lib/probefabric__<corner>.lib, regenerated; lib/ holds the committed copy."""
+    return BUILD / "lib" / f"probefabric__{corner}.lib"
+
+
+def liberty_piece(corner: str, cell: str) -> Path:
+    """One cell's characterization at one corner, which the corner's Liberty is assembled from."""
+    return BUILD / "lib" / corner / f"{cell}.json"
+
+
+def block_dir() -> Path:
+    return BUILD / "block"
+
+
 # --- writing and reading ---------------------------------------------------------------------
 def atomic_write(path: Path, write: Callable[[Path], object]) -> Path:
     """write(tmp) to a temporary name beside `path`, then rename it into place."""

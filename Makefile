@@ -1,16 +1,30 @@
-# probefabric: `make` builds and signs off the whole library; `make test` runs the tests.
-# Both create the venv (.venv, pinned requirements.txt) when it is missing.
+# probefabric's build graph.  `make` builds and signs off the library; `make test` runs the
+# tests (what .ci/run calls).  Both create the venv (.venv, pinned requirements.txt) when it
+# is missing.
+#
+# Each rule below names the artifact it writes under build/ and every file it is made from.
+# Its recipe is one build step, `python -m probefabric <step> ...`, which runs its tool in a
+# run folder of its own (build/run/...) and writes the artifact atomically (a temporary name,
+# then a rename), so an interrupted rule leaves no half-written file.  The checks read the
+# artifacts and judge them.  A second `make` right after the first builds nothing.
+# docs/build.md draws the graph.
+
 PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell cksum requirements.txt | cut -d' ' -f1)
+RUN     := $(PY) -m probefabric
+# the cores this process may use (taskset is honoured)
+NPROC   := $(shell nproc)
 CELL    ?= inv_1
 # One thread per ngspice run: every deck also says `set num_threads=1` (probefabric/spice.py),
 # because this ngspice build runs its models on two threads without it.
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv test gds cell drc lvs lib block clean
+.SUFFIXES:
+.DELETE_ON_ERROR:
+.PHONY: all venv test lib cell gds lvs block cost clean \
+        stage-central stage-liberty stage-other
 
-all: $(STAMP)
-	$(PY) -m probefabric all
+all: build/signoff.txt
 
 $(STAMP): requirements.txt
 	test -x $(PY) || python3.11 -m venv .venv
@@ -19,46 +33,115 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
-# Two groups of test files run side by side, each one pytest process with its own temp
-# folder (build/pytest-*), because no one file keeps every core busy (the buyer's table runs
-# three sessions, the Liberty re-run's longest session runs alone for minutes).  Each group
-# keeps its order: the cells' sign-off first (the central cells first within each file),
-# then the routed block and the Liberty arcs' independent bench; the Liberty re-run, the
-# buyer's table and the models in the other.  Group B's report is printed after group A's.
-TESTS_A := tests/test_stick.py tests/test_drc.py tests/test_xor.py tests/test_lvs.py tests/test_sim.py tests/test_glitch.py \
-           tests/test_vddmin.py tests/test_ring.py tests/test_lef.py tests/test_tap_spacing.py tests/test_block.py \
-           tests/test_bench.py tests/test_docs.py tests/test_nokit.py
-TESTS_B := tests/test_liberty.py tests/test_fftable.py tests/test_fftable_bench.py tests/test_verilog.py
-TESTS := $(TESTS_A) $(TESTS_B)
+# --- the cell lists: CELLS, CENTRAL_CELLS, OTHER_CELLS, LOGIC_CELLS, FF_CELLS, DRIVER -------
+# from the cells' folders and their cell.toml (probefabric.cells), one source for both
+build/cells.mk: $(wildcard cells/*/*.stick cells/*/cell.toml) probefabric/cells.py | $(STAMP)
+	@mkdir -p build
+	$(RUN) makevars > $@.tmp && mv $@.tmp $@
+include build/cells.mk
+
+# --- the drivers each step runs (a change to one rebuilds what that step made) -------------
+BASE_PY   := probefabric/__init__.py probefabric/__main__.py probefabric/artifacts.py \
+             probefabric/build.py probefabric/steps.py probefabric/kit.py
+LAYOUT_PY := $(BASE_PY) probefabric/cells.py probefabric/stick.py probefabric/geometry.py probefabric/template.py
+MAGIC_PY  := $(BASE_PY) probefabric/magic.py
+SIM_PY    := $(BASE_PY) probefabric/sim.py probefabric/spice.py probefabric/verilog.py
+SCHEMATICS := $(wildcard cells/*/schematic.py) $(BASE_PY) probefabric/schematic.py
+
+# --- per cell: build/cells/<cell>/ ----------------------------------------------------------
+# $(1) is the cell.
+define cell_rules
+# the layout: one geometry from the stick file, written as GDS and as Magic .mag
+build/cells/$(1)/$(1).gds build/cells/$(1)/$(1).mag &: cells/$(1)/$(1).stick $(LAYOUT_PY) | $(STAMP)
+	$(RUN) views $(1)
+# Magic's extraction for LVS, and with R and C for every simulation
+build/cells/$(1)/$(1)_lvs.spice: build/cells/$(1)/$(1).mag $(MAGIC_PY)
+	$(RUN) extract $(1)
+build/cells/$(1)/$(1)_pex.spice: build/cells/$(1)/$(1).mag $(MAGIC_PY)
+	$(RUN) pex $(1)
+# hdl21's netlist (a schematic may build on another cell's module: all of them are read)
+build/cells/$(1)/$(1)_schematic.spice: $(SCHEMATICS) | $(STAMP)
+	$(RUN) schematic $(1)
+# verdicts
+build/cells/$(1)/lvs.json: build/cells/$(1)/$(1)_lvs.spice build/cells/$(1)/$(1)_schematic.spice probefabric/lvs.py
+	$(RUN) lvs $(1)
+build/cells/$(1)/$(1).lef build/cells/$(1)/lef.json &: cells/$(1)/$(1).stick cells/$(1)/$(1).lef \
+        lef/probefabric_tech.lef $(LAYOUT_PY) probefabric/lef.py
+	$(RUN) lef $(1)
+build/cells/$(1)/xor.json: build/cells/$(1)/$(1).gds build/cells/$(1)/$(1).mag $(MAGIC_PY) probefabric/xor.py
+	$(RUN) xor $(1)
+endef
+
+# The function check at a corner: the extracted cell and the extracted driver (DRIVER, whose
+# edges drive every input) against the cell's Verilog model; a cell without logic gets its
+# DC supply-current test at tt instead.  $(1) cell, $(2) corner.
+define function_rule
+build/cells/$(1)/function_$(2).json: build/cells/$(1)/$(1)_pex.spice build/cells/$(DRIVER)/$(DRIVER)_pex.spice \
+        cells/$(1)/$(1).stick cells/$(1)/$(1).v $(wildcard cells/$(1)/cell.toml) $(SIM_PY)
+	$(RUN) function $(1) $(2)
+endef
+
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(foreach k,tt ss,$(eval $(call function_rule,$(c),$(k)))))
+$(foreach c,$(filter-out $(LOGIC_CELLS),$(CELLS)),$(eval $(call function_rule,$(c),tt)))
+
+# every verdict of a cell, in sign-off order (probefabric.build.verdicts)
+verdicts = build/cells/$(1)/xor.json build/cells/$(1)/lvs.json build/cells/$(1)/lef.json \
+           $(if $(filter $(1),$(LOGIC_CELLS)),build/cells/$(1)/function_tt.json build/cells/$(1)/function_ss.json,\
+           build/cells/$(1)/function_tt.json)
+GDS_ALL  := $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
+MAG_ALL  := $(foreach c,$(CELLS),build/cells/$(c)/$(c).mag)
+PEX_ALL  := $(foreach c,$(CELLS),build/cells/$(c)/$(c)_pex.spice)
+SCHEM_ALL := $(foreach c,$(CELLS),build/cells/$(c)/$(c)_schematic.spice)
+
+# --- the routed block: the cells' GDS, the committed LEF and Liberty, flow/ -----------------
+build/block/report.json: $(GDS_ALL) $(SCHEM_ALL) $(wildcard cells/*/*.lef) lef/probefabric_tech.lef \
+        $(wildcard lib/*.lib) $(wildcard flow/block/* flow/platform/*) $(BASE_PY) probefabric/flow.py \
+        probefabric/block_spec.py probefabric/klayout_drc.py probefabric/lvs.py probefabric/magic.py
+	$(RUN) block
+
+# --- the sign-off: every verdict, printed; a FAIL or a missing one fails it -----------------
+SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) build/block/report.json
+build/signoff.txt: $(SIGNOFF)
+	$(RUN) signoff > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@ && cat $@
+
+# --- CI's stages, in the specification's order ----------------------------------------------
+# 1. the central cells with the routed block; 2. the Liberty (the sequential cells' arcs);
+# 3. the other cells.  `make test` builds each stage's artifacts, then runs that stage's
+# tests, and stops at the first stage that fails.
+stage-central: $(foreach c,$(CENTRAL_CELLS),$(call verdicts,$(c))) build/block/report.json
+stage-liberty: $(PEX_ALL)
+stage-other: $(foreach c,$(OTHER_CELLS),$(call verdicts,$(c)))
+
 PYTEST := $(PY) -m pytest -q -ra -p no:cacheprovider --durations=10
+STAGES := central liberty other
 
-test: $(STAMP)
-	@missing=$$(ls tests/test_*.py | grep -vxF "$$(printf '%s\n' $(TESTS))"); \
-	  if [ -n "$$missing" ]; then echo "tests not listed in the Makefile's TESTS_A or TESTS_B: $$missing"; exit 1; fi
-	@mkdir -p build && rm -rf build/pytest-a build/pytest-b
-	@echo "group B (in the background, its report follows group A's): $(TESTS_B)"
-	@( $(PYTEST) --basetemp=build/pytest-b $(TESTS_B) > build/test-b.out 2>&1; echo $$? > build/test-b.rc ) & \
-	  $(PYTEST) --basetemp=build/pytest-a $(TESTS_A); a=$$?; wait; \
-	  echo; echo "== group B: $(TESTS_B)"; cat build/test-b.out; b=$$(cat build/test-b.rc); \
-	  echo "group A exit $$a, group B exit $$b"; [ $$a -eq 0 ] && [ $$b -eq 0 ]
+test: $(STAMP) build/cells.mk
+	@mkdir -p build/cost && rm -f build/cost/*.tsv
+	@for s in $(STAGES); do \
+	  echo "== stage $$s: artifacts (make -k -j$(NPROC) stage-$$s)"; \
+	  $(MAKE) --no-print-directory -k -j$(NPROC) stage-$$s; mk=$$?; \
+	  echo "== stage $$s: tests"; \
+	  rm -rf build/pytest-$$s; $(PYTEST) --basetemp=build/pytest-$$s --stage=$$s tests; py=$$?; \
+	  if [ $$mk -ne 0 ] || [ $$py -ne 0 ]; then \
+	    echo "stage $$s failed (artifacts: exit $$mk, tests: exit $$py): later stages not run"; \
+	    $(RUN) cost; exit 1; fi; \
+	done; $(RUN) cost
 
-gds: $(STAMP)
-	$(PY) -m probefabric gds
+# --- the committed views and stated figures -------------------------------------------------
+lib: $(PEX_ALL) $(SCHEM_ALL) | $(STAMP)
+	$(RUN) lib
 
-cell: $(STAMP)
-	$(PY) -m probefabric cell $(CELL)
-
-drc: $(STAMP)
-	$(PY) -m probefabric drc
-
-lvs: $(STAMP)
-	$(PY) -m probefabric lvs
-
-lib: $(STAMP)
-	$(PY) -m probefabric lib
-
-block: $(STAMP)
-	$(PY) -m probefabric block
+# --- one cell, one kind of artifact ---------------------------------------------------------
+cell: $(call verdicts,$(CELL))
+	$(RUN) signoff $(CELL)
+gds: $(GDS_ALL) $(MAG_ALL)
+lvs: $(foreach c,$(CELLS),build/cells/$(c)/lvs.json)
+block: build/block/report.json
+	$(RUN) signoff block
+cost:
+	$(RUN) cost
 
 clean:
 	rm -rf build

@@ -1,68 +1,28 @@
-"""Command line: python -m probefabric <gds|cell NAME|drc|lvs|lib|block|all>."""
+"""Command line: `python -m probefabric <step> ...`, one build step per make rule.
+
+Build steps (the Makefile names each artifact and what it is made from):
+  views|extract|pex|schematic|lvs|lef|xor CELL   one per-cell artifact (probefabric.build)
+  function CELL CORNER                           the extracted cell against its Verilog model
+  block                                          the routed block and its report
+Reading the verdicts:
+  signoff [CELL ...]                             one line per step of each cell (default: every
+                                                 cell, then the block); exit 1 on a FAIL or a
+                                                 missing verdict
+The committed views and figures (`make lib`):
+  lib                                            LEF, Liberty, Verilog, figures, datasheets, docs
+"""
 from __future__ import annotations
 
 import argparse
 import sys
-import time
 
-from . import cells, docs, fftable, glitch, kit, lef, liberty, ring, sim, signoff, stick, verilog, vddmin, xor
+from . import artifacts, build, cells, cost, kit, sim, stick
 from .steps import StepResult
 
 
-def cell_steps(cell: str):
-    """Every sign-off step of one cell, in order; each yields StepResults."""
-    yield lambda: [signoff.step_views(cell)]
-    yield lambda: signoff.step_drc(cell)
-    yield lambda: [xor.step_mag_equals_gds(cell)]
-    yield lambda: [signoff.step_lvs(cell)]
-    if sim.has_logic(cell):
-        for corner in ("tt", "ss"):
-            yield lambda corner=corner: sim.steps_function(cell, corner)
-        if glitch.applies(cell):
-            for corner in glitch.CORNERS:
-                yield lambda corner=corner: glitch.steps_glitch(cell, corner)
-        for corner in ("tt", "ss"):
-            yield lambda corner=corner: [vddmin.step_vddmin(cell, corner)]
-        yield lambda: [verilog.step_model(cell)]
-    else:
-        yield lambda: [sim.step_dc(cell)]
-    yield lambda: [lef.step_lef(cell)]
-    yield lambda: [xor.step_not_kit_cell(cell)]
-
-
-def _print(who: str, results: list[StepResult], t0: float) -> bool:
-    for r in results:
-        print(f"{who:<8} {r.line()}  ({time.time() - t0:.1f} s)", flush=True)
-    return all(r.ok for r in results)
-
-
-def run_cell(cell: str, with_liberty: bool = True) -> bool:
-    cells.folder(cell)              # unknown cell: a clear error before anything runs
-    ok = True
-    for step in cell_steps(cell):
-        t = time.time()
-        ok &= _print(cell, step(), t)
-    if with_liberty:
-        ok &= run_liberty()
-    return ok
-
-
-def run_liberty() -> bool:
-    ok = True
-    for corner in liberty.CORNERS:
-        t = time.time()
-        ok &= _print("library", [liberty.step_liberty(corner)], t)
-    return ok
-
-
-def run_block() -> bool:
-    from . import flow
-    t = time.time()
-    return _print("block", flow.step_block(), t)
-
-
 def regenerate_views() -> None:
-    """`make lib`: every committed view, in dependency order."""
+    """`make lib`: every committed view and stated figure, in dependency order."""
+    from . import docs, fftable, glitch, lef, liberty, ring, verilog, vddmin
     for p in lef.write_all():
         print(f"wrote {p}")
     for corner in liberty.CORNERS:
@@ -86,46 +46,109 @@ def regenerate_views() -> None:
     print(f"wrote {docs.write_readme_figures()}")
 
 
+def cell_verdicts(cell: str) -> list[StepResult]:
+    """The cell's verdicts as its artifacts hold them; a missing or garbled one is a FAIL."""
+    out = []
+    for path in build.verdicts(cell):
+        try:
+            out += build.read_results(path)
+        except artifacts.ArtifactError as e:
+            out.append(StepResult(path.stem, False, str(e)))
+    return out
+
+
+def block_verdicts() -> list[StepResult]:
+    from . import flow
+    try:
+        return flow.load_report().results
+    except artifacts.ArtifactError as e:
+        return [StepResult("block", False, str(e))]
+
+
+def signoff(names: list[str]) -> bool:
+    ok = True
+    for who in names:
+        results = block_verdicts() if who == "block" else cell_verdicts(who)
+        for r in results:
+            print(f"{who:<13} {r.line()}", flush=True)
+            ok &= r.ok
+    print(f"sign-off: {'PASS' if ok else 'FAIL'}")
+    return ok
+
+
+def makevars() -> str:
+    """The Makefile's cell lists, from the cells' folders and cell.toml (one source)."""
+    names = cells.names()
+    central = [c for c in names if cells.central(c)]
+    lists = {"CELLS": names, "CENTRAL_CELLS": central, "OTHER_CELLS": [c for c in names if c not in central],
+             "LOGIC_CELLS": [c for c in names if sim.has_logic(c)],
+             "FF_CELLS": [c for c in names if sim.flip_flop(c)]}
+    lines = ["# Written by `python -m probefabric makevars` from cells/*/ (do not edit)."]
+    lines += [f"{k} := {' '.join(v)}" for k, v in lists.items()]
+    lines.append(f"DRIVER := {sim.DRIVER}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="probefabric")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    sub.add_parser("gds", help="write build/gds/<cell>.gds and build/mag/<cell>.mag for every cell")
-    c = sub.add_parser("cell", help="every sign-off step of one cell")
-    c.add_argument("name")
-    sub.add_parser("drc", help="Magic and KLayout DRC of every cell between taps and in the abutment array")
-    sub.add_parser("lvs", help="netgen LVS of every cell")
-    sub.add_parser("lib", help="regenerate LEF, Liberty, Verilog specify blocks, VDDmin, ring, glitch and flip-flop table figures, datasheets and docs")
-    sub.add_parser("block", help="the OpenROAD-routed block and its sign-off")
-    sub.add_parser("all", help="every cell, every step, the library's Liberty, then the routed block")
+    for name, fn in build.STEPS.items():
+        p = sub.add_parser(name, help=(fn.__doc__ or "").strip().splitlines()[0])
+        p.add_argument("cell")
+    for name, fn in build.CORNER_STEPS.items():
+        p = sub.add_parser(name, help=(fn.__doc__ or "").strip().splitlines()[0])
+        p.add_argument("cell")
+        p.add_argument("corner", choices=sim.CORNERS)
+    sub.add_parser("block", help="the OpenROAD-routed block and its sign-off, written to build/block/report.json")
+    s = sub.add_parser("signoff", help="print the verdicts of cells (and 'block'); exit 1 on any FAIL")
+    s.add_argument("names", nargs="*")
+    sub.add_parser("cost", help="the wall and CPU seconds of every make rule and test file of this build")
+    sub.add_parser("makevars", help="the cell lists the Makefile's rules are made for (build/cells.mk)")
+    sub.add_parser("lib", help="regenerate LEF, Liberty, Verilog specify blocks, stated figures, datasheets and docs")
     a = ap.parse_args(argv)
+    meter = cost.Meter(from_start=True)     # the step's whole process: imports too
+    rc = 2
     try:
-        kit.check_kit()
-        if a.cmd == "gds":
-            for n in cells.names():
-                g, m = cells.write_views(n)
-                print(f"{n:<8} {g} {m}")
-            return 0
-        if a.cmd == "cell":
-            return 0 if run_cell(a.name) else 1
-        if a.cmd == "drc":
-            return 0 if all([_print(n, signoff.step_drc(n), time.time()) for n in cells.names()]) else 1
-        if a.cmd == "lvs":
-            return 0 if all([_print(n, [signoff.step_lvs(n)], time.time()) for n in cells.names()]) else 1
-        if a.cmd == "lib":
-            regenerate_views()
-            return 0
-        if a.cmd == "block":
-            return 0 if run_block() else 1
-        if a.cmd == "all":
-            t = time.time()
-            ok = all([run_cell(n, with_liberty=False) for n in cells.names()])
-            ok &= run_liberty()
-            ok &= run_block()
-            print(f"all steps: {'PASS' if ok else 'FAIL'} in {time.time() - t:.0f} s")
-            return 0 if ok else 1
-    except (kit.KitError, cells.UnknownCell, stick.StickError) as e:
+        rc = _run(a)
+        return rc
+    except (kit.KitError, cells.UnknownCell, cells.CellTomlError, stick.StickError, artifacts.ArtifactError) as e:
         print(f"probefabric: error: {e}", file=sys.stderr)
         return 2
+    finally:
+        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd == "block":
+            cost.append(cost.RULES, " ".join(sys.argv[1:] if argv is None else argv), *meter.read(),
+                        "ok" if rc == 0 else f"exit {rc}")
+
+
+def _run(a) -> int:
+    kit.check_kit()
+    if a.cmd in build.STEPS:
+        cells.folder(a.cell)            # an unknown cell: a clear error before anything runs
+        build.STEPS[a.cmd](a.cell)
+        return 0
+    if a.cmd in build.CORNER_STEPS:
+        cells.folder(a.cell)
+        build.CORNER_STEPS[a.cmd](a.cell, a.corner)
+        return 0
+    if a.cmd == "block":
+        from . import flow
+        flow.save_report(flow.run_block())
+        return 0
+    if a.cmd == "signoff":
+        names = a.names or cells.names() + ["block"]
+        for n in names:
+            if n != "block":
+                cells.folder(n)
+        return 0 if signoff(names) else 1
+    if a.cmd == "lib":
+        regenerate_views()
+        return 0
+    if a.cmd == "cost":
+        print(cost.report())
+        return 0
+    if a.cmd == "makevars":
+        print(makevars(), end="")
+        return 0
     return 1
 
 

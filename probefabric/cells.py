@@ -8,7 +8,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import CELLS_DIR, BUILD, geometry, stick
+from . import CELLS_DIR, geometry, stick
 
 
 class UnknownCell(Exception):
@@ -66,6 +66,16 @@ def order(name: str) -> int:
     return value
 
 
+def central(name: str) -> bool:
+    """cell.toml's top-level `central` (true for the specification's central cells, which
+    CI signs off first with the routed block; false when absent)."""
+    value = meta(name).get("central", False)
+    if not isinstance(value, bool):
+        f = meta_path(name)
+        raise CellTomlError(f"{f}:{toml_line(f, 'central')}: central = {value!r} is not true or false")
+    return value
+
+
 def folder(name: str) -> Path:
     d = CELLS_DIR / name
     if not (d / f"{name}.stick").exists():
@@ -81,8 +91,9 @@ def layout(name: str, path: Path | None = None) -> geometry.Layout:
     return geometry.build(stick.parse(path or stick_path(name)))
 
 
-def write_views(name: str, out: Path = BUILD) -> tuple[Path, Path]:
-    """build/gds/<cell>.gds and build/mag/<cell>.mag from the stick file."""
+def write_views(name: str, out: Path) -> tuple[Path, Path]:
+    """<out>/gds/<cell>.gds and <out>/mag/<cell>.mag from the stick file (a copy for a test
+    or a platform; the library's own are the build artifacts, probefabric.build.views)."""
     lay = layout(name)
     gds, mag = out / "gds" / f"{name}.gds", out / "mag" / f"{name}.mag"
     geometry.write_gds(lay, gds)

@@ -1,6 +1,7 @@
 """pf_block through OpenROAD-flow-scripts on a platform of our own, then sign-off.
 
-`make block` (main below) and tests/test_block.py run `step_block()`:
+`make block` runs main below once, which writes build/block/report.json (the flow's paths,
+each check's verdict and figures); tests/test_block.py reads that report:
 
 1. platform  -- $FLOW_HOME/platforms/sky130hd copied to build/flow/platform/probefabric
                 (never edited in place), its config.mk and Tcl replaced by flow/platform/*,
@@ -27,10 +28,11 @@ import shutil
 import subprocess
 import sys
 import time
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT, block_spec, cells, kit, klayout_drc, liberty, lvs, magic, schematic, sim, template as T
+from . import BUILD, ROOT, artifacts, block_spec, cells, kit, klayout_drc, liberty, lvs, magic, schematic, sim, template as T
 from .steps import StepResult, run_dir
 
 FLOW_SRC = ROOT / "flow"
@@ -159,8 +161,8 @@ def build_platform(out: Path | None = None) -> Path:
     merged += [_lef_body(Path(p).read_text()) for p in views["lefs"]]
     (plat / "lef" / f"{PLATFORM}_merged.lef").write_text("\n".join(merged) + "END LIBRARY\n")
     shutil.copyfile(views["lib"], plat / "lib" / Path(views["lib"]).name)
-    for c in LOGIC_CELLS + PHYSICAL_CELLS:
-        cells.write_views(c, out=plat)                     # plat/gds/<cell>.gds (and plat/mag)
+    for c in LOGIC_CELLS + PHYSICAL_CELLS:                 # the cells' GDS build artifacts
+        shutil.copyfile(artifacts.require(artifacts.gds(c)), plat / "gds" / f"{c}.gds")
     return plat
 
 
@@ -784,14 +786,43 @@ def run_block() -> BlockReport:
     return rep
 
 
-def step_block() -> list[StepResult]:
-    """For the lead's CLI: the whole block flow and its sign-off, one StepResult each."""
-    return run_block().results
+def report_path() -> Path:
+    """build/block/report.json: the block's verdicts, figures and the flow's paths."""
+    return artifacts.block_dir() / "report.json"
+
+
+def save_report(rep: BlockReport, path: Path | None = None) -> Path:
+    """The report as JSON (atomically); tuples become lists, paths strings."""
+    import json
+    data = {"results": [dataclasses.asdict(r) for r in rep.results],
+            "figures": json.loads(json.dumps(rep.figures, default=str)),
+            "paths": {k: str(v) for k, v in rep.paths.items()},
+            "flow": None if rep.flow is None else {f.name: str(getattr(rep.flow, f.name))
+                                                   for f in dataclasses.fields(rep.flow)}}
+    return artifacts.write_json(Path(path or report_path()), data)
+
+
+def load_report(path: Path | None = None) -> BlockReport:
+    """The block's report as `make block` wrote it, its placement read back from the routed
+    DEF; a missing or garbled report (or a missing DEF) is an ArtifactError."""
+    path = Path(path or report_path())
+    data = artifacts.read_json(path, ("results", "figures", "paths", "flow"))
+    try:
+        rep = BlockReport(results=[StepResult(**r) for r in data["results"]], figures=data["figures"],
+                          paths={k: Path(v) for k, v in data["paths"].items()})
+        if data["flow"] is not None:
+            f = data["flow"]
+            rep.flow = FlowRun(**{k: (float(v) if k == "seconds" else Path(v)) for k, v in f.items()})
+            rep.placement = read_def(artifacts.require(rep.flow.file("6_final.def")))
+    except (TypeError, KeyError, ValueError, AttributeError) as e:
+        raise artifacts.ArtifactError(f"{path}: not a block report ({type(e).__name__}: {e})") from None
+    return rep
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`make block`: run it, print one line per step, exit 1 on any failure."""
+    """`make block`: run it, write its report, print one line per step, exit 1 on any failure."""
     rep = run_block()
+    save_report(rep)
     for r in rep.results:
         print(r.line())
     f = rep.figures

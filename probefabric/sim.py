@@ -41,7 +41,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, geometry, magic, spice, stick, verilog
+from . import artifacts, cells, geometry, magic, spice, stick, verilog
 from .steps import StepResult, run_dir
 
 PERIOD_NS = 1000.0        # one vector / one clock cycle per 1 us: 1 MHz
@@ -73,10 +73,15 @@ CellTomlError = cells.CellTomlError
 
 # ---------------------------------------------------------------- netlists
 def extracted(cell: str, run: Path, stick_path: Path | None = None) -> Path:
-    """The R+C extracted netlist of `cell` (from its stick file, or from
-    `stick_path`, e.g. a damaged copy), built in `run`."""
+    """The R+C extracted netlist of `cell`: the cell's build artifact (made once by its make
+    rule, probefabric.build.extract_rc) when it is the committed stick file; a copy's (a
+    damaged stick file, given as `stick_path` or put in place of the cell's) is extracted
+    here, in `run`."""
+    src = Path(stick_path or cells.stick_path(cell))
+    if src.resolve() == (cells.folder(cell) / f"{cell}.stick").resolve():
+        return artifacts.require(artifacts.rc_netlist(cell))
     run = Path(run)
-    lay = geometry.build(stick.parse(stick_path or cells.stick_path(cell)))
+    lay = geometry.build(stick.parse(src))
     mag = run / "mag" / f"{cell}.mag"
     geometry.write_mag(lay, mag)
     return magic.extract(mag, cell, run / "pex", parasitics=True)
@@ -454,18 +459,10 @@ def _fig(c: Check, corner: str, clocked: bool = False) -> str:
     return s + f"{c.mismatches} mismatches ({c.detail})"
 
 
-def steps_function(cell: str, corner: str, vdds=VDDS) -> list[StepResult]:
-    """sim.function.<corner>.<vdd> for each VDD."""
-    try:
-        checks = check_function(cell, corner, vdds, run_dir("sim", cell, corner))
-    except Exception as e:      # a failed run is a failed step, named
-        return [StepResult(f"sim.function.{corner}.{_vtag(v)}", False, str(e).splitlines()[0]) for v in vdds]
+def function_results(cell: str, corner: str, checks: list[Check]) -> list[StepResult]:
+    """sim.function.<corner>.<vdd>, one verdict for each VDD checked."""
     clocked = flip_flop(cell) is not None
     return [StepResult(f"sim.function.{corner}.{_vtag(c.vdd)}", c.ok, _fig(c, corner, clocked)) for c in checks]
-
-
-def step_function(cell: str, corner: str, vdd: float) -> StepResult:
-    return steps_function(cell, corner, (vdd,))[0]
 
 
 # ---------------------------------------------------------------- DC (no logic)
@@ -514,11 +511,7 @@ def dc_problems(currents: dict[float, float]) -> list[str]:
             if not abs(i) < LEAK_BOUND_A]
 
 
-def step_dc(cell: str) -> StepResult:
-    try:
-        r = check_dc(cell)
-    except Exception as e:
-        return StepResult("sim.dc", False, str(e).splitlines()[0])
+def dc_result(r: DcResult) -> StepResult:
     cur = ", ".join(f"{i:.2g} A at {v:.2f} V" for v, i in r.currents.items())
     fig = f"I(VPWR->VGND) {cur} (bound {LEAK_BOUND_A:.0e} A); ports {' '.join(r.ports)}"
     return StepResult("sim.dc", r.ok, fig if r.ok else f"{r.why}; {fig}")

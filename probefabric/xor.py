@@ -82,9 +82,8 @@ def kit_matches(gds: Path, top: str, kit_gds: Path | None = None) -> dict:
     return {"equal": sorted(equal), "devices": sorted(devices), "cells": len(lib), "xors": xors}
 
 
-def step_not_kit_cell(cell: str) -> steps.StepResult:
-    run = steps.run_dir("xor.kit", cell)
-    gds, _ = cells.write_views(cell, out=run)
+def not_kit_cell(cell: str, gds: Path) -> steps.StepResult:
+    """The cell's GDS (its build artifact, or a damaged copy) against every kit cell."""
     m = kit_matches(gds, cell)
     if m["equal"] or m["devices"]:
         return steps.StepResult("xor.kit", False,
@@ -156,10 +155,9 @@ def mag_vs_gds(gds: Path, mag: Path, cell: str, run: Path) -> list[str]:
     return compare_gds(gds, out, cell)
 
 
-def step_mag_equals_gds(cell: str) -> steps.StepResult:
-    run = steps.run_dir("xor.mag", cell)
-    gds, mag = cells.write_views(cell, out=run / "views")
-    diffs = mag_vs_gds(gds, mag, cell, run / "magic")
+def mag_equals_gds(cell: str, gds: Path, mag: Path, run: Path) -> steps.StepResult:
+    """Magic's GDS of the cell's .mag against the cell's GDS (both from the one geometry)."""
+    diffs = mag_vs_gds(gds, mag, cell, Path(run) / "magic")
     if diffs:
         return steps.StepResult("xor.mag", False, "; ".join(diffs))
     _, _, regions, texts = _all_layers(gds, cell)

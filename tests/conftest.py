@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from probefabric import artifacts, cells, sim
+from probefabric import artifacts, cells, cost, sim
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
@@ -48,6 +48,51 @@ FF_CELLS = [c for c in LOGIC_CELLS if sim.flip_flop(c)]
 COMBINATIONAL_CELLS = [c for c in LOGIC_CELLS if c not in FF_CELLS]
 
 
+# --- CI's stages, in the specification's order --------------------------------------------
+# `make test` runs pytest once per stage (--stage), after making that stage's artifacts:
+#   central  every test of the central cells (cell.toml `central`) and every test that names
+#            no cell, but the Liberty's: their sign-off, the routed block, the damaged copies;
+#   liberty  the Liberty files and what reads them (the sequential cells' arcs, the benches
+#            that re-measure them, the Verilog delays, the flip-flop table);
+#   other    every test of a cell that is not central.
+# A test belongs to the cells its parameters name; naming a central cell puts it with them.
+STAGES = ("central", "liberty", "other")
+LIBERTY_FILES = {"test_liberty.py", "test_bench.py", "test_verilog.py", "test_fftable.py",
+                 "test_fftable_bench.py"}
+CELL_NAMES = set(cells.names())
+CENTRAL = {c for c in CELL_NAMES if cells.central(c)}
+
+
+def pytest_addoption(parser):
+    parser.addoption("--stage", choices=STAGES + ("all",), default="all",
+                     help="run one of CI's stages (make test runs them in order)")
+
+
+def _named_cells(value) -> set[str]:
+    if isinstance(value, str):
+        return {value} & CELL_NAMES
+    if isinstance(value, (tuple, list)):
+        return set().union(*(_named_cells(v) for v in value)) if value else set()
+    return set()
+
+
+def stage_of(item) -> str:
+    spec = getattr(item, "callspec", None)
+    named = set().union(*(_named_cells(v) for v in spec.params.values())) if spec else set()
+    if named and not named & CENTRAL:
+        return "other"
+    return "liberty" if item.path.name in LIBERTY_FILES else "central"
+
+
+def pytest_collection_modifyitems(config, items):
+    stage = config.getoption("--stage")
+    if stage == "all":
+        return
+    keep = [i for i in items if stage_of(i) == stage]
+    config.hook.pytest_deselected(items=[i for i in items if stage_of(i) != stage])
+    items[:] = keep
+
+
 @pytest.fixture
 def damaged(tmp_path, monkeypatch):
     """damaged(cell, old, new): a copy of the cell's stick file with one edit, used
@@ -63,19 +108,28 @@ def damaged(tmp_path, monkeypatch):
     return make
 
 
-# --- the time of each test file, printed at the end of the run ----------------------------
-_FILE_SECONDS: dict[str, float] = defaultdict(float)
+# --- the cost of each test file: wall and CPU seconds (children included) ------------------
+_FILE_COST: dict[str, list[float]] = defaultdict(lambda: [0.0, 0.0])
 _START = time.monotonic()
 
 
-def pytest_runtest_logreport(report):
-    _FILE_SECONDS[report.nodeid.split("::")[0]] += report.duration
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    meter = cost.Meter()
+    yield
+    wall, cpu = meter.read()
+    c = _FILE_COST[item.nodeid.split("::")[0]]
+    c[0] += wall
+    c[1] += cpu
 
 
 @pytest.hookimpl(trylast=True)
-def pytest_terminal_summary(terminalreporter):
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
     tr = terminalreporter
-    tr.section("time per test file (setup + call + teardown)")
-    for f, s in _FILE_SECONDS.items():          # in the order the files ran
-        tr.write_line(f"{s:8.1f} s  {f}")
-    tr.write_line(f"{sum(_FILE_SECONDS.values()):8.1f} s  all files; {time.monotonic() - _START:.1f} s wall")
+    stage = config.getoption("--stage")
+    tr.section(f"cost per test file, stage {stage} (setup + call + teardown)")
+    for f, (wall, cpu) in _FILE_COST.items():          # in the order the files ran
+        tr.write_line(f"{wall:8.1f} s wall {cpu:8.1f} s CPU  {f}")
+        cost.append(cost.TESTS, f"{f} [{stage}]", wall, cpu, f"exit {int(exitstatus)}")
+    tr.write_line(f"{sum(c[0] for c in _FILE_COST.values()):8.1f} s wall {sum(c[1] for c in _FILE_COST.values()):8.1f}"
+                  f" s CPU  all files; {time.monotonic() - _START:.1f} s wall")

@@ -2,8 +2,8 @@
 on one real clock, a buf_2 on each register's output and the clock tree's buf_2) through ORFS on
 the probefabric platform, then its sign-off.
 
-The flow runs once for the module (about half a minute on 2 cores); each check is
-asserted on its own.  The last tests feed the same checks a damaged input, to
+The flow runs once, as `make`'s rule for build/block/report.json; the tests read that report
+(flow.load_report) and assert each check on its own.  The last tests feed the same checks a damaged input, to
 prove each one can fail.
 """
 import dataclasses
@@ -22,7 +22,27 @@ CORNERS = list(SPEC_TOML["corner"])
 
 @pytest.fixture(scope="module")
 def block():
-    return flow.run_block()
+    return flow.load_report()
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "results cut", "flow paths cut"])
+def test_a_damaged_block_report_fails(damage, tmp_path):
+    """The block's report missing, empty, not JSON, without its verdicts or its flow's paths:
+    reading it is an ArtifactError, never a pass."""
+    import json
+    from probefabric import artifacts
+    good = artifacts.require(flow.report_path()).read_text()
+    data = json.loads(good)
+    bad = tmp_path / "report.json"
+    if damage == "results cut":
+        del data["results"]
+    if damage == "flow paths cut":
+        data["flow"] = {"gds": "6_final.gds"}
+    text = {"missing": None, "empty": "", "garbled": good[1:]}.get(damage, json.dumps(data))
+    if text is not None:
+        bad.write_text(text)
+    with pytest.raises(artifacts.ArtifactError):
+        flow.load_report(bad)
 
 
 @pytest.fixture(scope="module")

@@ -1,13 +1,15 @@
 """netgen LVS against the hdl21 schematic; damaged layouts and damaged schematics must fail it.
 
-Each cell is extracted once (module fixture, through the sign-off path); the schematic
-cases edit only the hdl21 SPICE text and rerun netgen (about 0.05 s a run)."""
+Each cell's LVS verdict, its extraction and its hdl21 netlist are its build artifacts
+(build/cells/<cell>/: lvs.json, <cell>_lvs.spice, <cell>_schematic.spice, made once by
+`make`); the schematic cases edit only the hdl21 SPICE text and rerun netgen on the built
+extraction (about 0.05 s a run)."""
 import re
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from probefabric import cells, kit, lvs, schematic, signoff, sim
+from probefabric import artifacts, build, cells, kit, lvs, schematic, signoff, sim
 from probefabric import template as T
 
 from conftest import FF_CELLS
@@ -20,23 +22,41 @@ WITHOUT_DEVICES = [c for c in CELLS if not DEVICES[c]]
 DEVICE_BLOCK = re.compile(r"^x\S*\n(?:\+[^\n]*\n)+", re.M)   # hdl21: "xmn", "+ d g s b", "+ model", "+ w=.."
 
 
+def built_lvs(cell: str) -> lvs.LvsResult:
+    """The cell's LVS verdict and the two netlists it compared, as `make` built them."""
+    data = artifacts.read_json(artifacts.result(cell, "lvs"), ("results", "report"))
+    (r,) = build.read_results(artifacts.result(cell, "lvs"))
+    return lvs.LvsResult(r.ok, r.figure.split(";")[0], Path(data["report"]),
+                         artifacts.require(artifacts.lvs_netlist(cell)), artifacts.require(artifacts.schematic_netlist(cell)))
+
+
 @pytest.fixture(scope="module")
-def signed_off(tmp_path_factory):
-    """signoff.lvs_cell of every cell (views, Magic extraction, netgen), run concurrently."""
-    out = tmp_path_factory.mktemp("lvs")
-
-    def one(cell):
-        _, mag = cells.write_views(cell, out / cell)
-        return cell, signoff.lvs_cell(cell, mag, out / cell)
-
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        return dict(pool.map(one, CELLS))
+def signed_off():
+    return {cell: built_lvs(cell) for cell in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_matches(cell, signed_off):
     r = signed_off[cell]
     assert r.ok, f"{cell}: {r.reason} ({r.report})"
+    assert r.report.is_file(), f"{cell}: no netgen report {r.report}"
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "failing verdict"])
+def test_a_damaged_lvs_artifact_fails(damage, tmp_path, monkeypatch):
+    """The LVS verdict missing, empty, not JSON, or saying FAIL: the check fails."""
+    good = artifacts.require(artifacts.result("inv_1", "lvs")).read_text()
+    bad = tmp_path / "lvs.json"
+    text = {"missing": None, "empty": "", "garbled": good[:-20],
+            "failing verdict": good.replace('"ok": true', '"ok": false')}[damage]
+    if text is not None:
+        bad.write_text(text)
+    monkeypatch.setattr(artifacts, "result", lambda c, step, k=None: bad)
+    if damage == "failing verdict":
+        assert text != good and not built_lvs("inv_1").ok
+        return
+    with pytest.raises(artifacts.ArtifactError):
+        built_lvs("inv_1")
 
 
 def test_transistor_count():

@@ -1,14 +1,15 @@
 """ngspice on the extracted (R+C) netlists: function against the Verilog
 model (every combinational cell, and every flip-flop at tt/ss, 1.8/0.5 V with its clocked data
 sequence), DC leakage (tap_1, fill_1), the damaged inner node and damaged
-flip-flop netlists.  The simulations run side by side in module fixtures;
-each test asserts on one."""
+flip-flop netlists.  The cells' own checks are their build artifacts
+(build/cells/<cell>/function_<corner>.json, made once by `make`), which the tests read and
+judge; the damaged copies run here, side by side in module fixtures."""
 import re
 from pathlib import Path
 
 import pytest
 
-from probefabric import cells, sim, spice
+from probefabric import artifacts, build, cells, sim, spice
 
 from conftest import COMBINATIONAL_CELLS, FF_CELLS, ok, parallel
 
@@ -37,11 +38,11 @@ def runs(tmp_path_factory):
         return str(e.value)
 
     jobs = {
-        **{f"{c}.{k}": (lambda d, c=c, k=k: sim.check_function(c, k, sim.VDDS, d)) for c, k in FUNCTION_RUNS},
+        **{f"{c}.{k}": (lambda d, c=c, k=k: build.read_function(c, k)) for c, k in FUNCTION_RUNS},
         "cut_net": lambda d: sim.extracted("inv_1", d, cut),
         "cut": lambda d: sim.check_function("inv_1", "tt", sim.VDDS, d, cut),
-        "tap_1": lambda d: sim.check_dc("tap_1", d),
-        "fill_1": lambda d: sim.check_dc("fill_1", d),
+        "tap_1": lambda d: build.read_function("tap_1", "tt"),
+        "fill_1": lambda d: build.read_function("fill_1", "tt"),
         "leaky": lambda d: sim.check_dc("tap_1", d, netlist=base / "leaky.spice"),
         "split": lambda d: sim.check_dc("tap_1", d, netlist=base / "split.spice"),
         "broken": failed_run,
@@ -94,12 +95,31 @@ def test_failed_run_names_the_deck(runs):
     assert str(runs["base"] / "broken" / "broken.sp") in ok(runs["broken"])
 
 
-def test_step_results_name_corner_and_vdd(tmp_path, monkeypatch):
-    """The step's names and verdicts, from a run whose VDD list is the smallest that shows both."""
-    monkeypatch.setattr(sim, "run_dir", lambda *parts: tmp_path.joinpath(*parts))
-    rs = sim.steps_function("inv_1", "tt")
-    assert [r.step for r in rs] == ["sim.function.tt.1v80", "sim.function.tt.0v50"]
-    assert all(r.ok for r in rs), [r.line() for r in rs]
+@pytest.mark.parametrize("cell,corner", FUNCTION_RUNS + [(c, k) for c in FF_CELLS for k in sim.CORNERS])
+def test_step_results_name_corner_and_vdd(cell, corner):
+    """The verdict artifact names each (corner, VDD) step, and each verdict is its check's."""
+    rs = build.read_results(artifacts.result(cell, "function", corner))
+    checks = build.read_function(cell, corner)
+    assert [r.step for r in rs] == [f"sim.function.{corner}.{'v'.join(f'{v:.2f}'.split('.'))}" for v in sim.VDDS]
+    assert [r.ok for r in rs] == [c.ok for c in checks] and all(r.ok for r in rs), [r.line() for r in rs]
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no results", "checks cut"])
+def test_a_damaged_function_artifact_fails(damage, tmp_path, monkeypatch):
+    """The function verdict missing, empty, not JSON, without results, or with its checks cut:
+    reading it is an ArtifactError, never a pass."""
+    cell, corner = "inv_1", "tt"
+    good = artifacts.require(artifacts.result(cell, "function", corner)).read_text()
+    bad = tmp_path / "function_tt.json"
+    text = {"missing": None, "empty": "", "garbled": good[: len(good) // 2],
+            "no results": good.replace('"results"', '"resultz"'),
+            "checks cut": good.replace('"checks"', '"checkz"')}[damage]
+    if text is not None:
+        bad.write_text(text)
+    monkeypatch.setattr(artifacts, "result", lambda c, step, k=None: bad)
+    with pytest.raises(artifacts.ArtifactError):
+        build.read_results(bad)
+        build.read_function(cell, corner)
 
 
 # --- full swing and the DC bound, each at its limits ------------------------------------
@@ -183,8 +203,9 @@ def ff_runs(tmp_path_factory):
 
     jobs = {}
     for cell in FF_CELLS:
-        for corner, vdd in FF_POINTS:
-            jobs[(cell, corner, vdd)] = lambda d, c=cell, k=corner, v=vdd: sim.check_function(c, k, (v,), d)[0]
+        for corner, vdd in FF_POINTS:           # the cell's own checks: its build artifact
+            jobs[(cell, corner, vdd)] = lambda d, c=cell, k=corner, v=vdd: \
+                next(x for x in build.read_function(c, k) if x.vdd == v)
         for name in DAMAGES:
             jobs[(cell, name)] = lambda d, c=cell, n=name: damaged(c, n, d)
     for name, (old, new) in STICK_DAMAGES.items():

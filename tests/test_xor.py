@@ -1,23 +1,42 @@
 """KLayout XORs: no cell equals a kit cell (and the comparer does find a kit cell
 when given one); Magic's GDS of our .mag equals our gdstk GDS on every layer and
-text (and a damaged .mag is caught, naming the layer)."""
+text (and a damaged .mag is caught, naming the layer).  Each cell's two verdicts are its
+build artifact build/cells/<cell>/xor.json (made once by `make` from the cell's GDS and .mag)."""
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from probefabric import cells, kit, xor
+from probefabric import artifacts, build, cells, kit, xor
 from probefabric import template as T
 
 CELLS = cells.names()
 
 
+def verdict(cell: str, step: str):
+    (r,) = [r for r in build.read_results(artifacts.result(cell, "xor")) if r.step == step]
+    return r
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_not_kit_cell(cell):
-    r = xor.step_not_kit_cell(cell)
+    r = verdict(cell, "xor.kit")
     assert r.ok, r.line()
     assert "none of" in r.figure
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "a step missing"])
+def test_a_damaged_xor_artifact_fails(damage, tmp_path, monkeypatch):
+    good = artifacts.require(artifacts.result("inv_1", "xor")).read_text()
+    bad = tmp_path / "xor.json"
+    text = {"missing": None, "empty": "", "garbled": "{" + good,
+            "a step missing": good.replace('"xor.kit"', '"xor.kat"')}[damage]
+    if text is not None:
+        bad.write_text(text)
+    monkeypatch.setattr(artifacts, "result", lambda c, step, k=None: bad)
+    with pytest.raises((artifacts.ArtifactError, ValueError)):
+        verdict("inv_1", "xor.kit")
 
 
 def _kit_cell_copy(tmp_path: Path, kit_name: str, new_name: str, drop: tuple = ()) -> Path:
@@ -64,8 +83,15 @@ def test_comparer_shifted_copy_not_equal(tmp_path: Path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_mag_equals_gds(cell):
-    r = xor.step_mag_equals_gds(cell)
+    r = verdict(cell, "xor.mag")
     assert r.ok, r.line()
+
+
+def test_a_kit_cell_under_our_name_fails_the_step(tmp_path: Path):
+    """The step the build runs, given a kit cell's GDS under our cell's name, fails."""
+    gds = _kit_cell_copy(tmp_path, "sky130_fd_sc_hd__inv_1", "inv_1")
+    r = xor.not_kit_cell("inv_1", gds)
+    assert not r.ok and "sky130_fd_sc_hd__inv_1" in r.figure, r.line()
 
 
 def test_magic_gds_carries_hint_layers(tmp_path: Path):

@@ -1,4 +1,5 @@
-"""The lead's sign-off steps for one cell: views, DRC in context, LVS."""
+"""Sign-off of a cell in context: DRC between taps and in the abutment array, and LVS of a
+layout (the cell's, or a damaged copy's) against an hdl21 netlist."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -10,12 +11,6 @@ from .steps import StepResult, run_dir
 def _fmt(errors: dict[str, int]) -> str:
     n = sum(errors.values())
     return "0 errors" if not n else f"{n} errors: " + ", ".join(f"{k} x{v}" for k, v in sorted(errors.items()))
-
-
-def step_views(cell: str) -> StepResult:
-    lay = cells.layout(cell)
-    cells.write_views(cell)
-    return StepResult("views", True, f"{lay.width:.2f} x {T.ROW_H:.2f} um = {lay.width * T.ROW_H:.4f} um2")
 
 
 def drc_context(cell: str, context: str, out: Path | None = None) -> tuple[dict[str, int], dict[str, int]]:
@@ -45,12 +40,3 @@ def lvs_cell(cell: str, mag: Path, out: Path, schem: Path | None = None) -> lvs.
     layout_spice = magic.extract(mag, cell, out / "extract")
     schem = schem or schematic.write_spice(cell, out / f"{cell}_schematic.spice")
     return lvs.compare(layout_spice, cell, schem, cell, out / "netgen")
-
-
-def step_lvs(cell: str) -> StepResult:
-    out = run_dir("lvs", cell)
-    _, mag = cells.write_views(cell, out)
-    r = lvs_cell(cell, mag, out)
-    devs = schematic.devices(cell)
-    count = sum(m for _, _, _, m in devs)
-    return StepResult("lvs", r.ok, f"{r.reason}; {count} transistors")

@@ -10,21 +10,22 @@ Every cell is a stick diagram (see [docs/stick-format.md](docs/stick-format.md))
 On a fresh machine that has the chip toolchain (Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenROAD/ORFS, with `PDK_ROOT` and `FLOW_HOME` set), run these from a clone:
 
 ```sh
-make          # the main job: builds the venv if it is missing, then builds every cell and signs it off, writes its views and datasheets, and routes the block
+make          # the main job: builds the venv if it is missing, then every artifact of every cell and of the library, and prints the sign-off table
 make test     # the tests (this is what .ci/run calls): every sign-off step as a failing check, plus the damaged copies
 ```
 
 Both commands create `.venv` themselves (Python 3.11, the pinned packages in `requirements.txt`: hdl21, sky130-hdl21, gdstk, klayout, liberty-parser, pytest). Generated output goes under `build/` only.
 
-The other targets are:
+The Makefile is the library's build graph ([docs/build.md](docs/build.md) draws it): each rule writes one artifact under `build/` from the files it names, once, with one build step (`python -m probefabric <step> <cell>`), and every check reads it. `make` runs independent rules side by side on every core the process may use (`nproc`), and a second `make` builds nothing. The other targets are:
 
 | target | what it does |
 |---|---|
-| `make cell CELL=inv_1` | every sign-off step of one cell, printed one line per step (step, PASS/FAIL, the figure) |
-| `make gds` | `build/gds/<cell>.gds` and `build/mag/<cell>.mag` for every cell |
-| `make drc` / `make lvs` | Magic `drc(full)` plus the kit's KLayout decks on each cell between tap cells and in an abutment array / netgen LVS against the hdl21 schematic |
-| `make lib` | regenerates the committed views: LEF, Liberty, the Verilog specify blocks, the datasheets, docs/template.md and docs/flip-flops.md |
-| `make block` | the OpenROAD-routed block, with DRC, LVS and STA on its merged GDS |
+| `make cell CELL=inv_1` | one cell's artifacts, then its sign-off, one line per step (step, PASS/FAIL, the figure) |
+| `make gds` | `build/cells/<cell>/<cell>.gds` and `.mag` for every cell |
+| `make lvs` | every cell's netgen LVS verdict against its hdl21 schematic (`build/cells/<cell>/lvs.json`) |
+| `make block` | the OpenROAD-routed block, with DRC, LVS and STA on its merged GDS (`build/block/report.json`), and its sign-off lines |
+| `make lib` | regenerates the committed views and stated figures: LEF, Liberty, the Verilog specify blocks, the VDD sweeps, glitch, ring and flip-flop table figures, the datasheets, docs/template.md and docs/flip-flops.md |
+| `make cost` | the wall and CPU seconds of every rule and test file of the last build, largest first |
 
 ## Layout of the repository
 

@@ -12,8 +12,20 @@ from __future__ import annotations
 import dataclasses
 from pathlib import Path
 
+import shutil
+
 from . import artifacts as A, cells, geometry, lef, lvs, magic, schematic, sim, xor
-from .steps import StepResult, run_dir
+from .steps import StepResult
+from .steps import run_dir as _run_dir
+
+
+def run_dir(*parts: str) -> Path:
+    """The step's run folder, emptied first: nothing a previous run left there can be read
+    as this run's output."""
+    d = _run_dir(*parts)
+    shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
 
 
 def _results(path: Path, results: list[StepResult], **extra) -> Path:

@@ -791,28 +791,53 @@ def report_path() -> Path:
     return artifacts.block_dir() / "report.json"
 
 
+# The report's JSON: a path is {"__path__": str}, the LVS verdict {"__lvs__": {...}}, so
+# that the tests read back what the checks returned (tuples become lists).
+def _encode(x):
+    if isinstance(x, Path):
+        return {"__path__": str(x)}
+    if isinstance(x, lvs.LvsResult):
+        return {"__lvs__": {f.name: _encode(getattr(x, f.name)) for f in dataclasses.fields(x)}}
+    if isinstance(x, dict):
+        return {str(k): _encode(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_encode(v) for v in x]
+    if x is None or isinstance(x, (str, int, float, bool)):
+        return x
+    raise TypeError(f"the block report cannot hold a {type(x).__name__}: {x!r}")
+
+
+def _decode(d: dict):
+    if set(d) == {"__path__"}:
+        return Path(d["__path__"])
+    if set(d) == {"__lvs__"}:
+        return lvs.LvsResult(**d["__lvs__"])
+    return d
+
+
 def save_report(rep: BlockReport, path: Path | None = None) -> Path:
-    """The report as JSON (atomically); tuples become lists, paths strings."""
-    import json
-    data = {"results": [dataclasses.asdict(r) for r in rep.results],
-            "figures": json.loads(json.dumps(rep.figures, default=str)),
-            "paths": {k: str(v) for k, v in rep.paths.items()},
-            "flow": None if rep.flow is None else {f.name: str(getattr(rep.flow, f.name))
-                                                   for f in dataclasses.fields(rep.flow)}}
+    """The report as JSON, written atomically."""
+    data = {"results": [dataclasses.asdict(r) for r in rep.results], "figures": _encode(rep.figures),
+            "paths": _encode(rep.paths),
+            "flow": None if rep.flow is None else _encode({f.name: getattr(rep.flow, f.name)
+                                                           for f in dataclasses.fields(rep.flow)})}
     return artifacts.write_json(Path(path or report_path()), data)
 
 
 def load_report(path: Path | None = None) -> BlockReport:
     """The block's report as `make block` wrote it, its placement read back from the routed
     DEF; a missing or garbled report (or a missing DEF) is an ArtifactError."""
+    import json
     path = Path(path or report_path())
-    data = artifacts.read_json(path, ("results", "figures", "paths", "flow"))
+    artifacts.read_json(path, ("results", "figures", "paths", "flow"))
+    data = json.loads(path.read_text(), object_hook=_decode)
     try:
         rep = BlockReport(results=[StepResult(**r) for r in data["results"]], figures=data["figures"],
-                          paths={k: Path(v) for k, v in data["paths"].items()})
+                          paths=dict(data["paths"]))
         if data["flow"] is not None:
-            f = data["flow"]
-            rep.flow = FlowRun(**{k: (float(v) if k == "seconds" else Path(v)) for k, v in f.items()})
+            rep.flow = FlowRun(**data["flow"])
+            if not isinstance(rep.flow.results, Path):
+                raise TypeError(f"the flow's results folder is {rep.flow.results!r}")
             rep.placement = read_def(artifacts.require(rep.flow.file("6_final.def")))
     except (TypeError, KeyError, ValueError, AttributeError) as e:
         raise artifacts.ArtifactError(f"{path}: not a block report ({type(e).__name__}: {e})") from None

@@ -37,7 +37,7 @@ def test_a_damaged_block_report_fails(damage, tmp_path):
     if damage == "results cut":
         del data["results"]
     if damage == "flow paths cut":
-        data["flow"] = {"gds": "6_final.gds"}
+        data["flow"] = {"gds": {"__path__": "6_final.gds"}}
     text = {"missing": None, "empty": "", "garbled": good[1:]}.get(damage, json.dumps(data))
     if text is not None:
         bad.write_text(text)

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from . import kit
 
+Rect = tuple[float, float, float, float]
+
 
 class MagicError(Exception):
     pass
@@ -46,9 +48,11 @@ def _load(src: Path, cwd: Path) -> str:
     return ""
 
 
-def drc(src: Path, top: str, cwd: Path) -> dict[str, int]:
-    """Magic drc(full) on a .mag (with its children beside it) or a GDS: {rule text: boxes}."""
-    script = _load(src, cwd) + f"""
+def drc_boxes(src: Path, top: str, cwd: Path) -> list[tuple[str, Rect]]:
+    """Magic drc(full) on a .mag (with its children beside it) or a GDS: one (rule text,
+    box in um in `top`'s coordinates) per box of `drc listall why`, on a flattened copy of
+    `top`, so that every error of the layout as drawn is listed in one cell."""
+    body = f"""
 load {top} -dereference
 select top cell
 expand
@@ -59,15 +63,34 @@ drc style drc(full)
 drc on
 drc check
 drc catchup
-foreach {{msg boxes}} [drc listall why] {{ puts "PFDRC [llength $boxes] $msg" }}
-puts "PFDRC_END"
+foreach {{msg boxes}} [drc listall why] {{ foreach b $boxes {{ puts "PFDRC {{$b}} $msg" }} }}
+box values 0um 0um 1um 1um
+puts "PFDRC_END [lindex [box values] 2]"
 """
-    out = run(script, cwd, "drc")
-    if "PFDRC_END" not in out:
+    out = run(_load(src, cwd) + body, cwd, "drc")
+    # the boxes are in Magic's internal units, which it may rescale while reading a layout:
+    # the script prints how many make 1 um
+    end = re.search(r"^PFDRC_END (\d+)$", out, re.M)
+    if not end or int(end.group(1)) <= 0:
         raise MagicError(f"Magic DRC of {top} printed no result; see {cwd}/drc.log")
+    per_um = int(end.group(1))
+    found = []
+    for line in out.splitlines():
+        if not line.startswith("PFDRC "):
+            continue
+        m = re.match(r"PFDRC \{(-?\d+) (-?\d+) (-?\d+) (-?\d+)\} (.+)$", line)
+        if not m:
+            raise MagicError(f"Magic DRC of {top}: unparsed line '{line}'; see {cwd}/drc.log")
+        box = tuple(round(int(v) / per_um, 4) for v in m.group(1, 2, 3, 4))
+        found.append((m.group(5).strip(), box))
+    return found
+
+
+def drc(src: Path, top: str, cwd: Path) -> dict[str, int]:
+    """Magic drc(full) on a .mag (with its children beside it) or a GDS: {rule text: boxes}."""
     errors: dict[str, int] = {}
-    for m in re.finditer(r"^PFDRC (\d+) (.*)$", out, re.M):
-        errors[m.group(2).strip()] = errors.get(m.group(2).strip(), 0) + int(m.group(1))
+    for msg, _ in drc_boxes(src, top, cwd):
+        errors[msg] = errors.get(msg, 0) + 1
     return errors
 
 

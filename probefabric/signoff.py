@@ -1,9 +1,9 @@
-"""The lead's sign-off steps for one cell: views, DRC in context, LVS."""
+"""The sign-off steps of one cell: views, DRC in context, LVS."""
 from __future__ import annotations
 
 from pathlib import Path
 
-from . import arrays, cells, klayout_drc, lvs, magic, schematic, template as T
+from . import arrays, cells, drc, klayout_drc, lvs, magic, schematic, template as T
 from .steps import StepResult, run_dir
 
 
@@ -18,24 +18,30 @@ def step_views(cell: str) -> StepResult:
     return StepResult("views", True, f"{lay.width:.2f} x {T.ROW_H:.2f} um = {lay.width * T.ROW_H:.4f} um2")
 
 
-def drc_context(cell: str, context: str, out: Path | None = None) -> tuple[dict[str, int], dict[str, int]]:
-    """(Magic errors, KLayout errors) for `cell` between taps ('row') or in the abutment array."""
-    out = out or run_dir("drc", context, cell)
-    if context == "row":
-        placements = arrays.between_taps(cell)
-    else:
-        placements = arrays.abutment([cell] + cells.names())
-    top = f"{context}_{cell}"
-    gds, mag = arrays.write(placements, top, out)
+def drc_context(cell: str, out: Path | None = None) -> tuple[dict[str, int], dict[str, int]]:
+    """(Magic errors, KLayout errors) of `cell` drawn from its stick file between two taps,
+    in a small layout of its own: for a damaged copy of one cell.  The library's cells
+    are checked together in one layout (probefabric.drc)."""
+    out = out or run_dir("drc", "row", cell)
+    top = f"row_{cell}"
+    gds, mag = arrays.write(arrays.between_taps(cell), top, out)
     return magic.drc(mag, top, out / "magic"), klayout_drc.run(gds, top, out / "klayout")
 
 
 def step_drc(cell: str) -> list[StepResult]:
+    """The cell's verdict from the library's DRC reports (`python -m probefabric.drc`): its
+    row and every pair it is in, each deck; an error in no region fails every cell."""
+    reports = drc.load()
     res = []
-    for context in ("row", "array"):
-        m, k = drc_context(cell, context)
-        res.append(StepResult(f"drc.magic.{context}", not m, _fmt(m)))
-        res.append(StepResult(f"drc.klayout.{context}", not k, _fmt(k)))
+    for deck, regions in reports.errors(cell).items():
+        total: dict[str, int] = {}
+        for counts in regions.values():
+            for rule, n in counts.items():
+                total[rule] = total.get(rule, 0) + n
+        lost = reports.decks[deck]["unattributed"]
+        fig = f"{_fmt(total)} in {len(reports.of_cell(cell))} regions" + (
+            f"; outside every region: {_fmt(lost)}" if lost else "")
+        res.append(StepResult(f"drc.{deck}", not total and not lost, fig))
     return res
 
 

@@ -1,44 +1,248 @@
-"""Magic drc(full) and the kit's KLayout deck: zero errors in context; a cut is caught;
-both decks at their limits, one grid step either side of a rule."""
+"""DRC: the library's cells in one layout (probefabric.drc), Magic drc(full) and the kit's
+KLayout decks each run on it once; every error attributed to the row or pair it touches.
+
+The clean check reads the reports under build/drc/ (the make rules write them).  The
+damaged copies run on layouts of their own: a cut in a cell's stick file and each rule at
+its limit on a small tapped row, and one pair of a layout built as the library's with one
+shape pushed across its abutment."""
+import json
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import pytest
 
-from probefabric import arrays, cells, gds_edit, klayout_drc, magic, signoff, template as T
+from probefabric import arrays, artifacts, cells, drc, gds_edit, klayout_drc, magic, signoff, template as T
+from probefabric.artifacts import ArtifactError
 from probefabric.geometry import Rect
 
-from conftest import WORKERS, parallel
+from conftest import WORKERS
 
 CELLS = cells.names()
 
 
-CONTEXTS = [(cell, context) for cell in CELLS for context in ("row", "array")]
-
-
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    """(Magic, KLayout) errors of every cell in each context, the runs side by side."""
-    base = tmp_path_factory.mktemp("drc")
-    return parallel(lambda cc: signoff.drc_context(*cc, base / f"{cc[1]}_{cc[0]}"), CONTEXTS)
+def reports():
+    """Every deck's report on the library layout; a missing, garbled or stale one fails
+    each test that reads it."""
+    return drc.load()
 
 
-@pytest.mark.parametrize("cell,context", CONTEXTS)
-def test_drc_clean(cell, context, clean):
-    m, k = clean[(cell, context)]
-    assert m == {}, f"Magic DRC of {cell} in {context}: {m}"
-    assert k == {}, f"KLayout DRC of {cell} in {context}: {k}"
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(cell, reports):
+    """The cell's own row and every pair it takes part in: no error in any deck, and no
+    error of the layout outside every region."""
+    want = 1 + sum(cell in (a, b) for a, b, _, _ in arrays.pairs(CELLS))
+    assert f"row {cell}" in reports.of_cell(cell) and len(reports.of_cell(cell)) == want, \
+        f"{cell}: the layout has {len(reports.of_cell(cell))} regions of it, want its row and {want - 1} pairs"
+    _check(cell, reports)
+
+
+def _check(cell, reports):
+    assert reports.errors(cell) == {d: {} for d in drc.DECKS}, f"DRC errors in the regions of {cell}"
+    assert reports.unattributed() == {}, "DRC errors outside every row and pair"
+
+
+def test_layout_holds_every_cell(reports):
+    pl = artifacts.read_json(drc.placements_path())
+    assert pl["cells"] == CELLS
+    assert pl["pairs"] == len(arrays.pairs(CELLS))
 
 
 def test_spacing_cut_is_caught(damaged, tmp_path):
     # stretch the A strap to column 3: 0.06 um from the Y strap, below li.3's 0.17 um
     damaged("inv_1", "  A 1 6 2 6\n", "  A 1 6 3 6\n")
-    m, k = signoff.drc_context("inv_1", "row", tmp_path)
+    m, k = signoff.drc_context("inv_1", tmp_path)
     assert any("(li.3)" in rule for rule in m), f"Magic missed the li1 spacing cut: {m}"
     assert "li.3" in k, f"KLayout missed the li1 spacing cut: {k}"
 
 
-# --- both decks at their limits (issue 5) ---------------------------------------------
+# --- one pair of the library layout damaged --------------------------------------------
+# A shape of one cell of one pair is pushed across the abutment, one manufacturing-grid
+# step past a spacing rule with its neighbour.  The damaged cell is a copy placed there
+# alone, so every other placement of the cell is as drawn: the pair must be the only
+# region with an error, in Magic and in KLayout, and the error must be that rule.
+@dataclass(frozen=True)
+class Plant:
+    name: str
+    a: str                    # the pair: a, then b, each as drawn or mirrored left-right
+    b: str
+    ma: bool
+    mb: bool
+    cell: str                 # the cell of the pair that is damaged: a (the left one) if it is a
+    layer: str
+    box: Rect                 # its rectangle (cell coordinates)
+    side: str
+    to: float
+    magic: str
+    klayout: str
+
+
+INV_W, BUF_W = cells.layout("inv_1").width, cells.layout("buf_2").width
+PLANTS = [
+    # inv_1's Y strap (right edge 0.375 from its right side) to 0.165 from buf_2's A strap
+    # (0.145 from buf_2's left side): li.3 asks 0.17
+    Plant("li1", "inv_1", "buf_2", False, False, "inv_1", "li1", (0.835, 0.425, 1.005, 1.955), "right",
+          T.snap(INV_W + 0.145 - T.LI_SPACE + T.MFG_GRID), "li.3", "li.3"),
+    # inv_1 beside itself, the left one mirrored (their left sides abut, li1 0.145 from each):
+    # the mirrored one's A pin stub pushed out to 0.165 from the other's: li.3 asks 0.17
+    Plant("li1.mirrored", "inv_1", "inv_1", True, False, "inv_1", "li1", (0.145, 0.935, 0.315, 1.275), "left",
+          T.snap(0.145 - (2 * 0.145 - T.LI_SPACE) - T.MFG_GRID), "li.3", "li.3"),
+]
+
+
+def _plant(src, dst, region_box, p: Plant):
+    """dst: src with the one `p.cell` placed inside region_box replaced by a damaged copy."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    top, orig = ly.cell(drc.TOP), ly.cell(p.cell)
+    x0, y0, x1, y1 = region_box
+    inside = [i for i in top.each_inst() if i.cell_index == orig.cell_index()
+              and x0 < i.dbbox().center().x < x1 and y0 < i.dbbox().center().y < y1]
+    assert len(inside) == (p.a, p.b).count(p.cell), f"{len(inside)} {p.cell} in {region_box}"
+    inside.sort(key=lambda i: i.dbbox().center().x)
+    copy = ly.create_cell(f"{p.cell}_planted")
+    copy.copy_shapes(orig)
+    inside[0 if p.cell == p.a else -1].cell_index = copy.cell_index()
+    ly.write(str(dst))
+    return gds_edit.move_edge(dst, copy.name, p.layer, p.box, p.side, p.to, dst)
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory):
+    """{plant: (region, Reports)}: each plant in its own copy of a layout built as the
+    library's (from the cells' build artifacts), each deck once on each copy."""
+    base = tmp_path_factory.mktemp("planted")
+    drc.write_layout(drc.library_sources(), base)
+    regions = artifacts.read_json(drc.placements_path(base))["regions"]
+    jobs, found = {}, {}
+    for p in PLANTS:
+        name = [r for r in regions if r in {drc.region_name(p.a, p.b, p.ma, p.mb, row) for row in range(len(regions))}]
+        assert len(name) == 1, f"{p}: {name}"
+        out = base / p.name
+        out.mkdir()
+        shutil.copy(drc.placements_path(base), drc.placements_path(out))
+        shutil.copy(drc.gds_path(base), drc.gds_path(out))
+        gds = _plant(drc.gds_path(base), out / "planted.gds", regions[name[0]]["bbox"], p)
+        found[p.name] = (name[0], out, gds)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for p in PLANTS:
+            _, out, gds = found[p.name]
+            for deck in drc.DECKS:
+                jobs[p.name, deck] = pool.submit(drc.run_deck, deck, out, gds, out / "run" / deck, 1)
+        for j in jobs.values():
+            j.result()
+    return {p.name: (found[p.name][0], drc.load(found[p.name][1], layout=drc.sha(found[p.name][2])))
+            for p in PLANTS}
+
+
+@pytest.mark.parametrize("p", PLANTS, ids=lambda p: p.name)
+def test_one_damaged_pair_fails_alone(p, planted):
+    region, rep = planted[p.name]
+    dirty = rep.dirty()
+    assert dirty["magic"] == {region}, f"Magic: errors in {sorted(dirty['magic'])}, want only {region}"
+    assert dirty["klayout_mr"] | dirty["klayout_feol"] == {region}, \
+        f"KLayout: errors in {sorted(dirty['klayout_mr'] | dirty['klayout_feol'])}, want only {region}"
+    assert magic.rule_names(rep.decks["magic"]["regions"][region]) == {p.magic}
+    k = set(rep.decks["klayout_mr"]["regions"][region]) | set(rep.decks["klayout_feol"]["regions"][region])
+    assert k == {p.klayout}, f"KLayout on {region}: {k}"
+    assert rep.unattributed() == {}
+    # the cells of the pair fail, the others pass
+    for cell in CELLS:
+        bad = {d: r for d, r in rep.errors(cell).items() if r}
+        assert bool(bad) == (cell in region.split(" ")[0].split("|")), f"{cell}: {bad}"
+
+
+# --- the reports: a missing, empty, garbled or stale file fails ----------------------------
+def _fake(out, regions=("row inv_1", "inv_1|inv_1 N|N row 0")):
+    """A layout file, its placements and a clean report of each deck, by hand."""
+    out.mkdir(parents=True, exist_ok=True)
+    drc.gds_path(out).write_bytes(b"not a real GDS, only its bytes are hashed")
+    layout = drc.sha(drc.gds_path(out))
+    artifacts.write_json(drc.placements_path(out), {
+        "top": drc.TOP, "layout": layout, "mag": "", "cells": ["inv_1"],
+        "regions": {r: {"bbox": [0, 0, 1, 1], "cells": ["inv_1"]} for r in regions}})
+    for deck in drc.DECKS:
+        artifacts.write_json(drc.report_path(deck, out), {
+            "deck": deck, "layout": layout, "regions": {r: {} for r in regions}, "unattributed": {}})
+    return out
+
+
+def test_fake_reports_load(tmp_path):
+    rep = drc.load(_fake(tmp_path))
+    assert rep.errors("inv_1") == {d: {} for d in drc.DECKS} and rep.unattributed() == {}
+
+
+DAMAGES = {
+    "missing": lambda p: p.unlink(),
+    "empty": lambda p: p.write_text(""),
+    "garbled": lambda p: p.write_text(p.read_text()[:40]),
+    "another layout": lambda p: p.write_text(json.dumps({**json.loads(p.read_text()), "layout": "0" * 64})),
+    "another deck": lambda p: p.write_text(json.dumps({**json.loads(p.read_text()), "deck": "magic2"})),
+    "a region short": lambda p: p.write_text(json.dumps({**json.loads(p.read_text()), "regions": {"row inv_1": {}}})),
+    "a count not a number": lambda p: p.write_text(json.dumps(
+        {**json.loads(p.read_text()), "unattributed": {"li.3": "1"}})),
+}
+
+
+@pytest.mark.parametrize("deck", drc.DECKS)
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_a_damaged_report_fails(deck, damage, tmp_path):
+    out = _fake(tmp_path)
+    DAMAGES[damage](drc.report_path(deck, out))
+    with pytest.raises(ArtifactError):
+        drc.load(out)
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled"])
+def test_a_damaged_placements_file_fails(damage, tmp_path):
+    out = _fake(tmp_path)
+    DAMAGES[damage](drc.placements_path(out))
+    with pytest.raises(ArtifactError):
+        drc.load(out)
+
+
+def test_a_changed_layout_fails(tmp_path):
+    """Reports made on the layout before it was rebuilt: stale, so the check fails."""
+    out = _fake(tmp_path)
+    drc.gds_path(out).write_bytes(b"another layout")
+    with pytest.raises(ArtifactError):
+        drc.load(out)
+
+
+# --- attribution: an error box in no region is reported, and fails -----------------------
+REGIONS = {"row inv_1": {"bbox": [0.0, 0.0, 3.22, 2.38], "cells": ["inv_1"]},
+           "inv_1|inv_1 N|N row 0": {"bbox": [0.0, 4.76, 4.6, 7.14], "cells": ["inv_1"]}}
+
+
+@pytest.mark.parametrize("box,where", [
+    ((3.22, 1.0, 3.3, 1.1), "row inv_1"),                           # touching the row's right edge
+    ((3.225, 1.0, 3.3, 1.1), None),                                 # one grid step right of it
+    ((1.0, 2.385, 1.1, 2.4), None),                                 # one grid step above the row
+    ((1.0, 4.755, 1.1, 4.76), "inv_1|inv_1 N|N row 0"),             # touching the pair from below
+    ((1.0, 2.0, 1.1, 5.0), "both"),                                 # across both
+])
+def test_attribution_at_the_region_edges(box, where):
+    by_region, lost = drc.attribute([("li.3", box)], REGIONS)
+    hit = {r for r, v in by_region.items() if v}
+    assert hit == ({"row inv_1", "inv_1|inv_1 N|N row 0"} if where == "both" else {where} if where else set())
+    assert lost == ({} if where else {"li.3": 1})
+
+
+def test_an_unattributed_error_fails_the_check(tmp_path):
+    out = _fake(tmp_path, tuple(REGIONS))
+    by_region, lost = drc.attribute([("li.3", (10.0, 10.0, 10.1, 10.1))], REGIONS)
+    p = drc.report_path("klayout_mr", out)
+    p.write_text(json.dumps({**json.loads(p.read_text()), "regions": by_region, "unattributed": lost}))
+    rep = drc.load(out)
+    assert rep.errors("inv_1") == {d: {} for d in drc.DECKS}
+    assert rep.unattributed() == {"klayout_mr": {"li.3": 1}}
+    with pytest.raises(AssertionError, match="outside every row and pair"):
+        _check("inv_1", rep)
+
+
+# --- both decks at their limits ----------------------------------------------------------
 # One inv_1 rectangle in the tapped row is moved so that exactly one rule is broken by
 # exactly one manufacturing-grid step; the same edit to exactly the rule passes, and so
 # does the unedited row.  inv_1 is placed once, so its own shapes are edited (in its

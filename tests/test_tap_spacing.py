@@ -41,3 +41,32 @@ def test_diffusion_distance_to_a_tap(distance, ok):
     assert f["worst"] == pytest.approx(distance, abs=1e-6)
     if not ok:
         assert f"u1: diffusion {distance:.2f} um from a tap (> {T.TAP_DISTANCE:g})" in fig
+
+
+# --- the library's DRC layout (probefabric.drc): a tap beside every cell ----------------
+def _library_plan():
+    from probefabric import arrays, cells, drc
+    names = cells.names()
+    return drc.plan(names, {n: cells.layout(n).width for n in names})
+
+
+def test_library_layout_has_a_tap_beside_every_cell():
+    """Each row starts with a tap and each pair is followed by one, so every cell abuts a
+    tap (no diffusion further than the widest cell, 13.8 um, from a tap: LU.2's 15 um)."""
+    from probefabric import drc
+    placements, regions = _library_plan()
+    assert drc.tap_problems(placements) == []
+    assert max(flow.cell_widths().values()) < T.LU_MAX_DIST
+
+
+@pytest.mark.parametrize("drop", ["first", "middle", "last"])
+def test_library_layout_without_one_tap_fails(drop):
+    """The same plan with one tap of row 0 taken out: the cells on either side of it (or the
+    one beside it at the row's end) now have no tap beside them."""
+    from probefabric import arrays, drc
+    placements, _ = _library_plan()
+    taps = [i for i, p in enumerate(placements) if p[0] == arrays.TAP and p[2] == 0]
+    i = {"first": taps[0], "middle": taps[len(taps) // 2], "last": taps[-1]}[drop]
+    bad = drc.tap_problems(placements[:i] + placements[i + 1:])
+    assert bad and all(line.startswith("row 0:") for line in bad), bad
+    assert len(bad) == (1 if drop in ("first", "last") else 2), bad

@@ -30,7 +30,11 @@ in the code named in the second column; this page names them and does not restat
 | Block constraints vs spec | equality, through OpenSTA's read-back | every number of the spec changed by 1 %; a name, the Liberty/RC pair, an extra constraint | the spec as written | `test_block.py` |
 | LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); two signal pins (A and Y, A and X) swapped; gate and drain swapped; a pin of a device-less cell dropped | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
 | LEF | byte equality; pin rect on its net's shape | one coordinate +-0.005 um; a CRLF copy; a pin rect moved 0.005 um off its li1 | an equal copy; a rect moved 0.005 um along its li1 | `test_lef.py` |
-| DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a: each flagged by Magic and by KLayout under that rule and no other | the same shape exactly at the rule; the unedited row | `test_drc.py` |
+| DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a, in inv_1 between two taps: each flagged by Magic and by KLayout under that rule and no other | the same shape exactly at the rule; the unedited row | `test_drc.py::test_one_step_past_the_rule_is_flagged`, `test_at_the_rule_passes` |
+| DRC of the library, per cell | no error in any deck in the cell's row or in any pair it is in, and none outside every region (`probefabric.drc`: one layout, each deck once, each error given to every region whose box it touches) | in a layout built as the library's, one li1 shape of one pair pushed across its abutment to 0.005 um past li.3 (inv_1 beside buf_2 as drawn; inv_1 mirrored beside inv_1): that pair alone fails, in Magic and in KLayout, under li.3 alone, and so do its cells alone | every other region of the same layout; the library as built | `test_drc.py::test_one_damaged_pair_fails_alone`, `test_drc_clean` |
+| DRC error attribution | an error box touches a region's box, edges included | a box 0.005 um right of a row, or above it: unattributed, and that fails every cell | a box touching the row's edge; one across two regions counts in both | `test_drc.py::test_attribution_at_the_region_edges`, `test_an_unattributed_error_fails_the_check` |
+| DRC reports | each deck's report there, parsed, naming its deck and the layout of the placements file (the sha256 of the GDS on disk), listing every region | a report missing, empty, garbled, of another layout or deck, a region short, a count not an integer; the placements file missing, empty or garbled; the GDS rebuilt after the reports | a consistent set | `test_drc.py::test_a_damaged_report_fails`, `test_a_damaged_placements_file_fails`, `test_a_changed_layout_fails` |
+| DRC layout's taps | `drc.tap_problems`: every cell of each row has a tap beside it (LU.2's 15 um: the widest cell is 13.8 um) | one tap of row 0 taken out (the first, one in the middle, the last) | the plan as built | `test_tap_spacing.py::test_library_layout_*` |
 | Area aim | cell.toml `[kit] area_aim` (saff_nand_1: 0.8 x dfxtp_1) | 1 % over the aim with no UNMET.md row; 1 % under it with a stale row | 1 % over, listed; 1 % under, unlisted | `test_docs.py::test_area_aim_limit` |
 | Buyer's flip-flop table, re-run vs stated (every flip-flop cell) | `fftable` tolerances (clock-to-Q, Q/QB independence delays, power, energy, PDP 0.5 %; setup/hold four bisection brackets; flags and counts exact) | every figure of each cell x2 and x1/2; rise and fall swapped; setup and hold swapped; two load configurations' delays swapped; a figure missing; each tolerance at 1.02x, both sides | 0.98x | `test_fftable.py` |
 | Flip-flop table: one run for every cell | `fftable.run_problems` (today's flops and netlists, bench, identical dfxtp_1 figures in every cell); `derived_problems` (independence moves = differences of the stated delays) | a flop missing from the run; the bench changed; another cell's dfxtp_1 figures 0.1 % off; a move 1 ps off | the stated run | `test_fftable.py` |

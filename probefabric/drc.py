@@ -7,9 +7,10 @@ holds, from the cells' build artifacts (artifacts.gds / artifacts.mag):
   once, each pair followed by a tap and each row starting with one (LU.2/LU.3: no
   diffusion is more than one cell width from a tap); odd rows are mirrored about the
   x-axis so that neighbouring rows share a rail, as in a placed block;
-- above it, each cell between two taps in a row of its own, the rows one row height
-  apart: each such row sees exactly the context of a tapped row and nothing else, so
-  an error there is that cell's, while the array holds the rows sharing rails.
+- above it, each cell between two taps in a row of its own, not flipped, with at least
+  one empty row height between two rows: each such row sees exactly the context of a
+  tapped row and nothing else, so an error there is that cell's, while the array holds
+  the rows sharing rails.
 
 The decks are Magic drc(full) (counted with `drc listall why`), the kit's sky130A_mr.drc
 with feol and beol on, and the FEOL section of the kit's sky130A.lydrc
@@ -19,6 +20,9 @@ row: "row inv_1"); an error touching none is "unattributed", never dropped.
 
     python -m probefabric.drc layout        reads every cell's artifacts.gds / .mag
     python -m probefabric.drc deck DECK     DECK: magic | klayout_mr | klayout_feol
+
+A deck step exits 0 once its report is written, whatever it found: the tests and
+`signoff.step_drc` judge the reports.
 """
 from __future__ import annotations
 
@@ -33,7 +37,8 @@ from .artifacts import ArtifactError
 
 TOP = "library"
 DECKS = ("magic", "klayout_mr", "klayout_feol")
-ARRAY_ROWS = 8          # the abutment array is cut into this many rows of about equal width
+ARRAY_ROWS = 8          # the abutment array is cut into this many rows of about equal width,
+                        # about 100 um each for this library
 Rect = tuple[float, float, float, float]
 
 
@@ -74,30 +79,33 @@ def plan(names: list[str], widths: dict[str, float], rows: int = ARRAY_ROWS
     tap = arrays.TAP
     groups = arrays.pairs(names)
     gw = [widths[a] + widths[b] + widths[tap] for a, b, _, _ in groups]
-    target = (sum(gw) + rows * widths[tap]) / rows
+    share = sum(gw) / rows
     placements: list[arrays.Placement] = []
     regions: dict[str, dict] = {}
-    row, x = 0, None
+    row, x, done = -1, 0.0, 0.0
     for (a, b, ma, mb), w in zip(groups, gw):
-        if x is not None and x + w / 2 > target:       # the row closest to `target` wide
-            row, x = row + 1, None
-        start = 0.0 if x is None else x
-        if x is None:                        # each row starts with a tap
+        # the pair goes in the row its middle falls in, of `rows` rows of equal share
+        want = min(rows - 1, int((done + w / 2) / share))
+        done += w
+        start = x
+        if want != row:                      # a new row starts with a tap
+            row, start = want, 0.0
             placements.append((tap, 0.0, row, False))
             x = widths[tap]
         for name, m in ((a, ma), (b, mb), (tap, False)):
             placements.append((name, round(x, 3), row, m))
             x += widths[name]
-        regions[region_name(a, b, ma, mb, row)] = {"bbox": [round(start, 3), round(row * T.ROW_H, 3), round(x, 3), round((row + 1) * T.ROW_H, 3)],
-                         "cells": sorted({a, b})}
-    # the rows of single cells: even rows (not flipped), one empty row between each two
-    row += 2 if row % 2 == 0 else 1
+        regions[region_name(a, b, ma, mb, row)] = {
+            "bbox": [round(start, 3), round(row * T.ROW_H, 3), round(x, 3), round((row + 1) * T.ROW_H, 3)],
+            "cells": sorted({a, b})}
+    # the rows of single cells: even rows (not flipped), at least one empty row between two
+    row += 2 if row % 2 == 0 else 3
     for cell in names:
         seq = arrays.between_taps(cell, row, widths)
         placements += seq
         end = seq[-1][1] + widths[tap]
-        regions[f"row {cell}"] = {"bbox": [0.0, round(row * T.ROW_H, 3), round(end, 3), round((row + 1) * T.ROW_H, 3)],
-                                  "cells": [cell]}
+        regions[f"row {cell}"] = {
+            "bbox": [0.0, round(row * T.ROW_H, 3), round(end, 3), round((row + 1) * T.ROW_H, 3)], "cells": [cell]}
         row += 2
     return placements, regions
 

@@ -348,3 +348,17 @@ def test_one_step_past_the_rule_is_flagged(lim, limits):
 @pytest.mark.parametrize("lim", LIMITS, ids=lambda lim: lim.name)
 def test_at_the_rule_passes(lim, limits):
     assert limits[_at_run(lim)] == ({}, {}), f"{lim.layer} {lim.box} {lim.side} at {lim.at}: {limits[_at_run(lim)]}"
+
+
+@pytest.mark.parametrize("line", [*klayout_drc.LYDRC_SWITCHES, klayout_drc.LYDRC_THREADS])
+def test_feol_deck_without_a_line_it_sets_fails(line, tmp_path, monkeypatch):
+    """The FEOL copy of sky130A.lydrc sets its switches and thread count by replacing the
+    kit's lines: a kit file without one of them is an error, not a deck run as it stands."""
+    from probefabric import kit
+    text = kit.klayout_lydrc().read_text()
+    assert klayout_drc.feol_deck(tmp_path, 2).read_text().count("threads(2)") == 1
+    bad = tmp_path / "sky130A.lydrc"
+    bad.write_text("\n".join(l for l in text.splitlines() if not l.startswith(line)) + "\n")
+    monkeypatch.setattr(kit, "klayout_lydrc", lambda: bad)
+    with pytest.raises(klayout_drc.KLayoutError, match="expected one line"):
+        klayout_drc.feol_deck(tmp_path / "run")

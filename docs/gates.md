@@ -34,6 +34,7 @@ in the code named in the second column; this page names them and does not restat
 | DRC of the library, per cell | no error in any deck in the cell's row or in any pair it is in, and none outside every region (`probefabric.drc`: one layout, each deck once, each error given to every region whose box it touches) | in a layout built as the library's, one li1 shape of one pair pushed across its abutment to 0.005 um past li.3 (inv_1 beside buf_2 as drawn; inv_1 mirrored beside inv_1): that pair alone fails, in Magic and in KLayout, under li.3 alone, and so do its cells alone | every other region of the same layout; the library as built | `test_drc.py::test_one_damaged_pair_fails_alone`, `test_drc_clean` |
 | DRC error attribution | an error box touches a region's box, edges included | a box 0.005 um right of a row, or above it: unattributed, and that fails every cell | a box touching the row's edge; one across two regions counts in both | `test_drc.py::test_attribution_at_the_region_edges`, `test_an_unattributed_error_fails_the_check` |
 | DRC reports | each deck's report there, parsed, naming its deck and the layout of the placements file (the sha256 of the GDS on disk), listing every region | a report missing, empty, garbled, of another layout or deck, a region short, a count not an integer; the placements file missing, empty or garbled; the GDS rebuilt after the reports | a consistent set | `test_drc.py::test_a_damaged_report_fails`, `test_a_damaged_placements_file_fails`, `test_a_changed_layout_fails` |
+| FEOL copy of sky130A.lydrc | `klayout_drc.LYDRC_SWITCHES` and `LYDRC_THREADS`: each line it sets found exactly once in the kit's file | the kit's file without its FEOL, BEOL, OFFGRID or threads line: an error, not a deck run as it stands | the kit's file: its copy runs on the threads asked for | `test_drc.py::test_feol_deck_without_a_line_it_sets_fails` |
 | DRC layout's taps | `drc.tap_problems`: every cell of each row has a tap beside it (LU.2's 15 um: the widest cell is 13.8 um) | one tap of row 0 taken out (the first, one in the middle, the last) | the plan as built | `test_tap_spacing.py::test_library_layout_*` |
 | Area aim | cell.toml `[kit] area_aim` (saff_nand_1: 0.8 x dfxtp_1) | 1 % over the aim with no UNMET.md row; 1 % under it with a stale row | 1 % over, listed; 1 % under, unlisted | `test_docs.py::test_area_aim_limit` |
 | Buyer's flip-flop table, re-run vs stated (every flip-flop cell) | `fftable` tolerances (clock-to-Q, Q/QB independence delays, power, energy, PDP 0.5 %; setup/hold four bisection brackets; flags and counts exact) | every figure of each cell x2 and x1/2; rise and fall swapped; setup and hold swapped; two load configurations' delays swapped; a figure missing; each tolerance at 1.02x, both sides | 0.98x | `test_fftable.py` |

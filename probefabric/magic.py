@@ -68,6 +68,10 @@ box values 0um 0um 1um 1um
 puts "PFDRC_END [lindex [box values] 2]"
 """
     out = run(_load(src, cwd) + body, cwd, "drc")
+    # a child Magic cannot read is left empty and checked as such: that checks nothing
+    lost = sorted(set(re.findall(r"^Cell (\S+) (?:couldn't be read|is unavailable)", out, re.M)))
+    if lost:
+        raise MagicError(f"Magic DRC of {top}: cell(s) {', '.join(lost)} could not be read; see {cwd}/drc.log")
     # the boxes are in Magic's internal units, which it may rescale while reading a layout:
     # the script prints how many make 1 um
     end = re.search(r"^PFDRC_END (\d+)$", out, re.M)

@@ -362,3 +362,13 @@ def test_feol_deck_without_a_line_it_sets_fails(line, tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "klayout_lydrc", lambda: bad)
     with pytest.raises(klayout_drc.KLayoutError, match="expected one line"):
         klayout_drc.feol_deck(tmp_path / "run")
+
+
+def test_magic_without_a_child_cell_fails(tmp_path):
+    """The library's .mag with one child's file missing: Magic would check an empty cell
+    in its place; the deck must fail instead."""
+    src = tmp_path / "mag"
+    shutil.copytree(drc.mag_path().parent, src)
+    (src / "inv_1.mag").unlink()
+    with pytest.raises(magic.MagicError, match="inv_1"):
+        magic.drc_boxes(src / drc.mag_path().name, drc.TOP, tmp_path / "run")

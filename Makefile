@@ -23,7 +23,7 @@ MAKEFLAGS += -j$(NPROC) --output-sync=target
 
 .SUFFIXES:
 .DELETE_ON_ERROR:
-.PHONY: all venv test lib cell gds lvs block cost clean \
+.PHONY: all venv test lib cell gds drc lvs block cost clean \
         stage-central stage-liberty stage-other
 
 all: build/signoff.txt
@@ -96,6 +96,19 @@ MAG_ALL  := $(foreach c,$(CELLS),build/cells/$(c)/$(c).mag)
 PEX_ALL  := $(foreach c,$(CELLS),build/cells/$(c)/$(c)_pex.spice)
 SCHEM_ALL := $(foreach c,$(CELLS),build/cells/$(c)/$(c)_schematic.spice)
 
+# --- the library's DRC: one layout of every cell between taps and of every pair abutting,
+# each deck run once on it (probefabric/drc.py) -------------------------------------------
+DRC_PY    := $(BASE_PY) probefabric/drc.py probefabric/arrays.py probefabric/magic.py probefabric/klayout_drc.py
+DRC_DECKS := magic klayout_mr klayout_feol
+build/drc/library.gds build/drc/mag/library.mag build/drc/placements.json &: $(GDS_ALL) $(MAG_ALL) $(DRC_PY)
+	$(RUN) drc layout
+define drc_rule
+build/drc/$(1).json: build/drc/library.gds build/drc/mag/library.mag build/drc/placements.json $(DRC_PY)
+	$(RUN) drc deck $(1)
+endef
+$(foreach d,$(DRC_DECKS),$(eval $(call drc_rule,$(d))))
+DRC_REPORTS := $(foreach d,$(DRC_DECKS),build/drc/$(d).json)
+
 # --- the routed block: the cells' GDS, the committed LEF and Liberty, flow/ -----------------
 build/block/report.json: $(GDS_ALL) $(SCHEM_ALL) $(wildcard cells/*/*.lef) lef/probefabric_tech.lef \
         $(wildcard lib/*.lib) $(wildcard flow/block/* flow/platform/*) $(BASE_PY) probefabric/flow.py \
@@ -103,7 +116,7 @@ build/block/report.json: $(GDS_ALL) $(SCHEM_ALL) $(wildcard cells/*/*.lef) lef/p
 	$(RUN) block
 
 # --- the sign-off: every verdict, printed; a FAIL or a missing one fails it -----------------
-SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) build/block/report.json
+SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) build/block/report.json
 build/signoff.txt: $(SIGNOFF)
 	$(RUN) signoff > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@ && cat $@
@@ -112,7 +125,7 @@ build/signoff.txt: $(SIGNOFF)
 # 1. the central cells with the routed block; 2. the Liberty (the sequential cells' arcs);
 # 3. the other cells.  `make test` builds each stage's artifacts, then runs that stage's
 # tests, and stops at the first stage that fails.
-stage-central: $(foreach c,$(CENTRAL_CELLS),$(call verdicts,$(c))) build/block/report.json
+stage-central: $(foreach c,$(CENTRAL_CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) build/block/report.json
 stage-liberty: $(PEX_ALL)
 stage-other: $(foreach c,$(OTHER_CELLS),$(call verdicts,$(c)))
 
@@ -136,8 +149,9 @@ lib: $(PEX_ALL) $(SCHEM_ALL) | $(STAMP)
 	$(RUN) lib
 
 # --- one cell, one kind of artifact ---------------------------------------------------------
-cell: $(call verdicts,$(CELL))
+cell: $(call verdicts,$(CELL)) $(DRC_REPORTS)
 	$(RUN) signoff $(CELL)
+drc: $(DRC_REPORTS)
 gds: $(GDS_ALL) $(MAG_ALL)
 lvs: $(foreach c,$(CELLS),build/cells/$(c)/lvs.json)
 block: build/block/report.json

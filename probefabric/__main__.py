@@ -3,6 +3,7 @@
 Build steps (the Makefile names each artifact and what it is made from):
   views|extract|pex|schematic|lvs|lef|xor CELL   one per-cell artifact (probefabric.build)
   function CELL CORNER                           the extracted cell against its Verilog model
+  drc layout | drc deck DECK                     the library's DRC layout; one deck's report
   block                                          the routed block and its report
 Reading the verdicts:
   signoff [CELL ...]                             one line per step of each cell (default: every
@@ -48,7 +49,11 @@ def regenerate_views() -> None:
 
 def cell_verdicts(cell: str) -> list[StepResult]:
     """The cell's verdicts as its artifacts hold them; a missing or garbled one is a FAIL."""
-    out = []
+    from . import signoff as drc_verdicts
+    try:
+        out = drc_verdicts.step_drc(cell)
+    except artifacts.ArtifactError as e:
+        out = [StepResult("drc", False, str(e))]
     for path in build.verdicts(cell):
         try:
             out += build.read_results(path)
@@ -99,6 +104,8 @@ def main(argv=None) -> int:
         p = sub.add_parser(name, help=(fn.__doc__ or "").strip().splitlines()[0])
         p.add_argument("cell")
         p.add_argument("corner", choices=sim.CORNERS)
+    d = sub.add_parser("drc", help="the library's DRC layout (drc layout) or one deck's report (drc deck DECK)")
+    d.add_argument("args", nargs="+")
     sub.add_parser("block", help="the OpenROAD-routed block and its sign-off, written to build/block/report.json")
     s = sub.add_parser("signoff", help="print the verdicts of cells (and 'block'); exit 1 on any FAIL")
     s.add_argument("names", nargs="*")
@@ -115,7 +122,7 @@ def main(argv=None) -> int:
         print(f"probefabric: error: {e}", file=sys.stderr)
         return 2
     finally:
-        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd == "block":
+        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd in ("block", "drc"):
             cost.append(cost.RULES, " ".join(sys.argv[1:] if argv is None else argv), *meter.read(),
                         "ok" if rc == 0 else f"exit {rc}")
 
@@ -130,6 +137,9 @@ def _run(a) -> int:
         cells.folder(a.cell)
         build.CORNER_STEPS[a.cmd](a.cell, a.corner)
         return 0
+    if a.cmd == "drc":
+        from . import drc
+        return drc.main(a.args)
     if a.cmd == "block":
         from . import flow
         flow.save_report(flow.run_block())

@@ -18,8 +18,8 @@ with feol and beol on, and the FEOL section of the kit's sky130A.lydrc
 box it touches (a pair: "a|b N|FN row 3", with the DEF orientation of each cell; a cell's
 row: "row inv_1"); an error touching none is "unattributed", never dropped.
 
-    python -m probefabric.drc layout        reads every cell's artifacts.gds / .mag
-    python -m probefabric.drc deck DECK     DECK: magic | klayout_mr | klayout_feol
+    python -m probefabric drc layout        reads every cell's artifacts.gds / .mag
+    python -m probefabric drc deck DECK     DECK: magic | klayout_mr | klayout_feol
 
 A deck step exits 0 once its report is written, whatever it found: the tests and
 `signoff.step_drc` judge the reports.
@@ -282,9 +282,5 @@ def main(argv: list[str]) -> int:
         print(f"{argv[1]}: {rep['errors']} errors in {len(bad)} regions, "
               f"{sum(rep['unattributed'].values())} unattributed, {rep['seconds']} s")
         return 0
-    print(f"usage: python -m probefabric.drc layout | deck {{{'|'.join(DECKS)}}}", file=sys.stderr)
+    print(f"usage: python -m probefabric drc layout | deck {{{'|'.join(DECKS)}}}", file=sys.stderr)
     return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -41,7 +41,7 @@ The Makefile is the library's build graph ([docs/build.md](docs/build.md) draws 
 
 ## How each check is run
 
-- **DRC.** Magic `drc(full)`, counted with `drc listall why`, and two of the kit's KLayout decks: `sky130A_mr.drc` with its `feol` and `beol` switches on, and beside it the FEOL section of `sky130A.lydrc`. `sky130A_mr.drc` has no front-end enclosure rule (no licon.8, licon.8a, poly.7 or poly.8). `sky130A.lydrc` has them, but its FEOL switch is a constant in the file set to false, so `probefabric/klayout_drc.py` runs a copy in the run folder with that one line set true and its BEOL and OFFGRID sections off. The rules are the kit's, unchanged.
+- **DRC.** One layout holds the whole library (`probefabric/drc.py`, `build/drc/`): each cell between two tap_1 in a row of its own, and an abutment array in which every ordered pair of cells abuts once as drawn and once mirrored, with a tap after each pair and the rows flipped so that they share rails (78 pairs for today's six cells). Each deck runs once on it, side by side: Magic `drc(full)`, counted with `drc listall why`, and two of the kit's KLayout decks: `sky130A_mr.drc` with its `feol` and `beol` switches on, and beside it the FEOL section of `sky130A.lydrc`. `sky130A_mr.drc` has no front-end enclosure rule (no licon.8, licon.8a, poly.7 or poly.8). `sky130A.lydrc` has them, but its FEOL switch is a constant in the file set to false, so `probefabric/klayout_drc.py` runs a copy in the run folder with that one line set true and its BEOL and OFFGRID sections off. The rules are the kit's, unchanged. Every error is attributed to the row or pair whose placement it touches, so a failure names the cell; an error touching none fails every cell.
 - **LVS.** netgen with the kit's `sky130A_setup.tcl`, and every W/L tolerance it sets capped at `lvs.TOLERANCE` (1e-4 relative). The kit's 1 % would pass a pfet drawn one 0.005 um grid step off (0.74 -> 0.745 is 0.68 %).
 - **Each gate at its limits.** Every gate has a case just past its limit on each side, which must fail and name the check, and a case just inside, which must pass. The list is in [docs/gates.md](docs/gates.md).
 

@@ -30,9 +30,18 @@ def built_lvs(cell: str) -> lvs.LvsResult:
                          artifacts.require(artifacts.lvs_netlist(cell)), artifacts.require(artifacts.schematic_netlist(cell)))
 
 
+class _Built(dict):
+    """Each cell's built LVS, read when first asked for: CI's stages build the central cells'
+    artifacts before the others'."""
+
+    def __missing__(self, cell):
+        self[cell] = built_lvs(cell)
+        return self[cell]
+
+
 @pytest.fixture(scope="module")
 def signed_off():
-    return {cell: built_lvs(cell) for cell in CELLS}
+    return _Built()
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -1,7 +1,17 @@
 """Our own Liberty characterizer on ngspice, and the reader of its files.
 
-Combinational cells: per corner ONE ngspice session (models loaded once) runs
-one transient with many independent instances of the extracted (R+C) netlists:
+The build characterizes each cell at each corner on its own (`python -m probefabric.liberty
+piece CORNER CELL`, which reads only that cell's extracted netlist, artifacts.rc_netlist, and
+writes its figures as JSON, artifacts.liberty_piece), runs the flip-flops' constraint
+searches per corner (`python -m probefabric.liberty constraints CORNER setup|hold`, every
+flip-flop in one deck: CONSTRAINT_SESSIONS says why) and writes each corner's Liberty from
+those pieces (`python -m probefabric.liberty assemble CORNER`, artifacts.liberty).  Sessions
+per cell, not per library: every instance of a deck shares its time steps, and every edge of
+any instance is a breakpoint that restarts them small, so a deck of one cell's instances
+costs less CPU per instance than the library's deck did.
+
+Combinational cells: per corner and cell ONE ngspice session (models loaded once) runs
+one transient with many independent instances of the extracted (R+C) netlist:
   * per timing arc, one instance per (input slew, load) grid point, each
     with its own supply source, its own ideal-ramp input and its own load
     capacitor: the input rises at T0 and falls at T0 + W;
@@ -38,11 +48,11 @@ interpolation at grid-cell centres missed the simulation by up to 8 %
 slew-dominated); with this grid the worst centre is within 0.72 of the
 5 %-or-2-ps tolerance at both corners.
 
-Flip-flops (a cell.toml with an [ff] table): three more sessions per corner,
-arcs, constraints (setup, hold, min pulse width by bisection inside .control)
-and leakage; see the flip-flop section below and the Liberty header, which
-states every convention.  The sessions of a corner run side by side
-(characterize_library), each in its own folder.
+Flip-flops (a cell.toml with an [ff] table): four sessions per corner and cell,
+leakage, arcs, and the constraints in two (setup with min pulse width high, hold
+with min pulse width low; each by bisection inside .control); see the flip-flop
+section below and the Liberty header, which states every convention.  The
+sessions of a cell run side by side (characterize_cell), each in its own folder.
 """
 from __future__ import annotations
 
@@ -55,7 +65,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import ROOT, cells, spice, stick, template as T
+from . import ROOT, artifacts, cells, spice, stick, template as T
 from .steps import StepResult, run_dir
 
 LIB_DIR = ROOT / "lib"
@@ -97,9 +107,17 @@ def lib_path(corner: str, lib_dir: Path | None = None) -> Path:
 
 # ------------------------------------------------------------------ reading
 def read(path: Path):
-    """Parse a Liberty file with the maintained parser (liberty-parser)."""
+    """Parse a Liberty file with the maintained parser (liberty-parser); a missing or empty
+    file, or one the parser refuses, is a LibertyError naming it."""
     from liberty.parser import parse_liberty
-    return parse_liberty(Path(path).read_text())
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise LibertyError(f"{path}: {'empty' if path.is_file() else 'missing'}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as e:           # the parser's own exception types carry the line
+        raise LibertyError(f"{path}: not a Liberty file ({str(e).splitlines()[0] if str(e) else type(e).__name__})") \
+            from None
 
 
 def _name(g) -> str:
@@ -292,7 +310,7 @@ def compare(committed: Path, regenerated: Path, rel: float = REL_TOL, abs_ps: fl
     (time figures: or 0.5 ps, whichever larger), words (ff group, direction, function,
     clock, timing type and sense) at all.
     Empty list = equal."""
-    la, lb = read(committed), read(regenerated)
+    la, lb = read(committed), read(artifacts.require(regenerated))
     return compare_attributes(attributes(la), attributes(lb)) + compare_figures(figures(la), figures(lb), rel, abs_ps)
 
 
@@ -358,10 +376,11 @@ def _ramp(t0: float, tr: float, w: float, v: float, up_first: bool = True) -> st
 Netlist = Callable[[str, Path], Path]      # (cell, folder) -> a SPICE file holding .subckt <cell>
 
 
-def extracted_netlist(cell: str, folder: Path) -> Path:
-    """The product's source: the Magic-extracted R+C netlist of the cell's layout."""
-    from .sim import extracted
-    return extracted(cell, folder)
+def extracted_netlist(cell: str, folder: Path | None = None) -> Path:
+    """The product's source: the Magic-extracted R+C netlist of the cell's layout, as the
+    build writes it once (artifacts.rc_netlist); a missing or empty one is an ArtifactError
+    naming it.  `folder` is unused: the netlist is read where the build put it."""
+    return artifacts.require(artifacts.rc_netlist(cell))
 
 
 def schematic_netlist(cell: str, folder: Path) -> Path:
@@ -1064,38 +1083,241 @@ def leakage_problems(level: int, v_out: float, i_end: float, i_half: float, vdd:
     return bad
 
 
-def characterize_library(corner: str, run: Path, cell_names: list[str] | None = None,
-                         netlist: Netlist = extracted_netlist, workers: int = 2):
-    """Every cell at `corner`: the combinational session and the flip-flops' four, `workers`
-    at a time (longest first), each in its own folder under `run`.
-    Returns (CornerData, {flip-flop: FlipFlopData})."""
-    names = cell_names or cells.names()
+def characterize_cell(corner: str, cell: str, run: Path, netlist: Netlist = extracted_netlist) -> dict:
+    """One cell at `corner`, as a piece (see piece_data): a combinational (or no-logic) cell
+    in one ngspice session; a flip-flop's leakage, then its arcs (whose energies take the
+    leakage figures), each in its own folder under `run`.  The sessions read only this cell's
+    netlist.  A flip-flop's setup, hold and min pulse widths come from the corner's
+    constraint sessions (characterize_constraints), which hold every flip-flop."""
     run = Path(run)
-    nets = netlists(names, run, netlist)
-    ffs = [f for f in (flip_flop(c) for c in names) if f]
-    sessions = {}
-    if ffs:        # the constraints in two sessions of equal length
-        sessions["ff_hold"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_hold",
-                                                      ("hold_rising", "min_pulse_width_low"))
-        sessions["ff_setup"] = lambda: _ff_constraints(corner, ffs, nets, run / "ff_setup",
-                                                       ("setup_rising", "min_pulse_width_high"))
-        # the arcs' energies take the leakage states' figures: leakage first, in the same job
-        sessions["ff_arcs"] = lambda: _ff_arcs(corner, ffs, nets, run / "ff_arcs",
-                                               _ff_leakage(corner, ffs, nets, run / "ff_leakage"))
-    sessions["combinational"] = lambda: characterize(corner, run / "combinational", cell_names=names, nets=nets)
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        futures = {k: ex.submit(f) for k, f in sessions.items()}
-        res = {k: f.result() for k, f in futures.items()}
-    ffd = {}
-    for ff in ffs:
-        d = ffd[ff.cell] = res["ff_arcs"][ff.cell]
-        found = {**res["ff_setup"][ff.cell], **res["ff_hold"][ff.cell]}
-        n_data, n = len(FF_DATA_SLEW_INDEX), len(d.slews)
-        for (pin, ttype, kind, a, b), v in ((k, v) for k, v in found.items() if len(k) == 5):
-            d.constraints.setdefault((pin, ttype, kind), [[0.0] * n for _ in range(n_data)])[a][b] = v
-        for kind in PULSE_KINDS:
-            d.pulse[kind] = max(v for k, v in found.items() if k[0] == kind)
-    return res["combinational"], ffd
+    nets = {cell: netlist(cell, run / "x" / cell)}
+    ff = flip_flop(cell)
+    if ff is None:
+        d = characterize(corner, run / "combinational", cell_names=[cell], nets=nets)
+        return piece_data(corner, cell, netlist_source(netlist), comb=d)
+    leak = _ff_leakage(corner, [ff], nets, run / "ff_leakage")
+    return piece_data(corner, cell, netlist_source(netlist), ffd=_ff_arcs(corner, [ff], nets, run / "ff_arcs", leak)[cell])
+
+
+# The constraint searches stay in two sessions per corner holding every flip-flop (setup with
+# min pulse width high, hold with min pulse width low), as the committed library was made:
+# a search's pass/fail edge moves with the time steps its deck shares, and a deck of one
+# flip-flop's instances moved saff_nand_1's setup rise_constraint[0][0] at 0.5 V from
+# -19.58 to -21.11 ns (7 times its 1 % tolerance; its hold fall_constraint[0][1] at 1.8 V by
+# 1.7 ps), while every other figure moved by less than 0.11 of its tolerance.
+CONSTRAINT_SESSIONS = {"setup": ("setup_rising", "min_pulse_width_high"),
+                       "hold": ("hold_rising", "min_pulse_width_low")}
+
+
+def constraint_piece_name(session: str) -> str:
+    """The name of a constraint session's piece beside the cells' (artifacts.liberty_piece)."""
+    return f"ff_{session}"
+
+
+def flip_flops() -> list[FlipFlop]:
+    """Every flip-flop of the library, in its order."""
+    return [f for f in (flip_flop(c) for c in cells.names()) if f]
+
+
+def characterize_constraints(corner: str, session: str, run: Path, netlist: Netlist = extracted_netlist) -> dict:
+    """The corner's `session` ("setup" or "hold") of every flip-flop in one ngspice session,
+    as a piece: {"constraints": [[cell, pin, timing_type, kind, data slew index, CLK slew
+    index, ns]], "pulse": [[cell, min_pulse_width kind, captured state, ns]]}."""
+    if session not in CONSTRAINT_SESSIONS:
+        raise LibertyError(f"unknown constraint session '{session}' (one of {', '.join(CONSTRAINT_SESSIONS)})")
+    ffs, run = flip_flops(), Path(run)
+    nets = {f.cell: netlist(f.cell, run / "x" / f.cell) for f in ffs}
+    found = _ff_constraints(corner, ffs, nets, run, CONSTRAINT_SESSIONS[session])
+    return {"corner": corner, "session": session, "source": netlist_source(netlist), "cells": [f.cell for f in ffs],
+            "constraints": [[c, *k, v] for c in found for k, v in found[c].items() if len(k) == 5],
+            "pulse": [[c, *k, v] for c in found for k, v in found[c].items() if len(k) == 2]}
+
+
+# ------------------------------------------------------------------ pieces
+# A piece is one step's figures at one corner, as JSON (artifacts.liberty_piece): a cell's
+# (every figure of its Liberty entry but a flip-flop's constraints) or a constraint session's,
+# in the characterizer's units (ns, pF, pJ, nW), with the words it was made with (corner,
+# cell, netlist source, arcs and grid), so that the assembly refuses a piece made for another
+# corner, cell or grid.  Ordered entries (leakage states, arcs) are lists: the JSON writer
+# sorts object keys.
+PIECE_KEYS = ("corner", "cell", "kind", "source", "leakage")
+CONSTRAINT_KEYS = ("corner", "session", "source", "cells", "constraints", "pulse")
+
+
+def piece_data(corner: str, cell: str, source: str, comb: CornerData | None = None,
+               ffd: FlipFlopData | None = None) -> dict:
+    out = {"corner": corner, "cell": cell, "source": source}
+    if ffd is not None:
+        out.update(kind="flip_flop", slews=list(ffd.slews),
+                   arcs=[[o, k, rows] for (o, k), rows in ffd.arcs.items()],
+                   clk_power=[[k, row] for k, row in ffd.clk_power.items()],
+                   caps=[[p, r, f] for p, (r, f) in ffd.caps.items()],
+                   leakage=[[w, v] for w, v in ffd.leak.items()])
+    else:
+        out.update(kind="combinational", slews=list(comb.corner.slews_ns), loads=LOADS_PF,
+                   arcs=[[a.output, a.related, a.sense] for a in comb.arcs],
+                   points=[[k, i, j, fig] for (k, i, j), fig in sorted(comb.points.items())],
+                   leakage=[[s, v] for (c, s), v in comb.leak.items() if c == cell])
+    return out
+
+
+def _check_corner(corner: str) -> None:
+    if corner not in CORNERS:
+        raise LibertyError(f"unknown corner '{corner}' (one of {', '.join(CORNERS)})")
+
+
+def write_piece(corner: str, cell: str, run: Path | None = None, netlist: Netlist = extracted_netlist) -> Path:
+    """Characterize `cell` at `corner` and write its piece, atomically, to
+    artifacts.liberty_piece(corner, cell)."""
+    _check_corner(corner)
+    if cell not in cells.names():
+        raise LibertyError(f"unknown cell '{cell}' (one of {', '.join(cells.names())})")
+    data = characterize_cell(corner, cell, Path(run or run_dir("liberty", corner, cell)), netlist)
+    return artifacts.write_json(artifacts.liberty_piece(corner, cell), data)
+
+
+def write_constraints(corner: str, session: str, run: Path | None = None, netlist: Netlist = extracted_netlist) -> Path:
+    """Run the corner's constraint `session` and write its piece, atomically, to
+    artifacts.liberty_piece(corner, constraint_piece_name(session))."""
+    _check_corner(corner)
+    if session not in CONSTRAINT_SESSIONS:
+        raise LibertyError(f"unknown constraint session '{session}' (one of {', '.join(CONSTRAINT_SESSIONS)})")
+    name = constraint_piece_name(session)
+    data = characterize_constraints(corner, session, Path(run or run_dir("liberty", corner, name)), netlist)
+    return artifacts.write_json(artifacts.liberty_piece(corner, name), data)
+
+
+def _bad(path: Path, why: str) -> artifacts.ArtifactError:
+    return artifacts.ArtifactError(f"{path}: {why} (make writes it: `make {artifacts.target(path)}`)")
+
+
+def read_piece(path: Path, corner: str, cell: str) -> dict:
+    """A cell's piece, checked against the corner and cell it must describe and the grid the
+    library is written on; anything else is an ArtifactError naming the file."""
+    d = artifacts.read_json(path, PIECE_KEYS)
+    if (d["corner"], d["cell"]) != (corner, cell):
+        raise _bad(path, f"holds {d['cell']} at {d['corner']}, not {cell} at {corner}")
+    ff = flip_flop(cell)
+    want = "flip_flop" if ff else "combinational"
+    if d["kind"] != want:
+        raise _bad(path, f"a {d['kind']} piece of a {want} cell")
+    try:
+        if ff:
+            slews = ff_slews(CORNERS[corner])
+            if tuple(d["slews"]) != slews:
+                raise _bad(path, f"made at CLK slews {d['slews']}, not {list(slews)}")
+            for k in ("arcs", "clk_power", "caps"):
+                if not d.get(k):
+                    raise _bad(path, f"no {k}")
+        else:
+            cn = CORNERS[corner]
+            if tuple(d["slews"]) != cn.slews_ns or list(d["loads"]) != LOADS_PF:
+                raise _bad(path, f"made on the grid {d['slews']} x {d['loads']}, not {list(cn.slews_ns)} x {LOADS_PF}")
+            want_arcs = [[a.output, a.related, a.sense] for a in cell_arcs(cell)]
+            if d["arcs"] != want_arcs:
+                raise _bad(path, f"arcs {d['arcs']}, not {want_arcs} (cells/{cell}/cell.toml)")
+            n = len(want_arcs) * len(cn.slews_ns) * len(LOADS_PF)
+            keys = {(k, i, j) for k, i, j, _ in d["points"]}
+            if len(keys) != n or len(d["points"]) != n:
+                raise _bad(path, f"{len(keys)} grid points, not {n}")
+        if not d["leakage"] or not all(isinstance(v, (int, float)) for _, v in d["leakage"]):
+            raise _bad(path, f"leakage {d['leakage']}")
+    except (TypeError, ValueError, KeyError) as e:
+        raise _bad(path, f"not a piece ({type(e).__name__}: {e})") from None
+    return d
+
+
+def read_constraints(path: Path, corner: str, session: str) -> dict:
+    """A constraint session's piece, checked: its corner and session, every flip-flop of the
+    library, and each one's full set of figures; anything else is an ArtifactError naming it."""
+    d = artifacts.read_json(path, CONSTRAINT_KEYS)
+    if (d["corner"], d["session"]) != (corner, session):
+        raise _bad(path, f"holds the {d['session']} session at {d['corner']}, not {session} at {corner}")
+    ffs = flip_flops()
+    if d["cells"] != [f.cell for f in ffs]:
+        raise _bad(path, f"made for the flip-flops {d['cells']}, not {[f.cell for f in ffs]}")
+    ttype, pulse = CONSTRAINT_SESSIONS[session]
+    n_tab = len(FF_DATA_SLEW_INDEX) * len(FF_SLEW_INDEX)
+    try:
+        for f in ffs:
+            want = {(x, ttype, kind, a, b) for x, _ in constraint_pins(f) for kind in CONSTRAINT_KINDS
+                    for a in range(len(FF_DATA_SLEW_INDEX)) for b in range(len(FF_SLEW_INDEX))}
+            have = [tuple(r[1:6]) for r in d["constraints"] if r[0] == f.cell]
+            if set(have) != want or len(have) != len(want) or len(want) != 2 * n_tab * len(constraint_pins(f)):
+                raise _bad(path, f"{f.cell}: {len(have)} {ttype} figures, not {len(want)}")
+            states = sorted(r[2] for r in d["pulse"] if r[:2] == [f.cell, pulse])
+            if states != [0, 1]:
+                raise _bad(path, f"{f.cell}: {pulse} for the captured states {states}, not [0, 1]")
+        if not all(isinstance(r[-1], (int, float)) and math.isfinite(r[-1]) for r in d["constraints"] + d["pulse"]):
+            raise _bad(path, "a figure is not a number")
+    except (TypeError, ValueError, IndexError) as e:
+        raise _bad(path, f"not a constraint piece ({type(e).__name__}: {e})") from None
+    return d
+
+
+def _from_pieces(corner: str, pieces: dict[str, dict], sessions: dict[str, dict]) \
+        -> tuple[CornerData, dict[str, FlipFlopData], str]:
+    """The corner's CornerData (the combinational cells' arcs numbered across the library)
+    and FlipFlopData (their constraints from the sessions) from the pieces, and their one
+    netlist source."""
+    cn = CORNERS[corner]
+    d, ffd = CornerData(cn, []), {}
+    sources = {p["source"] for p in [*pieces.values(), *sessions.values()]}
+    if len(sources) != 1:
+        raise LibertyError(f"the pieces of {corner} come from different netlists: {sorted(sources)}")
+    n_data, n_clk = len(FF_DATA_SLEW_INDEX), len(FF_SLEW_INDEX)
+    for cell, p in pieces.items():
+        if p["kind"] == "flip_flop":
+            f = ffd[cell] = FlipFlopData(flip_flop(cell), tuple(p["slews"]))
+            f.arcs = {(o, k): rows for o, k, rows in p["arcs"]}
+            f.clk_power = {k: row for k, row in p["clk_power"]}
+            f.caps = {pin: (r, fa) for pin, r, fa in p["caps"]}
+            f.leak = {w: v for w, v in p["leakage"]}
+            for s in sessions.values():
+                for c, pin, ttype, kind, a, b, v in s["constraints"]:
+                    if c == cell:
+                        f.constraints.setdefault((pin, ttype, kind), [[0.0] * n_clk for _ in range(n_data)])[a][b] = v
+                for c, kind, _, v in s["pulse"]:
+                    if c == cell:
+                        f.pulse[kind] = max(v, f.pulse.get(kind, v))     # the larger over capturing 0 and 1
+            continue
+        base = len(d.arcs)
+        d.arcs += cell_arcs(cell)
+        d.points.update({(base + k, i, j): fig for k, i, j, fig in p["points"]})
+        d.leak.update({(cell, s): v for s, v in p["leakage"]})
+    return d, ffd, sources.pop()
+
+
+def assemble(corner: str, out: Path | None = None, pieces: dict[str, dict] | None = None,
+             sessions: dict[str, dict] | None = None) -> Path:
+    """The corner's Liberty from its pieces (by default every cell's
+    artifacts.liberty_piece(corner, cell), in the library's order, and, with flip-flops, the
+    constraint sessions' artifacts.liberty_piece(corner, "ff_setup" and "ff_hold")), written
+    atomically to `out` (default artifacts.liberty(corner)).  A missing, empty, garbled or
+    foreign piece is an ArtifactError naming it; nothing is written then."""
+    _check_corner(corner)
+    names = cells.names()
+    if pieces is None:
+        pieces = {c: read_piece(artifacts.liberty_piece(corner, c), corner, c) for c in names}
+    if sessions is None:
+        sessions = {s: read_constraints(artifacts.liberty_piece(corner, constraint_piece_name(s)), corner, s)
+                    for s in CONSTRAINT_SESSIONS} if flip_flops() else {}
+    d, ffd, source = _from_pieces(corner, {c: pieces[c] for c in names}, sessions)
+    text = lib_text(d, names, ffd, source)
+    return artifacts.atomic_write(Path(out or artifacts.liberty(corner)), lambda p: p.write_text(text))
+
+
+def characterize_library(corner: str, run: Path, netlist: Netlist = extracted_netlist,
+                         workers: int = 2) -> tuple[dict[str, dict], dict[str, dict]]:
+    """Every step of `corner` (the constraint sessions first: the longest; then each cell),
+    `workers` at a time, each in its own folder under `run`: ({cell: piece}, {session: piece})."""
+    names = cells.names()
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        sessions = {s: ex.submit(characterize_constraints, corner, s, Path(run) / constraint_piece_name(s), netlist)
+                    for s in (CONSTRAINT_SESSIONS if flip_flops() else ())}
+        order = sorted(names, key=lambda c: flip_flop(c) is None)
+        pieces = {c: ex.submit(characterize_cell, corner, c, Path(run) / c, netlist) for c in order}
+        return {c: pieces[c].result() for c in names}, {s: f.result() for s, f in sessions.items()}
 
 
 def flip_flop_problems(figs: dict[str, float], words: dict[str, str], cell: str, corner: str) -> list[str]:
@@ -1396,13 +1618,10 @@ def _power_pins(cell: str) -> list[str]:
 
 def generate(corner: str, out_dir: Path | None = None, run: Path | None = None,
              netlist: Netlist = extracted_netlist, workers: int = 2) -> Path:
-    """Characterize every cell at `corner` and write <out_dir>/probefabric__<corner>.lib."""
-    names = cells.names()
-    d, ffd = characterize_library(corner, Path(run or run_dir("liberty", corner)), names, netlist, workers)
-    path = lib_path(corner, out_dir)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lib_text(d, names, ffd, netlist_source(netlist)))
-    return path
+    """Characterize every cell at `corner` (`workers` cells at a time) and write
+    <out_dir>/probefabric__<corner>.lib from the pieces, without writing the pieces."""
+    pieces, sessions = characterize_library(corner, Path(run or run_dir("liberty", corner)), netlist, workers)
+    return assemble(corner, lib_path(corner, out_dir), pieces, sessions)
 
 
 def step_liberty(corner: str) -> StepResult:
@@ -1434,10 +1653,41 @@ def resim_problems(tables: dict, slew_ns: float, load_pf: float, simulated: dict
     return bad
 
 
-def measure_point(corner: str, cell: str, slew_ns: float, load_pf: float, run: Path | None = None,
-                  arc: int = 0) -> dict[str, float]:
-    """Re-simulate one arc of `cell` at one (slew, load) point, off the grid
-    if you like, in its own ngspice session with the same bench."""
+def measure_points(corner: str, points: list[tuple[str, float, float]], run: Path | None = None) -> list[dict]:
+    """Re-simulate the first arc of each (cell, slew, load), off the grid if you like, all
+    in ONE ngspice session with the same bench (each point its own instance)."""
     run = Path(run or run_dir("liberty", corner, "point"))
-    d = characterize(corner, run, points=[Point(arc, 9, 9, slew_ns, load_pf)], cell_names=[cell])
-    return d.points[(arc, 9, 9)]
+    names = sorted({c for c, _, _ in points}, key=cells.names().index)
+    arcs_ = [a for c in names for a in cell_arcs(c)]
+    first = {c: next(k for k, a in enumerate(arcs_) if a.cell == c) for c in names}
+    pts = [Point(first[c], len(CORNERS[corner].slews_ns), n, s, l) for n, (c, s, l) in enumerate(points)]
+    d = characterize(corner, run, points=pts, cell_names=names)
+    return [d.points[(p.arc, p.i, p.j)] for p in pts]
+
+
+def measure_point(corner: str, cell: str, slew_ns: float, load_pf: float, run: Path | None = None) -> dict[str, float]:
+    """Re-simulate the first arc of `cell` at one (slew, load) point in its own session."""
+    return measure_points(corner, [(cell, slew_ns, load_pf)], run)[0]
+
+
+USAGE = """usage: python -m probefabric.liberty piece CORNER CELL               (writes build/lib/CORNER/CELL.json)
+       python -m probefabric.liberty constraints CORNER setup|hold   (writes build/lib/CORNER/ff_setup.json, ff_hold.json)
+       python -m probefabric.liberty assemble CORNER                 (writes build/lib/probefabric__CORNER.lib)"""
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) == 3 and argv[0] == "piece":
+        print(f"wrote {write_piece(argv[1], argv[2])}")
+    elif len(argv) == 3 and argv[0] == "constraints":
+        print(f"wrote {write_constraints(argv[1], argv[2])}")
+    elif len(argv) == 2 and argv[0] == "assemble":
+        print(f"wrote {assemble(argv[1])}")
+    else:
+        print(USAGE)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from probefabric import cells, kit, liberty
+from probefabric import artifacts, cells, kit, liberty
 
 from conftest import WORKERS, COMBINATIONAL_CELLS, FF_CELLS, ok, parallel
 
@@ -19,12 +19,11 @@ CASES = Path(__file__).parent / "cases" / "liberty"
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    """Both corners characterized afresh, each in its own run folder; each corner's four
-    sessions (combinational, flip-flop arcs, setup, hold) side by side, half the workers each."""
-    base = tmp_path_factory.mktemp("liberty")
-    per_corner = max(1, WORKERS // len(CORNERS))
-    return parallel(lambda c: liberty.generate(c, base / "lib", base / "run" / c, workers=per_corner), CORNERS)
+def regenerated():
+    """Each corner's Liberty as the build regenerated it (`python -m probefabric.liberty
+    assemble CORNER`, from the pieces `python -m probefabric.liberty piece CORNER CELL`):
+    read, not made here; a missing or empty one fails every test that compares it."""
+    return {c: artifacts.require(artifacts.liberty(c)) for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -78,9 +77,15 @@ def _off_grid_point(corner: str) -> tuple[float, float]:
 
 @pytest.fixture(scope="module")
 def off_grid(tmp_path_factory):
+    """Each combinational cell's arc at its corner's off-grid point: one session per corner
+    (the cells side by side in it), the corners side by side."""
     base = tmp_path_factory.mktemp("offgrid")
-    return parallel(lambda ck: liberty.measure_point(ck[1], ck[0], *_off_grid_point(ck[1]), base / ck[0] / ck[1]),
-                    CELL_CORNERS, keep_errors=True)
+
+    def corner(k: str) -> dict:
+        pts = [(c, *_off_grid_point(k)) for c in COMBINATIONAL_CELLS]
+        return dict(zip(COMBINATIONAL_CELLS, liberty.measure_points(k, pts, base / k)))
+    per = parallel(corner, CORNERS, keep_errors=True)
+    return {(c, k): per[k] if isinstance(per[k], Exception) else per[k][c] for c, k in CELL_CORNERS}
 
 
 @pytest.mark.parametrize("cell,corner", CELL_CORNERS)
@@ -134,6 +139,144 @@ def test_halved_delay_is_caught_by_the_compare(regenerated, tmp_path):
     assert liberty.compare(committed, regenerated[corner]) == []
     bad = liberty.compare(damaged, regenerated[corner])
     assert len(bad) == 1 and bad[0].startswith("inv_1/Y/A/cell_rise[0][0]:"), bad
+
+
+# --- the regenerated file and the pieces it is assembled from, damaged ------------------------
+
+def _without_cell(text: str, cell: str) -> str:
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.index("\n  }\n", start) + len("\n  }\n")
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "cut in half", "not Liberty", "inv_1 taken out"])
+def test_a_damaged_regenerated_library_fails_the_compare(regenerated, damage, tmp_path):
+    """The compare of a regenerated file that is missing, empty, cut short or garbled is an
+    error naming it; one that parses but lacks a cell names each of its figures."""
+    corner = "tt_025C_1v80"
+    committed, text = liberty.lib_path(corner), regenerated[corner].read_text()
+    path = tmp_path / regenerated[corner].name
+    edits = {"empty": "", "cut in half": text[:len(text) // 2], "not Liberty": "not a library\n",
+             "inv_1 taken out": _without_cell(text, "inv_1")}
+    if damage in edits:
+        path.write_text(edits[damage])
+    if damage in ("missing", "empty"):
+        with pytest.raises(artifacts.ArtifactError, match=re.escape(f"{path}: {damage}")):
+            liberty.compare(committed, path)
+    elif damage in ("cut in half", "not Liberty"):
+        with pytest.raises(liberty.LibertyError, match=re.escape(f"{path}: not a Liberty file")):
+            liberty.compare(committed, path)
+    else:
+        bad = liberty.compare(committed, path)
+        inv = [k for k in liberty.figures(liberty.read(committed)) if k.startswith("inv_1/")]
+        assert inv and {f"{k}: missing in regenerated" for k in inv} <= set(bad), bad[:5]
+        assert all(b.startswith("inv_1/") for b in bad), [b for b in bad if not b.startswith("inv_1/")]
+
+
+def _copied_pieces(corner: str, tmp_path, monkeypatch) -> dict[str, Path]:
+    """A copy of the corner's pieces (as the build wrote them) in tmp_path, read in their
+    place by the assembly for the rest of the test."""
+    copies = {}
+    for c in cells.names() + [liberty.constraint_piece_name(s) for s in liberty.CONSTRAINT_SESSIONS]:
+        src = artifacts.require(artifacts.liberty_piece(corner, c))
+        copies[c] = tmp_path / "pieces" / corner / src.name
+        copies[c].parent.mkdir(parents=True, exist_ok=True)
+        copies[c].write_bytes(src.read_bytes())
+    real = artifacts.liberty_piece
+    monkeypatch.setattr(artifacts, "liberty_piece",
+                        lambda k, c: tmp_path / "pieces" / k / f"{c}.json" if k == corner else real(k, c))
+    return copies
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_pieces_assemble_into_the_regenerated_library(regenerated, corner, tmp_path, monkeypatch):
+    _copied_pieces(corner, tmp_path, monkeypatch)
+    out = liberty.assemble(corner, tmp_path / "lib" / f"{liberty.PREFIX}{corner}.lib")
+    assert out.read_text() == regenerated[corner].read_text()
+
+
+def _damaged_piece(copies: dict[str, Path], corner: str, case: str) -> tuple[str, str]:
+    """Damage one copied piece: (the piece's name, the words the error must hold)."""
+    comb, ff = COMBINATIONAL_CELLS[0], FF_CELLS[0]
+    setup, hold = (liberty.constraint_piece_name(s) for s in ("setup", "hold"))
+    other = next(k for k in CORNERS if k != corner)
+    edit = {"missing": (comb, None, "missing"), "empty": (ff, "", "empty"),
+            "cut short": (comb, copies[comb].read_text()[:100], "not JSON"),
+            "setup session missing": (setup, None, "missing")}
+    if case in edit:
+        cell, text, named = edit[case]
+        if text is None:
+            copies[cell].unlink()
+        else:
+            copies[cell].write_text(text)
+        return cell, named
+    cell = ff if case.startswith("flip-flop") else hold if case.startswith("hold") else comb
+    d = json.loads(copies[cell].read_text())
+    if case == "another corner's":
+        d["corner"], named = other, f"holds {cell} at {other}"
+    elif case == "a grid point short":
+        d["points"], named = d["points"][:-1], "grid points"
+    elif case == "an arc's sense changed":
+        d["arcs"][0][2], named = "positive_unate" if d["arcs"][0][2] == "negative_unate" else "negative_unate", "arcs"
+    elif case == "flip-flop without arcs":
+        d["arcs"], named = [], "no arcs"
+    elif case == "hold session of another corner":
+        d["corner"], named = other, f"holds the hold session at {other}"
+    elif case == "hold session short of a figure":
+        d["constraints"], named = d["constraints"][1:], "hold_rising figures, not"
+    elif case == "hold session without a pulse width":
+        d["pulse"], named = d["pulse"][1:], "min_pulse_width_low for the captured states"
+    elif case == "flip-flop as combinational":
+        d["kind"], named = "combinational", "a combinational piece of a flip_flop cell"
+    elif case == "no leakage":
+        del d["leakage"]
+        named = "no leakage"
+    copies[cell].write_text(json.dumps(d))
+    return cell, named
+
+
+PIECE_DAMAGES = ["missing", "empty", "cut short", "another corner's", "a grid point short", "an arc's sense changed",
+                 "flip-flop without arcs", "flip-flop as combinational", "no leakage", "setup session missing",
+                 "hold session of another corner", "hold session short of a figure",
+                 "hold session without a pulse width"]
+
+
+@pytest.mark.parametrize("case", PIECE_DAMAGES)
+def test_a_damaged_piece_fails_the_assembly_naming_it(case, tmp_path, monkeypatch):
+    corner = "tt_025C_0v50"
+    copies = _copied_pieces(corner, tmp_path, monkeypatch)
+    cell, named = _damaged_piece(copies, corner, case)
+    out = tmp_path / "lib" / f"{liberty.PREFIX}{corner}.lib"
+    with pytest.raises(artifacts.ArtifactError) as e:
+        liberty.assemble(corner, out)
+    assert str(e.value).startswith(f"{copies[cell]}") and named in str(e.value), str(e.value)
+    assert not out.exists()
+
+
+def test_the_characterizer_reads_the_built_netlist(tmp_path, monkeypatch):
+    """The default netlist source is the build's R+C extraction (artifacts.rc_netlist):
+    a missing one is an error naming it, never an extraction of the characterizer's own."""
+    assert liberty.extracted_netlist("inv_1") == artifacts.rc_netlist("inv_1")
+    monkeypatch.setattr(artifacts, "rc_netlist", lambda c: tmp_path / c / f"{c}_pex.spice")
+    with pytest.raises(artifacts.ArtifactError, match=re.escape(f"{tmp_path / 'inv_1' / 'inv_1_pex.spice'}: missing")):
+        liberty.extracted_netlist("inv_1")
+    with pytest.raises(artifacts.ArtifactError, match="inv_1_pex.spice: missing"):
+        liberty.write_piece("tt_025C_1v80", "inv_1", tmp_path / "run")
+
+
+@pytest.mark.parametrize("argv,refused", [([], None), (["piece", "tt_025C_1v80"], None),
+                                          (["piece", "tt_025C_0v80", "inv_1"], "unknown corner 'tt_025C_0v80'"),
+                                          (["piece", "tt_025C_1v80", "inv_9"], "unknown cell 'inv_9'"),
+                                          (["constraints", "tt_025C_1v80", "width"], "unknown constraint session"),
+                                          (["assemble", "ss_100C_1v60"], "unknown corner")])
+def test_the_build_entry_points_refuse_what_they_do_not_know(argv, refused, capsys):
+    """`python -m probefabric.liberty ...`: a wrong word is an error (usage: exit 2), never a
+    silent success."""
+    if refused is None:
+        assert liberty.main(argv) == 2 and "usage:" in capsys.readouterr().out
+    else:
+        with pytest.raises(liberty.LibertyError, match=re.escape(refused)):
+            liberty.main(argv)
 
 
 # --- the compare and the re-simulation, each at its limits ---------------------------------

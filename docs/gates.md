@@ -8,7 +8,8 @@ in the code named in the second column; this page names them and does not restat
 
 | gate | limit (where it lives) | just past: must fail | just inside: must pass | tests |
 |---|---|---|---|---|
-| Liberty, committed vs regenerated | `liberty.REL_TOL` (1 %), or `liberty.ABS_TOL_PS` (0.5 ps) for time figures | every table kind (cell_rise, cell_fall, rise/fall_transition, rise/fall_power) and every scalar kind (capacitance, rise/fall_capacitance, cell_leakage_power, leakage per state) x1.012 and x0.988, at both corners; the smallest delay and transition +-0.6 ps; a changed timing_sense, timing_type or function | x1.008 and x0.992; +-0.4 ps | `test_liberty.py::test_compare_*` |
+| Liberty, committed vs regenerated | `liberty.REL_TOL` (1 %), or `liberty.ABS_TOL_PS` (0.5 ps) for time figures | every table kind (cell_rise, cell_fall, rise/fall_transition, rise/fall_power) and every scalar kind (capacitance, rise/fall_capacitance, cell_leakage_power, leakage per state) x1.012 and x0.988, at both corners; the smallest delay and transition +-0.6 ps; a changed timing_sense, timing_type or function; the regenerated file (build/lib, from make) missing, empty, cut in half, not Liberty: an error naming it; short of inv_1: each of inv_1's figures named | x1.008 and x0.992; +-0.4 ps; the regenerated file as built | `test_liberty.py::test_compare_*`, `test_liberty.py::test_regenerated_figures_equal_committed`, `test_liberty.py::test_a_damaged_regenerated_library_fails_the_compare` |
+| Liberty assembly from its pieces | every piece present and whole, of its corner and its cell (or constraint session), on the library's grid, with cell.toml's arcs and every figure (`liberty.read_piece`, `liberty.read_constraints`) | a piece missing, empty, cut short, of the other corner, a grid point short, an arc's sense changed, a flip-flop's without arcs or written as combinational, without leakage; the setup session missing; the hold session of the other corner, a figure short, a pulse width short: an error naming the piece, nothing written | the pieces as built assemble into the regenerated file, byte for byte | `test_liberty.py::test_a_damaged_piece_fails_the_assembly_naming_it`, `test_liberty.py::test_the_pieces_assemble_into_the_regenerated_library` |
 | Off-grid re-simulation | `liberty.RESIM_REL` (5 %) or `liberty.RESIM_ABS_PS` (2 ps), whichever is larger | +-6 % on the 0.5 V tables; +-2.4 ps on the 1.8 V smallest grid cell | +-4 %; +-1.6 ps | `test_liberty.py::test_resimulation_*` |
 | Independent bench vs Liberty | the bench's tolerances (`tests/bench_inv.py`, each with its reason) | each tolerance's relative part and floor at 1.01x, both sides; damaged copies: rise/fall tables swapped, transitions swapped, timing_sense flipped, a capacitance doubled, a power table halved, leakage states swapped, cell_leakage_power written as the min | 0.99x | `test_bench.py` |
 | Full swing | `sim.HIGH`, `sim.LOW` (within 10 % of each rail) | an output stopping at 88 % of VDD; a low at 12 % | 92 %; 8 % | `test_sim.py::test_full_swing_*` |

@@ -6,9 +6,11 @@ writes its figures as JSON, artifacts.liberty_piece), runs the flip-flops' const
 searches per corner (`python -m probefabric.liberty constraints CORNER setup|hold`, every
 flip-flop in one deck: CONSTRAINT_SESSIONS says why) and writes each corner's Liberty from
 those pieces (`python -m probefabric.liberty assemble CORNER`, artifacts.liberty).  Sessions
-per cell, not per library: every instance of a deck shares its time steps, and every edge of
-any instance is a breakpoint that restarts them small, so a deck of one cell's instances
-costs less CPU per instance than the library's deck did.
+per cell, not per library, cost less CPU in all: every instance of a deck shares its time
+steps, so each instance's edges shorten them for every other.  Measured side by side at
+1.8 V (one core each): the flip-flops' arcs took 287 s in one deck, 58 + 130 s in one each;
+the combinational cells 99 s in one deck, 96 s in four (the model loads, about 5 s a
+session, eat what the smaller decks save: their time step is held at scale/1000 anyway).
 
 Combinational cells: per corner and cell ONE ngspice session (models loaded once) runs
 one transient with many independent instances of the extracted (R+C) netlist:
@@ -48,11 +50,11 @@ interpolation at grid-cell centres missed the simulation by up to 8 %
 slew-dominated); with this grid the worst centre is within 0.72 of the
 5 %-or-2-ps tolerance at both corners.
 
-Flip-flops (a cell.toml with an [ff] table): four sessions per corner and cell,
-leakage, arcs, and the constraints in two (setup with min pulse width high, hold
-with min pulse width low; each by bisection inside .control); see the flip-flop
-section below and the Liberty header, which states every convention.  The
-sessions of a cell run side by side (characterize_cell), each in its own folder.
+Flip-flops (a cell.toml with an [ff] table): per corner and cell two sessions,
+leakage then arcs (characterize_cell); per corner two sessions holding every
+flip-flop, setup with min pulse width high and hold with min pulse width low,
+each by bisection inside .control (characterize_constraints); see the flip-flop
+section below and the Liberty header, which states every convention.
 """
 from __future__ import annotations
 

@@ -2,7 +2,7 @@
 the committed Liberty files and the stated VDDmin of every combinational cell
 (inv_1, buf_2), and the stated ring of inv_1.
 
-One module-scoped fixture runs its ngspice sessions four at a time: the 11-stage
+One module-scoped fixture runs its ngspice sessions side by side (one per core): the 11-stage
 ring at tt and at ss (first: the longest), and per cell the Liberty bench at each
 corner (every point and both static states in one session) and the re-measured
 VDDmin sweep at tt and at ss.  The damaged copies are text edits of inv_1's entry
@@ -18,8 +18,8 @@ from pathlib import Path
 import pytest
 
 import bench_inv as B
-from conftest import COMBINATIONAL_CELLS, FF_CELLS
-from probefabric import liberty, sim
+from conftest import COMBINATIONAL_CELLS, FF_CELLS, WORKERS
+from probefabric import artifacts, liberty
 
 CELLS = COMBINATIONAL_CELLS          # one input and one output each (B.read_lib refuses any other)
 CELL_CORNERS = [(c, k) for c in CELLS for k in B.CORNERS]
@@ -38,14 +38,13 @@ VDDMIN_HALF_RANGE = 0.05      # the sweep: stated +- 50 mV (11 steps of 10 mV)
 def bench(tmp_path_factory):
     run = tmp_path_factory.mktemp("bench")
     assert B.CELL in CELLS and B.LOAD_CELL in CELLS
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        nets = dict(zip(CELLS, ex.map(lambda c: sim.extracted(c, run / "dut" / c), CELLS)))
+    nets = {c: artifacts.require(artifacts.rc_netlist(c)) for c in CELLS}     # the build's R+C extraction
     libs = {(c, k): B.read_lib(liberty.lib_path(k), c) for c, k in CELL_CORNERS}
     stated = {c: _figures(c)["vddmin"] for c in CELLS}
     ring_stated = _figures(B.CELL)["ring"]["ours"]
     ring_lib, load = libs[(B.CELL, B.CORNERS[0])], libs[(B.LOAD_CELL, B.CORNERS[0])]
     t0 = time.monotonic()
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         rings = {p: ex.submit(B.ring_session, ring_lib, nets[B.CELL], p, B.ring_vdds(ring_stated[p]),
                               run / f"ring_{p}") for p in B.RING_PROCESSES}
         meas = {ck: ex.submit(B.measure, libs[ck], nets[ck[0]], run / ck[0] / ck[1]) for ck in CELL_CORNERS}
@@ -59,7 +58,7 @@ def bench(tmp_path_factory):
                "ring_stated": ring_stated, "rings": {p: f.result() for p, f in rings.items()}}
     out["wall_s"] = time.monotonic() - t0
     n = len(rings) + len(meas) + len(sweeps)
-    print(f"\nbench sessions ({n}, 4 concurrent): {out['wall_s']:.1f} s wall")
+    print(f"\nbench sessions ({n}, {WORKERS} concurrent): {out['wall_s']:.1f} s wall")
     return out
 
 
@@ -364,9 +363,10 @@ def test_ring_session_wants_vdd_going_down(tmp_path):
 import bench_ff as F
 
 
-def ff_netlist(cell: str, run: Path) -> Path:
-    """The device under test: the Magic-extracted R+C netlist of the flip-flop."""
-    return sim.extracted(cell, run / "dut")
+def ff_netlist(cell: str) -> Path:
+    """The device under test: the Magic-extracted R+C netlist of the flip-flop, as the build
+    wrote it (artifacts.rc_netlist); a missing one fails the bench."""
+    return artifacts.require(artifacts.rc_netlist(cell))
 
 
 @pytest.fixture(scope="module", params=FF_CELLS)
@@ -376,7 +376,7 @@ def ff_bench(request, tmp_path_factory):
     corners side by side: at most four sessions at once."""
     cell = request.param
     run = tmp_path_factory.mktemp(f"ff_bench_{cell}")
-    net = ff_netlist(cell, run)
+    net = ff_netlist(cell)
     libs = {c: F.read_ff_lib(liberty.lib_path(c), cell) for c in F.CORNERS}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=2) as ex:

@@ -6,11 +6,13 @@ writes its figures as JSON, artifacts.liberty_piece), runs the flip-flops' const
 searches per corner (`python -m probefabric.liberty constraints CORNER setup|hold`, every
 flip-flop in one deck: CONSTRAINT_SESSIONS says why) and writes each corner's Liberty from
 those pieces (`python -m probefabric.liberty assemble CORNER`, artifacts.liberty).  Sessions
-per cell, not per library, cost less CPU in all: every instance of a deck shares its time
-steps, so each instance's edges shorten them for every other.  Measured side by side at
-1.8 V (one core each): the flip-flops' arcs took 287 s in one deck, 58 + 130 s in one each;
-the combinational cells 99 s in one deck, 96 s in four (the model loads, about 5 s a
-session, eat what the smaller decks save: their time step is held at scale/1000 anyway).
+per cell cost no more CPU than one deck of every cell: a deck's time points are set by its
+longest step (scale/1000 for the combinational cells, scale/200 for the flip-flops' arcs)
+over the whole transient, whoever is in it (4095 for the arcs at 1.8 V, of both
+flip-flops or of one), and Newton iterations are fewer in the smaller deck (11696 for both,
+10921 for saff_nand_1 alone); each extra session loads the models again, about 5 s.  Run
+side by side, one core each: 395 s for the 1.8 V combinational and flip-flop arc and
+leakage sessions of the library, 298 s for the same per cell; at 0.5 V 345 s and 319 s.
 
 Combinational cells: per corner and cell ONE ngspice session (models loaded once) runs
 one transient with many independent instances of the extracted (R+C) netlist:
@@ -1172,8 +1174,10 @@ def write_piece(corner: str, cell: str, run: Path | None = None, netlist: Netlis
     """Characterize `cell` at `corner` and write its piece, atomically, to
     artifacts.liberty_piece(corner, cell)."""
     _check_corner(corner)
-    if cell not in cells.names():
-        raise LibertyError(f"unknown cell '{cell}' (one of {', '.join(cells.names())})")
+    try:
+        cells.folder(cell)
+    except cells.UnknownCell as e:
+        raise LibertyError(str(e)) from None
     data = characterize_cell(corner, cell, Path(run or run_dir("liberty", corner, cell)), netlist)
     return artifacts.write_json(artifacts.liberty_piece(corner, cell), data)
 

@@ -449,6 +449,13 @@ def test_compare_catches_a_changed_flip_flop_word(cell, edit, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", FF_CELLS)
+def test_regenerated_flip_flop_tables_are_sane(regenerated, corner, cell):
+    lib = liberty.read(regenerated[corner])
+    assert liberty.flip_flop_problems(liberty.figures(lib), liberty.attributes(lib), cell, corner) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FF_CELLS)
 def test_flip_flop_tables_are_sane(corner, cell):
     lib = liberty.read(liberty.lib_path(corner))
     figs = COMMITTED[corner]

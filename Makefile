@@ -37,7 +37,8 @@ venv: $(STAMP)
 
 # --- the cell lists: CELLS, CENTRAL_CELLS, OTHER_CELLS, LOGIC_CELLS, FF_CELLS, DRIVER -------
 # from the cells' folders and their cell.toml (probefabric.cells), one source for both
-build/cells.mk: $(wildcard cells/*/*.stick cells/*/cell.toml) probefabric/cells.py | $(STAMP)
+build/cells.mk: $(wildcard cells/*/*.stick cells/*/cell.toml) probefabric/__main__.py probefabric/cells.py \
+        probefabric/sim.py probefabric/liberty.py | $(STAMP)
 	@mkdir -p build
 	$(RUN) makevars > $@.tmp && mv $@.tmp $@
 include build/cells.mk
@@ -109,6 +110,32 @@ endef
 $(foreach d,$(DRC_DECKS),$(eval $(call drc_rule,$(d))))
 DRC_REPORTS := $(foreach d,$(DRC_DECKS),build/drc/$(d).json)
 
+# --- the Liberty: per corner, one piece per cell and the flip-flops' two constraint sessions
+# (setup, hold: every flip-flop in one deck each, as the committed figures were made),
+# assembled into build/lib/probefabric__<corner>.lib, which CI compares with lib/ ----------
+LIBERTY_PY := $(BASE_PY) probefabric/liberty.py probefabric/sim.py probefabric/spice.py probefabric/template.py
+# $(1) corner, $(2) cell
+define liberty_piece_rule
+build/lib/$(1)/$(2).json: build/cells/$(2)/$(2)_pex.spice cells/$(2)/$(2).stick $(wildcard cells/$(2)/cell.toml) $(LIBERTY_PY)
+	$(RUN) liberty piece $(1) $(2)
+endef
+# $(1) corner, $(2) setup or hold
+define liberty_constraints_rule
+build/lib/$(1)/ff_$(2).json: $(foreach f,$(FF_CELLS),build/cells/$(f)/$(f)_pex.spice cells/$(f)/$(f).stick) \
+        $(wildcard cells/*/cell.toml) $(LIBERTY_PY)
+	$(RUN) liberty constraints $(1) $(2)
+endef
+define liberty_corner_rule
+build/lib/probefabric__$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(c).json) \
+        $(if $(FF_CELLS),build/lib/$(1)/ff_setup.json build/lib/$(1)/ff_hold.json) \
+        $(wildcard cells/*/*.stick cells/*/cell.toml cells/*/schematic.py) $(LIBERTY_PY)
+	$(RUN) liberty assemble $(1)
+endef
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(eval $(call liberty_piece_rule,$(k),$(c)))))
+$(foreach k,$(LIB_CORNERS),$(foreach s,setup hold,$(eval $(call liberty_constraints_rule,$(k),$(s)))))
+$(foreach k,$(LIB_CORNERS),$(eval $(call liberty_corner_rule,$(k))))
+LIBERTY := $(foreach k,$(LIB_CORNERS),build/lib/probefabric__$(k).lib)
+
 # --- the routed block: the cells' GDS, the committed LEF and Liberty, flow/ -----------------
 build/block/report.json: $(GDS_ALL) $(SCHEM_ALL) $(wildcard cells/*/*.lef) lef/probefabric_tech.lef \
         $(wildcard lib/*.lib) $(wildcard flow/block/* flow/platform/*) $(BASE_PY) probefabric/flow.py \
@@ -116,7 +143,7 @@ build/block/report.json: $(GDS_ALL) $(SCHEM_ALL) $(wildcard cells/*/*.lef) lef/p
 	$(RUN) block
 
 # --- the sign-off: every verdict, printed; a FAIL or a missing one fails it -----------------
-SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) build/block/report.json
+SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) $(LIBERTY) build/block/report.json
 build/signoff.txt: $(SIGNOFF)
 	$(RUN) signoff > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@ && cat $@
@@ -126,7 +153,7 @@ build/signoff.txt: $(SIGNOFF)
 # 3. the other cells.  `make test` builds each stage's artifacts, then runs that stage's
 # tests, and stops at the first stage that fails.
 stage-central: $(foreach c,$(CENTRAL_CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) build/block/report.json
-stage-liberty: $(PEX_ALL)
+stage-liberty: $(LIBERTY)
 stage-other: $(foreach c,$(OTHER_CELLS),$(call verdicts,$(c)))
 
 PYTEST := $(PY) -m pytest -q -ra -p no:cacheprovider --durations=10
@@ -145,7 +172,7 @@ test: $(STAMP) build/cells.mk
 	done; $(RUN) cost
 
 # --- the committed views and stated figures -------------------------------------------------
-lib: $(PEX_ALL) $(SCHEM_ALL) | $(STAMP)
+lib: $(PEX_ALL) $(SCHEM_ALL) $(LIBERTY) | $(STAMP)
 	$(RUN) lib
 
 # --- one cell, one kind of artifact ---------------------------------------------------------

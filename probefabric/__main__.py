@@ -4,11 +4,12 @@ Build steps (the Makefile names each artifact and what it is made from):
   views|extract|pex|schematic|lvs|lef|xor CELL   one per-cell artifact (probefabric.build)
   function CELL CORNER                           the extracted cell against its Verilog model
   drc layout | drc deck DECK                     the library's DRC layout; one deck's report
+  liberty piece CORNER CELL | liberty constraints CORNER setup|hold | liberty assemble CORNER
   block                                          the routed block and its report
 Reading the verdicts:
-  signoff [CELL ...]                             one line per step of each cell (default: every
-                                                 cell, then the block); exit 1 on a FAIL or a
-                                                 missing verdict
+  signoff [CELL|library|block ...]               one line per step of each (default: every cell,
+                                                 the library's Liberty, the block); exit 1 on a
+                                                 FAIL or a missing verdict
 The committed views and figures (`make lib`):
   lib                                            LEF, Liberty, Verilog, figures, datasheets, docs
 """
@@ -26,8 +27,10 @@ def regenerate_views() -> None:
     from . import docs, fftable, glitch, lef, liberty, ring, verilog, vddmin
     for p in lef.write_all():
         print(f"wrote {p}")
-    for corner in liberty.CORNERS:
-        print(f"wrote {liberty.generate(corner)}")
+    for corner in liberty.CORNERS:             # the build's regenerated Liberty, as committed
+        new = artifacts.require(artifacts.liberty(corner))
+        artifacts.install(new, liberty.lib_path(corner))
+        print(f"wrote {liberty.lib_path(corner)} (from {new})")
     for c in cells.names():
         print(f"wrote {verilog.write(c)}")
         if sim.has_logic(c):
@@ -70,10 +73,23 @@ def block_verdicts() -> list[StepResult]:
         return [StepResult("block", False, str(e))]
 
 
+def library_verdicts() -> list[StepResult]:
+    """The regenerated Liberty of each corner against the committed one."""
+    from . import liberty
+    out = []
+    for corner in liberty.CORNERS:
+        try:
+            out.append(liberty.verdict(corner))
+        except artifacts.ArtifactError as e:
+            out.append(StepResult(f"liberty.{corner}", False, str(e)))
+    return out
+
+
 def signoff(names: list[str]) -> bool:
     ok = True
     for who in names:
-        results = block_verdicts() if who == "block" else cell_verdicts(who)
+        results = block_verdicts() if who == "block" else library_verdicts() if who == "library" \
+            else cell_verdicts(who)
         for r in results:
             print(f"{who:<13} {r.line()}", flush=True)
             ok &= r.ok
@@ -82,7 +98,8 @@ def signoff(names: list[str]) -> bool:
 
 
 def makevars() -> str:
-    """The Makefile's cell lists, from the cells' folders and cell.toml (one source)."""
+    """The Makefile's cell lists, from the cells' folders and cell.toml (one source), the
+    driver of every function check and the Liberty corners."""
     names = cells.names()
     central = [c for c in names if cells.central(c)]
     lists = {"CELLS": names, "CENTRAL_CELLS": central, "OTHER_CELLS": [c for c in names if c not in central],
@@ -91,6 +108,8 @@ def makevars() -> str:
     lines = ["# Written by `python -m probefabric makevars` from cells/*/ (do not edit)."]
     lines += [f"{k} := {' '.join(v)}" for k, v in lists.items()]
     lines.append(f"DRIVER := {sim.DRIVER}")
+    from . import liberty
+    lines.append(f"LIB_CORNERS := {' '.join(liberty.CORNERS)}")
     return "\n".join(lines) + "\n"
 
 
@@ -106,8 +125,10 @@ def main(argv=None) -> int:
         p.add_argument("corner", choices=sim.CORNERS)
     d = sub.add_parser("drc", help="the library's DRC layout (drc layout) or one deck's report (drc deck DECK)")
     d.add_argument("args", nargs="+")
+    li = sub.add_parser("liberty", help="one Liberty piece, a constraint session, or a corner's assembly")
+    li.add_argument("args", nargs="+")
     sub.add_parser("block", help="the OpenROAD-routed block and its sign-off, written to build/block/report.json")
-    s = sub.add_parser("signoff", help="print the verdicts of cells (and 'block'); exit 1 on any FAIL")
+    s = sub.add_parser("signoff", help="print the verdicts of cells ('block', 'library'); exit 1 on any FAIL")
     s.add_argument("names", nargs="*")
     sub.add_parser("cost", help="the wall and CPU seconds of every make rule and test file of this build")
     sub.add_parser("makevars", help="the cell lists the Makefile's rules are made for (build/cells.mk)")
@@ -122,7 +143,7 @@ def main(argv=None) -> int:
         print(f"probefabric: error: {e}", file=sys.stderr)
         return 2
     finally:
-        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd in ("block", "drc"):
+        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd in ("block", "drc", "liberty"):
             cost.append(cost.RULES, " ".join(sys.argv[1:] if argv is None else argv), *meter.read(),
                         "ok" if rc == 0 else f"exit {rc}")
 
@@ -140,14 +161,17 @@ def _run(a) -> int:
     if a.cmd == "drc":
         from . import drc
         return drc.main(a.args)
+    if a.cmd == "liberty":
+        from . import liberty
+        return liberty.main(a.args)
     if a.cmd == "block":
         from . import flow
         flow.save_report(flow.run_block())
         return 0
     if a.cmd == "signoff":
-        names = a.names or cells.names() + ["block"]
+        names = a.names or cells.names() + ["library", "block"]
         for n in names:
-            if n != "block":
+            if n not in ("block", "library"):
                 cells.folder(n)
         return 0 if signoff(names) else 1
     if a.cmd == "lib":

@@ -74,7 +74,8 @@ def liberty(corner: str) -> Path:
 
 
 def liberty_piece(corner: str, cell: str) -> Path:
-    """One cell's characterization at one corner, which the corner's Liberty is assembled from."""
+    """One cell's characterization at one corner (or one of the flip-flops' constraint
+    sessions, ff_setup and ff_hold), which the corner's Liberty is assembled from."""
     return BUILD / "lib" / corner / f"{cell}.json"
 
 

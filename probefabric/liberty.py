@@ -1630,14 +1630,11 @@ def generate(corner: str, out_dir: Path | None = None, run: Path | None = None,
     return assemble(corner, lib_path(corner, out_dir), pieces, sessions)
 
 
-def step_liberty(corner: str) -> StepResult:
-    """Regenerate the corner's Liberty in a run folder and compare with lib/."""
-    try:
-        run = run_dir("liberty", corner)
-        new = generate(corner, run / "lib", run)
-        bad = compare(lib_path(corner), new)
-    except Exception as e:
-        return StepResult(f"liberty.{corner}", False, str(e).splitlines()[0])
+def verdict(corner: str) -> StepResult:
+    """The regenerated Liberty (the build's artifacts.liberty) against the committed lib/:
+    every figure within 1 % or 0.5 ps, the same attributes."""
+    new = artifacts.require(artifacts.liberty(corner))
+    bad = compare(lib_path(corner), new)
     n = len(figures(read(new)))
     return StepResult(f"liberty.{corner}", not bad,
                       f"{n} figures within 1 % / 0.5 ps of lib/" if not bad else f"{len(bad)} differ: {bad[0]}")
@@ -1676,9 +1673,9 @@ def measure_point(corner: str, cell: str, slew_ns: float, load_pf: float, run: P
     return measure_points(corner, [(cell, slew_ns, load_pf)], run)[0]
 
 
-USAGE = """usage: python -m probefabric.liberty piece CORNER CELL               (writes build/lib/CORNER/CELL.json)
-       python -m probefabric.liberty constraints CORNER setup|hold   (writes build/lib/CORNER/ff_setup.json, ff_hold.json)
-       python -m probefabric.liberty assemble CORNER                 (writes build/lib/probefabric__CORNER.lib)"""
+USAGE = """usage: python -m probefabric liberty piece CORNER CELL               (writes build/lib/CORNER/CELL.json)
+       python -m probefabric liberty constraints CORNER setup|hold   (writes build/lib/CORNER/ff_setup.json, ff_hold.json)
+       python -m probefabric liberty assemble CORNER                 (writes build/lib/probefabric__CORNER.lib)"""
 
 
 def main(argv: list[str]) -> int:
@@ -1692,8 +1689,3 @@ def main(argv: list[str]) -> int:
         print(USAGE)
         return 2
     return 0
-
-
-if __name__ == "__main__":
-    import sys
-    sys.exit(main(sys.argv[1:]))

@@ -21,3 +21,4 @@ One row per figure the library does not meet yet. `.ci/run` prints this list; no
 | yield under the kit's tt_mm mismatch near 0.5 V, every cell | not stated | each cell's yield at 0.5 V in its datasheet | - |
 | flip-flop setup and hold from the state a running clock leaves | the Liberty's constraints start from a .nodeset (CLK low, no earlier edge) | constraints after a real earlier capture | - |
 | LVS of the subcircuit port order | not checked: netgen pairs pins by name, and the extracted order differs from the schematic's | one stated port order, checked in the hdl21 netlist, the extraction and the Verilog model | - |
+| Liberty setup and hold: the same figure from another deck | with each flip-flop in a deck of its own instead of both in one, saff_nand_1's setup rise_constraint[0][0] at 0.5 V moves from -19.58 to -21.11 ns (7.2 x the gate) and its hold fall_constraint[0][1] at 1.8 V from 0.1621 to 0.1604 ns (1.08 x); every other figure moves by less than 0.11 of its gate | the characterization's numerical error well inside the 1 % / 0.5 ps regeneration gate, whatever the deck holds | - |

@@ -79,7 +79,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, cells, kit, schematic, sim, spice
+from . import ROOT, cells, kit, schematic, sim, spice, template as T
 from .steps import run_dir
 
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -955,11 +955,10 @@ def _vddmin_text(cell: str) -> tuple[str, str]:
 def extras_rows(names: list[str]) -> list[tuple[str, list[str]]]:
     """The table's rows that hold for every condition: area, transistors, widths, VDDmin;
     one value per flop cell of `names`, then dfxtp_1's."""
-    from . import docs
-    kit_area = float(docs._hd_cell(KIT_CELL)["area"])
+    kit_area = float(kit.hd_cell(KIT_CELL)["area"])
     kd = kit_device_figures()
     dev = {n: device_figures(n) for n in names}
-    area = {n: docs.area_aim(n)[0] for n in names}
+    area = {n: round(cells.layout(n).width * T.ROW_H, 4) for n in names}     # as the datasheets state it
     vdd = {n: _vddmin_text(n) for n in names}
     return [
         ("area", [f"{area[n]:.4g} um2 ({area[n] / kit_area:.2f} x dfxtp_1)" for n in names] + [f"{kit_area:.4g} um2"]),

@@ -73,6 +73,19 @@ def hd_lib(corner: str = "tt_025C_1v80") -> Path:
     return kit_file(f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib")
 
 
+def hd_cell(name: str, corner: str = "tt_025C_1v80"):
+    """One cell group of the kit's Liberty (its area, pins, tables), parsed alone (the whole file is large)."""
+    from liberty.parser import parse_liberty
+    text = hd_lib(corner).read_text()
+    start = text.index(f'cell ("{name}")')
+    depth, i = 0, text.index("{", start)
+    for i in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+    return parse_liberty('library ("hd") {\n' + text[start:i + 1] + "\n}\n").get_groups("cell")[0]
+
+
 def check_kit() -> None:
     """Fail at once, naming the first missing file, before any step runs."""
     for f in (magicrc, magic_tech, netgen_setup, klayout_deck, klayout_lydrc, spice_lib, spiceinit):

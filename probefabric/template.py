@@ -123,6 +123,12 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 
+# --- the datasheets' stated point -----------------------------------------------------
+# The operating point of every datasheet delay (and of the Liberty constraint bench's load):
+# grid points of both tables, so the datasheet figure is the Liberty figure itself (no
+# interpolation).  Liberty corner -> (input slew ns, load pF).
+STATED = {"tt_025C_1v80": (0.04, 0.008), "tt_025C_0v50": (40.0, 0.008)}
+
 
 def snap(v: float) -> float:
     """Round to the GDS database unit."""

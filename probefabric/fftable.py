@@ -64,9 +64,13 @@ depend (slightly) on which flops ran beside it: `characterize` measures all
 of them in one run and stores, in each flop cell's figures.json under
 "fftable", its own figures ("ours"), the kit's ("kit") and the run ("run":
 the flops and their netlists), identical across the cells.  `table_md`
-renders every flop side by side for the datasheets and docs/flip-flops.md;
-tests/test_fftable.py re-runs the table and judges it (`problems`) and
-checks the kit's figures against kit-baseline.md (`baseline_problems`).
+renders every flop side by side for the datasheets and docs/flip-flops.md.
+`measure_all` runs in `make lib` only: in CI the independent bench
+(tests/bench_fftable.py) re-measures the stated figures, and tests/test_fftable.py
+re-runs only the 0.5 V setup and hold (the bisection transients of one session:
+`simulate(..., patterns=False, independence=False)`, judged by `problems` on
+`constraint_figures`), which no second bench reproduces, and checks the kit's figures
+against kit-baseline.md (`baseline_problems`).
 """
 from __future__ import annotations
 
@@ -594,16 +598,19 @@ def resolution(c: Condition) -> float:
     return 2 * BISECT_RANGE * c.period / 2 ** BISECT_STEPS
 
 
+def constraint_figures(s: Session, name: str) -> dict:
+    """One flop's setup and hold of one session, each with its reference clock-to-Q."""
+    return {**{f"{t}_s": _g(b.value_s) for t, b in s.bisections[name].items()},
+            **{f"{t}_ref_tcq_s": _g(b.ref_tcq_s) for t, b in s.bisections[name].items()}}
+
+
 def condition_figures(s: Session, name: str) -> dict:
     """One flop's figures of one session (condition)."""
     c, pats = s.cond, s.patterns[name]
     ref = pats["0101"]
     tr, tf = ref.tcq_rise_s, ref.tcq_fall_s
     fig = {"works": all(p.works for p in pats.values()),
-           "tcq_rise_s": _g(tr), "tcq_fall_s": _g(tf),
-           **{f"{t}_s": _g(b.value_s) for t, b in s.bisections[name].items()},
-           **{f"{t}_ref_tcq_s": _g(b.ref_tcq_s) for t, b in s.bisections[name].items()},
-           "patterns": {}}
+           "tcq_rise_s": _g(tr), "tcq_fall_s": _g(tf), **constraint_figures(s, name), "patterns": {}}
     for pname, p in pats.items():
         pf = {"activity": PATTERNS[pname], "power_w": _g(p.power_w), "energy_j": _g(p.power_w * c.period),
               "tcq_rise_s": _g(p.tcq_rise_s), "tcq_fall_s": _g(p.tcq_fall_s),
@@ -738,6 +745,7 @@ def run_problems(figs: dict[str, dict]) -> list[str]:
 
 
 # ---------------------------------------------------------------- judging a re-run
+CONSTRAINT_FIGURES = tuple(f"{t}{x}" for t in TESTS for x in ("_s", "_ref_tcq_s"))
 RERUN_REL = 0.005           # clock-to-Q, power, energy, PDP: a deterministic re-run within 0.5 %
 RERUN_BRACKETS = 4          # setup and hold: within 4 final bisection brackets (0.6 ps at 200 MHz)
 EXACT = ("works", "bits_wrong", "bits_judged", "activity")
@@ -763,17 +771,21 @@ def tolerance(name: str, c: Condition, value: float) -> float:
     return RERUN_REL * abs(value)
 
 
-def problems(stated_fig: dict, measured_fig: dict) -> list[str]:
-    """Figures of a re-run (`figures(...)`) that differ from the stated ones beyond their
-    tolerance; each names its check: fftable.<flop>.<condition>.<figure>."""
+def problems(stated_fig: dict, measured_fig: dict, conditions=CONDITIONS) -> list[str]:
+    """Figures of a re-run (`figures(...)`, or a part of them: `constraint_figures` of the
+    `conditions` re-run) that differ from the stated ones beyond their tolerance; each names
+    its check: fftable.<flop>.<condition>.<figure>.  A re-run of a part judges the stated
+    figures of that part only."""
     why = []
     for which in WHICH:
-        for c in CONDITIONS:
+        for c in conditions:
             a, b = stated_fig.get(which, {}).get(c.key), measured_fig.get(which, {}).get(c.key)
             if a is None or b is None:
                 why.append(f"fftable.{which}.{c.key}: {'stated' if a is None else 'measured'} figures missing")
                 continue
             la, lb = _leaves(a), _leaves(b)
+            if set(lb) < set(la) and set(lb) == {(k,) for k in CONSTRAINT_FIGURES}:     # a re-run of setup and hold
+                la = {k: v for k, v in la.items() if k in lb}
             for path in sorted(set(la) | set(lb)):
                 name = f"fftable.{which}.{c.key}.{'.'.join(path)}"
                 if path not in la or path not in lb:

@@ -1,14 +1,18 @@
-"""An independent bench for the buyer's flip-flop table of OUR flip-flops
-(probefabric.fftable, stated in cells/<cell>/figures.json "fftable", part "ours"):
-clock-to-Q rise and fall, the supply power (and PDP) of each data pattern, the
-pattern's own clock-to-Q, and the Q/QB delay-independence delays and their moves.
+"""An independent bench for the buyer's flip-flop table (probefabric.fftable, stated in
+cells/<cell>/figures.json "fftable"), for our flip-flops ("ours") and for the kit's dfxtp_1
+("kit"): whether the flop works (every captured bit on Q at full swing) and the bits wrong,
+clock-to-Q rise and fall, the supply power, energy (and PDP) of each data pattern, the
+pattern's own clock-to-Q, the Q/QB delay-independence delays and their moves, and at 1.8 V
+setup and hold (D rising and falling) with their reference clock-to-Q.
 
-Written apart from probefabric/fftable.py: it shares only the model header writer and
-the runner (probefabric.spice.deck, spice.run), tests/bench_inv.py's netlist port reader,
-and the device under test, the Magic-extracted R+C netlist (probefabric.sim.extracted,
-called by tests/test_fftable_bench.py).  The definitions are the ones fftable's docstring states,
-written down again here (CONDITIONS, loads, PATTERNS; tests/test_fftable_bench.py checks
-that they are still the table's); the deck and its measurements are this file's own:
+Written apart from probefabric/fftable.py and probefabric/liberty.py: it shares only the
+model header writer and the runner (probefabric.spice.deck, spice.run), tests/bench_inv.py's
+netlist port reader, and the device under test, passed in by tests/test_fftable_bench.py
+(our Magic-extracted R+C netlist, probefabric.sim.extracted; dfxtp_1's subckt from the kit's
+SPICE netlist, fftable.netlist); it reads the stated setup and hold only to place its
+first candidates.  The definitions are the ones fftable's docstring states, written down
+again here (CONDITIONS, loads, PATTERNS, the samples, SH_TESTS; tests/test_fftable_bench.py
+checks that they are still the table's); the decks and their measurements are this file's own:
 
   sources   CLK and D are PWL sources built here from the edge times (the table uses
             PULSE sources); the sine clock is SIN(V/2, -V/2, f) (the table's is a
@@ -24,21 +28,29 @@ that they are still the table's); the deck and its measurements are this file's 
             target is after the edge and before the next one (else None: no transition).
   edges     the first edge from FIRST_EDGE at which the output makes the transition,
             found here from the bit sequence (Q takes bit k at edge k, QB its complement).
+  bits      Q of each pattern copy SAMPLE_AT T after edges 0 .. SAMPLED_EDGES - 1 (.meas
+            FIND), within FULL_SWING of VDD of the bit's rail or wrong.
   power     VDD x the copy's supply charge (.meas INTEG) over the stated window, cycles
             POWER_CYCLES, divided by its time.  The window is the definition, not a
             detail: at 0.5 V a flop that does not work (saff_nand_1 with 30 fF on Q) is not
             periodic, and 8 other cycles (2 .. 9) gave 0.95 % more on 0101.
-  accuracy  time step capped at T / STEPS_PER_PERIOD; the run ends with the power window
-            (18 cycles; the table runs 20); ngspice's KLU solver, as the table's.
+  accuracy  time step capped at T / STEPS_PER_PERIOD; the run ends after the last sample
+            (20 cycles, as the table's); ngspice's KLU solver, as the table's.
             The step is the table's: at T/1000 (and 10 cycles) this bench moved no delay of
             saff_nand_1 by more than 0.1 % and no 1.8 V power by more than 0.06 %, at 1.5 to
             2 times the CI time.
   moves     per output and direction: its delay with the other output heavy less that
             with the other light, its own load fixed (heavy or light), computed here.
+  setup, hold  a candidate search per flop, 1.8 V condition and test (deck template
+            tests/cases/bench/fftable_sh.sp): several copies of the flop in one transient,
+            each with its own D at one candidate offset, so a search takes one transient
+            when the stated figure is right and at most SH_TRANSIENTS otherwise, where the
+            table's bisection takes 16 (see the constants SH_*).
 
-Tolerances (DELAY_REL, POWER_REL, PDP_REL; moves from DELAY_REL), bench against stated, per kind of figure, and why each catches a
-factor of 2 (and of 1/2), rise and fall swapped, and the independence loads swapped: see
-the constants below and tests/test_fftable_bench.py.
+Tolerances (DELAY_REL, POWER_REL, PDP_REL, SH_TOL_PER_PERIOD; moves from DELAY_REL; flags
+and counts exact), bench against stated, per kind of figure, and why each catches a factor
+of 2 (and of 1/2), rise and fall swapped, setup and hold swapped, and the independence
+loads swapped: see the constants below and tests/test_fftable_bench.py.
 """
 from __future__ import annotations
 
@@ -46,10 +58,13 @@ import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from probefabric import spice
 
 from bench_inv import BenchError, subckt_ports
+
+ROOT_CASES = Path(__file__).parent / "cases" / "bench"     # the bench's deck templates
 
 # ------------------------------------------------------------------ the stated definitions, written down again
 TEMP, CORNER = 27.0, "tt"
@@ -86,7 +101,10 @@ CONDITIONS = {
 # ------------------------------------------------------------------ the bench's own settings
 STEPS_PER_PERIOD = 500      # time step cap T / 500: 10 ps at 200 MHz, 2 ns at 1 MHz
 POWER_CYCLES = (2, 18)      # the stated power window: cycles 2 .. 17 (16 whole cycles)
-CYCLES = POWER_CYCLES[1]    # simulated: the run ends with the power window
+SAMPLE_AT = 0.9             # a captured bit is judged on Q 0.9 T after its edge ...
+SAMPLED_EDGES = 19          # ... for edges 0 .. 18 (the table's count: nothing before edge 0)
+FULL_SWING = 0.10           # ... within 10 % of VDD of its rail
+CYCLES = 20                 # simulated: up to the last sample (19.4 T)
 SOLVER = "klu"              # ngspice's KLU matrix solver (the table's too): on these extracted
                             # netlists a session takes a fifth of the default Sparse solver's time
 
@@ -113,10 +131,29 @@ PDP_REL = POWER_REL + DELAY_REL
 #   on a move is caught only where the move is larger than that (the moves of the other
 #   output's load on Q and QB falling at 1.8 V, 250-320 ps on saff_nand_1); the sub-ps moves
 #   of the rising outputs are below both benches' numerical noise: no factor shows on them.
+# Setup and hold (1.8 V: SH_KEYS): absolute, SH_TOL_PER_PERIOD T = 1.5 ps at 200 MHz.  This
+#   bench (T/1000, 0.5 ps grid) and the table (T/500, 0.15 ps bisection) agreed within 0.5 ps
+#   on every flop, dfxtp_1 too, with a 0.25 ps grid; at the table's step (T/500) this bench
+#   put saff_ccmos_1's setup (D rising, square clock) 0.8 ps below its T/1000 and T/2000
+#   value (those two within 0.05 ps): near the push-out limit clock-to-Q moves 3 ps per ps of
+#   offset, so 0.2 % of clock-to-Q in numerics is 1 ps of setup.  1.5 ps still catches a
+#   factor of 2 and of 1/2 on the smallest figure (saff_nand_1's setup, D rising, square
+#   clock: -3.7 ps, 1.8 ps off at 1/2), and every pair the tests swap (setup and hold, D
+#   rising and falling, the smaller of a pair stated for both) differs by 6.9 ps or more.
+# The flags and counts (works, bits wrong, bits judged, activity): exact.
+SH_TOL_PER_PERIOD = 3e-4
 
-def tolerance(kind: str, bench_value: float, parts: tuple[float, ...] = ()) -> float:
+
+def tolerance(kind: str, bench_value: float, parts: tuple[float, ...] = (), period: float | None = None) -> float:
     """The allowed |stated - bench| of a figure of `kind` ("delay", "power", "pdp",
-    "move"; a move's `parts` are the bench delays it is the difference of)."""
+    "move", "constraint", "exact"; a move's `parts` are the bench delays it is the
+    difference of; a constraint's tolerance is a fraction of the clock `period`)."""
+    if kind == "exact":
+        return 0.0
+    if kind == "constraint":
+        if period is None:
+            raise BenchError("a setup or hold tolerance needs the clock period")
+        return SH_TOL_PER_PERIOD * period
     if kind == "delay":
         return DELAY_REL * abs(bench_value)
     if kind == "power":
@@ -234,6 +271,9 @@ def deck(cell: str, c: Condition, netlist: Path, ports: list[str]) -> tuple[str,
             a, b = POWER_CYCLES
             meas.append(f".meas tran e_{s} INTEG i(vdd_{s}) from={_f(a * T)} to={_f(b * T)}")
             wanted[f"e_{s}"] = (cp,)
+            for k in range(SAMPLED_EDGES):
+                meas.append(f".meas tran b_{s}_{k} FIND v(q_{s}) AT={_f((k + 0.5 + SAMPLE_AT) * T)}")
+                wanted[f"b_{s}_{k}"] = (cp, k)
         if cp.delays:
             for o in outs:
                 for d in ("rise", "fall"):
@@ -288,6 +328,7 @@ class Measured:
     wall_s: float
     deck: Path
     copies: list[Copy] = field(default_factory=list)
+    wrong: dict[str, list[int]] = field(default_factory=dict)     # pattern -> edges whose bit Q does not hold
 
 
 def measure(cell: str, key: str, netlist: Path, folder: Path) -> Measured:
@@ -302,31 +343,231 @@ def measure(cell: str, key: str, netlist: Path, folder: Path) -> Measured:
     cps = copies("QB" in outs)
     power, delays = {}, {cp.name: {f"{o}_{d}_s": None for o in outs for d in ("rise", "fall")} for cp in cps}
     a, b = POWER_CYCLES
+    wrong: dict[str, list[int]] = {cp.pattern: [] for cp in cps if cp.power}
     for n, w in wanted.items():
         cp = w[0]
         if len(w) == 1:
             if vals[n] is None:
                 raise BenchError(f"{res.deck}: no supply charge for copy {cp.name}; see {res.log}")
             power[cp.pattern] = -vals[n] * c.vdd / ((b - a) * c.period)
+        elif len(w) == 2:
+            k = w[1]
+            if level(vals[n], c.vdd) != bit(cp.pattern, k):     # no sample is a wrong bit too
+                wrong[cp.pattern].append(k)
         else:
             _, o, d, k = w
             t = vals[n]
             # counted only after the edge and before the next one
             delays[cp.name][f"{o}_{d}_s"] = t if t is not None and 0 < t < c.period else None
-    return Measured(cell, key, power, delays, outs, time.monotonic() - t0, res.deck, cps)
+    return Measured(cell, key, power, delays, outs, time.monotonic() - t0, res.deck, cps, wrong)
+
+
+def level(v: float | None, vdd: float) -> int | None:
+    """A sampled output: 1 or 0 within FULL_SWING of VDD of its rail, else None (no full swing)."""
+    if v is None:
+        return None
+    return 1 if v > (1 - FULL_SWING) * vdd else 0 if v < FULL_SWING * vdd else None
+
+
+# ------------------------------------------------------------------ setup and hold: a candidate search
+# The stated definitions, written down again: the first rising edge (edge 0) sets the state
+# opposite to the one under test, the next (edge 1) is the test edge.  An offset x of D's
+# VDD/2 crossing from edge 1 passes when Q crosses VDD/2 toward the captured value after
+# edge 1 within (1 + PUSHOUT) x the reference clock-to-Q (x = +SH_RANGE T) and is on the
+# captured side of VDD/2 at SAMPLE_AT T after edge 1.  The figure is the smallest passing x;
+# -SH_RANGE T must fail and +SH_RANGE T pass (else the figure is None, as the reference).
+#   setup_rise / setup_fall: D rises / falls x before edge 1 (captures 1 / 0)
+#   hold_rise / hold_fall:   D falls / rises at T (edge 1 captures 0 / 1) and rises / falls
+#                            back x after edge 1
+SH_TESTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (1, 0), "hold_fall": (0, 1)}   # D: opposite, captured
+PUSHOUT = 0.10
+SH_RANGE = 0.25
+SH_EDGE = 1                 # the test edge
+# The bench's own search, one test of one flop per ngspice session (a session of a dozen
+# copies costs about a dozen single-copy runs; 48 copies in one deck cost 12 times as much as
+# 12).  Each transient holds several copies of the flop, one candidate offset each; the
+# bracket is (largest failing, smallest passing) candidate, and the figure its passing end.
+#   first transient   the two ends (-SH_RANGE T must fail; +SH_RANGE T is the reference)
+#                     and 2 SH_NEAR + 1 offsets a grid step apart centred on the stated figure
+#                     (the bench may read the stated figures: they only place candidates,
+#                     a wrong one costs transients, not agreement), or SH_CANDIDATES evenly
+#                     spread between the ends when the table states none;
+#   later transients  while the bracket is wider than a grid step: SH_CANDIDATES offsets evenly
+#                     inside it (at most SH_TRANSIENTS transients in all).
+# Resolution: SH_GRID_PER_PERIOD T, 0.5 ps at 200 MHz (the table's bisection: 0.15 ps).
+# Time step cap T / SH_STEPS_PER_PERIOD, 5 ps at 200 MHz: at the table's T/500 this bench put
+# one setup 0.8 ps off its T/1000 value, and T/2000 moved none by more than 0.05 ps.
+# Only at 1.8 V (SH_KEYS): at 0.5 V a flop's Q has not settled one cycle after edge 0 with
+# 30 fF, so the test edge starts from a state that hangs on the power-up operating point
+# (no .ic, by the stated definition), which ngspice resolves differently in a deck of other
+# copies: saff_ccmos_1's reference clock-to-Q (setup, D rising) came out 486 ns here and
+# 523 ns in the table (Q 0.50 V and 0.30 V at t = 0).  No second bench can re-measure those
+# figures; tests/test_fftable.py keeps the table's own re-run of the 0.5 V setup and hold.
+SH_KEYS = ("1v80_square", "1v80_sine")
+SH_GRID_PER_PERIOD = 1e-4
+SH_NEAR = 2                 # grid offsets each side of the stated figure: +-2 grid steps
+SH_CANDIDATES = 9           # offsets per later transient: the bracket / 10 each
+SH_TRANSIENTS = 6           # T / 2 / 9 / 10**4 < a grid step: enough from any bracket
+SH_STEPS_PER_PERIOD = 1000
+
+
+def sh_resolution(c: Condition) -> float:
+    return SH_GRID_PER_PERIOD * c.period
+
+
+def sh_d_source(c: Condition, test: str, x: float) -> str:
+    """D of one candidate copy (x: D's offset from the test edge, positive away from it)."""
+    T, r, v = c.period, c.slew_s * RAMP_PER_SLEW, c.vdd
+    e1 = (SH_EDGE + 0.5) * T
+    opp, cap = (v * b for b in SH_TESTS[test])
+    if test.startswith("setup"):
+        t = e1 - x
+        return _pwl([(0.0, opp), (t - r / 2, opp), (t + r / 2, cap), (3 * T, cap)])
+    t = e1 + x
+    return _pwl([(0.0, opp), (T - r / 2, opp), (T + r / 2, cap), (t - r / 2, cap), (t + r / 2, opp), (3 * T, opp)])
+
+
+def sh_deck(cell: str, c: Condition, netlist: Path, ports: list[str], test: str,
+            xs: list[float]) -> tuple[str, dict[str, tuple[int, str]]]:
+    """One transient of a search: a copy per candidate offset `xs`; the measurements
+    {name: (candidate index, "dq" | "fq")}."""
+    T, vh = c.period, c.vdd / 2
+    e1 = (SH_EDGE + 0.5) * T
+    q_dir = "rise" if SH_TESTS[test][1] else "fall"
+    copies_, meas, wanted = [], [], {}
+    for j, x in enumerate(xs):
+        s = f"c{j}"
+        conn = {"CLK": "clk", "D": f"d_{s}", "Q": f"q_{s}", "QB": f"qb_{s}",
+                "VPWR": f"vdd_{s}", "VPB": f"vdd_{s}", "VGND": "0", "VNB": "0"}
+        missing = [p for p in ports if p not in conn]
+        if missing:
+            raise BenchError(f"{netlist}: {cell} port(s) {', '.join(missing)} unknown to the bench")
+        copies_ += [f"* candidate {j}: x = {_f(x)} s",
+                    f"Vdd_{s} vdd_{s} 0 {_f(c.vdd)}",
+                    f"Vd_{s} d_{s} 0 {sh_d_source(c, test, x)}",
+                    f"X{s} " + " ".join(conn[p] for p in ports) + f" {cell}",
+                    f"Cq_{s} q_{s} 0 {_f(LOAD_HEAVY)}"] + ([f"Cqb_{s} qb_{s} 0 {_f(LOAD_LIGHT)}"] if "QB" in ports else [])
+        meas += [f".meas tran dq_{s} TRIG v(clk) val={_f(vh)} rise={SH_EDGE + 1} "
+                 f"TARG v(q_{s}) val={_f(vh)} {q_dir}=1 td={_f(e1)}",
+                 f".meas tran fq_{s} FIND v(q_{s}) AT={_f(e1 + SAMPLE_AT * T)}"]
+        wanted[f"dq_{s}"], wanted[f"fq_{s}"] = (j, "dq"), (j, "fq")
+    text = (ROOT_CASES / "fftable_sh.sp").read_text().format(
+        cell=cell, test=test, vdd=_f(c.vdd), clock=c.clock, period=_f(T), e0=_f(0.5 * T), e1=_f(e1),
+        ramp=_f(c.slew_s * RAMP_PER_SLEW), q_load=_f(LOAD_HEAVY), qb_load=_f(LOAD_LIGHT), sample_at=_f(SAMPLE_AT),
+        clock_source=clock_source(c), copies="\n".join(copies_), meas="\n".join(meas))
+    step = T / SH_STEPS_PER_PERIOD
+    control = f"option {SOLVER}\ntran {_f(step)} {_f(e1 + (SAMPLE_AT + 0.05) * T)} 0 {_f(step)}"
+    return spice.deck(f"{cell} buyer's-table bench, {test}, {c.vdd:g} V {c.clock}", text, control,
+                      CORNER, TEMP, [netlist]), wanted
+
+
+@dataclass
+class Search:
+    """One test's search: the reference clock-to-Q, whether the failing end failed, the bracket
+    and every transient's candidates (offset, passed)."""
+    cell: str
+    key: str
+    test: str
+    ref_s: float | None = None
+    end_fails: bool = False
+    lo: float = 0.0             # largest failing candidate
+    hi: float = 0.0             # smallest passing candidate: the figure
+    runs: list[list[tuple[float, bool]]] = field(default_factory=list)
+    wall_s: float = 0.0
+
+    @property
+    def value(self) -> float | None:
+        return self.hi if self.ref_s is not None and self.end_fails else None
+
+
+def _made(test: str, c: Condition, dq: float | None, fq: float | None) -> bool:
+    """Q crossed toward the captured value after the test edge, within the cycle, and is on its side at the sample."""
+    return dq is not None and 0 < dq < c.period and fq is not None and (fq > c.vdd / 2) == bool(SH_TESTS[test][1])
+
+
+def first_candidates(c: Condition, prior: float | None) -> list[float]:
+    """The first transient's offsets, ascending: the ends, and the grid about `prior`
+    (the stated figure) or SH_CANDIDATES offsets evenly between the ends."""
+    R, g = SH_RANGE * c.period, sh_resolution(c)
+    if prior is None:
+        inner = [-R + 2 * R * (j + 1) / (SH_CANDIDATES + 1) for j in range(SH_CANDIDATES)]
+    else:
+        inner = [prior + g * i for i in range(-SH_NEAR, SH_NEAR + 1) if -R < prior + g * i < R]
+    return [-R, *inner, R]
+
+
+Trial = Callable[[int, list[float]], list[tuple[float | None, float | None]]]
+
+
+def search(cell: str, key: str, test: str, prior: float | None, trial: Trial) -> Search:
+    """The candidate search of one test; `trial(n, offsets)` runs transient n with a copy
+    per offset and gives each copy's (dq, fq) (None: not measured)."""
+    c = CONDITIONS[key]
+    s = Search(cell, key, test)
+    xs = first_candidates(c, prior)
+    for n in range(SH_TRANSIENTS):
+        got = trial(n, xs)
+        if len(got) != len(xs):
+            raise BenchError(f"{cell} {key} {test}: transient {n} gave {len(got)} results for {len(xs)} candidates")
+        if n == 0:      # the reference: D at the far end of the range
+            s.ref_s = got[-1][0] if _made(test, c, *got[-1]) else None
+        passed = [s.ref_s is not None and _made(test, c, dq, fq) and dq <= (1 + PUSHOUT) * s.ref_s for dq, fq in got]
+        s.runs.append(list(zip(xs, passed)))
+        if n == 0:
+            s.end_fails = not passed[0]
+            if s.value is None:         # no reference, or the failing end passes: no figure
+                return s
+            pts = list(zip(xs, passed))
+        else:
+            pts = [(s.lo, False), *zip(xs, passed), (s.hi, True)]
+        j = next(i for i, (_, p) in enumerate(pts) if p)
+        s.lo, s.hi = pts[j - 1][0], pts[j][0]
+        if s.hi - s.lo <= sh_resolution(c) * (1 + 1e-6):
+            return s
+        xs = [s.lo + (s.hi - s.lo) * (i + 1) / (SH_CANDIDATES + 1) for i in range(SH_CANDIDATES)]
+    raise BenchError(f"{cell} {key} {test}: bracket {s.lo:.4g} .. {s.hi:.4g} s still wider than "
+                     f"{sh_resolution(c):.3g} s after {SH_TRANSIENTS} transients")
+
+
+def measure_sh(cell: str, key: str, test: str, netlist: Path, folder: Path, prior: float | None) -> Search:
+    """One setup or hold figure of `cell` at condition `key` by the candidate search in
+    ngspice (`prior`: the stated figure, or None)."""
+    t0 = time.monotonic()
+    c = CONDITIONS[key]
+    ports = subckt_ports(netlist, cell)
+    if "Q" not in ports:
+        raise BenchError(f"{netlist}: {cell} has no output Q ({' '.join(ports)})")
+
+    def trial(n: int, xs: list[float]) -> list[tuple[float | None, float | None]]:
+        text, wanted = sh_deck(cell, c, netlist, ports, test, xs)
+        res = spice.run(text, folder, f"ffbench_{test}_{key}_{n}")
+        vals = read_meas(res.log, list(wanted))
+        got: dict[int, dict[str, float | None]] = {j: {} for j in range(len(xs))}
+        for name, (j, what) in wanted.items():
+            got[j][what] = vals[name]
+        return [(got[j]["dq"], got[j]["fq"]) for j in range(len(xs))]
+
+    s = search(cell, key, test, prior, trial)
+    s.wall_s = time.monotonic() - t0
+    return s
 
 
 # ------------------------------------------------------------------ the bench's figures, in the table's shape
-def figures(m: Measured) -> dict:
-    """The figures this bench re-measures, keyed as the table states them under
-    "ours".<condition>: tcq, patterns.<p>.{power_w, tcq_*, pdp_j, pdp_worst_j},
-    independence.<config>.<delay>, independence_moves.<delay>.own_<load>."""
+def figures(m: Measured, sh: dict[str, "Search"] | None = None) -> dict:
+    """The figures this bench re-measures, keyed as the table states them under "ours"
+    (or "kit").<condition>: works, tcq, patterns.<p>.{activity, power_w, energy_j, tcq_*,
+    pdp_j, pdp_worst_j, bits_wrong, bits_judged}, independence.<config>.<delay>,
+    independence_moves.<delay>.own_<load>, and with the searches `sh` (1.8 V) setup and
+    hold, each with its reference clock-to-Q."""
+    T = CONDITIONS[m.key].period
     by_pattern = {cp.pattern: m.delays[cp.name] for cp in m.copies if cp.power}
     ref = by_pattern[IND_PATTERN]
     tr, tf = ref["Q_rise_s"], ref["Q_fall_s"]
-    fig = {"tcq_rise_s": tr, "tcq_fall_s": tf, "patterns": {}}
+    fig = {"works": not any(m.wrong.values()), "tcq_rise_s": tr, "tcq_fall_s": tf, "patterns": {}}
     for p, a in PATTERNS.items():
-        pf = {"power_w": m.power_w[p], "tcq_rise_s": by_pattern[p]["Q_rise_s"], "tcq_fall_s": by_pattern[p]["Q_fall_s"]}
+        pf = {"activity": a, "power_w": m.power_w[p], "energy_j": m.power_w[p] * T,
+              "tcq_rise_s": by_pattern[p]["Q_rise_s"], "tcq_fall_s": by_pattern[p]["Q_fall_s"],
+              "bits_wrong": len(m.wrong[p]), "bits_judged": SAMPLED_EDGES}
         if a > 0:
             both = tr is not None and tf is not None
             pf["pdp_j"] = m.power_w[p] * (tr + tf) / 2 if both else None
@@ -335,6 +576,9 @@ def figures(m: Measured) -> dict:
     if "QB" in m.outputs:
         fig["independence"] = {cp.config: dict(m.delays[cp.name]) for cp in m.copies if cp.config}
         fig["independence_moves"] = moves(fig["independence"])
+    for t, srch in (sh or {}).items():
+        fig[f"{t}_s"] = srch.value
+        fig[f"{t}_ref_tcq_s"] = srch.ref_s
     return fig
 
 
@@ -366,10 +610,13 @@ def move_parts(fig: dict, delay: str, own: str) -> tuple[float, ...]:
 
 def judged(fig: dict) -> list[tuple[tuple, str]]:
     """(path, kind) of every figure the bench judges."""
-    out = [(("tcq_rise_s",), "delay"), (("tcq_fall_s",), "delay")]
+    out = [(("works",), "exact"), (("tcq_rise_s",), "delay"), (("tcq_fall_s",), "delay")]
+    out += [((f"{t}_s",), "constraint") for t in SH_TESTS if f"{t}_s" in fig]
+    out += [((f"{t}_ref_tcq_s",), "delay") for t in SH_TESTS if f"{t}_ref_tcq_s" in fig]
     for p, pf in fig["patterns"].items():
-        out += [(("patterns", p, "power_w"), "power"), (("patterns", p, "tcq_rise_s"), "delay"),
-                (("patterns", p, "tcq_fall_s"), "delay")]
+        out += [(("patterns", p, "power_w"), "power"), (("patterns", p, "energy_j"), "power"),
+                (("patterns", p, "tcq_rise_s"), "delay"), (("patterns", p, "tcq_fall_s"), "delay")]
+        out += [(("patterns", p, k), "exact") for k in ("activity", "bits_wrong", "bits_judged")]
         out += [(("patterns", p, k), "pdp") for k in ("pdp_j", "pdp_worst_j") if k in pf]
     for cfg, ds in fig.get("independence", {}).items():
         out += [(("independence", cfg, k), "delay") for k in ds]
@@ -385,9 +632,10 @@ def get(fig: dict, path: tuple):
 
 
 def problems(cell: str, key: str, stated: dict, bench: dict) -> list[str]:
-    """The stated figures ("ours".<key> of figures.json "fftable") that the bench's differ
-    from beyond their tolerance; each named fftable_bench.<cell>.<key>.<path>."""
+    """The stated figures ("ours".<key> or "kit".<key> of figures.json "fftable") that the
+    bench's differ from beyond their tolerance; each named fftable_bench.<cell>.<key>.<path>."""
     why = []
+    T = CONDITIONS[key].period
     for path, kind in judged(bench):
         name = f"fftable_bench.{cell}.{key}.{'.'.join(path)}"
         try:
@@ -400,8 +648,12 @@ def problems(cell: str, key: str, stated: dict, bench: dict) -> list[str]:
             if want != got:
                 why.append(f"{name}: stated {want}, bench {got}")
             continue
+        if kind == "exact":
+            if want != got:
+                why.append(f"{name}: stated {want}, bench {got}")
+            continue
         parts = move_parts(bench, path[1], path[2][4:]) if kind == "move" else ()
-        tol = tolerance(kind, got, parts)
+        tol = tolerance(kind, got, parts, T)
         if not abs(want - got) <= tol:
             why.append(f"{name}: stated {want:.5g}, bench {got:.5g} (tolerance {tol:.3g})")
     return why

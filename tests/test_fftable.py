@@ -1,17 +1,19 @@
-"""The buyer's flip-flop table (probefabric.fftable) against its stated figures
-(cells/<cell>/figures.json "fftable" of every flip-flop cell, written by `make
-lib` from one run), and the kit's dfxtp_1 from the same bench against
-../shared/notes/kit-baseline.md (tests/cases/kit_baseline_dfxtp_1.toml).
+"""The buyer's flip-flop table (probefabric.fftable): its stated figures (cells/<cell>/
+figures.json "fftable" of every flip-flop cell, written by `make lib` from one run), the
+kit's dfxtp_1 from the same bench against ../shared/notes/kit-baseline.md
+(tests/cases/kit_baseline_dfxtp_1.toml), and the judges.
 
-The module fixture re-runs the whole table: one ngspice session per condition
-(1.8 V square, 1.8 V sine, 0.5 V square), every flip-flop cell and dfxtp_1 in
-each, run concurrently.  The simulation is deterministic, so every figure of
-every cell must agree with the stated one within fftable.RERUN_REL (clock-to-Q,
-power, energy, PDP, the Q/QB independence delays) or fftable.RERUN_BRACKETS
-bisection brackets (setup, hold), and the flags and counts exactly.  The judges
-get damaged copies of each cell's figures (a factor of 2, rise and fall swapped,
-setup and hold swapped) that must fail, and cases just past and just inside
-each tolerance.
+CI does not re-run the whole table (fftable.measure_all is `make lib`'s): the independent
+bench (tests/bench_fftable.py, run by tests/test_fftable_bench.py) re-measures every stated
+figure but the 0.5 V setup and hold, which hang on the flops' power-up state (see
+bench_fftable.SH_KEYS).  Those the table's own bisection re-runs here: one ngspice session
+at 0.5 V with every flip-flop cell and dfxtp_1, the bisection transients only; the
+simulation is deterministic, so each must agree with the stated figure within
+fftable.RERUN_BRACKETS bisection brackets (the reference clock-to-Q within RERUN_REL).
+
+The judges get damaged copies of the stated figures (a factor of 2, rise and fall swapped,
+setup and hold swapped, flags and counts off) that must fail, and cases just past and just
+inside each tolerance; the kit-baseline gate too.
 """
 import copy
 import dataclasses
@@ -22,7 +24,7 @@ import pytest
 from probefabric import fftable, schematic, spice
 
 CELLS = fftable.flop_cells()
-# the output latches the issues name (nand_sr_latch: 8 transistors; ccmos_latch: 16), for the cells drawn
+HALF_VOLT = fftable.condition("0v50_square")
 
 
 @pytest.fixture(scope="module")
@@ -31,19 +33,20 @@ def stated():
 
 
 @pytest.fixture(scope="module")
-def sessions(tmp_path_factory):
-    """The table re-measured on the product's netlists (three sessions side by side)."""
+def half_volt(tmp_path_factory):
+    """The table's bisection re-run at 0.5 V: one session, every flop (as the stated run)."""
     run = tmp_path_factory.mktemp("fftable")
     t0 = time.monotonic()
-    out = fftable.measure_all(run)
-    print(f"fftable re-run wall: " + "; ".join(f"{k} {s.wall_s:.1f} s" for k, s in out.items()) +
-          f"; total {time.monotonic() - t0:.1f} s")
-    return out
+    fl = fftable.flops(run / "netlists", fftable.sources_of())
+    s = fftable.simulate(HALF_VOLT, fl, run / HALF_VOLT.key, patterns=False, independence=False)
+    print(f"fftable 0.5 V setup/hold re-run: session {s.wall_s:.1f} s; total {time.monotonic() - t0:.1f} s")
+    return s
 
 
-@pytest.fixture(scope="module")
-def rerun(sessions):
-    return {cell: fftable.figures(sessions, cell) for cell in CELLS}
+def _partial(s: fftable.Session, cell: str) -> dict:
+    """A cell's figures of the 0.5 V re-run, in the stated figures' shape."""
+    return {"ours": {s.cond.key: fftable.constraint_figures(s, cell)},
+            "kit": {s.cond.key: fftable.constraint_figures(s, fftable.KIT_CELL)}}
 
 
 def test_the_library_has_flip_flops():
@@ -57,6 +60,7 @@ def test_stated_figures_come_from_one_run_of_this_bench(stated):
         assert fig["netlist"] == fftable.PRODUCT_SOURCE == "extracted"
         assert fig["ours"]["cell"] == cell and fig["kit"]["cell"] == fftable.KIT_CELL
         assert fig["kit_vs_baseline"]["problems"] == []
+        assert fig["kit_vs_baseline"] == fftable.baseline_deviations(fftable.baseline(), fig["kit"])
         assert fftable.derived_problems(fig) == []
 
 
@@ -76,43 +80,65 @@ def test_run_judge_catches_another_run(stated):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_rerun_equals_stated(rerun, stated, cell):
-    assert fftable.problems(stated[cell], rerun[cell]) == []
+def test_half_volt_setup_hold_rerun_equals_stated(half_volt, stated, cell):
+    assert [fl.name for fl in half_volt.flops] == CELLS + [fftable.KIT_CELL]
+    got = _partial(half_volt, cell)
+    assert fftable.problems(stated[cell], got, [HALF_VOLT]) == []
+    # the partial judge at its limits: a stated figure 1.02 tolerance off fails, 0.98 passes
+    for which in fftable.WHICH:
+        for k in fftable.CONSTRAINT_FIGURES:
+            y = got[which][HALF_VOLT.key][k]
+            if y is None:
+                continue
+            tol = fftable.tolerance(k, HALF_VOLT, y)
+            for scale, fails in ((1.02, True), (-1.02, True), (0.98, False), (-0.98, False)):
+                bad = copy.deepcopy(stated[cell])
+                bad[which][HALF_VOLT.key][k] = y + scale * tol
+                why = fftable.problems(bad, got, [HALF_VOLT])
+                assert [w.split(":")[0] for w in why] == ([f"fftable.{which}.{HALF_VOLT.key}.{k}"] if fails else []), why
 
 
-def test_every_flop_works_at_1v8(rerun):
+def test_partial_rerun_missing_a_figure_fails(half_volt, stated):
+    cell = CELLS[0]
+    got = _partial(half_volt, cell)
+    del got["ours"][HALF_VOLT.key]["hold_rise_s"]
+    why = fftable.problems(stated[cell], got, [HALF_VOLT])
+    assert "fftable.ours.0v50_square.hold_rise_s: missing in measured" in why, why
+
+
+def test_every_flop_works_at_1v8(stated):
     for cell in CELLS:
         for which in fftable.WHICH:
             for key in ("1v80_square", "1v80_sine"):
-                f = rerun[cell][which][key]
+                f = stated[cell][which][key]
                 assert f["works"], (cell, which, key, {p: q["bits_wrong"] for p, q in f["patterns"].items()})
                 assert all(f[k] is not None for k in ("tcq_rise_s", "tcq_fall_s", "setup_rise_s", "setup_fall_s",
                                                       "hold_rise_s", "hold_fall_s")), (cell, which, key)
 
 
-def test_kit_matches_baseline(rerun):
-    assert fftable.baseline_problems(fftable.baseline(), rerun[CELLS[0]]["kit"]) == []
+def test_kit_matches_baseline(stated):
+    assert fftable.baseline_problems(fftable.baseline(), stated[CELLS[0]]["kit"]) == []
 
 
-def test_kit_fails_at_half_volt_as_the_baseline_says(rerun):
+def test_kit_fails_at_half_volt_as_the_baseline_says(stated):
     """kit-baseline.md: dfxtp_1's lowest full-swing VDD at 1 MHz (0101, 30 fF) is 0.64 V at tt,
     so on this bench it must not work at 0.5 V, 1 MHz."""
-    f = rerun[CELLS[0]]["kit"]["0v50_square"]
+    f = stated[CELLS[0]]["kit"]["0v50_square"]
     assert not f["works"] and f["patterns"]["0101"]["bits_wrong"] > 0
 
 
 # ------------------------------------------------------------------ Q/QB independence (stated, not gated)
-def test_independence_measured_for_every_flop_with_qb(rerun):
+def test_independence_measured_for_every_flop_with_qb(stated):
     """Every load configuration's four delays at 1.8 V, stated beside the moves derived from them;
     dfxtp_1 (no QB) has none."""
     for cell in CELLS:
         assert "QB" in fftable.sim.signal_pins(cell)[1], f"{cell} has no QB: the independence has nothing to compare"
         for key in ("1v80_square", "1v80_sine"):
-            f = rerun[cell]["ours"][key]
+            f = stated[cell]["ours"][key]
             assert sorted(f["independence"]) == sorted(fftable.ind_key(q, qb) for q, qb in fftable.IND_CONFIGS)
             assert all(t is not None and t > 0 for d in f["independence"].values() for t in d.values()), (cell, key)
             assert f["independence_moves"] == fftable.moves(f["independence"])
-        assert all("independence" not in rerun[cell]["kit"][c.key] for c in fftable.CONDITIONS)
+        assert all("independence" not in stated[cell]["kit"][c.key] for c in fftable.CONDITIONS)
 
 
 def test_independence_configurations_are_the_swap_and_both_loads():
@@ -140,24 +166,24 @@ def test_moves_compare_one_output_at_a_fixed_own_load():
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_independence_delays_are_judged_and_moves_derived(rerun, cell):
+def test_independence_delays_are_judged_and_moves_derived(stated, cell):
     """The gate re-judges every configuration's delays (so the figure is re-measured
     consistently); a stated move that is not its delays' difference is named."""
-    judged = {(c.key, path) for which, c, path in _numeric(rerun[cell]) if path[0] == "independence"}
+    judged = {(c.key, path) for which, c, path in _numeric(stated[cell]) if path[0] == "independence"}
     assert len(judged) >= 2 * len(fftable.IND_CONFIGS) * 4, judged     # every delay at 1.8 V at least
     a, b = fftable.ind_key("heavy", "light"), fftable.ind_key("heavy", "heavy")
-    bad = copy.deepcopy(rerun[cell])
+    bad = copy.deepcopy(stated[cell])
     f = bad["ours"]["1v80_square"]["independence"]
     f[a]["Q_fall_s"], f[b]["Q_fall_s"] = f[b]["Q_fall_s"], f[a]["Q_fall_s"]
     if f[a]["Q_fall_s"] != f[b]["Q_fall_s"]:
-        names = sorted(w.split(":")[0] for w in fftable.problems(bad, rerun[cell]))
+        names = sorted(w.split(":")[0] for w in fftable.problems(bad, stated[cell]))
         assert names == sorted(f"fftable.ours.1v80_square.independence.{k}.Q_fall_s" for k in (a, b)), names
-    moved = copy.deepcopy(rerun[cell])
+    moved = copy.deepcopy(stated[cell])
     mv = moved["ours"]["0v50_square"]["independence_moves"]["QB_rise_s"]
     mv["own_heavy"] = (mv["own_heavy"] or 0.0) + 1e-12
     assert fftable.derived_problems(moved) == ["fftable.ours.0v50_square.independence_moves: "
                                                "not the moves of its independence delays"]
-    assert fftable.derived_problems(rerun[cell]) == []
+    assert fftable.derived_problems(stated[cell]) == []
 
 
 # ------------------------------------------------------------------ the re-run judge at its limits
@@ -191,17 +217,17 @@ def _check(which, c, path) -> str:
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_every_judged_figure_is_larger_than_its_tolerance(rerun, cell):
+def test_every_judged_figure_is_larger_than_its_tolerance(stated, cell):
     """So that a factor of 2 on any of them is caught (a setup or hold time within a few
     bisection brackets of zero could not be told from its double)."""
-    for which, c, path in _numeric(rerun[cell]):
-        v = _get(rerun[cell], which, c.key, path)
+    for which, c, path in _numeric(stated[cell]):
+        v = _get(stated[cell], which, c.key, path)
         assert abs(v) > fftable.tolerance(path[-1], c, v), _check(which, c, path)
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_factor_of_two_on_any_figure_fails(rerun, cell):
-    fig = rerun[cell]
+def test_factor_of_two_on_any_figure_fails(stated, cell):
+    fig = stated[cell]
     cases = 0
     for which, c, path in _numeric(fig):
         for factor in (2.0, 0.5):
@@ -215,12 +241,12 @@ def test_factor_of_two_on_any_figure_fails(rerun, cell):
 @pytest.mark.parametrize("a,b", [("tcq_rise_s", "tcq_fall_s"), ("setup_rise_s", "setup_fall_s"),
                                  ("hold_rise_s", "hold_fall_s"), ("setup_rise_s", "hold_rise_s"),
                                  ("setup_fall_s", "hold_fall_s")])
-def test_swapped_pairs_fail(rerun, cell, a, b):
+def test_swapped_pairs_fail(stated, cell, a, b):
     """Rise and fall swapped, setup and hold swapped: each swap of two figures that differ by
     more than their tolerance fails on both.  A pair closer than that cannot be told apart
     by any check (saff_ccmos_1's clock-to-Q with the 1.8 V sine clock: 417.7 and 417.0 ps);
     every flop still has a case at each condition where the pair is measured apart."""
-    fig = rerun[cell]
+    fig = stated[cell]
     cases = {which: 0 for which in fftable.WHICH}
     for which in fftable.WHICH:
         for c in fftable.CONDITIONS:
@@ -241,8 +267,8 @@ def test_swapped_pairs_fail(rerun, cell, a, b):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_tolerance_just_past_and_just_inside(rerun, cell):
-    fig = rerun[cell]
+def test_tolerance_just_past_and_just_inside(stated, cell):
+    fig = stated[cell]
     for which, c, path in _numeric(fig):
         for sign in (1, -1):
             def shift(scale):
@@ -253,8 +279,8 @@ def test_tolerance_just_past_and_just_inside(rerun, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_flags_and_counts_exact(rerun, cell):
-    fig = rerun[cell]
+def test_flags_and_counts_exact(stated, cell):
+    fig = stated[cell]
     key = "1v80_square"
     why = fftable.problems(_edit(fig, "ours", key, ("works",), lambda x: not x), fig)
     assert [w.split(":")[0] for w in why] == [f"fftable.ours.{key}.works"], why
@@ -289,8 +315,8 @@ def _baseline_from(kit_fig: dict, kind: str, scale: float) -> dict:
 
 
 @pytest.mark.parametrize("kind", ["time", "setup_hold", "power"])
-def test_baseline_gate_just_past_and_just_inside(rerun, kind):
-    kit_fig = rerun[CELLS[0]]["kit"]
+def test_baseline_gate_just_past_and_just_inside(stated, kind):
+    kit_fig = stated[CELLS[0]]["kit"]
     n = sum(1 for _, k, _, _ in fftable.baseline_pairs(fftable.baseline(), kit_fig) if k == kind)
     assert n >= {"time": 4, "setup_hold": 4, "power": 7}[kind]
     for sign in (1, -1):
@@ -301,8 +327,8 @@ def test_baseline_gate_just_past_and_just_inside(rerun, kind):
         assert all((word in w) if word else (".setup_" in w or ".hold_" in w) for w in why), why
 
 
-def test_baseline_gate_catches_swaps_and_missing(rerun):
-    kit_fig = rerun[CELLS[0]]["kit"]
+def test_baseline_gate_catches_swaps_and_missing(stated):
+    kit_fig = stated[CELLS[0]]["kit"]
     base = fftable.baseline()
     for a, b in (("tcq_rise_s", "tcq_fall_s"), ("setup_rise_s", "hold_rise_s")):
         bad = copy.deepcopy(kit_fig)
@@ -403,23 +429,20 @@ def test_netlist_source_is_one_argument(tmp_path):
         fftable.sources_of({"inv_1": "schematic"})
 
 
-def test_every_flop_in_every_session(sessions):
-    """One session per condition, each with every flop cell and dfxtp_1 (a new flip-flop
-    adds copies, not sessions)."""
-    assert sorted(sessions) == sorted(c.key for c in fftable.CONDITIONS)
-    for s in sessions.values():
-        assert [fl.name for fl in s.flops] == CELLS + [fftable.KIT_CELL]
-        assert sorted(s.patterns) == sorted(CELLS + [fftable.KIT_CELL]) == sorted(s.bisections)
-
-
-def test_a_development_run_states_nothing(sessions, tmp_path):
+def test_a_development_run_states_nothing(half_volt, stated, tmp_path, monkeypatch):
     """A run with a cell on its schematic goes to a development folder only, and its table
-    says so in the cell's column."""
+    says so in the cell's column (the run's figures here: the stated ones, relabelled)."""
     cell = CELLS[0]
-    dev = {k: dataclasses.replace(s, flops=[dataclasses.replace(fl, source="schematic") if fl.name == cell else fl
-                                            for fl in s.flops]) for k, s in sessions.items()}
+    dev = {c.key: dataclasses.replace(half_volt, cond=c, flops=[dataclasses.replace(fl, source="schematic")
+                                                                 if fl.name == cell else fl for fl in half_volt.flops])
+           for c in fftable.CONDITIONS}
     with pytest.raises(fftable.FFTableError, match=f"{cell} on its schematic states no figures"):
         fftable.write_figures(dev)
+
+    def figures(sessions, name):
+        src = fftable.run_sources(sessions)
+        return {**copy.deepcopy(stated[name]), "netlist": src[name], "run": {"flops": list(src), "netlists": src}}
+    monkeypatch.setattr(fftable, "figures", figures)
     paths = fftable.write_figures(dev, tmp_path)
     assert sorted(p.name for p in paths) == sorted(f"{c}.json" for c in CELLS)
     figs = {c: fftable.figures(dev, c) for c in CELLS}

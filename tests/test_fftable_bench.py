@@ -1,20 +1,23 @@
 """The independent bench for the buyer's flip-flop table (tests/bench_fftable.py: its own
-deck, sources and .meas statements) against the figures the table states for our
-flip-flops (cells/<cell>/figures.json "fftable", part "ours"): clock-to-Q rise and fall,
-the power (and PDP, and clock-to-Q) of each data pattern, and the Q/QB independence delays
-with their moves.  tests/test_fftable.py re-runs the table itself; this is the other bench.
+decks, sources, .meas statements and setup/hold search) against every figure the table
+states at each condition (cells/<cell>/figures.json "fftable"), for our flip-flops ("ours")
+and for dfxtp_1 ("kit"): works and the bits wrong, clock-to-Q rise and fall, the power,
+energy, PDP and clock-to-Q of each data pattern, the Q/QB independence delays with their
+moves, and at 1.8 V setup and hold (D rising and falling) with their reference clock-to-Q.
+CI does not re-run the table itself (probefabric.fftable.measure_all: `make lib`), except
+its 0.5 V setup and hold, which no second bench can reproduce (bench_fftable.SH_KEYS):
+tests/test_fftable.py re-runs those.
 
-One ngspice session per flip-flop and condition (every copy of the flop in it), every
-condition of the table (1.8 V square and sine, 0.5 V square), four at a time
-(conftest.parallel): six sessions for two flip-flops, about 60 s wall here with other jobs
-running (35 s with the two square conditions alone).
+One ngspice session per flop and condition for the patterns and the independence, and one
+search (a few transients of several candidate copies) per flop, 1.8 V condition and setup
+or hold test, side by side (conftest.parallel).
 
 The judge (bench_fftable.problems) gets damaged copies of the stated figures: every figure
-times 2 and times 1/2, rise and fall swapped, Q and QB swapped, the patterns' powers swapped,
-the independence loads swapped (Q heavy / QB light against Q light / QB heavy, and both
-heavy against both light), a figure the bench measures stated as missing and the reverse:
-each must fail, naming the damaged figures.  Each figure just inside its tolerance passes
-and just past it fails, each side.
+times 2 and times 1/2, rise and fall swapped, Q and QB swapped, setup and hold swapped, the
+smaller of a D rising / D falling pair stated for both, the patterns' powers swapped, the
+independence loads swapped, a flag or count off by one, a figure the bench measures stated
+as missing and the reverse: each must fail, naming the damaged figures.  Each figure just
+inside its tolerance passes and just past it fails, each side.
 """
 import copy
 import time
@@ -25,30 +28,60 @@ import bench_fftable as B
 from conftest import FF_CELLS, ok, parallel
 from probefabric import fftable, sim
 
-CASES = [(c, k) for c in FF_CELLS for k in B.CONDITIONS]
+KIT = fftable.KIT_CELL
+FLOPS = FF_CELLS + [KIT]
+CASES = [(c, k) for c in FLOPS for k in B.CONDITIONS]
+SH_CASES = [(c, k, t) for c in FLOPS for k in B.SH_KEYS for t in B.SH_TESTS]
+SH_PAIRS = {"setup and hold, D rising": ("setup_rise_s", "hold_rise_s"),
+            "setup and hold, D falling": ("setup_fall_s", "hold_fall_s"),
+            "setup, D rising and falling": ("setup_rise_s", "setup_fall_s"),
+            "hold, D rising and falling": ("hold_rise_s", "hold_fall_s")}
+
+
+def _stated(cell: str, key: str) -> dict:
+    """The table's figures of `cell` at `key`: ours, or dfxtp_1's (the same in every flop cell)."""
+    if cell == KIT:
+        return fftable.stated(FF_CELLS[0])["kit"][key]
+    return fftable.stated(cell)["ours"][key]
+
+
+def _prior(cell: str, key: str, test: str) -> float | None:
+    try:
+        return _stated(cell, key).get(f"{test}_s")
+    except KeyError:            # nothing stated: the search spreads its candidates evenly
+        return None
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     run = tmp_path_factory.mktemp("fftable_bench")
     t0 = time.monotonic()
-    nets = parallel(lambda c: sim.extracted(c, run / c / "dut"), FF_CELLS, keep_errors=True)
 
-    def session(case):
-        cell, key = case
+    def dut(cell):
+        if cell == KIT:
+            return fftable.netlist(KIT, run / "kit")[0]
         if not fftable.applies(cell):
             raise B.BenchError(f"{cell}: not a flip-flop the buyer's table holds (fftable.applies)")
-        return B.measure(cell, key, ok(nets[cell]), run / cell / key)
-    out = parallel(session, CASES, keep_errors=True)
+        return sim.extracted(cell, run / cell / "dut")
+    nets = parallel(dut, FLOPS, keep_errors=True)
+
+    def job(case):
+        if len(case) == 2:
+            cell, key = case
+            return B.measure(cell, key, ok(nets[cell]), run / cell / key)
+        cell, key, test = case
+        return B.measure_sh(cell, key, test, ok(nets[cell]), run / cell / key / test, _prior(cell, key, test))
+    out = parallel(job, SH_CASES + CASES, keep_errors=True)      # the searches first: they are the longest
     wall = time.monotonic() - t0
-    print(f"\nfftable bench: {len(CASES)} sessions ({', '.join(f'{c} {k}' for c, k in CASES)}), "
-          f"{', '.join(f'{v.wall_s:.1f} s' for v in out.values() if not isinstance(v, Exception))} each; "
+    print(f"\nfftable bench: {len(CASES)} sessions, {len(SH_CASES)} setup/hold searches "
+          f"({sum(len(v.runs) for v in out.values() if isinstance(v, B.Search))} transients); "
           f"{wall:.1f} s wall with the extractions")
     return out
 
 
-def _stated(cell: str, key: str) -> dict:
-    return fftable.stated(cell)["ours"][key]
+def _fig(bench, cell: str, key: str) -> dict:
+    sh = {t: ok(bench[(cell, key, t)]) for t in B.SH_TESTS} if key in B.SH_KEYS else None
+    return B.figures(ok(bench[(cell, key)]), sh)
 
 
 # ------------------------------------------------------------------ the bench's definitions are the table's
@@ -68,6 +101,14 @@ def test_bench_definitions_are_the_tables():
     assert B.LOAD_CONFIGS == {fftable.ind_key(q, qb): (fftable.IND_LOADS[q], fftable.IND_LOADS[qb])
                               for q, qb in fftable.IND_CONFIGS}
     assert B.TABLE_CONFIG == fftable.ind_key(*fftable.IND_CONFIGS[0])
+    # the bits judged, and setup and hold
+    assert B.SAMPLE_AT == fftable.SAMPLE_AT and B.SAMPLED_EDGES == len(fftable.sample_edges())
+    assert B.FULL_SWING == pytest.approx(sim.LOW) and 1 - B.FULL_SWING == pytest.approx(sim.HIGH)
+    assert tuple(B.SH_TESTS) == fftable.TESTS
+    assert {t: "rise" if cap else "fall" for t, (_, cap) in B.SH_TESTS.items()} == fftable.TEST_Q
+    assert all(opp != cap for opp, cap in B.SH_TESTS.values())
+    assert (B.PUSHOUT, B.SH_RANGE) == (fftable.PUSHOUT, fftable.BISECT_RANGE)
+    assert set(B.SH_KEYS) == {c.key for c in fftable.CONDITIONS if c.vdd > 1.0}
 
 
 def test_bench_edges():
@@ -82,7 +123,7 @@ def test_bench_edges():
 # ------------------------------------------------------------------ the stated figures against the bench
 @pytest.mark.parametrize("cell,key", CASES)
 def test_bench_agrees_with_stated(bench, cell, key):
-    fig = B.figures(ok(bench[(cell, key)]))
+    fig = _fig(bench, cell, key)
     try:
         st = _stated(cell, key)
     except KeyError as e:        # the bench's figures are printed all the same, then it fails
@@ -100,17 +141,32 @@ def test_bench_agrees_with_stated(bench, cell, key):
     assert B.problems(cell, key, st, fig) == []
 
 
+def _leaves(d: dict, path: tuple = ()) -> list[tuple]:
+    out = []
+    for k, v in d.items():
+        out += _leaves(v, path + (k,)) if isinstance(v, dict) else [path + (k,)]
+    return out
+
+
+# The figures the bench leaves to the table's own re-run in CI (tests/test_fftable.py): the
+# 0.5 V setup and hold with their reference clock-to-Q (bench_fftable.SH_KEYS says why).
+RERUN_ONLY = {(f"{t}{x}",) for t in B.SH_TESTS for x in ("_s", "_ref_tcq_s")}
+
+
 @pytest.mark.parametrize("cell,key", CASES)
 def test_bench_judges_every_figure_of_the_buyers_table(bench, cell, key):
-    """Clock-to-Q, every pattern's power, the four load pairs' four delays and the eight moves."""
-    paths = {path for path, _ in B.judged(B.figures(ok(bench[(cell, key)])))}
-    assert {("tcq_rise_s",), ("tcq_fall_s",)} <= paths
-    assert {("patterns", p, "power_w") for p in fftable.PATTERNS} <= paths
-    assert {("patterns", p, k) for p, a in fftable.PATTERNS.items() if a for k in ("pdp_j", "pdp_worst_j")} <= paths
-    assert {("independence", fftable.ind_key(q, qb), f"{o}_{d}_s") for q, qb in fftable.IND_CONFIGS
-            for o in fftable.OUTPUTS for d in ("rise", "fall")} <= paths
-    assert {("independence_moves", f"{o}_{d}_s", f"own_{w}") for o in fftable.OUTPUTS
-            for d in ("rise", "fall") for w in fftable.IND_LOADS} <= paths
+    """Every figure the table states at this condition is judged by the bench, but the 0.5 V
+    setup and hold (RERUN_ONLY); our flops' four load pairs' four delays and eight moves too."""
+    paths = {path for path, _ in B.judged(_fig(bench, cell, key))}
+    stated = set(_leaves(_stated(cell, key)))
+    left = stated - paths
+    assert left == (RERUN_ONLY if key not in B.SH_KEYS else set()), sorted(left)
+    assert paths <= stated, sorted(paths - stated)
+    if cell != KIT:
+        assert {("independence", fftable.ind_key(q, qb), f"{o}_{d}_s") for q, qb in fftable.IND_CONFIGS
+                for o in fftable.OUTPUTS for d in ("rise", "fall")} <= paths
+        assert {("independence_moves", f"{o}_{d}_s", f"own_{w}") for o in fftable.OUTPUTS
+                for d in ("rise", "fall") for w in fftable.IND_LOADS} <= paths
 
 
 # ------------------------------------------------------------------ the judge: damaged stated figures fail
@@ -131,21 +187,23 @@ def _name(cell, key, path):
     return f"fftable_bench.{cell}.{key}.{'.'.join(path)}"
 
 
-def _tol(fig, path, kind):
+def _tol(fig, path, kind, key):
     parts = B.move_parts(fig, path[1], path[2][4:]) if kind == "move" else ()
-    return B.tolerance(kind, B.get(fig, path), parts)
+    return B.tolerance(kind, B.get(fig, path), parts, B.CONDITIONS[key].period)
 
 
 @pytest.mark.parametrize("cell,key", CASES)
 def test_factor_of_two_fails(bench, cell, key):
     """Every stated figure times 2 and times 1/2 fails, naming it; a move only where it is
     larger than twice its tolerance (the sub-ps moves are noise: see bench_fftable)."""
-    fig, st = B.figures(ok(bench[(cell, key)])), _stated(cell, key)
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
     cases = 0
     for path, kind in B.judged(fig):
         v = B.get(st, path)
-        if v is None or B.get(fig, path) is None or (kind == "move" and abs(v) <= 2 * _tol(fig, path, kind)):
-            continue        # (a figure stated but not measured, or the reverse, fails test_bench_agrees_with_stated)
+        if kind == "exact" or v is None or B.get(fig, path) is None or \
+                (kind == "move" and abs(v) <= 2 * _tol(fig, path, kind, key)):
+            continue        # (flags and counts: test_flags_and_counts_exact; a figure stated but not
+            #                  measured, or the reverse, fails test_bench_agrees_with_stated)
         for factor in (2.0, 0.5):
             why = B.problems(cell, key, _edit(st, path, v * factor), fig)
             assert _names(cell, key, why) == [_name(cell, key, path)], (path, factor, why)
@@ -171,25 +229,26 @@ def test_rise_fall_and_q_qb_swapped_fail(bench, cell, key):
     that (saff_ccmos_1, 1.8 V sine: clock-to-Q rise 417.7 ps, fall 417.0 ps), the swap moves
     neither figure by more than its tolerance: no error a bench can or need see;
     test_clock_to_q_swap_is_caught asks for the clock-to-Q swap at some condition."""
-    fig, st = B.figures(ok(bench[(cell, key)])), _stated(cell, key)
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
     done = []
     for a, b in _swap_pairs(fig):
         va, vb = B.get(st, a), B.get(st, b)
-        if None in (va, vb, B.get(fig, a), B.get(fig, b)) or abs(va - vb) <= _tol(fig, a, "delay") + _tol(fig, b, "delay"):
+        if None in (va, vb, B.get(fig, a), B.get(fig, b)) or abs(va - vb) <= _tol(fig, a, "delay", key) + _tol(fig, b, "delay", key):
             continue
         why = B.problems(cell, key, _edit(_edit(st, a, vb), b, va), fig)
         assert _names(cell, key, why) == sorted(_name(cell, key, p) for p in (a, b)), (a, b, why)
         done.append(a)
-    assert done, "no two figures far enough apart for a swap to be seen"
+    measured = [a for a, b in _swap_pairs(fig) if None not in (B.get(fig, a), B.get(fig, b))]
+    assert done or not measured, "no two figures far enough apart for a swap to be seen"
 
 
-@pytest.mark.parametrize("cell", FF_CELLS)
+@pytest.mark.parametrize("cell", FLOPS)
 def test_clock_to_q_swap_is_caught(bench, cell):
     """Clock-to-Q rise and fall swapped fail on both at one condition at least (for each
     flop, rise and fall differ by 2.7 % or more at one condition)."""
     caught = []
     for key in B.CONDITIONS:
-        fig, st = B.figures(ok(bench[(cell, key)])), _stated(cell, key)
+        fig, st = _fig(bench, cell, key), _stated(cell, key)
         a, b = ("tcq_rise_s",), ("tcq_fall_s",)
         if None in (B.get(st, a), B.get(st, b)):
             continue
@@ -201,7 +260,7 @@ def test_clock_to_q_swap_is_caught(bench, cell):
 
 @pytest.mark.parametrize("cell,key", CASES)
 def test_pattern_powers_swapped_fail(bench, cell, key):
-    fig, st = B.figures(ok(bench[(cell, key)])), _stated(cell, key)
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
     pats = list(fftable.PATTERNS)
     for a, b in zip(pats, pats[1:]):
         pa, pb = ("patterns", a, "power_w"), ("patterns", b, "power_w")
@@ -209,10 +268,10 @@ def test_pattern_powers_swapped_fail(bench, cell, key):
         assert {_name(cell, key, pa), _name(cell, key, pb)} <= set(_names(cell, key, why)), (a, b, why)
 
 
-@pytest.mark.parametrize("cell,key", CASES)
+@pytest.mark.parametrize("cell,key", [(c, k) for c, k in CASES if c != KIT])
 def test_independence_loads_swapped_fail(bench, cell, key):
     """The load pairs' delays stated under each other's names fail (the moves derived from them too)."""
-    fig, st = B.figures(ok(bench[(cell, key)])), _stated(cell, key)
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
     for a, b in ((("heavy", "light"), ("light", "heavy")), (("heavy", "heavy"), ("light", "light"))):
         ka, kb = fftable.ind_key(*a), fftable.ind_key(*b)
         bad = copy.deepcopy(st)
@@ -225,9 +284,10 @@ def test_independence_loads_swapped_fail(bench, cell, key):
 @pytest.mark.parametrize("cell,key", CASES)
 def test_missing_and_extra_figures_fail(bench, cell, key):
     """A figure the bench measures stated as None (no transition) fails, and the reverse."""
-    fig, st = B.figures(ok(bench[(cell, key)])), _stated(cell, key)
-    why = B.problems(cell, key, _edit(st, ("tcq_rise_s",), None), fig)
-    assert _names(cell, key, why) == [_name(cell, key, ("tcq_rise_s",))]
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
+    measured = [p for p, kind in B.judged(fig) if kind != "exact" and B.get(fig, p) is not None]
+    why = B.problems(cell, key, _edit(st, measured[0], None), fig)
+    assert _names(cell, key, why) == [_name(cell, key, measured[0])]
     none = [p for p, _ in B.judged(fig) if B.get(fig, p) is None]
     for p in none:
         why = B.problems(cell, key, _edit(st, p, 1e-9), fig)
@@ -237,16 +297,124 @@ def test_missing_and_extra_figures_fail(bench, cell, key):
 @pytest.mark.parametrize("cell,key", CASES)
 def test_tolerance_just_inside_and_just_past(bench, cell, key):
     """Each figure stated 0.98 tolerance off the bench's passes, 1.02 off fails, each side."""
-    fig = B.figures(ok(bench[(cell, key)]))
+    fig = _fig(bench, cell, key)
     cases = 0
     for path, kind in B.judged(fig):
         v = B.get(fig, path)
-        if v is None:
+        if v is None or kind == "exact":
             continue
-        tol = _tol(fig, path, kind)
+        tol = _tol(fig, path, kind, key)
         for sign in (1, -1):
             assert B.problems(cell, key, _edit(fig, path, v + sign * 0.98 * tol), fig) == [], (path, sign)
             why = B.problems(cell, key, _edit(fig, path, v + sign * 1.02 * tol), fig)
             assert _names(cell, key, why) == [_name(cell, key, path)], (path, sign, why)
             cases += 1
     assert cases >= 2 * 8, cases
+
+
+@pytest.mark.parametrize("cell,key", CASES)
+def test_flags_and_counts_exact(bench, cell, key):
+    """works flipped, a bit wrong more or fewer, a bit judged less, an activity changed: each fails."""
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
+    p = "0011"
+    for path, value in ((("works",), not st["works"]),
+                        (("patterns", p, "bits_wrong"), st["patterns"][p]["bits_wrong"] + 1),
+                        (("patterns", p, "bits_judged"), st["patterns"][p]["bits_judged"] - 1),
+                        (("patterns", p, "activity"), 1.0)):
+        why = B.problems(cell, key, _edit(st, path, value), fig)
+        assert _names(cell, key, why) == [_name(cell, key, path)], (path, why)
+
+
+# ------------------------------------------------------------------ setup and hold (1.8 V)
+SH_FIGS = [f"{t}_s" for t in B.SH_TESTS]
+
+
+@pytest.mark.parametrize("cell,key", [(c, k) for c in FLOPS for k in B.SH_KEYS])
+def test_setup_hold_resolution_and_transients(bench, cell, key):
+    """Each search ends with a bracket of at most its resolution; the stated figures being
+    right, one transient each (the ends and the grid about the stated figure)."""
+    res = B.sh_resolution(B.CONDITIONS[key])
+    for t in B.SH_TESTS:
+        s = ok(bench[(cell, key, t)])
+        print(f"{cell} {key} {t}: {len(s.runs)} transient(s), {sum(len(r) for r in s.runs)} copies, "
+              f"{s.wall_s:.1f} s; bracket {s.lo * 1e12:.3f} .. {s.hi * 1e12:.3f} ps")
+        assert s.value is not None and s.end_fails and s.ref_s is not None
+        assert 0 < s.hi - s.lo <= res * (1 + 1e-6)
+        assert dict(s.runs[-1]).get(s.hi) is True and not dict(sum(s.runs, [])).get(s.lo, False)
+
+
+@pytest.mark.parametrize("cell,key", [(c, k) for c in FLOPS for k in B.SH_KEYS])
+@pytest.mark.parametrize("pair", SH_PAIRS)
+def test_setup_hold_swapped_fail(bench, cell, key, pair):
+    """Setup and hold swapped (D rising, D falling), D rising and falling swapped (setup,
+    hold): both figures fail.  Every such pair differs by more than twice the tolerance."""
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
+    a, b = SH_PAIRS[pair]
+    assert abs(st[a] - st[b]) > 2 * B.tolerance("constraint", st[a], (), B.CONDITIONS[key].period), (a, b)
+    why = B.problems(cell, key, _edit(_edit(st, (a,), st[b]), (b,), st[a]), fig)
+    assert _names(cell, key, why) == sorted(_name(cell, key, (k,)) for k in (a, b)), why
+
+
+@pytest.mark.parametrize("cell,key", [(c, k) for c in FLOPS for k in B.SH_KEYS])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_min_taken_for_max_fails(bench, cell, key, kind):
+    """The smaller of the D rising and D falling figures stated for both (the optimistic one,
+    where the larger binds) fails on the larger."""
+    fig, st = _fig(bench, cell, key), _stated(cell, key)
+    a, b = f"{kind}_rise_s", f"{kind}_fall_s"
+    low, high = sorted((a, b), key=lambda k: st[k])
+    why = B.problems(cell, key, _edit(st, (high,), st[low]), fig)
+    assert _names(cell, key, why) == [_name(cell, key, (high,))], why
+
+
+def test_search_with_and_without_the_stated_figure():
+    """The search on a flop whose pass/fail edge is known (a model of one: passes beyond x0,
+    clock-to-Q 400 ps): with the stated figure right, off by steps either way, far off, or
+    none, the figure is the same smallest passing offset within the resolution; a failing
+    end that passes, or a reference with no transition, gives no figure."""
+    key = "1v80_square"
+    c = B.CONDITIONS[key]
+    res = B.sh_resolution(c)
+    for test in B.SH_TESTS:
+        for x0 in (-3.7e-12, 27.3e-12, 168.9e-12):
+            up = B.SH_TESTS[test][1]
+
+            def trial(n, xs):
+                return [(400e-12, 0.9 * c.vdd if up else 0.1 * c.vdd) if x >= x0 else (None, 0.5 * c.vdd) for x in xs]
+            for prior in (x0, x0 + 1.2 * res, x0 + 3 * res, x0 - 3 * res, x0 + 200e-12, None):
+                s = B.search("model", key, test, prior, trial)
+                assert s.value is not None and x0 <= s.value <= x0 + res * (1 + 1e-6), (test, x0, prior, s)
+                assert len(s.runs) == (1 if prior is not None and abs(prior - x0) < 2 * res else len(s.runs))
+            assert B.search("model", key, test, None, lambda n, xs: [(400e-12, 0.9 * c.vdd if up else 0.1 * c.vdd)]
+                            * len(xs)).value is None                 # the failing end passes
+            assert B.search("model", key, test, x0, lambda n, xs: [(None, 0.5 * c.vdd)] * len(xs)).value is None
+    with pytest.raises(B.BenchError, match="gave 1 results"):
+        B.search("model", key, "setup_rise", None, lambda n, xs: [(None, None)])
+
+
+def _pwl_at(src: str, t: float) -> float:
+    nums = [float(x) for x in src[4:-1].split()]
+    pts = list(zip(nums[::2], nums[1::2]))
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
+    return pts[-1][1]
+
+
+@pytest.mark.parametrize("key", B.SH_KEYS + ("0v50_square",))
+def test_setup_hold_d_crosses_at_its_offset(key):
+    """D of a candidate: the opposite value at edge 0, crossing VDD/2 x before the test edge
+    (setup) or at T and back x after it (hold), full levels a ramp away."""
+    c = B.CONDITIONS[key]
+    T, v, r = c.period, c.vdd, c.slew_s * B.RAMP_PER_SLEW
+    e1 = 1.5 * T
+    for test, (opp, cap) in B.SH_TESTS.items():
+        for x in (-0.2 * T, -3.7e-12, 0.0, 27e-12, 0.2 * T):
+            src = B.sh_d_source(c, test, x)
+            assert _pwl_at(src, 0.5 * T) == pytest.approx(v * opp, abs=1e-6)
+            t = e1 - x if test.startswith("setup") else e1 + x
+            assert _pwl_at(src, t) == pytest.approx(v / 2, abs=1e-6)
+            back = opp if test.startswith("hold") else cap
+            assert _pwl_at(src, t + r / 2) == pytest.approx(v * back, abs=1e-6)
+            if test.startswith("hold"):
+                assert _pwl_at(src, T) == pytest.approx(v / 2, abs=1e-6) and _pwl_at(src, T + r / 2) == pytest.approx(v * cap, abs=1e-6)

@@ -41,11 +41,11 @@ checks that they are still the table's); the decks and their measurements are th
             2 times the CI time.
   moves     per output and direction: its delay with the other output heavy less that
             with the other light, its own load fixed (heavy or light), computed here.
-  setup, hold  a candidate search per flop, 1.8 V condition and test (deck template
-            tests/cases/bench/fftable_sh.sp): several copies of the flop in one transient,
-            each with its own D at one candidate offset, so a search takes one transient
-            when the stated figure is right and at most SH_TRANSIENTS otherwise, where the
-            table's bisection takes 16 (see the constants SH_*).
+  setup, hold  a candidate search per flop, 1.8 V condition and test, each its own
+            ngspice session (deck template tests/cases/bench/fftable_sh.sp): several copies
+            of the flop in one transient, each with its own D at one candidate offset, so a
+            search takes one transient when the stated figure is right and at most
+            SH_TRANSIENTS otherwise, where the table's bisection takes 16 (see SH_*).
 
 Tolerances (DELAY_REL, POWER_REL, PDP_REL, SH_TOL_PER_PERIOD; moves from DELAY_REL; flags
 and counts exact), bench against stated, per kind of figure, and why each catches a factor
@@ -131,17 +131,18 @@ PDP_REL = POWER_REL + DELAY_REL
 #   on a move is caught only where the move is larger than that (the moves of the other
 #   output's load on Q and QB falling at 1.8 V, 250-320 ps on saff_nand_1); the sub-ps moves
 #   of the rising outputs are below both benches' numerical noise: no factor shows on them.
-# Setup and hold (1.8 V: SH_KEYS): absolute, SH_TOL_PER_PERIOD T = 1.5 ps at 200 MHz.  This
-#   bench (T/1000, 0.5 ps grid) and the table (T/500, 0.15 ps bisection) agreed within 0.5 ps
-#   on every flop, dfxtp_1 too, with a 0.25 ps grid; at the table's step (T/500) this bench
-#   put saff_ccmos_1's setup (D rising, square clock) 0.8 ps below its T/1000 and T/2000
-#   value (those two within 0.05 ps): near the push-out limit clock-to-Q moves 3 ps per ps of
-#   offset, so 0.2 % of clock-to-Q in numerics is 1 ps of setup.  1.5 ps still catches a
-#   factor of 2 and of 1/2 on the smallest figure (saff_nand_1's setup, D rising, square
-#   clock: -3.7 ps, 1.8 ps off at 1/2), and every pair the tests swap (setup and hold, D
-#   rising and falling, the smaller of a pair stated for both) differs by 6.9 ps or more.
+# Setup and hold (1.8 V: SH_KEYS): absolute, SH_TOL_PER_PERIOD T = 1.0 ps at 200 MHz.  This
+#   bench (T/1000, 0.25 ps grid) and the table (T/500, 0.15 ps bisection) agreed within 0.5 ps
+#   on every flop, dfxtp_1 too; at the table's step (T/500) this bench put saff_ccmos_1's
+#   setup (D rising, square clock) 0.8 ps below its T/1000 and T/2000 value (those two within
+#   0.05 ps): near the push-out limit clock-to-Q moves 3 ps per ps of offset, so 0.2 % of
+#   clock-to-Q in numerics is 1 ps of setup.  1.0 ps still catches a factor of 2 and of 1/2
+#   on the smallest figure (saff_nand_1's setup, D rising, square clock: -3.7 ps, 1.8 ps off
+#   at 1/2; with a 0.5 ps grid and 1.5 ps, two tests to a session put it at -3.2 ps and the
+#   half passed), and every pair the tests swap (setup and hold, D rising and falling, the
+#   smaller of a pair stated for both) differs by 6.9 ps or more.
 # The flags and counts (works, bits wrong, bits judged, activity): exact.
-SH_TOL_PER_PERIOD = 3e-4
+SH_TOL_PER_PERIOD = 2e-4
 
 
 def tolerance(kind: str, bench_value: float, parts: tuple[float, ...] = (), period: float | None = None) -> float:
@@ -383,10 +384,12 @@ SH_TESTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (1, 0), "ho
 PUSHOUT = 0.10
 SH_RANGE = 0.25
 SH_EDGE = 1                 # the test edge
-# The bench's own search, one test of one flop per ngspice session (a session of a dozen
-# copies costs about a dozen single-copy runs; 48 copies in one deck cost 12 times as much as
-# 12).  Each transient holds several copies of the flop, one candidate offset each; the
-# bracket is (largest failing, smallest passing) candidate, and the figure its passing end.
+# The bench's own search, one test of one flop per ngspice session (SH_GROUPS): a session
+# costs about 4.4 s to load the models and then grows with its copies, linearly up to about
+# a dozen and faster beyond (48 copies in one deck cost 12 times as much as 12; two tests of
+# 9 copies in one session took 33-56 s where one took about 12).  Each transient holds several
+# copies of the flop, one candidate offset each; the bracket is (largest failing, smallest
+# passing) candidate, and the figure its passing end.
 #   first transient   the two ends (-SH_RANGE T must fail; +SH_RANGE T is the reference)
 #                     and 2 SH_NEAR + 1 offsets a grid step apart centred on the stated figure
 #                     (the bench may read the stated figures: they only place candidates,
@@ -394,7 +397,7 @@ SH_EDGE = 1                 # the test edge
 #                     spread between the ends when the table states none;
 #   later transients  while the bracket is wider than a grid step: SH_CANDIDATES offsets evenly
 #                     inside it (at most SH_TRANSIENTS transients in all).
-# Resolution: SH_GRID_PER_PERIOD T, 0.5 ps at 200 MHz (the table's bisection: 0.15 ps).
+# Resolution: SH_GRID_PER_PERIOD T, 0.25 ps at 200 MHz (the table's bisection: 0.15 ps).
 # Time step cap T / SH_STEPS_PER_PERIOD, 5 ps at 200 MHz: at the table's T/500 this bench put
 # one setup 0.8 ps off its T/1000 value, and T/2000 moved none by more than 0.05 ps.
 # Only at 1.8 V (SH_KEYS): at 0.5 V a flop's Q has not settled one cycle after edge 0 with
@@ -404,10 +407,11 @@ SH_EDGE = 1                 # the test edge
 # 523 ns in the table (Q 0.50 V and 0.30 V at t = 0).  No second bench can re-measure those
 # figures; tests/test_fftable.py keeps the table's own re-run of the 0.5 V setup and hold.
 SH_KEYS = ("1v80_square", "1v80_sine")
-SH_GRID_PER_PERIOD = 1e-4
-SH_NEAR = 2                 # grid offsets each side of the stated figure: +-2 grid steps
+SH_GROUPS = tuple((t,) for t in SH_TESTS)     # the tests of one session: one each
+SH_GRID_PER_PERIOD = 5e-5
+SH_NEAR = 3                 # grid offsets each side of the stated figure: +-3 grid steps
 SH_CANDIDATES = 9           # offsets per later transient: the bracket / 10 each
-SH_TRANSIENTS = 6           # T / 2 / 9 / 10**4 < a grid step: enough from any bracket
+SH_TRANSIENTS = 7           # the widest bracket the first leaves (T/4) is below a grid step 5 transients on
 SH_STEPS_PER_PERIOD = 1000
 
 
@@ -427,37 +431,39 @@ def sh_d_source(c: Condition, test: str, x: float) -> str:
     return _pwl([(0.0, opp), (T - r / 2, opp), (T + r / 2, cap), (t - r / 2, cap), (t + r / 2, opp), (3 * T, opp)])
 
 
-def sh_deck(cell: str, c: Condition, netlist: Path, ports: list[str], test: str,
-            xs: list[float]) -> tuple[str, dict[str, tuple[int, str]]]:
-    """One transient of a search: a copy per candidate offset `xs`; the measurements
-    {name: (candidate index, "dq" | "fq")}."""
+def sh_deck(cell: str, c: Condition, netlist: Path, ports: list[str],
+            candidates: dict[str, list[float]]) -> tuple[str, dict[str, tuple[str, int, str]]]:
+    """One transient of the searches: a copy per test and candidate offset
+    (`candidates`: {test: offsets}); the measurements {name: (test, index, "dq" | "fq")}."""
     T, vh = c.period, c.vdd / 2
     e1 = (SH_EDGE + 0.5) * T
-    q_dir = "rise" if SH_TESTS[test][1] else "fall"
     copies_, meas, wanted = [], [], {}
-    for j, x in enumerate(xs):
-        s = f"c{j}"
-        conn = {"CLK": "clk", "D": f"d_{s}", "Q": f"q_{s}", "QB": f"qb_{s}",
-                "VPWR": f"vdd_{s}", "VPB": f"vdd_{s}", "VGND": "0", "VNB": "0"}
-        missing = [p for p in ports if p not in conn]
-        if missing:
-            raise BenchError(f"{netlist}: {cell} port(s) {', '.join(missing)} unknown to the bench")
-        copies_ += [f"* candidate {j}: x = {_f(x)} s",
-                    f"Vdd_{s} vdd_{s} 0 {_f(c.vdd)}",
-                    f"Vd_{s} d_{s} 0 {sh_d_source(c, test, x)}",
-                    f"X{s} " + " ".join(conn[p] for p in ports) + f" {cell}",
-                    f"Cq_{s} q_{s} 0 {_f(LOAD_HEAVY)}"] + ([f"Cqb_{s} qb_{s} 0 {_f(LOAD_LIGHT)}"] if "QB" in ports else [])
-        meas += [f".meas tran dq_{s} TRIG v(clk) val={_f(vh)} rise={SH_EDGE + 1} "
-                 f"TARG v(q_{s}) val={_f(vh)} {q_dir}=1 td={_f(e1)}",
-                 f".meas tran fq_{s} FIND v(q_{s}) AT={_f(e1 + SAMPLE_AT * T)}"]
-        wanted[f"dq_{s}"], wanted[f"fq_{s}"] = (j, "dq"), (j, "fq")
+    for test, xs in candidates.items():
+        q_dir = "rise" if SH_TESTS[test][1] else "fall"
+        for j, x in enumerate(xs):
+            s = f"{test.replace('_', '')}{j}"
+            conn = {"CLK": "clk", "D": f"d_{s}", "Q": f"q_{s}", "QB": f"qb_{s}",
+                    "VPWR": f"vdd_{s}", "VPB": f"vdd_{s}", "VGND": "0", "VNB": "0"}
+            missing = [p for p in ports if p not in conn]
+            if missing:
+                raise BenchError(f"{netlist}: {cell} port(s) {', '.join(missing)} unknown to the bench")
+            copies_ += [f"* {test}, candidate {j}: x = {_f(x)} s",
+                        f"Vdd_{s} vdd_{s} 0 {_f(c.vdd)}",
+                        f"Vd_{s} d_{s} 0 {sh_d_source(c, test, x)}",
+                        f"X{s} " + " ".join(conn[p] for p in ports) + f" {cell}",
+                        f"Cq_{s} q_{s} 0 {_f(LOAD_HEAVY)}"] + ([f"Cqb_{s} qb_{s} 0 {_f(LOAD_LIGHT)}"] if "QB" in ports else [])
+            meas += [f".meas tran dq_{s} TRIG v(clk) val={_f(vh)} rise={SH_EDGE + 1} "
+                     f"TARG v(q_{s}) val={_f(vh)} {q_dir}=1 td={_f(e1)}",
+                     f".meas tran fq_{s} FIND v(q_{s}) AT={_f(e1 + SAMPLE_AT * T)}"]
+            wanted[f"dq_{s}"], wanted[f"fq_{s}"] = (test, j, "dq"), (test, j, "fq")
+    tests = ", ".join(candidates)
     text = (ROOT_CASES / "fftable_sh.sp").read_text().format(
-        cell=cell, test=test, vdd=_f(c.vdd), clock=c.clock, period=_f(T), e0=_f(0.5 * T), e1=_f(e1),
+        cell=cell, tests=tests, vdd=_f(c.vdd), clock=c.clock, period=_f(T), e0=_f(0.5 * T), e1=_f(e1),
         ramp=_f(c.slew_s * RAMP_PER_SLEW), q_load=_f(LOAD_HEAVY), qb_load=_f(LOAD_LIGHT), sample_at=_f(SAMPLE_AT),
         clock_source=clock_source(c), copies="\n".join(copies_), meas="\n".join(meas))
     step = T / SH_STEPS_PER_PERIOD
     control = f"option {SOLVER}\ntran {_f(step)} {_f(e1 + (SAMPLE_AT + 0.05) * T)} 0 {_f(step)}"
-    return spice.deck(f"{cell} buyer's-table bench, {test}, {c.vdd:g} V {c.clock}", text, control,
+    return spice.deck(f"{cell} buyer's-table bench, {tests}, {c.vdd:g} V {c.clock}", text, control,
                       CORNER, TEMP, [netlist]), wanted
 
 
@@ -496,60 +502,67 @@ def first_candidates(c: Condition, prior: float | None) -> list[float]:
     return [-R, *inner, R]
 
 
-Trial = Callable[[int, list[float]], list[tuple[float | None, float | None]]]
+Trial = Callable[[int, dict[str, list[float]]], dict[str, list[tuple[float | None, float | None]]]]
 
 
-def search(cell: str, key: str, test: str, prior: float | None, trial: Trial) -> Search:
-    """The candidate search of one test; `trial(n, offsets)` runs transient n with a copy
-    per offset and gives each copy's (dq, fq) (None: not measured)."""
+def search(cell: str, key: str, priors: dict[str, float | None], trial: Trial) -> dict[str, Search]:
+    """The candidate searches of the tests `priors` ({test: stated figure or None}) side by
+    side; `trial(n, {test: offsets})` runs transient n with a copy per test and offset and
+    gives each copy's (dq, fq) (None: not measured)."""
     c = CONDITIONS[key]
-    s = Search(cell, key, test)
-    xs = first_candidates(c, prior)
+    out = {t: Search(cell, key, t) for t in priors}
+    xs = {t: first_candidates(c, p) for t, p in priors.items()}
     for n in range(SH_TRANSIENTS):
         got = trial(n, xs)
-        if len(got) != len(xs):
-            raise BenchError(f"{cell} {key} {test}: transient {n} gave {len(got)} results for {len(xs)} candidates")
-        if n == 0:      # the reference: D at the far end of the range
-            s.ref_s = got[-1][0] if _made(test, c, *got[-1]) else None
-        passed = [s.ref_s is not None and _made(test, c, dq, fq) and dq <= (1 + PUSHOUT) * s.ref_s for dq, fq in got]
-        s.runs.append(list(zip(xs, passed)))
-        if n == 0:
-            s.end_fails = not passed[0]
-            if s.value is None:         # no reference, or the failing end passes: no figure
-                return s
-            pts = list(zip(xs, passed))
-        else:
-            pts = [(s.lo, False), *zip(xs, passed), (s.hi, True)]
-        j = next(i for i, (_, p) in enumerate(pts) if p)
-        s.lo, s.hi = pts[j - 1][0], pts[j][0]
-        if s.hi - s.lo <= sh_resolution(c) * (1 + 1e-6):
-            return s
-        xs = [s.lo + (s.hi - s.lo) * (i + 1) / (SH_CANDIDATES + 1) for i in range(SH_CANDIDATES)]
-    raise BenchError(f"{cell} {key} {test}: bracket {s.lo:.4g} .. {s.hi:.4g} s still wider than "
-                     f"{sh_resolution(c):.3g} s after {SH_TRANSIENTS} transients")
+        nxt = {}
+        for t, cand in xs.items():
+            s, res = out[t], got.get(t, [])
+            if len(res) != len(cand):
+                raise BenchError(f"{cell} {key} {t}: transient {n} gave {len(res)} results for {len(cand)} candidates")
+            if n == 0:      # the reference: D at the far end of the range
+                s.ref_s = res[-1][0] if _made(t, c, *res[-1]) else None
+            passed = [s.ref_s is not None and _made(t, c, dq, fq) and dq <= (1 + PUSHOUT) * s.ref_s for dq, fq in res]
+            s.runs.append(list(zip(cand, passed)))
+            if n == 0:
+                s.end_fails = not passed[0]
+                if s.value is None:         # no reference, or the failing end passes: no figure
+                    continue
+                pts = list(zip(cand, passed))
+            else:
+                pts = [(s.lo, False), *zip(cand, passed), (s.hi, True)]
+            j = next(i for i, (_, ok) in enumerate(pts) if ok)
+            s.lo, s.hi = pts[j - 1][0], pts[j][0]
+            if s.hi - s.lo > sh_resolution(c) * (1 + 1e-6):
+                nxt[t] = [s.lo + (s.hi - s.lo) * (i + 1) / (SH_CANDIDATES + 1) for i in range(SH_CANDIDATES)]
+        if not nxt:
+            return out
+        xs = nxt
+    raise BenchError(f"{cell} {key}: " + "; ".join(f"{t} bracket {out[t].lo:.4g} .. {out[t].hi:.4g} s" for t in xs)
+                     + f" still wider than {sh_resolution(c):.3g} s after {SH_TRANSIENTS} transients")
 
 
-def measure_sh(cell: str, key: str, test: str, netlist: Path, folder: Path, prior: float | None) -> Search:
-    """One setup or hold figure of `cell` at condition `key` by the candidate search in
-    ngspice (`prior`: the stated figure, or None)."""
+def measure_sh(cell: str, key: str, netlist: Path, folder: Path, priors: dict[str, float | None]) -> dict[str, Search]:
+    """Setup and hold figures of `cell` at condition `key`, the tests of `priors` ({test:
+    the stated figure, or None}) searched side by side in ngspice."""
     t0 = time.monotonic()
     c = CONDITIONS[key]
     ports = subckt_ports(netlist, cell)
     if "Q" not in ports:
         raise BenchError(f"{netlist}: {cell} has no output Q ({' '.join(ports)})")
 
-    def trial(n: int, xs: list[float]) -> list[tuple[float | None, float | None]]:
-        text, wanted = sh_deck(cell, c, netlist, ports, test, xs)
-        res = spice.run(text, folder, f"ffbench_{test}_{key}_{n}")
+    def trial(n: int, xs: dict[str, list[float]]) -> dict[str, list[tuple[float | None, float | None]]]:
+        text, wanted = sh_deck(cell, c, netlist, ports, xs)
+        res = spice.run(text, folder, f"ffbench_sh_{key}_{n}")
         vals = read_meas(res.log, list(wanted))
-        got: dict[int, dict[str, float | None]] = {j: {} for j in range(len(xs))}
-        for name, (j, what) in wanted.items():
-            got[j][what] = vals[name]
-        return [(got[j]["dq"], got[j]["fq"]) for j in range(len(xs))]
+        got = {t: [{} for _ in x] for t, x in xs.items()}
+        for name, (t, j, what) in wanted.items():
+            got[t][j][what] = vals[name]
+        return {t: [(g["dq"], g["fq"]) for g in v] for t, v in got.items()}
 
-    s = search(cell, key, test, prior, trial)
-    s.wall_s = time.monotonic() - t0
-    return s
+    out = search(cell, key, priors, trial)
+    for s in out.values():
+        s.wall_s = time.monotonic() - t0
+    return out
 
 
 # ------------------------------------------------------------------ the bench's figures, in the table's shape

@@ -31,7 +31,7 @@ from probefabric import fftable, sim
 KIT = fftable.KIT_CELL
 FLOPS = FF_CELLS + [KIT]
 CASES = [(c, k) for c in FLOPS for k in B.CONDITIONS]
-SH_CASES = [(c, k, t) for c in FLOPS for k in B.SH_KEYS for t in B.SH_TESTS]
+SH_CASES = [(c, k, g) for c in FLOPS for k in B.SH_KEYS for g in B.SH_GROUPS]
 SH_PAIRS = {"setup and hold, D rising": ("setup_rise_s", "hold_rise_s"),
             "setup and hold, D falling": ("setup_fall_s", "hold_fall_s"),
             "setup, D rising and falling": ("setup_rise_s", "setup_fall_s"),
@@ -69,18 +69,24 @@ def bench(tmp_path_factory):
         if len(case) == 2:
             cell, key = case
             return B.measure(cell, key, ok(nets[cell]), run / cell / key)
-        cell, key, test = case
-        return B.measure_sh(cell, key, test, ok(nets[cell]), run / cell / key / test, _prior(cell, key, test))
+        cell, key, tests = case
+        return B.measure_sh(cell, key, ok(nets[cell]), run / cell / key / "_".join(tests),
+                            {t: _prior(cell, key, t) for t in tests})
     out = parallel(job, SH_CASES + CASES, keep_errors=True)      # the searches first: they are the longest
     wall = time.monotonic() - t0
-    print(f"\nfftable bench: {len(CASES)} sessions, {len(SH_CASES)} setup/hold searches "
-          f"({sum(len(v.runs) for v in out.values() if isinstance(v, B.Search))} transients); "
-          f"{wall:.1f} s wall with the extractions")
+    searches = [s for case in SH_CASES if not isinstance(out[case], Exception) for s in out[case].values()]
+    print(f"\nfftable bench: {len(CASES)} sessions, {len(SH_CASES)} setup/hold search sessions "
+          f"({max((len(s.runs) for s in searches), default=0)} transients at most); {wall:.1f} s wall with the extractions")
     return out
 
 
+def _search(bench, cell: str, key: str, test: str) -> B.Search:
+    group = next(g for g in B.SH_GROUPS if test in g)
+    return ok(bench[(cell, key, group)])[test]
+
+
 def _fig(bench, cell: str, key: str) -> dict:
-    sh = {t: ok(bench[(cell, key, t)]) for t in B.SH_TESTS} if key in B.SH_KEYS else None
+    sh = {t: _search(bench, cell, key, t) for t in B.SH_TESTS} if key in B.SH_KEYS else None
     return B.figures(ok(bench[(cell, key)]), sh)
 
 
@@ -335,7 +341,7 @@ def test_setup_hold_resolution_and_transients(bench, cell, key):
     right, one transient each (the ends and the grid about the stated figure)."""
     res = B.sh_resolution(B.CONDITIONS[key])
     for t in B.SH_TESTS:
-        s = ok(bench[(cell, key, t)])
+        s = _search(bench, cell, key, t)
         print(f"{cell} {key} {t}: {len(s.runs)} transient(s), {sum(len(r) for r in s.runs)} copies, "
               f"{s.wall_s:.1f} s; bracket {s.lo * 1e12:.3f} .. {s.hi * 1e12:.3f} ps")
         assert s.value is not None and s.end_fails and s.ref_s is not None
@@ -370,26 +376,36 @@ def test_min_taken_for_max_fails(bench, cell, key, kind):
 def test_search_with_and_without_the_stated_figure():
     """The search on a flop whose pass/fail edge is known (a model of one: passes beyond x0,
     clock-to-Q 400 ps): with the stated figure right, off by steps either way, far off, or
-    none, the figure is the same smallest passing offset within the resolution; a failing
-    end that passes, or a reference with no transition, gives no figure."""
+    none, the figure is the same smallest passing offset within the resolution, each test
+    on its own beside the others; a failing end that passes, or a reference with no
+    transition, gives no figure."""
     key = "1v80_square"
     c = B.CONDITIONS[key]
     res = B.sh_resolution(c)
-    for test in B.SH_TESTS:
-        for x0 in (-3.7e-12, 27.3e-12, 168.9e-12):
-            up = B.SH_TESTS[test][1]
+    edge = {"setup_rise": -3.7e-12, "setup_fall": 27.3e-12, "hold_rise": 168.9e-12, "hold_fall": 1.2e-9}
 
-            def trial(n, xs):
-                return [(400e-12, 0.9 * c.vdd if up else 0.1 * c.vdd) if x >= x0 else (None, 0.5 * c.vdd) for x in xs]
-            for prior in (x0, x0 + 1.2 * res, x0 + 3 * res, x0 - 3 * res, x0 + 200e-12, None):
-                s = B.search("model", key, test, prior, trial)
-                assert s.value is not None and x0 <= s.value <= x0 + res * (1 + 1e-6), (test, x0, prior, s)
-                assert len(s.runs) == (1 if prior is not None and abs(prior - x0) < 2 * res else len(s.runs))
-            assert B.search("model", key, test, None, lambda n, xs: [(400e-12, 0.9 * c.vdd if up else 0.1 * c.vdd)]
-                            * len(xs)).value is None                 # the failing end passes
-            assert B.search("model", key, test, x0, lambda n, xs: [(None, 0.5 * c.vdd)] * len(xs)).value is None
+    def model(x0s):
+        def trial(n, xs):
+            return {t: [(400e-12, (0.9 if B.SH_TESTS[t][1] else 0.1) * c.vdd) if x >= x0s[t] else (None, 0.5 * c.vdd)
+                        for x in v] for t, v in xs.items()}
+        return trial
+    for shift in (0.0, 1.2 * res, 3 * res, -3 * res, 200e-12, None):
+        priors = {t: None if shift is None else x0 + shift for t, x0 in edge.items()}
+        out = B.search("model", key, priors, model(edge))
+        for t, x0 in edge.items():
+            s = out[t]
+            assert s.value is not None and x0 <= s.value <= x0 + res * (1 + 1e-6), (t, shift, s)
+            if shift is not None and abs(shift) < 2 * res:
+                assert len(s.runs) == 1, (t, shift, s.runs)
+    passing = lambda n, xs: {t: [(400e-12, (0.9 if B.SH_TESTS[t][1] else 0.1) * c.vdd)] * len(v) for t, v in xs.items()}
+    none = lambda n, xs: {t: [(None, 0.5 * c.vdd)] * len(v) for t, v in xs.items()}
+    for t in B.SH_TESTS:
+        assert B.search("model", key, {t: None}, passing)[t].value is None      # the failing end passes
+        assert B.search("model", key, {t: 0.0}, none)[t].value is None          # no reference
     with pytest.raises(B.BenchError, match="gave 1 results"):
-        B.search("model", key, "setup_rise", None, lambda n, xs: [(None, None)])
+        B.search("model", key, {"setup_rise": None}, lambda n, xs: {"setup_rise": [(None, None)]})
+    with pytest.raises(B.BenchError, match="gave 0 results"):
+        B.search("model", key, {"setup_rise": None, "hold_rise": None}, lambda n, xs: {"setup_rise": []})
 
 
 def _pwl_at(src: str, t: float) -> float:

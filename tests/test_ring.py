@@ -1,17 +1,22 @@
 """The 11-stage ring of extracted inv_1: its stated figures (cells/inv_1/figures.json
 "ring", written by `make lib`) and the judges that `make lib`'s figures pass through.
 
-CI does not re-run the product's ring (probefabric.ring.simulate: that is `make lib`'s):
-tests/bench_inv.py, run by tests/test_bench.py, re-measures our ring with its own deck at
-tt and ss: the frequency and the energy per cycle per stage at 1.8 V and 0.5 V, the full
-swing there, and the lowest swinging VDD with one step below it.  The kit's ring ("kit")
-is stated beside ours and has no bench yet.
+CI does not re-run the product's ring of our inv_1 (probefabric.ring.simulate: that is
+`make lib`'s): tests/bench_inv.py, run by tests/test_bench.py, re-measures it with its own
+deck at tt and ss: the frequency and the energy per cycle per stage at 1.8 V and 0.5 V, the
+full swing there, and the lowest swinging VDD with one step below it.  The kit's ring
+("kit": sky130_fd_sc_hd__inv_1, extracted from the kit's GDS) is stated beside ours and has
+no bench yet, so the product re-runs it here (one session per corner, side by side) at
+1.8 V, 0.5 V, the stated lowest swinging VDD and one step below; the simulation is
+deterministic, so frequency and energy must agree within ring.FREQ_TOL.
 
-Here the judging functions get points made from the stated figures, edited just past and
-just inside their limits: frequency and energy (ring.FREQ_TOL), the swing (sim.HIGH /
-sim.LOW), and the lowest swinging VDD off by steps.
+The judging functions get points made from the stated figures, edited just past and just
+inside their limits: frequency and energy (ring.FREQ_TOL), the swing (sim.HIGH / sim.LOW),
+and the lowest swinging VDD off by steps.
 """
 import dataclasses
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -23,6 +28,32 @@ CELL = "inv_1"
 @pytest.fixture(scope="module")
 def stated():
     return ring.stated(CELL)
+
+
+@pytest.fixture(scope="module")
+def kit_rerun(tmp_path_factory, stated):
+    """corner -> the kit's ring at ring.recheck_vdds(stated "kit"); the corners run concurrently."""
+    run = tmp_path_factory.mktemp("ring_kit")
+    t0 = time.monotonic()
+    net, name = ring.netlist("kit", CELL, run)
+
+    def job(corner):
+        return corner, ring.simulate(net, name, corner, ring.recheck_vdds(stated["kit"][corner]), run / corner)
+    with ThreadPoolExecutor(max_workers=len(ring.CORNERS)) as ex:
+        done = dict(ex.map(job, ring.CORNERS))
+    print(f"kit ring re-run: {time.monotonic() - t0:.1f} s")
+    return done
+
+
+@pytest.mark.parametrize("corner", ring.CORNERS)
+def test_kit_ring_rerun_equals_stated(kit_rerun, stated, corner):
+    """The kit's ring (no bench yet): frequency and energy within ring.FREQ_TOL at 1.8 V and
+    0.5 V, full swing at the stated lowest VDD and not one step below."""
+    pts, fig = kit_rerun[corner], stated["kit"][corner]
+    assert [p.vdd for p in pts[:len(ring.VDDS)]] == list(ring.VDDS)
+    for p in pts[:len(ring.VDDS)]:
+        assert ring.judge_point(fig[f"{p.vdd:.2f}"], p) == []
+    assert ring.judge_lowest(fig["lowest_swing_v"], pts[len(ring.VDDS):]) == []
 
 
 def _point(vdd: float, fig: dict) -> ring.Point:

@@ -7,7 +7,7 @@
 * ramps of {ramp} s 0-100 %), Q {q_load} F, QB {qb_load} F.
 *   setup: D moves from the opposite value to the captured one, crossing VDD/2 x before edge 1.
 *   hold:  D moves to the captured value at T, and back to the opposite value x after edge 1.
-* {test}.  Measured per copy: dq_ = clock (VDD/2, rising, edge 1) to Q's first VDD/2 crossing
+* {tests}.  Measured per copy: dq_ = clock (VDD/2, rising, edge 1) to Q's first VDD/2 crossing
 * toward the captured value after edge 1; fq_ = Q at edge 1 + {sample_at} T.
 Vclk clk 0 {clock_source}
 {copies}

@@ -22,6 +22,7 @@ in the code named in the second column; this page names them and does not restat
 | Flip-flop model, $setup and $hold | the Liberty constraints at the reference point (`verilog.REF_FANOUT`, smallest slews) | D changing 1 % (at least 2 ps) inside the setup or hold limit, rising and falling, at both corners' delays: reported, Q goes X | the same distance outside: no report, D captured | `test_verilog.py::test_ff_model_reports_a_timing_violation_just_past_its_limit` |
 | VDDmin, re-measured by the independent bench | the stated value +- one step (the same definition, its own deck) | two steps above or below | one step above or below; equal | `test_bench.py::test_vddmin_margin_at_its_limits` |
 | Ring oscillator judges, on the stated figures | `ring.FREQ_TOL`; one step of lowest VDD; full swing | frequency or energy 1.02 x the tolerance off, either side, and x2, x1/2; lowest VDD one or two steps off; a node at 88 % or 12 % of VDD; no oscillation | 0.98 x the tolerance off; exact; 92 % and 8 % | `test_ring.py::test_judge_*` |
+| The kit's ring (no bench yet), re-run vs stated | `ring.FREQ_TOL`; one step of lowest VDD; full swing | (the judges' cases above) | the kit's inv_1 ring at tt and ss: 1.8 V, 0.5 V, the stated lowest VDD and one step below | `test_ring.py::test_kit_ring_rerun_equals_stated` |
 | Ring, independent bench vs stated | `RING_FREQ_REL`, `RING_ENERGY_REL` in `tests/bench_inv.py`; lowest VDD exact | each tolerance at 1.01x, both sides; a factor of 2; a 10 % frequency error; lowest VDD one or two steps off | 0.99x | `test_bench.py` |
 | Tap spacing | `template.TAP_DISTANCE` (2 x in a row) | two taps one site (0.46 um) further apart than 2 x TAP_DISTANCE; a diffusion 0.1 um past TAP_DISTANCE from a tap | exactly 2 x TAP_DISTANCE; 0.1 um inside | `test_tap_spacing.py` |
 | STA setup and hold, each corner | the spec's period and delays (`flow/block/spec.toml`) | a period 1 % shorter than the critical path needs; a hold requirement 1 % past the shortest path | 1 % longer; 1 % short | `test_block.py::test_sta_limit_cases` |
@@ -36,7 +37,7 @@ in the code named in the second column; this page names them and does not restat
 | Buyer's flip-flop table judge, on the stated figures | `fftable` tolerances (clock-to-Q, Q/QB independence delays, power, energy, PDP 0.5 %; setup/hold four bisection brackets; flags and counts exact) | every figure of each cell x2 and x1/2; rise and fall swapped; setup and hold swapped; two load configurations' delays swapped; a figure missing; each tolerance at 1.02x, both sides | 0.98x | `test_fftable.py` |
 | Flip-flop table: one run for every cell | `fftable.run_problems` (today's flops and netlists, bench, identical dfxtp_1 figures in every cell); `derived_problems` (independence moves = differences of the stated delays) | a flop missing from the run; the bench changed; another cell's dfxtp_1 figures 0.1 % off; a move 1 ps off | the stated run | `test_fftable.py` |
 | dfxtp_1 on our bench vs the kit-baseline notes | `fftable`'s baseline tolerances (tests/cases/kit_baseline_dfxtp_1.toml) | each tolerance at 1.02x, both sides | 0.98x | `test_fftable.py` |
-| Buyer's table of our flops and dfxtp_1, re-measured by the independent bench | `tests/bench_fftable.py` tolerances (delays 0.5 %, power and energy 1 %, PDP 1.5 %, independence moves 0.5 % of each delay, 1.8 V setup and hold `SH_TOL_PER_PERIOD` x T = 1.5 ps; works, bits and activity exact) | each stated figure x1.02 of its tolerance off, either side; x2, x1/2; rise/fall, Q/QB, patterns and load pairs swapped; setup and hold swapped, D rising and falling swapped, the smaller of a pair stated for both; works flipped, a bit wrong or judged off by one | x0.98 of its tolerance off, either side | `test_fftable_bench.py` |
+| Buyer's table of our flops and dfxtp_1, re-measured by the independent bench | `tests/bench_fftable.py` tolerances (delays 0.5 %, power and energy 1 %, PDP 1.5 %, independence moves 0.5 % of each delay, 1.8 V setup and hold `SH_TOL_PER_PERIOD` x T = 1.0 ps; works, bits and activity exact) | each stated figure x1.02 of its tolerance off, either side; x2, x1/2; rise/fall, Q/QB, patterns and load pairs swapped; setup and hold swapped, D rising and falling swapped, the smaller of a pair stated for both; works flipped, a bit wrong or judged off by one | x0.98 of its tolerance off, either side | `test_fftable_bench.py` |
 | Documents on top | no module of probefabric but docs and `__main__` imports probefabric.docs (read with ast, local imports too) | each form of the import planted in a source, and in a copy of fftable.py inside a function; a garbled source; a missing module file | the modules as written; look-alike imports (`docsx`, `..docs`, `template.STATED`) | `test_docs.py::test_no_module_below_docs_imports_it`, `test_docs_imports_*`, `test_a_missing_or_planted_module_fails` |
 | Clock-tree leaf size | `flow.cts_leaf_fanout`: the largest register clock pin times the leaf count within max_capacitance, at most max_fanout | max_capacitance set to 2.98 saff_ccmos_1 clock pins: 2, not 3 | 3.02 pins: 3; a large max_capacitance: max_fanout | `test_block.py::test_cts_leaf_fanout_*` |
 | Stick format | the reader and generator (`stick.py`, `geometry.py`) | one malformed file per cause, including each construct of issue #6 (met1/met2 straps that land on nothing, a supply in met1, a strap on the cell edge, an unknown pad, a run of four gate contacts) | the library's own sticks | `test_stick.py` |

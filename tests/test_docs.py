@@ -118,7 +118,7 @@ def test_no_module_below_docs_imports_it(module):
     ("import probefabric.docs\n", [1]),
     ("from probefabric import docs\n", [1]),
     ("from probefabric.docs import area_aim\n", [1]),
-    ("from . import cells\nfrom .template import STATED\nimport docs_helper\nfrom .docsx import y\n", []),
+    ("from . import cells\nfrom .template import STATED\nimport docs_tables\nfrom .docsx import y\n", []),
     ("from .. import docs\n", []),          # another package's docs
 ])
 def test_docs_imports_finds_every_form(source, lines):

@@ -40,9 +40,9 @@ def write_template_md() -> Path:
 
 # --- datasheets ---------------------------------------------------------------------
 
-# The stated operating point of every datasheet delay: probefabric/template.py (STATED), where
-# the Liberty characterizer and the benches read it too.
-STATED = T.STATED
+# The stated operating point of every datasheet delay is probefabric/template.py's STATED,
+# where the Liberty characterizer and the benches read it too.
+from .template import STATED  # noqa: E402
 
 
 def _table_at(tables: dict, kind: str, slew: float, load: float) -> float:

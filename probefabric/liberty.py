@@ -548,17 +548,16 @@ LEAK_HOLD_MS = 100.0              # leakage bench: hold after the state is set
 LEAK_SETTLED_NW = LEAK_RES_NW     # ... the supply current at half and at the whole hold agree to this
 
 
-# Constraint bench: the load on each output, the datasheet's stated load (docs.STATED) at every
+# Constraint bench: the load on each output, the datasheet's stated load (template.STATED) at every
 # corner.  Why that one: a flip-flop whose latch reads D itself (saff_ccmos_1: guard nfets in
 # the speed-up pull-downs) has a hold that grows with the output's load, as a D change after
 # the edge cuts the falling output's pull-down until the keeper takes over (extracted, 1.8 V,
 # hold D-rise 114 ps at 4 fF, 160 ps at 8 fF); Liberty's constraint tables have no load axis,
 # so the figure is taken at the load the datasheet and the buyer's table state.
 def sh_load_pf(corner: str) -> float:
-    from .docs import STATED
-    load = STATED[corner][1]
+    load = T.STATED[corner][1]
     if load not in LOADS_PF:
-        raise LibertyError(f"the stated load {load} pF at {corner} (docs.STATED) is not one of the loads {LOADS_PF}")
+        raise LibertyError(f"the stated load {load} pF at {corner} (template.STATED) is not one of the loads {LOADS_PF}")
     return load
 
 

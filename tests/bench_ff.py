@@ -4,7 +4,7 @@ tests/test_bench.py runs it on every flip-flop of the library).
 Written apart from probefabric/liberty.py, like tests/bench_inv.py, whose runner,
 Liberty header reader, rows and tolerances it shares: it imports only the Liberty
 READER (probefabric.liberty.read, cell_group, _name, interp), probefabric.kit and
-the datasheet's stated point (probefabric.docs.STATED); the device under test is
+the datasheet's stated point (probefabric.template.STATED); the device under test is
 an argument (tests/test_bench.py passes the Magic-extracted R+C netlist of
 probefabric.sim.extracted).  Its decks are the readable templates
 tests/cases/bench/ff_*.sp, filled with str.format; its measurements are read back
@@ -89,7 +89,7 @@ from pathlib import Path
 import bench_inv as B
 from bench_inv import BenchError, Row, num
 from probefabric import kit, liberty
-from probefabric.docs import STATED
+from probefabric.template import STATED
 
 CORNERS = B.CORNERS
 # The pin roles: the bench's own knowledge of the library's flip-flops (a rising-edge D

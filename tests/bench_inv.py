@@ -4,7 +4,7 @@ one-input one-output logic cell (inv_1, buf_2), and for inv_1's ring.
 Written apart from probefabric/liberty.py: it shares only the Liberty READER
 (probefabric.liberty.read, arcs, interp, pin_group, cell_group, _name), the
 kit's paths (probefabric.kit), the datasheet's stated point
-(probefabric.docs.STATED) and the device under test, the Magic-extracted R+C
+(probefabric.template.STATED) and the device under test, the Magic-extracted R+C
 netlist (probefabric.sim.extracted, called by tests/test_bench.py).  Its decks are the readable
 templates in tests/cases/bench/*.sp, filled with str.format; its .meas
 statements are read back from ngspice's own output by its own runner.
@@ -64,7 +64,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from probefabric import kit, liberty
-from probefabric.docs import STATED
+from probefabric.template import STATED
 
 CASES = Path(__file__).parent / "cases" / "bench"
 CELL = "inv_1"              # the ring's cell, and the cell the damaged copies edit

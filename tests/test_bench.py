@@ -673,7 +673,7 @@ def test_ff_bench_imports_only_the_reader():
     imported = {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
     imported |= {f"{n.module}.{a.name}" for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
     assert {m for m in imported if "probefabric" in m} == {"probefabric.kit", "probefabric.liberty",
-                                                            "probefabric.docs.STATED"}, imported
+                                                            "probefabric.template.STATED"}, imported
     used = {n.attr for n in ast.walk(tree) if isinstance(n, ast.Attribute) and isinstance(n.value, ast.Name)
             and n.value.id == "liberty"}
     assert used <= {"read", "cell_group", "_name", "interp"}, used

@@ -149,9 +149,11 @@ build/signoff.txt: $(SIGNOFF)
 	@mv $@.tmp $@ && cat $@
 
 # --- CI's stages, in the specification's order ----------------------------------------------
-# 1. the central cells with the routed block; 2. the Liberty (the sequential cells' arcs);
-# 3. the other cells.  `make test` builds each stage's artifacts, then runs that stage's
-# tests, and stops at the first stage that fails.
+# 1. the central cells with the routed block; 2. the Liberty (the sequential cells' arcs) and
+# what reads it; 3. the other cells.  `make test` runs each stage's tests only after the stage
+# before passed, and stops at the first stage that fails.  The next stage's artifacts are made
+# while a stage's tests run (never two builds at once: each starts when the one before ended),
+# so the cores the tests leave idle are used.
 stage-central: $(foreach c,$(CENTRAL_CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) build/block/report.json
 stage-liberty: $(LIBERTY)
 stage-other: $(foreach c,$(OTHER_CELLS),$(call verdicts,$(c)))
@@ -159,16 +161,27 @@ stage-other: $(foreach c,$(OTHER_CELLS),$(call verdicts,$(c)))
 PYTEST := $(PY) -m pytest -q -ra -p no:cacheprovider --durations=10
 STAGES := central liberty other
 
+# A stage's build runs in a session of its own (setsid), so that a failed stage can stop the
+# next one's build, make and its tools together.
+# The builds share make's job slots (MAKEFLAGS: -j$(NPROC)) with each other.
+STAGE_BUILD = setsid -w sh -c '$(MAKE) --no-print-directory -k stage-'"$$1"' > build/stage-'"$$1"'.log 2>&1; \
+              echo $$? > build/stage-'"$$1"'.rc'
+
 test: $(STAMP) build/cells.mk
-	@mkdir -p build/cost && rm -f build/cost/*.tsv
-	@for s in $(STAGES); do \
-	  echo "== stage $$s: artifacts (make -k -j$(NPROC) stage-$$s)"; \
-	  $(MAKE) --no-print-directory -k -j$(NPROC) stage-$$s; mk=$$?; \
+	@mkdir -p build/cost && rm -f build/cost/*.tsv build/stage-*.log build/stage-*.rc
+	@set -- $(STAGES); $(STAGE_BUILD); \
+	while [ $$# -gt 0 ]; do \
+	  s=$$1; shift; bg=""; \
+	  if [ $$# -gt 0 ]; then $(STAGE_BUILD) & bg=$$!; fi; \
+	  echo "== stage $$s: artifacts (make -k stage-$$s, $(NPROC) jobs)"; cat build/stage-$$s.log; \
+	  mk=$$(cat build/stage-$$s.rc); \
 	  echo "== stage $$s: tests"; \
 	  rm -rf build/pytest-$$s; $(PYTEST) --basetemp=build/pytest-$$s --stage=$$s tests; py=$$?; \
 	  if [ $$mk -ne 0 ] || [ $$py -ne 0 ]; then \
+	    [ -z "$$bg" ] || { kill -TERM -- -$$bg 2>/dev/null; wait $$bg 2>/dev/null; }; \
 	    echo "stage $$s failed (artifacts: exit $$mk, tests: exit $$py): later stages not run"; \
 	    $(RUN) cost; exit 1; fi; \
+	  [ -z "$$bg" ] || wait $$bg; \
 	done; $(RUN) cost
 
 # --- the committed views and stated figures -------------------------------------------------

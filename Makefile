@@ -178,7 +178,7 @@ test: $(STAMP) build/cells.mk
 	  echo "== stage $$s: tests"; \
 	  rm -rf build/pytest-$$s; $(PYTEST) --basetemp=build/pytest-$$s --stage=$$s tests; py=$$?; \
 	  if [ $$mk -ne 0 ] || [ $$py -ne 0 ]; then \
-	    [ -z "$$bg" ] || { kill -TERM -- -$$bg 2>/dev/null; wait $$bg 2>/dev/null; }; \
+	    [ -z "$$bg" ] || { kill -TERM -$$bg 2>/dev/null; wait $$bg 2>/dev/null; }; \
 	    echo "stage $$s failed (artifacts: exit $$mk, tests: exit $$py): later stages not run"; \
 	    $(RUN) cost; exit 1; fi; \
 	  [ -z "$$bg" ] || wait $$bg; \

@@ -14,21 +14,28 @@ sim.DATA_BITS, every captured bit of Q and QB checked at the end of its
 cycle.  The same session also sweeps a second bench with HEAVY_LOAD_FF on
 the true output (Q) in place of its FO4 load: a stated figure, not required.
 A flip-flop's sweep is long (saff_nand_1, extracted: about 11 s a step for
-both loads, 35 min for both corners side by side), so `make lib` and the
-sign-off step run it whole and CI re-checks each stated value over a 4-step
-window of the same sweep (`recheck`), which holds the same +-1 step gate.
+both loads, 35 min for both corners side by side).
+
+The build step `python -m probefabric.vddmin sweep CELL CORNER` (`build_sweep`) runs the
+whole sweep, every load, on the built R+C netlists (artifacts.rc_netlist of the cell and of
+inv_1) and writes its result once, atomically, to artifacts.result(CELL, "vddmin", CORNER).
+The sign-off step (`step_vddmin`) judges that result, and `make lib` stores the results as
+the stated values (`characterize`), neither simulating again.  CI re-measures the stated
+values with independent benches: tests/bench_inv.py (combinational cells, a sweep of
++-50 mV) and tests/bench_ff_vddmin.py (flip-flops, a 4-step window around each value).
 
 The stated values live in cells/<cell>/figures.json (written by
 `write_figures`, read by the datasheet and by tests/test_vddmin.py).
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, cells, spice
+from . import ROOT, artifacts, cells, spice
 from . import sim
+from .artifacts import ArtifactError
 from .steps import StepResult, run_dir
 
 V_START = 1.80
@@ -73,16 +80,17 @@ def _lowest(rows: list, want, b: sim.Bench, tag: str) -> tuple[float | None, flo
 
 def sweep(cell: str, corner: str, run: Path | None = None, stick_path: Path | None = None,
           v_start: float = V_START, count: int = COUNT, netlist: Path | None = None,
-          which: tuple[str, ...] | None = None) -> dict[str, Sweep]:
+          which: tuple[str, ...] | None = None, driver: Path | None = None) -> dict[str, Sweep]:
     """One ngspice session: every load of `which` (default: all of the cell's
-    `loads`) as a bench of its own, all swept together; {load: Sweep}."""
+    `loads`) as a bench of its own, all swept together; {load: Sweep}.  The DUT is
+    `netlist` (else extracted into `run`), the driver and load inv_1 `driver` (likewise)."""
     run = Path(run or run_dir("vddmin", cell, corner))
     which = tuple(which or loads(cell))
     if not which or not set(which) <= set(loads(cell)):
         raise ValueError(f"{cell} has loads {loads(cell)}, not {which}")
     stim = sim.stimulus(cell, corner, v_start, stick_path, fixed_period=True)
     want = sim.expected(cell, stim, run / "verilog")
-    dut, drv = sim.netlists(cell, run, stick_path, netlist)
+    dut, drv = (netlist, driver) if netlist and driver else sim.netlists(cell, run, stick_path, netlist)
     tags = {load: "" if load == FO4 else f"_{load}" for load in which}
     benches = [sim.bench(cell, dut, drv, stim, tags[load], {heavy_pin(cell): HEAVY_LOAD_FF} if load == HEAVY else None)
                for load in which]
@@ -133,11 +141,90 @@ def stated_vddmin(cell: str, corner: str, load: str = FO4) -> float | None:
     return (fig if load == FO4 else fig.get("heavy_load", {})).get(corner)
 
 
+# ---------------------------------------------------------------- the build steps' results
+def built_netlists(cell: str) -> tuple[Path, Path]:
+    """(DUT, driver): the built R+C netlists of `cell` and of the driver inv_1 (ArtifactError
+    when either is missing or empty)."""
+    return artifacts.require(artifacts.rc_netlist(cell)), artifacts.require(artifacts.rc_netlist(sim.DRIVER))
+
+
+def sweep_path(cell: str, corner: str) -> Path:
+    return artifacts.result(cell, "vddmin", corner)
+
+
+
+
+def _sweep_json(s: Sweep) -> dict:
+    return {"vddmin": s.vddmin, "first_fail": s.first_fail, "steps": s.steps, "deck": str(s.deck)}
+
+
+def build_sweep(cell: str, corner: str) -> Path:
+    """The build step: the whole sweep at `corner` (every load, one session) on the built
+    netlists -> artifacts.result(cell, "vddmin", corner)."""
+    dut, drv = built_netlists(cell)
+    return write_sweeps(cell, corner, sweep(cell, corner, run_dir("vddmin", cell, corner), netlist=dut, driver=drv))
+
+
+def write_sweeps(cell: str, corner: str, sweeps: dict[str, Sweep]) -> Path:
+    return artifacts.write_json(sweep_path(cell, corner), {
+        "cell": cell, "corner": corner, "bench": bench_statement(cell), "v_start": V_START, "step_v": V_STEP,
+        "loads": {load: _sweep_json(s) for load, s in sweeps.items()}})
+
+
+
+
+
+
+def _volts(path: Path, what: str, x) -> float | None:
+    if x is None:
+        return None
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not 0 < x <= V_START + 1e-9:
+        raise ArtifactError(f"{path}: {what} is {x!r}, not a VDD in volts (or null)")
+    return float(x)
+
+
+def _read_sweep(path: Path, data: dict, corner: str, load: str, what: str) -> Sweep:
+    if not isinstance(data, dict):
+        raise ArtifactError(f"{path}: {what} is {data!r}, not an object")
+    absent = [k for k in ("vddmin", "first_fail", "steps") if k not in data]
+    if absent:
+        raise ArtifactError(f"{path}: {what} has no {', '.join(absent)}")
+    steps = data["steps"]
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise ArtifactError(f"{path}: {what} steps is {steps!r}, not a count")
+    vmin, fail = _volts(path, f"{what} vddmin", data["vddmin"]), _volts(path, f"{what} first_fail", data["first_fail"])
+    if vmin is None and fail is None:
+        raise ArtifactError(f"{path}: {what} neither passes nor fails a step")
+    if vmin is not None and fail is not None and abs(vmin - fail - V_STEP) > 1e-9:
+        raise ArtifactError(f"{path}: {what} passes down to {vmin} V but fails first at {fail} V, not one step below")
+    return Sweep(corner, load, vmin, fail, steps, Path(str(data.get("deck", ""))))
+
+
+def _check_header(path: Path, data: dict, cell: str, corner: str) -> None:
+    if data["cell"] != cell or data["corner"] != corner:
+        raise ArtifactError(f"{path}: holds {data['cell']} {data['corner']}, not {cell} {corner}")
+    if data["bench"] != bench_statement(cell):
+        raise ArtifactError(f"{path}: written by another bench than today's ({data['bench']!r}): rebuild it")
+
+
+def read_sweeps(cell: str, corner: str) -> dict[str, Sweep]:
+    """The sweep's result at `corner`, {load: Sweep}: every load of the cell, as today's bench
+    (ArtifactError when the file is missing, empty, garbled or from another bench)."""
+    path = sweep_path(cell, corner)
+    data = artifacts.read_json(path, ("cell", "corner", "bench", "step_v", "loads"))
+    _check_header(path, data, cell, corner)
+    got = data["loads"]
+    if not isinstance(got, dict) or sorted(got) != sorted(loads(cell)):
+        raise ArtifactError(f"{path}: loads {sorted(got) if isinstance(got, dict) else got!r}, not {sorted(loads(cell))}")
+    return {load: _read_sweep(path, got[load], corner, load, load) for load in loads(cell)}
+
+
+
+
 def characterize(cell: str) -> Path:
-    """Sweep every corner (the sessions side by side, one thread each) and store the figures."""
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
-        results = dict(zip(CORNERS, ex.map(lambda c: sweep(cell, c), CORNERS)))
-    return write_figures(cell, results)
+    """`make lib`: store the sweeps' results (`build_sweep`, every corner) as the stated
+    figures; no simulation here."""
+    return write_figures(cell, {c: read_sweeps(cell, c) for c in CORNERS})
 
 
 def problems(measured: float, stated: float | None, corner: str, load: str = FO4) -> list[str]:
@@ -171,41 +258,19 @@ def required_problems(cell: str, measured: float, corner: str, load: str = FO4,
     return []
 
 
-RECHECK_ABOVE, RECHECK_BELOW = 1, 2     # the re-check window, in steps around the stated value
 
 
-def recheck(cell: str, corner: str, load: str, run: Path, netlist: Path | None = None) -> tuple[Sweep, list[str]]:
-    """The stated value re-checked by the same sweep over a window only: from one
-    step above it down to two steps below (RECHECK_ABOVE/BELOW, 4 steps, one
-    session).  It must pass down to within one step of the stated value and fail
-    above two steps below it: the same +-1 step gate as the full sweep, for
-    benches too costly to sweep from V_START in CI (flip-flops)."""
-    want = stated_vddmin(cell, corner, load)
-    if want is None:
-        raise KeyError(f"{cells.figures_path(cell)}: no stated VDDmin for {cell} {corner} {load}")
-    top = round(want + RECHECK_ABOVE * V_STEP, 3)
-    s = sweep(cell, corner, run, v_start=top, count=RECHECK_ABOVE + RECHECK_BELOW + 1, netlist=netlist,
-              which=(load,))[load]
-    return s, window_problems(s, want, corner, load)
 
 
-def window_problems(s: Sweep, stated: float, corner: str, load: str = FO4) -> list[str]:
-    """The re-check's verdict: its window must hold the step where the sweep stops passing."""
-    top, bottom = (round(stated + k * V_STEP, 3) for k in (RECHECK_ABOVE, -RECHECK_BELOW))
-    if s.vddmin is None:
-        return [f"fails at {top:.2f} V, one step above the stated {stated:.2f} V"]
-    if s.first_fail is None:
-        return [f"passes at {s.vddmin:.2f} V, {RECHECK_BELOW} steps below the stated {stated:.2f} V"]
-    return problems(s.vddmin, stated, corner, load)
 
 
 def step_vddmin(cell: str, corner: str) -> StepResult:
-    """vddmin.<corner>: re-run the sweep; pass when every load's VDDmin is within
-    one step of its stated value and (at tt, FO4) at or below the required 0.5 V, or listed
-    in UNMET.md."""
+    """vddmin.<corner>: judge the sweep's result (`build_sweep`); pass when every load's
+    VDDmin is within one step of its stated value and (at tt, FO4) at or below the required
+    0.5 V, or listed in UNMET.md.  A missing or garbled result fails the step."""
     name = f"vddmin.{corner}"
     try:
-        sweeps = sweep(cell, corner)
+        sweeps = read_sweeps(cell, corner)
         want = {load: stated_vddmin(cell, corner, load) for load in sweeps}
     except Exception as e:
         return StepResult(name, False, str(e).splitlines()[0])
@@ -221,3 +286,16 @@ def step_vddmin(cell: str, corner: str) -> StepResult:
                 + required_problems(cell, s.vddmin, corner, load)]
     fig = "1 MHz; " + "; ".join(figs) + ("; " + "; ".join(why) if why else "")
     return StepResult(name, not why, fig)
+
+
+def main(argv: list[str]) -> int:
+    """python -m probefabric.vddmin sweep CELL CORNER"""
+    if len(argv) == 3 and argv[0] == "sweep" and argv[2] in CORNERS:
+        print(f"wrote {build_sweep(argv[1], argv[2])}")
+        return 0
+    print(f"usage: python -m probefabric.vddmin sweep CELL {{{','.join(CORNERS)}}}", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

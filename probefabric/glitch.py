@@ -36,16 +36,22 @@ discharges it faster.  A heavier load (FO4, 30 fF) hides a glitch that a flip-fl
 driving one gate, as in a shift register, passes on.  An output drives at least one
 gate in use, so one inv_1 input is the lightest realistic load.
 
-The stated figures (`make lib`: `characterize`) live in cells/<cell>/figures.json
-under "glitch"; tests/test_glitch.py re-measures them within RERUN_TOL.
+The build step `python -m probefabric.glitch CELL CORNER` (`build`) runs both VDDs at one
+corner on the built R+C netlists (artifacts.rc_netlist of the cell and of inv_1) and writes
+every case's figures once, atomically, to artifacts.result(CELL, "glitch", CORNER).  The
+sign-off step (`steps_glitch`) judges that result, and `make lib` stores it as the stated
+figures (`characterize`: cells/<cell>/figures.json "glitch"), neither simulating again.
+CI checks the stated figures and the pass criterion with the independent bench
+(tests/bench_glitch.py), which also runs the planted fault.
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, sim, spice
+from . import artifacts, cells, sim, spice
+from .artifacts import ArtifactError
 from .steps import StepResult, run_dir
 
 THRESHOLD = sim.HIGH        # 90 % of VDD: the output must stay a '1' as the function check defines it
@@ -145,14 +151,16 @@ def _measures(ff: sim.FlipFlop, case: Case, st: sim.Stimulus) -> list[str]:
 
 
 def check_glitch(cell: str, corner: str, vdds=VDDS, run: Path | None = None, stick_path: Path | None = None,
-                 netlist: Path | None = None) -> list[Glitch]:
+                 netlist: Path | None = None, driver: Path | None = None) -> list[Glitch]:
     """Every case at every VDD of `vdds` at `corner`: one ngspice session per clock
-    period (both cases, each VDD in turn); Glitch records in VDD order, then case order."""
+    period (both cases, each VDD in turn); Glitch records in VDD order, then case order.
+    The DUT is `netlist` (else extracted into `run`), the inv_1 drivers and loads `driver`
+    (likewise)."""
     run = Path(run or run_dir("glitch", cell, corner))
     ff = sim.flip_flop(cell)
     if ff is None:
         raise ValueError(f"{cell}: not a flip-flop (its cell.toml has no [ff] group)")
-    dut, drv = sim.netlists(cell, run, stick_path, netlist)
+    dut, drv = (netlist, driver) if netlist and driver else sim.netlists(cell, run, stick_path, netlist)
     groups: dict[float, list[float]] = {}
     for v in vdds:
         groups.setdefault(sim.clock_period_ns(cell, corner, v), []).append(v)
@@ -183,18 +191,88 @@ def check_glitch(cell: str, corner: str, vdds=VDDS, run: Path | None = None, sti
 
 
 # ---------------------------------------------------------------- sign-off step
+def result_path(cell: str, corner: str) -> Path:
+    return artifacts.result(cell, "glitch", corner)
+
+
+def build(cell: str, corner: str) -> Path:
+    """The build step: every case at every VDD of VDDS at `corner` on the built netlists
+    -> artifacts.result(cell, "glitch", corner).  A failed run or an unmet precondition
+    raises, and nothing is written."""
+    dut = artifacts.require(artifacts.rc_netlist(cell))
+    drv = artifacts.require(artifacts.rc_netlist(sim.DRIVER))
+    return write_result(cell, corner, check_glitch(cell, corner, VDDS, run_dir("glitch", cell, corner),
+                                                   netlist=dut, driver=drv))
+
+
+def write_result(cell: str, corner: str, found: list[Glitch]) -> Path:
+    return artifacts.write_json(result_path(cell, corner), {
+        "cell": cell, "corner": corner, "bench": bench_statement(cell), "threshold": THRESHOLD,
+        "points": [{"vdd": g.vdd, "case": g.case, "before": g.before, "dip": g.dip, "window_ns": list(g.window_ns)}
+                   for g in found]})
+
+
+def _fraction(path: Path, what: str, x) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not -0.5 <= x <= 1.5:
+        raise ArtifactError(f"{path}: {what} is {x!r}, not a fraction of VDD")
+    return float(x)
+
+
+def read_result(cell: str, corner: str) -> list[Glitch]:
+    """The build step's result: every case at every VDD of VDDS, in that order
+    (ArtifactError when the file is missing, empty, garbled, short of a point or from
+    another bench)."""
+    path = result_path(cell, corner)
+    data = artifacts.read_json(path, ("cell", "corner", "bench", "threshold", "points"))
+    if data["cell"] != cell or data["corner"] != corner:
+        raise ArtifactError(f"{path}: holds {data['cell']} {data['corner']}, not {cell} {corner}")
+    if data["bench"] != bench_statement(cell) or data["threshold"] != THRESHOLD:
+        raise ArtifactError(f"{path}: written by another bench than today's: rebuild it")
+    pts = data["points"]
+    if not isinstance(pts, list) or not all(isinstance(q, dict) for q in pts):
+        raise ArtifactError(f"{path}: points is not a list of objects")
+    found = []
+    for k, q in enumerate(pts):
+        absent = [x for x in ("vdd", "case", "before", "dip", "window_ns") if x not in q]
+        if absent:
+            raise ArtifactError(f"{path}: point {k} has no {', '.join(absent)}")
+        if not isinstance(q["case"], str) or q["vdd"] not in VDDS:
+            raise ArtifactError(f"{path}: point {k} is case {q['case']!r} at {q['vdd']!r} V, not a case at a VDD "
+                                f"of {list(VDDS)}")
+        w = q["window_ns"]
+        if (not isinstance(w, list) or len(w) != 2 or not all(isinstance(x, (int, float)) for x in w)
+                or not w[0] < w[1]):
+            raise ArtifactError(f"{path}: point {k} window_ns is {w!r}, not [start, end]")
+        found.append(Glitch(cell, corner, q["vdd"], q["case"], _fraction(path, f"point {k} before", q["before"]),
+                            _fraction(path, f"point {k} dip", q["dip"]), (float(w[0]), float(w[1]))))
+    got = [(g.vdd, g.case) for g in found]
+    want = [(v, c) for v in VDDS for c in dict.fromkeys(g.case for g in found)]
+    if not found or sorted(got) != sorted(want) or len(set(got)) != len(got):
+        raise ArtifactError(f"{path}: points {got}, not every case once at each VDD of {list(VDDS)}")
+    for g in found:
+        if g.before < THRESHOLD:
+            raise ArtifactError(f"{path}: {g.vdd:.2f} V case \"{g.case}\": {g.before:.3f} VDD before the edge, "
+                                f"below the precondition {THRESHOLD:g}, which check_glitch refuses")
+    return [g for v in VDDS for g in found if g.vdd == v]
+
+
 def steps_glitch(cell: str, corner: str, vdds=VDDS) -> list[StepResult]:
-    """glitch.<corner>.<vdd>: every case at or above THRESHOLD."""
+    """glitch.<corner>.<vdd>: judge the build step's result: every case at or above
+    THRESHOLD, and within RERUN_TOL of its stated figure (figures.json "glitch")."""
     names = [f"glitch.{corner}.{sim._vtag(v)}" for v in vdds]
     try:
-        found = check_glitch(cell, corner, vdds, run_dir("glitch", cell, corner))
-    except Exception as e:      # a failed run or an unmet precondition is a failed step, named
+        found = read_result(cell, corner)
+        st = stated(cell)
+        if st["bench"] != bench_statement(cell):
+            raise ValueError(f"{cells.figures_path(cell)}: the glitch figures are of another bench: `make lib`")
+    except Exception as e:      # a missing or garbled result, or no stated figures, is a failed step, named
         return [StepResult(n, False, str(e).splitlines()[0]) for n in names]
     out = []
     for n, v in zip(names, vdds):
         gs = [g for g in found if g.vdd == v]
-        out.append(StepResult(n, all(g.ok for g in gs), f"{corner} {v:.2f} V, inv_1 load: " +
-                              "; ".join(g.line() for g in gs)))
+        why = rerun_problems({corner: {_vkey(v): st["dip"].get(corner, {}).get(_vkey(v), {})}}, gs)
+        out.append(StepResult(n, all(g.ok for g in gs) and not why, f"{corner} {v:.2f} V, inv_1 load: " +
+                              "; ".join(g.line() for g in gs) + "".join(f"; {w}" for w in why)))
     return out
 
 
@@ -223,9 +301,8 @@ def figures(found: list[Glitch]) -> dict:
 
 
 def characterize(cell: str) -> Path:
-    """`make lib`: both corners side by side (one thread each), stored under "glitch"."""
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
-        found = [g for gs in ex.map(lambda c: check_glitch(cell, c), CORNERS) for g in gs]
+    """`make lib`: the build step's results at both corners stored under "glitch" (no simulation)."""
+    found = [g for c in CORNERS for g in read_result(cell, c)]
     return cells.write_stated_figures(cell, "glitch", {"bench": bench_statement(cell), "threshold": THRESHOLD,
                                                        "dip": figures(found)})
 
@@ -235,8 +312,8 @@ def stated(cell: str) -> dict:
 
 
 def rerun_problems(stated_dips: dict, found: list[Glitch]) -> list[str]:
-    """Re-measured dips against the stated ones: each within RERUN_TOL (fraction of VDD),
-    none missing, none extra."""
+    """Measured dips (the build step's) against the stated ones: each within RERUN_TOL
+    (fraction of VDD), none missing, none extra."""
     got = figures(found)
     why = []
     for corner, by_v in stated_dips.items():
@@ -279,3 +356,16 @@ def _has_stated(cell: str) -> bool:
     except KeyError:
         return False
     return True
+
+
+def main(argv: list[str]) -> int:
+    """python -m probefabric.glitch CELL CORNER"""
+    if len(argv) != 2 or argv[1] not in CORNERS:
+        print(f"usage: python -m probefabric.glitch CELL {{{','.join(CORNERS)}}}", file=sys.stderr)
+        return 2
+    print(f"wrote {build(argv[0], argv[1])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,17 +1,24 @@
 """An independent bench for the glitch figures of every flip-flop (probefabric.glitch,
 stated in cells/<cell>/figures.json "glitch").
 
+It is CI's glitch test: it re-measures the stated figures and judges the specification's
+pass criterion itself (the high output at >= HIGH x VDD before the watched edge and
+through it, `verdict_problems`) at every corner and VDD the product checks, and it runs
+the planted fault (tests/test_glitch.py).
+
 Written apart from probefabric/glitch.py and probefabric/sim.py: it shares only the
 stated definition (the clock period sim.clock_period_ns, the outputs' functions in
 cell.toml), the kit's paths and the device under test, the Magic-extracted R+C netlists
-(probefabric.sim.extracted, called by tests/test_glitch.py).  Its deck is the template
+that the build writes (probefabric.artifacts.rc_netlist, read by `built_netlists`), or
+any netlist holding the cell's .subckt (a schematic, a damaged copy).  Its deck is the template
 tests/cases/bench/glitch.sp (PULSE and DC sources, no behavioural scaling, its own
 accuracy: reltol RELTOL and a time step capped at period / STEPS_PER_PERIOD, ten times
 finer than the product bench's); the runner is tests/bench_inv.py's.  Nothing is
 measured by ngspice: the waveforms are written out (wrdata) and the precondition, the
 window and the deepest point are found here, with linear interpolation between samples.
 
-One deck per (corner, VDD), both cases in it:
+One session per corner, both cases in it, each VDD in turn (its supply, clock PULSE and
+data level altered before its transient, its waveforms written to a file of its own):
   case "<IQ output> high":  D held at 1, the clock's active edges at P/2 and 3P/2
   case "<IQN output> high": D held at 0
   before  V(output) / VDD, interpolated 1 ns before 3P/2
@@ -25,7 +32,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from probefabric import kit, sim
+from probefabric import artifacts, kit, sim
+from probefabric.artifacts import ArtifactError
 
 from bench_inv import BenchError, num, run_ngspice, subckt_ports, template
 
@@ -34,7 +42,7 @@ EDGE_NS = 1.0               # the ideal sources' edges, as the stated bench's
 RELTOL = 1e-5
 STEPS_PER_PERIOD = 2000     # the time step is capped at period / 2000
 BEFORE_NS = 1.0             # the precondition sample, this long before the watched edge
-LOW, HIGH = 0.1, 0.9        # the clock at its idle rail: within 10 % of VDD; the threshold
+LOW, HIGH = 0.1, 0.9        # the clock at its idle rail: within 10 % of VDD; the pass threshold (a '1')
 # The bench against the stated figure, as a fraction of VDD.  Why this much: the deepest
 # point of a 1.8 V glitch (tens of ps wide) moves with the time step and the tolerances;
 # the product bench itself moved by 0.0005 (Q) and 0.0008 (QB) VDD on saff_nand_1, tt
@@ -50,6 +58,20 @@ class Point:
     dip: float
 
 
+def built_netlists(cell: str) -> tuple[Path, Path]:
+    """(DUT, driver): the built R+C netlists of `cell` and of DRV_CELL, each holding its
+    .subckt; ArtifactError when either is missing, empty or garbled."""
+    out = []
+    for c in (cell, DRV_CELL):
+        path = artifacts.require(artifacts.rc_netlist(c))
+        try:
+            subckt_ports(path, c)
+        except (BenchError, UnicodeDecodeError) as e:
+            raise ArtifactError(f"{path}: no readable .subckt {c} ({e})") from None
+        out.append(path)
+    return out[0], out[1]
+
+
 def _cases(cell: str) -> list[tuple[str, int, str]]:
     """(case name, D, watched output): D = 1 watches the output whose function is IQ."""
     f = {v.strip(): o for o, v in sim.functions(cell).items()}
@@ -60,36 +82,55 @@ def _instance(name: str, cell: str, ports: list[str], conn: dict[str, str]) -> s
     return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
 
 
-def deck(cell: str, corner: str, vdd: float, dut: Path, drv: Path, data: Path) -> tuple[str, list[str]]:
-    P = sim.clock_period_ns(cell, corner, vdd)
+def _pulse(vdd: float, P: float) -> list[float]:
+    """The clock source's PULSE (V1 V2 TD TR TF PW PER, in V and ns): the driver inverts, so
+    its input falls at each rising clock edge, P/2 + k P."""
+    return [vdd, 0.0, P / 2, EDGE_NS, EDGE_NS, P / 2 - EDGE_NS, P]
+
+
+def deck(cell: str, corner: str, vdds: list[float], dut: Path, drv: Path,
+         data: list[Path]) -> tuple[str, list[str]]:
+    """One session: each VDD of `vdds` in turn (the supply, the clock's PULSE and the data
+    level altered before its transient), its waveforms written to the matching `data` file."""
     ff = sim.flip_flop(cell)
     if ff.edge != "posedge" or len(ff.data) != 1:
         raise BenchError(f"{cell}: the bench drives a rising-edge flip-flop with one data input")
+    if not vdds or len(vdds) != len(data):
+        raise BenchError(f"{cell}: {len(vdds)} VDDs, {len(data)} data files")
     clk_pin, d_pin = ff.clock, ff.data[0]
     dut_ports, drv_ports = subckt_ports(dut, cell), subckt_ports(drv, DRV_CELL)
     pw = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    blocks, vectors = [], []
-    for k, (name, d, pin) in enumerate(_cases(cell)):
+    blocks, vectors, cases = [], [], _cases(cell)
+    P0 = sim.clock_period_ns(cell, corner, vdds[0])
+    for k, (name, d, pin) in enumerate(cases):
         outs = {p: f"o{k}_{p}" for p in dut_ports if p not in (clk_pin, d_pin) and p not in pw}
+        v1, v2, *times = _pulse(vdds[0], P0)
         blocks += [f"* case {name}: D held at {d}, {pin} watched",
-                   # the driver inverts: its input falls at each rising clock edge
-                   f"Vclk{k} ck{k} 0 PULSE({num(vdd)} 0 {num(P / 2)}n {num(EDGE_NS)}n {num(EDGE_NS)}n "
-                   f"{num(P / 2 - EDGE_NS)}n {num(P)}n)",
-                   f"Vd{k} dd{k} 0 {num(vdd * (1 - d))}",
+                   f"Vclk{k} ck{k} 0 PULSE({num(v1)} {num(v2)} " + " ".join(f"{num(x)}n" for x in times) + ")",
+                   f"Vd{k} dd{k} 0 {num(vdds[0] * (1 - d))}",
                    _instance(f"clkdrv{k}", DRV_CELL, drv_ports, {**pw, "A": f"ck{k}", "Y": f"clk{k}"}),
                    _instance(f"ddrv{k}", DRV_CELL, drv_ports, {**pw, "A": f"dd{k}", "Y": f"d{k}"}),
                    _instance(f"dut{k}", cell, dut_ports, {**pw, clk_pin: f"clk{k}", d_pin: f"d{k}", **outs})]
         blocks += [_instance(f"ld{k}_{p}", DRV_CELL, drv_ports, {**pw, "A": n, "Y": f"y{k}_{p}"})
                    for p, n in outs.items()]
         vectors += [f"v(clk{k})", f"v({outs[pin]})"]
+    runs = []
+    for vdd, f in zip(vdds, data):
+        P = sim.clock_period_ns(cell, corner, vdd)
+        runs.append(f"* {vdd:.2f} V: clock period {num(P)} ns")
+        runs.append(f"alter vdd dc = {num(vdd)}")
+        for k, (_, d, _) in enumerate(cases):
+            v1, v2, *times = _pulse(vdd, P)
+            runs += [f"alter @vclk{k}[pulse] = [ {num(v1)} {num(v2)} " + " ".join(f"{num(x * 1e-9)}" for x in times)
+                     + " ]", f"alter vd{k} dc = {num(vdd * (1 - d))}"]
+        runs += [f"tran {num(P / STEPS_PER_PERIOD)}n {num(2.5 * P)}n 0 {num(P / STEPS_PER_PERIOD)}n",
+                 f"wrdata {Path(f).name} {' '.join(vectors)}", "destroy all"]
     includes = [dut] if Path(dut) == Path(drv) else [dut, drv]
     text = template("glitch.sp").format(
-        title=f"{cell} glitch bench {corner} {vdd:.2f} V", edge=num(EDGE_NS), drv_cell=DRV_CELL, cell=cell,
-        edge1=num(P / 2), edge2=num(1.5 * P), fall1=num(P), fall2=num(2 * P),
-        model_lib=kit.spice_lib(), process=corner, temp=num(sim.TEMP),
+        title=f"{cell} glitch bench {corner} " + ", ".join(f"{v:.2f} V" for v in vdds), edge=num(EDGE_NS),
+        drv_cell=DRV_CELL, cell=cell, model_lib=kit.spice_lib(), process=corner, temp=num(sim.TEMP),
         includes="\n".join(f".include {Path(n).resolve()}" for n in includes), reltol=num(RELTOL),
-        vdd=num(vdd), cases="\n".join(blocks), tmax=f"{num(P / STEPS_PER_PERIOD)}n", tstop=f"{num(2.5 * P)}n",
-        data=data.name, vectors=" ".join(vectors))
+        vdd=num(vdds[0]), cases="\n".join(blocks), runs="\n".join(runs))
     return text, vectors
 
 
@@ -115,22 +156,30 @@ def judge_waves(t: list[float], clk: list[float], out: list[float], vdd: float, 
     return Point(name, before, dip)
 
 
-def measure(cell: str, corner: str, vdd: float, dut: Path, drv: Path, folder: Path) -> dict[str, Point]:
+def measure(cell: str, corner: str, vdds: list[float], dut: Path, drv: Path, folder: Path) -> dict[float, dict[str, Point]]:
+    """{VDD: {case: Point}} of every VDD of `vdds`, in one ngspice session."""
     folder = Path(folder)
-    data = folder / "waves.txt"
-    text, vectors = deck(cell, corner, vdd, dut, drv, data)
+    data = [folder / f"waves_{k}.txt" for k in range(len(vdds))]
+    text, vectors = deck(cell, corner, list(vdds), dut, drv, data)
+    for f in data:
+        f.unlink(missing_ok=True)
     run_ngspice(text, folder, "glitch")
-    rows = [list(map(float, l.split())) for l in data.read_text().splitlines() if l.strip() and
-            not l.lstrip()[0].isalpha()]
-    if not rows or any(len(r) != len(vectors) + 1 for r in rows):
-        raise BenchError(f"{data}: want {len(vectors) + 1} columns (time and {', '.join(vectors)})")
-    t = [r[0] for r in rows]
     out = {}
-    for k, (name, _, _) in enumerate(_cases(cell)):
-        out[name] = judge_waves(t, [r[1 + 2 * k] for r in rows], [r[2 + 2 * k] for r in rows], vdd,
-                                sim.clock_period_ns(cell, corner, vdd), name)
-        if out[name].before < HIGH:
-            raise BenchError(f"{cell} {corner} {vdd:.2f} V case {name}: {out[name].before:.3f} VDD before the edge")
+    for vdd, f in zip(vdds, data):
+        rows = [list(map(float, l.split())) for l in f.read_text().splitlines() if l.strip() and
+                not l.lstrip()[0].isalpha()]
+        if not rows or any(len(r) != len(vectors) + 1 for r in rows):
+            raise BenchError(f"{f}: want {len(vectors) + 1} columns (time and {', '.join(vectors)})")
+        t = [r[0] for r in rows]
+        P = sim.clock_period_ns(cell, corner, vdd)
+        if not t[-1] >= 2.5 * P * 1e-9 * (1 - 1e-6):
+            raise BenchError(f"{f}: the waveforms end at {t[-1]:.4g} s, before 2.5 periods of {P:g} ns")
+        out[vdd] = {}
+        for k, (name, _, _) in enumerate(_cases(cell)):
+            p = judge_waves(t, [r[1 + 2 * k] for r in rows], [r[2 + 2 * k] for r in rows], vdd, P, name)
+            if p.before < HIGH:
+                raise BenchError(f"{cell} {corner} {vdd:.2f} V case {name}: {p.before:.3f} VDD before the edge")
+            out[vdd][name] = p
     return out
 
 
@@ -144,4 +193,14 @@ def problems(stated_dips: dict, corner: str, vdd: float, points: dict[str, Point
         elif abs(p.dip - want[c]) > BENCH_TOL + 1e-12:
             why.append(f"{corner} {vdd:.2f} V {c}: bench {p.dip:.4f} VDD, stated {want[c]:.4f} "
                        f"(more than {BENCH_TOL:g} apart)")
+    return why
+
+
+def verdict_problems(corner: str, vdd: float, points: dict[str, Point]) -> list[str]:
+    """The glitch test's pass criterion: every case's watched output at or above HIGH x VDD
+    before the edge and at its deepest through it."""
+    why = [f"{corner} {vdd:.2f} V {c}: {p.before:.4f} VDD before the edge, below {HIGH:g}"
+           for c, p in points.items() if p.before < HIGH]
+    why += [f"{corner} {vdd:.2f} V {c}: deepest {p.dip:.4f} VDD, below {HIGH:g}" for c, p in points.items()
+            if p.dip < HIGH]
     return why

@@ -1,17 +1,21 @@
-"""The glitch test (probefabric.glitch) of every flip-flop: a high output that the clock
-edge re-captures high stays at >= 90 % of VDD through the edge and the evaluation after
-it, on the extracted netlist at tt and ss, 1.8 V and 0.5 V, and it re-measures the stated
-figures (cells/<cell>/figures.json "glitch"), which an independent bench
-(tests/bench_glitch.py) re-measures too.  The judge at its limits, and the planted
-fault of issue #7: saff_ccmos_1 without its guard NMOS, in the schematic and in the
-layout, fails the glitch test while LVS of the one against the other still matches."""
+"""The glitch test of every flip-flop in CI, run by the independent bench
+(tests/bench_glitch.py) on the built R+C netlists: a high output that the clock edge
+re-captures high stays at >= 90 % of VDD through the edge and the evaluation after it, at
+every corner and VDD the product checks (tt and ss, 1.8 V and 0.5 V), and the stated
+figures (cells/<cell>/figures.json "glitch") are re-measured.  The product's own glitch
+run is a build step (`python -m probefabric.glitch CELL CORNER`) that `make` judges and
+`make lib` states; here its readers and judges are checked without simulation.  The
+planted fault: saff_ccmos_1 without its guard NMOS, in the schematic and in the layout,
+fails the bench's glitch test, while LVS of the one against the other still matches."""
 import importlib.util
+import json
 import re
 from pathlib import Path
 
 import pytest
 
-from probefabric import CELLS_DIR, cells, geometry, glitch, schematic, signoff, sim, spice
+from probefabric import CELLS_DIR, artifacts, cells, geometry, glitch, schematic, signoff, sim, spice
+from probefabric.artifacts import ArtifactError
 
 import bench_glitch
 from conftest import ok, parallel
@@ -22,8 +26,6 @@ GUARDED = "saff_ccmos_1"
 GUARDS = ("q_guard", "qb_guard")
 STACK_ENDS = (("q_pd_set", "GQ"), ("qb_pd_reset", "GQB"))
 # The same fault drawn into saff_ccmos_1.stick: (old, new) text edits, each applying once.
-# To be filled in by the lead engineer with the real stick file (issue #7): remove the two
-# guard devices (their poly, diffusion and contacts) and strap the stacks' ends to VGND.
 # The guards' poly columns go (qb_guard at 33, gate D; q_guard at 57, gate DB), and with them
 # their gate contacts and the straps that only fed them: each speed-up strip's diffusion
 # then runs straight into its VGND contact (32, 58), as the damaged schematic says.
@@ -72,69 +74,67 @@ def guard_removed_stick(out: Path) -> Path:
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Side by side: each flip-flop's extracted netlist (one job per corner), saff_ccmos_1's
-    schematic, intact and guard-removed, and the guard-removed layout (extraction, glitch, LVS)."""
+    """The bench's sessions side by side (one ngspice run each): each flip-flop's built
+    netlist per corner, saff_ccmos_1's schematic, intact and guard-removed, per corner,
+    and the guard-removed layout (LVS; extraction and the bench per corner)."""
     base = tmp_path_factory.mktemp("glitch")
+
+    def bench(d, cell, corner, dut, drv):
+        return bench_glitch.measure(cell, corner, glitch.VDDS, dut, drv, d)
+
+    def built_run(d, cell, corner):
+        return bench(d, cell, corner, *bench_glitch.built_netlists(cell))
 
     def schematic_run(d, corner, damaged):
         mod = guard_removed_schematic(d / "schematic.py") if damaged else None
         net = schematic.write_spice(GUARDED, d / f"{GUARDED}_schematic.spice", mod)
-        return glitch.check_glitch(GUARDED, corner, glitch.VDDS, d, netlist=net)
+        return bench(d, GUARDED, corner, net, bench_glitch.built_netlists(bench_glitch.DRV_CELL)[1])
 
-    def layout_run(d):
+    def layout_lvs(d):
         stick_path = guard_removed_stick(d / f"{GUARDED}.stick")
         mod = guard_removed_schematic(d / "schematic.py")
         schem = schematic.write_spice(GUARDED, d / f"{GUARDED}_guard_removed_schematic.spice", mod)
         mag = d / "mag" / f"{GUARDED}.mag"
         geometry.write_mag(cells.layout(GUARDED, stick_path), mag)
-        lvs = signoff.lvs_cell(GUARDED, mag, d / "lvs", schem)
-        net = sim.extracted(GUARDED, d / "x", stick_path)
-        found = [g for corner in glitch.CORNERS for g in glitch.check_glitch(GUARDED, corner, glitch.VDDS,
-                                                                              d / corner, netlist=net)]
-        return lvs, found
+        return signoff.lvs_cell(GUARDED, mag, d / "lvs", schem)
 
-    def bench_run(d, cell, corner):
-        dut, drv = sim.extracted(cell, d / "dut"), sim.extracted(bench_glitch.DRV_CELL, d / "drv")
-        return {v: bench_glitch.measure(cell, corner, v, dut, drv, d / f"{v:.2f}") for v in glitch.VDDS}
+    def layout_run(d, corner):
+        net = sim.extracted(GUARDED, d / "x", guard_removed_stick(d / f"{GUARDED}.stick"))
+        return bench(d, GUARDED, corner, net, bench_glitch.built_netlists(bench_glitch.DRV_CELL)[1])
 
-    jobs = {(c, k): (lambda d, c=c, k=k: glitch.check_glitch(c, k, glitch.VDDS, d))
-            for c in FF_CELLS for k in glitch.CORNERS}
-    jobs.update({(c, k, "bench"): (lambda d, c=c, k=k: bench_run(d, c, k)) for c in FF_CELLS for k in glitch.CORNERS})
+    jobs = {}
     for k in glitch.CORNERS:
+        jobs.update({(c, k): (lambda d, c=c, k=k: built_run(d, c, k)) for c in FF_CELLS})
         jobs[("schematic", k)] = lambda d, k=k: schematic_run(d, k, False)
         jobs[("guard_removed_schematic", k)] = lambda d, k=k: schematic_run(d, k, True)
-    jobs[("guard_removed_layout",)] = layout_run
+        jobs[("guard_removed_layout", k)] = lambda d, k=k: layout_run(d, k)
+    jobs[("guard_removed_layout_lvs",)] = layout_lvs
     return parallel(lambda key: jobs[key](base.joinpath(*key)), jobs, keep_errors=True)
 
 
-def _table(found):
-    return "; ".join(f"{g.corner} {g.vdd:.2f} V {g.line()}" for g in found)
+def _table(corner, points):
+    return "; ".join(f"{v:.2f} V {c}: {p.dip:.4f} VDD ({p.before:.4f} before)"
+                     for v, pts in points.items() for c, p in pts.items())
+
+
+def _failures(corner, points):
+    return [w for v, pts in points.items() for w in bench_glitch.verdict_problems(corner, v, pts)]
 
 
 def test_there_is_a_flip_flop():
-    assert "saff_nand_1" in FF_CELLS
+    assert "saff_nand_1" in FF_CELLS and GUARDED in FF_CELLS
 
 
 @pytest.mark.parametrize("corner", glitch.CORNERS)
 @pytest.mark.parametrize("cell", FF_CELLS)
-def test_extracted_flip_flop_stays_high(cell, corner, runs):
-    found = ok(runs[(cell, corner)])
-    print(f"\n{cell} extracted, {corner}: {_table(found)}")
-    assert [(g.vdd, g.case) for g in found] == [(v, c) for v in glitch.VDDS for c in ("Q high", "QB high")]
-    for g in found:
-        assert g.before >= glitch.THRESHOLD
-        assert g.ok, f"{cell} {corner} {g.vdd} V: {g.line()}"
-        assert g.window_ns[1] > g.window_ns[0] + sim.clock_period_ns(cell, corner, g.vdd) / 2   # the whole high half
-
-
-@pytest.mark.parametrize("cell", FF_CELLS)
-def test_rerun_matches_stated_figures(cell, runs):
-    """The datasheet's figures (figures.json "glitch", `make lib`) re-measured by the same bench."""
-    st = glitch.stated(cell)
-    assert st["bench"] == glitch.bench_statement(cell), "the bench changed since `make lib`: re-run it"
-    assert st["threshold"] == glitch.THRESHOLD
-    found = [g for k in glitch.CORNERS for g in ok(runs[(cell, k)])]
-    assert glitch.rerun_problems(st["dip"], found) == []
+def test_flip_flop_passes_the_glitch_test(cell, corner, runs):
+    """The specification's glitch test, by the bench, at each VDD the product checks."""
+    points = ok(runs[(cell, corner)])
+    print(f"\n{cell} extracted, {corner}, bench: {_table(corner, points)}")
+    assert sorted(points) == sorted(glitch.VDDS)
+    for v, pts in points.items():
+        assert sorted(pts) == ["Q high", "QB high"], f"{cell} {corner} {v} V: cases {sorted(pts)}"
+    assert _failures(corner, points) == []
 
 
 @pytest.mark.parametrize("corner", glitch.CORNERS)
@@ -142,10 +142,25 @@ def test_rerun_matches_stated_figures(cell, runs):
 def test_independent_bench_agrees_with_stated_figures(cell, corner, runs):
     """tests/bench_glitch.py (its own deck, its waveforms judged in Python) against figures.json."""
     st = glitch.stated(cell)["dip"]
-    for v, points in ok(runs[(cell, corner, "bench")]).items():
+    for v, points in ok(runs[(cell, corner)]).items():
         print(f"\n{cell} {corner} {v:.2f} V, independent bench: " +
               "; ".join(f"{c} {p.dip:.4f} VDD (stated {st[corner][f'{v:.2f}'][c]:.4f})" for c, p in points.items()))
         assert bench_glitch.problems(st, corner, v, points) == []
+
+
+@pytest.mark.parametrize("cell", FF_CELLS)
+def test_stated_figures_are_of_todays_bench_and_cover_every_point(cell):
+    """figures.json "glitch" (`make lib`, from the build step's results): today's bench, the
+    specification's threshold, every case at every corner and VDD the product checks, and
+    nothing else (so the bench, which runs those points, re-measures every stated figure)."""
+    st = glitch.stated(cell)
+    assert st["bench"] == glitch.bench_statement(cell), "the bench changed since `make lib`: re-run it"
+    assert st["threshold"] == glitch.THRESHOLD == bench_glitch.HIGH == 0.9
+    assert sorted(st["dip"]) == sorted(glitch.CORNERS)
+    for corner, by_v in st["dip"].items():
+        assert sorted(by_v) == sorted(f"{v:.2f}" for v in glitch.VDDS), f"{corner}: {sorted(by_v)}"
+        for v, by_case in by_v.items():
+            assert sorted(by_case) == [c for c, _, _ in sorted(bench_glitch._cases(cell))], f"{corner} {v}"
 
 
 @pytest.mark.parametrize("factor,caught", [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)])
@@ -157,20 +172,31 @@ def test_independent_bench_tolerance_at_its_limit(factor, caught):
     assert bench_glitch.problems(stated, "ss", 0.5, {"Q high": points["Q high"]})[0].endswith("not measured by the bench")
 
 
+@pytest.mark.parametrize("field", ["before", "dip"])
+@pytest.mark.parametrize("fraction,caught", [(0.888, True), (0.912, False)])
+def test_bench_verdict_at_its_limit(field, fraction, caught):
+    """The pass criterion as the bench judges it: >= 90 % of VDD, before the edge and through it."""
+    points = {"Q high": bench_glitch.Point("Q high", 1.0, 0.99), "QB high": bench_glitch.Point("QB high", 0.99, 1.0)}
+    setattr(points["QB high"], field, fraction)
+    why = bench_glitch.verdict_problems("tt", 1.8, points)
+    assert (why != []) == caught, why
+    if caught:
+        assert len(why) == 1 and why[0].startswith("tt 1.80 V QB high:"), why
+
+
 @pytest.mark.parametrize("corner", glitch.CORNERS)
 def test_guarded_schematic_stays_high(corner, runs):
     """The control for the planted fault: the intact schematic passes."""
-    found = ok(runs[("schematic", corner)])
-    print(f"\n{GUARDED} schematic, {corner}: {_table(found)}")
-    assert found and all(g.ok for g in found), _table(found)
+    points = ok(runs[("schematic", corner)])
+    print(f"\n{GUARDED} schematic, {corner}: {_table(corner, points)}")
+    assert sorted(points) == sorted(glitch.VDDS) and _failures(corner, points) == []
 
 
 @pytest.mark.parametrize("corner", glitch.CORNERS)
 def test_guard_removed_schematic_fails_the_glitch_test(corner, runs):
-    found = ok(runs[("guard_removed_schematic", corner)])
-    print(f"\n{GUARDED} schematic, guards removed, {corner}: {_table(found)}")
-    bad = [g for g in found if not g.ok]
-    assert bad, f"the glitch test missed the guards' removal at {corner}: {_table(found)}"
+    points = ok(runs[("guard_removed_schematic", corner)])
+    print(f"\n{GUARDED} schematic, guards removed, {corner}: {_table(corner, points)}")
+    assert _failures(corner, points), f"the glitch test missed the guards' removal at {corner}: {_table(corner, points)}"
 
 
 def test_guard_removal_is_schematic_text_edits(tmp_path):
@@ -185,14 +211,45 @@ def test_guard_removal_is_schematic_text_edits(tmp_path):
 def test_guard_removed_layout_matches_its_schematic_and_fails_the_glitch_test(runs):
     """The planted fault drawn into the layout: LVS against the damaged schematic matches,
     so it is the glitch test that catches it."""
-    lvs, found = ok(runs[("guard_removed_layout",)])
+    lvs = ok(runs[("guard_removed_layout_lvs",)])
     assert lvs.ok, f"LVS of the guard-removed layout against the guard-removed schematic: {lvs.reason}"
-    bad = [g for g in found if not g.ok]
-    assert bad, f"the glitch test missed the guards' removal in the layout: {_table(found)}"
-    worst = min(bad, key=lambda g: g.dip)
+    bad = {k: _failures(k, ok(runs[("guard_removed_layout", k)])) for k in glitch.CORNERS}
+    assert any(bad.values()), "the glitch test missed the guards' removal in the layout: " + \
+        "; ".join(f"{k}: {_table(k, ok(runs[('guard_removed_layout', k)]))}" for k in glitch.CORNERS)
     print(f"\n{GUARDED} guards removed (layout): LVS {lvs.reason} against the damaged schematic; the glitch test "
-          f"caught it at {len(bad)} of {len(found)} points, deepest {worst.dip:.3f} VDD ({worst.corner} "
-          f"{worst.vdd:.2f} V, case {worst.case})")
+          f"caught it at " + "; ".join(f"{k}: {w}" for k, ws in bad.items() for w in ws))
+
+
+# --- the bench's inputs: the built netlists --------------------------------------------------
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """An empty build/ of its own for the rest of the test."""
+    monkeypatch.setattr(artifacts, "BUILD", tmp_path / "build")
+    return tmp_path / "build"
+
+
+def _netlist(cell: str, text: str | None = None):
+    p = artifacts.rc_netlist(cell)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text if text is not None else f".subckt {cell}\n+ CLK D Q QB VGND VNB VPB VPWR\n.ends\n")
+    return p
+
+
+@pytest.mark.parametrize("which", ["cell", "driver"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "no .subckt", "binary"])
+def test_bench_needs_the_built_netlists(build, which, damage):
+    good = {c: _netlist(c) for c in (GUARDED, bench_glitch.DRV_CELL)}
+    assert bench_glitch.built_netlists(GUARDED) == (good[GUARDED], good[bench_glitch.DRV_CELL])
+    bad = good[GUARDED if which == "cell" else bench_glitch.DRV_CELL]
+    if damage == "missing":
+        bad.unlink()
+    elif damage == "binary":
+        bad.write_bytes(b"\xff\xfe\x00garbled")
+    else:
+        bad.write_text("" if damage == "empty" else "* truncated by the extraction\n")
+    with pytest.raises(ArtifactError, match=str(bad)):
+        bench_glitch.built_netlists(GUARDED)
 
 
 # --- the judge at its limits ------------------------------------------------------------
@@ -244,19 +301,94 @@ def test_stimulus_holds_the_data_over_two_active_edges():
     assert (3 * P / 2 + P / 2, 0) in st.waves["CLK"] and st.end_ns > 2 * P
 
 
-def test_step_names_and_verdicts(monkeypatch):
-    """The sign-off step: one line per VDD, failing on a dip or on an unmet precondition."""
-    good = lambda v: [glitch.Glitch("c", "tt", v, "Q high", 1.0, 0.97, (0, 1)),
-                      glitch.Glitch("c", "tt", v, "QB high", 1.0, 0.95, (0, 1))]
-    monkeypatch.setattr(glitch, "run_dir", lambda *p: Path("/nonexistent"))
-    monkeypatch.setattr(glitch, "check_glitch", lambda *a, **k: good(1.8) + good(0.5)[:1] +
-                        [glitch.Glitch("c", "tt", 0.5, "QB high", 1.0, 0.85, (0, 1))])
-    rs = glitch.steps_glitch("c", "tt")
-    assert [r.step for r in rs] == ["glitch.tt.1v80", "glitch.tt.0v50"] and [r.ok for r in rs] == [True, False]
-    assert "QB high: deepest 0.850 VDD" in rs[1].figure
+def _found(cell: str, corner: str, dips: dict | None = None) -> list[glitch.Glitch]:
+    """A build step's outcome: the stated dips, or `dips` {(vdd, case): dip} in their place."""
+    st = glitch.stated(cell)["dip"][corner]
+    return [glitch.Glitch(cell, corner, v, c, 1.0, (dips or {}).get((v, c), st[f"{v:.2f}"][c]), (1.0, 2.0))
+            for v in glitch.VDDS for c in ("Q high", "QB high")]
 
-    def refuse(*a, **k):
-        raise glitch.GlitchPrecondition('c tt 0.50 V case "Q high": Q is 0.100 VDD before the edge')
-    monkeypatch.setattr(glitch, "check_glitch", refuse)
-    rs = glitch.steps_glitch("c", "tt")
-    assert not any(r.ok for r in rs) and all('case "Q high"' in r.figure for r in rs)
+
+def test_result_is_read_back_judged_and_stated(build, monkeypatch):
+    for k in glitch.CORNERS:
+        path = glitch.write_result(GUARDED, k, _found(GUARDED, k))
+    assert path == build / "cells" / GUARDED / "glitch_ss.json"
+    assert glitch.read_result(GUARDED, "ss") == _found(GUARDED, "ss")
+    rs = glitch.steps_glitch(GUARDED, "ss")
+    assert [r.step for r in rs] == ["glitch.ss.1v80", "glitch.ss.0v50"] and all(r.ok for r in rs), rs
+    written = {}
+    monkeypatch.setattr(glitch.cells, "write_stated_figures", lambda c, k, f: written.update({(c, k): f}))
+    glitch.characterize(GUARDED)        # `make lib`: from the results, without a simulation
+    assert written[(GUARDED, "glitch")] == glitch.stated(GUARDED)
+
+
+@pytest.mark.parametrize("dip,ok_", [(0.888, False), (0.912, True)])
+def test_step_judges_the_threshold(build, dip, ok_, monkeypatch):
+    """The sign-off step on the result: a dip below 90 % of VDD fails its VDD's line, naming the case
+    (the stated figure moved with it, so that only the threshold judges)."""
+    found = _found(GUARDED, "tt", {(0.5, "QB high"): dip})
+    glitch.write_result(GUARDED, "tt", found)
+    monkeypatch.setattr(glitch, "stated", lambda c: {"bench": glitch.bench_statement(c), "dip": glitch.figures(found)})
+    rs = glitch.steps_glitch(GUARDED, "tt")
+    assert [r.ok for r in rs] == [True, ok_], rs
+    assert f"QB high: deepest {dip:.3f} VDD" in rs[1].figure
+
+
+@pytest.mark.parametrize("factor,caught", [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)])
+def test_step_judges_the_stated_figures(build, factor, caught):
+    """The sign-off step on the result: a dip off its stated figure by more than RERUN_TOL fails."""
+    want = glitch.stated(GUARDED)["dip"]["tt"]["1.80"]["Q high"]
+    glitch.write_result(GUARDED, "tt", _found(GUARDED, "tt", {(1.8, "Q high"): want + factor * glitch.RERUN_TOL}))
+    rs = glitch.steps_glitch(GUARDED, "tt")
+    assert [r.ok for r in rs] == [not caught, True], rs
+    if caught:
+        assert "tt 1.80 V Q high: re-measured" in rs[0].figure
+
+
+def _edit(path, edit):
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data))
+
+
+RESULT_DAMAGE = {
+    "missing": lambda p: p.unlink(),
+    "empty": lambda p: p.write_text(""),
+    "not JSON": lambda p: p.write_text(p.read_text()[:60]),
+    "no points": lambda p: _edit(p, lambda d: d.pop("points")),
+    "a point missing": lambda p: _edit(p, lambda d: d["points"].pop()),
+    "a point twice": lambda p: _edit(p, lambda d: d["points"].append(d["points"][0])),
+    "a dip not a number": lambda p: _edit(p, lambda d: d["points"][1].update(dip="0.99")),
+    "a case not a name": lambda p: _edit(p, lambda d: d["points"][1].update(case=1)),
+    "a VDD not checked": lambda p: _edit(p, lambda d: d["points"][1].update(vdd=1.2)),
+    "a point with no window": lambda p: _edit(p, lambda d: d["points"][2].pop("window_ns")),
+    "a window backwards": lambda p: _edit(p, lambda d: d["points"][2].update(window_ns=[2.0, 1.0])),
+    "not high before the edge": lambda p: _edit(p, lambda d: d["points"][0].update(before=0.5)),
+    "another bench": lambda p: _edit(p, lambda d: d.update(bench="")),
+    "another threshold": lambda p: _edit(p, lambda d: d.update(threshold=0.8)),
+    "another corner": lambda p: _edit(p, lambda d: d.update(corner="ss")),
+}
+
+
+@pytest.mark.parametrize("damage", RESULT_DAMAGE)
+def test_result_missing_empty_or_garbled_fails(build, damage, monkeypatch):
+    for k in glitch.CORNERS:
+        glitch.write_result(GUARDED, k, _found(GUARDED, k))
+    path = glitch.result_path(GUARDED, "tt")
+    RESULT_DAMAGE[damage](path)
+    with pytest.raises(ArtifactError, match=str(path)):
+        glitch.read_result(GUARDED, "tt")
+    rs = glitch.steps_glitch(GUARDED, "tt")
+    assert len(rs) == 2 and not any(r.ok for r in rs) and all(str(path) in r.figure for r in rs), rs
+    monkeypatch.setattr(glitch.cells, "write_stated_figures", lambda *a: pytest.fail("wrote figures"))
+    with pytest.raises(ArtifactError, match=str(path)):
+        glitch.characterize(GUARDED)
+
+
+@pytest.mark.parametrize("which", [GUARDED, "inv_1"])
+def test_build_step_needs_the_built_netlists(build, which):
+    for c in (GUARDED, "inv_1"):
+        _netlist(c)
+    artifacts.rc_netlist(which).unlink()
+    with pytest.raises(ArtifactError, match=str(artifacts.rc_netlist(which))):
+        glitch.build(GUARDED, "tt")
+    assert not glitch.result_path(GUARDED, "tt").exists()

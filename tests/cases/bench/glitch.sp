@@ -1,9 +1,9 @@
 * {title}
 * The glitch figures, re-measured (tests/bench_glitch.py fills this template): per case,
 * CLK and D from ideal sources (PULSE / DC, edges {edge} ns) through extracted {drv_cell},
-* one extracted {drv_cell} input on each output of {cell}; the clock rises at {edge1} ns and
-* {edge2} ns, falls at {fall1} ns and {fall2} ns; the waveforms are written out and judged
-* in Python.
+* one extracted {drv_cell} input on each output of {cell}; at each VDD, with its clock
+* period P, the clock rises at P/2 and 3P/2 and falls at P and 2P; the waveforms are
+* written out and judged in Python.  One session: each VDD in turn, its sources altered.
 .lib {model_lib} {process}
 .temp {temp}
 {includes}
@@ -13,8 +13,7 @@ Vdd vdd 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
-tran {tmax} {tstop} 0 {tmax}
-wrdata {data} {vectors}
+{runs}
 echo BENCH_DONE
 quit
 .endc

@@ -14,11 +14,15 @@ in the code named in the second column; this page names them and does not restat
 | Full swing | `sim.HIGH`, `sim.LOW` (within 10 % of each rail) | an output stopping at 88 % of VDD; a low at 12 % | 92 %; 8 % | `test_sim.py::test_full_swing_*` |
 | DC test of no-logic cells | `sim.LEAK_BOUND_A` | 1.02 x the bound (a resistor in ngspice, and the verdict at each VDD) | 0.98 x | `test_sim.py` |
 | VDDmin, stated vs measured | one `vddmin.V_STEP` | stated two steps above or below the measured (FO4, and a flip-flop's 30 fF on Q) | one step off; equal | `test_vddmin.py::test_stated_value_*` |
-| VDDmin re-check window (flip-flops in CI) | `vddmin.RECHECK_ABOVE` / `RECHECK_BELOW` steps around the stated value | the sweep fails one step above the stated value; it still passes two steps below | it stops passing one step above, at, or one step below | `test_vddmin.py::test_recheck_window_at_its_limits` |
+| VDDmin of the flip-flops, re-measured by their independent bench (CI) | `ABOVE` / `BELOW` steps around the stated value in `tests/bench_ff_vddmin.py` (the same definition, its own deck and judge); each sample within `SWING` (10 % of VDD) of its rail | the window fails one step above the stated value; it still passes two steps below; a sample of a 1 at 88.8 % of VDD, of a 0 at 11.2 % | it stops passing one step above, at, or one step below; 91.2 % and 8.8 % | `test_vddmin.py::test_ff_bench_window_at_its_limits`, `test_vddmin.py::test_ff_bench_sample_at_its_limit` |
+| VDDmin sweep's build result, as read | `vddmin.read_sweeps`: the file, today's bench, every load of the cell, each VDDmin and first failing step a VDD one step apart | the result missing, empty, cut short, a load missing or extra, a step count that is a string, another corner or bench; a built netlist missing or empty: the sign-off step fails naming the file, `make lib` writes nothing | the result as written | `test_vddmin.py::test_sweep_result_*`, `test_vddmin.py::test_build_steps_need_the_built_netlists` |
 | VDDmin, statement of work | `vddmin.REQUIRED` (0.50 V at tt, FO4 load); a miss passes only as a UNMET.md row with the measured value | measured one step above 0.50 V at tt and not listed, or listed with another value; 0.50 V but still listed | 0.50 V; one step above and listed with it; the 30 fF figure and ss are not judged by it | `test_vddmin.py::test_required_half_volt_at_tt` |
 | Flip-flop function check | each captured bit of Q and QB equals the Verilog model's, with `sim.HIGH` / `sim.LOW` swing | D and CLK crossed inside the netlist (as if swapped at the instance); QB tied to VGND; one sample of Q or of QB at 88 % (a 1) or 12 % (a 0) of VDD | the cell as drawn at tt and ss, 1.8 V and 0.5 V; 92 % and 8 % | `test_sim.py::test_damaged_flip_flop_fails_the_function_check`, `test_sim.py::test_each_output_of_a_flip_flop_is_judged_at_each_sample` |
-| Flip-flop glitch test | `glitch.THRESHOLD` (= `sim.HIGH`, 90 % of VDD): the deepest V(Q) (case "Q high") or V(QB) ("QB high") from the re-capturing clock edge to the end of the clock's return edge; the output at or above it before the edge, else the case is refused | a dip to 88.8 % of VDD, Q and QB case, at 1.8 V and 0.5 V; the output at 0 % or 88.8 % before the edge (refused, naming the case); saff_ccmos_1 without its guard NMOS, schematic and layout (LVS of the one against the other matches) | 91.2 %; the flip-flops as drawn, extracted, at tt and ss, 1.8 V and 0.5 V | `test_glitch.py` |
-| Glitch figures, re-run vs stated | `glitch.RERUN_TOL` (0.002 of VDD) | a dip 1.1 x the tolerance above or below the stated one; a case not re-measured | 0.9 x the tolerance either way | `test_glitch.py::test_rerun_tolerance_at_its_limit` |
+| Flip-flop glitch test, CI (the independent bench) | `HIGH` in `tests/bench_glitch.py` (= `glitch.THRESHOLD` = `sim.HIGH`, 90 % of VDD): the deepest V(Q) (case "Q high") or V(QB) ("QB high") from the re-capturing clock edge to the end of the clock's return edge, and the output before the edge | a dip or a level before the edge at 88.8 % of VDD; saff_ccmos_1 without its guard NMOS, schematic and layout (LVS of the one against the other matches), at tt and ss | 91.2 %; the flip-flops as drawn, extracted, and saff_ccmos_1's schematic, at tt and ss, 1.8 V and 0.5 V | `test_glitch.py::test_bench_verdict_at_its_limit`, `test_glitch.py::test_flip_flop_passes_the_glitch_test`, `test_glitch.py::test_guard_removed_*` |
+| Flip-flop glitch test, sign-off step (`make`) | `glitch.THRESHOLD`, judged on the build step's result; the output at or above it before the edge, else the case is refused | a dip to 88.8 % of VDD, Q and QB case, at 1.8 V and 0.5 V; the output at 0 % or 88.8 % before the edge (refused, naming the case) | 91.2 % | `test_glitch.py::test_dip_at_its_limit`, `test_glitch.py::test_output_not_high_before_the_edge_is_refused`, `test_glitch.py::test_step_judges_the_threshold` |
+| Glitch build result, as read | `glitch.read_result`: the file, today's bench and threshold, every case once at each VDD, each level a fraction of VDD, the precondition met | the result missing, empty, cut short, a point missing or twice, a dip that is a string, a window missing or backwards, an output low before the edge, another bench, threshold or corner; a built netlist missing: the sign-off step fails naming the file, `make lib` writes nothing; the bench's netlists missing, empty, without their .subckt or not text | the result as written | `test_glitch.py::test_result_*`, `test_glitch.py::test_build_step_needs_the_built_netlists`, `test_glitch.py::test_bench_needs_the_built_netlists` |
+| Glitch figures, build result vs stated (sign-off step) | `glitch.RERUN_TOL` (0.002 of VDD) | a dip 1.1 x the tolerance above or below the stated one; a case not measured | 0.9 x the tolerance either way | `test_glitch.py::test_rerun_tolerance_at_its_limit`, `test_glitch.py::test_step_judges_the_stated_figures` |
+| Glitch figures, independent bench vs stated (CI) | `BENCH_TOL` in `tests/bench_glitch.py` (0.003 of VDD) | a dip 1.1 x the tolerance above or below the stated one; a stated case not measured | 0.9 x the tolerance either way | `test_glitch.py::test_independent_bench_tolerance_at_its_limit` |
 | Flip-flop model, $setup and $hold | the Liberty constraints at the reference point (`verilog.REF_FANOUT`, smallest slews) | D changing 1 % (at least 2 ps) inside the setup or hold limit, rising and falling, at both corners' delays: reported, Q goes X | the same distance outside: no report, D captured | `test_verilog.py::test_ff_model_reports_a_timing_violation_just_past_its_limit` |
 | VDDmin, re-measured by the independent bench | the stated value +- one step (the same definition, its own deck) | two steps above or below | one step above or below; equal | `test_bench.py::test_vddmin_margin_at_its_limits` |
 | Ring oscillator, stated vs measured | `ring.FREQ_TOL`; one step of lowest VDD; full swing | frequency or energy 2.5 % off; lowest VDD one or two steps off; a node at 88 % or 12 % of VDD | 1.5 % off; exact; 92 % and 8 % | `test_ring.py::test_judge_*` |

@@ -10,6 +10,7 @@ over a 4-step window around it, here.  Both benches read the built R+C netlists.
 build step's result (`python -m probefabric.vddmin sweep CELL CORNER`), which the sign-off
 step and `make lib` read, is checked here without simulation: read back, judged, and
 refused when missing, empty or garbled."""
+import ast
 import json
 import re
 from pathlib import Path
@@ -103,7 +104,14 @@ def test_ff_bench_covers_every_stated_flip_flop_vddmin():
 def test_ff_bench_is_written_apart_from_the_product():
     """It reads the cell's definition through sim (functions, the [ff] group), never the product's benches."""
     text = (Path(bench_ff_vddmin.__file__)).read_text()
-    assert "vddmin" not in {n.split(".")[-1] for n in re.findall(r"^(?:from|import) (\S+)", text, re.M)}
+    imported = set()
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.ImportFrom):
+            imported |= {node.module or ""} | {f"{node.module}.{a.name}" for a in node.names}
+        elif isinstance(node, ast.Import):
+            imported |= {a.name for a in node.names}
+    assert {n for n in imported if n.startswith("probefabric")} == \
+        {"probefabric", "probefabric.artifacts", "probefabric.kit", "probefabric.sim", "probefabric.artifacts.ArtifactError"}
     used = set(re.findall(r"(?<![\w/])sim\.(\w+)\(", text))
     assert used <= {"flip_flop", "functions"}, used
 

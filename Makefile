@@ -38,7 +38,7 @@ venv: $(STAMP)
 # --- the cell lists: CELLS, CENTRAL_CELLS, OTHER_CELLS, LOGIC_CELLS, FF_CELLS, DRIVER -------
 # from the cells' folders and their cell.toml (probefabric.cells), one source for both
 build/cells.mk: $(wildcard cells/*/*.stick cells/*/cell.toml) probefabric/__main__.py probefabric/cells.py \
-        probefabric/sim.py probefabric/liberty.py | $(STAMP)
+        probefabric/sim.py probefabric/liberty.py probefabric/vddmin.py probefabric/glitch.py | $(STAMP)
 	@mkdir -p build
 	$(RUN) makevars > $@.tmp && mv $@.tmp $@
 include build/cells.mk
@@ -84,7 +84,25 @@ build/cells/$(1)/function_$(2).json: build/cells/$(1)/$(1)_pex.spice build/cells
 	$(RUN) function $(1) $(2)
 endef
 
+# The stated figures' steps (`make` and `make lib`; in CI independent benches re-measure the
+# figures): the VDD sweep of a cell with logic, every load in one session, and a flip-flop's
+# glitch test.  Both read the extracted cell and the driver.  $(1) cell, $(2) corner.
+define figure_rules
+build/cells/$(1)/vddmin_$(2).json: build/cells/$(1)/$(1)_pex.spice build/cells/$(DRIVER)/$(DRIVER)_pex.spice \
+        cells/$(1)/$(1).stick cells/$(1)/$(1).v $(wildcard cells/$(1)/cell.toml) $(SIM_PY) probefabric/vddmin.py
+	$(RUN) vddmin sweep $(1) $(2)
+endef
+define glitch_rule
+build/cells/$(1)/glitch_$(2).json: build/cells/$(1)/$(1)_pex.spice build/cells/$(DRIVER)/$(DRIVER)_pex.spice \
+        cells/$(1)/$(1).stick cells/$(1)/$(1).v $(wildcard cells/$(1)/cell.toml) $(SIM_PY) probefabric/glitch.py
+	$(RUN) glitch $(1) $(2)
+endef
+
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(foreach k,$(VDDMIN_CORNERS),$(eval $(call figure_rules,$(c),$(k)))))
+$(foreach c,$(GLITCH_CELLS),$(foreach k,$(GLITCH_CORNERS),$(eval $(call glitch_rule,$(c),$(k)))))
+FIGURES := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(VDDMIN_CORNERS),build/cells/$(c)/vddmin_$(k).json)) \
+           $(foreach c,$(GLITCH_CELLS),$(foreach k,$(GLITCH_CORNERS),build/cells/$(c)/glitch_$(k).json))
 $(foreach c,$(LOGIC_CELLS),$(foreach k,tt ss,$(eval $(call function_rule,$(c),$(k)))))
 $(foreach c,$(filter-out $(LOGIC_CELLS),$(CELLS)),$(eval $(call function_rule,$(c),tt)))
 
@@ -143,7 +161,7 @@ build/block/report.json: $(GDS_ALL) $(SCHEM_ALL) $(wildcard cells/*/*.lef) lef/p
 	$(RUN) block
 
 # --- the sign-off: every verdict, printed; a FAIL or a missing one fails it -----------------
-SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) $(LIBERTY) build/block/report.json
+SIGNOFF := $(foreach c,$(CELLS),$(call verdicts,$(c))) $(FIGURES) $(DRC_REPORTS) $(LIBERTY) build/block/report.json
 build/signoff.txt: $(SIGNOFF)
 	$(RUN) signoff > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@ && cat $@
@@ -185,11 +203,11 @@ test: $(STAMP) build/cells.mk
 	done; $(RUN) cost
 
 # --- the committed views and stated figures -------------------------------------------------
-lib: $(PEX_ALL) $(SCHEM_ALL) $(LIBERTY) | $(STAMP)
+lib: $(PEX_ALL) $(SCHEM_ALL) $(LIBERTY) $(FIGURES) | $(STAMP)
 	$(RUN) lib
 
 # --- one cell, one kind of artifact ---------------------------------------------------------
-cell: $(call verdicts,$(CELL)) $(DRC_REPORTS)
+cell: $(call verdicts,$(CELL)) $(filter build/cells/$(CELL)/%,$(FIGURES)) $(DRC_REPORTS)
 	$(RUN) signoff $(CELL)
 drc: $(DRC_REPORTS)
 gds: $(GDS_ALL) $(MAG_ALL)

@@ -4,6 +4,7 @@ Build steps (the Makefile names each artifact and what it is made from):
   views|extract|pex|schematic|lvs|lef|xor CELL   one per-cell artifact (probefabric.build)
   function CELL CORNER                           the extracted cell against its Verilog model
   drc layout | drc deck DECK                     the library's DRC layout; one deck's report
+  vddmin sweep CELL CORNER | glitch CELL CORNER  the VDD sweep; the glitch test (figures for `make lib`)
   liberty piece CORNER CELL | liberty constraints CORNER setup|hold | liberty assemble CORNER
   block                                          the routed block and its report
 Reading the verdicts:
@@ -62,6 +63,12 @@ def cell_verdicts(cell: str) -> list[StepResult]:
             out += build.read_results(path)
         except artifacts.ArtifactError as e:
             out.append(StepResult(path.stem, False, str(e)))
+    from . import glitch, vddmin           # the figures' steps: their results against figures.json
+    if sim.has_logic(cell):
+        out += [vddmin.step_vddmin(cell, k) for k in vddmin.CORNERS]
+    if glitch.applies(cell):
+        for k in glitch.CORNERS:
+            out += glitch.steps_glitch(cell, k)
     return out
 
 
@@ -110,6 +117,10 @@ def makevars() -> str:
     lines.append(f"DRIVER := {sim.DRIVER}")
     from . import liberty
     lines.append(f"LIB_CORNERS := {' '.join(liberty.CORNERS)}")
+    from . import glitch, vddmin
+    lines.append(f"VDDMIN_CORNERS := {' '.join(vddmin.CORNERS)}")
+    lines.append(f"GLITCH_CELLS := {' '.join(c for c in names if glitch.applies(c))}")
+    lines.append(f"GLITCH_CORNERS := {' '.join(glitch.CORNERS)}")
     return "\n".join(lines) + "\n"
 
 
@@ -125,6 +136,9 @@ def main(argv=None) -> int:
         p.add_argument("corner", choices=sim.CORNERS)
     d = sub.add_parser("drc", help="the library's DRC layout (drc layout) or one deck's report (drc deck DECK)")
     d.add_argument("args", nargs="+")
+    for name, what in (("vddmin", "the VDD sweep (vddmin sweep CELL CORNER)"), ("glitch", "the glitch test (glitch CELL CORNER)")):
+        x = sub.add_parser(name, help=what)
+        x.add_argument("args", nargs="+")
     li = sub.add_parser("liberty", help="one Liberty piece, a constraint session, or a corner's assembly")
     li.add_argument("args", nargs="+")
     sub.add_parser("block", help="the OpenROAD-routed block and its sign-off, written to build/block/report.json")
@@ -143,7 +157,7 @@ def main(argv=None) -> int:
         print(f"probefabric: error: {e}", file=sys.stderr)
         return 2
     finally:
-        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd in ("block", "drc", "liberty"):
+        if a.cmd in build.STEPS or a.cmd in build.CORNER_STEPS or a.cmd in ("block", "drc", "liberty", "vddmin", "glitch"):
             cost.append(cost.RULES, " ".join(sys.argv[1:] if argv is None else argv), *meter.read(),
                         "ok" if rc == 0 else f"exit {rc}")
 
@@ -161,9 +175,9 @@ def _run(a) -> int:
     if a.cmd == "drc":
         from . import drc
         return drc.main(a.args)
-    if a.cmd == "liberty":
-        from . import liberty
-        return liberty.main(a.args)
+    if a.cmd in ("liberty", "vddmin", "glitch"):
+        import importlib
+        return importlib.import_module(f"probefabric.{a.cmd}").main(a.args)
     if a.cmd == "block":
         from . import flow
         flow.save_report(flow.run_block())

@@ -359,13 +359,9 @@ def _has_stated(cell: str) -> bool:
 
 
 def main(argv: list[str]) -> int:
-    """python -m probefabric.glitch CELL CORNER"""
+    """python -m probefabric glitch CELL CORNER"""
     if len(argv) != 2 or argv[1] not in CORNERS:
-        print(f"usage: python -m probefabric.glitch CELL {{{','.join(CORNERS)}}}", file=sys.stderr)
+        print(f"usage: python -m probefabric glitch CELL {{{','.join(CORNERS)}}}", file=sys.stderr)
         return 2
     print(f"wrote {build(argv[0], argv[1])}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

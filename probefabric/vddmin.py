@@ -289,13 +289,9 @@ def step_vddmin(cell: str, corner: str) -> StepResult:
 
 
 def main(argv: list[str]) -> int:
-    """python -m probefabric.vddmin sweep CELL CORNER"""
+    """python -m probefabric vddmin sweep CELL CORNER"""
     if len(argv) == 3 and argv[0] == "sweep" and argv[2] in CORNERS:
         print(f"wrote {build_sweep(argv[1], argv[2])}")
         return 0
-    print(f"usage: python -m probefabric.vddmin sweep CELL {{{','.join(CORNERS)}}}", file=sys.stderr)
+    print(f"usage: python -m probefabric vddmin sweep CELL {{{','.join(CORNERS)}}}", file=sys.stderr)
     return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -32,7 +32,8 @@ The Makefile is the library's build graph ([docs/build.md](docs/build.md) draws 
 | path | what is there |
 |---|---|
 | `cells/<cell>/` | the cell's sources: `<cell>.stick`, `schematic.py` (hdl21), the Verilog model `<cell>.v`, the committed `<cell>.lef`, and the generated `datasheet.md` |
-| `probefabric/` | the generators and sign-off drivers. `template.py` holds every figure of the template; the other modules are `stick`, `geometry` (GDS and .mag), `magic`, `klayout_drc`, `gds_edit`, `lvs`, `spice`, `sim`, `glitch`, `vddmin`, `liberty`, `verilog`, `lef`, `xor`, `flow` and `docs` |
+| `probefabric/` | the generators and sign-off drivers. `template.py` holds every figure of the template; `artifacts.py` names every build artifact, `build.py` holds the per-cell build steps and `__main__.py` the command line the Makefile calls; the other modules are `stick`, `geometry` (GDS and .mag), `magic`, `klayout_drc`, `drc` (the library's DRC layout and reports), `gds_edit`, `lvs`, `spice`, `sim`, `glitch`, `vddmin`, `liberty`, `verilog`, `lef`, `xor`, `flow`, `cost` and `docs` |
+| `build/` | every generated file, never committed: `build/cells/<cell>/` (layout, extractions, netlists, verdicts), `build/drc/`, `build/lib/`, `build/block/`, `build/cost/`, and each step's run folder under `build/run/` |
 | `lib/` | the committed Liberty files (`probefabric__tt_025C_1v80.lib`, `probefabric__tt_025C_0v50.lib`) |
 | `lef/probefabric_tech.lef` | our SITE. The layers come from the platform's technology LEF |
 | `flow/` | the routed block: its Verilog, its timing spec `flow/block/spec.toml` (the SDC is written from it at run time; see [docs/block.md](docs/block.md)), and our OpenROAD platform patches. The platform itself is copied from sky130hd into `build/` at run time |

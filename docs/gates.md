@@ -8,6 +8,11 @@ in the code named in the second column; this page names them and does not restat
 
 | gate | limit (where it lives) | just past: must fail | just inside: must pass | tests |
 |---|---|---|---|---|
+| Build artifacts, as read | `artifacts.require` / `read_json` / `build.read_results` / `build.read_function` / `flow.load_report`: the file there, not empty, JSON, with its keys and a list of {step, ok, figure} | each of the function, LVS, XOR verdicts and the block's report missing, empty, garbled (cut, a brace added), a key renamed; a verdict that says FAIL | the built file | `test_sim.py::test_a_damaged_function_artifact_fails`, `test_lvs.py::test_a_damaged_lvs_artifact_fails`, `test_xor.py::test_a_damaged_xor_artifact_fails`, `test_block.py::test_a_damaged_block_report_fails` |
+| The build graph | each rule's prerequisites in make's own database (`make -p`); `make -q` after a build | a stick file of one cell reaching another cell's artifact (only the driver's extraction reaches the others' function verdicts); a stage out of date | the graph as written; the stage just built | `test_build.py` |
+| A build step's write | `artifacts.atomic_write`: a temporary name, then a rename | a writer interrupted half-way: no file, no temporary left | | `test_build.py::test_an_interrupted_write_leaves_nothing` |
+| A step that cannot run | `kit.check_kit`, `cells.folder` | the kit named nokit; an unknown cell: exit 2 naming the file or cell, the artifact untouched | | `test_build.py`, `test_nokit.py` |
+| Cost table | `cost.read`: four tab-separated fields a line | a line with a field that is not a number, a line short of a field, an empty line | | `test_build.py::test_a_cost_line_that_does_not_parse_is_named` |
 | Liberty, committed vs regenerated | `liberty.REL_TOL` (1 %), or `liberty.ABS_TOL_PS` (0.5 ps) for time figures | every table kind (cell_rise, cell_fall, rise/fall_transition, rise/fall_power) and every scalar kind (capacitance, rise/fall_capacitance, cell_leakage_power, leakage per state) x1.012 and x0.988, at both corners; the smallest delay and transition +-0.6 ps; a changed timing_sense, timing_type or function; the regenerated file (build/lib, from make) missing, empty, cut in half, not Liberty: an error naming it; short of inv_1: each of inv_1's figures named | x1.008 and x0.992; +-0.4 ps; the regenerated file as built | `test_liberty.py::test_compare_*`, `test_liberty.py::test_regenerated_figures_equal_committed`, `test_liberty.py::test_a_damaged_regenerated_library_fails_the_compare` |
 | Liberty assembly from its pieces | every piece present and whole, of its corner and its cell (or constraint session), on the library's grid, with cell.toml's arcs and every figure (`liberty.read_piece`, `liberty.read_constraints`) | a piece missing, empty, cut short, of the other corner, a grid point short, an arc's sense changed, a flip-flop's without arcs or written as combinational, without leakage; the setup session missing; the hold session of the other corner, a figure short, a pulse width short: an error naming the piece, nothing written | the pieces as built assemble into the regenerated file, byte for byte | `test_liberty.py::test_a_damaged_piece_fails_the_assembly_naming_it`, `test_liberty.py::test_the_pieces_assemble_into_the_regenerated_library` |
 | Off-grid re-simulation | `liberty.RESIM_REL` (5 %) or `liberty.RESIM_ABS_PS` (2 ps), whichever is larger | +-6 % on the 0.5 V tables; +-2.4 ps on the 1.8 V smallest grid cell | +-4 %; +-1.6 ps | `test_liberty.py::test_resimulation_*` |

@@ -188,13 +188,13 @@ def datasheet_md(cell: str) -> str:
     return "\n".join(out) + "\n"
 
 
-PAPER = "../shared/seeds/000_0ecf09690a80fb53.txt"
+PAPER = "An efficient Sense amplifier based Flip-Flop design"
 
 
 def paper_row(cell: str) -> str:
     """The cell's row of the paper's Table 2 (cell.toml [paper] table2), as the datasheet quotes it."""
     row = _cell_toml(cell).get("paper", {}).get("table2")
-    return f"; {PAPER}, Table 2 (a different process: context only): {row}" if row else ""
+    return f"; \"{PAPER}\", Table 2 (a different process: context only): {row}" if row else ""
 
 
 def flip_flop_section(cell: str, libs: dict, kit_name: str | None) -> list[str]:

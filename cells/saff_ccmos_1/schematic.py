@@ -1,6 +1,6 @@
 """saff_ccmos_1: the sense-amplifier flip-flop with a glitch-free clocked-CMOS output latch.
 
-../shared/seeds/000_0ecf09690a80fb53.txt, section III.C, second approach (Fig. 13): the
+"An efficient Sense amplifier based Flip-Flop design", section III.C, second approach (Fig. 13): the
 sense stage of saff_nand_1 (the same hdl21 module, `sense_stage`, taken from
 cells/saff_nand_1/schematic.py) drives a latch of 16 transistors, `ccmos_latch`.  The
 paper gives no netlist; how each of our devices maps to its words ("a cross coupled

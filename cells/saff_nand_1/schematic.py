@@ -1,6 +1,6 @@
 """saff_nand_1: the conventional sense-amplifier flip-flop with a NAND SR latch.
 
-../shared/seeds/000_0ecf09690a80fb53.txt, section III.A (Fig. 4): a precharged sense
+"An efficient Sense amplifier based Flip-Flop design", section III.A (Fig. 4): a precharged sense
 stage turns the rising clock edge into a low-going pulse on SET (D=1) or RESET (D=0);
 a latch of two cross-coupled NAND2 holds the result as Q and QB.
 

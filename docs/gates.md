@@ -55,4 +55,4 @@ in the code named in the second column; this page names them and does not restat
 | Buyer's table of our flops and dfxtp_1, re-measured by the independent bench | `tests/bench_fftable.py` tolerances (delays 0.5 %, power and energy 1 %, PDP 1.5 %, independence moves 0.5 % of each delay, 1.8 V setup and hold `SH_TOL_PER_PERIOD` x T = 1.0 ps; works, bits and activity exact) | each stated figure x1.02 of its tolerance off, either side; x2, x1/2; rise/fall, Q/QB, patterns and load pairs swapped; setup and hold swapped, D rising and falling swapped, the smaller of a pair stated for both; works flipped, a bit wrong or judged off by one | x0.98 of its tolerance off, either side | `test_fftable_bench.py` |
 | Documents on top | no module of probefabric but docs and `__main__` imports probefabric.docs (read with ast, local imports too) | each form of the import planted in a source, and in a copy of fftable.py inside a function; a garbled source; a missing module file | the modules as written; look-alike imports (`docsx`, `..docs`, `template.STATED`) | `test_docs.py::test_no_module_below_docs_imports_it`, `test_docs_imports_*`, `test_a_missing_or_planted_module_fails` |
 | Clock-tree leaf size | `flow.cts_leaf_fanout`: the largest register clock pin times the leaf count within max_capacitance, at most max_fanout | max_capacitance set to 2.98 saff_ccmos_1 clock pins: 2, not 3 | 3.02 pins: 3; a large max_capacitance: max_fanout | `test_block.py::test_cts_leaf_fanout_*` |
-| Stick format | the reader and generator (`stick.py`, `geometry.py`) | one malformed file per cause, including each construct of issue #6 (met1/met2 straps that land on nothing, a supply in met1, a strap on the cell edge, an unknown pad, a run of four gate contacts) | the library's own sticks | `test_stick.py` |
+| Stick format | the reader and generator (`stick.py`, `geometry.py`) | one malformed file per cause, including each construct the flip-flops' layouts brought (met1/met2 straps that land on nothing, a supply in met1, a strap on the cell edge, an unknown pad, a run of four gate contacts) | the library's own sticks | `test_stick.py` |

@@ -18,8 +18,9 @@ CELL    ?= inv_1
 # One thread per ngspice run: every deck also says `set num_threads=1` (probefabric/spice.py),
 # because this ngspice build runs its models on two threads without it.
 export OMP_NUM_THREADS := 1
-# `make` uses every core it may: independent rules side by side, each rule's output together
-MAKEFLAGS += -j$(NPROC) --output-sync=target
+# `make` uses every core it may: independent rules side by side.  (No --output-sync: it
+# would hold `make test`'s whole report back until its last stage ends.)
+MAKEFLAGS += -j$(NPROC)
 
 .SUFFIXES:
 .DELETE_ON_ERROR:

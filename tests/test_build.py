@@ -63,12 +63,14 @@ def test_the_stage_just_built_is_up_to_date():
 def test_a_stick_file_rebuilds_its_cell_and_the_library_only(graph, cell):
     """The artifacts a change to cells/<cell>/<cell>.stick reaches: that cell's, and the
     library's (DRC, Liberty, block, sign-off); the driver's extraction reaches every
-    function verdict too, because its edges drive every cell's inputs."""
+    simulation that drives a cell's inputs through it too (the function verdicts, the VDD
+    sweeps and the glitch tests)."""
     reached = {t for t in _dependents(graph, f"cells/{cell}/{cell}.stick") if t.startswith("build/")}
     assert f"build/cells/{cell}/{cell}_pex.spice" in reached and f"build/cells/{cell}/lvs.json" in reached
     others = {t for t in reached if t.startswith("build/cells/") and not t.startswith(f"build/cells/{cell}/")}
     if cell == sim.DRIVER:
-        assert others and all(re.fullmatch(r"build/cells/\w+/function_(tt|ss)\.json", t) for t in others), others
+        assert others and all(re.fullmatch(r"build/cells/\w+/(function|vddmin|glitch)_(tt|ss)\.json", t)
+                              for t in others), sorted(others)
     else:
         assert others == set(), f"a change to {cell}.stick rebuilds other cells' artifacts: {sorted(others)}"
     library = reached - {t for t in reached if t.startswith("build/cells/")}

@@ -22,7 +22,10 @@ cells/*/schematic.py       │        cells/<cell>/<cell>.v)    │             
                                                                                   the committed LEF and lib/)
 cells/<cell>/<cell>.stick + <cell>.lef ──lef──> <cell>.lef (regenerated), lef.json
 
-<cell>_pex.spice of every cell ──liberty──> build/lib/<corner>/<cell>.json ──> build/lib/probefabric__<corner>.lib
+<cell>_pex.spice (+ <DRIVER>_pex.spice) ──vddmin sweep──> vddmin_tt.json, vddmin_ss.json   (`make`, `make lib`)
+                                       ──glitch──> glitch_tt.json, glitch_ss.json (flip-flops)
+<cell>_pex.spice of every cell ──liberty piece──> build/lib/<corner>/<cell>.json ─┐
+<flip-flops>_pex.spice ──liberty constraints──> build/lib/<corner>/ff_setup.json, ff_hold.json ─┴─assemble──> build/lib/probefabric__<corner>.lib
 every verdict + the block's report ──signoff──> build/signoff.txt  (`make`: one line per step)
 ```
 
@@ -36,6 +39,12 @@ every verdict + the block's report ──signoff──> build/signoff.txt  (`mak
   every function verdict, because its extracted edges drive every cell's inputs.
   `tests/test_build.py` checks this on make's own database (`make -p`), and that a second
   `make` right after the first builds nothing (`make -q`).
+- The VDD sweeps and the glitch tests make the stated figures (`make lib` writes them into
+  figures.json from these results, simulating nothing again) and are part of `make`'s
+  sign-off; CI does not build them: independent benches (tests/bench_*.py) re-measure every
+  stated figure instead, so each figure is simulated once per CI run.  CI regenerates what
+  the specification asks to be regenerated and compared: the Liberty, the LEF, the Verilog
+  delays.
 - A step whose check finds a fault still writes its verdict (ok false, with the reason); a
   step whose tool cannot run writes nothing and exits non-zero, so the artifact is missing
   and every check that reads it fails (each test file has a case with its artifact missing,

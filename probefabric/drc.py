@@ -100,11 +100,28 @@ def plan(names: list[str], widths: dict[str, float], rows: int = ARRAY_ROWS
             "cells": sorted({a, b})}
     # the rows of single cells: even rows (not flipped), at least one empty row between two
     row += 2 if row % 2 == 0 else 3
-    for cell in names:
+    seq, rows_ = single_rows({f"row {cell}": cell for cell in names}, row, widths)
+    return placements + seq, {**regions, **rows_}
+
+
+def single_rows(rows: dict[str, str], row: int, widths: dict[str, float]
+                ) -> tuple[list[arrays.Placement], dict[str, dict]]:
+    """(placements, regions) of rows of one cell each ({region name: cell}), each cell
+    between two taps, from `row` (even) up, every other row: not flipped, and one empty
+    row height (2.38 um) between two rows.  No shape of the library's cells reaches more
+    than 0.24 um (the met1 rails) past its cell's outline, so the shapes of two such rows
+    are at least 1.9 um apart, more than the widest spacing any of the decks asks between
+    the layers the library draws (n-well to n-well, nwell.2a, 1.27 um): no rule reaches
+    from one row to the next, and an error box of one row cannot touch another row's box."""
+    if row % 2:
+        raise ValueError(f"rows of one cell start on an even row (not flipped), not row {row}")
+    placements: list[arrays.Placement] = []
+    regions: dict[str, dict] = {}
+    for region, cell in rows.items():
         seq = arrays.between_taps(cell, row, widths)
         placements += seq
-        end = seq[-1][1] + widths[tap]
-        regions[f"row {cell}"] = {
+        end = seq[-1][1] + widths[arrays.TAP]
+        regions[region] = {
             "bbox": [0.0, round(row * T.ROW_H, 3), round(end, 3), round((row + 1) * T.ROW_H, 3)], "cells": [cell]}
         row += 2
     return placements, regions
@@ -146,6 +163,22 @@ def write_layout(sources: dict[str, tuple[Path, Path]], out: Path | None = None,
     return artifacts.write_json(placements_path(out), {
         "top": TOP, "layout": sha(gds), "mag": sha(mag), "cells": names, "widths": widths,
         "pairs": sum(1 for r in regions if not r.startswith("row ")), "regions": regions})
+
+
+def write_rows(rows: dict[str, str], out: Path) -> Path:
+    """<out>/library.gds (its children drawn from their stick files) and its placements
+    file: each cell of `rows` ({region name: cell}) between two taps in a row of its own,
+    spaced as the library layout's rows of one cell (single_rows).  The base of a layout
+    of damaged copies: a test replaces one placement per row with a copy of its own
+    (gds_edit.replace_placement), edits it, and runs each deck once on the result."""
+    out = Path(out)
+    names = sorted({*rows.values(), arrays.TAP})
+    widths = {n: cells.layout(n).width for n in names}
+    placements, regions = single_rows(rows, 0, widths)
+    gds, mag = arrays.write(placements, TOP, out, gds=gds_path(out))
+    return artifacts.write_json(placements_path(out), {
+        "top": TOP, "layout": sha(gds), "mag": sha(mag), "cells": names, "widths": widths,
+        "pairs": 0, "regions": regions})
 
 
 def library_sources() -> dict[str, tuple[Path, Path]]:

@@ -63,3 +63,46 @@ def move_edge(src: Path, cell: str, layer: str, box: Rect, side: str, to: float,
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(dst))
     return Path(dst)
+
+
+def replace_placement(src: Path, top: str, cell: str, region: Rect, name: str, dst: Path,
+                      shapes_from: Path | None = None, count: int = 1, which: int = 0) -> Path:
+    """Write `dst`: `src` with one placement of `cell` in `top` replaced by a new cell
+    `name` holding a copy of `cell`'s shapes, or of the cell `cell` in the GDS
+    `shapes_from` (one drawn from a damaged stick file, say).  Then an edit of `name`'s
+    shapes (move_edge) is seen at that placement alone, while every other placement of
+    `cell` stays as drawn.
+
+    The placements of `cell` whose centre lies inside `region` (um, in `top`) must be
+    exactly `count`; the one replaced is the `which`-th of them from the left (Python
+    indexing).  Raises GdsEditError otherwise, or if `name` is taken or `cell` holds cells."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    t, orig = ly.cell(top), ly.cell(cell)
+    if t is None or orig is None:
+        raise GdsEditError(f"{src}: no cell '{top if t is None else cell}'")
+    if ly.cell(name) is not None:
+        raise GdsEditError(f"{src}: a cell '{name}' is there already")
+    x0, y0, x1, y1 = region
+    inside = [i for i in t.each_inst() if i.cell_index == orig.cell_index()
+              and x0 < i.dbbox().center().x < x1 and y0 < i.dbbox().center().y < y1]
+    if len(inside) != count:
+        raise GdsEditError(f"{src}: {len(inside)} placements of '{cell}' in {region} of '{top}', want {count}")
+    inside.sort(key=lambda i: i.dbbox().center().x)
+    if shapes_from is None:
+        source = orig
+    else:
+        other = db.Layout()
+        other.read(str(shapes_from))
+        source = other.cell(cell)
+        if source is None:
+            raise GdsEditError(f"{shapes_from}: no cell '{cell}'")
+    if not source.is_leaf():
+        raise GdsEditError(f"'{cell}' holds cells: only its own shapes would be copied")
+    copy = ly.create_cell(name)
+    copy.copy_shapes(source)           # layers of another layout are matched by layer/datatype
+    inside[which].cell_index = copy.cell_index()
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return Path(dst)

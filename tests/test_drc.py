@@ -2,17 +2,19 @@
 KLayout decks each run on it once; every error attributed to the row or pair it touches.
 
 The clean check reads the reports under build/drc/ (the make rules write them).  The
-damaged copies run on layouts of their own: a cut in a cell's stick file and each rule at
-its limit on a small tapped row, and one pair of a layout built as the library's with one
-shape pushed across its abutment."""
+damaged copies run on two layouts of their own, each deck once on each: rows of one inv_1
+between two taps (each rule at its limit, a cut in its stick file, each in a row of its
+own), and a layout built as the library's with two pairs, far apart, each with one shape
+pushed across its abutment."""
 import json
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
-from probefabric import arrays, artifacts, cells, drc, gds_edit, klayout_drc, magic, signoff, template as T
+from probefabric import arrays, artifacts, cells, drc, gds_edit, geometry, klayout_drc, magic, template as T
 from probefabric.artifacts import ArtifactError
 from probefabric.geometry import Rect
 
@@ -49,19 +51,23 @@ def test_layout_holds_every_cell(reports):
     assert pl["pairs"] == len(arrays.pairs(CELLS))
 
 
-def test_spacing_cut_is_caught(damaged, tmp_path):
-    # stretch the A strap to column 3: 0.06 um from the Y strap, below li.3's 0.17 um
-    damaged("inv_1", "  A 1 6 2 6\n", "  A 1 6 3 6\n")
-    m, k = signoff.drc_context("inv_1", tmp_path)
+def test_spacing_cut_is_caught(limits):
+    """The A strap of inv_1's stick file stretched to column 3 (CUT): 0.06 um from the Y
+    strap, below li.3's 0.17 um; its row of the limits layout."""
+    m, k = limits["li1.cut"]
     assert any("(li.3)" in rule for rule in m), f"Magic missed the li1 spacing cut: {m}"
     assert "li.3" in k, f"KLayout missed the li1 spacing cut: {k}"
 
 
-# --- one pair of the library layout damaged --------------------------------------------
-# A shape of one cell of one pair is pushed across the abutment, one manufacturing-grid
-# step past a spacing rule with its neighbour.  The damaged cell is a copy placed there
-# alone, so every other placement of the cell is as drawn: the pair must be the only
-# region with an error, in Magic and in KLayout, and the error must be that rule.
+# --- two pairs of the library layout damaged ---------------------------------------------
+# A shape of one cell of a pair is pushed across the abutment, one manufacturing-grid step
+# past a spacing rule with its neighbour.  The damaged cell is a copy placed there alone,
+# so every other placement of the cell is as drawn.  Both plants are made in one copy of
+# the layout, in pairs far apart (PLANT_GAP): each plant's pair must be the only region
+# near it with an error, in Magic and in KLayout, and the error must be that rule.
+PLANT_GAP = T.ROW_H       # as between two rows of one cell (drc.single_rows): no rule reaches that far
+
+
 @dataclass(frozen=True)
 class Plant:
     name: str
@@ -91,56 +97,44 @@ PLANTS = [
 ]
 
 
-def _plant(src, dst, region_box, p: Plant):
-    """dst: src with the one `p.cell` placed inside region_box replaced by a damaged copy."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(src))
-    top, orig = ly.cell(drc.TOP), ly.cell(p.cell)
-    x0, y0, x1, y1 = region_box
-    inside = [i for i in top.each_inst() if i.cell_index == orig.cell_index()
-              and x0 < i.dbbox().center().x < x1 and y0 < i.dbbox().center().y < y1]
-    assert len(inside) == (p.a, p.b).count(p.cell), f"{len(inside)} {p.cell} in {region_box}"
-    inside.sort(key=lambda i: i.dbbox().center().x)
-    copy = ly.create_cell(f"{p.cell}_planted")
-    copy.copy_shapes(orig)
-    inside[0 if p.cell == p.a else -1].cell_index = copy.cell_index()
-    ly.write(str(dst))
-    return gds_edit.move_edge(dst, copy.name, p.layer, p.box, p.side, p.to, dst)
+def _gap(a, b) -> float:
+    """How far apart two boxes are (0 if they touch or overlap), in x or in y."""
+    return max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3], 0.0)
 
 
 @pytest.fixture(scope="module")
-def planted(tmp_path_factory):
-    """{plant: (region, Reports)}: each plant in its own copy of a layout built as the
-    library's (from the cells' build artifacts), each deck once on each copy."""
-    base = tmp_path_factory.mktemp("planted")
-    drc.write_layout(drc.library_sources(), base)
-    regions = artifacts.read_json(drc.placements_path(base))["regions"]
-    jobs, found = {}, {}
+def planted(tmp_path_factory) -> tuple[dict[str, str], drc.Reports]:
+    """({plant: its region}, Reports): every plant in one copy of a layout built as the
+    library's (from the cells' build artifacts), each deck once on it."""
+    out = tmp_path_factory.mktemp("planted")
+    drc.write_layout(drc.library_sources(), out)
+    regions = artifacts.read_json(drc.placements_path(out))["regions"]
+    gds = Path(shutil.copy(drc.gds_path(out), out / "planted.gds"))
+    where = {}
     for p in PLANTS:
         name = [r for r in regions if r in {drc.region_name(p.a, p.b, p.ma, p.mb, row) for row in range(len(regions))}]
         assert len(name) == 1, f"{p}: {name}"
-        out = base / p.name
-        out.mkdir()
-        shutil.copy(drc.placements_path(base), drc.placements_path(out))
-        shutil.copy(drc.gds_path(base), drc.gds_path(out))
-        gds = _plant(drc.gds_path(base), out / "planted.gds", regions[name[0]]["bbox"], p)
-        found[p.name] = (name[0], out, gds)
+        where[p.name] = name[0]
+        copy = f"{p.cell}_planted_{p.name.replace('.', '_')}"
+        gds_edit.replace_placement(gds, drc.TOP, p.cell, regions[name[0]]["bbox"], copy, gds,
+                                   count=(p.a, p.b).count(p.cell), which=0 if p.cell == p.a else -1)
+        gds_edit.move_edge(gds, copy, p.layer, p.box, p.side, p.to, gds)
+    for a in where.values():
+        for b in where.values():
+            assert a == b or _gap(regions[a]["bbox"], regions[b]["bbox"]) >= PLANT_GAP, \
+                f"plants in {a} and {b} are closer than {PLANT_GAP} um"
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for p in PLANTS:
-            _, out, gds = found[p.name]
-            for deck in drc.DECKS:
-                jobs[p.name, deck] = pool.submit(drc.run_deck, deck, out, gds, out / "run" / deck, 1)
-        for j in jobs.values():
+        for j in [pool.submit(drc.run_deck, deck, out, gds, out / "run" / deck, 1) for deck in drc.DECKS]:
             j.result()
-    return {p.name: (found[p.name][0], drc.load(found[p.name][1], layout=drc.sha(found[p.name][2])))
-            for p in PLANTS}
+    return where, drc.load(out, layout=drc.sha(gds))
 
 
 @pytest.mark.parametrize("p", PLANTS, ids=lambda p: p.name)
 def test_one_damaged_pair_fails_alone(p, planted):
-    region, rep = planted[p.name]
-    dirty = rep.dirty()
+    where, rep = planted
+    region = where[p.name]
+    others = set(where.values()) - {region}          # the other plants' pairs, judged by their own case
+    dirty = {d: r - others for d, r in rep.dirty().items()}
     assert dirty["magic"] == {region}, f"Magic: errors in {sorted(dirty['magic'])}, want only {region}"
     assert dirty["klayout_mr"] | dirty["klayout_feol"] == {region}, \
         f"KLayout: errors in {sorted(dirty['klayout_mr'] | dirty['klayout_feol'])}, want only {region}"
@@ -148,9 +142,9 @@ def test_one_damaged_pair_fails_alone(p, planted):
     k = set(rep.decks["klayout_mr"]["regions"][region]) | set(rep.decks["klayout_feol"]["regions"][region])
     assert k == {p.klayout}, f"KLayout on {region}: {k}"
     assert rep.unattributed() == {}
-    # the cells of the pair fail, the others pass
+    # the cells of the pair fail, the others pass (leaving the other plants' pairs aside)
     for cell in CELLS:
-        bad = {d: r for d, r in rep.errors(cell).items() if r}
+        bad = {d: set(r) - others for d, r in rep.errors(cell).items() if set(r) - others}
         assert bool(bad) == (cell in region.split(" ")[0].split("|")), f"{cell}: {bad}"
 
 
@@ -243,13 +237,17 @@ def test_an_unattributed_error_fails_the_check(tmp_path):
 
 
 # --- both decks at their limits ----------------------------------------------------------
-# One inv_1 rectangle in the tapped row is moved so that exactly one rule is broken by
+# One inv_1 rectangle in a tapped row is moved so that exactly one rule is broken by
 # exactly one manufacturing-grid step; the same edit to exactly the rule passes, and so
-# does the unedited row.  inv_1 is placed once, so its own shapes are edited (in its
-# coordinates, um).  Rule figures are the template's; Magic names a rule at the end of
-# its message ("... (li.3)"), the KLayout deck (sky130A_mr.drc) as its category.
+# does the unedited row.  Every edit is a row of one layout (drc.write_rows: one empty row
+# between two, farther than any rule reaches), each row's inv_1 a copy placed there alone
+# whose own shapes are edited (in its coordinates, um); each deck runs once on the layout
+# and its errors are attributed to the rows they touch.  Rule figures are the template's;
+# Magic names a rule at the end of its message ("... (li.3)"), the KLayout decks as their
+# category.
 CELL = "inv_1"
-TOP = f"row_{CELL}"
+# the cut: the A strap stretched to column 3 of inv_1's stick file
+CUT = ("  A 1 6 2 6\n", "  A 1 6 3 6\n")
 # the right-hand tap_1 starts at inv_1's right edge; its p-tap and n-tap share a left edge
 RIGHT_TAP_X = cells.layout(CELL).width + min(r[0] for r in cells.layout(arrays.TAP).shapes["tap"])
 
@@ -313,28 +311,65 @@ def _at_run(lim: Limit) -> str:
     return "unedited" if lim.at == lim.drawn else f"{lim.name}.at"
 
 
-@pytest.fixture(scope="module")
-def limits(tmp_path_factory) -> dict[str, tuple[dict[str, int], dict[str, int]]]:
-    """{run: (Magic errors, KLayout errors)} for the unedited row and each edit, the deck
-    jobs run concurrently (each in its own folder)."""
-    out = tmp_path_factory.mktemp("limits")
-    gds, _ = arrays.write(arrays.between_taps(CELL), TOP, out / "unedited")
-    inputs = {"unedited": gds}
+def _runs() -> list[str]:
+    """Every row of the limits layout: the unedited one, each edit, and the cut."""
+    runs = ["unedited"]
     for lim in LIMITS:
-        edits = {f"{lim.name}.past": lim.past}
-        if _at_run(lim) != "unedited":
-            edits[_at_run(lim)] = lim.at
-        for run, to in edits.items():
-            inputs[run] = gds_edit.move_edge(gds, CELL, lim.layer, lim.box, lim.side, to, out / run / f"{TOP}.gds")
+        runs += [f"{lim.name}.past"] + ([_at_run(lim)] if _at_run(lim) != "unedited" else [])
+    return runs + ["li1.cut"]
+
+
+@pytest.fixture(scope="module")
+def limits_layout(tmp_path_factory) -> drc.Reports:
+    """Each deck's report on the limits layout: a row per run (region "row <run>"), each
+    deck once, the jobs side by side (each in its own folder)."""
+    out = tmp_path_factory.mktemp("limits")
+    runs = _runs()
+    drc.write_rows({f"row {run}": CELL for run in runs}, out)
+    regions = artifacts.read_json(drc.placements_path(out))["regions"]
+    gds = Path(shutil.copy(drc.gds_path(out), out / "edited.gds"))
+    text = cells.stick_path(CELL).read_text()
+    assert text.count(CUT[0]) == 1, f"the cut '{CUT[0]}' does not apply to {CELL}.stick"
+    (out / "cut").mkdir()
+    (out / "cut" / f"{CELL}.stick").write_text(text.replace(*CUT))
+    cut = out / "cut" / f"{CELL}.gds"
+    geometry.write_gds(cells.layout(CELL, out / "cut" / f"{CELL}.stick"), cut)
+    edits = {f"{lim.name}.{k}": (lim, to) for lim in LIMITS for k, to in (("past", lim.past), ("at", lim.at))}
+    for i, run in enumerate(runs):
+        if run == "unedited":
+            continue
+        copy = f"{CELL}_{i}"
+        gds_edit.replace_placement(gds, drc.TOP, CELL, regions[f"row {run}"]["bbox"], copy, gds,
+                                   shapes_from=cut if run == "li1.cut" else None)
+        if run in edits:
+            lim, to = edits[run]
+            gds_edit.move_edge(gds, copy, lim.layer, lim.box, lim.side, to, gds)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {run: (pool.submit(magic.drc, g, TOP, out / run / "magic"),
-                      pool.submit(klayout_drc.run, g, TOP, out / run / "klayout"))
-                for run, g in inputs.items()}
-        return {run: (m.result(), k.result()) for run, (m, k) in jobs.items()}
+        for j in [pool.submit(drc.run_deck, deck, out, gds, out / "run" / deck, 1) for deck in drc.DECKS]:
+            j.result()
+    return drc.load(out, layout=drc.sha(gds))
+
+
+@pytest.fixture(scope="module")
+def limits(limits_layout) -> dict[str, tuple[dict[str, int], dict[str, int]]]:
+    """{run: (Magic errors, KLayout errors, both decks)} of each row of the limits layout."""
+    regions = {d: rep["regions"] for d, rep in limits_layout.decks.items()}
+    out = {}
+    for run in _runs():
+        k: dict[str, int] = {}
+        for d in ("klayout_mr", "klayout_feol"):
+            for rule, n in regions[d][f"row {run}"].items():
+                k[rule] = k.get(rule, 0) + n
+        out[run] = (regions["magic"][f"row {run}"], k)
+    return out
+
+
+def test_limits_layout_has_no_error_outside_its_rows(limits_layout):
+    assert limits_layout.unattributed() == {}, f"errors outside every row: {limits_layout.unattributed()}"
 
 
 def test_unedited_row_is_clean(limits):
-    assert limits["unedited"] == ({}, {}), f"unedited {TOP}: {limits['unedited']}"
+    assert limits["unedited"] == ({}, {}), f"unedited row of {CELL}: {limits['unedited']}"
 
 
 @pytest.mark.parametrize("lim", LIMITS, ids=lambda lim: lim.name)

@@ -385,6 +385,37 @@ def test_at_the_rule_passes(lim, limits):
     assert limits[_at_run(lim)] == ({}, {}), f"{lim.layer} {lim.box} {lim.side} at {lim.at}: {limits[_at_run(lim)]}"
 
 
+@pytest.fixture(scope="module")
+def two_rows(tmp_path_factory) -> tuple[Path, dict[str, dict]]:
+    out = tmp_path_factory.mktemp("two_rows")
+    drc.write_rows({"row a": CELL, "row b": CELL}, out)
+    return drc.gds_path(out), artifacts.read_json(drc.placements_path(out))["regions"]
+
+
+def test_write_rows_spaces_its_rows(two_rows):
+    _, regions = two_rows
+    assert _gap(regions["row a"]["bbox"], regions["row b"]["bbox"]) == T.ROW_H
+
+
+@pytest.mark.parametrize("case", ["no placement", "two asked", "name taken", "cell not in shapes_from"])
+def test_replace_placement_refuses_(case, two_rows, tmp_path):
+    """A copy that would stand nowhere, or stand in for the wrong placement, is an error:
+    its edit would be seen in no row or another one."""
+    gds, regions = two_rows
+    a = regions["row a"]["bbox"]
+    args = {"no placement": dict(region=(a[0], a[1] + 100, a[2], a[3] + 100)),
+            "two asked": dict(count=2),
+            "name taken": dict(name=arrays.TAP),
+            "cell not in shapes_from": dict(shapes_from=gds.parent / "gds" / f"{arrays.TAP}.gds")}[case]
+    kw = dict(region=a, name=f"{CELL}_copy") | args
+    with pytest.raises(gds_edit.GdsEditError):
+        gds_edit.replace_placement(gds, drc.TOP, CELL, kw.pop("region"), kw.pop("name"), tmp_path / "x.gds", **kw)
+    # the same call as asked for is accepted, and the copy stands in the row
+    out = gds_edit.replace_placement(gds, drc.TOP, CELL, a, f"{CELL}_copy", tmp_path / "ok.gds")
+    assert gds_edit.move_edge(out, f"{CELL}_copy", LIMITS[0].layer, LIMITS[0].box, LIMITS[0].side,
+                              LIMITS[0].past, tmp_path / "edited.gds").exists()
+
+
 @pytest.mark.parametrize("line", [*klayout_drc.LYDRC_SWITCHES, klayout_drc.LYDRC_THREADS])
 def test_feol_deck_without_a_line_it_sets_fails(line, tmp_path, monkeypatch):
     """The FEOL copy of sky130A.lydrc sets its switches and thread count by replacing the

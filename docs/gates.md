@@ -41,8 +41,9 @@ in the code named in the second column; this page names them and does not restat
 | Block constraints vs spec | equality, through OpenSTA's read-back | every number of the spec changed by 1 %; a name, the Liberty/RC pair, an extra constraint | the spec as written | `test_block.py` |
 | LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); two signal pins (A and Y, A and X) swapped; gate and drain swapped; a pin of a device-less cell dropped | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
 | LEF | byte equality; pin rect on its net's shape | one coordinate +-0.005 um; a CRLF copy; a pin rect moved 0.005 um off its li1 | an equal copy; a rect moved 0.005 um along its li1 | `test_lef.py` |
-| DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a, in inv_1 between two taps: each flagged by Magic and by KLayout under that rule and no other | the same shape exactly at the rule; the unedited row | `test_drc.py::test_one_step_past_the_rule_is_flagged`, `test_at_the_rule_passes` |
-| DRC of the library, per cell | no error in any deck in the cell's row or in any pair it is in, and none outside every region (`probefabric.drc`: one layout, each deck once, each error given to every region whose box it touches) | in a layout built as the library's, one li1 shape of one pair pushed across its abutment to 0.005 um past li.3 (inv_1 beside buf_2 as drawn; inv_1 mirrored beside inv_1): that pair alone fails, in Magic and in KLayout, under li.3 alone, and so do its cells alone | every other region of the same layout; the library as built | `test_drc.py::test_one_damaged_pair_fails_alone`, `test_drc_clean` |
+| DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a, in inv_1 between two taps: each flagged by Magic and by KLayout under that rule and no other; inv_1's stick file with its A strap 0.06 um from its Y strap: li.3 in both | the same shape exactly at the rule; the unedited row | `test_drc.py::test_one_step_past_the_rule_is_flagged`, `test_at_the_rule_passes`, `test_unedited_row_is_clean`, `test_spacing_cut_is_caught`, `test_limits_layout_has_no_error_outside_its_rows` |
+| DRC limit cases, one layout | every edit (and the unedited row, and the cut) a row of its own of one layout (`drc.write_rows`, `gds_edit.replace_placement`), rows one row height (2.38 um) apart: shapes of two rows at least 1.9 um apart, beyond the widest spacing rule between the layers the library draws (nwell.2a, 1.27 um); each deck once, errors given to rows by `drc.attribute` | an error outside every row fails; a placement region holding no copy, or two where one is asked, is refused | each row's errors in its row alone, none unattributed | `test_drc.py::test_limits_layout_has_no_error_outside_its_rows`, `test_replace_placement_refuses_*` |
+| DRC of the library, per cell | no error in any deck in the cell's row or in any pair it is in, and none outside every region (`probefabric.drc`: one layout, each deck once, each error given to every region whose box it touches) | in a layout built as the library's, one li1 shape of one pair pushed across its abutment to 0.005 um past li.3 (inv_1 beside buf_2 as drawn; inv_1 mirrored beside inv_1), both plants in one copy of the layout, their pairs at least one row height apart: each pair alone fails among the regions but the other plant's, in Magic and in KLayout, under li.3 alone, and so do its cells alone | every other region of the same layout; the library as built | `test_drc.py::test_one_damaged_pair_fails_alone`, `test_drc_clean` |
 | DRC error attribution | an error box touches a region's box, edges included | a box 0.005 um right of a row, or above it: unattributed, and that fails every cell | a box touching the row's edge; one across two regions counts in both | `test_drc.py::test_attribution_at_the_region_edges`, `test_an_unattributed_error_fails_the_check` |
 | DRC reports | each deck's report there, parsed, naming its deck and the layout of the placements file (the sha256 of the GDS on disk), listing every region | a report missing, empty, garbled, of another layout or deck, a region short, a count not an integer; the placements file missing, empty or garbled; the GDS rebuilt after the reports | a consistent set | `test_drc.py::test_a_damaged_report_fails`, `test_a_damaged_placements_file_fails`, `test_a_changed_layout_fails` |
 | FEOL copy of sky130A.lydrc | `klayout_drc.LYDRC_SWITCHES` and `LYDRC_THREADS`: each line it sets found exactly once in the kit's file | the kit's file without its FEOL, BEOL, OFFGRID or threads line: an error, not a deck run as it stands | the kit's file: its copy runs on the threads asked for | `test_drc.py::test_feol_deck_without_a_line_it_sets_fails` |

@@ -1,27 +1,16 @@
-"""Sign-off of a cell in context: its DRC verdict from the library's DRC reports, DRC of a
-damaged copy between two taps, and LVS of a layout (the cell's, or a damaged copy's)
-against an hdl21 netlist."""
+"""Sign-off of a cell in context: its DRC verdict from the library's DRC reports, and LVS
+of a layout (the cell's, or a damaged copy's) against an hdl21 netlist."""
 from __future__ import annotations
 
 from pathlib import Path
 
-from . import arrays, drc, klayout_drc, lvs, magic, schematic
-from .steps import StepResult, run_dir
+from . import drc, lvs, magic, schematic
+from .steps import StepResult
 
 
 def _fmt(errors: dict[str, int]) -> str:
     n = sum(errors.values())
     return "0 errors" if not n else f"{n} errors: " + ", ".join(f"{k} x{v}" for k, v in sorted(errors.items()))
-
-
-def drc_context(cell: str, out: Path | None = None) -> tuple[dict[str, int], dict[str, int]]:
-    """(Magic errors, KLayout errors) of `cell` drawn from its stick file between two taps,
-    in a small layout of its own: for a damaged copy of one cell.  The library's cells
-    are checked together in one layout (probefabric.drc)."""
-    out = out or run_dir("drc", "row", cell)
-    top = f"row_{cell}"
-    gds, mag = arrays.write(arrays.between_taps(cell), top, out)
-    return magic.drc(mag, top, out / "magic"), klayout_drc.run(gds, top, out / "klayout")
 
 
 def step_drc(cell: str) -> list[StepResult]:

@@ -7,15 +7,21 @@ no property errors, every pin matched, and the final line says so.
 The kit's setup file gives MOSFET W and L a 1 % tolerance; we run it through our own
 setup (setup_tcl) that caps every tolerance it sets at TOLERANCE, so a one-grid-step
 W or L error is a property error on every device we draw.
+
+compare_many runs many comparisons in one netgen process each after the other (compare is
+the batch of one); each is judged from its own report, JSON and netgen output, and one that
+netgen does not finish fails.
 """
 from __future__ import annotations
 
 import json
+import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import artifacts, kit
 
 # netgen compares a double property relatively: its report gives delta=0.673% for W 0.74
 # against 0.745, the difference over the mean.  A one-grid-step (0.005 um) error on a total
@@ -69,28 +75,157 @@ class LvsResult:
     schematic: Path
 
 
+@dataclass(frozen=True)
+class Comparison:
+    """One netgen comparison: the extraction against the schematic, in its own run folder
+    `cwd` (setup.tcl, lvs.txt and lvs.json, netgen.log)."""
+    layout: Path
+    layout_top: str
+    schematic: Path
+    schematic_top: str
+    cwd: Path
+
+
+# netgen prints through Tcl, one `puts` per printf, on an unbuffered stderr: reading an hdl21
+# netlist prints a warning for every token of its ad/as/pd/ps expressions, about 140 kB in
+# 10^5 one-byte writes for saff_ccmos_1.  Buffered channels (the log goes to a file, not a
+# pipe) halve the cost of a comparison; one process runs many comparisons, each after a
+# `reinitialize` so that it reads its netlists afresh, as a process of its own would.
+_BATCH_HEAD = """\
+# probefabric LVS batch, written by probefabric/lvs.py: one netgen comparison after another.
+fconfigure stdout -buffering full
+fconfigure stderr -buffering full
+proc probefabric_lvs {index cwd layout schematic setup report} {
+    reinitialize
+    cd $cwd
+    flush stderr
+    puts stdout "\\n@@probefabric-lvs-begin $index"
+    flush stdout
+    if {[catch {lvs $layout $schematic $setup $report -json} msg]} {
+        puts stdout "\\n@@probefabric-lvs-tcl-error $index: [string map {"\\n" " "} $msg]"
+    }
+    flush stderr
+    puts stdout "\\n@@probefabric-lvs-end $index"
+    flush stdout
+}
+"""
+_MARK = re.compile(r"^@@probefabric-lvs-(begin|end|tcl-error) (\d+)(?::|$)", re.M)
+
+
+def _tcl_word(text: str) -> str:
+    """`text` as one Tcl word (braced); a path Tcl cannot brace is refused, not mangled."""
+    if re.search(r"[{}\\\n]", text):
+        raise ValueError(f"netgen batch: cannot quote {text!r} for Tcl")
+    return "{" + text + "}"
+
+
+def _run_batch(cases: list[tuple[int, Comparison]], script: Path) -> tuple[dict[int, str], dict[int, str]]:
+    """Run `cases` (index, comparison) in one netgen process.  Returns each finished index's
+    netgen output, and the output of the one netgen began and did not finish (it stopped)."""
+    lines = [_BATCH_HEAD]
+    for i, c in cases:
+        lines.append("probefabric_lvs " + " ".join([str(i), _tcl_word(str(c.cwd)),
+                     "[list " + _tcl_word(str(c.layout)) + " " + _tcl_word(c.layout_top) + "]",
+                     "[list " + _tcl_word(str(c.schematic)) + " " + _tcl_word(c.schematic_top) + "]",
+                     _tcl_word(str(c.cwd / "setup.tcl")), _tcl_word(str(c.cwd / "lvs.txt"))]))
+    script.write_text("\n".join(lines) + "\n")
+    log = script.with_suffix(".log")
+    with log.open("w") as out:
+        res = subprocess.run([kit.tool("netgen"), "-batch", "source", str(script)], cwd=script.parent,
+                             stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    finished: dict[int, str] = {}
+    begun = None
+    for m in _MARK.finditer(text):
+        kind, i = m.group(1), int(m.group(2))
+        if kind == "begin":
+            begun = (i, m.end())
+        elif kind == "end" and begun and begun[0] == i:
+            finished[i] = text[begun[1]:m.start()]
+            begun = None
+    stopped = {begun[0]: text[begun[1]:] + f"\nnetgen exited with status {res.returncode} ({log})\n"} if begun else {}
+    return finished, stopped
+
+
+def compare_many(comparisons: list[Comparison], run: Path, workers: int | None = None) -> list[LvsResult]:
+    """Each comparison's verdict, in order.  The comparisons run in batches (netgen processes
+    side by side, `workers` of them, default artifacts.cores()), their scripts and logs in
+    `run`; a process that stops mid-batch fails the comparison it was running, and the ones
+    after it run again in a new process."""
+    run = Path(run).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    cases = []
+    for c in comparisons:
+        c = Comparison(Path(c.layout).resolve(), c.layout_top, Path(c.schematic).resolve(),
+                       c.schematic_top, Path(c.cwd).resolve())
+        c.cwd.mkdir(parents=True, exist_ok=True)
+        for stale in ("lvs.txt", "lvs.json", "netgen.log"):
+            (c.cwd / stale).unlink(missing_ok=True)
+        setup_tcl(c.cwd / "setup.tcl")
+        cases.append(c)
+    if len({c.cwd for c in cases}) != len(cases):
+        raise ValueError("netgen batch: two comparisons share a run folder")
+    workers = max(1, min(workers or artifacts.cores(), len(cases)))
+    logs: dict[int, str] = {}
+    stopped: dict[int, str] = {}
+
+    def chunk(k: int) -> None:
+        todo = list(range(k, len(cases), workers))
+        attempt = 0
+        while todo:
+            finished, partial = _run_batch([(i, cases[i]) for i in todo], run / f"batch{k}_{attempt}.tcl")
+            logs.update(finished)
+            unfinished = [j for j, i in enumerate(todo) if i not in finished]
+            if not unfinished:
+                break
+            # the first unfinished one is the one netgen was running when it stopped: it fails
+            first = todo[unfinished[0]]
+            stopped[first] = partial.get(first, f"netgen stopped before this comparison began ({run})\n")
+            todo, attempt = todo[unfinished[0] + 1:], attempt + 1
+
+    with ThreadPoolExecutor(workers) as pool:
+        list(pool.map(chunk, range(workers)))
+    return [_verdict(c, logs[i]) if i in logs else _stopped(c, stopped[i]) for i, c in enumerate(cases)]
+
+
 def compare(layout_spice: Path, layout_top: str, schem_spice: Path, schem_top: str, cwd: Path) -> LvsResult:
+    """One comparison (a batch of one)."""
     cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    layout_spice, schem_spice = Path(layout_spice).resolve(), Path(schem_spice).resolve()
-    report = cwd / "lvs.txt"
-    setup = setup_tcl(cwd / "setup.tcl")
+    return compare_many([Comparison(layout_spice, layout_top, schem_spice, schem_top, cwd)], cwd, 1)[0]
+
+
+def _stopped(c: Comparison, log: str) -> LvsResult:
+    """A comparison netgen did not finish (it crashed or exited): a failure."""
+    nlog = c.cwd / "netgen.log"
+    nlog.write_text(log)
+    return LvsResult(False, f"netgen stopped during this comparison; see {nlog}", c.cwd / "lvs.txt",
+                     c.layout, c.schematic)
+
+
+def _verdict(c: Comparison, log: str) -> LvsResult:
+    """The verdict of one finished comparison from its report, its JSON and its netgen output."""
+    report = c.cwd / "lvs.txt"
+    nlog = c.cwd / "netgen.log"
+    nlog.write_text(log)
 
     def result(ok: bool, reason: str) -> LvsResult:
-        return LvsResult(ok, reason, report, layout_spice, schem_spice)
+        return LvsResult(ok, reason, report, c.layout, c.schematic)
 
-    res = subprocess.run([kit.tool("netgen"), "-batch", "lvs", f"{layout_spice} {layout_top}",
-                          f"{schem_spice} {schem_top}", str(setup), str(report), "-json"],
-                         cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = res.stdout + res.stderr
-    (cwd / "netgen.log").write_text(log)
+    if "@@probefabric-lvs-tcl-error" in log:
+        return result(False, f"netgen could not finish the comparison; see {nlog}")
     if "errors reading the setup file" in log:
-        return result(False, f"netgen setup file failed; see {cwd / 'netgen.log'}")
+        return result(False, f"netgen setup file failed; see {nlog}")
     jpath = report.with_suffix(".json")
     if not report.exists() or not jpath.exists():
-        return result(False, f"netgen wrote no report; see {cwd / 'netgen.log'}")
+        return result(False, f"netgen wrote no report; see {nlog}")
     text = report.read_text()
-    top = json.loads(jpath.read_text())[-1]
+    try:
+        top = json.loads(jpath.read_text())
+    except json.JSONDecodeError:
+        top = None
+    if not (isinstance(top, list) and top and isinstance(top[-1], dict)):
+        return result(False, f"netgen's JSON report is garbled: {jpath}")
+    top = top[-1]
     pins = top.get("pins") or [[], []]
     # A pin one side lacks shows as "(no matching pin)" in the report's pin table; for an
     # unconnected pin netgen still says "Cell pin lists are equivalent." and leaves it out

@@ -3,7 +3,8 @@
 Each cell's LVS verdict, its extraction and its hdl21 netlist are its build artifacts
 (build/cells/<cell>/: lvs.json, <cell>_lvs.spice, <cell>_schematic.spice, made once by
 `make`); the schematic cases edit only the hdl21 SPICE text and rerun netgen on the built
-extraction (about 0.05 s a run)."""
+extraction, each cell's cases in one batch (lvs.compare_many)."""
+import json
 import re
 from pathlib import Path
 
@@ -77,15 +78,9 @@ def test_transistor_count():
 
 
 # --- damaged schematics: one extraction, the hdl21 text edited ------------------------------
-
-def _lvs_text(signed_off, cell, text, tmp_path):
-    """LVS of the cell's extraction against schematic `text` (which must differ from hdl21's)."""
-    good = signed_off[cell].schematic.read_text()
-    assert text != good, f"the damage does not apply to {cell}'s schematic"
-    path = tmp_path / f"{cell}_damaged.spice"
-    path.write_text(text)
-    return lvs.compare(signed_off[cell].layout, cell, path, cell, tmp_path / "netgen")
-
+# Each cell's damaged schematics are compared in one batch (lvs.compare_many: netgen processes
+# side by side, each running its share of the comparisons in turn), made the first time a
+# test asks for the cell; a test looks its own text up in the batch's results.
 
 def _blocks(text):
     """The transistor blocks (not the subcircuit instances of a hierarchical schematic)."""
@@ -124,27 +119,125 @@ def _step_cases():
                                        id=f"{cell}-{dev}-{key}{value:g}{'+-'[sign < 0]}{GRID:g}")
 
 
-@pytest.mark.parametrize("cell,device,key,value", list(_step_cases()))
-def test_one_grid_step_is_a_property_error(signed_off, tmp_path, cell, device, key, value):
+STEP_CASES = list(_step_cases())
+TOLERANCE_CASES = [(1 + lvs.TOLERANCE / 2, True), (1 - lvs.TOLERANCE / 2, True),
+                   (1 + 2 * lvs.TOLERANCE, False), (1 - 2 * lvs.TOLERANCE, False)]
+PIN_DAMAGES = ["dropped", "renamed"]
+
+
+def _scaled_w(cell, text, factor):
+    """Every device's W times `factor`."""
+    for i, (_, w, _, _) in enumerate(DEVICES[cell]):
+        text = _set_property(text, i, "w", w * factor)
+    return text
+
+
+def _swap_pair(cell):
+    """The two pins test_pin_swap_fails exchanges: the first two inputs, or input and output."""
+    ins, outs = sim.signal_pins(cell)
+    return ins[:2] if len(ins) >= 2 else [ins[0], outs[0]]
+
+
+def _pins_swapped(good, a, b):
+    """Pins a and b exchanged on every device."""
+    text = good
+    for blk in reversed(_blocks(good)):
+        line, nets = _terminals(blk.group())
+        swapped = "+ " + " ".join({a: b, b: a}.get(n, n) for n in nets) + " "
+        text = text[:blk.start()] + blk.group().replace(line, swapped, 1) + text[blk.end():]
+    return text
+
+
+def _gate_drain_swapped(good):
+    """Gate and drain exchanged on the first device."""
+    b = _blocks(good)[0]
+    line, (d, g, *rest) = _terminals(b.group())
+    swapped = "+ " + " ".join([g, d, *rest]) + " "
+    return good[:b.start()] + b.group().replace(line, swapped, 1) + good[b.end():]
+
+
+def _pin_damaged(good, damage):
+    """The last pin of the first subcircuit dropped or renamed."""
+    ports = _ports(good)
+    changed = ports[:-1] + ([] if damage == "dropped" else [ports[-1] + "_X"])
+    return good.replace("+ " + " ".join(ports) + " \n", "+ " + " ".join(changed) + " \n", 1)
+
+
+def _damaged_texts(cell, good):
+    """Every damaged schematic text of `cell` the tests below compare, made by the same
+    functions the tests use.  One that cannot be made is left out: its test makes it and
+    fails there."""
+    if DEVICES[cell]:
+        makers = [lambda p=p: _set_property(good, *p.values[1:]) for p in STEP_CASES if p.values[0] == cell]
+        makers += [lambda f=f: _scaled_w(cell, good, f) for f, _ in TOLERANCE_CASES]
+        makers += [lambda: _pins_swapped(good, *_swap_pair(cell)), lambda: _gate_drain_swapped(good)]
+    else:
+        makers = [lambda d=d: _pin_damaged(good, d) for d in PIN_DAMAGES]
+    texts = []
+    for make in makers:
+        try:
+            text = make()
+        except (AssertionError, AttributeError, IndexError, ValueError):
+            continue
+        if text != good and text not in texts:
+            texts.append(text)
+    return texts
+
+
+class _Batches(dict):
+    """Each cell's damaged schematics compared with its built extraction, one batch a cell:
+    {cell: {text: LvsResult}}."""
+
+    def __init__(self, signed_off, root):
+        super().__init__()
+        self.signed_off, self.root = signed_off, root
+
+    def __missing__(self, cell):
+        built = self.signed_off[cell]
+        texts = _damaged_texts(cell, built.schematic.read_text())
+        comparisons = []
+        for k, text in enumerate(texts):
+            d = self.root / cell / f"case{k}"
+            d.mkdir(parents=True)
+            path = d / f"{cell}_damaged.spice"
+            path.write_text(text)
+            comparisons.append(lvs.Comparison(built.layout, cell, path, cell, d / "netgen"))
+        self[cell] = dict(zip(texts, lvs.compare_many(comparisons, self.root / cell / "run")))
+        return self[cell]
+
+
+@pytest.fixture(scope="module")
+def batches(signed_off, tmp_path_factory):
+    return _Batches(signed_off, tmp_path_factory.mktemp("lvs_batches"))
+
+
+def _lvs_text(batches, cell, text):
+    """LVS of the cell's extraction against schematic `text` (which must differ from hdl21's)."""
+    good = batches.signed_off[cell].schematic.read_text()
+    assert text != good, f"the damage does not apply to {cell}'s schematic"
+    results = batches[cell]
+    assert text in results, f"{cell}: this damaged schematic is not in the cell's batch (_damaged_texts)"
+    return results[text]
+
+
+@pytest.mark.parametrize("cell,device,key,value", STEP_CASES)
+def test_one_grid_step_is_a_property_error(batches, cell, device, key, value):
     """W or L of one device one grid step (0.005 um) off: netgen matches the topology and
     reports a property error; only our capped tolerance catches the pfet's 0.68 % W step."""
-    good = signed_off[cell].schematic.read_text()
-    r = _lvs_text(signed_off, cell, _set_property(good, device, key, value), tmp_path)
+    good = batches.signed_off[cell].schematic.read_text()
+    r = _lvs_text(batches, cell, _set_property(good, device, key, value))
     assert not r.ok and r.reason == "property errors", f"{cell} {key}={value}: {r.reason} ({r.report})"
     assert f"cutoff={lvs.TOLERANCE * 100:g}%" in r.report.read_text()
 
 
 @pytest.mark.parametrize("cell", WITH_DEVICES)
-@pytest.mark.parametrize("factor,ok", [(1 + lvs.TOLERANCE / 2, True), (1 - lvs.TOLERANCE / 2, True),
-                                       (1 + 2 * lvs.TOLERANCE, False), (1 - 2 * lvs.TOLERANCE, False)],
+@pytest.mark.parametrize("factor,ok", TOLERANCE_CASES,
                          ids=["tol/2-over-passes", "tol/2-under-passes", "2tol-over-fails", "2tol-under-fails"])
-def test_tolerance_limit(signed_off, tmp_path, cell, factor, ok):
+def test_tolerance_limit(batches, cell, factor, ok):
     """Every device's W scaled inside lvs.TOLERANCE passes, outside it fails as a property error:
     the tolerance netgen applies is ours, on each device."""
-    text = signed_off[cell].schematic.read_text()
-    for i, (_, w, _, _) in enumerate(DEVICES[cell]):
-        text = _set_property(text, i, "w", w * factor)
-    r = _lvs_text(signed_off, cell, text, tmp_path)
+    text = _scaled_w(cell, batches.signed_off[cell].schematic.read_text(), factor)
+    r = _lvs_text(batches, cell, text)
     assert r.ok == ok and r.reason == ("circuits match uniquely" if ok else "property errors"), \
         f"{cell} W x {factor}: {r.reason} ({r.report})"
 
@@ -161,47 +254,33 @@ def test_tolerance_covers_every_device():
 
 
 @pytest.mark.parametrize("cell", WITH_DEVICES)
-def test_pin_swap_fails(signed_off, tmp_path, cell):
+def test_pin_swap_fails(batches, cell):
     """Two pins exchanged on every device (the cell's first two inputs, or its input and its
     output when it has one input: inv_1's A and Y, buf_2's A and X, saff_nand_1's CLK and D): the same
     devices with two pins swapped, so netgen fails."""
-    from probefabric import sim
-    ins, outs = sim.signal_pins(cell)
-    a, b = (ins[:2] if len(ins) >= 2 else [ins[0], outs[0]])
-    good = signed_off[cell].schematic.read_text()
+    a, b = _swap_pair(cell)
+    good = batches.signed_off[cell].schematic.read_text()
     assert {a, b} <= set(_ports(good, cell)), f"{cell}: {a}, {b} are not both pins"
-    text = good
-    for blk in reversed(_blocks(good)):
-        line, nets = _terminals(blk.group())
-        swapped = "+ " + " ".join({a: b, b: a}.get(n, n) for n in nets) + " "
-        text = text[:blk.start()] + blk.group().replace(line, swapped, 1) + text[blk.end():]
-    r = _lvs_text(signed_off, cell, text, tmp_path)
+    r = _lvs_text(batches, cell, _pins_swapped(good, a, b))
     assert not r.ok and ("unmatched pins" in r.reason or "netlists do not match" in r.reason) \
         and "property errors" not in r.reason, r.reason
 
 
 @pytest.mark.parametrize("cell", WITH_DEVICES)
-def test_gate_drain_swapped_on_one_device_fails(signed_off, tmp_path, cell):
+def test_gate_drain_swapped_on_one_device_fails(batches, cell):
     """Gate and drain exchanged on the first device only: a different topology."""
-    good = signed_off[cell].schematic.read_text()
-    b = _blocks(good)[0]
-    line, (d, g, *rest) = _terminals(b.group())
-    swapped = "+ " + " ".join([g, d, *rest]) + " "
-    text = good[:b.start()] + b.group().replace(line, swapped, 1) + good[b.end():]
-    r = _lvs_text(signed_off, cell, text, tmp_path)
+    good = batches.signed_off[cell].schematic.read_text()
+    r = _lvs_text(batches, cell, _gate_drain_swapped(good))
     assert not r.ok and "netlists do not match" in r.reason, r.reason
 
 
 @pytest.mark.parametrize("cell", WITHOUT_DEVICES)
-@pytest.mark.parametrize("damage", ["dropped", "renamed"])
-def test_deviceless_pin_damage_fails(signed_off, tmp_path, cell, damage):
+@pytest.mark.parametrize("damage", PIN_DAMAGES)
+def test_deviceless_pin_damage_fails(batches, cell, damage):
     """A cell with no devices is compared on its pin list: its last pin dropped or renamed
     fails it (netgen itself calls a list with an unconnected pin missing "equivalent")."""
-    good = signed_off[cell].schematic.read_text()
-    ports = _ports(good)
-    changed = ports[:-1] + ([] if damage == "dropped" else [ports[-1] + "_X"])
-    text = good.replace("+ " + " ".join(ports) + " \n", "+ " + " ".join(changed) + " \n", 1)
-    r = _lvs_text(signed_off, cell, text, tmp_path)
+    good = batches.signed_off[cell].schematic.read_text()
+    r = _lvs_text(batches, cell, _pin_damaged(good, damage))
     assert not r.ok and r.reason == "pin lists differ", r.reason
 
 
@@ -213,6 +292,79 @@ def test_setup_error_fails(signed_off, tmp_path, monkeypatch):
     r = lvs.compare(signed_off["inv_1"].layout, "inv_1", signed_off["inv_1"].schematic, "inv_1",
                     tmp_path / "netgen")
     assert not r.ok and r.reason.startswith("netgen setup file failed"), r.reason
+
+
+# --- the batch runner: a comparison that breaks fails alone ---------------------------------
+
+BATCH_CELL = "buf_2"
+
+
+def _broken_batch(signed_off, tmp_path):
+    """buf_2's extraction (netgen merges its parallel devices in place, so a comparison that
+    reused a netlist read before it would report differently) against: its schematic, one W
+    a grid step off, a schematic file that does not exist, one cut in half, one without its
+    .SUBCKT line (netgen 1.5.321 crashes on it), two pins swapped, and its schematic again."""
+    good = signed_off[BATCH_CELL].schematic.read_text()
+    texts = {"good": good, "step": _set_property(good, 0, "w", DEVICES[BATCH_CELL][0][1] + GRID),
+             "missing": None, "half": good[:len(good) // 2], "no subckt": good.replace(".SUBCKT", "*SUBCKT"),
+             "pins swapped": _pins_swapped(good, *_swap_pair(BATCH_CELL)), "good again": good}
+    comparisons = []
+    tmp_path.mkdir(parents=True)
+    for k, (name, text) in enumerate(texts.items()):
+        path = tmp_path / f"case{k}.spice"
+        if text is not None:
+            path.write_text(text)
+        comparisons.append(lvs.Comparison(signed_off[BATCH_CELL].layout, BATCH_CELL, path, BATCH_CELL, tmp_path / f"case{k}"))
+    return list(texts), comparisons
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_broken_comparison_fails_alone_in_its_batch(signed_off, tmp_path, workers):
+    """In one batch, a missing schematic file, a garbled one and one that crashes netgen each
+    fail, named by their own result; every other comparison's verdict and report are the ones
+    it gets in a netgen process of its own (lvs.compare)."""
+    names, comparisons = _broken_batch(signed_off, tmp_path / "batch")
+    batched = dict(zip(names, lvs.compare_many(comparisons, tmp_path / "batch" / "run", workers)))
+    for name, c in zip(names, comparisons):
+        assert batched[name].schematic == c.schematic.resolve()
+    assert batched["missing"].reason.startswith("netgen could not finish"), batched["missing"].reason
+    assert not batched["no subckt"].ok and batched["no subckt"].reason.startswith("netgen "), batched["no subckt"].reason
+    assert not batched["half"].ok
+    assert batched["good"].ok and batched["good again"].ok
+    assert batched["step"].reason == "property errors" and not batched["pins swapped"].ok
+    _, alone = _broken_batch(signed_off, tmp_path / "alone")
+    for name, c in zip(names, alone):
+        r = lvs.compare(c.layout, c.layout_top, c.schematic, c.schematic_top, c.cwd)
+        if name in ("missing", "half", "no subckt"):
+            assert not r.ok, f"{name}: {r.reason}"
+        else:
+            assert (r.ok, r.reason) == (batched[name].ok, batched[name].reason), \
+                f"{name}: alone {r.reason}, in the batch {batched[name].reason}"
+            # the same report, but for the file numbers netgen counts up in one process
+            assert _report(r) == _report(batched[name]), f"{name}: {r.report} and {batched[name].report} differ"
+
+
+def _report(r):
+    """The text report (netgen's file numbers, "(3)", made "(#)") and the JSON report."""
+    return re.sub(r"\(\d+\)", "(#)", r.report.read_text()), json.loads(r.report.with_suffix(".json").read_text())
+
+
+def test_a_netgen_process_that_exits_fails_the_comparison_it_was_running(signed_off, tmp_path, monkeypatch):
+    """netgen planted to exit at the batch's second comparison: that one fails, the first
+    keeps its verdict and the rest run again in a new process and keep theirs."""
+    real = kit.tool("netgen")
+    wrapper = tmp_path / "netgen"
+    # the batch script is the third argument (-batch source <script>)
+    wrapper.write_text(f"#!/bin/sh\nsed -i 's/^probefabric_lvs 1 /exit 3; &/' \"$3\"\nexec {real} \"$@\"\n")
+    wrapper.chmod(0o755)
+    monkeypatch.setattr(kit, "tool", lambda name: str(wrapper) if name == "netgen" else real)
+    names, comparisons = _broken_batch(signed_off, tmp_path / "batch")
+    keep = [0, 1, 5, 6]                     # good, step, pins swapped, good again
+    results = lvs.compare_many([comparisons[k] for k in keep], tmp_path / "run", 1)
+    assert [r.ok for r in results] == [True, False, False, True], [r.reason for r in results]
+    assert results[1].reason.startswith("netgen stopped during this comparison"), results[1].reason
+    assert not results[2].reason.startswith("netgen"), results[2].reason
+    assert results[0].reason == results[3].reason == "circuits match uniquely"
 
 
 # --- damaged layouts ----------------------------------------------------------------------

@@ -39,7 +39,8 @@ in the code named in the second column; this page names them and does not restat
 | STA max slew, max capacitance, max fanout | the spec's limits | a limit 1 % below the worst slew or load; a fanout limit one below the worst | 1 % above; equal | `test_block.py::test_sta_limit_cases` |
 | STA parasitics, each corner | every driver with a net annotated from the SPEF (open outputs have no net) | the routed block's SPEF with one net taken out | the full SPEF, with the registers' eight open QB pins | `test_block.py::test_sta_catches_a_net_without_parasitics` |
 | Block constraints vs spec | equality, through OpenSTA's read-back | every number of the spec changed by 1 %; a name, the Liberty/RC pair, an extra constraint | the spec as written | `test_block.py` |
-| LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); two signal pins (A and Y, A and X) swapped; gate and drain swapped; a pin of a device-less cell dropped | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
+| LVS | `lvs.TOLERANCE` on W and L | W of each device +-0.005 um, L +-0.005 um (property errors); W x (1 +- 2 TOLERANCE); two signal pins (A and Y, A and X) swapped; gate and drain swapped; a pin of a device-less cell dropped or renamed; netgen's setup file with an error in it | W x (1 +- TOLERANCE/2); the cells as drawn | `test_lvs.py` |
+| LVS comparisons run in batches | `lvs.compare_many`: each comparison in turn in one netgen process (`reinitialize` before each, so it reads its netlists afresh), judged from its own report, JSON and netgen output; a process that stops fails the comparison it was running and the rest run again in a new one | in one batch: a schematic file that does not exist, one cut in half, one netgen crashes on (no `.SUBCKT` line), netgen planted to exit at the second comparison: each of these fails, by its own result | the batch's other comparisons: the verdict and report (but for netgen's file numbers) each gets in a netgen process of its own | `test_lvs.py::test_a_broken_comparison_fails_alone_in_its_batch`, `test_a_netgen_process_that_exits_fails_the_comparison_it_was_running` |
 | LEF | byte equality; pin rect on its net's shape | one coordinate +-0.005 um; a CRLF copy; a pin rect moved 0.005 um off its li1 | an equal copy; a rect moved 0.005 um along its li1 | `test_lef.py` |
 | DRC, both decks | the kit's rules | one shape 0.005 um past li.1, li.3, li.5, poly.1a, diff/tap.3, licon.8, licon.8a, in inv_1 between two taps: each flagged by Magic and by KLayout under that rule and no other | the same shape exactly at the rule; the unedited row | `test_drc.py::test_one_step_past_the_rule_is_flagged`, `test_at_the_rule_passes` |
 | DRC of the library, per cell | no error in any deck in the cell's row or in any pair it is in, and none outside every region (`probefabric.drc`: one layout, each deck once, each error given to every region whose box it touches) | in a layout built as the library's, one li1 shape of one pair pushed across its abutment to 0.005 um past li.3 (inv_1 beside buf_2 as drawn; inv_1 mirrored beside inv_1): that pair alone fails, in Magic and in KLayout, under li.3 alone, and so do its cells alone | every other region of the same layout; the library as built | `test_drc.py::test_one_damaged_pair_fails_alone`, `test_drc_clean` |

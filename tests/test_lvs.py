@@ -318,8 +318,10 @@ def _broken_batch(signed_off, tmp_path):
     return list(texts), comparisons
 
 
+# The cell is a parameter, so that CI runs these tests in the stage that builds it.
+@pytest.mark.parametrize("cell", [BATCH_CELL])
 @pytest.mark.parametrize("workers", [1, 2])
-def test_a_broken_comparison_fails_alone_in_its_batch(signed_off, tmp_path, workers):
+def test_a_broken_comparison_fails_alone_in_its_batch(signed_off, tmp_path, workers, cell):
     """In one batch, a missing schematic file, a garbled one and one that crashes netgen each
     fail, named by their own result; every other comparison's verdict and report are the ones
     it gets in a netgen process of its own (lvs.compare)."""
@@ -349,7 +351,8 @@ def _report(r):
     return re.sub(r"\(\d+\)", "(#)", r.report.read_text()), json.loads(r.report.with_suffix(".json").read_text())
 
 
-def test_a_netgen_process_that_exits_fails_the_comparison_it_was_running(signed_off, tmp_path, monkeypatch):
+@pytest.mark.parametrize("cell", [BATCH_CELL])
+def test_a_netgen_process_that_exits_fails_the_comparison_it_was_running(signed_off, tmp_path, monkeypatch, cell):
     """netgen planted to exit at the batch's second comparison: that one fails, the first
     keeps its verdict and the rest run again in a new process and keep theirs."""
     real = kit.tool("netgen")

@@ -174,7 +174,11 @@ build/signoff.txt: $(SIGNOFF)
 # while a stage's tests run (never two builds at once: each starts when the one before ended),
 # so the cores the tests leave idle are used.
 stage-central: $(foreach c,$(CENTRAL_CELLS),$(call verdicts,$(c))) $(DRC_REPORTS) build/block/report.json
-stage-liberty: $(LIBERTY)
+# longest first (make -j starts prerequisites in the order listed): the constraint sessions,
+# then the flip-flops' pieces, so that no long step starts last and runs alone
+LIB_CONSTRAINTS := $(if $(FF_CELLS),$(foreach k,$(LIB_CORNERS),build/lib/$(k)/ff_setup.json build/lib/$(k)/ff_hold.json))
+LIB_PIECES := $(foreach k,$(LIB_CORNERS),$(foreach c,$(FF_CELLS) $(filter-out $(FF_CELLS),$(CELLS)),build/lib/$(k)/$(c).json))
+stage-liberty: $(LIB_CONSTRAINTS) $(LIB_PIECES) $(LIBERTY)
 stage-other: $(foreach c,$(OTHER_CELLS),$(call verdicts,$(c)))
 
 PYTEST := $(PY) -m pytest -q -ra -p no:cacheprovider --durations=10

@@ -12,8 +12,9 @@
 PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell cksum requirements.txt | cut -d' ' -f1)
 RUN     := $(PY) -m probefabric
-# the cores this process may use (taskset is honoured)
-NPROC   := $(shell nproc)
+# the cores this process may use (taskset is honoured).  nproc also obeys OMP_NUM_THREADS,
+# which this Makefile exports as 1 to its recipes and sub-makes: it is unset for the count.
+NPROC   := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CELL    ?= inv_1
 # One thread per ngspice run: every deck also says `set num_threads=1` (probefabric/spice.py),
 # because this ngspice build runs its models on two threads without it.

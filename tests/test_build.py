@@ -145,3 +145,13 @@ def test_the_cost_table_is_largest_first():
     for order in (rows, rows[::-1]):
         lines = cost.table(order, "t").splitlines()
         assert lines[2].endswith("b") and lines[3].endswith("a") and "12.0" in lines[4], lines
+
+
+def test_make_counts_the_cores_inside_its_own_recipes():
+    """The Makefile exports OMP_NUM_THREADS=1 (one thread per ngspice run), which coreutils'
+    nproc obeys: a sub-make (each of `make test`'s stages) must still count every core it
+    may use, or its rules run one at a time."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    r = _make("-pq", "-R", "stage-other", env=env)
+    (line,) = [l for l in r.stdout.splitlines() if l.startswith("NPROC :=")]
+    assert line == f"NPROC := {artifacts.cores()}", line

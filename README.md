@@ -78,5 +78,5 @@ These are measured by `make` on the Magic-extracted netlists with R and C. Each 
 
 - tap_1's width and the tap spacing are in [docs/template.md](docs/template.md) and tap_1's datasheet.
 - The routed block, `flow/block/pf_block.v`, holds every cell of the library: 125 inv_1 in chains, a fanout tree and between the registers (two pairs before each saff_ccmos_1: its hold time), an 8-bit shift register of saff_nand_1 and a 16-bit one of saff_ccmos_1 on one real clock, and buf_2 on each register's output and in the clock tree that OpenROAD builds, with taps and fills. Magic DRC and both KLayout decks report 0 errors on its merged GDS, netgen LVS matches, and STA at each Liberty corner of [flow/block/spec.toml](flow/block/spec.toml), with its RC corner, is clean in setup, hold, max slew, max capacitance and max fanout. `make block` prints its sign-off lines (cell counts, die size, each corner's slacks); [docs/block.md](docs/block.md) says how it is checked.
-- CI: `bash .ci/run` installs Debian's package for any tool it misses, runs `make test` and prints UNMET.md. `make test` runs three stages in the specification's order (the central cells with the routed block; the Liberty and what reads it; the other cells), each building its artifacts with make and then running its tests, and stops at the first stage that fails; it ends with the wall and CPU seconds of every rule and test file, largest first (`make cost` prints them again). It was run as CI runs it, on a fresh clone with an empty HOME (`git clone <repo> /tmp/fresh && cd /tmp/fresh && env HOME=$(mktemp -d) CI=true bash .ci/run`, the venv built from PyPI inside the clone): at commit 7608117, pinned to 2 cores (`taskset -c 0,1`), 2139 tests passed in three stages and .ci/run reported 3499 s; that run's stage builds ran one rule at a time, because `nproc` obeys the OMP_NUM_THREADS=1 the Makefile exports (fixed at 2c4a08e, which counts the cores with it unset). The times at 2c4a08e are in UNMET.md's CI row.
+- CI: `bash .ci/run` installs Debian's package for any tool it misses, runs `make test` and prints UNMET.md. `make test` runs three stages in the specification's order (the central cells with the routed block; the Liberty and what reads it; the other cells), each building its artifacts with make and then running its tests, and stops at the first stage that fails; it ends with the wall and CPU seconds of every rule and test file, largest first (`make cost` prints them again). It was run as CI runs it, on a fresh clone with an empty HOME (`git clone <repo> /tmp/fresh && cd /tmp/fresh && env HOME=$(mktemp -d) CI=true bash .ci/run`, the venv built from PyPI inside the clone): at commit 7608117, pinned to 2 cores (`taskset -c 0,1`), 2139 tests passed in three stages and .ci/run reported 3499 s; that run's stage builds ran one rule at a time, because `nproc` obeys the OMP_NUM_THREADS=1 the Makefile exports (fixed at 2c4a08e, which counts the cores with it unset). At 2c4a08e, on six cores (`taskset -c 2-7`, a 2-core run beside it on the other two), 2140 tests passed and .ci/run reported 1384 s; the 2-core time at 2c4a08e was not measured to its end.
 - hdl21 and sky130-hdl21 installed cleanly from PyPI, so the gdstk/Magic-Tcl fallback is not used.

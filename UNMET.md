@@ -22,4 +22,4 @@ One row per figure the library does not meet yet. `.ci/run` prints this list; no
 | flip-flop setup and hold from the state a running clock leaves | the Liberty's constraints start from a .nodeset (CLK low, no earlier edge) | constraints after a real earlier capture | - |
 | LVS of the subcircuit port order | not checked: netgen pairs pins by name, and the extracted order differs from the schematic's | one stated port order, checked in the hdl21 netlist, the extraction and the Verilog model | - |
 | Liberty setup and hold: the same figure from another deck | with each flip-flop in a deck of its own instead of both in one, saff_nand_1's setup rise_constraint[0][0] at 0.5 V moves from -19.58 to -21.11 ns (7.2 x the gate) and its hold fall_constraint[0][1] at 1.8 V from 0.1621 to 0.1604 ns (1.08 x); every other figure moves by less than 0.11 of its gate | the characterization's numerical error well inside the 1 % / 0.5 ps regeneration gate, whatever the deck holds | - |
-| CI time on 2 cores (`taskset -c 0,1`, fresh clone, empty HOME) | 3499 s at 7608117, whose stage builds ran one rule at a time (nproc obeyed the exported OMP_NUM_THREADS=1; fixed at 2c4a08e); about 4970 CPU-seconds in all, of them the Liberty's regeneration 2000 (its four constraint sessions 1180) and the independent benches test_bench 770 and test_fftable_bench 630 | 1800 s or less for today's library (half of the specification's 60 minutes, leaving the other half for the cells and macros to come) | .ci/run |
+| CI time on 2 cores (`taskset -c 0,1`, fresh clone, empty HOME) | 3499 s at 7608117, whose stage builds ran one rule at a time (nproc obeyed the exported OMP_NUM_THREADS=1; fixed at 2c4a08e, not yet timed on 2 cores; on the six other cores, `taskset -c 2-7`, 2c4a08e took 1384 s); about 4970 CPU-seconds in all, of them the Liberty's regeneration 2000 (its four constraint sessions 1180) and the independent benches test_bench 770 and test_fftable_bench 630 | 1800 s or less for today's library (half of the specification's 60 minutes, leaving the other half for the cells and macros to come) | .ci/run |
